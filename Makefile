@@ -1,0 +1,20 @@
+# Niaplex build and test entry points
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist check lane clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem --tcl 'set undo_type memory' $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+clean:
+	rm -rf build
+
+-include benches/*.mk

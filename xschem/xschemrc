@@ -1,0 +1,8 @@
+# project library: own symbols first, then the stock devices
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/sym
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set top_is_subckt 1
+set spiceprefix 1
