@@ -4,8 +4,23 @@ PYTHON ?= python3
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist check lane clean
+.PHONY: all setup netlist test check lane clean
 all: netlist
+
+# the README's test command: unit tests, then the whole sign-off
+check: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/niaplex.toml
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# the typical lane alone
+lane: setup netlist
+	signoff sim signoff/niaplex.toml lane --corner tt_25c
 
 netlist: $(NETLISTS)
 

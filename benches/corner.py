@@ -47,7 +47,7 @@ def run(deck_text, folder, timeout=3600):
 
     Raises RuntimeError when ngspice fails or its log shows an aborted run,
     because an aborted transient can still exit with code 0."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / "run.sp"

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of the slice was reviewed before any design work, and a second reading of the plan against the specification found four more cases. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The slow-corner eye budget used 0.70 V, took ISI off once and used sine-wave crosstalk. At ss (0.665 V) with 20 % ISI, 83 mV of echo at the 12 dB rejection floor and 47 mV of crosstalk, the eye is 11 to 39 mV, below the 60 mV row.
+     - serious
+     - Source peaking in the hybrid pair (ISI at most 10 % at ss_105c), replica designed for 18 dB, budget redone at 0.665 V (99 mV).
+     - The lane's eye at tt_25c (eye_height_mv, eye_width_ui, printed by the lane bench); lane.eye_height_mv at ss_105c and ss_m20c in every sign-off run (pending until met); the model's voltage margin (not built yet).
+   * - 2
+     - With the pad at VDD the hybrid node is at VDD and the input device carrying a far 1 leaves saturation when I·R_L is 0.2 V, so a far 1 is compressed only when the own bit is 1.
+     - serious
+     - I·R_L about 0.1 V, V_GS held at 0.25 to 0.27 V by a bias from a replica input device, and a block bench at 0.33 and 0.735 V of input common mode.
+     - Hybrid block bench (``make hybrid``) at both common-mode ends at all four corners, figures in the datasheet; model_eye_agreement (not built yet).
+   * - 3
+     - The deskew range of 31 steps (46 ps at ff) was shorter than one UI, so the eye-centre search clipped a passing run and landed 7 to 13 ps off centre.
+     - serious
+     - A longer line of switched MOS-gate unit loads covering more than one UI at every corner, each step at most 4 ps; the code goes to the middle of a whole passing run, never to a run that touches an end.
+     - Deskew bench (``deskew``) at all four corners in every sign-off run; a logic bench case with the eye at an end of the range (the logic is not built yet).
+   * - 4
+     - The replica search saw one fixed, unknown phase of the own UI, so strength and slew errors add in both correlations; strength settles wrong (11.3 dB at a 6 ps slew error), and a wrong echo lag gives random signs that pass.
+     - serious
+     - Echo lag found with the replica off and accepted only above a threshold, strength counted on bits with no own transition, slew on own transitions at the dsk code where they correlate most, strength checked again at the trained phase.
+     - Logic bench cases at mid-bit phase, edge phase and with no lag (the logic is not built yet); lane.rejection_db at every corner.
+   * - 5
+     - A silent or stuck far end passed the deskew search, since all-zero decisions satisfy a self-synchronising PRBS-7 check, and so does a copy of the own echo. A single symmetric request deadlocks two ends that train at once.
+     - serious
+     - Leader and follower roles, a request, acknowledge and time-out for every partner mode change, a ones count within 40 to 60 % for a passing window, the own driver silent during deskew.
+     - Logic bench cases with a silent partner, a partner that never answers and both ends training (the logic is not built yet).
+   * - 6
+     - At the 0.45 UI floor of the eye-width row the jitter, half step, duty-cycle error and noise over the edge slope leave 0.10 to 0.12 UI, below the 0.15 UI timing row.
+     - serious
+     - The transistor eye is designed to 0.6 UI at the slow corner; the model adds the timing terms with noise and jitter stated.
+     - lane.eye_width_ui at the slow corners in every sign-off run (pending until met); model timing margin (not built yet).
+   * - 7
+     - The CPU budget left out the lane's own characterisation and training and assumed faults on short benches; the whole run came to about 265 CPU minutes.
+     - serious
+     - Short block decks for the codes, rejection measured in the lane's own transient from a far-silent prefix, faults only on short benches.
+     - The CI wall time of each landing, recorded in the README.
+   * - 8
+     - The offset was trimmed at one replica state and used at another; with strength set by active legs the replica source moved from 215 to 743 ohm and its hybrid node by up to 13 mV after the trim.
+     - minor
+     - Strength at a constant 400 ohm source, the static divider difference counted in the trim budget, slicer offset sigma at most 12 mV, a second trim after the replica step.
+     - Replica strength cells at a constant source (replica bench); slicer bench and a lane with a fixed mismatch sample (not built yet).
+   * - 9
+     - Writing a new deskew code in one jump makes a runt 6 GHz half-period.
+     - minor
+     - dsk moves by one code per word cycle.
+     - Logic bench check on dsk steps (the logic is not built yet).
+   * - 10
+     - With ideal unit capacitors the deskew step spreads by 2.5 times over corners, close to what the step and range rows allow together.
+     - minor
+     - MOS-gate unit loads, both extreme corners run first.
+     - Deskew bench at all four corners.
+   * - 11
+     - The voltage budget used the high-frequency own swing where the DC share at 0.665 V is 388 mV, overstating the eye by about 16 mV.
+     - minor
+     - Folded into finding 1.
+     - As finding 1.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Nothing checked the data that the slice transmits. A swapped 4:2 input or a missed 8:4 setup sends wrong bits, the replica (fed from the same 2:1 output) cancels them, and every row still passes.
+     - serious
+     - The bit order is stated (txd[0] leaves first, rxd[0] is the earliest received bit). The lane recovers the slice's own bits at the far bump while the far end is silent, compares them with txd and adds the mismatches to lane.errors.
+     - The lane bench at every corner (own_errors and own_bits are printed beside errors and bits).
+   * - S2
+     - At ff_m20c a 63-step line spans 91 ps. With a 50 ps passing run and a 33 ps gap both touching ends, only the gap can be used, and half a UI from its middle is a number of codes the logic can't know, so the clock lands 12 ps off centre.
+     - serious
+     - The deskew code has 7 bits (127 unit loads) so that the range exceeds one UI plus the widest passing run at every corner, with each step at most 4 ps. The logic centres only on whole passing runs.
+     - Deskew bench at all four corners (range_ps); the logic bench over arrival phases (the logic is not built yet).
+   * - S3
+     - The echo lag is found before deskew. If deskew then moves the clock by a UI or more, the strength check in the finish step correlates with the wrong own bits.
+     - serious
+     - In the finish step, with the far end silent and the replica off, the echo-lag search is repeated at the trained dsk code before strength is checked.
+     - Logic bench over arrival phases spanning one UI (the logic is not built yet); the rule stands on the pending list.
+   * - S4
+     - The partner's silence request and acknowledge have no defined path between the dies, so two real slices time out in the first step.
+     - serious
+     - Sideband request and acknowledge ports on the logic, with their encoding and synchronisers, added to the port table of the logic.
+     - A bench case that trains two instances of the logic against each other through those ports alone (the logic is not built yet).
