@@ -27,10 +27,10 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replic
           "spice/channel.sp", "spice/fwd_line.sp", "spice/bench_drivers.sp"]
 
 # main transient, in far-end bits: settling, replica static, replica on, then far PRBS-7
-SETTLE_BITS = 32
+SETTLE_BITS = 24
 STATIC_BITS = 64
 REPLICA_BITS = 192
-FAR_BITS = 340
+FAR_BITS = 300
 ALIGN_BITS = 48
 
 # first far-end bit boundary at the far driver
@@ -191,11 +191,12 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane"):
 
     save = " ".join(saved)
     lines.append(f".save {save}")
-    lines.append(".options interp")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
-    lines.append(f"tran 1p {tstop:.4e} 0 2p")
+    # the operating point of the whole slice does not converge (the deskew line sits
+    # at its trip point), so the run starts from the .ic state with the supply on
+    lines.append(f"tran 1p {tstop:.4e} 0 2p uic")
     lines.append("wrdata lane.dat " + save)
     lines.append(".endc")
     lines.append(".end")

@@ -1,0 +1,144 @@
+Deskew line delay against code, forwarded clock pad to ck0
+.include spice/rxclk.sp
+.include spice/fwd_line.sp
+.include spice/bench_drivers.sp
+
+* supply
+* Every code starts from a supply ramp with uic. The line parks at the rails
+* with no clock, and its operating point with all units off does not converge,
+* so the bench never asks for one.
+Vdd vdd 0 PWL(0 0 50p {vdd})
+Vref reference 0 {vdd}
+Rref reference 0 1meg
+
+* far end
+* The forwarded clock idles at mid-rail, as a silent driver does, and then runs
+* at 6 GHz with 15 ps edges. Starting from mid-rail puts the receiver's self-bias
+* at its steady state from the first edge.
+Vck far_in 0 PWL(0 0 50p {vdd/2} 140p {vdd/2} 147.5p 0 200p 0 215p {vdd} 283.33p {vdd} 298.33p 0 366.67p 0) r=200p
+Xfar far_in far_pad vdd 0 far_end
+Xline far_pad ckf_pad chan_line
+Xpad ckf_pad vdd 0 pad_esd
+Cw_ckf ckf_pad 0 {1f*wire_scale*cap_scale}
+
+* deskew code, driven as by a logic output
+Vd0 code0 0 0
+Vd1 code1 0 0
+Vd2 code2 0 0
+Vd3 code3 0 0
+Vd4 code4 0 0
+Vd5 code5 0 0
+Vd6 code6 0 0
+Rd0 code0 dsk0 1k
+Rd1 code1 dsk1 1k
+Rd2 code2 dsk2 1k
+Rd3 code3 dsk3 1k
+Rd4 code4 dsk4 1k
+Rd5 code5 dsk5 1k
+Rd6 code6 dsk6 1k
+
+Xdut ckf_pad dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 ck0 ck180 vdd 0 rxclk
+
+* slicer clock branches: StrongARM 4 fF and divider 2 fF of gate, 2 fF of wire
+Cg_ck0 ck0 0 6f
+Cg_ck180 ck180 0 6f
+Cw_ck0 ck0 0 {2f*wire_scale*cap_scale}
+Cw_ck180 ck180 0 {2f*wire_scale*cap_scale}
+
+.control
+let supply = @vref[dc]
+let half = supply/2
+let failed = 0
+let previous = 0
+let first = 0
+let step_max = -1e9
+let step_min = 1e9
+let monotonic = 1
+let code = 0
+let stop = 2.5e-9
+
+foreach b6 0 1
+foreach b5 0 1
+foreach b4 0 1
+foreach b3 0 1
+foreach b2 0 1
+foreach b1 0 1
+foreach b0 0 1
+  let level = $b0*supply
+  alter vd0 dc = $&level
+  let level = $b1*supply
+  alter vd1 dc = $&level
+  let level = $b2*supply
+  alter vd2 dc = $&level
+  let level = $b3*supply
+  alter vd3 dc = $&level
+  let level = $b4*supply
+  alter vd4 dc = $&level
+  let level = $b5*supply
+  alter vd5 dc = $&level
+  let level = $b6*supply
+  alter vd6 dc = $&level
+  tran 1p $&stop 0 5p uic
+
+  * Follow the first full clock edge down the line, cell by cell. Every hop is
+  * shorter than a clock period, so the first crossing after the previous one
+  * belongs to the same edge even when the whole delay spans several periods.
+  let start = -1
+  meas tran start when v(ckf_pad)=$&half rise=1 > /dev/null
+  let edge = start
+  if edge <= 0
+    let failed = 1
+  end
+  foreach tap xdut.line0 xdut.line1 xdut.line2 xdut.line3 xdut.line4 xdut.line5 xdut.line6 xdut.line7 xdut.line8 ck0
+    let next = -1
+    meas tran next when v($tap)=$&half rise=1 td=$&edge > /dev/null
+    if next <= edge
+      let failed = 1
+    end
+    let edge = next
+  end
+  let delay = (edge - start)*1e12
+  echo "code $&code delay_ps $&delay"
+
+  if code > 0
+    let step = delay - previous
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
+    if step <= 0
+      let monotonic = 0
+    end
+  else
+    let first = delay
+  end
+  let previous = delay
+  let code = code + 1
+
+  * The next code runs only as long as this edge took plus a margin.
+  let stop = edge + 100e-12
+  if failed > 0
+    let stop = 3e-9
+  end
+  destroy all
+end
+end
+end
+end
+end
+end
+end
+
+let range = previous - first
+if failed > 0
+  echo "deskew: an edge was not found, no figures"
+else
+  echo "step_max_ps = $&step_max"
+  echo "step_min_ps = $&step_min"
+  echo "range_ps = $&range"
+  echo "monotonic = $&monotonic"
+end
+.endc
+.end

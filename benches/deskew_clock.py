@@ -1,0 +1,81 @@
+"""Absolute delay, duty cycle, ck0/ck180 skew and supply power of the forwarded clock path."""
+import argparse
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import corner  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEAVES = ["ckf_rx", "dsk_cell", "dsk_decode", "ck_split", "pad_esd"]
+
+# The bench of the code sweep without its control block, run long enough for the
+# receiver's self-bias to settle before anything is measured.
+CONTROL = """
+.control
+let supply = @vref[dc]
+let half = supply/2
+{alters}tran 1p 2.6n 0 5p uic
+meas tran start when v(ckf_pad)=$&half rise=7 > /dev/null
+let edge = start
+foreach tap xdut.line0 xdut.line1 xdut.line2 xdut.line3 xdut.line4 xdut.line5 xdut.line6 xdut.line7 xdut.line8 ck0
+  meas tran next when v($tap)=$&half rise=1 td=$&edge > /dev/null
+  let edge = next
+end
+meas tran fall0 when v(ck0)=$&half fall=1 td=$&edge > /dev/null
+meas tran rise1 when v(ck0)=$&half rise=1 td=$&fall0 > /dev/null
+meas tran fall180 when v(ck180)=$&half fall=1 td=$&start > /dev/null
+meas tran supplycurrent avg i(vdd) from=1.6n to=2.26667n > /dev/null
+let delay = (edge - start)*1e12
+let duty = 100*(fall0 - edge)/(rise1 - edge)
+let period = (rise1 - edge)*1e12
+let power = -supplycurrent*supply*1e3
+echo result delay_ps $&delay duty_pct $&duty period_ps $&period power_mw $&power
+.endc
+.end
+"""
+
+
+def deck(code):
+    body = (ROOT / "benches" / "deskew.sp").read_text()
+    body = body[:body.index(".control")]
+    if not 0 <= code < 128:
+        raise ValueError(f"dsk code {code} is outside 0 to 127")
+    alters = "".join(f"let level = {(code >> bit) & 1}*supply\nalter vd{bit} dc = $&level\n" for bit in range(7))
+    return body + CONTROL.replace("{alters}", alters)
+
+
+def measure(corner_name, code, folder):
+    body = deck(code)
+    title, _, rest = body.partition("\n")
+    includes = "".join(f".include {ROOT / 'build' / 'xschem' / (leaf + '.spice')}\n" for leaf in LEAVES)
+    text = title + "\n" + corner.header(corner_name) + includes + rest
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "spice"
+    if not link.exists():
+        link.symlink_to(ROOT / "spice")
+    log = corner.run(text, folder)
+    match = re.search(r"^result delay_ps (\S+) duty_pct (\S+) period_ps (\S+) power_mw (\S+)$", log, re.M)
+    if not match:
+        raise RuntimeError(f"no result line in {folder}/run.log")
+    return [float(value) for value in match.groups()]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--code", type=int, default=0)
+    parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "deskew" / "clock"))
+    args = parser.parse_args()
+    print("| corner | code | delay (ps) | ck0 duty (%) | period (ps) | power (mW) |")
+    print("|---|---|---|---|---|---|")
+    for name in args.corner:
+        delay, duty, period, power = measure(name, args.code, pathlib.Path(args.out) / f"{name}_code{args.code}")
+        print(f"| {name} | {args.code} | {delay:.1f} | {duty:.2f} | {period:.2f} | {power:.3f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
