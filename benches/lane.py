@@ -191,6 +191,7 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane"):
 
     save = " ".join(saved)
     lines.append(f".save {save}")
+    lines.append(".options rshunt=1e9")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")

@@ -26,7 +26,6 @@ Xrx rxp rxn ck0 ck180 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 
 * wire between blocks
 Cw_pad pad vss {1f*wire_scale*cap_scale}
-Cw_dq dq vss {1f*wire_scale*cap_scale}
 Cw_rep rep vss {1f*wire_scale*cap_scale}
 Cw_rxp rxp vss {1f*wire_scale*cap_scale}
 Cw_rxn rxn vss {1f*wire_scale*cap_scale}
