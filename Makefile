@@ -24,6 +24,11 @@ lane: setup netlist
 
 netlist: $(NETLISTS)
 
+# weighted replica legs, generated from the unit leg
+REP_LEGS := $(foreach w,2 4 8 16 36,xschem/rep_leg$(w).sch)
+$(REP_LEGS) &: xschem/rep_leg.sch xschem/rep_leg_weights.py
+	$(PYTHON) xschem/rep_leg_weights.py
+
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem --tcl 'set undo_type memory' $< >/dev/null

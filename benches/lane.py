@@ -44,8 +44,8 @@ FAR_SEED = 0x55
 NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
 
 
-# a positive trim code pushes the slicer's decision towards 1
-TRIM_SIGN = 1
+# a positive trim code raises the slicer's trip point, so it pushes decisions towards 0
+TRIM_SIGN = -1
 
 RX_DIVIDERS = ("xdiv3", "xdiv1g5", "xdiv750")
 
@@ -429,7 +429,6 @@ def search_trim(env, codes, log, workers):
                                                 ("v(xslice.xrx.s1)", "v(xslice.ck180)"))):
             ones = decisions(t, waves[node], waves[clock], vdd, after)
             high = sum(ones) * 2 > len(ones)
-            # a positive trim code pushes the decision towards 1
             if high == (TRIM_SIGN > 0):
                 bounds[slicer][1] = trial[slicer]
             else:
