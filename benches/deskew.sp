@@ -55,7 +55,7 @@ let step_max = -1e9
 let step_min = 1e9
 let monotonic = 1
 let code = 0
-let stop = 2.5e-9
+let stop = 3.5e-9
 
 foreach b6 0 1
 foreach b5 0 1
@@ -80,11 +80,13 @@ foreach b0 0 1
   alter vd6 dc = $&level
   tran 1p $&stop 0 5p uic
 
-  * Follow the first full clock edge down the line, cell by cell. Every hop is
-  * shorter than a clock period, so the first crossing after the previous one
-  * belongs to the same edge even when the whole delay spans several periods.
+  * Follow the seventh clock edge down the line, cell by cell, once the clock has
+  * run for a nanosecond. A line that passes a first edge can still lose a running
+  * clock, so the first edge is not enough. Every hop is shorter than a clock
+  * period, so the first crossing after the previous one belongs to the same edge
+  * even when the whole delay spans several periods.
   let start = -1
-  meas tran start when v(ckf_pad)=$&half rise=1 > /dev/null
+  meas tran start when v(ckf_pad)=$&half rise=7 > /dev/null
   let edge = start
   if edge <= 0
     let failed = 1
@@ -120,7 +122,7 @@ foreach b0 0 1
   * The next code runs only as long as this edge took plus a margin.
   let stop = edge + 100e-12
   if failed > 0
-    let stop = 3e-9
+    let stop = 4e-9
   end
   destroy all
 end

@@ -337,7 +337,9 @@ def figures_of_main_run(env, plan, t, waves):
 
 TRIM_BITS = 6
 TRIM_RUN_BITS = 36
-DSK_CODES = (0, 127, 64, 32, 96, 16)
+# Codes 0 to 64 span more than one UI at every corner, which is all the eye
+# centre needs. Higher codes lose a continuous clock at ss_105c.
+DSK_CODES = (0, 64, 32, 16, 48, 8)
 REPLICA_RUN_BITS = 64
 REPLICA_WINDOW = (28, 60)
 EYE_RUN_BITS = 56
@@ -393,13 +395,13 @@ def crossing_phase(t, v_diff, window, t0):
 
 def pick_dsk(delays, target):
     """Code whose interpolated clock delay lands nearest the target phase, modulo one UI,
-    away from the ends of the range."""
+    among the measured codes and away from the shortest delay."""
     codes = sorted(delays)
     known = np.array([delays[code] for code in codes])
     if np.any(np.diff(known) <= 0):
         raise LaneError(f"clock delay is not monotonic over codes {codes}")
     best = None
-    for code in range(4, 124):
+    for code in range(codes[0] + 4, codes[-1] + 1):
         delay = float(np.interp(code, codes, known))
         miss = (delay - target + UI / 2) % UI - UI / 2
         if best is None or abs(miss) < best[0]:

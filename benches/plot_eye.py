@@ -39,7 +39,7 @@ def main(argv=None):
                                 (args.start, args.stop))
     offsets, traces = fold(t, v_diff, edges, lane.UI)
 
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=72)
     for trace in traces:
         axis.plot(offsets / lane.UI, 1e3 * trace, color="tab:blue", linewidth=0.4, alpha=0.35)
     axis.axvline(0, color="black", linewidth=0.8)

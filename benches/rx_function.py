@@ -54,7 +54,7 @@ def align(received, sent, lead=64):
     """Shift s with received[j] == sent[j + s], found over the first lead bits that overlap.
 
     Returns the shift and the errors and bits compared over the whole overlap.
-    Raises when no shift explains the lead bits to within one error, so a dead
+    Raises when no shift explains the first bits to within one error, so a dead
     receiver can never report a small error count."""
     received = list(received)
     sent = list(sent)

@@ -19,17 +19,17 @@ First review
      - The slow-corner eye budget used 0.70 V, took ISI off once and used sine-wave crosstalk. At ss (0.665 V) with 20 % ISI, 83 mV of echo at the 12 dB rejection floor and 47 mV of crosstalk, the eye is 11 to 39 mV, below the 60 mV row.
      - serious
      - Source peaking in the hybrid pair (ISI at most 10 % at ss_105c), replica designed for 18 dB, budget redone at 0.665 V (99 mV).
-     - The lane's eye at tt_25c (eye_height_mv, eye_width_ui, printed by the lane bench); lane.eye_height_mv at ss_105c and ss_m20c in every sign-off run (pending until met); the model's voltage margin (not built yet).
+     - The lane's eye at tt_25c: 145 mV and 0.77 UI at the slicer input with 16.8 dB of rejection (benches/lane.py, build/runs/lane/tt_25c). lane.eye_height_mv at ss_105c and ss_m20c in every sign-off run (see signoff/pending for what is unmet). The model's voltage margin is not built yet. Note that the hybrid pair's gain came out at 1.0 to 1.6, not 1.7, so the far signal at the slicer is smaller than this budget assumes.
    * - 2
      - With the pad at VDD the hybrid node is at VDD and the input device carrying a far 1 leaves saturation when I·R_L is 0.2 V, so a far 1 is compressed only when the own bit is 1.
      - serious
      - I·R_L about 0.1 V, V_GS held at 0.25 to 0.27 V by a bias from a replica input device, and a block bench at 0.33 and 0.735 V of input common mode.
-     - Hybrid block bench (``make hybrid``) at both common-mode ends at all four corners, figures in the datasheet; model_eye_agreement (not built yet).
+     - Hybrid block bench (``make hybrid``, build/runs/hybrid/bench) at 0.33 V and at the top common mode (0.735 V, clipped to vdd where the node can't reach it) at all four corners: gain 1.03 to 1.60, CMRR 38 to 61 dB, tails keep 82 to 102 mV at 0.33 V. model_eye_agreement is not built yet.
    * - 3
      - The deskew range of 31 steps (46 ps at ff) was shorter than one UI, so the eye-centre search clipped a passing run and landed 7 to 13 ps off centre.
      - serious
      - A longer line of switched MOS-gate unit loads covering more than one UI at every corner, each step at most 4 ps; the code goes to the middle of a whole passing run, never to a run that touches an end.
-     - Deskew bench (``deskew``) at all four corners in every sign-off run; a logic bench case with the eye at an end of the range (the logic is not built yet).
+     - Deskew bench (``deskew``) at all four corners in every sign-off run. Following the first clock edge it gave 176 ps (ff_m20c) to 208 ps (ss_105c), more than one UI everywhere, but the lane then showed that at ss_105c the line loses a running clock at high codes (doc/notes/deskew-running-clock.md). The bench now follows the seventh edge, and the rows stand open on the pending list where the running clock dies. A logic bench case with the eye at an end of the range waits for the logic.
    * - 4
      - The replica search saw one fixed, unknown phase of the own UI, so strength and slew errors add in both correlations; strength settles wrong (11.3 dB at a 6 ps slew error), and a wrong echo lag gives random signs that pass.
      - serious
@@ -64,7 +64,7 @@ First review
      - With ideal unit capacitors the deskew step spreads by 2.5 times over corners, close to what the step and range rows allow together.
      - minor
      - MOS-gate unit loads, both extreme corners run first.
-     - Deskew bench at all four corners.
+     - Deskew bench at all four corners: the largest step is 1.70 to 1.85 ps where the running clock gets through (tt_25c, ss_m20c, ff_m20c), and 2.76 ps at ss_105c over the codes where it does.
    * - 11
      - The voltage budget used the high-frequency own swing where the DC share at 0.665 V is 388 mV, overstating the eye by about 16 mV.
      - minor
@@ -87,7 +87,7 @@ Second reading
      - Nothing checked the data that the slice transmits. A swapped 4:2 input or a missed 8:4 setup sends wrong bits, the replica (fed from the same 2:1 output) cancels them, and every row still passes.
      - serious
      - The bit order is stated (txd[0] leaves first, rxd[0] is the earliest received bit). The lane recovers the slice's own bits at the far bump while the far end is silent, compares them with txd and adds the mismatches to lane.errors.
-     - The lane bench at every corner (own_errors and own_bits are printed beside errors and bits).
+     - The lane bench at every corner: own_errors and own_bits are printed beside errors and bits, and own_errors is added to lane.errors. At tt_25c 256 own bits were compared with 0 errors (benches/lane.py, build/runs/lane/tt_25c).
    * - S2
      - At ff_m20c a 63-step line spans 91 ps. With a 50 ps passing run and a 33 ps gap both touching ends, only the gap can be used, and half a UI from its middle is a number of codes the logic can't know, so the clock lands 12 ps off centre.
      - serious

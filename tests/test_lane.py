@@ -91,7 +91,7 @@ def test_pick_dsk_lands_near_the_target():
     delay = np.interp(code, [0, 64, 127], [100e-12, 228e-12, 354e-12])
     assert abs((delay - 50e-12 + UI / 2) % UI - UI / 2) == pytest.approx(miss)
     assert miss < 2.5e-12
-    assert 4 <= code <= 123
+    assert 4 <= code <= 127
 
 
 def test_pick_dsk_refuses_a_falling_delay():
@@ -147,3 +147,9 @@ def test_environment_without_signoff_needs_netlists(monkeypatch, tmp_path):
 
     with pytest.raises(lane.LaneError):
         lane.environment(Args())
+
+
+def test_pick_dsk_stays_inside_the_measured_codes():
+    delays = {0: 100e-12, 32: 150e-12, 64: 200e-12}
+    code, _ = lane.pick_dsk(delays, target=100e-12 + 0.9 * lane.UI)
+    assert 4 <= code <= 64

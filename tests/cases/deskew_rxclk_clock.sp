@@ -1,0 +1,22 @@
+* rxclk stand-in that passes the clock to ck0 after 123.4 ps at 40 % duty
+
+* ck0 rises with the pad's copy at 123.4 ps and falls with the one at 190.068 ps,
+* 40 % of the 166.67 ps period later. dsk0 adds 2.5 ps and dsk6 adds 10 ps to
+* both. ck180 is the complement of ck0, 3 ps late, and the load draws 1 mA.
+.subckt rxclk ckf_pad dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 ck0 ck180 vdd vss
+X0 ckf_pad line0 vss dsk_stub_copy delay=12p
+X1 ckf_pad line1 vss dsk_stub_copy delay=24p
+X2 ckf_pad line2 vss dsk_stub_copy delay=36p
+X3 ckf_pad line3 vss dsk_stub_copy delay=48p
+X4 ckf_pad line4 vss dsk_stub_copy delay=60p
+X5 ckf_pad line5 vss dsk_stub_copy delay=72p
+X6 ckf_pad line6 vss dsk_stub_copy delay=84p
+X7 ckf_pad line7 vss dsk_stub_copy delay=96p
+X8 ckf_pad line8 vss dsk_stub_copy delay=108p
+Xrise ckf_pad rise dsk0 dsk6 vdd vss dsk_stub_select delay=123.4p low_extra=2.5p high_extra=10p
+Xfall ckf_pad fall dsk0 dsk6 vdd vss dsk_stub_select delay=190.068p low_extra=2.5p high_extra=10p
+B0 ck0 vss V = min(v(rise, vss), v(vdd, vss) - v(fall, vss))
+X180 ck0 late0 vss dsk_stub_copy delay=3p
+B180 ck180 vss V = v(vdd, vss) - v(late0, vss)
+Iload vdd vss 1m
+.ends
