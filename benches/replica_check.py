@@ -15,7 +15,8 @@ import prbs  # noqa: E402
 
 ROOT = corner.ROOT
 CELLS = ["hyb_div", "hyb_amp", "hyb_bias", "pad_esd", "pre_drv", "sst_leg",
-         "rep_leg", "rep_slew", "rep_load", "mid_ref"]
+         "rep_leg", "rep_leg2", "rep_leg4", "rep_leg8", "rep_leg16", "rep_leg36",
+         "rep_slew", "rep_load", "mid_ref"]
 LEVELS = ["hybrid.sp", "replica.sp", "driver.sp", "channel.sp", "bench_drivers.sp"]
 UI = measure.UI
 EDGE = 15e-12

@@ -8,7 +8,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import corner  # noqa: E402
 
 ROOT = corner.ROOT
-CELLS = ["rep_leg", "rep_slew", "rep_load", "mid_ref", "hyb_div"]
+CELLS = ["rep_leg", "rep_leg2", "rep_leg4", "rep_leg8", "rep_leg16", "rep_leg36",
+         "rep_slew", "rep_load", "mid_ref", "hyb_div"]
 
 
 def deck(corner_name, strength, enable):

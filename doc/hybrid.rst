@@ -6,7 +6,7 @@ The replica driver copies the own signal at one eighth of the main driver's stre
 Replica driver
 --------------
 
-The replica is 67 units of 26.8 kΩ in parallel, which is 400 Ω. The units are grouped into binary-weighted legs: rep_leg is one unit, and rep_leg2 to rep_leg36 are 2 to 36 units with the fins multiplied and the resistors divided by the weight (generated from rep_leg by xschem/rep_leg_weights.py). Each unit is two half legs of 50 kΩ plus 3.9 kΩ (down) or 7.4 kΩ (up) of device resistance. A selected unit lets both halves follow the data. A held unit drives one half high and the other low through hold devices of the same on-resistance, so it sits at VDD/2 behind the same 26.8 kΩ and every unit splits exactly. The source therefore stays at 400 Ω and the centre level stays put at every code. 36 units follow the data whenever rep_en is high, and rep_str[4:0] adds 1, 2, 4, 8 and 16 more. With rep_en low every unit is held.
+The replica is 67 units of 26.8 kΩ in parallel, which is 400 Ω. The units are grouped into binary-weighted legs: rep_leg is one unit, and rep_leg2 to rep_leg36 are 2 to 36 units with the fins multiplied and the resistors divided by the weight (generated from rep_leg by xschem/rep_leg_weights.py). The replica levels and the replica check below were run on 67 separate unit legs, before the grouping, and have not been run again since; the grouped legs give the same swing within 1.4 mV with rising edges about 10 ps later (doc/notes/lane-subcircuit-multiplier.md). Each unit is two half legs of 50 kΩ plus 3.9 kΩ (down) or 7.4 kΩ (up) of device resistance. A selected unit lets both halves follow the data. A held unit drives one half high and the other low through hold devices of the same on-resistance, so it sits at VDD/2 behind the same 26.8 kΩ and every unit splits exactly. The source therefore stays at 400 Ω and the centre level stays put at every code. 36 units follow the data whenever rep_en is high, and rep_str[4:0] adds 1, 2, 4, 8 and 16 more. With rep_en low every unit is held.
 
 The pre-driver rep_slew is three inverters, the last with two switched segments of weight 1 and 2 (rep_slew[1:0]). Code 0 leaves the base stage alone, which is the slowest edge and the latest transition. From dq to the replica node the delay is about 55 ps rising and 51 ps falling at tt, which follows the main driver, whose pad also falls a few ps earlier than it rises.
 
