@@ -58,47 +58,77 @@ The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) bui
 
 Before that transient the script searches the codes on short transistor decks at the same corner, standing in for the training logic: a successive approximation of each slicer's trim with both ends silent, the replica strength by superposition of two runs and the slew code by four, and the deskew code from the far data's zero crossings at the slicer input and the slicer clock's delay at six codes.
 
-.. list-table:: Lane at tt_25c, schematic (benches/lane.py --corner tt_25c, build/runs/lane/tt_25c)
+.. list-table:: Lane at the four corners, schematic (``lane`` bench in the CI run of ``signoff run signoff/niaplex.toml``)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
      - Limit
    * - far-end PRBS-7 bits compared
      - 280
+     - 280
+     - 280
+     - 288
      - at least 254
-   * - far-end bit errors
+   * - far-end and own bit errors
      - 0
      - 0
-   * - own bits compared at the far bump (far end silent)
+     - 0
+     - 0
+     - 0
+   * - own bits compared at the far bump
+     - 256
+     - 256
+     - 256
      - 256
      -
-   * - own bit errors
-     - 0
-     - 0 (added to the lane's errors)
-   * - own transitions in the compared span
+   * - own transitions
+     - 145
      - 144
+     - 144
+     - 148
      - at least 64
    * - fewest aggressor transitions
+     - 133
      - 132
+     - 132
+     - 137
      - at least 64
-   * - own-signal rejection
-     - 16.8 dB
-     - at least 12 dB
-   * - eye height at the slicer input
-     - 145 mV
-     - at least 60 mV at the slow corner
-   * - eye width at the slicer input
-     - 0.77 UI
-     - at least 0.45 UI at the slow corner
-   * - energy
-     - 0.28 pJ/b
-     - at most 1.0 pJ/b
-   * - codes found
-     - trim0 −5, trim1 −5, rep_str 17, rep_slew 3, dsk 67
+   * - own-signal rejection (dB)
+     - 16.8
+     - 16.6
+     - 15.8
+     - 17.7
+     - at least 12
+   * - eye height at the slicer input (mV)
+     - 148
+     - 67
+     - 86
+     - 166
+     - at least 60 at the slow corners
+   * - eye width at the slicer input (UI)
+     - 0.73
+     - 0.69
+     - 0.75
+     - 0.83
+     - at least 0.45 at the slow corners
+   * - energy (pJ/b)
+     - 0.28
+     - 0.23
+     - 0.22
+     - 0.34
+     - at most 1.0 at tt_25c
+   * - codes trim0, trim1, rep_str, rep_slew, dsk
+     - −5, −5, 17, 3, 10
+     - −6, −6, 16, 3, 23
+     - −5, −5, 15, 3, 11
+     - −5, −5, 19, 3, 60
      -
 
-The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits (doc/lane_eye_tt.png). The main transient holds 580 simulated bits, and ngspice's devices are silent in a transient, so the figures say nothing about a low error rate.
+The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from an earlier typical run with dsk at 67 (benches/lane.py --corner tt_25c), whose figures were within 4 mV and 0.04 UI of the table. The main transient holds 580 simulated bits, and ngspice's devices are silent in a transient, so the figures say nothing about a low error rate.
 
 .. image:: lane_eye_tt.png
 

@@ -19,7 +19,7 @@ First review
      - The slow-corner eye budget used 0.70 V, took ISI off once and used sine-wave crosstalk. At ss (0.665 V) with 20 % ISI, 83 mV of echo at the 12 dB rejection floor and 47 mV of crosstalk, the eye is 11 to 39 mV, below the 60 mV row.
      - serious
      - Source peaking in the hybrid pair (ISI at most 10 % at ss_105c), replica designed for 18 dB, budget redone at 0.665 V (99 mV).
-     - The lane's eye at tt_25c: 145 mV and 0.77 UI at the slicer input with 16.8 dB of rejection (benches/lane.py, build/runs/lane/tt_25c). lane.eye_height_mv at ss_105c and ss_m20c in every sign-off run (see signoff/pending for what is unmet). The model's voltage margin is not built yet. Note that the hybrid pair's gain came out at 1.0 to 1.6, not 1.7, so the far signal at the slicer is smaller than this budget assumes.
+     - The lane's eye at tt_25c: 148 mV and 0.73 UI at the slicer input with 16.8 dB of rejection (``lane`` bench, CI run of signoff). lane.eye_height_mv at ss_105c and ss_m20c in every sign-off run: 67 mV and 86 mV, both above the 60 mV row, with 0.69 and 0.75 UI of width. The model's voltage margin is not built yet. Note that the hybrid pair's gain came out at 1.0 to 1.6, not 1.7, so the far signal at the slicer is smaller than this budget assumes.
    * - 2
      - With the pad at VDD the hybrid node is at VDD and the input device carrying a far 1 leaves saturation when I·R_L is 0.2 V, so a far 1 is compressed only when the own bit is 1.
      - serious
@@ -44,12 +44,12 @@ First review
      - At the 0.45 UI floor of the eye-width row the jitter, half step, duty-cycle error and noise over the edge slope leave 0.10 to 0.12 UI, below the 0.15 UI timing row.
      - serious
      - The transistor eye is designed to 0.6 UI at the slow corner; the model adds the timing terms with noise and jitter stated.
-     - lane.eye_width_ui at the slow corners in every sign-off run (pending until met); model timing margin (not built yet).
+     - lane.eye_width_ui at the slow corners in every sign-off run: 0.69 UI at ss_105c and 0.75 UI at ss_m20c, above the 0.6 UI design target. The ck0 duty-cycle error (up to 17 ps at ss_105c) eats into that and is open. The model's timing margin is not built yet.
    * - 7
      - The CPU budget left out the lane's own characterisation and training and assumed faults on short benches; the whole run came to about 265 CPU minutes.
      - serious
      - Short block decks for the codes, rejection measured in the lane's own transient from a far-silent prefix, faults only on short benches.
-     - The CI wall time of each landing, recorded in the README.
+     - The CI wall time of each landing, recorded in the README: 1669 s on 8 cores for the first lane, with six lane runs side by side.
    * - 8
      - The offset was trimmed at one replica state and used at another; with strength set by active legs the replica source moved from 215 to 743 ohm and its hybrid node by up to 13 mV after the trim.
      - minor
@@ -87,7 +87,7 @@ Second reading
      - Nothing checked the data that the slice transmits. A swapped 4:2 input or a missed 8:4 setup sends wrong bits, the replica (fed from the same 2:1 output) cancels them, and every row still passes.
      - serious
      - The bit order is stated (txd[0] leaves first, rxd[0] is the earliest received bit). The lane recovers the slice's own bits at the far bump while the far end is silent, compares them with txd and adds the mismatches to lane.errors.
-     - The lane bench at every corner: own_errors and own_bits are printed beside errors and bits, and own_errors is added to lane.errors. At tt_25c 256 own bits were compared with 0 errors (benches/lane.py, build/runs/lane/tt_25c).
+     - The lane bench at every corner: own_errors and own_bits are printed beside errors and bits, and own_errors is added to lane.errors. In the CI run of signoff 256 own bits were compared with 0 errors at each of the four corners.
    * - S2
      - At ff_m20c a 63-step line spans 91 ps. With a 50 ps passing run and a 33 ps gap both touching ends, only the gap can be used, and half a UI from its middle is a number of codes the logic can't know, so the clock lands 12 ps off centre.
      - serious

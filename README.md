@@ -29,18 +29,20 @@ Every figure below is from the schematic (transistors with junction areas and th
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| far-end PRBS-7 bits compared, errors | tt_25c 280, 0; ss_m20c 280, 0; ff_m20c 288, 0; ss_105c LANE_SS105 | at least 254, none | schematic | lane bench |
-| own bits at the far bump (far end silent), errors | 256, 0 at tt_25c, ss_m20c and ff_m20c | none | schematic | lane bench |
-| own and fewest aggressor transitions | 144 and 132 (tt_25c) | at least 64 each | schematic | lane bench |
-| own-signal rejection | 16.8 dB (tt_25c), 15.8 dB (ss_m20c), 17.7 dB (ff_m20c) | at least 12 dB | schematic | lane bench |
-| eye height at the slicer input | 145 mV (tt_25c), 86 mV (ss_m20c), 180 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane bench |
-| eye width at the slicer input | 0.77 UI (tt_25c), 0.75 UI (ss_m20c), 0.84 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane bench |
+| far-end PRBS-7 bits compared, errors | 280, 0 (tt_25c, ss_105c, ss_m20c); 288, 0 (ff_m20c) | at least 254, none | schematic | lane bench |
+| own bits at the far bump (far end silent), errors | 256, 0 at every corner | none | schematic | lane bench |
+| own and fewest aggressor transitions | 144 to 148 and 132 to 137 | at least 64 each | schematic | lane bench |
+| own-signal rejection | 16.8 dB (tt_25c), 16.6 dB (ss_105c), 15.8 dB (ss_m20c), 17.7 dB (ff_m20c) | at least 12 dB | schematic | lane bench |
+| eye height at the slicer input | 148 mV (tt_25c), 67 mV (ss_105c), 86 mV (ss_m20c), 166 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane bench |
+| eye width at the slicer input | 0.73 UI (tt_25c), 0.69 UI (ss_105c), 0.75 UI (ss_m20c), 0.83 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane bench |
 | energy | 0.28 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane bench |
 | channel loss, pad capacitance, NEXT, FEXT at 6 GHz | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel bench, tt_25c |
 | deskew step, range, monotonic | 1.70 to 1.85 ps, 177 to 181 ps, yes (tt_25c, ss_m20c, ff_m20c); ss_105c loses the running clock above code 91 (2.76 ps and 151 ps over codes 0 to 91) | at most 4 ps, at least 45 ps, yes | schematic | deskew bench, all four corners |
 | hybrid pair gain, bandwidth, CMRR | 1.03 to 1.60, 32 to 53 GHz, 38 to 61 dB | (plan: gain 2, at least 8 GHz) | schematic | `make hybrid`, all four corners |
 
-The lane figures come from the `lane` bench (benches/lane.py) in `signoff run signoff/niaplex.toml`, logs in build/signoff/niaplex/spec/lane/CORNER/command.log; the typical corner gave the same figures from `python3 benches/lane.py --corner tt_25c`. CORNER_NOTE
+The lane and deskew figures come from the `lane` and `deskew` benches in the CI run of `signoff run signoff/niaplex.toml` on a clean clone (logs in build/signoff/niaplex/spec/BENCH/CORNER). It ended SIGNOFF OPEN with 14 of 32 items passed and every failing item on signoff/pending.
+
+The lane runs from a power-up state: the operating point of the whole slice does not converge, so the transient starts with the supply on and the dividers set by .ic. Its trim, replica and deskew codes come from a search in the lane script on short transistor decks at the same corner, because the training logic is not built yet. With every wire load doubled (the stretch row) the lane at ss_105c and ss_m20c loses the slicer clock in the deskew line and prints no figures.
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in these figures.
 
@@ -55,7 +57,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make hybrid` | the hybrid block bench at all four corners |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI_TIME
+CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 1669 s of wall time for this landing, 27 minutes of it in `signoff run`, which runs the lane six times (four corners and the two doubled-wire runs) side by side.
 
 ## Layout of the repository
 
