@@ -128,7 +128,7 @@ Before that transient the script searches the codes on short transistor decks at
      - −5, −5, 19, 3, 60
      -
 
-The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from an earlier typical run with dsk at 67 (benches/lane.py --corner tt_25c), whose figures were within 4 mV and 0.04 UI of the table. The main transient holds 580 simulated bits, and ngspice's devices are silent in a transient, so the figures say nothing about a low error rate.
+The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits. The far bit that each clock edge decides is found once, as the offset within ±6 bits whose labels agree best with the sign of the slicer input; the lane prints that agreement (eye_label_agreement, 1 at every corner). The slice's own bits are read at the far bump by an ideal testbench receiver, which slices at vdd/2 at the phase within ±½ UI that leaves the most margin, and are compared with txd in their stated order only. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the same CI run. The main transient holds 580 simulated bits, and ngspice's devices are silent in a transient, so the figures say nothing about a low error rate.
 
 .. image:: lane_eye_tt.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed before any design work, and a second reading of the plan against the specification found four more cases. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
+Before any design work, reviewers who had no part in the plan worked concrete cases through it, and a second reading of the plan against the specification, with no simulation, found four more cases. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
 
 First review
 ------------

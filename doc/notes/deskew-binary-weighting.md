@@ -23,4 +23,4 @@ We chose binary weighting over a thermometer decoder because the line needs no d
 
 These come from `benches/deskew.sp` run through `benches/corner.py` with the leaf netlists and `spice/rxclk.sp`, in build/runs/deskew/CORNER. The range exceeds one UI plus the widest passing run (142 ps) at ff_m20c. The MOS-gate loads keep the step spread over corners to 1.2 times, because their capacitance rises at ff where the inverters are fast.
 
-These figures follow the first clock edge. With the bench now following the seventh edge, ss_105c loses the running clock above code 91 (doc/notes/deskew-running-clock.md).
+These figures, and the plot doc/deskew.png (benches/deskew_plot.py over build/runs/deskew/CORNER), follow the first clock edge. With the bench now following the seventh edge, ss_105c loses the running clock above code 91 (doc/notes/deskew-running-clock.md).
