@@ -37,4 +37,4 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
 clean:
 	rm -rf build
 
--include benches/*.mk
+-include benches/*.mk tb/*.mk

@@ -1,5 +1,6 @@
 """Plot deskew delay against code at the four corners from the code sweep logs."""
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -15,11 +16,20 @@ CORNERS = ["ff_m20c", "tt_25c", "ss_m20c", "ss_105c"]
 
 def read_sweep(log_path):
     """Return the delays of codes 0 to 127 from one run.log of benches/deskew.sp."""
+    text = pathlib.Path(log_path).read_text()
+    if "an edge was not found" in text:
+        raise ValueError(f"{log_path}: the sweep found no edge at some code and printed no figures")
     delays = {}
-    for line in pathlib.Path(log_path).read_text().splitlines():
-        match = re.fullmatch(r"code (\d+) delay_ps (\S+)", line.strip())
-        if match:
-            delays[int(match.group(1))] = float(match.group(2))
+    for line in text.splitlines():
+        match = re.fullmatch(r"code (\d+) delay_ps (\S+)( phase_ps \S+)?", line.strip())
+        if not match:
+            continue
+        code, delay = int(match.group(1)), float(match.group(2))
+        if code in delays:
+            raise ValueError(f"{log_path}: code {code} is given twice")
+        if not math.isfinite(delay):
+            raise ValueError(f"{log_path}: code {code} has no delay ({match.group(2)})")
+        delays[code] = delay
     if sorted(delays) != list(range(128)):
         raise ValueError(f"{log_path}: expected codes 0 to 127, found {len(delays)}")
     return [delays[code] for code in range(128)]

@@ -1,24 +1,27 @@
 #!/usr/bin/env python3
-"""Lane bench: the whole slice on transistors through pads and channel, far end and neighbours."""
+"""Lane bench: block decks, link model and training on the model, then the whole slice on transistors."""
 import argparse
 import math
 import os
 import pathlib
+import resource
 import sys
+import time
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 
 import corner  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import prbs  # noqa: E402
 import tx_stimulus  # noqa: E402
 
 UI = 1.0 / 12e9
-BIT_RATE = 12e9
 EDGE = 15e-12
 
 # SPICE levels above the leaves, in include order
@@ -26,15 +29,25 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replic
           "spice/hybrid.sp", "spice/rxclk.sp", "spice/rx.sp", "spice/niaplex_slice.sp",
           "spice/channel.sp", "spice/fwd_line.sp", "spice/bench_drivers.sp"]
 
-# main transient, in far-end bits: settling, replica static, replica on, then far PRBS-7
-SETTLE_BITS = 24
-STATIC_BITS = 64
-REPLICA_BITS = 192
-FAR_BITS = 300
+CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
+
+# supply ramp, then far-end bit boundaries at the far driver from T0
+RAMP = 50e-12
+T0 = 100e-12
+
+# main transient, in far-end bits from T0: own data reaches the pad at bit 16,
+# the replica is static until REPLICA_ON_BIT and the far end silent until FAR_FROM_BIT
+CLOCK_START_BIT = 1
+REPLICA_ON_BIT = 80
+FAR_FROM_BIT = 144
+FAR_BITS = 296
+STATIC_WINDOW = (24, 80)
+ON_WINDOW = (96, 144)
 ALIGN_BITS = 48
 
-# first far-end bit boundary at the far driver
-T0 = 100e-12
+# ck_tx6 is low through the supply ramp and starts 100 ps after it
+TX_CLOCK = tx_stimulus.ClockSource(start=150e-12)
+
 # far driver to near pad, and slicer to first rxd capture, with margin
 CHANNEL_DELAY = 16e-12
 RX_PIPELINE = 1.5e-9
@@ -43,21 +56,15 @@ OWN_SEED = 0x1A5
 FAR_SEED = 0x55
 NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
 
+MISMATCH_SEED = "lane"
 
-# a positive trim code raises the slicer's trip point, so it pushes decisions towards 0
-TRIM_SIGN = -1
-
-RX_DIVIDERS = ("xdiv3", "xdiv1g5", "xdiv750")
+# ck_tx6 edge to ck_tx1g5 rising: 90 to 180 ps at the corners, and the next
+# ck_tx6 edge comes 167 ps later
+TX_INSERTION_WINDOW = (50e-12, 215e-12)
 
 
 class LaneError(RuntimeError):
     pass
-
-
-def rx_start_state(prefix="xslice.xrx"):
-    """.ic for the receive dividers, which have no reset."""
-    nodes = " ".join(f"v({prefix}.{divider}.st)=0" for divider in RX_DIVIDERS)
-    return [f".ic {nodes}"]
 
 
 # environment of the run
@@ -70,15 +77,21 @@ def environment(args):
     if header and netlist and folder:
         vdd = float(os.environ["SIGNOFF_VDD"])
         name = os.environ.get("SIGNOFF_CORNER", "signoff")
+        wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
         return dict(header=pathlib.Path(header).read_text(), netlist=f".include {netlist}\n",
-                    folder=pathlib.Path(folder), vdd=vdd, corner=name)
+                    netlist_files=[pathlib.Path(netlist)], folder=pathlib.Path(folder), vdd=vdd,
+                    corner=name, wire_scale=wire_scale, signoff=True)
     name = args.corner
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise LaneError("no leaf netlists in build/xschem: run make netlist")
     vdd = corner.corners()[name]["vdd"]
-    return dict(header=corner.header(name), netlist="".join(f".include {cell}\n" for cell in cells),
-                folder=ROOT / "build" / "runs" / "lane" / name, vdd=vdd, corner=name)
+    wire_scale = args.wire_scale
+    tag = name if wire_scale is None else f"{name}_wire{wire_scale:g}"
+    folder = pathlib.Path(args.out) if args.out else ROOT / "build" / "runs" / "lane" / tag
+    return dict(header=corner.header(name, wire_scale), netlist="".join(f".include {cell}\n" for cell in cells),
+                netlist_files=cells, folder=folder, vdd=vdd, corner=name,
+                wire_scale=1.0 if wire_scale is None else wire_scale, signoff=False)
 
 
 def levels_text():
@@ -112,33 +125,58 @@ def nrz_points(levels_by_bit, t0, ui=UI, edge=EDGE, start=None):
     return points
 
 
-def clock_points(vdd, t0, total_bits, edge=EDGE):
-    """Forwarded 6 GHz clock, rising at even bit boundaries and falling at odd ones."""
-    levels = [vdd * ((index + 1) % 2) for index in range(total_bits)]
-    return nrz_points(levels, t0, edge=edge, start=0.0)
+def ramped(points, ramp=RAMP):
+    """The same wave, rising from 0 V with the supply over the ramp."""
+    if len(points) > 1 and points[1][0] <= ramp:
+        raise LaneError(f"a stimulus edge at {points[1][0]:g} s falls inside the supply ramp")
+    return [(0.0, 0.0), (ramp, points[0][1])] + list(points[1:])
+
+
+def clock_points(vdd, t0, total_bits, start_bit=CLOCK_START_BIT, edge=EDGE):
+    """Forwarded 6 GHz clock, high in even bits, idle at mid-rail before start_bit."""
+    levels = [vdd / 2 if index < start_bit else vdd * ((index + 1) % 2) for index in range(total_bits)]
+    return nrz_points(levels, t0, edge=edge)
 
 
 def code_bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
+def level_source(name, node, level, ramp=RAMP):
+    """A logic level that comes up with the supply."""
+    if level == 0:
+        return f"{name} {node} 0 0"
+    return f"{name} {node} 0 pwl(0 0 {ramp:.5e} {level:.5f})"
+
+
 def control_sources(vdd, codes, rep_en_at):
     lines = []
     for index, bit in enumerate(code_bits(codes["rep_str"], 5)):
-        lines.append(f"Vrep_str{index} rep_str{index} 0 {vdd * bit}")
+        lines.append(level_source(f"Vrep_str{index}", f"rep_str{index}", vdd * bit))
     for index, bit in enumerate(code_bits(codes["rep_slew"], 2)):
-        lines.append(f"Vrep_slew{index} rep_slew{index} 0 {vdd * bit}")
+        lines.append(level_source(f"Vrep_slew{index}", f"rep_slew{index}", vdd * bit))
     for slicer in (0, 1):
         for index, bit in enumerate(code_bits(codes[f"trim{slicer}"] & 0x3F, 6)):
-            lines.append(f"Vtrim{slicer}_{index} trim{slicer}_{index} 0 {vdd * bit}")
+            lines.append(level_source(f"Vtrim{slicer}_{index}", f"trim{slicer}_{index}", vdd * bit))
     for index, bit in enumerate(code_bits(codes["dsk"], 7)):
-        lines.append(f"Vdsk{index} dsk{index} 0 {vdd * bit}")
+        lines.append(level_source(f"Vdsk{index}", f"dsk{index}", vdd * bit))
     if rep_en_at is None:
         lines.append("Vrep_en rep_en 0 0")
-    elif rep_en_at <= 0:
-        lines.append(f"Vrep_en rep_en 0 {vdd}")
     else:
+        if rep_en_at <= RAMP:
+            raise LaneError("the replica must come on after the supply ramp")
         lines.append(f"Vrep_en rep_en 0 pwl(0 0 {rep_en_at:.5e} 0 {rep_en_at + 20e-12:.5e} {vdd})")
+    return lines
+
+
+def transmit_lines(bits, vdd, clock=TX_CLOCK):
+    """ck_tx6 and txd as the logic drives them, txd coming up with the supply."""
+    lines = tx_stimulus.clock_lines(clock, vdd)
+    words = tx_stimulus.words_of(bits)
+    for bit in range(tx_stimulus.WORD_BITS):
+        points = ramped(tx_stimulus.txd_points(words, bit, vdd, clock))
+        lines.append(f"Vsrc_txd{bit} txd{bit}_src 0 {pwl_points(points)}")
+        lines.append(f"Rsrc_txd{bit} txd{bit}_src txd{bit} {tx_stimulus.DATA_IMPEDANCE}")
     return lines
 
 
@@ -152,42 +190,41 @@ def slice_instance():
 
 SAVED = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxd4)", "v(rxd5)", "v(rxd6)", "v(rxd7)",
          "v(ck_rx1g5)", "v(xslice.rxp)", "v(xslice.rxn)", "v(xslice.ck0)", "v(xslice.ck180)",
-         "v(far_pad)", "v(pad)", "i(vdd_slice)"]
+         "v(far_pad)", "v(pad)", "v(xslice.dq)", "v(ck_tx1g5)", "i(vdd_slice)"]
 
 
-def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane"):
+def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=()):
     vdd = env["vdd"]
     lines = [title, env["header"], env["netlist"], levels_text()]
-    lines.append(f"Vdd_slice vdd_slice 0 {vdd}")
-    lines.append(f"Vdd_bench vdd_bench 0 {vdd}")
+
+    # supplies
+    lines.append(f"Vdd_slice vdd_slice 0 pwl(0 0 {RAMP:.5e} {vdd})")
+    lines.append(f"Vdd_bench vdd_bench 0 pwl(0 0 {RAMP:.5e} {vdd})")
     lines.append(slice_instance())
 
     # channel: victim 2, neighbours 1 and 3
     lines.append("Xchan n1_a pad n3_a n1_b far_pad n3_b channel3")
-    lines.append(f"Vfar far_in 0 {pwl_points(nrz_points(plan['far']['levels'], plan['t0']))}")
+    lines.append(f"Vfar far_in 0 {pwl_points(ramped(nrz_points(plan['far']['levels'], plan['t0'])))}")
     lines.append("Xfar far_in far_pad vdd_bench 0 far_end")
     for name, node_in, node_pad in (("n1a", "n1a_in", "n1_a"), ("n1b", "n1b_in", "n1_b"),
                                     ("n3a", "n3a_in", "n3_a"), ("n3b", "n3b_in", "n3_b")):
         levels = plan["neighbours"][name]["levels"]
-        lines.append(f"V{name} {node_in} 0 {pwl_points(nrz_points(levels, plan['t0']))}")
+        lines.append(f"V{name} {node_in} 0 {pwl_points(ramped(nrz_points(levels, plan['t0'])))}")
         lines.append(f"X{name} {node_in} {node_pad} vdd_bench 0 far_end")
 
     # forwarded clock, edge-aligned with the far data
-    lines.append(f"Vckf ckf_in 0 {pwl_points(clock_points(vdd, plan['t0'], plan['total_bits']))}")
+    clock = ramped(clock_points(vdd, plan["t0"], plan["total_bits"]))
+    lines.append(f"Vckf ckf_in 0 {pwl_points(clock)}")
     lines.append("Xckf_drv ckf_in ckf_far bench_driver")
     lines.append("Xckf_pad ckf_far vdd_bench 0 pad_esd")
     lines.append("Xckf_line ckf_far ckf_pad chan_line")
 
     # own transmit clock and txd as the logic drives them
-    lines.extend(plan["tx"]["lines"])
+    lines.extend(plan["tx_lines"])
 
     # control pins
-    lines.append(f"Vtx_idle tx_idle 0 {vdd * plan.get('tx_idle', 0)}")
+    lines.append(level_source("Vtx_idle", "tx_idle", vdd * plan.get("tx_idle", 0)))
     lines.extend(control_sources(vdd, codes, plan.get("rep_en_at")))
-
-    # start state of the dividers, which have no reset
-    lines.extend(plan["tx"]["ic"])
-    lines.extend(plan.get("rx_ic", []))
 
     save = " ".join(saved)
     lines.append(f".save {save}")
@@ -195,8 +232,14 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane"):
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
-    # the operating point of the whole slice does not converge (the deskew line sits
-    # at its trip point), so the run starts from the .ic state with the supply on
+    lines.extend(mismatch.alter_lines(shifts))
+    # Every node starts at 0 V and the supplies ramp in 50 ps with the clocks
+    # still, as the slice powers up on the die. An operating point has no
+    # answer here: a divider's state node floats while its clock is low, and
+    # the deskew line sits at its trip point. After the ramp each transmit
+    # divider's state node floats near 0.27 V, but its precharged node x sits
+    # above 0.96 vdd at every corner, so the first ck_tx6 edge reads the state
+    # as low and ck_tx1g5 rises on that edge, as the transmit stimulus assumes.
     lines.append(f"tran 1p {tstop:.4e} 0 2p uic")
     lines.append("wrdata lane.dat " + save)
     lines.append(".endc")
@@ -204,25 +247,22 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane"):
     return "\n".join(lines) + "\n"
 
 
-def make_plan(vdd, far_active_from, total_bits, rep_en_at, tx_idle=0, far_bits=None):
-    """Bench stimulus: far end, neighbours, forwarded clock and own data for one transient."""
-    t0 = T0
-    far_count = total_bits - far_active_from
-    if far_count <= 0:
-        bits = []
-    else:
-        bits = prbs.prbs7(far_count, seed=FAR_SEED) if far_bits is None else far_bits[:far_count]
-    far_levels = [vdd / 2] * far_active_from + [vdd * bit for bit in bits]
+def make_plan(vdd, far_from=FAR_FROM_BIT, far_bits=FAR_BITS, rep_on=REPLICA_ON_BIT, tx_idle=0):
+    """Bench stimulus of one transient: far end, neighbours, forwarded clock and own data."""
+    total_bits = far_from + far_bits
+    bits = prbs.prbs7(far_bits, seed=FAR_SEED)
+    far_levels = [vdd / 2] * far_from + [vdd * bit for bit in bits]
     neighbours = {}
     for name, seed in NEIGHBOUR_SEEDS.items():
-        nb_bits = prbs.prbs15(far_count, seed=seed) if far_count > 0 else []
-        neighbours[name] = dict(bits=nb_bits, levels=[vdd / 2] * far_active_from + [vdd * b for b in nb_bits])
+        nb_bits = prbs.prbs15(far_bits, seed=seed)
+        neighbours[name] = dict(bits=nb_bits, levels=[vdd / 2] * far_from + [vdd * b for b in nb_bits])
     own_count = 8 * math.ceil((total_bits + 24) / 8)
     own_bits = prbs.prbs9(own_count, seed=OWN_SEED)
-    tx = tx_stimulus.stimulus(own_bits, vdd, prefix="xslice.xtx")
-    return dict(t0=t0, total_bits=total_bits, far=dict(bits=bits, levels=far_levels, active_from=far_active_from),
-                neighbours=neighbours, own_bits=own_bits, tx=tx, rep_en_at=rep_en_at, tx_idle=tx_idle,
-                rx_ic=rx_start_state())
+    clock = TX_CLOCK
+    return dict(t0=T0, total_bits=total_bits, far=dict(bits=bits, levels=far_levels, active_from=far_from),
+                neighbours=neighbours, own_bits=own_bits, tx_lines=transmit_lines(own_bits, vdd, clock),
+                tx_clock=clock, first_own_centre=tx_stimulus.first_bit_time(clock),
+                rep_en_at=None if rep_on is None else T0 + rep_on * UI, tx_idle=tx_idle)
 
 
 def bit_time(plan, index):
@@ -230,17 +270,40 @@ def bit_time(plan, index):
     return plan["t0"] + index * UI
 
 
-def run(env, plan, codes, name, saved=SAVED):
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(env, plan, codes, name, saved=SAVED, shifts=()):
     folder = env["folder"] / name
     tstop = bit_time(plan, plan["total_bits"])
-    text = build_deck(env, plan, codes, tstop, saved=saved, title=f"niaplex lane {name}")
-    corner.run(text, folder, timeout=7200)
-    path = folder / "lane.dat"
-    t, waves = measure.read_wrdata(path, saved, layout="single")
-    return t, waves
+    text = build_deck(env, plan, codes, tstop, saved=saved, title=f"niaplex lane {name}", shifts=shifts)
+    cpu, wall = child_cpu(), time.monotonic()
+    log = corner.run(text, folder, timeout=7200)
+    mismatch.check_log(log)
+    timing = dict(cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall, bits=plan["total_bits"])
+    t, waves = measure.read_wrdata(folder / "lane.dat", saved, layout="single")
+    if t[-1] < tstop * 0.999:
+        raise LaneError(f"the transient stopped at {t[-1]:g} s of {tstop:g} s")
+    return t, waves, timing
 
 
 # measurements of the main run
+
+def transmit_clock_delay(t, ck_tx1g5, vdd, clock=TX_CLOCK):
+    """ck_tx6 edge 0 to the first rising edge of ck_tx1g5 once ck_tx6 runs."""
+    rising = measure.edges(t, ck_tx1g5, vdd / 2)
+    rising = rising[rising > clock.start]
+    if rising.size == 0:
+        raise LaneError("ck_tx1g5 never rises once ck_tx6 runs")
+    delay = float(rising[0] - clock.edge_time(0))
+    low, high = TX_INSERTION_WINDOW
+    if not low <= delay <= high:
+        raise LaneError(f"ck_tx1g5 first rises {1e12 * delay:.0f} ps from ck_tx6 edge 0, outside "
+                        f"{1e12 * low:.0f} to {1e12 * high:.0f} ps: the transmit dividers came up in another state")
+    return delay
+
 
 def label_offset(t, v_diff, sample_times, bits, first_guess, span):
     """Far bit index of the first sampling edge: the offset, within span of first_guess,
@@ -260,16 +323,113 @@ def label_offset(t, v_diff, sample_times, bits, first_guess, span):
     return best[1], best[0] / len(sample_times)
 
 
-def sampling_edges(t, ck0, ck180, vdd, window):
-    times = np.concatenate([measure.edges(t, ck0, vdd / 2), measure.edges(t, ck180, vdd / 2)])
-    times.sort()
-    inside = times[(times >= window[0]) & (times <= window[1])]
-    if inside.size < 16:
-        raise LaneError(f"only {inside.size} slicer clock edges in the eye window")
-    gaps = np.diff(inside)
-    if np.any(gaps < 0.5 * UI) or np.any(gaps > 1.5 * UI):
-        raise LaneError("slicer clock edges are not one UI apart")
-    return inside
+def slicer_edges(t, ck0, ck180, vdd, window):
+    """Rising edges of each slicer clock inside window, and both merged in time order
+    with the slicer (0 or 1) that each merged edge belongs to."""
+    own = []
+    for clock in (ck0, ck180):
+        times = measure.edges(t, clock, vdd / 2)
+        own.append(times[(times >= window[0]) & (times <= window[1])])
+    merged = np.concatenate(own)
+    slicer = np.concatenate([np.zeros(own[0].size, dtype=int), np.ones(own[1].size, dtype=int)])
+    order = np.argsort(merged, kind="stable")
+    merged, slicer = merged[order], slicer[order]
+    if merged.size < 16:
+        raise LaneError(f"only {merged.size} slicer clock edges in the eye window")
+    gaps = np.diff(merged)
+    if np.any(gaps < 0.5 * UI) or np.any(gaps > 1.5 * UI) or np.any(slicer[1:] == slicer[:-1]):
+        raise LaneError("the slicer clock edges do not alternate one UI apart")
+    return merged, slicer
+
+
+def trace(t, v):
+    """The slicer input of a simulated run as a function of time."""
+    t, v = measure._trace(t, v)
+    return lambda times: measure.sample(t, v, times)
+
+
+def eye_edges(voltage, sample_times, labels, ui=UI, step_ui=0.05, reach_ui=0.75, tolerance_ui=0.002):
+    """Left and right edges of the eye around the sampling instants, in UI from them.
+
+    voltage(times) gives the slicer input at a flat array of times. At a phase the
+    opening is the lowest one minus the highest zero. Each edge is the first phase,
+    going out from 0, where the eye closes: found in steps of step_ui, then halved
+    down to tolerance_ui and cut at reach_ui. An eye closed at phase 0 gives (0, 0),
+    as measure.eye gives a closed eye no width."""
+    times = np.asarray(sample_times, dtype=float)
+    marks = measure._bits(labels)
+    if times.ndim != 1 or times.size != marks.size:
+        raise ValueError(f"{times.size} sample times against {marks.size} labels")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("sample times hold NaN or infinite values")
+    if not (np.any(marks == 1) and np.any(marks == 0)):
+        raise ValueError("labels must hold both ones and zeros")
+    if not ui > 0 or not 0 < tolerance_ui < step_ui < reach_ui <= 1:
+        raise ValueError("need 0 < tolerance_ui < step_ui < reach_ui <= 1 and a positive ui")
+    ones = marks == 1
+
+    def opening(phase):
+        values = np.asarray(voltage(times + phase * ui), dtype=float)
+        if values.shape != times.shape or not np.all(np.isfinite(values)):
+            raise ValueError("the voltage function gave no finite value for every time")
+        return float(values[ones].min() - values[~ones].max())
+
+    if opening(0.0) <= 0:
+        return 0.0, 0.0
+
+    def edge(direction):
+        inside, value = 0.0, opening(0.0)
+        while True:
+            outside = min(inside + step_ui, reach_ui)
+            closed = opening(direction * outside)
+            if closed <= 0:
+                break
+            if outside >= reach_ui:
+                return direction * reach_ui
+            inside, value = outside, closed
+        while outside - inside > tolerance_ui:
+            middle = (inside + outside) / 2
+            now = opening(direction * middle)
+            if now > 0:
+                inside, value = middle, now
+            else:
+                outside, closed = middle, now
+        return direction * (inside + (outside - inside) * value / (value - closed))
+
+    return edge(-1), edge(1)
+
+
+def sampling_margin_ui(left, right):
+    """Distance from the sampling instant to the nearer edge of its eye, in UI."""
+    left, right = float(left), float(right)
+    if not (math.isfinite(left) and math.isfinite(right)):
+        raise ValueError("eye edges must be finite")
+    if not left <= 0 <= right:
+        raise ValueError(f"eye edges {left:g} and {right:g} UI do not hold the sampling instant")
+    return min(-left, right)
+
+
+def model_error_pct(model, transistors):
+    """|model - transistors| / transistors, in %."""
+    model, transistors = float(model), float(transistors)
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise ValueError("figures must be finite")
+    if transistors <= 0:
+        raise ValueError(f"the transistor figure {transistors:g} is not a positive reference")
+    return 100 * abs(model - transistors) / transistors
+
+
+def pad_phase(t, v_pad, threshold, window, reference):
+    """Mean phase in UI, within [0, 1), of the crossings of threshold in window, against reference."""
+    inside = (t >= window[0]) & (t <= window[1])
+    tt, vv = t[inside], v_pad[inside] - threshold
+    flips = np.nonzero(np.sign(vv[1:]) * np.sign(vv[:-1]) < 0)[0]
+    if flips.size < 8:
+        raise LaneError("fewer than eight crossings to take a phase from")
+    times = tt[flips] - vv[flips] * (tt[flips + 1] - tt[flips]) / (vv[flips + 1] - vv[flips])
+    angles = 2 * np.pi * (times - reference) / UI
+    mean = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
+    return (mean / (2 * np.pi)) % 1.0
 
 
 def figures_of_main_run(env, plan, t, waves):
@@ -277,6 +437,7 @@ def figures_of_main_run(env, plan, t, waves):
     far = plan["far"]
     active_from = far["active_from"]
     end = t[-1]
+    tx_delay = transmit_clock_delay(t, waves["v(ck_tx1g5)"], vdd)
 
     # far-end bits from rxd
     rxd = [waves[f"v(rxd{index})"] for index in range(8)]
@@ -287,7 +448,7 @@ def figures_of_main_run(env, plan, t, waves):
 
     # own bits at the far bump while the far end is silent
     own_bits = plan["own_bits"]
-    first_centre = plan["tx"]["first_bit_time"] + CHANNEL_DELAY
+    first_centre = plan["first_own_centre"] + CHANNEL_DELAY
     silent_end = bit_time(plan, active_from) - UI
     own_count = int((silent_end - first_centre) / UI) // 8 * 8
     own_received, _, _ = tx_stimulus.recover_bits(t, waves["v(far_pad)"], first_centre, own_count, vdd / 2)
@@ -295,250 +456,306 @@ def figures_of_main_run(env, plan, t, waves):
                                orders={"identity": measure.ORDERS["identity"]})
 
     # time span of the compared far bits, at the near pad
-    first_far = far_result.offset + 0
+    first_far = max(far_result.offset, 0)
     compared = far_result.compared
-    window = (bit_time(plan, active_from + max(first_far, 0)) + CHANNEL_DELAY,
-              bit_time(plan, active_from + max(first_far, 0) + compared) + CHANNEL_DELAY)
-    window = (window[0], min(window[1], end - UI))
+    window = (bit_time(plan, active_from + first_far) + CHANNEL_DELAY,
+              min(bit_time(plan, active_from + first_far + compared) + CHANNEL_DELAY, end - UI))
 
     # transitions inside that span
-    own_first = int((window[0] - (plan["tx"]["first_bit_time"] - UI / 2)) / UI)
-    own_last = int((window[1] - (plan["tx"]["first_bit_time"] - UI / 2)) / UI)
+    own_first = int((window[0] - (plan["first_own_centre"] - UI / 2)) / UI)
+    own_last = int((window[1] - (plan["first_own_centre"] - UI / 2)) / UI)
     own_transitions = measure.transitions(own_bits[max(own_first, 0):own_last])
-    k0 = max(first_far, 0)
-    aggressor = measure.fewest(measure.transitions(plan["neighbours"][name]["bits"][k0:k0 + compared])
+    aggressor = measure.fewest(measure.transitions(plan["neighbours"][name]["bits"][first_far:first_far + compared])
                                for name in NEIGHBOUR_SEEDS)
 
-    # rejection from the prefix
+    # rejection from the far-silent prefix
     v_diff = waves["v(xslice.rxp)"] - waves["v(xslice.rxn)"]
-    static = (bit_time(plan, SETTLE_BITS + 8), bit_time(plan, SETTLE_BITS + STATIC_BITS))
-    on = (bit_time(plan, SETTLE_BITS + STATIC_BITS + 16), bit_time(plan, active_from))
+    static = (bit_time(plan, STATIC_WINDOW[0]), bit_time(plan, STATIC_WINDOW[1]))
+    on = (bit_time(plan, ON_WINDOW[0]), bit_time(plan, ON_WINDOW[1]))
     rejection = measure.rejection_db(t, v_diff, static, on)
 
-    # eye at the slicer input over the compared span
+    # own edges at the near pad, as a phase of the far UI grid there
+    own_pad_phase = pad_phase(t, waves["v(pad)"], vdd / 2, static, plan["t0"] + CHANNEL_DELAY)
+
+    # eye at the slicer input over the compared span, labelled by the far bits
     eye_window = (window[0] + 4 * UI, window[1] - 2 * UI)
-    edges = sampling_edges(t, waves["v(xslice.ck0)"], waves["v(xslice.ck180)"], vdd, eye_window)
+    edges, slicer = slicer_edges(t, waves["v(xslice.ck0)"], waves["v(xslice.ck180)"], vdd, eye_window)
     guess = int(round((edges[0] - bit_time(plan, active_from)) / UI)) - 1
     offset, agreement = label_offset(t, v_diff, edges, far["bits"], guess, 6)
-    labels = far["bits"][offset:offset + len(edges)]
+    labels = np.asarray(far["bits"][offset:offset + len(edges)])
     eye = measure.eye(t, v_diff, edges, labels, UI)
+    margins = {}
+    for index, name in enumerate(("ck0", "ck180")):
+        mine = slicer == index
+        margins[name] = sampling_margin_ui(*eye_edges(trace(t, v_diff), edges[mine], labels[mine]))
 
     energy = measure.energy_pj_per_bit(t, waves["i(vdd_slice)"], vdd, window)
 
-    return dict(errors=far_result.errors + own_result.errors, bits=far_result.compared,
-                far_errors=far_result.errors, own_errors=own_result.errors, own_bits=own_result.compared,
-                own_transitions=own_transitions, aggressor_transitions=aggressor,
-                rejection_db=rejection, eye_height_mv=1e3 * eye.height, eye_width_ui=eye.width_ui,
-                energy_pj_per_bit=energy, rx_order=list(measure.ORDERS).index(far_result.order),
-                eye_label_agreement=agreement)
+    figures = dict(errors=far_result.errors + own_result.errors, bits=far_result.compared,
+                   far_errors=far_result.errors, own_errors=own_result.errors, own_bits=own_result.compared,
+                   own_transitions=own_transitions, aggressor_transitions=aggressor,
+                   rejection_db=rejection, eye_height_mv=1e3 * eye.height, eye_width_ui=eye.width_ui,
+                   sampling_margin_ck0_ui=margins["ck0"], sampling_margin_ck180_ui=margins["ck180"],
+                   energy_pj_per_bit=energy, rx_order=list(measure.ORDERS).index(far_result.order),
+                   eye_label_agreement=agreement, tx_clock_delay_ps=1e12 * tx_delay,
+                   own_pad_phase_ui=own_pad_phase)
+    sampling = dict(edges=edges, slicer=slicer, offset=offset, window=eye_window)
+    return figures, sampling
 
 
-# code searches on short decks at the same corner
+# own bit timing at dq, for the model's echo
 
-TRIM_BITS = 6
-TRIM_RUN_BITS = 36
-# Codes 0 to 64 span more than one UI at every corner, which is all the eye
-# centre needs. Higher codes lose a continuous clock at ss_105c.
-DSK_CODES = (0, 64, 32, 16, 48, 8)
-REPLICA_RUN_BITS = 64
-REPLICA_WINDOW = (28, 60)
-EYE_RUN_BITS = 56
-EYE_WINDOW = (24, 52)
-DEFAULT_SLEW = 1
+def own_timing(t, v_dq, vdd, own_bits, window, ui=UI):
+    """Start of own bit 0 at dq (s) and dq's polarity (+1 when dq is high for a one).
 
-TRIM_SAVED = ["v(xslice.xrx.s0)", "v(xslice.xrx.s1)", "v(xslice.ck0)", "v(xslice.ck180)"]
-DIFF_SAVED = ["v(xslice.rxp)", "v(xslice.rxn)", "v(xslice.ck0)", "v(xslice.ck180)"]
-
-
-def default_codes():
-    return dict(trim0=0, trim1=0, rep_str=16, rep_slew=DEFAULT_SLEW, dsk=0)
-
-
-def decisions(t, slicer_out, clock, vdd, after):
-    """Slicer decisions held by the SR latch, read at each falling edge of the slicer clock."""
-    times = measure.edges(t, clock, vdd / 2, rising=False)
-    times = times[times > after]
-    if times.size < 4:
-        raise LaneError("fewer than four slicer decisions in a trim run")
-    return measure.slice_bits(t, slicer_out, times, vdd / 2)
+    The bit grid is the mean phase of dq's crossings in window. dq is read at the
+    centres of that grid and matched, without error, against own_bits."""
+    t, v = measure._trace(t, v_dq)
+    bits = measure._bits(own_bits)
+    if not window[1] - window[0] >= 16 * ui:
+        raise ValueError("the window must hold 16 bits or more")
+    phase = pad_phase(t, v, vdd / 2, window, 0.0) * ui
+    first = math.ceil((window[0] - phase) / ui)
+    last = math.floor((window[1] - phase) / ui) - 1
+    read = measure.slice_bits(t, v, phase + (np.arange(first, last + 1) + 0.5) * ui, vdd / 2)
+    read = np.asarray(read, dtype=np.int8)
+    if bits.size < read.size:
+        raise ValueError("fewer own bits than bits read")
+    windows = np.lib.stride_tricks.sliding_window_view(bits, read.size)
+    for polarity, seen in ((1, read), (-1, 1 - read)):
+        exact = np.nonzero(np.all(windows == seen, axis=1))[0]
+        if exact.size:
+            offset = int(exact[0])
+            return phase + (first - offset) * ui, polarity
+    raise LaneError("dq does not carry the own bits in the window")
 
 
-def clock_delay(t, clock, vdd, t0):
-    """Steady phase of the slicer clock's rising edges, unwrapped by its first edge after t0."""
-    rising = measure.edges(t, clock, vdd / 2)
-    rising = rising[rising > t0]
-    if rising.size < 6:
-        raise LaneError("the slicer clock has fewer than six rising edges")
-    steady = rising[len(rising) // 2:] - t0
-    phase = circular_mean(steady, 2 * UI)
-    first = rising[0] - t0
-    return phase + 2 * UI * round((first - phase) / (2 * UI))
+def echo_phase_ui(own_start, t0, echo_start, ui=UI):
+    """Echo phase for the model's stream: own bit 0 at dq against the far grid at t0,
+    moved by the echo's own start on the model's pulse grid, in [0, 1)."""
+    phase = ((own_start - t0 + echo_start) / ui) % 1.0
+    return 0.0 if phase >= 1.0 else phase
 
 
-def circular_mean(times, period):
-    angles = 2 * np.pi * np.asarray(times) / period
-    mean = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
-    return (mean % (2 * np.pi)) * period / (2 * np.pi)
-
-
-def crossing_phase(t, v_diff, window, t0):
-    """Mean phase, within one UI after t0, at which the slicer input difference crosses zero."""
-    inside = (t >= window[0]) & (t <= window[1])
-    tt, vv = t[inside], v_diff[inside]
-    sign = vv > 0
-    flips = np.nonzero(sign[1:] != sign[:-1])[0]
-    if flips.size < 8:
-        raise LaneError("the far data makes fewer than eight crossings at the slicer input")
-    times = tt[flips] - vv[flips] * (tt[flips + 1] - tt[flips]) / (vv[flips + 1] - vv[flips])
-    return circular_mean(times - t0, UI)
-
-
-def pick_dsk(delays, target):
-    """Code whose interpolated clock delay lands nearest the target phase, modulo one UI,
-    among the measured codes and away from the shortest delay."""
-    codes = sorted(delays)
-    known = np.array([delays[code] for code in codes])
-    if np.any(np.diff(known) <= 0):
-        raise LaneError(f"clock delay is not monotonic over codes {codes}")
-    best = None
-    for code in range(codes[0] + 4, codes[-1] + 1):
-        delay = float(np.interp(code, codes, known))
-        miss = (delay - target + UI / 2) % UI - UI / 2
-        if best is None or abs(miss) < best[0]:
-            best = (abs(miss), code)
-    return best[1], best[0]
-
-
-def rms(t, v, window):
-    grid = np.arange(window[0], window[1], 1e-12)
-    values = measure.sample(t, v, grid)
-    return float(np.std(values))
-
-
-def search_trim(env, codes, log, workers):
+def transmit_timing_deck(env, plan, stop):
+    """Transmitter and replica alone, started as in the lane, to time own bits at dq."""
     vdd = env["vdd"]
-    bounds = [[-32, 31], [-32, 31]]
-    delays = {}
-    for step in range(TRIM_BITS):
-        trial = [(low + high) // 2 for low, high in bounds]
-        dsk = DSK_CODES[step % len(DSK_CODES)]
-        plan = make_plan(vdd, TRIM_RUN_BITS, TRIM_RUN_BITS, rep_en_at=None, tx_idle=1)
-        run_codes = dict(codes, trim0=trial[0], trim1=trial[1], dsk=dsk)
-        t, waves = run(env, plan, run_codes, f"trim{step}", saved=TRIM_SAVED)
-        delays[dsk] = clock_delay(t, waves["v(xslice.ck0)"], vdd, plan["t0"])
-        after = bit_time(plan, TRIM_RUN_BITS // 2)
-        for slicer, (node, clock) in enumerate((("v(xslice.xrx.s0)", "v(xslice.ck0)"),
-                                                ("v(xslice.xrx.s1)", "v(xslice.ck180)"))):
-            ones = decisions(t, waves[node], waves[clock], vdd, after)
-            high = sum(ones) * 2 > len(ones)
-            if high == (TRIM_SIGN > 0):
-                bounds[slicer][1] = trial[slicer]
-            else:
-                bounds[slicer][0] = trial[slicer]
-        log.append(f"trim step {step}: codes {trial} dsk {dsk} -> bounds {bounds}")
-    codes = dict(codes, trim0=bounds[0][1 if TRIM_SIGN > 0 else 0], trim1=bounds[1][1 if TRIM_SIGN > 0 else 0])
-    return codes, delays
+    lines = ["niaplex lane transmit timing", env["header"], env["netlist"], levels_text()]
+    lines.append(f"Vdd vdd 0 pwl(0 0 {RAMP:.5e} {vdd})")
+    lines.append(f"Vmid mid 0 pwl(0 0 {RAMP:.5e} {vdd / 2})")
+    lines.append("Xtx txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck_tx6 tx_idle pad dq ck_tx1g5 ck_tx750 vdd 0 tx")
+    lines.append("Xpad pad vdd 0 pad_esd")
+    lines.append("Rterm pad mid {50*res_scale}")
+    lines.append("Xrep dq rep_en rep_str0 rep_str1 rep_str2 rep_str3 rep_str4 rep_slew0 rep_slew1 rep vdd 0 replica")
+    for net in ("pad", "rep"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
+    lines.extend(plan["tx_lines"])
+    lines.append("Vtx_idle tx_idle 0 0")
+    lines.extend(control_sources(vdd, dict(trim0=0, trim1=0, rep_str=0, rep_slew=0, dsk=0), None))
+    lines += [".save v(dq) v(ck_tx1g5)", ".options rshunt=1e9", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"tran 1p {stop:.4e} 0 2p uic", "wrdata tx.dat v(dq) v(ck_tx1g5)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def search_replica(env, codes, log):
-    vdd = env["vdd"]
-    window = (bit_time({"t0": T0}, REPLICA_WINDOW[0]), bit_time({"t0": T0}, REPLICA_WINDOW[1]))
-
-    def residual(strength, slew, tag):
-        plan = make_plan(vdd, REPLICA_RUN_BITS, REPLICA_RUN_BITS, rep_en_at=0.0)
-        t, waves = run(env, plan, dict(codes, rep_str=strength, rep_slew=slew), tag, saved=DIFF_SAVED)
-        v_diff = waves["v(xslice.rxp)"] - waves["v(xslice.rxn)"]
-        grid = np.arange(window[0], window[1], 1e-12)
-        return measure.sample(t, v_diff, grid)
-
-    # strength by superposition of two runs, the residual being linear in the code
-    low, high = 8, 24
-    wave_low = residual(low, DEFAULT_SLEW, "replica_str8")
-    wave_high = residual(high, DEFAULT_SLEW, "replica_str24")
-    spread = {}
-    for strength in range(32):
-        estimate = wave_low + (strength - low) / (high - low) * (wave_high - wave_low)
-        spread[strength] = float(np.std(estimate))
-    strength = min(spread, key=spread.get)
-    log.append(f"replica strength {strength}: estimated rms {1e3 * spread[strength]:.2f} mV")
-
-    # slew at that strength
-    measured = {}
-    for slew in range(4):
-        measured[slew] = float(np.std(residual(strength, slew, f"replica_slew{slew}")))
-        log.append(f"replica slew {slew} at strength {strength}: rms {1e3 * measured[slew]:.2f} mV")
-    slew = min(measured, key=measured.get)
-    return dict(codes, rep_str=strength, rep_slew=slew)
+def transmit_timing(env, plan, bits=24):
+    """Start of own bit 0 at dq and its polarity, from the transmitter alone at this corner."""
+    first = plan["first_own_centre"] - UI / 2
+    stop = first + (bits + 4) * UI
+    folder = env["folder"] / "transmit"
+    corner.run(transmit_timing_deck(env, plan, stop), folder, timeout=3600)
+    t, waves = measure.read_wrdata(folder / "tx.dat", ["v(dq)", "v(ck_tx1g5)"], layout="single")
+    transmit_clock_delay(t, waves["v(ck_tx1g5)"], env["vdd"])
+    return own_timing(t, waves["v(dq)"], env["vdd"], plan["own_bits"], (first + 2 * UI, stop - UI))
 
 
-def search_eye_phase(env, codes, log):
-    vdd = env["vdd"]
-    plan = make_plan(vdd, 0, EYE_RUN_BITS, rep_en_at=None, tx_idle=1)
-    t, waves = run(env, plan, dict(codes, dsk=0), "eye_phase", saved=DIFF_SAVED)
-    v_diff = waves["v(xslice.rxp)"] - waves["v(xslice.rxn)"]
-    window = (bit_time(plan, EYE_WINDOW[0]), bit_time(plan, EYE_WINDOW[1]))
-    crossing = crossing_phase(t, v_diff, window, plan["t0"])
-    delay0 = clock_delay(t, waves["v(xslice.ck0)"], vdd, plan["t0"])
-    log.append(f"far data crosses zero at {1e12 * crossing:.1f} ps into the UI")
-    return crossing, delay0
+# model against transistors
+
+def symbols_of(bits, silent=0, polarity=1):
+    """Model symbols: silent mid-rail bits, then +-1 for each bit."""
+    values = measure._bits(bits).astype(float)
+    return np.concatenate([np.zeros(silent), polarity * (2 * values - 1)])
 
 
-def search_codes(env, log, workers=1):
-    """Codes for the main run, searched on short transistor decks at this corner.
+def model_figures(link, codes, plan, sampling, own_start, polarity):
+    """The model's eye for the run's own, far and neighbour bits at the run's sample times,
+    and each slicer's sampling margin on the model's waveform."""
+    active_from = plan["far"]["active_from"]
+    far = symbols_of(plan["far"]["bits"], active_from)
+    own = symbols_of(plan["own_bits"], polarity=polarity)
+    neighbours = {name: symbols_of(plan["neighbours"][name]["bits"], active_from) for name in NEIGHBOUR_SEEDS}
+    times = sampling["edges"] - plan["t0"]
+    start = own_start - plan["t0"]
+    result = link.eye_for_bits(codes, far, times, own=own, own_start=start, neighbours=neighbours)
 
-    Stands in for the training logic, which is not built yet."""
-    codes = default_codes()
+    # the model must label every sample with the far bit that the run's labels give it
+    labels = (np.asarray(result["labels"]) > 0).astype(int)
+    offset = active_from + sampling["offset"]
+    expected = (far[offset:offset + times.size] > 0).astype(int)
+    if labels.shape != expected.shape or np.any(labels != expected):
+        wrong = int(np.count_nonzero(labels != expected)) if labels.shape == expected.shape else labels.size
+        raise LaneError(f"the model labels {wrong} of {times.size} samples with other far bits than the run")
+
+    def voltage(at):
+        return link.eye_for_bits(codes, far, at, own=own, own_start=start, neighbours=neighbours)["values"]
+
+    figures = dict(model_run_eye_height_mv=float(result["eye_height_mv"]),
+                   model_run_eye_width_ui=float(result["eye_width_ui"]))
+    for index, name in enumerate(("ck0", "ck180")):
+        mine = sampling["slicer"] == index
+        edges = eye_edges(voltage, times[mine], labels[mine], link.ui)
+        figures[f"model_sampling_margin_{name}_ui"] = sampling_margin_ui(*edges)
+    return figures
+
+
+# the chain: block decks, model, training on the model
+
+# The far data and the forwarded clock leave their bench drivers on one grid, as
+# in the model's decks, so the lane has no lane-to-lane skew.
+SKEW_PS = 0.0
+
+
+def parse_codes(text):
+    try:
+        values = [int(value) for value in text.split(",")]
+    except ValueError:
+        raise ValueError(f"codes {text!r} are not five integers") from None
+    if len(values) != len(CODE_NAMES):
+        raise ValueError(f"codes {text!r} are not five integers: {', '.join(CODE_NAMES)}")
+    codes = dict(zip(CODE_NAMES, values))
+    ranges = {"trim0": (-32, 31), "trim1": (-32, 31), "rep_str": (0, 31), "rep_slew": (0, 3), "dsk": (0, 127)}
+    for name, (low, high) in ranges.items():
+        if not low <= codes[name] <= high:
+            raise ValueError(f"code {name} = {codes[name]} lies outside {low}..{high}")
+    return codes
+
+
+def model_stage(env, plan, workers, codes=None):
+    """Block decks and the transmitter's timing at this corner, the link model, and the
+    logic trained on the model at the lane's own arrival phases (skipped for given codes)."""
     import concurrent.futures
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        trim_job = pool.submit(search_trim, env, codes, log, workers)
-        replica_job = pool.submit(search_replica, env, codes, log)
-        eye_job = pool.submit(search_eye_phase, env, codes, log)
-        trimmed, delays = trim_job.result()
-        replica = replica_job.result()
-        crossing, delay0 = eye_job.result()
-    delays.setdefault(0, delay0)
-    target = crossing + UI / 2
-    dsk, miss = pick_dsk(delays, target)
-    log.append(f"clock delay by code (ps): " + ", ".join(f"{code}: {1e12 * delay:.1f}" for code, delay in sorted(delays.items())))
-    log.append(f"deskew code {dsk}, {1e12 * miss:.1f} ps from the eye centre")
-    return dict(trim0=trimmed["trim0"], trim1=trimmed["trim1"], rep_str=replica["rep_str"],
-                rep_slew=replica["rep_slew"], dsk=dsk)
+
+    import chain
+    import characterise
+    import model
+
+    folder = env["folder"] / "model"
+    cpu, wall = child_cpu(), time.monotonic()
+    # the transmitter deck runs beside the block decks unless one deck at a time is asked for
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        timing = pool.submit(transmit_timing, env, plan)
+        if workers < 2:
+            timing.result()
+        try:
+            pulses = characterise.run(env, folder / "blocks", workers, MISMATCH_SEED)
+        except characterise.CharacteriseError as error:
+            raise LaneError(f"characterisation failed: {error}") from None
+        own_start, polarity = timing.result()
+    link = model.Link.load(pulses)
+    phase = echo_phase_ui(own_start, plan["t0"], link.own_start)
+    result = dict(link=link, pulses=str(pulses), own_start=own_start, polarity=polarity,
+                  echo_phase_ui=phase, skew_ps=SKEW_PS)
+    if codes is None:
+        try:
+            codes, time_us, figures = chain.train(pulses, folder / "train", phase, SKEW_PS)
+        except chain.ChainError as error:
+            raise LaneError(str(error)) from None
+        result["training_time_us"] = time_us
+        if "training_cycles" in figures:
+            result["training_cycles"] = int(figures["training_cycles"])
+        result["from_logic"] = 1
+    else:
+        codes = model.check_codes(codes)
+        result["from_logic"] = 0
+    if not link.clock_runs(codes["dsk"]):
+        raise LaneError(f"dsk {codes['dsk']} carries no running clock in the model")
+    margins = link.margins(codes)
+    result["figures"] = {name: margins[name] for name in chain.FIGURES}
+    result["margins"] = margins
+    result["codes"] = codes
+    result["latency_ui"] = link.latency(codes)
+    result["cpu_s"] = child_cpu() - cpu
+    result["wall_s"] = time.monotonic() - wall
+    return result
 
 
-def main_run(env, codes):
-    total = SETTLE_BITS + STATIC_BITS + REPLICA_BITS + FAR_BITS
-    active_from = SETTLE_BITS + STATIC_BITS + REPLICA_BITS
-    plan = make_plan(env["vdd"], active_from, total, rep_en_at=bit_time({"t0": T0}, SETTLE_BITS + STATIC_BITS))
-    t, waves = run(env, plan, codes, "main")
-    return figures_of_main_run(env, plan, t, waves), plan, t, waves
+def main_run(env, plan, codes):
+    shifts = mismatch.draw(MISMATCH_SEED, mismatch.LANE_PATHS, env["netlist_files"])
+    t, waves, timing = run(env, plan, codes, "main", shifts=shifts)
+    return t, waves, timing
+
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        if isinstance(value, (float, np.floating)):
+            print(f"{prefix}{name} = {float(value):.6g}")
+        else:
+            print(f"{prefix}{name} = {value}")
+
+
+def print_model_stage(stage, prefix=""):
+    print_figures(stage["figures"], prefix)
+    extra = {name: stage[name] for name in ("training_time_us", "training_cycles") if name in stage}
+    print_figures(extra, prefix)
+    print_figures({f"code_{name}": stage["codes"][name] for name in CODE_NAMES}, prefix)
+    margins = stage["margins"]
+    print_figures({name: margins[name] for name in ("isi_mv", "echo_mv", "crosstalk_mv", "offset_ck0_mv",
+                                                     "offset_ck180_mv", "q") if name in margins}, prefix)
+    print_figures(dict(latency_ui=stage["latency_ui"], echo_phase_ui=stage["echo_phase_ui"],
+                       skew_ps=stage["skew_ps"], stage_cpu_s=stage["cpu_s"], stage_wall_s=stage["wall_s"]), prefix)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", choices=("model", "lane"), default="lane",
+                        help="model: block decks, model and training only; lane: then the transistor lane")
+    parser.add_argument("--codes", help="hand-given trim0,trim1,rep_str,rep_slew,dsk in place of the training")
+    parser.add_argument("--no-model", action="store_true", help="with --codes: no block decks and no comparison")
     parser.add_argument("--corner", default="tt_25c", help="corner for a run outside signoff")
-    parser.add_argument("--codes", help="skip the search: trim0,trim1,rep_str,rep_slew,dsk")
-    parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) // 4))
+    parser.add_argument("--wire-scale", type=float, help="wire_scale for a run outside signoff")
+    parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--workers", type=int, default=2,
+                        help="block decks side by side; above 1 the transmitter deck runs beside them")
     args = parser.parse_args(argv)
+    if args.no_model and not args.codes:
+        parser.error("--no-model needs --codes")
+    if args.stage == "model" and args.no_model:
+        parser.error("--no-model has no model stage to run")
+
     try:
         env = environment(args)
         env["folder"].mkdir(parents=True, exist_ok=True)
-        log = []
-        if args.codes:
-            values = [int(value) for value in args.codes.split(",")]
-            codes = dict(zip(("trim0", "trim1", "rep_str", "rep_slew", "dsk"), values))
-        else:
-            codes = search_codes(env, log, args.workers)
-        figures, plan, t, waves = main_run(env, codes)
-    except (LaneError, RuntimeError, ValueError, FileNotFoundError, KeyError) as error:
+        plan = make_plan(env["vdd"])
+        codes = parse_codes(args.codes) if args.codes else None
+
+        stage = None
+        if not args.no_model:
+            stage = model_stage(env, plan, args.workers, codes)
+            codes = stage["codes"]
+        if args.stage == "model":
+            print_model_stage(stage)
+            return 0
+
+        print_figures({f"code_{name}": codes[name] for name in CODE_NAMES})
+        print(f"codes_from_logic = {stage['from_logic'] if stage else 0}")
+        if stage:
+            print_model_stage(stage, "model_")
+
+        t, waves, timing = main_run(env, plan, codes)
+        figures, sampling = figures_of_main_run(env, plan, t, waves)
+        figures.update(transient_bits=timing["bits"], transient_cpu_s=timing["cpu_s"],
+                       transient_wall_s=timing["wall_s"], transient_cpu_s_per_bit=timing["cpu_s"] / timing["bits"])
+        if stage:
+            own_start, polarity = own_timing(t, waves["v(xslice.dq)"], env["vdd"], plan["own_bits"],
+                                             (bit_time(plan, STATIC_WINDOW[0]), bit_time(plan, ON_WINDOW[1])))
+            figures["run_echo_phase_ui"] = echo_phase_ui(own_start, plan["t0"], stage["link"].own_start)
+            compared = model_figures(stage["link"], codes, plan, sampling, own_start, polarity)
+            compared["model_eye_error_pct"] = model_error_pct(compared["model_run_eye_height_mv"],
+                                                              figures["eye_height_mv"])
+            figures.update(compared)
+    except (LaneError, RuntimeError, ValueError, FileNotFoundError, KeyError, ImportError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
-    (env["folder"] / "search.log").write_text("\n".join(log) + "\n")
-    for line in log:
-        print(line, file=sys.stderr)
-    for name in ("trim0", "trim1", "rep_str", "rep_slew", "dsk"):
-        print(f"code_{name} = {codes[name]}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

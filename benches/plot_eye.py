@@ -35,13 +35,17 @@ def main(argv=None):
 
     t, waves = measure.read_wrdata(pathlib.Path(args.run) / "lane.dat", lane.SAVED, layout="single")
     v_diff = waves["v(xslice.rxp)"] - waves["v(xslice.rxn)"]
-    edges = lane.sampling_edges(t, waves["v(xslice.ck0)"], waves["v(xslice.ck180)"], args.vdd,
-                                (args.start, args.stop))
+    edges, slicer = lane.slicer_edges(t, waves["v(xslice.ck0)"], waves["v(xslice.ck180)"], args.vdd,
+                                      (args.start, args.stop))
     offsets, traces = fold(t, v_diff, edges, lane.UI)
 
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=72)
-    for trace in traces:
-        axis.plot(offsets / lane.UI, 1e3 * trace, color="tab:blue", linewidth=0.4, alpha=0.35)
+    colours = ("tab:blue", "tab:orange")
+    for trace, which in zip(traces, slicer):
+        axis.plot(offsets / lane.UI, 1e3 * trace, color=colours[which], linewidth=0.4, alpha=0.35)
+    for which, name in enumerate(("ck0", "ck180")):
+        axis.plot([], [], color=colours[which], label=name)
+    axis.legend(fontsize=7, loc="upper right")
     axis.axvline(0, color="black", linewidth=0.8)
     axis.set_xlabel("time from the slicer clock edge (UI)")
     axis.set_ylabel("rxp - rxn (mV)")

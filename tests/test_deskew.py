@@ -9,13 +9,15 @@ import pytest
 import corner
 import deskew_clock
 import deskew_plot
+import deskew_sweep
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "deskew.sp"
 PARTS = CASES / "deskew_stub_parts.sp"
-FIGURES = {"step_max_ps", "step_min_ps", "range_ps", "monotonic"}
-SWEEP_TIMEOUT = 60
+LOADS = CASES / "deskew_stub_loads.sp"
+FIGURES = {"step_max_ps", "step_min_ps", "range_ps", "monotonic", "phase_error_ps"}
+SWEEP_TIMEOUT = 180
 
 # extra delay of each dsk bit in the sweep stand-ins (ps)
 STEPS_WEIGHTS = [1.2, 2, 4, 8, 16, 32, 64.5]
@@ -35,7 +37,7 @@ def sweep_deck(stand_in, corner_name):
     rest = re.sub(pattern, include, rest, flags=re.M)
     leaf = ROOT / "build" / "xschem" / "pad_esd.spice"
     assert leaf.is_file(), "run make build/xschem/pad_esd.spice first"
-    return title + "\n" + corner.header(corner_name) + f".include {leaf}\n" + rest
+    return title + "\n" + corner.header(corner_name) + f".include {leaf}\n.include {LOADS}\n" + rest
 
 
 def figures(log):
@@ -57,7 +59,8 @@ def steps_sweep(tmp_path_factory):
 
 def test_sweep_figures_known_answer(steps_sweep):
     # 1.2 ps at odd codes, 0.8 ps at the carries and 1.3 ps at code 64, so the
-    # largest step comes last and the smallest right after a larger one
+    # largest step comes last and the smallest right after a larger one; ck180
+    # is 2.5 ps late and 3.5 ps late from code 64 on, so the worst phase comes last
     log, _ = steps_sweep
     result = figures(log)
     assert set(result) == FIGURES
@@ -65,19 +68,28 @@ def test_sweep_figures_known_answer(steps_sweep):
     assert result["step_min_ps"] == pytest.approx(0.8, abs=0.03)
     assert result["range_ps"] == pytest.approx(127.7, abs=0.03)
     assert result["monotonic"] == 1
+    assert result["phase_error_ps"] == pytest.approx(3.5, abs=0.03)
+
+
+def test_sweep_phase_at_each_code(steps_sweep):
+    log, _ = steps_sweep
+    phases = {int(code): float(phase) for code, phase in re.findall(r"^code (\d+) delay_ps \S+ phase_ps (\S+)$", log, re.M)}
+    assert sorted(phases) == list(range(128))
+    assert [phases[code] for code in (0, 63, 64, 127)] == pytest.approx([2.5, 2.5, 3.5, 3.5], abs=0.03)
 
 
 def test_sweep_delays_known_answer(steps_sweep):
-    # ten hops of 10 ps, timed from the pad's first edge, and the seventh edge
+    # eighteen hops of 5 ps, timed from the pad's first edge, and the seventh edge
     # that the deck follows comes within a picosecond of six periods later
     _, delays = steps_sweep
-    assert 99 < delays[0] < 102
+    assert 89 < delays[0] < 92
     relative = [delay - delays[0] for delay in delays]
     assert relative == pytest.approx(stand_in_delays(STEPS_WEIGHTS), abs=0.03)
 
 
 def test_sweep_fall_at_one_code(tmp_path):
-    # 1.5 ps at odd codes, so the largest step comes first, and -1 ps at code 64
+    # 1.5 ps at odd codes, so the largest step comes first, and -1 ps at code 64;
+    # ck180 is 3.5 ps early and then 2.5 ps early, so the worst phase comes first
     log = corner.run(sweep_deck("deskew_rxclk_fall.sp", "tt_25c"), tmp_path, timeout=SWEEP_TIMEOUT)
     result = figures(log)
     assert set(result) == FIGURES
@@ -85,6 +97,7 @@ def test_sweep_fall_at_one_code(tmp_path):
     assert result["step_min_ps"] == pytest.approx(-1.0, abs=0.03)
     assert result["range_ps"] == pytest.approx(126.0, abs=0.03)
     assert result["monotonic"] == 0
+    assert result["phase_error_ps"] == pytest.approx(3.5, abs=0.03)
 
     delays = deskew_plot.read_sweep(tmp_path / "run.log")
     relative = [delay - delays[0] for delay in delays]
@@ -120,9 +133,7 @@ echo "first_ps = $&first_ps"
     "tt_25c",
     "ss_105c",
     "ss_m20c",
-    pytest.param("ff_m20c", marks=pytest.mark.xfail(
-        strict=True, reason="deskew.sp idles the forwarded clock at exactly vdd/2, the level that its edges "
-        "are counted at, and at ff_m20c the pad overshoots the idle, so rise=7 is the sixth clock edge")),
+    "ff_m20c",
 ])
 def test_sweep_pad_idle_is_not_an_edge(tmp_path, corner_name):
     # the far end starts its first clock edge at 200 ps
@@ -136,7 +147,8 @@ def clock_run(stand_in, corner_name, code, folder, monkeypatch):
     # a folder of our own puts the stand-in where spice/rxclk.sp is read
     spice = folder / "spice"
     spice.mkdir(parents=True)
-    (spice / "rxclk.sp").write_text(f".include {PARTS}\n" + (CASES / stand_in).read_text())
+    (spice / "rxclk.sp").write_text(f".include {PARTS}\n.include {LOADS}\n" + (CASES / stand_in).read_text())
+    monkeypatch.setattr(deskew_clock, "LEAVES", ["pad_esd"])
     for name in ("fwd_line.sp", "bench_drivers.sp"):
         (spice / name).symlink_to(ROOT / "spice" / name)
     monkeypatch.setattr(corner, "run", functools.partial(corner.run, timeout=30))
@@ -162,8 +174,6 @@ def test_clock_dead_ck0_fails(tmp_path, monkeypatch):
         clock_run("deskew_rxclk_clock_dead.sp", "tt_25c", 0, tmp_path, monkeypatch)
 
 
-@pytest.mark.xfail(strict=True, reason="deskew_clock.py names a ck0/ck180 skew but never reports one, and its "
-                   "fall180 is taken from start, an earlier clock edge than the one followed, and then dropped")
 def test_clock_reports_ck180_skew(tmp_path, monkeypatch):
     measured = clock_run("deskew_rxclk_clock.sp", "tt_25c", 0, tmp_path, monkeypatch)
     assert len(measured) == 5
@@ -186,7 +196,7 @@ def test_clock_deck_sets_each_bit():
 
 # clock result line
 
-RESULT = "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67 power_mw 0.7004\n"
+RESULT = "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67 power_mw 0.7004 skew_ps 3.01\n"
 
 
 def fake_log(monkeypatch, text):
@@ -195,16 +205,18 @@ def fake_log(monkeypatch, text):
 
 def test_clock_result_line_is_read(monkeypatch, tmp_path):
     fake_log(monkeypatch, "No. of Data Rows : 3001\n" + RESULT + "Note: Simulation executed\n")
-    assert deskew_clock.measure("tt_25c", 0, tmp_path) == [123.4, 40.02, 166.67, 0.7004]
+    assert deskew_clock.measure("tt_25c", 0, tmp_path) == [123.4, 40.02, 166.67, 0.7004, 3.01]
 
 
 @pytest.mark.parametrize("text", [
     "",
     "No. of Data Rows : 3001\n",
     "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67\n",
-    "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67 power_mw\n",
-    "result delay_ps 123.4 duty_pct 40.02 period_ps 1.6.67 power_mw 0.7004\n",
-    "result duty_pct 40.02 delay_ps 123.4 period_ps 166.67 power_mw 0.7004\n",
+    "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67 power_mw 0.7004\n",
+    "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67 power_mw 0.7004 skew_ps\n",
+    "result delay_ps 123.4 duty_pct 40.02 period_ps 1.6.67 power_mw 0.7004 skew_ps 3.01\n",
+    "result duty_pct 40.02 delay_ps 123.4 period_ps 166.67 power_mw 0.7004 skew_ps 3.01\n",
+    "result delay_ps 123.4 duty_pct 40.02 period_ps 166.67 skew_ps 3.01 power_mw 0.7004\n",
 ])
 def test_clock_garbled_result_fails(monkeypatch, tmp_path, text):
     fake_log(monkeypatch, text)
@@ -212,7 +224,6 @@ def test_clock_garbled_result_fails(monkeypatch, tmp_path, text):
         deskew_clock.measure("tt_25c", 0, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="deskew_clock.measure() takes nan from the result line as a number")
 def test_clock_nan_result_fails(monkeypatch, tmp_path):
     fake_log(monkeypatch, RESULT.replace("40.02", "nan"))
     with pytest.raises((RuntimeError, ValueError)):
@@ -256,15 +267,10 @@ def test_sweep_log_garbled_fails(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    pytest.param("code 77 delay_ps 615.5", "code 77 delay_ps nan",
-                 marks=pytest.mark.xfail(strict=True, reason="read_sweep() takes a nan delay")),
-    pytest.param("code 77 delay_ps 615.5", "code 77 delay_ps 615.5\ncode 78 delay_ps 602",
-                 marks=pytest.mark.xfail(strict=True, reason="read_sweep() silently keeps the later "
-                                         "of two delays given for one code")),
-    pytest.param("step_max_ps = 1.5\nstep_min_ps = 1.5\nrange_ps = 190.5\nmonotonic = 1",
-                 "deskew: an edge was not found, no figures",
-                 marks=pytest.mark.xfail(strict=True, reason="read_sweep() plots the delays of a sweep that "
-                                         "deskew.sp itself gave up on")),
+    ("code 77 delay_ps 615.5", "code 77 delay_ps nan"),
+    ("code 77 delay_ps 615.5", "code 77 delay_ps 615.5\ncode 78 delay_ps 602"),
+    ("step_max_ps = 1.5\nstep_min_ps = 1.5\nrange_ps = 190.5\nmonotonic = 1",
+     "deskew: an edge was not found, no figures"),
 ])
 def test_sweep_log_suspect_fails(tmp_path, old, new):
     with pytest.raises(ValueError):
@@ -299,3 +305,65 @@ def test_plot_missing_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["deskew_plot.py", "--runs", str(runs), "--out", str(tmp_path / "deskew.png")])
     with pytest.raises(FileNotFoundError):
         deskew_plot.main()
+
+
+# sweep table
+
+SPECS = [
+    {"name": "deskew_step", "figure": "deskew.step_max_ps", "max": 4},
+    {"name": "deskew_range", "figure": "deskew.range_ps", "min": 45},
+    {"name": "deskew_monotonic", "figure": "deskew.monotonic", "min": 1},
+    {"name": "deskew_phase_error", "figure": "deskew.phase_error_ps", "max": 2.0},
+]
+FIGURE_LINES = "step_max_ps = 2.5\nstep_min_ps = 0.5\nrange_ps = 190\nmonotonic = 1\nphase_error_ps = 1.5\n"
+
+
+def test_table_rows_from_the_limits():
+    names = [spec["name"] for spec in deskew_sweep.rows()]
+    assert names == ["deskew_step", "deskew_range", "deskew_monotonic", "deskew_phase_error"]
+
+
+def test_table_figures_known_answer():
+    found = deskew_sweep.figures("code 0 delay_ps 1 phase_ps 0.2\n" + FIGURE_LINES)
+    assert found == {"step_max_ps": 2.5, "step_min_ps": 0.5, "range_ps": 190, "monotonic": 1, "phase_error_ps": 1.5}
+    assert deskew_sweep.judge(found, SPECS) == []
+
+
+@pytest.mark.parametrize("old, new, missed", [
+    ("step_max_ps = 2.5", "step_max_ps = 4.1", ["deskew_step"]),
+    ("range_ps = 190", "range_ps = 44", ["deskew_range"]),
+    ("monotonic = 1", "monotonic = 0", ["deskew_monotonic"]),
+    ("phase_error_ps = 1.5", "phase_error_ps = 2.1", ["deskew_phase_error"]),
+    ("step_max_ps = 2.5\n", "step_max_ps = 4.5\n", ["deskew_step"]),
+])
+def test_table_judge_each_row(old, new, missed):
+    assert deskew_sweep.judge(deskew_sweep.figures(FIGURE_LINES.replace(old, new)), SPECS) == missed
+
+
+def test_table_gives_up_fails_every_row():
+    found = deskew_sweep.figures("code 0 delay_ps 1\ndeskew: an edge was not found, no figures\n")
+    assert found == {}
+    assert deskew_sweep.judge(found, SPECS) == [spec["name"] for spec in SPECS]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    FIGURE_LINES.replace("phase_error_ps = 1.5\n", ""),
+    FIGURE_LINES.replace("range_ps = 190", "range_ps = nan"),
+    FIGURE_LINES.replace("range_ps = 190", "range_ps = 1,90"),
+    FIGURE_LINES + "range_ps = 180\n",
+])
+def test_table_garbled_figures_fail(text):
+    with pytest.raises(ValueError):
+        deskew_sweep.figures(text)
+
+
+def test_table_marks_the_failing_corner():
+    good = deskew_sweep.figures(FIGURE_LINES)
+    bad = deskew_sweep.figures(FIGURE_LINES.replace("phase_error_ps = 1.5", "phase_error_ps = 3.25"))
+    text = deskew_sweep.table([("tt_25c", good), ("ss_105c", bad), ("ff_m20c", {})], 2.0, SPECS)
+    lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| ")}
+    assert "| pass | 2.50 | 190.00 | 1 | 1.50 | - |" in lines["tt_25c"]
+    assert "| fail | 2.50 | 190.00 | 1 | 3.25 | deskew_phase_error |" in lines["ss_105c"]
+    assert "| fail | - | - | - | - | deskew_step, deskew_range, deskew_monotonic, deskew_phase_error |" in lines["ff_m20c"]
+    assert "wire_scale 2" in text

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Model stage of the lane: block decks, link model, training on the model and margins at the trained codes."""
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+
+import characterise  # noqa: E402
+import model  # noqa: E402
+
+TRAINER = ROOT / "tb" / "train_on_model.py"
+CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
+# one training in Icarus takes minutes; a stuck one must not hold the run forever
+TRAINING_TIMEOUT = 3600
+
+FIGURES = ("timing_margin_ui", "timing_margin_ck0_ui", "timing_margin_ck180_ui", "voltage_margin_mv",
+           "voltage_margin_ck0_mv", "voltage_margin_ck180_mv", "eye_height_mv", "eye_width_ui",
+           "noise_mv", "jitter_ps")
+# the bundle's crosstalk phases, and the figures repeated with every phase independent
+PHASE_FIGURES = ("echo_worst_mv", "crosstalk_near_mv", "crosstalk_far_mv", "echo_phase_ps")
+INDEPENDENT_FIGURES = ("timing_margin_ui", "voltage_margin_mv", "eye_height_mv", "echo_mv", "crosstalk_mv")
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+def parse_figures(text):
+    """name = value lines of a command's output; any other line is ignored."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def train(pulses, folder, echo_phase_ui=None, skew_ps=None):
+    """Codes and training time from the logic trained on the model."""
+    if not TRAINER.is_file():
+        raise ChainError(f"no training script {TRAINER.relative_to(ROOT)}, so the model stage has no codes")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(TRAINER), "--pulses", str(pulses), "--out", str(folder)]
+    if echo_phase_ui is not None:
+        command += ["--echo-phase", f"{echo_phase_ui:g}"]
+    if skew_ps is not None:
+        command += ["--skew-ps", f"{skew_ps:g}"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TRAINING_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ChainError(f"training on the model ran past {TRAINING_TIMEOUT} s") from None
+    (folder / "train.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ChainError(f"training on the model failed (exit {result.returncode}), see {folder / 'train.log'}")
+    figures = parse_figures(result.stdout)
+    try:
+        codes = {name: int(figures[f"code_{name}"]) for name in CODE_NAMES}
+        time_us = float(figures["training_time_us"])
+    except (KeyError, ValueError) as error:
+        raise ChainError(f"training output lacks or garbles {error}, see {folder / 'train.log'}") from None
+    if not math.isfinite(time_us) or time_us <= 0:
+        raise ChainError(f"training time {time_us} us")
+    return model.check_codes(codes), time_us, figures
+
+
+def model_stage(env, folder, workers, mismatch_seed="lane", codes=None):
+    """Characterise, load the model, train the logic on it and take the margins at its codes.
+
+    codes skips the training and is for development runs only: it yields no training time."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        pulses = characterise.run(env, folder / "blocks", workers, mismatch_seed)
+    except characterise.CharacteriseError as error:
+        raise ChainError(f"characterisation failed: {error}") from None
+    link = model.Link.load(pulses)
+    result = {"pulses": str(pulses)}
+    if codes is None:
+        codes, time_us, figures = train(pulses, folder / "train")
+        result["training_time_us"] = time_us
+        if "training_cycles" in figures:
+            result["training_cycles"] = int(figures["training_cycles"])
+    elif codes == "reference":
+        codes = reference_codes(link)
+    else:
+        codes = model.check_codes(codes)
+    if not link.clock_runs(codes["dsk"]):
+        raise ChainError(f"trained dsk {codes['dsk']} carries no running clock in the model")
+    margins = link.margins(codes)
+    result.update({name: margins[name] for name in FIGURES})
+    result["codes"] = codes
+    result["margins"] = margins
+    result["independent"] = link.margins(codes, crosstalk_phases="independent")
+    result["latency"] = link.latency(codes)
+    result["mismatch"] = link.data["mismatch"]
+    return result
+
+
+def reference_codes(link):
+    """Codes the model itself finds best: trims nearest zero offset, the replica code of the
+    smallest worst-phase residual, and the deskew code whose ck0 lands nearest the eye centre."""
+    codes = {}
+    for slicer in (0, 1):
+        codes[f"trim{slicer}"] = min(range(-32, 32), key=lambda trim: abs(link.trip(slicer, trim) - link.silent))
+    echo = {}
+    for strength in range(32):
+        for slew in range(4):
+            high, low = model.budget.own_extremes(*link.residual(strength, slew)[:2], link.ui,
+                                                  np.arange(0.0, link.ui, 1e-12))
+            echo[strength, slew] = float(np.max(high - low))
+    codes["rep_str"], codes["rep_slew"] = min(echo, key=echo.get)
+    probe = dict(codes, dsk=next(code for code in range(128) if link.clock_runs(code)))
+    centre = link.margins(probe)["eye_centre_ps"] * 1e-12
+    running = [code for code in range(128) if link.clock_runs(code)]
+
+    def miss(code):
+        delay = link.clock_delays(code)[0]
+        return abs((delay - centre + link.ui / 2) % link.ui - link.ui / 2)
+
+    codes["dsk"] = min(running[1:-1] or running, key=miss)
+    return codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c", help="corner for a run outside signoff")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR or build/runs/model/CORNER)")
+    parser.add_argument("--mismatch-seed", default="lane", help="named sample, or 'none'")
+    parser.add_argument("--codes", help="development only: trim0,trim1,rep_str,rep_slew,dsk or 'reference', "
+                                        "instead of the training")
+    args = parser.parse_args(argv)
+    if args.mismatch_seed == "none":
+        args.mismatch_seed = None
+    try:
+        env = characterise.environment(args.corner, args.wire_scale, args.out)
+        codes = args.codes
+        if codes and codes != "reference":
+            codes = dict(zip(CODE_NAMES, (int(value) for value in codes.split(","))))
+        result = model_stage(env, env["folder"], args.workers, args.mismatch_seed, codes)
+    except (ChainError, characterise.CharacteriseError, model.PulseFileError, ValueError, OSError) as error:
+        print(f"model stage failed: {error}", file=sys.stderr)
+        return 1
+    print(f"# corner {env['corner']}, wire_scale {env['wire_scale']:g}, pulses {result['pulses']}", file=sys.stderr)
+    print(f"# mismatch: {result['mismatch']}", file=sys.stderr)
+    for name in FIGURES:
+        print(f"{name} = {result[name]:.6g}")
+    if "training_time_us" in result:
+        print(f"training_time_us = {result['training_time_us']:.6g}")
+    if "training_cycles" in result:
+        print(f"training_cycles = {result['training_cycles']}")
+    for name in CODE_NAMES:
+        print(f"code_{name} = {result['codes'][name]}")
+    print(f"latency_ui = {result['latency']}")
+    margins = result["margins"]
+    for name in ("isi_mv", "echo_mv", "crosstalk_mv", "offset_ck0_mv", "offset_ck180_mv", "q") + PHASE_FIGURES:
+        print(f"{name} = {margins[name]:.6g}")
+    # every aggressor end and the echo at a worst phase of its own, for comparison
+    independent = result["independent"]
+    for name in INDEPENDENT_FIGURES:
+        print(f"{name.replace('_mv', '_independent_mv').replace('_ui', '_independent_ui')} = {independent[name]:.6g}")
+    print("# crosstalk phases: the own echo, n1a and n3a share one worst phase (one transmit clock), "
+          "n1b and n3b another (the far die's clock); the *_independent figures give each its own",
+          file=sys.stderr)
+    if "training_time_us" not in result:
+        print("# development run on given codes: no training, so no training time", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

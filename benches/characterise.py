@@ -1,0 +1,908 @@
+#!/usr/bin/env python3
+"""Block decks at one corner that give the link model its pulses, noise, clock delays and slicer trips."""
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import corner  # noqa: E402
+import measure  # noqa: E402
+
+FORMAT = 2
+UI = 1.0 / 12e9
+EDGE = 15e-12
+PERIOD = 2 * UI
+
+# stored pulse grid, and the spans kept before and after the bit's start. Step limits
+# against 1 ps: with 3 ps the far pulse moves by 0.3 % and the crosstalk sums by 1 %;
+# with 2 ps the own residual moves by 1 % and its worst echo by 0.3 %, and with 3 ps
+# by 2 % and 0.8 %.
+STEP = UI / 80
+MAX_STEP = "3p"
+OWN_MAX_STEP = "2p"
+PRE_UI = 2
+POST_UI = 8
+
+# far and neighbour pulses, one slot each in one transient
+PULSE_START = 300e-12
+SLOT_UI = PRE_UI + POST_UI + 1
+
+# own-pulse decks: transmit clock and logic data as tx_stimulus drives them, and the
+# ck6 cycle that sends the isolated one. The own responses die to 0.2 mV within 6 UI, so
+# the decks keep 6 UI after each edge and the stored pulses are zero beyond.
+CLOCK_OHMS = 100
+DATA_OHMS = 500
+DATA_EDGE = 20e-12
+OWN_CYCLE = 3
+OWN_POST_UI = 6
+ONES_AFTER_UI = 8
+
+# replica codes of the own-pulse decks; the residual is linear in rep_str
+STRENGTHS = (8, 24)
+DEFAULT_SLEW = 1
+
+NEIGHBOURS = ("n1a", "n1b", "n3a", "n3b")
+NEIGHBOUR_NODES = {"n1a": "n1_a", "n1b": "n1_b", "n3a": "n3_a", "n3b": "n3_b"}
+PAD_NODES = dict({"far": "v(far_pad)"}, **{name: f"v({node})" for name, node in NEIGHBOUR_NODES.items()})
+
+# slicer trips: a coarse ramp through every code, then a fine one around each. Against
+# 2 ps steps, 4 ps moved one fine trip by one ramp step (1.7 mV) and 8 ps moved no
+# coarse one.
+TRIM_CODES = (-32, 0, 31)
+TRIP_SOURCE_OHMS = 750
+COARSE_SPAN = 0.4
+FINE_SPAN = 0.04
+RAMP_DECISIONS = 24
+COARSE_MAX_STEP = "8p"
+FINE_MAX_STEP = "4p"
+
+# noise band at the slicer input: the density is flat to about 30 GHz, and a StrongARM
+# sampling through an aperture near 20 ps passes about 1/(2 x 20 ps)
+NOISE_BAND = (1e7, 2.4e10)
+
+# clock delay tables: codes 0, 64 and 127, each held five clock periods after a settling
+# time that lets the first edges cross the whole path at ss_105c. The model interpolates
+# between them; codes 32 and 96 measured lay within 0.9 ps of that line at tt_25c and
+# within 0.4 ps at ss_105c. The edges that a code change catches inside the line arrive
+# late by a share of the change, up to a fifth of a period for a 64-code jump, so the
+# running-clock test allows the gaps that much.
+DSK_CODES = 128
+DSK_MEASURED = (0, 64, DSK_CODES - 1)
+DSK_DECKS = 1
+DSK_HOLD_PERIODS = 5
+DSK_GAP_TOLERANCE = 0.35
+DSK_MAX_STEP = "2p"
+DSK_SETTLE = 2.4e-9
+DSK_LAUNCH_AFTER = PERIOD
+CLOCK_START = 150e-12
+
+LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replica.sp",
+          "spice/hybrid.sp", "spice/rxclk.sp", "spice/rx.sp", "spice/channel.sp",
+          "spice/fwd_line.sp", "spice/bench_drivers.sp"]
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# environment
+
+def environment(corner_name="tt_25c", wire_scale=None, folder=None):
+    """Header, leaf netlist, vdd and run folder from signoff or from a local corner."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    signoff_folder = os.environ.get("SIGNOFF_DIR")
+    if header and netlist and signoff_folder:
+        return dict(header=pathlib.Path(header).read_text(), netlist=f".include {netlist}\n",
+                    folder=pathlib.Path(folder or signoff_folder), vdd=float(os.environ["SIGNOFF_VDD"]),
+                    corner=os.environ.get("SIGNOFF_CORNER", "signoff"),
+                    wire_scale=float(os.environ["SIGNOFF_WIRE_SCALE"]) if "SIGNOFF_WIRE_SCALE" in os.environ else None)
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not cells:
+        raise CharacteriseError("no leaf netlists in build/xschem: run make netlist")
+    table = corner.corners()
+    if corner_name not in table:
+        raise CharacteriseError(f"unknown corner {corner_name}")
+    params = table[corner_name].get("params", {})
+    scale = float(wire_scale if wire_scale is not None else params.get("wire_scale", 1.0))
+    default = ROOT / "build" / "runs" / "model" / (corner_name if wire_scale is None else f"{corner_name}_wire{scale:g}")
+    return dict(header=corner.header(corner_name, wire_scale), netlist="".join(f".include {cell}\n" for cell in cells),
+                folder=pathlib.Path(folder or default), vdd=float(table[corner_name]["vdd"]), corner=corner_name,
+                wire_scale=scale)
+
+
+def wire_scale_of(env):
+    """wire_scale of the run: from env, else from the header's .param line."""
+    if env.get("wire_scale") is not None:
+        return float(env["wire_scale"])
+    match = re.search(r"(?im)^\.param\s+wire_scale\s*=\s*([0-9.eE+-]+)\s*$", env["header"])
+    if not match:
+        raise CharacteriseError("the corner header sets no wire_scale")
+    return float(match.group(1))
+
+
+def levels_text():
+    lines = []
+    for level in LEVELS:
+        path = ROOT / level
+        if not path.exists():
+            raise CharacteriseError(f"missing SPICE level {level}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+# mismatch sample of the lane
+
+def netlist_paths(env):
+    paths = re.findall(r"(?im)^\.include\s+(\S+)", env["netlist"])
+    if not paths:
+        raise CharacteriseError("the leaf netlist names no file to include")
+    return paths
+
+
+def mismatch_alters(env, seed, paths):
+    """alter lines that put the named sample on the blocks at paths (role -> instance path)."""
+    if seed is None:
+        return []
+    import mismatch
+    try:
+        return mismatch.alter_lines(mismatch.draw(seed, paths, netlist_paths(env)))
+    except mismatch.MismatchError as error:
+        raise CharacteriseError(f"mismatch sample {seed!r}: {error}") from None
+
+
+FRONT_PATHS = {"amp": "xhyb.xamp", "slicer0": "xsa0", "slicer1": "xsa1", "latch0": "xsr0", "latch1": "xsr1"}
+
+
+# stimulus helpers
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def nrz_points(levels, t0, start_level, ui=UI, edge=EDGE):
+    """Breakpoints of levels[n] held from t0 + n*ui, edges centred on the boundaries."""
+    points = [(0.0, start_level)]
+    previous = start_level
+    for index, level in enumerate(levels):
+        if level != previous:
+            begin = t0 + index * ui - edge / 2
+            points.append((begin, previous))
+            points.append((begin + edge, level))
+            previous = level
+    return points
+
+
+def pulse_points(vdd, start, level):
+    """Mid-rail, one UI at level from start, then mid-rail again."""
+    return nrz_points([level, vdd / 2], start, vdd / 2)
+
+
+def code_lines(vdd, rep_en, rep_str, rep_slew):
+    lines = [f"Vrep_en rep_en 0 {vdd * int(rep_en)}"]
+    lines += [f"Vrep_str{bit} rep_str{bit} 0 {vdd * ((rep_str >> bit) & 1)}" for bit in range(5)]
+    lines += [f"Vrep_slew{bit} rep_slew{bit} 0 {vdd * ((rep_slew >> bit) & 1)}" for bit in range(2)]
+    return lines
+
+
+def slicer_loads():
+    """Both slicers and SR latches on rxp and rxn, held in reset, as the input load."""
+    lines = ["Vlo lo 0 0", "Vck_src ck_src 0 0", "Rck0 ck_src ck0 100", "Rck180 ck_src ck180 100"]
+    for slicer, clock in ((0, "ck0"), (1, "ck180")):
+        trims = " ".join(["lo"] * 6)
+        lines += [f"Xsa{slicer} rxp rxn {clock} {trims} op{slicer} on{slicer} vdd 0 strongarm",
+                  f"Xsr{slicer} on{slicer} op{slicer} s{slicer} s{slicer}b vdd 0 sr_latch"]
+        for net in (f"op{slicer}", f"on{slicer}", f"s{slicer}", f"s{slicer}b"):
+            lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
+    lines += ["Cw_ck0 ck0 0 {2f*wire_scale*cap_scale}", "Cw_ck180 ck180 0 {2f*wire_scale*cap_scale}"]
+    return lines
+
+
+def last_stage_lines(vdd, cycle):
+    """The serialiser's last 2:1 stage and its clock buffer, sending one even one at ck6
+    cycle cycle over zeros. Its earlier stages only fix the bit timing, and leaving them
+    out makes the deck four times faster; the dq edge still comes from the real mux."""
+    width = UI - EDGE
+    lines = [f"Vck6 ck_tx6_src 0 pulse(0 {vdd} {CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {width:.5e} {PERIOD:.5e})",
+             f"Rck6 ck_tx6_src ck_tx6 {CLOCK_OHMS}"]
+    # the even bit changes on ck6's falling edges, half a UI from the edge that takes it;
+    # after the pulse both bits go high, so dq settles at its one level
+    rise = CLOCK_START + EDGE / 2 + (2 * cycle - 1) * UI
+    ones = rise + ONES_AFTER_UI * UI
+    even = [(0.0, 0.0), (rise - DATA_EDGE / 2, 0.0), (rise + DATA_EDGE / 2, vdd),
+            (rise + 2 * UI - DATA_EDGE / 2, vdd), (rise + 2 * UI + DATA_EDGE / 2, 0.0),
+            (ones - DATA_EDGE / 2, 0.0), (ones + DATA_EDGE / 2, vdd)]
+    odd = [(0.0, 0.0), (ones - DATA_EDGE / 2, 0.0), (ones + DATA_EDGE / 2, vdd)]
+    lines += [f"Veven even_src 0 {pwl(even)}", f"Reven even_src even {DATA_OHMS}",
+              f"Vodd odd_src 0 {pwl(odd)}", f"Rodd odd_src odd {DATA_OHMS}",
+              "Xbuf6 ck_tx6 ck6 ck6b vdd 0 clk_buf",
+              "Xl6_e even ck6b ck6 fa vdd 0 ser_latch",
+              "Xl6_o0 odd ck6b ck6 fx vdd 0 ser_latch",
+              "Xl6_o1 fx ck6 ck6b fb vdd 0 ser_latch",
+              "Xmux_f fa fb ck6 ck6b dq vdd 0 ser_mux2",
+              # the latches would leave the operating point in any state; a dq that
+              # starts high falls with a slow tail that the baseline must not see
+              ".nodeset v(fa)=0 v(fx)=0 v(fb)=0 v(dq)=0"]
+    for net in ("ck6", "ck6b", "even", "odd", "fa", "fx", "fb"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
+    return lines
+
+
+def front_lines(vdd, own_cycle=None):
+    """Slice blocks at the bump and the slicer input, connected as in the slice level.
+
+    own_cycle is None for a silent driver (tx_idle high, dq held low) or the ck6 cycle
+    of one isolated own one."""
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdd_bench vdd_bench 0 {vdd}", "Cw_dq dq 0 {1f*wire_scale*cap_scale}"]
+    if own_cycle is None:
+        lines += ["Vdq dq_src 0 0", f"Rdq dq_src dq {DATA_OHMS}", f"Vtx_idle tx_idle 0 {vdd}"]
+    else:
+        lines += last_stage_lines(vdd, own_cycle) + ["Vtx_idle tx_idle 0 0"]
+    lines += ["Xdrv dq tx_idle pad vdd 0 sst_driver",
+              "Xpad pad vdd 0 pad_esd",
+              "Xrep dq rep_en rep_str0 rep_str1 rep_str2 rep_str3 rep_str4 rep_slew0 rep_slew1 rep vdd 0 replica",
+              "Xhyb pad rep rxp rxn vdd 0 hybrid"]
+    for net in ("pad", "rep", "rxp", "rxn"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
+    return lines + slicer_loads()
+
+
+def channel_lines(vdd, far=None, neighbours=None):
+    """Channel3 with the far end and the four neighbour ends, each a 50 ohm bench driver."""
+    neighbours = neighbours or {}
+    lines = ["Xchan n1_a pad n3_a n1_b far_pad n3_b channel3"]
+    lines.append(f"Vfar far_in 0 {pwl(far) if far else vdd / 2}")
+    lines.append("Xfar far_in far_pad vdd_bench 0 far_end")
+    for name in NEIGHBOURS:
+        source = neighbours.get(name)
+        lines.append(f"V{name} {name}_in 0 {pwl(source) if source else vdd / 2}")
+        lines.append(f"X{name} {name}_in {NEIGHBOUR_NODES[name]} vdd_bench 0 far_end")
+    return lines
+
+
+def deck(env, title, body, control, extra=()):
+    lines = [title, env["header"], env["netlist"], levels_text()]
+    lines += list(body) + list(extra)
+    lines += [".options rshunt=1e9", ".control"] + list(control) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient(stop, waves, vectors, uic=False, max_step=None, alters=()):
+    return list(alters) + ["set wr_singlescale", "set wr_vecnames",
+            f"tran 0.2p {stop:.5e} 0 {max_step or MAX_STEP}{' uic' if uic else ''}",
+            f"wrdata {waves} " + " ".join(vectors)]
+
+
+def read_waves(path, names):
+    if not pathlib.Path(path).is_file():
+        raise CharacteriseError(f"no waveform file {path}")
+    return measure.read_wrdata(path, names, layout="single")
+
+
+# pulse extraction
+
+def cut_pulse(t, v, start, baseline, post=POST_UI):
+    """Response from start - PRE_UI to start + post UI on the stored grid, less baseline."""
+    grid = start + np.arange(-PRE_UI * UI, post * UI + STEP / 2, STEP)
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise CharacteriseError("pulse window leaves the transient")
+    return np.interp(grid, t, v) - baseline
+
+
+def level_before(t, v, start, span=UI):
+    inside = (t >= start - PRE_UI * UI - span) & (t <= start - PRE_UI * UI)
+    if np.count_nonzero(inside) < 3:
+        raise CharacteriseError("too few points before the pulse to take its baseline")
+    return float(np.mean(v[inside]))
+
+
+def settled(pulse, name, limit=0.03):
+    """A pulse must have died away at the end of its window."""
+    peak = float(np.max(np.abs(pulse)))
+    tail = float(np.max(np.abs(pulse[-int(UI / STEP):])))
+    if not peak > 0:
+        raise CharacteriseError(f"{name} pulse is flat")
+    if tail > limit * peak:
+        raise CharacteriseError(f"{name} pulse has not settled: tail {1e3 * tail:.2f} mV against peak {1e3 * peak:.2f} mV")
+
+
+# decks
+
+def far_deck(env, alters=()):
+    """Far pulse and the four neighbour pulses in consecutive slots, own driver silent."""
+    vdd = env["vdd"]
+    order = ("far",) + NEIGHBOURS
+    starts = {name: PULSE_START + (index * SLOT_UI + PRE_UI + 1) * UI for index, name in enumerate(order)}
+    sources = {name: pulse_points(vdd, starts[name], vdd) for name in order}
+    stop = starts[order[-1]] + (POST_UI + 1) * UI
+    body = front_lines(vdd, None) + code_lines(vdd, False, 16, DEFAULT_SLEW)
+    body += channel_lines(vdd, sources["far"], {name: sources[name] for name in NEIGHBOURS})
+    control = transient(stop, "far.dat", ["v(rxp)", "v(rxn)"] + list(PAD_NODES.values()), alters=alters)
+    return deck(env, "niaplex model far and neighbour pulses", body, control), starts
+
+
+def own_deck(env, rep_en, rep_str, rep_slew, alters=()):
+    """One isolated own one over zeros, far end silent. The pulse is later referred to
+    dq's rising crossing of vdd/2."""
+    vdd = env["vdd"]
+    launch = CLOCK_START + EDGE / 2 + 2 * OWN_CYCLE * UI
+    stop = launch + (ONES_AFTER_UI + OWN_POST_UI + 1) * UI
+    body = front_lines(vdd, OWN_CYCLE) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd)
+    control = transient(stop, "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"], alters=alters,
+                        max_step=OWN_MAX_STEP)
+    title = f"niaplex model own pulse rep_en {int(rep_en)} str {rep_str} slew {rep_slew}"
+    return deck(env, title, body, control)
+
+
+def noise_deck(env, alters=()):
+    vdd = env["vdd"]
+    body = front_lines(vdd, None) + code_lines(vdd, False, 16, DEFAULT_SLEW) + channel_lines(vdd)
+    body[body.index(f"Vfar far_in 0 {vdd / 2}")] = f"Vfar far_in 0 dc {vdd / 2} ac 1"
+    control = list(alters) + [f"noise v(rxp,rxn) vfar dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+               "setplot noise2", "print onoise_total", "print inoise_total"]
+    # KLU gives wrong noise, so this deck alone takes the sparse solver
+    return deck(env, "niaplex model noise at the slicer input", body, control, extra=[".options sparse"])
+
+
+def trip_deck(env, centres, span, seed=None, max_step=FINE_MAX_STEP):
+    """Slicers behind the hybrid's output resistance, each code on its own ramp about its centre."""
+    vdd = env["vdd"]
+    turn = (RAMP_DECISIONS + 0.5) * PERIOD + CLOCK_START
+    stop = turn + (RAMP_DECISIONS + 0.5) * PERIOD
+    common = 0.45
+    lines = [f"Vdd vdd 0 {vdd}", "Vlo lo 0 0", f"Vhi hi 0 {vdd}",
+             f"Vck cks 0 pulse(0 {vdd} {CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+             f"Vckb cksb 0 pulse({vdd} 0 {CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+             "Rck0 cks ck0 100", "Rck180 cksb ck180 100",
+             "Cw_ck0 ck0 0 {2f*wire_scale*cap_scale}", "Cw_ck180 ck180 0 {2f*wire_scale*cap_scale}",
+             ]
+    names = []
+    for slicer, clock in ((0, "ck0"), (1, "ck180")):
+        for code in TRIM_CODES:
+            tag = f"{slicer}_{'m' if code < 0 else 'p'}{abs(code)}"
+            centre = centres[slicer][code]
+            # rxp and rxn each move by half of the ramp about the common mode
+            first, last = centre - span / 2, centre + span / 2
+            lines += [f"Vp{tag} cp{tag} 0 pwl(0 {common + first / 2:.6f} {turn:.5e} {common + last / 2:.6f} "
+                      f"{stop:.5e} {common + first / 2:.6f})",
+                      f"Vn{tag} cn{tag} 0 pwl(0 {common - first / 2:.6f} {turn:.5e} {common - last / 2:.6f} "
+                      f"{stop:.5e} {common - first / 2:.6f})",
+                      f"Rp{tag} cp{tag} rxp{tag} {{{TRIP_SOURCE_OHMS}*res_scale}}",
+                      f"Rn{tag} cn{tag} rxn{tag} {{{TRIP_SOURCE_OHMS}*res_scale}}",
+                      f"Cp{tag} rxp{tag} 0 {{1f*wire_scale*cap_scale}}",
+                      f"Cn{tag} rxn{tag} 0 {{1f*wire_scale*cap_scale}}"]
+            trims = " ".join("hi" if ((code & 0x3F) >> bit) & 1 else "lo" for bit in range(6))
+            lines += [f"Xsa{tag} rxp{tag} rxn{tag} {clock} {trims} op{tag} on{tag} vdd 0 strongarm",
+                      f"Xsr{tag} on{tag} op{tag} q{tag} qb{tag} vdd 0 sr_latch",
+                      f"Co{tag}p op{tag} 0 {{1f*wire_scale*cap_scale}}",
+                      f"Co{tag}n on{tag} 0 {{1f*wire_scale*cap_scale}}",
+                      f"Cq{tag} q{tag} 0 {{1f*wire_scale*cap_scale}}",
+                      f"Cqb{tag} qb{tag} 0 {{1f*wire_scale*cap_scale}}"]
+            names.append((slicer, code, f"v(q{tag})"))
+    alters = []
+    for slicer, code, _ in names:
+        tag = f"{slicer}_{'m' if code < 0 else 'p'}{abs(code)}"
+        alters += mismatch_alters(env, seed, {f"slicer{slicer}": f"xsa{tag}", f"latch{slicer}": f"xsr{tag}"})
+    vectors = [name for _, _, name in names]
+    control = transient(stop, "trip.dat", vectors, alters=alters, max_step=max_step)
+    text = [f"niaplex model slicer trips", env["header"], env["netlist"], levels_text()] + lines
+    text += [".control"] + control + [".endc", ".end"]
+    return "\n".join(text) + "\n", names, turn, stop
+
+
+def subcircuits(text):
+    """Ports and device lines of every subcircuit in a netlist text."""
+    cells = {}
+    name = None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and name is not None and cells[name]["lines"]:
+            cells[name]["lines"][-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            cells[name] = {"ports": [word.lower() for word in words[2:] if "=" not in word], "lines": []}
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name is not None:
+            cells[name]["lines"].append(line)
+    return cells
+
+
+def inverter_chain(cell):
+    """Internal nets of the inverter chain from a cell's first port to its second: each
+    is the drain of a device gated by the previous net with its source on a rail."""
+    rails = {"vdd", "vss", "0"}
+    drives = {}
+    for line in cell["lines"]:
+        words = line.lower().split()
+        if words[0][0] not in "nm" or len(words) < 5:
+            continue
+        drain, gate, source = words[1:4]
+        if source in rails and drain not in rails and drain != gate:
+            drives.setdefault(gate, set()).add(drain)
+    start, end = cell["ports"][0], cell["ports"][1]
+    chain, net = [], start
+    while net != end:
+        following = drives.get(net, set())
+        if len(following) != 1 or len(chain) > 64:
+            raise CharacteriseError(f"no single inverter chain from {start} to {end}")
+        net = next(iter(following))
+        chain.append(net)
+    return chain[:-1]
+
+
+def deskew_taps(netlist_text, path=None):
+    """Nodes along the forwarded-clock path of the rxclk level: the pad, then every stage
+    of the deskew line in order. Each hop must be shorter than half a clock period for an
+    edge to be followed, so the taps go inside the cells."""
+    level = subcircuits(pathlib.Path(path or ROOT / "spice" / "rxclk.sp").read_text()).get("rxclk")
+    if level is None:
+        raise CharacteriseError("no rxclk subcircuit in the level")
+    cells = subcircuits(netlist_text)
+    stages = {}
+    for line in level["lines"]:
+        words = line.lower().split()
+        if words[0].startswith("x") and len(words) > 3:
+            match = [re.fullmatch(r"line(\d+)", word) for word in words[1:3]]
+            if all(match) and int(match[1].group(1)) == int(match[0].group(1)) + 1:
+                stages[int(match[0].group(1))] = (words[0], words[-1])
+    named = {int(number) for line in level["lines"] for number in re.findall(r"\bline(\d+)\b", line.lower())}
+    if not stages or sorted(stages) != list(range(len(stages))) or max(named) != len(stages):
+        raise CharacteriseError(f"deskew line cells {sorted(stages)} do not run from line0 to its last line")
+    taps = ["ckf_pad", "xclk.line0"]
+    for index in sorted(stages):
+        instance, cell = stages[index]
+        if cell not in cells:
+            raise CharacteriseError(f"no netlist of the deskew cell {cell}")
+        taps += [f"xclk.{instance}.{net}" for net in inverter_chain(cells[cell])]
+        taps.append(f"xclk.line{index + 1}")
+    return taps
+
+
+def netlist_text(env):
+    return "\n".join(pathlib.Path(path).read_text() for path in netlist_paths(env))
+
+
+def dsk_deck(env, codes, alters=()):
+    """Forwarded clock path through the deskew line at each code in turn, a word cycle each."""
+    vdd = env["vdd"]
+    hold = DSK_HOLD_PERIODS * PERIOD
+    starts = [DSK_SETTLE + index * hold for index in range(len(codes))]
+    stop = DSK_SETTLE + len(codes) * hold
+    edges = int((stop - CLOCK_START) / UI) + 2
+    levels = [vdd * ((index + 1) % 2) for index in range(edges)]
+    clock = nrz_points(levels, CLOCK_START, vdd / 2)
+    lines = [f"Vdd vdd 0 pwl(0 0 50p {vdd})", f"Vdd_bench vdd_bench 0 {vdd}",
+             f"Vckf ckf_in 0 {pwl(clock)}",
+             "Xckf_drv ckf_in ckf_far bench_driver",
+             "Xckf_farpad ckf_far vdd_bench 0 pad_esd",
+             "Xckf_line ckf_far ckf_pad chan_line",
+             "Xckpad ckf_pad vdd 0 pad_esd",
+             "Cw_ckf ckf_pad 0 {1f*wire_scale*cap_scale}",
+             "Xclk ckf_pad dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 ck0 ck180 vdd 0 rxclk"]
+    for bit in range(7):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(codes)):
+            if levels[index] != levels[index - 1]:
+                points += [(starts[index] - 10e-12, levels[index - 1]), (starts[index] + 10e-12, levels[index])]
+        lines.append(f"Vdsk{bit} dsk{bit}_src 0 {pwl(points)}")
+        lines.append(f"Rdsk{bit} dsk{bit}_src dsk{bit} 1k")
+    # the clock loads of the receiver: both slicers, the first divider, its dummy and the retiming latch
+    lines += [f"Vrxp rxp_src 0 {0.45 + 0.02}", f"Vrxn rxn_src 0 {0.45 - 0.02}",
+              "Rrxp rxp_src rxp 750", "Rrxn rxn_src rxn 750", "Vlo lo 0 0",
+              "Xsa0 rxp rxn ck0 lo lo lo lo lo lo op0 on0 vdd 0 strongarm",
+              "Xsr0 on0 op0 s0 s0b vdd 0 sr_latch",
+              "Xsa1 rxp rxn ck180 lo lo lo lo lo lo op1 on1 vdd 0 strongarm",
+              "Xsr1 on1 op1 s1 s1b vdd 0 sr_latch",
+              "Xdiv3 ck0 d3 d3b vdd 0 clk_div2", "Xbuf3 d3 c3 c3b vdd 0 clk_buf",
+              "Xdummy ck180 dd dbd vdd 0 clk_div2",
+              "Xrt s0 ck180 ck0 r0 vdd 0 dmx_latch",
+              "Cw_ck0 ck0 0 {2f*wire_scale*cap_scale}", "Cw_ck180 ck180 0 {2f*wire_scale*cap_scale}"]
+    for net in ("op0", "on0", "op1", "on1", "s0", "s0b", "s1", "s1b", "d3", "d3b", "c3", "c3b", "dd", "dbd", "r0"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
+    vectors = [f"v({tap})" for tap in deskew_taps(netlist_text(env))] + ["v(ck0)", "v(ck180)"]
+    control = transient(stop, "dsk.dat", vectors, uic=True, max_step=DSK_MAX_STEP, alters=alters)
+    text = [f"niaplex model deskew codes {codes[0]} to {codes[-1]}", env["header"], env["netlist"], levels_text()]
+    text += lines + [".control"] + control + [".endc", ".end"]
+    return "\n".join(text) + "\n", starts, stop, vectors
+
+
+# measurements of the decks
+
+def crossings(t, v, level):
+    """Times and directions (+1 rising, -1 falling) of every crossing of level."""
+    above = v >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def hop_delays(upstream, downstream, window):
+    """Delays from each crossing of downstream inside window back to the latest crossing of
+    upstream before it, with the downstream direction and whether the hop inverts.
+    A hop longer than half a clock period means a lost edge and gives None."""
+    up_times, up_directions = upstream
+    times, directions = downstream
+    inside = (times >= window[0]) & (times <= window[1])
+    if np.count_nonzero(inside) < 2:
+        return None
+    later = times[inside]
+    index = np.searchsorted(up_times, later) - 1
+    if np.any(index < 0):
+        return None
+    delays = later - up_times[index]
+    if np.any(delays > PERIOD / 2):
+        return None
+    return delays, directions[inside], directions[inside] != up_directions[index]
+
+
+def clock_delays(t, waves, vdd, codes, starts, stop):
+    """Delay of each slicer clock's rising edge from its forwarded-clock boundary at the far
+    driver, per code; None where the running clock is lost.
+
+    The delay is the sum of the hops between consecutive taps of the path, each measured on
+    edges that cross that hop while the code is held, so a code needs no edge to travel the
+    whole line within its hold. ck0's delay is from a rising (even) boundary and ck180's
+    from a falling (odd) one, so slicer 0 samples at 2m*UI + delay0 and slicer 1 at
+    (2m+1)*UI + delay180, modulo two UI."""
+    half = vdd / 2
+    names = [name[2:-1] for name in waves if name not in ("v(ck0)", "v(ck180)")]
+    boundaries = np.arange(int((stop - CLOCK_START) / UI) + 1)
+    source = (CLOCK_START + boundaries * UI, np.where(boundaries % 2 == 0, 1, -1))
+    chain = [source] + [crossings(t, waves[f"v({name})"], half) for name in names]
+    ends = {name: crossings(t, waves[f"v({name})"], half) for name in ("ck0", "ck180")}
+    hold = DSK_HOLD_PERIODS * PERIOD
+    table = {}
+    for index, code in enumerate(codes):
+        window = (starts[index] + DSK_LAUNCH_AFTER, min(starts[index] + hold, stop))
+        result = {}
+        for name, parity in (("ck0", 1), ("ck180", -1)):
+            hops = [hop_delays(up, down, window) for up, down in zip(chain, chain[1:] + [ends[name]])]
+            # the deck jumps 16 codes at a time, so the period that holds the next change
+            # may be short
+            times, directions = ends[name]
+            rising = times[(directions == 1) & (times >= window[0]) & (times <= window[1] - PERIOD / 2)]
+            gaps = np.diff(rising)
+            running = (all(hop is not None for hop in hops) and gaps.size >= 1
+                       and rising.size >= (window[1] - window[0]) / PERIOD - 1.5
+                       and np.all(np.abs(gaps - PERIOD) < DSK_GAP_TOLERANCE * PERIOD))
+            if not running:
+                result = None
+                break
+            # walk back from a rising edge at the slicer clock, taking each hop for the
+            # direction the edge has there
+            direction, delay = 1, 0.0
+            for delays, directions, inverts in reversed(hops):
+                pick = directions == direction
+                if not np.any(pick):
+                    result = None
+                    break
+                delay += float(np.mean(delays[pick]))
+                if np.mean(inverts[pick]) > 0.5:
+                    direction = -direction
+            if result is None:
+                break
+            # a boundary of the other kind than the slicer's own is one UI earlier
+            result[name] = delay + (0.0 if direction == parity else UI)
+        table[code] = result
+    return table
+
+
+def own_response(t, diff, dq, vdd, name):
+    """Pulse and edge term of the own driver at the slicer input, from one isolated one
+    and the rise to the one level that follows it.
+
+    The rising step r and the falling step f are taken apart: r from the last rise, f
+    from the isolated one less r. Their odd half gives the pulse that the own symbols
+    (+1 or -1) scale, and their even half the edge term that every transition adds
+    whatever its direction, because the driver's and the replica's edges differ."""
+    start, high = own_reference(t, dq, vdd)
+    low = level_before(t, diff, start)
+    isolated = cut_pulse(t, diff, start, low, OWN_POST_UI)
+    rise = cut_pulse(t, diff, high, low, OWN_POST_UI)
+    lag = int(round(UI / STEP))
+    # the falling step, referred to the nominal end of the isolated one
+    fall = np.zeros_like(rise)
+    fall[:-lag] = isolated[lag:] - rise[lag:]
+    fall[-lag:] = fall[-lag - 1]
+    swing = float(np.mean(rise[-lag:]))
+    if abs(float(np.mean(fall[-2 * lag:-lag])) + swing) > 0.1 * abs(swing) + 2e-3:
+        raise CharacteriseError(f"{name}: the falling step does not settle to minus the rising one")
+    odd = (rise - fall) / 2
+    even = (rise + fall) / 2
+    pulse = (odd - np.concatenate([np.zeros(lag), odd[:-lag]])) / 2
+    settled(pulse[:-lag], name, limit=0.1)
+    even[-lag:] = 0.0
+    # zero beyond the deck's window, on the stored grid
+    tail = np.zeros(int(round((POST_UI - OWN_POST_UI) * UI / STEP)))
+    return dict(pulse=np.concatenate([pulse, tail]), edge=np.concatenate([even, tail]),
+                centre=low + swing / 2, swing=swing)
+
+
+def own_reference(t, dq, vdd):
+    """dq's rising crossing of vdd/2 at the start of the isolated one, which the own pulses
+    are referred to, and the time dq goes high for good. dq may start high, as the latches
+    come out of the operating point."""
+    times, directions = crossings(t, dq, vdd / 2)
+    rising = times[directions == 1]
+    if rising.size != 2:
+        raise CharacteriseError(f"dq rises {rising.size} times, expected an isolated one and a last rise")
+    after = times[(directions == -1) & (times > rising[0])]
+    if after.size != 1 or not 0.7 * UI < after[0] - rising[0] < 1.3 * UI:
+        raise CharacteriseError("dq does not fall one UI after its isolated one")
+    if rising[1] - rising[0] < (OWN_POST_UI + 1) * UI:
+        raise CharacteriseError("dq goes high for good inside the pulse window")
+    return float(rising[0]), float(rising[1])
+
+
+def pad_delay(t, v, reference, name):
+    """Time from reference to the first crossing of half the peak of the pulse at a driven pad."""
+    base = level_before(t, v, reference)
+    inside = (t >= reference - UI) & (t <= reference + 2 * UI)
+    times, pulse = t[inside], v[inside] - base
+    peak = float(pulse[np.argmax(np.abs(pulse))])
+    if not abs(peak) > 1e-3:
+        raise CharacteriseError(f"{name}: no pulse at the pad")
+    above = np.nonzero(np.sign(peak) * pulse >= abs(peak) / 2)[0]
+    first = int(above[0])
+    if first == 0:
+        raise CharacteriseError(f"{name}: the pad is past half its pulse at the start of the window")
+    low, high = np.sign(peak) * pulse[first - 1], np.sign(peak) * pulse[first]
+    crossing = times[first - 1] + (abs(peak) / 2 - low) / (high - low) * (times[first] - times[first - 1])
+    return float(crossing - reference)
+
+
+def noise_rms(log):
+    """Integrated output noise (V rms) from the log of the noise deck."""
+    match = re.search(r"^onoise_total\s*=\s*(\S+)\s*$", log, re.M)
+    if not match:
+        raise CharacteriseError("no onoise_total in the noise log")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise CharacteriseError(f"onoise_total {match.group(1)!r} does not parse") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CharacteriseError(f"noise at the slicer input is {value}")
+    return value
+
+
+def fill_delays(measured):
+    """Delay tables over every code, linear between measured codes that both carry a
+    running clock and None wherever either does not."""
+    codes = sorted(measured)
+    tables = ([None] * DSK_CODES, [None] * DSK_CODES)
+    for low, high in zip(codes[:-1], codes[1:]):
+        if measured[low] is None or measured[high] is None:
+            continue
+        for code in range(low, high + 1):
+            for table, name in zip(tables, ("ck0", "ck180")):
+                table[code] = float(np.interp(code, [low, high], [measured[low][name], measured[high][name]]))
+    return tables
+
+
+def trip_points(t, waves, names, turn, stop, span, centres, vdd):
+    """Trip point of each slicer and code (slicer-input volts), mean of the ramp up and down."""
+    rises = CLOCK_START + EDGE / 2 + PERIOD * np.arange(1, int((stop - CLOCK_START) / PERIOD))
+    rises = rises[rises + PERIOD < stop]
+    trips = {0: {}, 1: {}}
+    for slicer, code, vector in names:
+        # slicer 1 samples half a period later
+        edges = rises + slicer * UI
+        edges = edges[edges + 0.95 * UI < stop]
+        ramp = np.interp(edges, [0, turn, stop], [-span / 2, span / 2, -span / 2])
+        bits = (np.interp(edges + 0.95 * UI, t, waves[vector]) > vdd / 2).astype(int)
+        up = edges < turn - PERIOD / 2
+        down = edges > turn + PERIOD / 2
+        values = []
+        for mask, reverse in ((up, False), (down, True)):
+            inputs, decisions = ramp[mask], bits[mask]
+            if reverse:
+                inputs, decisions = inputs[::-1], decisions[::-1]
+            if decisions[0] != 0 or decisions[-1] != 1:
+                raise CharacteriseError(f"slicer {slicer} code {code}: the ramp does not cross its trip point")
+            zeros = int(np.count_nonzero(decisions == 0))
+            values.append((inputs[zeros - 1] + inputs[zeros]) / 2)
+        trips[slicer][code] = float(np.mean(values) + centres[slicer][code])
+    return trips
+
+
+# running
+
+def run_deck(text, folder, log_lines):
+    """Run one deck and return its log; any sign of a failed or aborted run raises."""
+    started = time.time()
+    try:
+        log = corner.run(text, folder, timeout=3600)
+    except RuntimeError as error:
+        raise CharacteriseError(str(error)) from None
+    except Exception as error:  # a time-out or a missing ngspice
+        raise CharacteriseError(f"{folder}: {error}") from None
+    for word in ("Error", "error", "abort", "Timestep too small", "no convergence", "failed"):
+        if word in log:
+            raise CharacteriseError(f"{folder}/run.log reports '{word}'")
+    if "alter @" in text:
+        import mismatch
+        try:
+            mismatch.check_log(log)
+        except mismatch.MismatchError as error:
+            raise CharacteriseError(f"{folder}: {error}") from None
+    seconds = time.time() - started
+    log_lines.append(f"{pathlib.Path(folder).name}: {seconds:.1f} s")
+    return log, seconds
+
+
+def run(env, folder=None, workers=2, mismatch_seed="lane"):
+    """Run every deck at env's corner and write folder/pulses.json; returns its path."""
+    folder = pathlib.Path(folder or env["folder"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    notes = []
+    front = mismatch_alters(env, mismatch_seed, FRONT_PATHS)
+    loads = mismatch_alters(env, mismatch_seed, {name: path for name, path in FRONT_PATHS.items() if name != "amp"})
+    if mismatch_seed is None:
+        mismatch_note = "none"
+    else:
+        mismatch_note = (f"seed {mismatch_seed!r} from benches/mismatch.py on the hybrid pair, both slicers and "
+                         f"both SR latches, in every deck")
+    started = time.time()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = {}
+
+    def job(name, text):
+        log, seconds = run_deck(text, folder / name, notes)
+        cpu[name] = seconds
+        return log
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        jobs = {}
+        # slicer trips first: a coarse deck, then a fine one about the coarse fit
+        def trips():
+            centres = {slicer: {code: 0.0 for code in TRIM_CODES} for slicer in (0, 1)}
+            text, names, turn, stop = trip_deck(env, centres, COARSE_SPAN, mismatch_seed, COARSE_MAX_STEP)
+            job("trip_coarse", text)
+            t, waves = read_waves(folder / "trip_coarse" / "trip.dat", [name for _, _, name in names])
+            coarse = trip_points(t, waves, names, turn, stop, COARSE_SPAN, centres, vdd)
+            text, names, turn, stop = trip_deck(env, coarse, FINE_SPAN, mismatch_seed, FINE_MAX_STEP)
+            job("trip_fine", text)
+            t, waves = read_waves(folder / "trip_fine" / "trip.dat", [name for _, _, name in names])
+            return trip_points(t, waves, names, turn, stop, FINE_SPAN, coarse, vdd)
+
+        jobs["trips"] = pool.submit(trips)
+
+        # dsk decks next, they are the longest
+        size = math.ceil(len(DSK_MEASURED) / DSK_DECKS)
+        dsk_sets = [list(DSK_MEASURED[first:first + size]) for first in range(0, len(DSK_MEASURED), size)]
+        dsk_texts = {}
+        for codes in dsk_sets:
+            text, starts, stop, vectors = dsk_deck(env, codes, loads)
+            name = f"dsk_{codes[0]:03d}"
+            dsk_texts[name] = (codes, starts, stop, vectors)
+            jobs[name] = pool.submit(job, name, text)
+        far_text, far_starts = far_deck(env, front)
+        jobs["far"] = pool.submit(job, "far", far_text)
+        own_cases = {"echo": (False, 16, DEFAULT_SLEW)}
+        for strength in STRENGTHS:
+            own_cases[f"rep_str{strength}_slew{DEFAULT_SLEW}"] = (True, strength, DEFAULT_SLEW)
+        for slew in range(4):
+            own_cases.setdefault(f"rep_str{STRENGTHS[0]}_slew{slew}", (True, STRENGTHS[0], slew))
+        for name, (rep_en, strength, slew) in own_cases.items():
+            jobs[name] = pool.submit(job, name, own_deck(env, rep_en, strength, slew, front))
+        jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
+
+        results = {name: future.result() for name, future in jobs.items()}
+
+    # far and neighbour pulses
+    t, waves = read_waves(folder / "far" / "far.dat", ["v(rxp)", "v(rxn)"] + list(PAD_NODES.values()))
+    diff = waves["v(rxp)"] - waves["v(rxn)"]
+    silent = level_before(t, diff, far_starts["far"])
+    pads = {name: pad_delay(t, waves[node], far_starts[name], name) for name, node in PAD_NODES.items()}
+    pulses = {}
+    for name, start in far_starts.items():
+        pulse = cut_pulse(t, diff, start, level_before(t, diff, start))
+        settled(pulse, name, limit=0.03 if name == "far" else 0.2)
+        pulses[name] = pulse
+
+    # own responses: pulse and edge term, and the centre level while the own driver runs
+    own = {}
+    for name in own_cases:
+        t, waves = read_waves(folder / name / "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"])
+        own[name] = own_response(t, waves["v(rxp)"] - waves["v(rxn)"], waves["v(dq)"], vdd, name)
+        if name == "echo":
+            pads["own"] = pad_delay(t, waves["v(pad)"], own_reference(t, waves["v(dq)"], vdd)[0], "own pad")
+
+    noise = noise_rms(results["noise"])
+
+    # clock delay tables
+    measured = {}
+    for name, (codes, starts, stop, vectors) in dsk_texts.items():
+        t, waves = read_waves(folder / name / "dsk.dat", vectors)
+        measured.update(clock_delays(t, waves, vdd, codes, starts, stop))
+    delay0, delay180 = fill_delays(measured)
+
+    trips = results["trips"]
+    elapsed = time.time() - started
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    data = {
+        "format": FORMAT,
+        "corner": env["corner"],
+        "vdd": vdd,
+        "wire_scale": wire_scale_of(env),
+        "ui": UI,
+        "step": STEP,
+        "pre_ui": PRE_UI,
+        "made_by": "benches/characterise.py",
+        "mismatch": mismatch_note,
+        "pulses": {
+            "far": pulses["far"].tolist(),
+            "neighbours": {name: pulses[name].tolist() for name in NEIGHBOURS},
+            "echo": own["echo"]["pulse"].tolist(),
+            "echo_edge": own["echo"]["edge"].tolist(),
+            "residual": {name: case["pulse"].tolist() for name, case in own.items() if name != "echo"},
+            "residual_edge": {name: case["edge"].tolist() for name, case in own.items() if name != "echo"},
+        },
+        "own_reference": "dq rising through vdd/2, from the serialiser's last stage",
+        "replica_codes": {name: {"rep_str": own_cases[name][1], "rep_slew": own_cases[name][2]}
+                          for name in own if name != "echo"},
+        "levels": {
+            "silent": silent,
+            "echo": own["echo"]["centre"],
+            "residual": {name: case["centre"] for name, case in own.items() if name != "echo"},
+        },
+        "timing": {"pad_delay": pads,
+                   "reference": "own: from dq rising through vdd/2; far and neighbours: from the middle of "
+                                "the bench source's edge; each to the pad's first crossing of half its pulse"},
+        "noise": {"rms": noise, "band": list(NOISE_BAND), "node": "v(rxp) - v(rxn)"},
+        "clock": {"delay_ck0": delay0, "delay_ck180": delay180, "measured_codes": sorted(measured),
+                  "reference": "ck0 from a rising and ck180 from a falling forwarded-clock boundary at the far driver"},
+        "slicers": {"trim_codes": list(TRIM_CODES),
+                    "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)]},
+        "runs": {"folder": str(folder), "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
+                 "cpu_seconds": round(cpu_seconds, 1), "wall_seconds": round(elapsed, 1)},
+    }
+    path = folder / "pulses.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="folder for the decks and pulses.json")
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--mismatch-seed", default="lane", help="named sample, or 'none'")
+    args = parser.parse_args(argv)
+    if args.mismatch_seed == "none":
+        args.mismatch_seed = None
+    try:
+        env = environment(args.corner, args.wire_scale, args.out)
+        path = run(env, args.out, args.workers, args.mismatch_seed)
+    except (CharacteriseError, ValueError, OSError, KeyError) as error:
+        print(f"characterise failed: {error}", file=sys.stderr)
+        return 1
+    data = json.loads(path.read_text())
+    print(f"pulses = {path}")
+    print(f"cpu_seconds = {data['runs']['cpu_seconds']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""Slicer mismatch bench: offset trim and residual offset of both slicers over named mismatch samples."""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import corner  # noqa: E402
+import mismatch  # noqa: E402
+
+PERIOD = 1 / 6e9
+SEEDS = tuple(f"s{number:02d}" for number in range(1, 21))
+PATHS = {"amp": "xhyb.xamp", "slicer0": "xsa0", "slicer1": "xsa1", "latch0": "xsr0", "latch1": "xsr1"}
+CELLS = ("strongarm", "sr_latch", "hyb_amp", "hyb_bias", "hyb_div", "pad_esd", "ck_split")
+
+# trim search, as the training logic runs it
+DECISIONS = 64
+BITS = 6
+SETTLE_EDGES = 2
+
+# Thevenin sources of the idle pad and replica nodes: the own 50 ohm driver against
+# line and far driver (20 + 50 ohm), and the 400 ohm replica against its 8x scaled load
+PAD_OHMS = 29.2
+REP_OHMS = 233.0
+TRIM_OHMS = 1000.0
+
+# residual sweeps at the hybrid inputs (pad - rep), up and back down
+FINE_SPAN = 0.03
+COARSE_SPAN = 0.24
+SWEEP_DECISIONS = 32
+
+# largest transient step, checked against 1 ps (doc/notes/slicer-bench-run-time.md)
+MAX_STEP = "6p"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class OutOfSweep(ValueError):
+    """The decisions do not cross from 0 to 1 inside the sweep."""
+
+
+# measurement functions
+
+def bits(values):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("decisions must be a non-empty list")
+    if not set(values.tolist()) <= {0, 1}:
+        raise ValueError("decisions must be 0 or 1")
+    return values.astype(int)
+
+
+def majority(decisions, count=DECISIONS):
+    """1 when more than half of exactly count decisions are 1; a tie gives 0."""
+    decisions = bits(decisions)
+    if decisions.size != count:
+        raise ValueError(f"expected {count} decisions, got {decisions.size}")
+    return int(2 * int(decisions.sum()) > count)
+
+
+class SarTrim:
+    """Successive approximation of a two's complement trim code, sign bit first.
+
+    The search starts at code 0 and tries one bit a step. A majority of ones means
+    the trip point is still below the input, so the bit stays set, because a
+    positive code raises the trip point. A result at either end of the range
+    counts as saturated, as in the training logic."""
+
+    def __init__(self, width=BITS):
+        self.width = width
+        self.kept = 0
+        self.bit = width - 1
+
+    @property
+    def done(self):
+        return self.bit < 0
+
+    @property
+    def code(self):
+        """Code under test, or the result once done."""
+        trial = self.kept if self.done else self.kept | 1 << self.bit
+        return trial - (1 << self.width - 1)
+
+    def step(self, decision):
+        if self.done:
+            raise ValueError("trim search already finished")
+        if decision not in (0, 1):
+            raise ValueError(f"decision must be 0 or 1, not {decision!r}")
+        if decision:
+            self.kept |= 1 << self.bit
+        self.bit -= 1
+
+    @property
+    def saturated(self):
+        return self.done and self.kept in (0, (1 << self.width) - 1)
+
+
+def code_bits(code, width=BITS):
+    """Two's complement bits of a code, bit 0 first."""
+    if not -(1 << width - 1) <= code < 1 << width - 1:
+        raise ValueError(f"trim code {code} outside the {width}-bit range")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def fifty_percent(inputs, decisions):
+    """Input at which half the decisions of a sweep are 1.
+
+    The zeros are counted and the input is taken between the sorted inputs on
+    either side of that count, so an up and a down ramp together give the middle
+    of the hysteresis. The lowest input must give 0 and the highest 1."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = bits(decisions)
+    if inputs.shape != decisions.shape or inputs.size < 8:
+        raise ValueError("inputs and decisions must match and hold at least 8 samples")
+    if not np.all(np.isfinite(inputs)):
+        raise ValueError("inputs must be finite")
+    order = np.argsort(inputs, kind="stable")
+    inputs, decisions = inputs[order], decisions[order]
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise OutOfSweep("the sweep does not cross the trip point from 0 to 1")
+    zeros = int(np.count_nonzero(decisions == 0))
+    middle = (inputs[zeros - 1] + inputs[zeros]) / 2
+    # hysteresis puts a few decisions on the wrong side of the middle, many mean a broken record
+    stray = (np.count_nonzero((decisions == 1) & (inputs < middle))
+             + np.count_nonzero((decisions == 0) & (inputs > middle)))
+    if stray > max(4, decisions.size // 8):
+        raise ValueError(f"{stray} decisions disagree with a single trip point")
+    return float(middle)
+
+
+def gain(inputs, outputs):
+    """Least-squares slope of outputs against inputs, which must be positive."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.shape != outputs.shape or inputs.size < 3:
+        raise ValueError("gain needs three matching points or more")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ValueError("gain inputs must be finite")
+    if np.ptp(inputs) <= 0:
+        raise ValueError("inputs do not move")
+    slope = float(np.polyfit(inputs, outputs, 1)[0])
+    if slope <= 0:
+        raise ValueError(f"gain {slope:.3g} is not positive")
+    return slope
+
+
+def worst(residuals):
+    """Largest magnitude of a set of residual offsets."""
+    values = np.asarray(list(residuals), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("residuals must be a non-empty set of finite values")
+    return float(np.max(np.abs(values)))
+
+
+def rising_edges(time, wave, level):
+    """Times at which wave rises through level, interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, wave, times, level):
+    """Logic level of wave at each time."""
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < time[0] or times.max() > time[-1]):
+        raise ValueError("sample time outside the record")
+    return (np.interp(times, time, wave) > level).astype(int)
+
+
+def read_waves(path, names):
+    """Columns of a wrdata file written with wr_singlescale, by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"no waveform file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unparsed waveform file") from error
+    if table.shape[0] < 2 or table.shape[1] != len(names) + 1 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected {len(names) + 1} finite columns")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not rise")
+    return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def decisions_of(time, waves, vdd, slicer, count):
+    """Decisions of one slicer after the settling edges, and the differential source
+    at the hybrid inputs (waves["source"], zero if absent) and the slicer input at
+    each sampling edge."""
+    clock = waves[f"ck{180 * slicer}"]
+    edges = rising_edges(time, clock, vdd / 2)
+    if edges.size < SETTLE_EDGES + count + 1:
+        raise ValueError(f"slicer {slicer}: {edges.size} clock edges, {SETTLE_EDGES + count + 1} needed")
+    edges = edges[SETTLE_EDGES:SETTLE_EDGES + count + 1]
+    if np.any(np.abs(np.diff(edges) - PERIOD) > 0.05 * PERIOD):
+        raise ValueError(f"slicer {slicer}: clock period off 6 GHz half rate")
+    taken = edges[:-1]
+    decided = sample(time, waves[f"s{slicer}"], edges[1:] - 0.05 * PERIOD, vdd / 2)
+    hybrid = np.interp(taken, time, waves["source"]) if "source" in waves else np.zeros(taken.size)
+    slicer_input = np.interp(taken, time, waves["rxp"] - waves["rxn"])
+    return decided, hybrid, slicer_input
+
+
+# decks
+
+def environment(corner_name):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if header and netlist and folder:
+        return dict(header=pathlib.Path(header).read_text(), netlist=[pathlib.Path(netlist)],
+                    folder=pathlib.Path(folder), vdd=float(os.environ["SIGNOFF_VDD"]),
+                    corner=os.environ.get("SIGNOFF_CORNER", "signoff"))
+    cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(cell) for cell in cells if not cell.is_file()]
+    if missing:
+        raise BenchError(f"missing leaf netlists {', '.join(missing)}: run make netlist")
+    return dict(header=corner.header(corner_name), netlist=cells,
+                folder=ROOT / "build" / "runs" / "slicer" / corner_name,
+                vdd=corner.corners()[corner_name]["vdd"], corner=corner_name)
+
+
+WAVES = ("ck0", "ck180", "s0", "s1", "pad", "rep", "rxp", "rxn")
+
+
+def stimulus(vdd, points, sign):
+    """PWL source at vdd/2 plus sign times half the differential input."""
+    body = " ".join(f"{time:.6e} {vdd / 2 + sign * value / 2:.6f}" for time, value in points)
+    return f"pwl({body})"
+
+
+def deck(env, seed_name, codes, points, stop, alters, shunt=False):
+    vdd = env["vdd"]
+    wire = "{1f*wire_scale*cap_scale}"
+    lines = [f"* slicer mismatch sample {seed_name}, codes {codes[0]} and {codes[1]}", env["header"]]
+    lines += [f".include {path}" for path in env["netlist"]]
+    lines += [
+        f".include {ROOT / 'spice' / 'hybrid.sp'}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+        "",
+        "* idle pad and replica nodes with the differential input split between them",
+        f"Vpad pads 0 {stimulus(vdd, points, 1)}",
+        f"Rpad pads pad {{{PAD_OHMS}*res_scale}}",
+        "Xpad pad vdd vss pad_esd",
+        f"Vrep reps 0 {stimulus(vdd, points, -1)}",
+        f"Rrep reps rep {{{REP_OHMS}*res_scale}}",
+        f"Cw_pad pad vss {wire}",
+        f"Cw_rep rep vss {wire}",
+        "Xhyb pad rep rxp rxn vdd vss hybrid",
+        f"Cw_rxp rxp vss {wire}",
+        f"Cw_rxn rxn vss {wire}",
+        "",
+        "* 6 GHz clock through the slicer clock splitter",
+        f"Vck cks 0 pulse(0 {{vdd}} {PERIOD / 4:.6e} 15p 15p {PERIOD / 2 - 15e-12:.6e} {PERIOD:.6e})",
+        "Rck cks cka 100",
+        f"Cw_cka cka vss {wire}",
+        "Xsplit cka ck0 ck180 vdd vss ck_split",
+        "Cw_ck0 ck0 vss {2f*wire_scale*cap_scale}",
+        "Cw_ck180 ck180 vss {2f*wire_scale*cap_scale}",
+    ]
+    for slicer, code in enumerate(codes):
+        clock = "ck0" if slicer == 0 else "ck180"
+        trims = []
+        lines += ["", f"* slicer {slicer} at code {code}"]
+        for bit, level in enumerate(code_bits(code)):
+            net = f"t{slicer}_{bit}"
+            trims.append(net)
+            lines.append(f"Rt{slicer}_{bit} {'hi' if level else 'lo'} {net} {{{TRIM_OHMS}*res_scale}}")
+            lines.append(f"Cw_{net} {net} vss {wire}")
+        lines += [
+            f"Xsa{slicer} rxp rxn {clock} {' '.join(trims)} op{slicer} on{slicer} vdd vss strongarm",
+            f"Xsr{slicer} on{slicer} op{slicer} s{slicer} s{slicer}b vdd vss sr_latch",
+        ]
+        lines += [f"Cw_{net}{slicer} {net}{slicer} vss {wire}" for net in ("op", "on", "s")]
+        lines.append(f"Cw_sb{slicer} s{slicer}b vss {wire}")
+    if shunt:
+        lines += ["", ".options rshunt=1e12"]
+    lines += ["", ".control", "set wr_singlescale", *alters,
+              f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+              "wrdata waves.txt " + " ".join(f"v({name})" for name in WAVES),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(env, seed_name, codes, points, stop, alters, folder):
+    """One transient; a failed operating point is tried once more with a shunt on every node.
+
+    The varactor drains hang on the trim lines alone, and at some codes and samples
+    the operating point search finds the matrix singular there. 1 Tohm from every
+    node to ground gives it a path and moves no trip point by a measurable amount."""
+    folder = pathlib.Path(folder)
+    try:
+        log = corner.run(deck(env, seed_name, codes, points, stop, alters), folder)
+    except RuntimeError:
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        if "operating point could not be simulated" not in log:
+            raise
+        (folder / "run.log").rename(folder / "run_no_shunt.log")
+        log = corner.run(deck(env, seed_name, codes, points, stop, alters, shunt=True), folder)
+    mismatch.check_log(log)
+    return read_waves(folder / "waves.txt", WAVES)
+
+
+def trim(env, seed_name, alters, folder):
+    """Both slicers' trim searches, one transient a step, input at zero."""
+    searches = [SarTrim(), SarTrim()]
+    stop = (SETTLE_EDGES + DECISIONS + 1.5) * PERIOD
+    history = []
+    while not searches[0].done:
+        codes = [search.code for search in searches]
+        time, waves = simulate(env, seed_name, codes, [(0, 0.0)], stop, alters,
+                               folder / f"step{searches[0].bit}")
+        steps = []
+        for slicer, search in enumerate(searches):
+            decided, _, _ = decisions_of(time, waves, env["vdd"], slicer, DECISIONS)
+            steps.append((codes[slicer], int(decided.sum())))
+            search.step(majority(decided))
+        history.append(steps)
+    return searches, history
+
+
+def sweep(env, seed_name, codes, span, alters, folder, centre=0.0):
+    """Trip point of each slicer at the hybrid inputs and the gain from there to the
+    slicer input, from one up and down ramp of the differential source. A slicer
+    whose decisions do not cross inside the ramp gets None."""
+    cycles = SETTLE_EDGES + SWEEP_DECISIONS
+    turn = (cycles + 0.5) * PERIOD
+    stop = (2 * cycles + 1.5) * PERIOD
+    start = SETTLE_EDGES * PERIOD
+    low, high = centre - span / 2, centre + span / 2
+    points = [(0, low), (start, low), (turn, high), (stop, low)]
+    time, waves = simulate(env, seed_name, codes, points, stop, alters, folder)
+    ramp = np.interp(time, *zip(*points))
+    results = []
+    for slicer in (0, 1):
+        decided, hybrid, slicer_input = decisions_of(time, dict(waves, source=ramp), env["vdd"], slicer,
+                                                     2 * SWEEP_DECISIONS + 1)
+        try:
+            results.append((fifty_percent(hybrid, decided), gain(hybrid, slicer_input)))
+        except OutOfSweep:
+            results.append(None)
+    return results
+
+
+def run_seed(env, seed_name, shifts):
+    folder = env["folder"] / seed_name
+    alters = mismatch.alter_lines(shifts)
+    searches, history = trim(env, seed_name, alters, folder)
+    codes = [search.code for search in searches]
+    measured = sweep(env, seed_name, codes, FINE_SPAN, alters, folder / "fine")
+    if None in measured:
+        coarse = sweep(env, seed_name, codes, COARSE_SPAN, alters, folder / "coarse")
+        for slicer, found in enumerate(measured):
+            if found is None:
+                if coarse[slicer] is None:
+                    raise OutOfSweep(f"slicer {slicer} trips outside +-{COARSE_SPAN / 2 * 1e3:.0f} mV")
+                measured[slicer] = sweep(env, seed_name, codes, FINE_SPAN, alters, folder / f"fine{slicer}",
+                                         coarse[slicer][0])[slicer]
+        if None in measured:
+            raise OutOfSweep("a fine sweep about the coarse trip point does not cross")
+    return dict(seed=seed_name, codes=codes, saturated=[search.saturated for search in searches],
+                history=history, trips=[trip for trip, _ in measured], gains=[slope for _, slope in measured],
+                residuals=[trip * slope for trip, slope in measured])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c", help="corner when not run under signoff")
+    parser.add_argument("--seeds", nargs="+", default=list(SEEDS))
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args()
+    try:
+        env = environment(args.corner)
+        samples = {name: mismatch.draw(name, PATHS, env["netlist"]) for name in args.seeds}
+    except (BenchError, mismatch.MismatchError) as error:
+        print(f"slicer: {error}", file=sys.stderr)
+        return 1
+    env["folder"].mkdir(parents=True, exist_ok=True)
+
+    results, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        jobs = {pool.submit(run_seed, env, name, shifts): name for name, shifts in samples.items()}
+        for job in concurrent.futures.as_completed(jobs):
+            name = jobs[job]
+            try:
+                results[name] = job.result()
+            except (RuntimeError, ValueError) as error:
+                failures.append(f"{name}: {error}")
+
+    table = ["seed  code0  code1  trip0_mV  trip1_mV  gain0  gain1  residual0_mV  residual1_mV  saturated"]
+    for name in args.seeds:
+        if name not in results:
+            continue
+        result = results[name]
+        if any(result["saturated"]):
+            failures.append(f"{name}: trim saturated at codes {result['codes']}")
+        table.append(f"{name:5s} {result['codes'][0]:5d}  {result['codes'][1]:5d}  "
+                     f"{result['trips'][0] * 1e3:8.2f}  {result['trips'][1] * 1e3:8.2f}  "
+                     f"{result['gains'][0]:5.3f}  {result['gains'][1]:5.3f}  "
+                     f"{result['residuals'][0] * 1e3:12.2f}  {result['residuals'][1] * 1e3:12.2f}  "
+                     f"{'yes' if any(result['saturated']) else 'no'}")
+        for step, pair in enumerate(result["history"]):
+            table.append(f"      step {step}: " + ", ".join(f"slicer {slicer} code {code} ones {ones}"
+                                                         for slicer, (code, ones) in enumerate(pair)))
+    (env["folder"] / "slicer_table.txt").write_text("\n".join(table + failures) + "\n")
+    print("\n".join(table), file=sys.stderr)
+
+    good = [name for name in args.seeds if name in results and not any(results[name]["saturated"])]
+    measured = [value for name in results for value in results[name]["residuals"]]
+    if measured:
+        print(f"residual_offset_mv = {worst(measured) * 1e3:.3f}")
+    print(f"samples = {len(good)}")
+    shifts = [shift for name in args.seeds for shift in samples[name]]
+    print(f"sigma_vth_one_fin_mv = {mismatch.one_fin_sigma(shifts) * 1e3:.3f}")
+    for failure in failures:
+        print(f"slicer: {failure}", file=sys.stderr)
+    return 1 if failures or not measured else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

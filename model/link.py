@@ -1,0 +1,326 @@
+"""Link model of the slice at one corner, built from the pulses of its block decks."""
+import math
+
+import numpy as np
+
+from . import budget, pulses
+from .pulses import PulseFileError
+from .stream import Stream
+
+# uncorrelated clock jitter at each slicer, rms
+JITTER_RMS = 0.4e-12
+
+# phase grid of the far eye
+PHASE_STEP = 0.1e-12
+
+# aggressor ends by the die that clocks them: the near die's lanes share the own
+# transmit clock, the far die's lanes the far data's
+NEAR_ENDS = ("n1a", "n3a")
+FAR_ENDS = ("n1b", "n3b")
+CROSSTALK_PHASES = ("bundle", "independent")
+
+CODE_RANGES = {"trim0": (-32, 31), "trim1": (-32, 31), "rep_str": (0, 31), "rep_slew": (0, 3), "dsk": (0, 127)}
+
+
+def check_codes(codes):
+    if not isinstance(codes, dict):
+        raise ValueError("codes must be a dict")
+    for name, (low, high) in CODE_RANGES.items():
+        if name not in codes:
+            raise ValueError(f"codes has no {name}")
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+            raise ValueError(f"code {name} = {value!r} lies outside {low}..{high}")
+    return {name: int(codes[name]) for name in CODE_RANGES}
+
+
+class Link:
+    def __init__(self, data, source=""):
+        self.source = str(source)
+        self.data = data
+        self.corner = data["corner"]
+        self.vdd = data["vdd"]
+        self.wire_scale = data["wire_scale"]
+        self.ui = data["ui"]
+        self.noise_rms = data["noise_rms"]
+        self.jitter_rms = JITTER_RMS
+        self.q = budget.Q
+        self.far = data["far"]
+        self.echo = data["echo"]
+        self.echo_edge = data["echo_edge"]
+        self.neighbours = data["neighbours"]
+        self.silent = data["silent"]
+        self.echo_level = data["echo_level"]
+
+        # near-end aggressors on the own pulses' time axis: their pads switch with the own pad
+        self.pad_delay = data["pad_delay"]
+        self.near_shift = {name: self.pad_delay["own"] - self.pad_delay[name] for name in NEAR_ENDS}
+        self.near_aggressors = {name: self.neighbours[name].shifted(self.near_shift[name]) for name in NEAR_ENDS}
+
+        # replica: every slew at the base strength, and the strength slope at one slew
+        residuals = data["residuals"]
+        self.base_strength = min(key[0] for key in residuals)
+        slope_slews = sorted(slew for slew in range(4)
+                             if sum(1 for key in residuals if key[1] == slew) >= 2)
+        slew = slope_slews[0]
+        other = max(key[0] for key in residuals if key[1] == slew)
+        low, high = residuals[(self.base_strength, slew)], residuals[(other, slew)]
+        span = other - self.base_strength
+        self.strength_slope = ((high[0] - low[0]).scaled(1.0 / span), (high[1] - low[1]).scaled(1.0 / span),
+                               (high[2] - low[2]) / span)
+        self.base = {slew: residuals[(self.base_strength, slew)] for slew in range(4)}
+
+        # own responses start at this time on the stored grid; the stream puts it at 0
+        start = min(self.echo.start(), self.echo_edge.start())
+        self.own_start = start - 5e-12 if math.isfinite(start) else 0.0
+
+        self.delays = data["delays"]
+        self.trim_codes = data["trim_codes"]
+        self.trips = data["trips"]
+        self._cache = {}
+
+    @classmethod
+    def load(cls, path):
+        return cls(pulses.load(path), path)
+
+    # blocks at given codes
+
+    def clock_runs(self, dsk):
+        if not 0 <= int(dsk) < pulses.DSK_CODES:
+            raise ValueError(f"dsk {dsk} lies outside 0..127")
+        return self.delays[0][int(dsk)] is not None
+
+    def clock_delays(self, dsk):
+        """Delay of ck0 from a rising forwarded-clock boundary and of ck180 from a falling
+        one, both at the far driver (seconds), or None without a running clock."""
+        if not self.clock_runs(dsk):
+            return None
+        return self.delays[0][dsk], self.delays[1][dsk]
+
+    def deskew_step(self, dsk, slicer):
+        """Larger of the delay steps to the running neighbour codes."""
+        here = self.delays[slicer][dsk]
+        steps = [abs(self.delays[slicer][code] - here) for code in (dsk - 1, dsk + 1)
+                 if 0 <= code < pulses.DSK_CODES and self.delays[slicer][code] is not None]
+        if here is None or not steps:
+            raise ValueError(f"no deskew step at code {dsk}")
+        return max(steps)
+
+    def residual(self, rep_str, rep_slew):
+        """Own pulse, edge term and centre at the slicer input with the replica on, each
+        linear in the strength code."""
+        pulse, edge, level = self.base[rep_slew]
+        offset = rep_str - self.base_strength
+        slope_pulse, slope_edge, slope_level = self.strength_slope
+        return pulse + slope_pulse.scaled(offset), edge + slope_edge.scaled(offset), level + slope_level * offset
+
+    def own_pulse(self, codes, rep_en):
+        if rep_en:
+            return self.residual(codes["rep_str"], codes["rep_slew"])
+        return self.echo, self.echo_edge, self.echo_level
+
+    def trip(self, slicer, trim):
+        """Slicer trip point at the trim code (slicer-input volts), between measured codes."""
+        return float(np.interp(trim, self.trim_codes, self.trips[slicer]))
+
+    def threshold(self, slicer, codes, rep_en=True, own_active=True):
+        """Slicer trip against the centre of the signal at its input: the residual offset."""
+        if own_active:
+            centre = self.own_pulse(codes, rep_en)[2]
+        else:
+            centre = self.silent
+        return self.trip(slicer, codes[f"trim{slicer}"]) - centre
+
+    # peak distortion
+
+    def eye(self, codes, rep_en=True, crosstalk_phases="bundle"):
+        """Far eye over the phase of the far bit, and the own and crosstalk terms at their
+        worst phases. Returns phases, the far half opening and the terms.
+
+        With crosstalk_phases "bundle" the own echo and the near-end aggressors (n1a, n3a)
+        share one phase, because the near die clocks all three from one transmit clock, and
+        the far-end aggressors (n1b, n3b) share another. "independent" gives every aggressor
+        end and the echo a worst phase of its own."""
+        codes = check_codes(codes)
+        if crosstalk_phases not in CROSSTALK_PHASES:
+            raise ValueError(f"crosstalk_phases must be one of {CROSSTALK_PHASES}")
+        key = ("eye", tuple(codes.values()), bool(rep_en), crosstalk_phases)
+        if key in self._cache:
+            return self._cache[key]
+        far = self.far.causal()
+        phases = np.arange(0.0, far.end, PHASE_STEP)
+        main, isi = budget.peak_distortion(far, phases, self.ui)
+        pulse, edge, _ = self.own_pulse(codes, rep_en)
+        bundle = crosstalk_phases == "bundle"
+
+        # between their samples the own response and the aggressors are linear, so the
+        # extremes over the echo phase fall on phases where a lag meets a sample
+        grids = [pulse] + ([self.near_aggressors[name] for name in NEAR_ENDS] if bundle else [])
+        echo_phases = np.unique(np.concatenate([np.round(np.mod(item.times, self.ui), 18) for item in grids]))
+        own_high, own_low = budget.own_extremes(pulse, edge, self.ui, echo_phases)
+        if bundle:
+            near_terms = {name: budget.cursor_sums(self.near_aggressors[name], echo_phases, self.ui)
+                          for name in NEAR_ENDS}
+            near = sum(near_terms.values())
+            fixed, far_phase = budget.worst_common_phase([self.neighbours[name] for name in FAR_ENDS], self.ui)
+            far_terms = {name: float(budget.cursor_sums(self.neighbours[name], [far_phase], self.ui)[0])
+                         for name in FAR_ENDS}
+        else:
+            near_terms = {name: np.full(echo_phases.size, budget.worst_phase(self.neighbours[name], self.ui)[0])
+                          for name in NEAR_ENDS}
+            near = np.zeros(echo_phases.size)
+            far_terms = {name: budget.worst_phase(self.neighbours[name], self.ui)[0] for name in FAR_ENDS}
+            fixed = sum(far_terms.values()) + sum(float(term[0]) for term in near_terms.values())
+            far_phase = math.nan
+        high, low = own_high + near, own_low - near
+        worst = int(np.argmax(high - low))
+        crosstalk = {name: float(near_terms[name][worst]) for name in NEAR_ENDS}
+        crosstalk.update(far_terms)
+        result = dict(phases=phases, far=main - isi, main=main, isi=isi, own_high=own_high, own_low=own_low,
+                      near=near, high=high, low=low, crosstalk_fixed=fixed, echo_phases=echo_phases,
+                      worst=worst, far_phase=far_phase, crosstalk=crosstalk,
+                      crosstalk_total=float(near[worst]) + fixed, crosstalk_phases=crosstalk_phases)
+        self._cache[key] = result
+        return result
+
+    def loss(self, eye, threshold, own=True, crosstalk=True):
+        """What comes off the far half opening at the worst echo phase for a slicer whose
+        threshold sits at threshold from the signal centre: own signal, crosstalk, offset.
+        own=False leaves the own driver silent, crosstalk=False the aggressors."""
+        near = eye["near"] if crosstalk else np.zeros_like(eye["near"])
+        fixed = eye["crosstalk_fixed"] if crosstalk else 0.0
+        if own:
+            high, low = eye["own_high"] + near, eye["own_low"] - near
+        else:
+            high, low = near, -near
+        return fixed + float(np.max(np.maximum(threshold - low, high - threshold)))
+
+    def margins(self, codes, rep_en=True, crosstalk_phases="bundle"):
+        """Eye, and each slicer's voltage and timing margin at an estimated 1e-12 error rate."""
+        codes = check_codes(codes)
+        eye = self.eye(codes, rep_en, crosstalk_phases)
+        phases, far = eye["phases"], eye["far"]
+        worst = eye["worst"]
+        spread = float(eye["high"][worst] - eye["low"][worst])
+        half = far - eye["crosstalk_fixed"] - spread / 2
+        centre = int(np.argmax(half))
+        run = budget.open_interval(half, centre)
+        width = 0.0 if run is None else (run[1] - run[0]) * PHASE_STEP / self.ui
+        # the middle of the open eye, or of the far end's own eye when the rest shuts it
+        middle = run if run is not None else budget.open_interval(far, int(np.argmax(far)))
+        centre_phase = float(phases[0] + PHASE_STEP * sum(middle) / 2) if middle else float(phases[centre])
+        result = {
+            "eye_height_mv": 2e3 * float(half[centre]),
+            "eye_width_ui": width,
+            "eye_centre_ps": 1e12 * centre_phase,
+            "main_mv": 1e3 * float(eye["main"][centre]),
+            "isi_mv": 1e3 * float(eye["isi"][centre]),
+            "echo_mv": 1e3 * float(eye["own_high"][worst] - eye["own_low"][worst]) / 2,
+            "echo_worst_mv": 1e3 * float(np.max(eye["own_high"] - eye["own_low"])) / 2,
+            "crosstalk_mv": 1e3 * eye["crosstalk_total"],
+            "crosstalk_near_mv": 1e3 * sum(eye["crosstalk"][name] for name in NEAR_ENDS),
+            "crosstalk_far_mv": 1e3 * sum(eye["crosstalk"][name] for name in FAR_ENDS),
+            "echo_phase_ps": 1e12 * float(eye["echo_phases"][worst]),
+            "crosstalk_phases": crosstalk_phases,
+            "noise_mv": 1e3 * self.noise_rms,
+            "jitter_ps": 1e12 * self.jitter_rms,
+            "q": self.q,
+        }
+        delays = self.clock_delays(codes["dsk"])
+        names = ("ck0", "ck180")
+        if delays is None:
+            for name in names:
+                result[f"voltage_margin_{name}_mv"] = -math.inf
+                result[f"timing_margin_{name}_ui"] = -math.inf
+        else:
+            for slicer, name in enumerate(names):
+                # nearest sampling instant of this slicer to the eye centre
+                sample = centre_phase + (delays[slicer] - centre_phase + self.ui / 2) % self.ui - self.ui / 2
+                threshold = self.threshold(slicer, codes, rep_en)
+                opening = far - self.loss(eye, threshold) - self.q * self.noise_rms
+                index = int(round(sample / PHASE_STEP))
+                if not 0 <= index < phases.size:
+                    raise ValueError("sampling phase outside the pulse")
+                timing = budget.timing_margin(opening, phases, sample)
+                # an eye shut at every phase is reported as half a UI short
+                timing = max(timing, -self.ui / 2)
+                timing -= self.q * self.jitter_rms + self.deskew_step(codes["dsk"], slicer) / 2
+                result[f"sample_{name}_ps"] = 1e12 * sample
+                result[f"offset_{name}_mv"] = 1e3 * threshold
+                result[f"voltage_margin_{name}_mv"] = 1e3 * float(opening[index])
+                result[f"timing_margin_{name}_ui"] = timing / self.ui
+        result["voltage_margin_mv"] = min(result[f"voltage_margin_{name}_mv"] for name in names)
+        result["timing_margin_ui"] = min(result[f"timing_margin_{name}_ui"] for name in names)
+        return result
+
+    def latency(self, codes):
+        """L such that decision j of a stream carries far bit j - L at these codes: the far
+        bit whose cursor is the largest at slicer 0's sampling instant."""
+        codes = check_codes(codes)
+        delays = self.clock_delays(codes["dsk"])
+        if delays is None:
+            raise ValueError(f"no running clock at dsk {codes['dsk']}")
+        phase = delays[0] % (2 * self.ui)
+        lags = np.arange(-1, 6)
+        cursors = self.far.causal()((lags - 2) * self.ui + phase)
+        return int(lags[np.argmax(cursors)])
+
+    # decisions
+
+    def stream(self, echo_phase_ui=0.0, skew_ps=0.0, noise_seed=None):
+        return Stream(self, echo_phase_ui, skew_ps, noise_seed)
+
+    def eye_for_bits(self, codes, far, sample_times, own=None, own_start=0.0, neighbours=None, rep_en=True):
+        """Slicer-input voltage of a run at sample_times and its eye, by superposition.
+
+        Far bit k (and neighbour bit k) starts at k * UI at its driver; own bit i starts at
+        own_start + i * UI at the pad on the own decks' timing. Symbols are -1, 0 or +1.
+        Each sample is labelled with the far bit whose main cursor it takes."""
+        codes = check_codes(codes)
+        times = np.asarray(sample_times, dtype=float)
+        far = np.asarray(far, dtype=float)
+        centre_phase = self.margins(codes, rep_en)["eye_centre_ps"] * 1e-12
+        labels_index = np.round((times - centre_phase) / self.ui).astype(int)
+        if labels_index.min() < 0 or labels_index.max() >= far.size:
+            raise ValueError("sample times reach beyond the far bits")
+        labels = far[labels_index]
+        if not (np.any(labels > 0) and np.any(labels < 0)):
+            raise ValueError("the sampled far bits must hold both levels")
+        own_pulse, own_edge, level = self.own_pulse(codes, rep_en)
+        if own is None:
+            level = self.silent
+        else:
+            own = np.asarray(own, dtype=float)
+            changes = np.abs(np.diff(np.concatenate([own[:1], own]))) / 2
+
+        def voltage(at):
+            total = np.full(at.shape, level)
+            total += superpose(self.far, far, at, self.ui)
+            if own is not None:
+                total += superpose(own_pulse, own, at - own_start, self.ui)
+                total += superpose(own_edge, changes, at - own_start, self.ui)
+            for name, symbols in (neighbours or {}).items():
+                total += superpose(self.neighbours[name], np.asarray(symbols, dtype=float), at, self.ui)
+            return total
+
+        offsets = np.arange(-50, 51) * 0.01 * self.ui
+        grid = voltage(times[None, :] + offsets[:, None])
+        opening = grid[:, labels > 0].min(axis=1) - grid[:, labels < 0].max(axis=1)
+        run = budget.open_interval(opening, 50)
+        width = 0.0 if run is None else (run[1] - run[0]) * 0.01
+        return dict(eye_height_mv=1e3 * float(opening[50]), eye_width_ui=width, values=grid[50], labels=labels)
+
+
+def superpose(pulse, symbols, times, ui):
+    """Sum over k of symbols[k] * pulse(times - k * ui)."""
+    times = np.asarray(times, dtype=float)
+    total = np.zeros(times.shape)
+    first = math.floor((times.min() - pulse.end) / ui)
+    last = math.ceil((times.max() - pulse.times[0]) / ui)
+    for k in range(max(first, 0), min(last, symbols.size - 1) + 1):
+        if symbols[k]:
+            total += symbols[k] * pulse(times - k * ui)
+    return total
+
+
+__all__ = ["Link", "PulseFileError", "JITTER_RMS", "check_codes"]

@@ -1,0 +1,349 @@
+// Measuring windows for the training sequencer, on the transmit word
+// clock behind the receive FIFO. A request waits DEPTH cycles in a delay
+// line, which covers the path from a code change to its decisions at the
+// FIFO output, and then sums its measure over a number of received
+// words. Own bits come from a history of the words we sent, taken
+// lag_base words back and then searched or picked over 32 bit lags.
+// A window that sees no received word for data_timeout cycles ends with
+// a time-out instead of a result.
+module train_meas #(
+  parameter int DEPTH = 8
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        flush,
+
+  input  logic [15:0] rx_word,
+  input  logic        rx_valid,
+  input  logic [15:0] own_word,
+  input  logic [3:0]  lag_base,
+  input  logic        slip_odd,
+  input  logic [7:0]  data_timeout,
+
+  input  logic        request,
+  input  logic [2:0]  request_mode,
+  input  logic [6:0]  request_words,
+  input  logic [6:0]  request_tag,
+  input  logic [4:0]  request_lag,
+
+  output logic        result,
+  output logic [6:0]  result_tag,
+  output logic [10:0] result_a,
+  output logic [10:0] result_b,
+  output logic [10:0] result_c,
+  output logic [10:0] result_d,
+  output logic [4:0]  result_lag,
+  output logic        timeout
+);
+
+  localparam logic [2:0] MAJORITY = 3'd0;
+  localparam logic [2:0] LAGS     = 3'd1;
+  localparam logic [2:0] LEVEL    = 3'd2;
+  localparam logic [2:0] EDGES    = 3'd3;
+  localparam logic [2:0] WINDOW   = 3'd4;
+
+  localparam int REQUEST_BITS = 3 + 7 + 7 + 5;
+  localparam int HISTORY = 19;
+
+  // own word history, newest first
+  logic [15:0] history [HISTORY];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < HISTORY; i++) history[i] <= '0;
+    end else begin
+      history[0] <= own_word;
+      for (int i = 1; i < HISTORY; i++) history[i] <= history[i - 1];
+    end
+  end
+
+  // Own bits for the received word: own[47 + j - l] goes with decision j at lag l
+  logic [63:0] own;
+  always_comb begin
+    own = {history[5'(lag_base)], history[5'(lag_base) + 5'd1],
+           history[5'(lag_base) + 5'd2], history[5'(lag_base) + 5'd3]};
+  end
+
+  // request delay line
+  logic [DEPTH-1:0]        line_valid;
+  logic [REQUEST_BITS-1:0] line_data [DEPTH];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      line_valid <= '0;
+      for (int i = 0; i < DEPTH; i++) line_data[i] <= '0;
+    end else if (flush) begin
+      line_valid <= '0;
+    end else begin
+      line_valid <= {line_valid[DEPTH-2:0], request};
+      line_data[0] <= {request_mode, request_words, request_tag, request_lag};
+      for (int i = 1; i < DEPTH; i++) line_data[i] <= line_data[i - 1];
+    end
+  end
+
+  // checker on every received word
+  logic [4:0]  word_errors, word_ones;
+  logic [10:0] unused_errors, unused_ones;
+  logic        first_word;
+
+  prbs7_check window_check (
+    .clk(clk), .rst_n(rst_n), .word(rx_word), .valid(rx_valid),
+    .start(1'b0), .accumulate(1'b0), .skip_head(first_word),
+    .word_errors(word_errors), .word_ones(word_ones),
+    .errors(unused_errors), .ones(unused_ones)
+  );
+
+  // Ones of a word, summed as a tree so the counts stay short paths
+  function automatic logic [4:0] count16(input logic [15:0] bits);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] octets [2];
+    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  endfunction
+
+  // per-word counts
+  logic [4:0]  lag_agree [32];
+  logic [4:0]  ones_even, ones_odd;
+  logic [4:0]  level_agree, level_count;
+  logic [4:0]  edge_agree [4];
+  logic [4:0]  edge_count [4];
+  logic [64:0] aligned;
+  logic [4:0]  window_lag;
+  logic [15:0] lag_bits_of [32];
+  logic [15:0] level_mask, level_hits;
+  logic [15:0] edge_mask [4];
+  logic [15:0] edge_hits [4];
+
+  always_comb begin
+    for (int l = 0; l < 32; l++) begin
+      for (int j = 0; j < 16; j++) lag_bits_of[l][j] = ~(rx_word[j] ^ own[47 + j - l]);
+      lag_agree[l] = count16(lag_bits_of[l]);
+    end
+
+    ones_even = count16(rx_word & 16'h5555);
+    ones_odd  = count16(rx_word & 16'haaaa);
+
+    // aligned[16 + j] is the own bit of decision j, aligned[15 + j] the one
+    // before; the top bit stands in for the one own bit not sent yet at lag 0
+    aligned = {1'b0, own} >> (6'd31 - {1'b0, window_lag});
+    for (int j = 0; j < 16; j++) begin
+      level_mask[j] = (aligned[15 + j] == aligned[16 + j]) && (aligned[16 + j] == aligned[17 + j]);
+      level_hits[j] = level_mask[j] && (rx_word[j] == aligned[16 + j]);
+    end
+    level_count = count16(level_mask);
+    level_agree = count16(level_hits);
+
+    // Four own edges around the lag, from the one into the bit before to
+    // the one out of the bit after; a decision agrees when it takes the new value.
+    for (int k = 0; k < 4; k++) begin
+      for (int j = 0; j < 16; j++) begin
+        edge_mask[k][j] = aligned[14 + j + k] != aligned[15 + j + k];
+        edge_hits[k][j] = edge_mask[k][j] && (rx_word[j] == aligned[15 + j + k]);
+      end
+      edge_count[k] = count16(edge_mask[k]);
+      edge_agree[k] = count16(edge_hits[k]);
+    end
+  end
+
+  // window
+  logic        active, pending, finishing;
+  logic [REQUEST_BITS-1:0] pending_data;
+  logic [2:0]  window_mode;
+  logic [6:0]  window_words, window_tag;
+  logic [7:0]  stall;
+  logic [10:0] sum_a, sum_b;
+  logic [8:0]  edge_sum [4];
+  logic [8:0]  edge_total [4];
+  logic [8:0]  lag_sum [32];
+  logic [REQUEST_BITS-1:0] next_data;
+  logic        next_ready;
+
+  assign next_ready = pending | line_valid[DEPTH-1];
+  assign next_data  = pending ? pending_data : line_data[DEPTH-1];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      active       <= 1'b0;
+      pending      <= 1'b0;
+      pending_data <= '0;
+      finishing    <= 1'b0;
+      first_word   <= 1'b0;
+      window_mode  <= '0;
+      window_words <= '0;
+      window_tag   <= '0;
+      window_lag   <= '0;
+      stall        <= '0;
+      timeout      <= 1'b0;
+      sum_a        <= '0;
+      sum_b        <= '0;
+      for (int k = 0; k < 4; k++) begin
+        edge_sum[k]   <= '0;
+        edge_total[k] <= '0;
+      end
+      for (int l = 0; l < 32; l++) lag_sum[l] <= '0;
+    end else if (flush) begin
+      active    <= 1'b0;
+      pending   <= 1'b0;
+      finishing <= 1'b0;
+      timeout   <= 1'b0;
+    end else begin
+      timeout   <= 1'b0;
+      finishing <= 1'b0;
+
+      if (!active) begin
+        if (next_ready) begin
+          {window_mode, window_words, window_tag, window_lag} <= next_data;
+          active     <= 1'b1;
+          first_word <= 1'b1;
+          stall      <= '0;
+          sum_a   <= '0;
+          sum_b   <= '0;
+          for (int k = 0; k < 4; k++) begin
+            edge_sum[k]   <= '0;
+            edge_total[k] <= '0;
+          end
+          for (int l = 0; l < 32; l++) lag_sum[l] <= '0;
+          pending <= pending & line_valid[DEPTH-1];
+          if (pending && line_valid[DEPTH-1]) pending_data <= line_data[DEPTH-1];
+        end
+      end else begin
+        if (line_valid[DEPTH-1]) begin
+          pending      <= 1'b1;
+          pending_data <= line_data[DEPTH-1];
+        end
+
+        if (rx_valid) begin
+          stall      <= '0;
+          first_word <= 1'b0;
+          case (window_mode)
+            MAJORITY: begin
+              sum_a <= sum_a + {6'd0, slip_odd ? ones_odd : ones_even};
+              sum_b <= sum_b + {6'd0, slip_odd ? ones_even : ones_odd};
+            end
+            LAGS: begin
+              for (int l = 0; l < 32; l++) lag_sum[l] <= lag_sum[l] + {4'd0, lag_agree[l]};
+            end
+            LEVEL: begin
+              sum_a <= sum_a + {6'd0, level_agree};
+              sum_b <= sum_b + {6'd0, level_count};
+            end
+            EDGES: begin
+              for (int k = 0; k < 4; k++) begin
+                edge_sum[k]   <= edge_sum[k] + {4'd0, edge_agree[k]};
+                edge_total[k] <= edge_total[k] + {4'd0, edge_count[k]};
+              end
+            end
+            WINDOW: begin
+              if (sum_a < 11'd2000) sum_a <= sum_a + {6'd0, word_errors};
+              sum_b <= sum_b + {6'd0, word_ones};
+            end
+            default: ;
+          endcase
+          if (window_words == 7'd1) begin
+            active    <= 1'b0;
+            finishing <= 1'b1;
+          end
+          window_words <= window_words - 7'd1;
+        end else if (stall == data_timeout) begin
+          timeout <= 1'b1;
+          active  <= 1'b0;
+          pending <= 1'b0;
+        end else begin
+          stall <= stall + 8'd1;
+        end
+      end
+    end
+  end
+
+  // Best lag: the most agreement; ties keep the lower lag. Only agreement
+  // counts, because the echo adds to the own level at the slicer. When the
+  // sample sits on an own edge and a decision sticks where the two bits
+  // differ, the PRBS-7 recursion makes the XOR of those bits another bit of
+  // the pattern, and that lag shows a strong disagreement that is no echo.
+  // The comparison is a tree of five levels, to keep it inside one word cycle.
+  logic [8:0] best_score;
+  logic [4:0] best_lag;
+  logic [8:0] lag_bits;
+  logic [8:0] tree_score [63];
+  logic [4:0] tree_lag [63];
+
+  always_comb begin
+    for (int l = 0; l < 32; l++) begin
+      tree_score[31 + l] = lag_sum[l];
+      tree_lag[31 + l]   = 5'(l);
+    end
+    for (int node = 30; node >= 0; node--) begin
+      if (tree_score[2 * node + 2] > tree_score[2 * node + 1]) begin
+        tree_score[node] = tree_score[2 * node + 2];
+        tree_lag[node]   = tree_lag[2 * node + 2];
+      end else begin
+        tree_score[node] = tree_score[2 * node + 1];
+        tree_lag[node]   = tree_lag[2 * node + 1];
+      end
+    end
+    best_score = tree_score[0];
+    best_lag   = tree_lag[0];
+  end
+
+  // Edge that follows the decisions most, either way
+  logic [9:0] edge_score, best_edge_score;
+  logic [1:0] best_edge;
+  logic [8:0] best_edge_total;
+
+  always_comb begin
+    best_edge_score = '0;
+    best_edge       = '0;
+    best_edge_total = '0;
+    for (int k = 0; k < 4; k++) begin
+      edge_score = ({edge_sum[k], 1'b0} >= {1'b0, edge_total[k]}) ?
+                   {edge_sum[k], 1'b0} - {1'b0, edge_total[k]} :
+                   {1'b0, edge_total[k]} - {edge_sum[k], 1'b0};
+      if (edge_score > best_edge_score) begin
+        best_edge_score = edge_score;
+        best_edge       = 2'(k);
+        best_edge_total = edge_total[k];
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lag_bits   <= '0;
+      result     <= 1'b0;
+      result_tag <= '0;
+      result_a   <= '0;
+      result_b   <= '0;
+      result_c   <= '0;
+      result_d   <= '0;
+      result_lag <= '0;
+    end else begin
+      result <= finishing;
+      if (!active && next_ready) lag_bits <= '0;
+      else if (active && rx_valid) lag_bits <= lag_bits + 9'd16;
+      if (finishing) begin
+        result_tag <= window_tag;
+        result_lag <= window_lag;
+        result_c   <= '0;
+        result_d   <= '0;
+        if (window_mode == LAGS) begin
+          result_a   <= {2'd0, best_score};
+          result_c   <= {2'd0, lag_bits};
+          result_lag <= best_lag;
+        end else if (window_mode == EDGES) begin
+          // the edge named by the tag, and the strongest edge
+          result_a <= {2'd0, edge_sum[window_tag[1:0]]};
+          result_b <= {2'd0, edge_total[window_tag[1:0]]};
+          result_c <= {1'd0, best_edge_score};
+          result_d <= {best_edge, best_edge_total};
+        end else begin
+          result_a <= sum_a;
+          result_b <= sum_b;
+        end
+      end
+    end
+  end
+
+endmodule

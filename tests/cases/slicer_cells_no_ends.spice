@@ -1,0 +1,9 @@
+** garbled: the slicer subcircuit never ends
+.subckt strongarm a b vdd vss
+N1 a b vss vss nmos_slvt l=20n nfin=1
+.subckt hyb_amp a b vss
+N1 a b vss vss nmos_slvt l=20n nfin=1
+.ends
+.subckt sr_latch a b vss
+N1 a b vss vss nmos_lvt l=20n nfin=2
+.ends

@@ -1,0 +1,275 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+import characterise as ch
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+UI = ch.UI
+VDD = 0.7
+
+
+def square(t, delay, period=2 * UI, edge=10e-12, invert=False):
+    """Clock rising at delay + k*period, 50 % duty, linear edges."""
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge + 0.5, 0, 1)
+    fall = np.clip((phase - period / 2) / edge + 0.5, 0, 1)
+    level = np.where(phase < period / 2 + edge, rise - fall, 0.0)
+    level = np.clip(level, 0, 1)
+    return VDD * (1 - level if invert else level)
+
+
+# edges and the followed clock
+
+def test_crossings_times_and_directions():
+    t = np.linspace(0, 1e-9, 10001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 3e9 * t)
+    times, directions = ch.crossings(t, v, 0.35)
+    assert times[:3] == pytest.approx([1 / 6e9, 2 / 6e9, 3 / 6e9], abs=1e-13)
+    assert list(directions[:3]) == [-1, 1, -1]
+
+
+def test_hop_delays_through_an_inverting_stage():
+    t = np.linspace(0, 2e-9, 40001)
+    first = ch.crossings(t, square(t, 100e-12), VDD / 2)
+    second = ch.crossings(t, square(t, 130e-12, invert=True), VDD / 2)
+    delays, directions, inverts = ch.hop_delays(first, second, (0.5e-9, 1.5e-9))
+    assert delays == pytest.approx(np.full(delays.size, 30e-12), abs=0.1e-12)
+    assert set(directions) == {-1, 1}
+    assert np.all(inverts)
+
+
+def test_hop_delays_give_up_on_a_stopped_tap():
+    t = np.linspace(0, 2e-9, 40001)
+    stuck = np.where(t < 400e-12, square(t, 120e-12), 0.0)
+    running = ch.crossings(t, square(t, 100e-12), VDD / 2)
+    assert ch.hop_delays(running, ch.crossings(t, stuck, VDD / 2), (0.5e-9, 1.5e-9)) is None
+    # a tap that runs but lags by more than half a period has lost its edge
+    late = ch.crossings(t, square(t, 100e-12 + 0.6 * ch.PERIOD), VDD / 2)
+    assert ch.hop_delays(running, late, (0.5e-9, 1.5e-9)) is not None
+    assert ch.hop_delays(ch.crossings(t, np.zeros_like(t), VDD / 2), late, (0.5e-9, 1.5e-9)) is None
+
+
+TAPS = ["ckf_pad"] + [f"xclk.line{index}" for index in range(9)]
+
+
+def clock_waves(delays, dead=()):
+    """Forwarded clock through the taps to ck0 and ck180, each code held one word."""
+    hold = ch.DSK_HOLD_PERIODS * ch.PERIOD
+    stop = ch.DSK_SETTLE + len(delays) * hold
+    t = np.arange(0, stop, 0.5e-12)
+    starts = [ch.DSK_SETTLE + index * hold for index in range(len(delays))]
+    waves = {}
+    # source boundaries start at CLOCK_START, rising on even ones
+    for index, tap in enumerate(TAPS):
+        waves[f"v({tap})"] = square(t, ch.CLOCK_START + 10e-12 * (index + 1))
+    total = np.zeros_like(t)
+    for index, delay in enumerate(delays):
+        begin = 0.0 if index == 0 else starts[index]
+        inside = t >= begin
+        total[inside] = delay
+    # ck0 follows line8 by the rest of the delay, so hops stay short
+    line8 = ch.CLOCK_START + 10e-12 * len(TAPS)
+    ck0 = np.empty_like(t)
+    ck180 = np.empty_like(t)
+    for index, delay in enumerate(delays):
+        window = (t >= (0.0 if index == 0 else starts[index])) & (t < starts[index] + hold)
+        ck0[window] = square(t[window], ch.CLOCK_START + delay)
+        # ck180 rises 3 ps after the falling boundary's share of the same delay
+        ck180[window] = square(t[window], ch.CLOCK_START + UI + delay + 3e-12)
+        if index in dead:
+            ck0[window] = 0.0
+            ck180[window] = 0.0
+    waves["v(ck0)"] = ck0
+    waves["v(ck180)"] = ck180
+    assert all(delay - 10e-12 * len(TAPS) < ch.PERIOD / 2 for delay in delays)
+    assert line8 < ch.CLOCK_START + min(delays)
+    return t, waves, starts, stop
+
+
+def test_clock_delays_by_code_with_a_dead_code():
+    delays = [140e-12, 150e-12, 160e-12]
+    t, waves, starts, stop = clock_waves(delays, dead=(2,))
+    table = ch.clock_delays(t, waves, VDD, [0, 16, 32], starts, stop)
+    assert table[0]["ck0"] == pytest.approx(140e-12, abs=0.5e-12)
+    assert table[16]["ck0"] == pytest.approx(150e-12, abs=0.5e-12)
+    # ck180 is taken from the falling boundary, so it reads its own 3 ps
+    assert table[16]["ck180"] == pytest.approx(153e-12, abs=0.5e-12)
+    assert table[32] is None
+
+
+def test_fill_delays_interpolates_and_marks_dead_spans():
+    measured = {0: {"ck0": 100e-12, "ck180": 101e-12}, 16: {"ck0": 132e-12, "ck180": 133e-12},
+                32: None, 127: None}
+    ck0, ck180 = ch.fill_delays(measured)
+    assert ck0[8] == pytest.approx(116e-12)
+    assert ck180[16] == pytest.approx(133e-12)
+    assert ck0[17] is None and ck0[31] is None and ck0[127] is None
+    assert len(ck0) == 128
+
+
+# slicer trips
+
+def trip_waves(trips, span, centres):
+    """SR latch outputs of every slicer and code for a ramp up and down, from known trips."""
+    turn = (ch.RAMP_DECISIONS + 0.5) * ch.PERIOD + ch.CLOCK_START
+    stop = turn + (ch.RAMP_DECISIONS + 0.5) * ch.PERIOD
+    t = np.arange(0, stop, 1e-12)
+    ramp = np.interp(t, [0, turn, stop], [-span / 2, span / 2, -span / 2])
+    names = []
+    waves = {}
+    for slicer in (0, 1):
+        for code in ch.TRIM_CODES:
+            name = f"v(q{slicer}_{code})"
+            names.append((slicer, code, name))
+            # decisions change on the sampling edge and hold until the next one
+            edges = ch.CLOCK_START + ch.EDGE / 2 + ch.PERIOD * np.arange(0, 200) + slicer * UI
+            index = np.searchsorted(edges, t, side="right") - 1
+            sampled = np.interp(edges[np.clip(index, 0, None)] + 10e-12, t, ramp) + centres[slicer][code]
+            waves[name] = VDD * (sampled > trips[slicer][code]) * (index >= 0)
+    return t, waves, names, turn, stop
+
+
+def test_trip_points_recover_known_trips():
+    trips = {0: {-32: -0.060, 0: 0.004, 31: 0.058}, 1: {-32: -0.055, 0: -0.002, 31: 0.063}}
+    centres = {0: {-32: -0.061, 0: 0.0, 31: 0.05}, 1: {-32: -0.05, 0: 0.0, 31: 0.06}}
+    t, waves, names, turn, stop = trip_waves(trips, ch.FINE_SPAN, centres)
+    found = ch.trip_points(t, waves, names, turn, stop, ch.FINE_SPAN, centres, VDD)
+    resolution = ch.FINE_SPAN / ch.RAMP_DECISIONS
+    for slicer in (0, 1):
+        for code in ch.TRIM_CODES:
+            assert found[slicer][code] == pytest.approx(trips[slicer][code], abs=resolution)
+
+
+def test_trip_points_refuse_a_ramp_that_misses():
+    trips = {0: {code: 0.5 for code in ch.TRIM_CODES}, 1: {code: 0.0 for code in ch.TRIM_CODES}}
+    centres = {slicer: {code: 0.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}
+    t, waves, names, turn, stop = trip_waves(trips, ch.FINE_SPAN, centres)
+    with pytest.raises(ch.CharacteriseError):
+        ch.trip_points(t, waves, names, turn, stop, ch.FINE_SPAN, centres, VDD)
+
+
+# pulses and noise
+
+def test_cut_pulse_and_settling():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    start = 1e-9
+    v = 0.01 + 0.1 * np.exp(-((t - start - 60e-12) / 20e-12) ** 2)
+    base = ch.level_before(t, v, start)
+    assert base == pytest.approx(0.01, abs=1e-9)
+    pulse = ch.cut_pulse(t, v, start, base)
+    peak = int(np.argmax(pulse))
+    assert pulse[peak] == pytest.approx(0.1, abs=1e-4)
+    assert peak * ch.STEP - ch.PRE_UI * UI == pytest.approx(60e-12, abs=1e-12)
+    ch.settled(pulse, "gauss")
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled(pulse + 0.01, "step")
+    with pytest.raises(ch.CharacteriseError):
+        ch.cut_pulse(t, v, 2.95e-9, base)
+
+
+def test_noise_log_parsing():
+    assert ch.noise_rms("x\nonoise_total = 1.6e-03\n") == pytest.approx(1.6e-3)
+    for log in ("", "onoise_total = nan\n", "onoise_total = -1e-3\n", "onoise_total = 1e-3x\n"):
+        with pytest.raises(ch.CharacteriseError):
+            ch.noise_rms(log)
+
+
+def test_unknown_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ch.CharacteriseError):
+        ch.environment("nokit_25c")
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_waves(tmp_path / "none.dat", ["v(rxp)"])
+
+
+# own responses with unequal edges
+
+def own_waves(swing=0.2, bump=0.03, low=-0.01):
+    t = np.arange(0, 4e-9, 0.25e-12)
+    start = 1e-9
+    high = start + 12 * UI
+
+    def step(x):
+        return np.where(x > 0, 1 - np.exp(-np.clip(x, 0, None) / 20e-12), 0.0)
+
+    def glitch(x):
+        y = np.clip(x, 0, None) / 10e-12
+        return np.where(x > 0, y * np.exp(1 - y), 0.0)
+
+    diff = (low + swing * (step(t - start) - step(t - start - UI) + step(t - high))
+            + bump * (glitch(t - start) + glitch(t - start - UI) + glitch(t - high)))
+    dq = VDD * (((t > start) & (t < start + UI)) | (t > high))
+    # dq as a steep wave crossing mid-rail exactly at the edges
+    dq = np.interp(t, [0, start - 1e-13, start + 1e-13, start + UI - 1e-13, start + UI + 1e-13,
+                       high - 1e-13, high + 1e-13, 4e-9], [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    return t, diff, dq, start
+
+
+def test_own_response_splits_pulse_and_edge_term():
+    swing, bump, low = 0.2, 0.03, -0.01
+    t, diff, dq, start = own_waves(swing, bump, low)
+    result = ch.own_response(t, diff, dq, VDD, "case")
+    assert result["centre"] == pytest.approx(low + swing / 2, abs=1e-4)
+    assert result["swing"] == pytest.approx(swing, abs=1e-4)
+    times = np.arange(result["pulse"].size) * ch.STEP - ch.PRE_UI * UI
+    # pulse: half of the one-UI response of the symmetric part
+    odd = swing * np.where(times > 0, 1 - np.exp(-np.clip(times, 0, None) / 20e-12), 0.0)
+    shifted = swing * np.where(times > UI, 1 - np.exp(-np.clip(times - UI, 0, None) / 20e-12), 0.0)
+    assert result["pulse"] == pytest.approx((odd - shifted) / 2, abs=2e-3 * swing)
+    # edge term: the same bump on both edges, sign kept
+    y = np.clip(times, 0, None) / 10e-12
+    assert result["edge"][: -round(UI / ch.STEP)] == pytest.approx(
+        (bump * np.where(times > 0, y * np.exp(1 - y), 0.0))[: -round(UI / ch.STEP)], abs=2e-3 * swing)
+
+
+def test_own_response_needs_one_isolated_one():
+    t, diff, dq, start = own_waves()
+    dq = np.where(t > start + 3 * UI, VDD, dq)
+    with pytest.raises(ch.CharacteriseError):
+        ch.own_response(t, diff, dq, VDD, "case")
+
+
+def test_deskew_taps_follow_the_level_into_the_cells():
+    netlist = (CASES / "model_dsk_cell.spice").read_text()
+    taps = ch.deskew_taps(netlist, CASES / "model_rxclk_taps.sp")
+    assert taps == ["ckf_pad", "xclk.line0", "xclk.x1.m1", "xclk.line1", "xclk.x2.m1", "xclk.line2",
+                    "xclk.x3.m1", "xclk.line3"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.deskew_taps(netlist, CASES / "model_rxclk_gap.sp")
+    with pytest.raises(ch.CharacteriseError):
+        ch.deskew_taps("", CASES / "model_rxclk_taps.sp")
+
+
+def test_wire_scale_from_env_or_header():
+    assert ch.wire_scale_of({"wire_scale": 2.0, "header": ""}) == 2.0
+    assert ch.wire_scale_of({"header": "* x\n.param wire_scale=2.0\n"}) == 2.0
+    with pytest.raises(ch.CharacteriseError):
+        ch.wire_scale_of({"header": "* no scale\n.param vdd=0.7\n"})
+
+
+# pad crossings that line the near-end aggressors up with the own driver
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pad_delay_finds_half_of_the_pulse(sign):
+    t = np.arange(0, 2e-9, 0.25e-12)
+    reference = 1e-9
+    # a linear rise from 10 ps to 30 ps after the reference to a 120 mV top, held a UI
+    rise = np.clip((t - reference - 10e-12) / 20e-12, 0, 1)
+    fall = np.clip((t - reference - 10e-12 - UI) / 20e-12, 0, 1)
+    v = 0.3 + sign * 0.12 * (rise - fall)
+    assert ch.pad_delay(t, v, reference, "case") == pytest.approx(20e-12, abs=0.05e-12)
+    later = 0.3 + sign * 0.12 * (np.clip((t - reference - 25e-12) / 20e-12, 0, 1)
+                                 - np.clip((t - reference - 25e-12 - UI) / 20e-12, 0, 1))
+    assert ch.pad_delay(t, later, reference, "case") == pytest.approx(35e-12, abs=0.05e-12)
+
+
+def test_pad_delay_refuses_a_quiet_pad():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.pad_delay(t, np.full(t.size, 0.35), 1e-9, "case")

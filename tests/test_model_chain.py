@@ -1,0 +1,38 @@
+import pathlib
+
+import pytest
+
+import chain
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_parse_figures_reads_name_value_lines():
+    text = "code_dsk = 40\nnoise\n  training_time_us = 1.5 \nerror: x = y z\n"
+    assert chain.parse_figures(text) == {"code_dsk": "40", "training_time_us": "1.5"}
+
+
+def test_training_codes_and_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_ok.py")
+    codes, time_us, figures = chain.train(tmp_path / "pulses.json", tmp_path / "train")
+    assert codes == dict(trim0=-3, trim1=4, rep_str=17, rep_slew=3, dsk=40)
+    assert time_us == pytest.approx(1.667)
+    assert figures["training_cycles"] == "1250"
+
+
+@pytest.mark.parametrize("script", ["model_trainer_fail.py", "model_trainer_garbled.py", "model_trainer_absent.py"])
+def test_training_that_fails_or_is_missing_fails_the_stage(tmp_path, monkeypatch, script):
+    monkeypatch.setattr(chain, "TRAINER", CASES / script)
+    with pytest.raises(chain.ChainError):
+        chain.train(tmp_path / "pulses.json", tmp_path / "train")
+
+
+def test_reference_codes_of_the_synthetic_file():
+    import model
+    link = model.Link.load(CASES / "pulses_synthetic.json")
+    codes = chain.reference_codes(link)
+    # trips cross the silent level (0 V) at code 0, and the delay table puts the eye
+    # centre (1.52 UI) nearest code 66 at 1 ps a code from 1.5 UI at code 64
+    assert codes["trim0"] == 0 and codes["trim1"] == 0
+    assert codes["dsk"] == 66
+    assert link.clock_runs(codes["dsk"])

@@ -1,26 +1,19 @@
 # Deskew load weighting
 
-The deskew line is 32 inverting stages in 8 `dsk_cell` instances. Each stage carries three switched NMOS-gate loads whose source and drain are held by the active-low enables from `dsk_decode`. A unit load is 8 fins on a 2-fin stage, and 127 units are wired binary-weighted to dsk[6:0]:
+The deskew line is 64 inverting stages of 4 fins in 16 four-stage cells. Every stage carries two switched NMOS-gate unit loads of 13 slvt fins, whose source and drain are held by the active-low enables from `dsk_decode`. The first unit of every stage belongs to dsk6, and the second is wired by whole cells:
 
 | Bit | Units | Where |
 |---|---|---|
-| dsk6 | 64 | two units on every stage |
-| dsk5 | 32 | one unit on every stage |
-| dsk4 | 16 | third unit of every stage in cells 1, 2, 4 and 6 |
-| dsk3 | 8 | third unit of every stage in cells 3 and 7 |
-| dsk2 | 4 | third unit of every stage in cell 5 |
-| dsk1 | 2 | stages 1 and 2 of cell 8 |
-| dsk0 | 1 | stage 3 of cell 8 |
+| dsk6 | 64 | first unit of every stage |
+| dsk5 | 32 | second unit in cells 1, 3, 5 ... 15 |
+| dsk4 | 16 | second unit in cells 2, 6, 10 and 14 |
+| dsk3 | 8 | second unit in cells 4 and 12 |
+| dsk2 | 4 | second unit in cell 8 |
+| dsk1 | 2 | second unit of stages 1 and 2 of cell 16 |
+| dsk0 | 1 | second unit of stage 3 of cell 16 |
 
-We chose binary weighting over a thermometer decoder because the line needs no decoder beyond seven inverters, and the carries stay small as long as every bit sees the same mix of stage positions. Bits 6 to 2 have as many units on odd stages as on even ones and on each position within a cell, so a unit adds the same delay whichever bit it belongs to. The largest step is at most 2.1 ps at every corner and every step is positive, so monotonicity is checked by the bench rather than built in.
+The fourth stage of cell 16 carries a spare unit that is always off. We chose binary weighting over a thermometer decoder because the line then needs no decoder beyond seven inverters. A whole cell switches at once, so the stages that change load come in neighbouring pairs whose rise and fall mismatch cancels, and every cell is the same, with its dummy wire split between the first and third stage (doc/notes/deskew-cell-boundary.md). The largest carry, from code 63 to 64, swaps 63 units for the 64 of dsk6, which sit on every stage, so its step stays close to one unit. Cells of four stages keep every hop that the bench follows shorter than one clock period, up to 84 ps at ss_105c with the wires doubled.
 
-| Corner | Largest step (ps) | Smallest step (ps) | Range (ps) | Monotonic |
-|---|---|---|---|---|
-| ff_m20c | 1.71 | 0.50 | 176.0 | 1 |
-| tt_25c | 1.86 | 0.73 | 183.7 | 1 |
-| ss_m20c | 1.75 | 0.54 | 186.8 | 1 |
-| ss_105c | 2.04 | 0.88 | 208.0 | 1 |
+The MOS-gate loads keep the step spread over the corners small, because their capacitance rises at ff_m20c where the inverters are fast.
 
-These come from `benches/deskew.sp` run through `benches/corner.py` with the leaf netlists and `spice/rxclk.sp`, in build/runs/deskew/CORNER. The range exceeds one UI plus the widest passing run (142 ps) at ff_m20c. The MOS-gate loads keep the step spread over corners to 1.2 times, because their capacitance rises at ff where the inverters are fast.
-
-These figures, and the plot doc/deskew.png (benches/deskew_plot.py over build/runs/deskew/CORNER), follow the first clock edge. With the bench now following the seventh edge, ss_105c loses the running clock above code 91 (doc/notes/deskew-running-clock.md).
+FIGURES

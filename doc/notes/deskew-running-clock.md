@@ -2,14 +2,19 @@
 
 ## Symptom
 
-The first sign-off run of the lane stopped at ss_105c, and at ss_m20c with the wire loads doubled, with "the slicer clock has fewer than six rising edges". The failing deck was the second trim search run, which holds dsk at 127 (build/signoff/niaplex/spec/lane/ss_105c/trim1): over 3.1 ns ck0 rose once, at 1.1 ns, and then stopped. The deskew bench had passed at ss_105c with a largest step of 2.04 ps and a range of 208 ps. A steady-state run of the clock path alone (benches/deskew_clock.py, seventh clock edge, build/runs/deskew/ss_check) gave a 50.0 % duty cycle at code 64 and found no ck0 edge at codes 96 and 127.
+The first sign-off run of the lane stopped at ss_105c, and at ss_m20c with the wire loads doubled, with "the slicer clock has fewer than six rising edges". The failing deck was the second trim search run, which holds dsk at 127 (build/signoff/niaplex/spec/lane/ss_105c/trim1): over 3.1 ns ck0 rose once, at 1.1 ns, and then stopped. The deskew bench had passed at ss_105c because it followed the first clock edge, which does get through. Following the seventh edge, the bench found the running clock up to code 91 only (build/signoff/try/spec/deskew/ss_105c/run.log). With every wire load doubled the clock was lost even at code 0 at both slow corners.
 
 ## Cause
 
-The deskew bench followed the first clock edge down the line for every code, and the first edge does get through. With the clock running, each stage at the heaviest codes has about 24 fins of gate load on a 2-fin inverter, and at ss_105c its edges are too slow to reach the rails within a 83 ps half period, so the pulses shrink from stage to stage until the clock dies. The cause inside the line (edge rate against duty-cycle erosion) has not been pinned down beyond that.
+The line was 32 stages of 2-fin inverters, each carrying up to four 8-fin units, 32 fins of gate load. The unit is an NMOS gate whose channel inverts only above its threshold, so it adds little delay to the edge that crosses mid-rail but a long tail on the way to vdd, where a 2-fin PMOS in its linear region has to charge the whole inverted channel. At ss_105c that tail did not settle within the 83 ps half period. A node that does not reach the rail starts its next edge early, so the shorter of the two half periods shrinks further at every stage, and any duty-cycle error from the receiver grew along the line until a pulse vanished. The 1 fF wires between the cells, doubled in the stretch run, made the same tail at code 0. In a scratch run of the clock path alone at ss_105c with doubled wires and code 127 the duty cycle went from 46 % at line0 to 35 % at line6 before the clock died (build/runs/deskew/base_ss105_w2 and v1_ss_w2).
 
-## Fix so far
+## Fix
 
-The deskew bench now follows the seventh clock edge, after the clock has run for a nanosecond, so a code that loses the running clock prints no figures and fails the deskew rows at that corner. The lane's code search measures the clock delay at codes 0 to 64 only, which span more than one UI at every corner (64 codes are 89 ps at ff_m20c, the fastest). With the seventh edge the bench at ss_105c (build/signoff/try/spec/deskew/ss_105c/run.log, a sign-off run of the deskew bench alone) finds the running clock at ck0 up to code 91, with steps of 1.11 to 2.76 ps and 151 ps of range over those codes; above code 91 the steps grow and the clock is lost. The other three corners meet the rows (largest step 1.70 to 1.85 ps, range 177 to 181 ps). The line itself is not fixed yet: it needs faster stages or the same load spread over more stages, and the deskew rows at the corners where the running clock dies stand on the pending list.
+A stage now carries at most two units. The line has 64 stages of 4-fin inverters in 16 cells; every stage has one dsk6 unit and one unit of dsk5 to dsk0 or the spare (doc/notes/deskew-binary-weighting.md). A unit is 13 fins of slvt NMOS gate. The slvt channel inverts early in both edges, so a fin adds more delay at mid-rail for the same tail, and 13 fins give the range that 16 fins of lvt would. At ss_105c with the wires doubled and code 127 every line node still swings within 12 mV of the rails and the clock runs to ck0 (build/runs/deskew/q_ssw2).
 
-With every wire load doubled (the stretch run of the eye height row) the running clock is lost even at code 0 at ss_105c and ss_m20c: the first trim run of the lane, at dsk 0, saw fewer than six slicer clock edges in 3.1 ns (build/signoff/niaplex/spec/lane/ss_105c_wire_scale_2.0 and ss_m20c_wire_scale_2.0 in a sign-off run), so the stretch row has no figure.
+## Attempts
+
+1. 64 stages of 3-fin or 4-fin inverters with two lvt units of 12 or 16 fins on every stage, or a complementary NMOS and PMOS pair per unit (v1, v2, v3, v6 in build/runs/deskew): the clock died at code 127 at ss_105c with the wires doubled. The complementary pair gave the same delay per fin as NMOS alone.
+2. 64 stages with two 8-fin lvt units (v4): the clock ran at every code, but the range at ff_m20c was 85 ps.
+3. 128 stages with one 16-fin lvt unit each, and the same with two 8-fin half units (w1, w2, h_ss, h_ff, p2_ff): the clock ran at every code and corner with a range of 175 ps at ff_m20c, but the line took 1.4 ns at ss_105c, and with the simulator's 5 ps step limit the delay of 128 stages carried an integration error of a few picoseconds that changed from code to code. At ff_m20c codes 15 and 16 differed by -3.3 ps with 5 ps steps and by +1.2 ps with 0.5 ps steps (p2_ff, p2_ff_t), which would have failed the step row on numbers alone, and a sweep with 0.5 ps steps takes hours.
+4. 64 stages with two 13-fin slvt units on every stage: kept. The deskew bench figures are in doc/notes/deskew-binary-weighting.md.
