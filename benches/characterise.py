@@ -25,10 +25,10 @@ UI = 1.0 / 12e9
 EDGE = 15e-12
 PERIOD = 2 * UI
 
-# stored pulse grid, and the spans kept before and after the bit's start. Step limits
-# against 1 ps: with 3 ps the far pulse moves by 0.3 % and the crosstalk sums by 1 %;
-# with 2 ps the own residual moves by 1 % and its worst echo by 0.3 %, and with 3 ps
-# by 2 % and 0.8 %.
+# stored pulse grid, and the spans kept before and after the bit's start. Against 2 ps
+# steps, 3 ps moves the far pulse by 0.3 % and the crosstalk sums by 1 %. Against 1 ps,
+# 2 ps moves the own residual by 1 % and its worst echo by 0.3 %, and 3 ps by 2 % and
+# 0.8 %, so the own decks keep 2 ps.
 STEP = UI / 80
 MAX_STEP = "3p"
 OWN_MAX_STEP = "2p"
@@ -40,12 +40,17 @@ PULSE_START = 300e-12
 SLOT_UI = PRE_UI + POST_UI + 1
 
 # own-pulse decks: transmit clock and logic data as tx_stimulus drives them, and the
-# ck6 cycle that sends the isolated one. The own responses die to 0.2 mV within 6 UI, so
-# the decks keep 6 UI after each edge and the stored pulses are zero beyond.
+# ck6 cycle that sends the isolated one. The last latch can leave the operating point
+# holding a one, and the fall of dq at the first ck6 edge leaves a tail below 0.05 mV
+# only after 0.4 ns, so ck6 starts at 10 ps and the baseline before the isolated one
+# begins 0.37 ns after that fall. Forcing the latches low with .ic instead costs 5 s of
+# operating point a deck. The own responses die to 0.2 mV within 6 UI, so the decks keep
+# 6 UI after each edge and the stored pulses are zero beyond.
 CLOCK_OHMS = 100
 DATA_OHMS = 500
 DATA_EDGE = 20e-12
-OWN_CYCLE = 3
+OWN_CLOCK_START = 10e-12
+OWN_CYCLE = 4
 OWN_POST_UI = 6
 ONES_AFTER_UI = 8
 
@@ -58,7 +63,7 @@ NEIGHBOUR_NODES = {"n1a": "n1_a", "n1b": "n1_b", "n3a": "n3_a", "n3b": "n3_b"}
 PAD_NODES = dict({"far": "v(far_pad)"}, **{name: f"v({node})" for name, node in NEIGHBOUR_NODES.items()})
 
 # slicer trips: a coarse ramp through every code, then a fine one around each. Against
-# 2 ps steps, 4 ps moved one fine trip by one ramp step (1.7 mV) and 8 ps moved no
+# 2 ps steps, 4 ps moved one fine trip by half a ramp step (0.8 mV) and 8 ps moved no
 # coarse one.
 TRIM_CODES = (-32, 0, 31)
 TRIP_SOURCE_OHMS = 750
@@ -74,10 +79,11 @@ NOISE_BAND = (1e7, 2.4e10)
 
 # clock delay tables: codes 0, 64 and 127, each held five clock periods after a settling
 # time that lets the first edges cross the whole path at ss_105c. The model interpolates
-# between them; codes 32 and 96 measured lay within 0.9 ps of that line at tt_25c and
-# within 0.4 ps at ss_105c. The edges that a code change catches inside the line arrive
-# late by a share of the change, up to a fifth of a period for a 64-code jump, so the
-# running-clock test allows the gaps that much.
+# between them; codes 32 and 96 measured lay within 0.9 ps of those lines at tt_25c and
+# within 0.7 ps at ss_105c. The edges that a code change catches inside the line arrive
+# late by a share of the change, about a fifth of a period for a 64-code jump, so the
+# running-clock test allows gaps up to 35 % off the period. A dying clock loses whole
+# pulses and still fails it.
 DSK_CODES = 128
 DSK_MEASURED = (0, 64, DSK_CODES - 1)
 DSK_DECKS = 1
@@ -215,11 +221,11 @@ def last_stage_lines(vdd, cycle):
     cycle cycle over zeros. Its earlier stages only fix the bit timing, and leaving them
     out makes the deck four times faster; the dq edge still comes from the real mux."""
     width = UI - EDGE
-    lines = [f"Vck6 ck_tx6_src 0 pulse(0 {vdd} {CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {width:.5e} {PERIOD:.5e})",
+    lines = [f"Vck6 ck_tx6_src 0 pulse(0 {vdd} {OWN_CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {width:.5e} {PERIOD:.5e})",
              f"Rck6 ck_tx6_src ck_tx6 {CLOCK_OHMS}"]
     # the even bit changes on ck6's falling edges, half a UI from the edge that takes it;
     # after the pulse both bits go high, so dq settles at its one level
-    rise = CLOCK_START + EDGE / 2 + (2 * cycle - 1) * UI
+    rise = OWN_CLOCK_START + EDGE / 2 + (2 * cycle - 1) * UI
     ones = rise + ONES_AFTER_UI * UI
     even = [(0.0, 0.0), (rise - DATA_EDGE / 2, 0.0), (rise + DATA_EDGE / 2, vdd),
             (rise + 2 * UI - DATA_EDGE / 2, vdd), (rise + 2 * UI + DATA_EDGE / 2, 0.0),
@@ -231,10 +237,7 @@ def last_stage_lines(vdd, cycle):
               "Xl6_e even ck6b ck6 fa vdd 0 ser_latch",
               "Xl6_o0 odd ck6b ck6 fx vdd 0 ser_latch",
               "Xl6_o1 fx ck6 ck6b fb vdd 0 ser_latch",
-              "Xmux_f fa fb ck6 ck6b dq vdd 0 ser_mux2",
-              # the latches would leave the operating point in any state; a dq that
-              # starts high falls with a slow tail that the baseline must not see
-              ".nodeset v(fa)=0 v(fx)=0 v(fb)=0 v(dq)=0"]
+              "Xmux_f fa fb ck6 ck6b dq vdd 0 ser_mux2"]
     for net in ("ck6", "ck6b", "even", "odd", "fa", "fx", "fb"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
     return lines
@@ -337,7 +340,7 @@ def own_deck(env, rep_en, rep_str, rep_slew, alters=()):
     """One isolated own one over zeros, far end silent. The pulse is later referred to
     dq's rising crossing of vdd/2."""
     vdd = env["vdd"]
-    launch = CLOCK_START + EDGE / 2 + 2 * OWN_CYCLE * UI
+    launch = OWN_CLOCK_START + EDGE / 2 + 2 * OWN_CYCLE * UI
     stop = launch + (ONES_AFTER_UI + OWN_POST_UI + 1) * UI
     body = front_lines(vdd, OWN_CYCLE) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd)
     control = transient(stop, "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"], alters=alters,
@@ -726,6 +729,22 @@ def trip_points(t, waves, names, turn, stop, span, centres, vdd):
 
 # running
 
+GMIN_FALLBACK = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\s*$", re.M)
+
+
+def log_problem(log):
+    """The first sign of a failed or aborted run in an ngspice log, or None.
+
+    Failed gmin stepping is a fallback, not a failure, when source stepping then completes
+    the operating point."""
+    if "Note: Source stepping completed" in log:
+        log = GMIN_FALLBACK.sub("", log)
+    for word in ("Error", "error", "abort", "Timestep too small", "no convergence", "failed"):
+        if word in log:
+            return word
+    return None
+
+
 def run_deck(text, folder, log_lines):
     """Run one deck and return its log; any sign of a failed or aborted run raises."""
     started = time.time()
@@ -735,9 +754,9 @@ def run_deck(text, folder, log_lines):
         raise CharacteriseError(str(error)) from None
     except Exception as error:  # a time-out or a missing ngspice
         raise CharacteriseError(f"{folder}: {error}") from None
-    for word in ("Error", "error", "abort", "Timestep too small", "no convergence", "failed"):
-        if word in log:
-            raise CharacteriseError(f"{folder}/run.log reports '{word}'")
+    word = log_problem(log)
+    if word:
+        raise CharacteriseError(f"{folder}/run.log reports '{word}'")
     if "alter @" in text:
         import mismatch
         try:

@@ -14,7 +14,9 @@ LEAVES = ["ckf_rx", "dsk_cell", "dsk_decode", "ck_split", "pad_esd",
 TAPS = " ".join([f"xdut.line{index}" for index in range(17)] + ["ck0"])
 
 # The bench of the code sweep without its control block, run long enough for the
-# receiver's self-bias to settle before anything is measured.
+# receiver's self-bias to settle before anything is measured. The ck180 fall that
+# goes with the ck0 edge followed is the first one after half a period before it,
+# so a fall just ahead of the edge gives a small negative skew, not a whole period.
 CONTROL = """
 .control
 let supply = @vref[dc]
@@ -28,7 +30,8 @@ foreach tap {taps}
 end
 meas tran fall0 when v(ck0)=$&half fall=1 td=$&edge > /dev/null
 meas tran rise1 when v(ck0)=$&half rise=1 td=$&fall0 > /dev/null
-meas tran fall180 when v(ck180)=$&half fall=1 td=$&edge > /dev/null
+let early = edge - 83.33e-12
+meas tran fall180 when v(ck180)=$&half fall=1 td=$&early > /dev/null
 meas tran supplycurrent avg i(vdd) from=3.2n to=3.86667n > /dev/null
 let delay = (edge - start)*1e12
 let duty = 100*(fall0 - edge)/(rise1 - edge)
@@ -76,7 +79,7 @@ def main():
     parser.add_argument("--code", type=int, default=0)
     parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "deskew" / "clock"))
     args = parser.parse_args()
-    print("| corner | code | delay (ps) | ck0 duty (%) | period (ps) | power (mW) | ck180 fall after ck0 rise (ps) |")
+    print("| corner | code | delay (ps) | ck0 duty (%) | period (ps) | power (mW) | ck180 fall less ck0 rise (ps) |")
     print("|---|---|---|---|---|---|---|")
     for name in args.corner:
         delay, duty, period, power, skew = measure(name, args.code, pathlib.Path(args.out) / f"{name}_code{args.code}")

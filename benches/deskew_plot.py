@@ -37,7 +37,7 @@ def read_sweep(log_path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "deskew"))
+    parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "deskew" / "wire_scale_1"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "deskew.png"))
     args = parser.parse_args()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)

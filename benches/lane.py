@@ -223,7 +223,7 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     lines.extend(plan["tx_lines"])
 
     # control pins
-    lines.append(level_source("Vtx_idle", "tx_idle", vdd * plan.get("tx_idle", 0)))
+    lines.append("Vtx_idle tx_idle 0 0")
     lines.extend(control_sources(vdd, codes, plan.get("rep_en_at")))
 
     save = " ".join(saved)
@@ -247,7 +247,7 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     return "\n".join(lines) + "\n"
 
 
-def make_plan(vdd, far_from=FAR_FROM_BIT, far_bits=FAR_BITS, rep_on=REPLICA_ON_BIT, tx_idle=0):
+def make_plan(vdd, far_from=FAR_FROM_BIT, far_bits=FAR_BITS, rep_on=REPLICA_ON_BIT):
     """Bench stimulus of one transient: far end, neighbours, forwarded clock and own data."""
     total_bits = far_from + far_bits
     bits = prbs.prbs7(far_bits, seed=FAR_SEED)
@@ -261,8 +261,8 @@ def make_plan(vdd, far_from=FAR_FROM_BIT, far_bits=FAR_BITS, rep_on=REPLICA_ON_B
     clock = TX_CLOCK
     return dict(t0=T0, total_bits=total_bits, far=dict(bits=bits, levels=far_levels, active_from=far_from),
                 neighbours=neighbours, own_bits=own_bits, tx_lines=transmit_lines(own_bits, vdd, clock),
-                tx_clock=clock, first_own_centre=tx_stimulus.first_bit_time(clock),
-                rep_en_at=None if rep_on is None else T0 + rep_on * UI, tx_idle=tx_idle)
+                first_own_centre=tx_stimulus.first_bit_time(clock),
+                rep_en_at=None if rep_on is None else T0 + rep_on * UI)
 
 
 def bit_time(plan, index):

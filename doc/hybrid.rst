@@ -6,63 +6,83 @@ The replica driver copies the own signal at one eighth of the main driver's stre
 Replica driver
 --------------
 
-The replica is 67 units of 26.8 kΩ in parallel, which is 400 Ω. The units are grouped into binary-weighted legs: rep_leg is one unit, and rep_leg2 to rep_leg36 are 2 to 36 units with the fins multiplied and the resistors divided by the weight (generated from rep_leg by xschem/rep_leg_weights.py). The replica levels and the replica check below were run on 67 separate unit legs, before the grouping, and have not been run again since; the grouped legs give the same swing within 1.4 mV with rising edges about 10 ps later (doc/notes/lane-subcircuit-multiplier.md). Each unit is two half legs of 50 kΩ plus 3.9 kΩ (down) or 7.4 kΩ (up) of device resistance. A selected unit lets both halves follow the data. A held unit drives one half high and the other low through hold devices of the same on-resistance, so it sits at VDD/2 behind the same 26.8 kΩ and every unit splits exactly. The source therefore stays at 400 Ω and the centre level stays put at every code. 36 units follow the data whenever rep_en is high, and rep_str[4:0] adds 1, 2, 4, 8 and 16 more. With rep_en low every unit is held.
+The replica is 67 units of 26.8 kΩ in parallel, which is 400 Ω. The units are grouped into binary-weighted legs: rep_leg is one unit, and rep_leg2 to rep_leg36 are 2 to 36 units with the fins multiplied and the resistors divided by the weight (generated from rep_leg by xschem/rep_leg_weights.py). Each unit is two half legs of 46 kΩ plus about 7.6 kΩ of device resistance, a 2+2-fin PMOS stack up (7.4 kΩ) and a 1+1-fin NMOS stack down (7.8 kΩ). In both stacks the enable device sits at the rail and the data device at the output, so the static sel and selb lines see no data swing (see the note "Replica rising edge late and slow"). A selected unit lets both halves follow the data. A held unit drives one half high through a 1-fin PMOS and the other low through a 1+2-fin NMOS stack, which puts it at the centre of a following unit, so the centre stays put at every code. 36 units follow the data whenever rep_en is high, and rep_str[4:0] adds 1, 2, 4, 8 and 16 more. With rep_en low every unit is held.
 
-The pre-driver rep_slew is three inverters, the last with two switched segments of weight 1 and 2 (rep_slew[1:0]). Code 0 leaves the base stage alone, which is the slowest edge and the latest transition. From dq to the replica node the delay is about 55 ps rising and 51 ps falling at tt, which follows the main driver, whose pad also falls a few ps earlier than it rises.
+The pre-driver rep_slew is three inverters, the last with two switched segments of weight 1 and 2 (rep_slew[1:0]). Code 0 leaves the base stage alone, which is the slowest edge and the latest transition. The first inverter pulls down through only 3 fins, so n1 falls slowly and the rising replica edge is delayed. The main driver's pad rises about 4 ps later in the UI than it falls, and the replica now does the same. At tt_25c, str 16, slew 1 the pad crosses its mid level 51.4 ps after dq rises and 47.2 ps after dq falls, with 14.7 ps and 16.9 ps edges (20 % to 80 %), and the replica node 52.6 ps and 48.5 ps, with 14.3 ps and 16.6 ps edges.
 
-The load rep_load is 400 Ω in series with 860 Ω bypassed by 30 fF, returned to mid_ref, whose two 1 kΩ resistors add 500 Ω. A 15 fF capacitor at the node stands for the pad capacitance. The load is set about 1.3 times above k·(R_line + R_T) because the centre code drives only 52 of 67 units, and it includes the 4 kΩ of the hybrid divider. mid_ref draws 245 µW at tt.
+The load rep_load is 400 Ω in series with 860 Ω bypassed by 30 fF, returned to mid_ref, whose 1.13 kΩ and 900 Ω resistors add 500 Ω at 0.44 VDD. mid_ref sits below VDD/2 to keep the replica centre where it was before the pull-down was made weaker. A 15 fF capacitor at the node stands for the pad capacitance. The load is set about 1.3 times above k·(R_line + R_T) because the centre code drives only 52 of 67 units, and it includes the 4 kΩ of the hybrid divider. mid_ref draws 240 µW at tt.
 
-.. list-table:: Replica levels at tt_25c with the divider in place (benches/replica_levels.py, build/runs/hybrid/levels)
+.. list-table:: Replica levels at tt_25c with the divider in place (benches/replica_levels.py, build/runs/replica/v6/levels2)
    :header-rows: 1
 
    * - Code
      - Swing (mV)
      - Centre (mV)
+     - Source, dq high / low (Ω)
    * - str 0
-     - 281
-     - 374
+     - 280
+     - 373.3
+     - 401 / 415
    * - str 16
      - 405
-     - 375
+     - 373.0
+     - 399 / 419
    * - str 31
-     - 522
-     - 376
+     - 524
+     - 372.0
+     - 397 / 423
    * - rep_en low
      - 0.0
-     - 373
+     - 371.5
+     - 403
 
-The 32 steps are monotonic at 7.8 mV each. The silent replica node sits about 23 mV above VDD/2 because the divider pulls it toward vdd through the 400 Ω source (the pad moves by only 2 mV). That static difference is left to the slicer offset trim.
+The 32 steps are monotonic at 7.9 mV each. The source is taken from the drop of the node under a 10 µA probe with the known load removed. It rises a little with the code when dq is low, because the NMOS stack's small-signal resistance near the low level is above its 7.8 kΩ large-signal value. The silent replica node sits about 21 mV above VDD/2 because the divider pulls it toward vdd through the 400 Ω source (the pad moves by only 2 mV). That static difference is left to the slicer offset trim.
 
 Echo rejection
 --------------
 
-``make replica-check`` drives the main driver (sst_driver) and the replica from the same dq (PRBS-7, 15 ps edges behind 200 Ω) into the victim line of channel3 with a silent 50 Ω far end, with the hybrid loading both nodes. Rejection is the rms of the own signal at the pad over the rms of pad − rep, both taken about their mean, over 36 bits after 12 bits of settling. The node is linear in the number of following units, so runs at str 0 and str 31 give every code by interpolation, and the best code is checked by a direct run.
+``make replica-check`` (or benches/replica_check.py with ``--corner``) drives the main driver (sst_driver) and the replica from the same dq (15 ps edges behind 200 Ω) into the victim line of channel3 with a silent 50 Ω far end, with the hybrid loading both nodes. The pattern is 8 zeros, 8 ones, 8 zeros and 32 bits of PRBS-7. The node is linear in the number of following units, so runs at str 0 and str 31 give every code by interpolation, and the best code is checked by a direct run. The bench reports two figures.
 
-.. list-table:: Rejection at tt_25c (benches/replica_check.py, build/runs/hybrid/replica3)
+* The half-eye term is half the spread of the own signal at the slicer input (rxp − rxn) over every own symbol sequence, at the worst phase of the own UI. It is built from the clean rising and falling steps, whose odd half scales with the symbol and whose even half is added by every transition. This is the own term of the link model's voltage budget, which allows about 21 mV.
+* Rejection is the rms of the own signal at the pad over the rms of pad − rep, both taken about their mean, over the last 28 PRBS bits.
+
+The best code is the one with the smallest half-eye term.
+
+.. list-table:: Replica check at slew 1 (benches/replica_check.py, build/runs/replica/v6/check)
    :header-rows: 1
 
-   * - rep_slew
+   * - Corner
      - Best str
+     - Half-eye term (mV)
      - Rejection (dB)
-     - At str 15 (dB)
-   * - 0
-     - 12
-     - 17.3
-     - 16.5
-   * - 1
-     - 12
-     - 18.1
-     - 17.4
-   * - 2
-     - 12
-     - 14.2
-     - 13.8
-   * - 3
-     - 12
-     - 12.5
-     - 12.2
+     - Half-eye term at slew 0 / 2 (mV)
+     - Replica power (µW)
+   * - tt_25c
+     - 16
+     - 8.6
+     - 29.1
+     - 53.3 / 17.9
+     - 468
+   * - ss_105c
+     - 16
+     - 7.3
+     - 27.1
+     - 38.4 / 14.0
+     - 373
+   * - ss_m20c
+     - 15
+     - 7.9
+     - 26.7
+     - 39.9 / 11.9
+     - 375
+   * - ff_m20c
+     - 17
+     - 11.9
+     - 26.8
+     - 70.7 / 26.9
+     - 592
 
-The direct run at str 12, rep_slew 1 gave 17.7 dB against 18.1 dB interpolated, with a static pad − rep of −27 mV. The lane's code search should start at str 12 and rep_slew 1. The replica with its load and reference drew 595 µW and the hybrid 360 µW in that run. The replica check was run at tt_25c only.
+The half-eye term and rejection at the best code are from the direct run, and those at the other slew codes are interpolated at their own best strength. Slew 1 is best at every corner. The replica power includes its load and reference. The static pad − rep over the PRBS is −20 to −22 mV, and the lane's code search should start at str 16 and rep_slew 1.
 
 Hybrid amplifier
 ----------------

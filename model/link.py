@@ -196,7 +196,9 @@ class Link:
         return fixed + float(np.max(np.maximum(threshold - low, high - threshold)))
 
     def margins(self, codes, rep_en=True, crosstalk_phases="bundle"):
-        """Eye, and each slicer's voltage and timing margin at an estimated 1e-12 error rate."""
+        """Eye, and each slicer's voltage and timing margin at an estimated 1e-12 error rate,
+        with the crosstalk phases of eye(). The echo and crosstalk figures are taken at the
+        phase that is worst for the eye, so they add up to its loss."""
         codes = check_codes(codes)
         eye = self.eye(codes, rep_en, crosstalk_phases)
         phases, far = eye["phases"], eye["far"]

@@ -273,3 +273,23 @@ def test_pad_delay_refuses_a_quiet_pad():
     t = np.arange(0, 2e-9, 0.25e-12)
     with pytest.raises(ch.CharacteriseError):
         ch.pad_delay(t, np.full(t.size, 0.35), 1e-9, "case")
+
+
+# ngspice logs
+
+def test_gmin_fallback_is_not_a_failure():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert ch.log_problem(log) is None
+    assert ch.log_problem("Note: Dynamic gmin stepping completed\n") is None
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n",
+    "Warning: Dynamic gmin stepping failed\n",
+    "Note: Source stepping completed\ndoAnalyses: TRAN:  Timestep too small\n",
+    "Note: Source stepping completed\nsimulation aborted\n",
+    "Error: no such vector v(rxp)\n"])
+def test_a_failed_run_is_seen_in_its_log(log):
+    assert ch.log_problem(log)

@@ -180,6 +180,12 @@ def test_clock_reports_ck180_skew(tmp_path, monkeypatch):
     assert measured[4] == pytest.approx(3.0, abs=0.1)
 
 
+def test_clock_skew_of_an_early_ck180(tmp_path, monkeypatch):
+    # a ck180 fall just ahead of the ck0 edge is a small negative skew, not a period
+    measured = clock_run("deskew_rxclk_clock_early.sp", "tt_25c", 0, tmp_path, monkeypatch)
+    assert measured[4] == pytest.approx(-2.0, abs=0.1)
+
+
 @pytest.mark.parametrize("code", [-1, 128])
 def test_clock_code_out_of_range(code):
     with pytest.raises(ValueError):

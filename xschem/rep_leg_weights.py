@@ -11,8 +11,8 @@ import re
 
 HERE = pathlib.Path(__file__).resolve().parent
 WEIGHTS = (2, 4, 8, 16, 36)
-DATA_DEVICES = {f"N{index}" for index in range(7, 17)}
-DATA_WIRES = {"CW4", "CW5", "CW6", "CW7", "CW8", "CW9"}
+DATA_DEVICES = {f"N{index}" for index in range(7, 18)}
+DATA_WIRES = {"CW4", "CW5", "CW6", "CW7", "CW8", "CW9", "CW10"}
 
 
 def scale(text, weight):

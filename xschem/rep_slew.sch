@@ -15,19 +15,19 @@ C {lab_pin.sym} -380 -130 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -380 -70 0 0 {name=l8 lab=n1}
 C {lab_pin.sym} -420 -100 0 0 {name=l9 lab=dq}
 C {lab_pin.sym} -380 -100 0 0 {name=l10 lab=vdd}
-T {14 fins on dq, a quarter of the main pre-drivers} -360 -110 0 0 0.2 0.2 {}
-C {nfet.sym} -400 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=6}
+T {11 fins on dq} -360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} -400 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} -380 -30 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} -380 30 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} -420 0 0 0 {name=l13 lab=dq}
 C {lab_pin.sym} -380 0 0 0 {name=l14 lab=vss}
-T {14 fins on dq, a quarter of the main pre-drivers} -360 -10 0 0 0.2 0.2 {}
-C {pfet.sym} -200 -100 0 0 {name=N3 model=pmos_lvt l=20n nfin=32}
+T {weak on purpose: the slow fall of n1 makes the replica rise 4 ps after it falls, like the pad} -360 -10 0 0 0.2 0.2 {}
+C {pfet.sym} -200 -100 0 0 {name=N3 model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} -180 -130 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -180 -70 0 0 {name=l16 lab=n2}
 C {lab_pin.sym} -220 -100 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} -180 -100 0 0 {name=l18 lab=vdd}
-T {taper x4} -160 -110 0 0 0.2 0.2 {}
+T {28 fins: the last 1 ps of that skew} -160 -110 0 0 0.2 0.2 {}
 C {nfet.sym} -200 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} -180 -30 0 0 {name=l19 lab=n2}
 C {lab_pin.sym} -180 30 0 0 {name=l20 lab=vss}

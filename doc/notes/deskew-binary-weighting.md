@@ -16,4 +16,13 @@ The fourth stage of cell 16 carries a spare unit that is always off. We chose bi
 
 The MOS-gate loads keep the step spread over the corners small, because their capacitance rises at ff_m20c where the inverters are fast.
 
-FIGURES
+Every step is positive at every corner, so monotonicity is checked by the bench rather than built in. The smallest steps, 0.24 ps at ff_m20c, are at carries where a cell of one bit replaces cells of the lower bits in other places of the line.
+
+| Corner | Largest step (ps) | Smallest step (ps) | Range (ps) | Monotonic | Code 0, ckf_pad to ck0 (ps) |
+|---|---|---|---|---|---|
+| ff_m20c | 2.64 | 0.24 | 165.9 | 1 | 456 |
+| tt_25c | 2.01 | 0.50 | 174.4 | 1 | 626 |
+| ss_m20c | 2.53 | 0.49 | 180.3 | 1 | 809 |
+| ss_105c | 1.96 | 0.86 | 196.9 | 1 | 891 |
+
+These come from `signoff sim` of the deskew bench at each corner, in build/signoff/deskew_CORNER.sim.deskew/spec/deskew/CORNER/run.log, with copies in build/runs/deskew/wire_scale_1 that doc/deskew.png is drawn from. The range exceeds one UI plus the widest passing run (150 ps) at every corner. With every wire load doubled the clock runs at all codes too (build/runs/deskew/wire_scale_2/table.md, from `make deskew-sweep`). The line is twice as long as the first one, so code 0 is 18 % later at ff_m20c and 16 % later at ss_105c.

@@ -37,7 +37,16 @@ The splitter's inverter and branches now have 6 fins and the cross-coupled pair 
 | ck0 | 51.2 | 50.6 | 46.2 | 50.2 |
 | ck180 | 47.9 | 48.5 | 51.3 | 49.6 |
 
-These come from build/runs/deskew/q_ss, q_ssw2 and qr_ff (the path with the 50 kohm self-bias). The splitter still adds about 2 points at ss_105c: the pass gate delays the falling edge of pre0 less than the inverter delays the falling edge of pre180, and the cross-coupled pair only halves that. The deskew bench now prints the phase error as `deskew.phase_error_ps`, the worst over all codes of |t(ck180 rise) - t(ck0 rise) - 83.33 ps| for the clock edge that it follows.
+These come from build/runs/deskew/q_ss, q_ssw2 and qr_ff (the path with the 50 kohm self-bias). The splitter still adds about 2 points at ss_105c: the pass gate delays the falling edge of pre0 less than the inverter delays the falling edge of pre180, and the cross-coupled pair only halves that. The deskew bench now prints the phase error as `deskew.phase_error_ps`, the worst over all codes of |t(ck180 rise) - t(ck0 rise) - 83.33 ps| for the clock edge that it follows, with the same clock loads.
+
+| Corner | Phase error, worst over codes (ps) |
+|---|---|
+| ff_m20c | 3.35 |
+| tt_25c | 2.99 |
+| ss_m20c | 4.16 |
+| ss_105c | 5.75 |
+
+These come from the same `signoff sim` runs as the step figures (doc/notes/deskew-binary-weighting.md). The error went from 17 ps to under 6 ps but still misses the 2 ps of the timing budget at every corner.
 
 ## Attempts on the splitter
 
@@ -45,8 +54,8 @@ Each was run on the clock path alone at ss_105c and ff_m20c, code 0, with the re
 
 1. Input inverter, pass gate and inverting branch at 4, 6 or 8 fins, cross-coupled pair at 2 or 3 fins, output buffers at 6 to 10 fins (sp_4_4_4_2_8, sp_6_6_6_3_8, sp_6_4_4_3_8, sp_8_6_6_4_10, sp_6_6_6_2_6). The best, 6 fins with a 2-fin pair and 6-fin buffers, gave +3.9 ps at ss_105c and +1.6 ps at ff_m20c. A 4-fin pair latched and stopped the clock at ss_105c (sp_4_6_4_4_10).
 2. No input inverter, with the pass gate and the inverting branch driven straight from the last line stage (s2a, s2b, s2c). The last line stage then carries a load that no neighbour matches, and the phase error grew to -8 to -17 ps at ss_105c.
-3. The whole path with the final line and the 6-fin splitter in the deskew bench (build/runs/deskew/speed/e): +5.0 ps at ss_105c, code 0, steady from the seventh edge on.
+3. The whole path with the final line and the 6-fin splitter in the deskew bench (build/runs/deskew/speed/e): +5.0 ps at ss_105c, code 0, steady from the seventh edge on, and 3.0 to 5.8 ps worst over the codes at the four corners in the sign-off runs. Over the codes the error spans 3.5 to 5.8 ps at ss_105c but 0.0 to 3.3 ps at ff_m20c, and in a scratch run of an earlier cut of the line at ss_105c with doubled wires it changed sign between code 0 (+2.4 ps) and code 127 (-3.7 ps, build/runs/deskew/q_ssw2). A fixed skew between the branches that pulls ss_105c within 2 ps pushes ff_m20c out.
 
 ## Open
 
-The phase error at the slow corners stays above 2 ps. Sizing cannot match a pass gate to an inverter over the corners, so the next step is a duty-cycle corrector: average ck0 and ck180 with two RC filters, integrate their difference, and move the trip point of an AC-coupled stage just ahead of the splitter. With the two rising edges taken from complementary nodes, the difference of the two averages is twice the phase error at the slicers, whatever the rise and fall of the output buffers. It needs a loop that settles within the bench's first nanosecond or a bench that waits for it.
+The phase error at the slow corners stays above 2 ps. Sizing cannot match a pass gate to an inverter over the corners, so the next step is a duty-cycle corrector: average ck0 and ck180 with two RC filters, integrate their difference, and move the trip point of an AC-coupled stage just ahead of the splitter. While pre0 and pre180 cross together, the difference of the two averages is twice the phase error at the slicers, whatever the rise and fall of the output buffers. It needs a loop that settles within the bench's first nanosecond or a bench that waits for it.

@@ -23,4 +23,4 @@ The residual echo is the largest term. The replica's falling edge follows the pa
 
 ## Status
 
-This is a design failure of the replica and is not fixed, so the model's row stays on the pending list. Making the replica's rising edge as fast as its falling edge (the pull-up of the replica legs or of rep_slew) is the first thing to try. The crosstalk term assumes that the near-end and far-end drivers of both neighbours each take their worst phase independently. Because the clean design fails the row, the planted replica-load fault (tests/faults/replica_load_unscaled_cap.patch) cannot yet show as caught: it takes the residual echo from 48.9 to 150.8 mV and the eye height from 36 to -168 mV at tt_25c (build/runs/model/fault_tt), while the timing margin stays at its floor of -0.54 UI.
+This is a design failure of the replica and is not fixed, so the model's row stays on the pending list. Making the replica's rising edge as fast as its falling edge (the pull-up of the replica legs or of rep_slew) is the first thing to try. The table above gave each aggressor end its own worst phase. The model now takes the phases as the bundle clocks them (see the note "Crosstalk phases as the bundle clocks them"), which gives back about 2 mV of the half eye at tt_25c and does not open it. With the replica netlist as it stood for build/runs/model2/chain_tt and chain_ss, after its rising edge was reworked, the residual echo fell to 12.0 mV at tt_25c and 9.6 mV at ss_105c, and the model gave a timing margin of 0.309 UI and 0.265 UI at the trained codes (0.267 and 0.233 UI with independent phases). Because the clean design fails the row, the planted replica-load fault (tests/faults/replica_load_unscaled_cap.patch) cannot yet show as caught: it takes the residual echo from 48.9 to 150.8 mV and the eye height from 36 to -168 mV at tt_25c (build/runs/model/fault_tt), while the timing margin stays at its floor of -0.54 UI.
