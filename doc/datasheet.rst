@@ -1,7 +1,7 @@
 Niaplex datasheet
 =================
 
-Niaplex carries 12 Gb/s NRZ in each direction at once over one single-ended interposer bump. This first cut is a schematic on the ASAP7 predictive kit: every block of the data path is transistors with junction areas and estimated wire loads, and nothing is extracted, because on ASAP7 nothing analog is drawn. Each figure below says where it comes from (schematic or model) and names the run that made it. No figure comes from the link model yet, since the model is not built.
+Niaplex carries 12 Gb/s NRZ in each direction at once over one single-ended interposer bump. This first cut is a schematic on the ASAP7 predictive kit: every block of the data path is transistors with junction areas and estimated wire loads, and nothing is extracted, because on ASAP7 nothing analog is drawn. Each figure below says where it comes from (schematic or model) and names the run that made it. The CI run named below is one `signoff run signoff/niaplex.toml` on a clean clone of this commit, with its logs in build/signoff/niaplex/spec/BENCH/CORNER.
 
 Slice ports
 -----------
@@ -51,14 +51,14 @@ Slice ports
 
 The deskew code has 7 bits where the plan had 6. A second reading of the plan showed that with 63 steps the training logic can't tell how many codes make half a UI, so the range must exceed one UI plus the widest passing run at every corner.
 
-Lane at the typical corner
---------------------------
+Lane
+----
 
-The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) builds one deck of the whole slice: the slice on transistors, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. The transient starts from the power-up state with the dividers set by .ic, settles for 24 bits, then runs 64 bits with the replica static and 192 with it on (far end and neighbours silent), then 300 bits of far PRBS-7 with the neighbours toggling.
+The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Icarus through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
 
-Before that transient the script searches the codes on short transistor decks at the same corner, standing in for the training logic: a successive approximation of each slicer's trim with both ends silent, the replica strength by superposition of two runs and the slew code by four, and the deskew code from the far data's zero crossings at the slicer input and the slicer clock's delay at six codes.
+The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
-.. list-table:: Lane at the four corners, schematic (``lane`` bench in the CI run of ``signoff run signoff/niaplex.toml``)
+.. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run)
    :header-rows: 1
 
    * - Figure
@@ -67,11 +67,17 @@ Before that transient the script searches the codes on short transistor decks at
      - ss_m20c
      - ff_m20c
      - Limit
+   * - codes trim0, trim1, rep_str, rep_slew, dsk (from the logic on the model)
+     - -24, -15, 16, 2, 65
+     - -25, -14, 15, 1, 46
+     - -28, -15, 15, 1, 50
+     - -22, -14, 18, 1, 74
+     - 
    * - far-end PRBS-7 bits compared
      - 280
      - 280
      - 280
-     - 288
+     - 272
      - at least 254
    * - far-end and own bit errors
      - 0
@@ -80,58 +86,249 @@ Before that transient the script searches the codes on short transistor decks at
      - 0
      - 0
    * - own bits compared at the far bump
-     - 256
-     - 256
-     - 256
-     - 256
-     -
+     - 120
+     - 120
+     - 120
+     - 120
+     - 
    * - own transitions
-     - 145
-     - 144
-     - 144
-     - 148
+     - 132
+     - 133
+     - 134
+     - 129
      - at least 64
    * - fewest aggressor transitions
      - 133
      - 132
      - 132
-     - 137
+     - 130
      - at least 64
    * - own-signal rejection (dB)
-     - 16.8
-     - 16.6
-     - 15.8
-     - 17.7
+     - 21.8
+     - 26.6
+     - 26.8
+     - 29.9
      - at least 12
    * - eye height at the slicer input (mV)
-     - 148
-     - 67
-     - 86
-     - 166
+     - 136
+     - 121
+     - 113
+     - 190
      - at least 60 at the slow corners
    * - eye width at the slicer input (UI)
-     - 0.73
-     - 0.69
-     - 0.75
-     - 0.83
+     - 0.92
+     - 0.85
+     - 0.88
+     - 0.91
      - at least 0.45 at the slow corners
+   * - model's eye height for the run's bits (mV)
+     - 140
+     - 131
+     - 131
+     - 213
+     - 
+   * - model against transistors, eye height (%)
+     - 2.8
+     - 8.2
+     - 16.1
+     - 12.3
+     - at most 20
+   * - sampling margin ck0, transistors / model (UI)
+     - 0.44 / 0.45
+     - 0.42 / 0.42
+     - 0.42 / 0.43
+     - 0.45 / 0.46
+     - 
+   * - sampling margin ck180, transistors / model (UI)
+     - 0.46 / 0.47
+     - 0.43 / 0.41
+     - 0.46 / 0.46
+     - 0.47 / 0.46
+     - 
    * - energy (pJ/b)
-     - 0.28
-     - 0.23
-     - 0.22
-     - 0.34
+     - 0.29
+     - 0.25
+     - 0.24
+     - 0.36
      - at most 1.0 at tt_25c
-   * - codes trim0, trim1, rep_str, rep_slew, dsk
-     - −5, −5, 17, 3, 10
-     - −6, −6, 16, 3, 23
-     - −5, −5, 15, 3, 11
-     - −5, −5, 19, 3, 60
-     -
+   * - transient CPU time (s)
+     - 1552
+     - 1375
+     - 1497
+     - 1659
+     - 
 
-The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits. The far bit that each clock edge decides is found once, as the offset within ±6 bits whose labels agree best with the sign of the slicer input; the lane prints that agreement (eye_label_agreement, 1 at every corner). The slice's own bits are read at the far bump by an ideal testbench receiver, which slices at vdd/2 at the phase within ±½ UI that leaves the most margin, and are compared with txd in their stated order only. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the same CI run. The main transient holds 580 simulated bits, and ngspice's devices are silent in a transient, so the figures say nothing about a low error rate.
+The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix and compared with txd in their stated order only. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
+
+With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run both stopped before the transient (at ss_105c in the model's slicer-trip deck, at ss_m20c in the transmitter timing deck), so the stretch row is not measured (doc/notes/lane-double-wire.md).
 
 .. image:: lane_eye_tt.png
 
+Link model
+----------
+
+The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end at its own worst phase instead, the timing margin is 0.27 UI at tt_25c and 0.23 UI at ss_105c at the codes the logic found (benches/chain.py runs outside signoff, build/runs/model2/chain_tt and chain_ss).
+
+Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
+
+.. list-table:: Link model at the four corners, at the codes the logic found (``model`` bench, CI run)
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+     - Limit
+   * - timing margin at 1e-12, worse slicer (UI)
+     - 0.23
+     - 0.27
+     - 0.29
+     - 0.32
+     - at least 0.15
+   * - timing margin ck0 / ck180 (UI)
+     - 0.23 / 0.26
+     - 0.27 / 0.32
+     - 0.29 / 0.33
+     - 0.32 / 0.33
+     - 
+   * - voltage margin at 1e-12 (mV)
+     - 25.2
+     - 29.4
+     - 30.3
+     - 47.3
+     - 
+   * - peak-distortion eye height (mV) and width (UI)
+     - 115, 0.83
+     - 95, 0.83
+     - 92, 0.83
+     - 139, 0.84
+     - 
+   * - half-eye terms: ISI, echo, crosstalk (mV)
+     - 4.3, 13.4, 25.0
+     - 4.3, 9.6, 17.5
+     - 4.2, 6.2, 20.2
+     - 4.9, 9.4, 37.7
+     - 
+   * - noise at the slicer input, rms (mV)
+     - 1.60
+     - 1.65
+     - 1.33
+     - 1.58
+     - 
+   * - training time on the model (µs)
+     - 3.47
+     - 2.99
+     - 3.20
+     - 3.72
+     - stretch: under 2
+
+The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_105c.png, written by benches/plot_bathtub.py) is from a model run at ss_105c outside signoff.
+
+.. image:: bathtub_ss_105c.png
+
+Training logic
+--------------
+
+The logic and its registers are described in doc/logic.rst. Its self-checking bench (tb/logic_bench.py, the ``logic`` bench) first runs the block decks at tt_25c for a pulse file, then runs a plain Icarus reset test and 20 cocotb cases in which two logic instances train each other through the sideband wires, each around its end of the model.
+
+.. list-table:: Logic bench, tt_25c (``logic`` bench, CI run)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - failed checks
+     - 0 of 20 cases
+     - 0
+   * - cases in which calibration can't succeed, flagged with the right cause
+     - 3
+     - at least 1
+   * - outputs unknown after reset
+     - 0
+     - 0
+
+The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0.
+
+.. image:: training_trace.png
+
+Slicer offset after trim
+------------------------
+
+The slicer bench (benches/slicer.py) puts a named mismatch sample on every device of the hybrid pair, both StrongARM slicers and their SR latches, by DELVTRAND at 22 mV/√fins (doc/notes/slicer-mismatch-sample.md). Each sample is trimmed by the logic's successive approximation (6 bits, majority of 64 decisions a step, from code 0) at the real 6 GHz clock with both ends silent, and the residual is then found by an input sweep at the hybrid inputs and referred to the slicer input by the measured gain.
+
+.. list-table:: Slicer mismatch bench, 20 named samples a corner, schematic (``slicer`` bench, CI run)
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+     - Limit
+   * - worst residual offset after trim (mV)
+     - 2.6
+     - 4.0
+     - 1.9
+     - 3.7
+     - at most 10
+   * - samples trimmed and measured
+     - 20
+     - 20
+     - 20
+     - 20
+     - at least 20
+   * - one-fin threshold sigma of the samples (mV)
+     - 22.0
+     - 22.0
+     - 22.0
+     - 22.0
+     - at least 22
+
+The slicer bench takes about 22 to 26 CPU minutes a corner against the plan's 2, because every sample simulates about 470 clock periods (doc/notes/slicer-bench-run-time.md).
+
+Deskew line
+-----------
+
+The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage carries at most two switched units of 13 fins of slvt NMOS gate (doc/notes/deskew-running-clock.md and deskew-binary-weighting.md). The bench follows the seventh clock edge down the line at every code, so it checks a running clock. At code 0 the clock takes 626 ps from the pad to ck0 at tt_25c, 456 ps at ff_m20c and 891 ps at ss_105c (benches/deskew_clock.py), and the receiver, decoder, line and splitter with the slicer clock buffers draw 0.52 mW at code 0 and 0.66 mW at code 127 at tt_25c.
+
+.. list-table:: Deskew bench at all 128 codes, schematic (``deskew`` bench, ``signoff sim`` at each corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+     - Limit
+   * - largest step (ps)
+     - 2.01
+     - 1.96
+     - 2.52
+     - 2.64
+     - at most 4
+   * - range (ps)
+     - 174
+     - 197
+     - 180
+     - 166
+     - at least 45
+   * - monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ck180 phase error, worst code (ps)
+     - 3.0
+     - 5.8
+     - 4.2
+     - 3.3
+     - at most 2 (project row)
+
+These figures are from ``signoff sim signoff/niaplex.toml deskew`` runs at each corner on this circuit (build/signoff/deskew_CORNER.sim.deskew on the machine that made them). In the CI run the deskew bench was stopped by signoff's default limit of 30 minutes after 113 to 122 codes, on a machine loaded with six lanes and the slicer benches, and its delays agree code for code with these runs as far as it got. The bench now has 90 minutes.
+
+With every wire load doubled the line also carries a running clock at all 128 codes at every corner, with the largest step 1.90 to 2.17 ps and a range of 168 to 196 ps (``make deskew-sweep``, build/runs/deskew/wire_scale_2). The phase error of ck180 is down from 17 ps, but it still misses the 2 ps of the timing budget (doc/notes/deskew-duty-cycle.md) and stands on the pending list. The model takes each slicer's own delay table, so its timing margins carry that error.
 
 Blocks
 ------
@@ -155,14 +352,6 @@ Blocks
      - NEXT and FEXT from one neighbour at 6 GHz
      - −29.9 dB and −34.1 dB
      - ``channel`` bench, tt_25c
-   * - deskew
-     - largest step, range, monotonic
-     - 1.70 to 1.85 ps, 177 to 181 ps, yes at tt_25c, ss_m20c and ff_m20c; at ss_105c the running clock is lost above code 91 (codes 0 to 91: 2.76 ps, 151 ps)
-     - ``deskew`` bench, all four corners
-   * - deskew
-     - ckf_pad to ck0 at code 0
-     - 385 (ff_m20c) to 765 ps (ss_105c); at ff_m20c the deskew sweep's first edge gives 501 ps, which is not explained yet
-     - benches/deskew_clock.py
    * - transmitter
      - R_T high, low, idle
      - 41.9 (ff_m20c) to 59.2 Ω (ss_105c)
@@ -185,25 +374,30 @@ Blocks
      - benches/rx_function.py
    * - replica
      - swing over the 32 strength codes, centre
-     - 281 to 522 mV in 7.8 mV steps, 374 to 376 mV
-     - benches/replica_levels.py, tt_25c
+     - 280 to 524 mV in 7.9 mV steps, 372 to 373 mV
+     - benches/replica_levels.py, tt_25c (build/runs/replica/v6/levels2)
+   * - replica
+     - worst own signal left at the slicer input (half eye), rms rejection, best codes
+     - 7.3 (ss_105c) to 11.9 mV (ff_m20c), 26.7 to 29.1 dB, rep_slew 1 at every corner
+     - benches/replica_check.py, all four corners (build/runs/replica/v6/check)
    * - hybrid
      - pair gain, bandwidth, ISI, CMRR at 0.33 V and the top common mode
      - 1.03 to 1.60, 32 to 53 GHz, 0.0 %, 38 to 61 dB
      - ``make hybrid``, all four corners
 
-The figures of the block benches other than ``channel``, ``deskew`` and ``lane`` come from runs that signoff does not make: they were made with the block benches named, in build/runs of the machine that made them, and are not part of CI.
+The figures of the block benches other than ``channel``, ``deskew``, ``slicer``, ``model``, ``logic`` and ``lane`` come from runs that signoff does not make: they were made with the block benches named, in build/runs of the machine that made them, and are not part of CI.
 
 The hybrid's own figures at both input common-mode ends and all four corners are in the hybrid section (doc/hybrid.rst).
 
 Deviations from the plan
 ------------------------
 
-* The deskew code has 7 bits and 127 unit loads, grouped binary-weighted (bit k switches 2^k units spread evenly over the line) rather than thermometer-decoded. In a schematic the unit loads are equal, so the steps stay monotonic, and the decoder is seven buffers.
+* The deskew code has 7 bits and 127 unit loads, grouped binary-weighted rather than thermometer-decoded: dsk6 switches one unit on every one of the 64 stages, dsk5 to dsk2 take whole cells, and the last cell holds dsk1, dsk0 and a spare. In a schematic the unit loads are equal, so the steps stay monotonic, and the decoder is seven buffers.
 * The hybrid pair's gain is 1.0 to 1.6, not 2. With V_GS held near 0.26 V and I·R_L near 0.1 V the gain can't exceed (gm/Id)·I·R_L. The far signal at the slicer is therefore smaller than the voltage budget assumes.
 * The replica load is about 1.3 times k·(R_line + R_T), because the centre strength code drives 52 of the 67 units and the hybrid divider loads the node.
-* The replica's 67 units are built as six binary-weighted legs (1 to 16 on rep_str and 36 fixed).
+* The replica's 67 units are built as six binary-weighted legs (1 to 16 on rep_str and 36 fixed), and mid_ref returns the load to 0.44 VDD through 500 Ω to put the replica's centre back on the pad's (doc/notes/hybrid-replica-rising-edge.md).
 * Flip-flops in the demultiplexer are pairs of latches, because a flip-flop retiming slicer 0 on ck180 lost the even bits.
-* The duty cycle of ck0 is 51.7 to 60.2 % over corners (up to 17 ps of error at ss_105c against 2 ps in the timing budget). Its cause is not found yet.
-* At ss_105c the deskew line loses a running 6 GHz clock above code 91 (doc/notes/deskew-running-clock.md). The lane's search uses codes 0 to 64, which span more than one UI at every corner, and the deskew rows stand open where the running clock dies.
-* The lane starts from a power-up state (uic) with the dividers set by .ic, because the operating point of the whole slice does not converge: the deskew line sits at its trip point.
+* ck180 lands 3.0 to 5.8 ps from half a period after ck0 at the worst code, against 2 ps in the timing budget (doc/notes/deskew-duty-cycle.md).
+* The logic's deskew sweep visits every code rather than every fourth, and its echo-lag search counts agreement only, with a threshold of two thirds (doc/notes/logic-echo-lag-alias.md). Training therefore takes 2242 to 2633 word cycles (3.0 to 3.5 µs) against the plan's 1300.
+* The three logic figures come from one command bench named ``logic`` that runs both the reset test and the cocotb cases, because signoff judges a figure by the name of the bench that prints it.
+* The model's own-pulse decks drive the serialiser's last 2:1 stage and its clock buffer rather than the whole transmitter (doc/notes/model-dq-source.md), and the deskew delay table is measured at codes 0, 64 and 127 and interpolated.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it, and a second reading of the plan against the specification, with no simulation, found four more cases. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
+Before any design work, reviewers who had no part in the plan worked concrete cases through it, a second reading of the plan against the specification, with no simulation, found four more cases, and a reading of the revised training, sideband and model chain against the first lane's measured figures found five more. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
 
 First review
 ------------
@@ -29,22 +29,22 @@ First review
      - The deskew range of 31 steps (46 ps at ff) was shorter than one UI, so the eye-centre search clipped a passing run and landed 7 to 13 ps off centre.
      - serious
      - A longer line of switched MOS-gate unit loads covering more than one UI at every corner, each step at most 4 ps; the code goes to the middle of a whole passing run, never to a run that touches an end.
-     - Deskew bench (``deskew``) at all four corners in every sign-off run. Following the first clock edge it gave 176 ps (ff_m20c) to 208 ps (ss_105c), more than one UI everywhere, but the lane then showed that at ss_105c the line loses a running clock at high codes (doc/notes/deskew-running-clock.md). The bench now follows the seventh edge, and the rows stand open on the pending list where the running clock dies. A logic bench case with the eye at an end of the range waits for the logic.
+     - Deskew bench (``deskew``) at all 128 codes and all four corners in every sign-off run, following the seventh clock edge: the reworked line carries a running clock at every code and corner and gives 166 ps (ff_m20c) to 197 ps (ss_105c) of range. Logic bench cases eye_at_low_end and eye_at_high_end (``logic`` bench), in which the eye sits at an end of the range and the code goes to the middle of the whole run.
    * - 4
      - The replica search saw one fixed, unknown phase of the own UI, so strength and slew errors add in both correlations; strength settles wrong (11.3 dB at a 6 ps slew error), and a wrong echo lag gives random signs that pass.
      - serious
      - Echo lag found with the replica off and accepted only above a threshold, strength counted on bits with no own transition, slew on own transitions at the dsk code where they correlate most, strength checked again at the trained phase.
-     - Logic bench cases at mid-bit phase, edge phase and with no lag (the logic is not built yet); lane.rejection_db at every corner.
+     - Logic bench cases normal_phase0 to normal_phase7 (the own echo at eight phases across one UI, so mid-bit and edge phases both occur) and no_echo_lag (``logic`` bench); lane.rejection_db at every corner.
    * - 5
      - A silent or stuck far end passed the deskew search, since all-zero decisions satisfy a self-synchronising PRBS-7 check, and so does a copy of the own echo. A single symmetric request deadlocks two ends that train at once.
      - serious
      - Leader and follower roles, a request, acknowledge and time-out for every partner mode change, a ones count within 40 to 60 % for a passing window, the own driver silent during deskew.
-     - Logic bench cases with a silent partner, a partner that never answers and both ends training (the logic is not built yet).
+     - Logic bench cases silent_partner (ends in FAIL with cause deskew), partner_never_answers (FAIL by time-out), and every case trains two logic instances against each other through the sideband wires alone (``logic`` bench).
    * - 6
      - At the 0.45 UI floor of the eye-width row the jitter, half step, duty-cycle error and noise over the edge slope leave 0.10 to 0.12 UI, below the 0.15 UI timing row.
      - serious
      - The transistor eye is designed to 0.6 UI at the slow corner; the model adds the timing terms with noise and jitter stated.
-     - lane.eye_width_ui at the slow corners in every sign-off run: 0.69 UI at ss_105c and 0.75 UI at ss_m20c, above the 0.6 UI design target. The ck0 duty-cycle error (up to 17 ps at ss_105c) eats into that and is open. The model's timing margin is not built yet.
+     - model.timing_margin_ui at every corner (``model`` bench), with noise and jitter stated in its output; lane.eye_width_ui at the slow corners and the per-slicer sampling margins from the transistors and the model side by side (``lane`` bench).
    * - 7
      - The CPU budget left out the lane's own characterisation and training and assumed faults on short benches; the whole run came to about 265 CPU minutes.
      - serious
@@ -54,17 +54,17 @@ First review
      - The offset was trimmed at one replica state and used at another; with strength set by active legs the replica source moved from 215 to 743 ohm and its hybrid node by up to 13 mV after the trim.
      - minor
      - Strength at a constant 400 ohm source, the static divider difference counted in the trim budget, slicer offset sigma at most 12 mV, a second trim after the replica step.
-     - Replica strength cells at a constant source (replica bench); slicer bench and a lane with a fixed mismatch sample (not built yet).
+     - Slicer mismatch bench (``slicer``, 20 named samples at every corner, residual after the same successive approximation as the logic); the lane carries the fixed sample named lane in both slicers, their SR latches and the hybrid pair, and its trim codes come from the logic trained on the model, which carries the same sample.
    * - 9
      - Writing a new deskew code in one jump makes a runt 6 GHz half-period.
      - minor
      - dsk moves by one code per word cycle.
-     - Logic bench check on dsk steps (the logic is not built yet).
+     - Every logic bench case checks that dsk moves by at most one code a word cycle outside reset (``logic`` bench).
    * - 10
      - With ideal unit capacitors the deskew step spreads by 2.5 times over corners, close to what the step and range rows allow together.
      - minor
      - MOS-gate unit loads, both extreme corners run first.
-     - Deskew bench at all four corners: the largest step is 1.70 to 1.85 ps where the running clock gets through (tt_25c, ss_m20c, ff_m20c), and 2.76 ps at ss_105c over the codes where it does.
+     - Deskew bench at all four corners: the largest step is 1.96 ps (ss_105c) to 2.64 ps (ff_m20c).
    * - 11
      - The voltage budget used the high-frequency own swing where the DC share at 0.665 V is 388 mV, overstating the eye by about 16 mV.
      - minor
@@ -92,14 +92,53 @@ Second reading
      - At ff_m20c a 63-step line spans 91 ps. With a 50 ps passing run and a 33 ps gap both touching ends, only the gap can be used, and half a UI from its middle is a number of codes the logic can't know, so the clock lands 12 ps off centre.
      - serious
      - The deskew code has 7 bits (127 unit loads) so that the range exceeds one UI plus the widest passing run at every corner, with each step at most 4 ps. The logic centres only on whole passing runs.
-     - Deskew bench at all four corners (range_ps); the logic bench over arrival phases (the logic is not built yet).
+     - Deskew bench at all four corners (range_ps, 166 to 197 ps); logic bench cases normal_phase0 to normal_phase7 and eye_at_low_end, eye_at_high_end.
    * - S3
      - The echo lag is found before deskew. If deskew then moves the clock by a UI or more, the strength check in the finish step correlates with the wrong own bits.
      - serious
      - In the finish step, with the far end silent and the replica off, the echo-lag search is repeated at the trained dsk code before strength is checked.
-     - Logic bench over arrival phases spanning one UI (the logic is not built yet); the rule stands on the pending list.
+     - Phases 4 and 5 of the training repeat the echo-lag search at the trained dsk code; logic bench cases normal_phase0 to normal_phase7, over arrival phases spanning one UI.
    * - S4
      - The partner's silence request and acknowledge have no defined path between the dies, so two real slices time out in the first step.
      - serious
      - Sideband request and acknowledge ports on the logic, with their encoding and synchronisers, added to the port table of the logic.
-     - A bench case that trains two instances of the logic against each other through those ports alone (the logic is not built yet).
+     - The sideband ports of the logic (doc/logic.rst); every logic bench case trains two instances against each other through those ports alone.
+
+Revised training and model chain
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The coarse deskew sweep stopped the receive word clock. At ss_105c the line lost a running 6 GHz clock above code 91, so ck_rx750 stopped, and a sequencer on that clock would freeze and never reach FAIL.
+     - serious
+     - The line carries a running clock at every code and corner. The sequencer and its time-outs run on the transmit word clock, and the model marks codes without a running clock.
+     - Deskew bench at all 128 codes at every corner (following the seventh edge); the doubled-wire sweep ``make deskew-sweep`` (recorded in doc/notes/deskew-running-clock.md); logic bench case receive_clock_stops, which ends in FAIL by time-out.
+   * - 13
+     - With one delay table the logic centred one eye. With ck180 17 ps off 180° at ss_105c the odd eye lost most of its margin while a one-table model reported 0.24 UI.
+     - serious
+     - The slicer clock phase error is held to 2 ps at every code and corner. The model takes separate ck0 and ck180 tables and reports each slicer's margin, and the lane compares each slicer's sampling margin with the model.
+     - deskew.phase_error_ps at every corner (a row of the project's configuration, still open at 3.0 to 5.8 ps, see the pending list); model.timing_margin_ck0_ui and timing_margin_ck180_ui (``model`` bench); lane.sampling_margin_ck0_ui and ck180 beside the model's (``lane`` bench).
+   * - 14
+     - The measuring end could not tell when the far PRBS was valid, so the first deskew window failed and a run clipped at its start looked whole; the code landed 15 ps off centre.
+     - serious
+     - A driving end acknowledges only after its driver has been in the asked mode for the pipeline depth, a measuring end reports its step done before the phase ends, and the codes at both ends of a run are measured again.
+     - Logic bench case late_far_prbs, which locks centred after measuring the run ends again.
+   * - 15
+     - A reset of one end desynchronised the sequencers, because the 2-bit mode named only a driver state.
+     - serious
+     - A 3-bit phase number on the sideband, 0 meaning restart, and the phase taken returned with the acknowledge and a pass bit.
+     - Logic bench cases follower_reset and leader_reset, after which both ends train again to lock.
+   * - 16
+     - CI could not stay near 30 minutes with a transistor code search in every lane.
+     - serious
+     - The search is replaced by block decks, the model and the logic trained on it, and the lane starts from a short supply ramp.
+     - The CI wall time of each landing, recorded in the README. The chain costs less than the search it replaces, but the slicer bench and the three faults added more than the search saved, so CI is over 30 minutes (see the README).
+

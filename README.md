@@ -25,39 +25,44 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and the stated wire loads, no extraction: nothing on ASAP7 is drawn). The link model is not built yet, so no figure comes from it. A figure names the run that made it; `build/signoff/niaplex/` holds the logs of the last `signoff run`.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run of `signoff run signoff/niaplex.toml` on a clean clone of this commit, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named.
 
-| Figure | Value | Limit | Source | Run |
+| Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
-| far-end PRBS-7 bits compared, errors | 280, 0 (tt_25c, ss_105c, ss_m20c); 288, 0 (ff_m20c) | at least 254, none | schematic | lane bench |
-| own bits at the far bump (far end silent), errors | 256, 0 at every corner | none | schematic | lane bench |
-| own and fewest aggressor transitions | 144 to 148 and 132 to 137 | at least 64 each | schematic | lane bench |
-| own-signal rejection | 16.8 dB (tt_25c), 16.6 dB (ss_105c), 15.8 dB (ss_m20c), 17.7 dB (ff_m20c) | at least 12 dB | schematic | lane bench |
-| eye height at the slicer input | 148 mV (tt_25c), 67 mV (ss_105c), 86 mV (ss_m20c), 166 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane bench |
-| eye width at the slicer input | 0.73 UI (tt_25c), 0.69 UI (ss_105c), 0.75 UI (ss_m20c), 0.83 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane bench |
-| energy | 0.28 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane bench |
-| channel loss, pad capacitance, NEXT, FEXT at 6 GHz | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel bench, tt_25c |
-| deskew step, range, monotonic | 1.70 to 1.85 ps, 177 to 181 ps, yes (tt_25c, ss_m20c, ff_m20c); ss_105c loses the running clock above code 91 (2.76 ps and 151 ps over codes 0 to 91) | at most 4 ps, at least 45 ps, yes | schematic | deskew bench, all four corners |
-| hybrid pair gain, bandwidth, CMRR | 1.03 to 1.60, 32 to 53 GHz, 38 to 61 dB | (plan: gain 2, at least 8 GHz) | schematic | `make hybrid`, all four corners |
+| far-end PRBS-7 bits compared, errors | 280, 280, 280 and 272 bits, 0 errors each (tt_25c/ss_105c/ss_m20c/ff_m20c) | at least 254, none | schematic | lane |
+| codes of the lane | from the logic trained on the model at the lane's corner | | model and logic | lane |
+| own-signal rejection | 21.8 dB (tt_25c), 26.6 dB (ss_105c), 26.8 dB (ss_m20c), 29.9 dB (ff_m20c) | at least 12 dB | schematic | lane |
+| eye height at the slicer input | 136 mV (tt_25c), 121 mV (ss_105c), 113 mV (ss_m20c), 190 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
+| eye width at the slicer input | 0.92 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
+| eye height, wire loads doubled | not measured: both lanes stopped before the transient (doc/notes/lane-double-wire.md) | stretch: at least 45 mV | schematic | lane |
+| model against transistors, eye height for the same bits | 2.8 % (tt_25c), 8.2 % (ss_105c), 16.1 % (ss_m20c), 12.3 % (ff_m20c) | at most 20 % | model and schematic | lane |
+| energy | 0.29 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
+| timing margin at an estimated 1e-12, worse slicer | 0.23 UI (tt_25c), 0.27 UI (ss_105c), 0.29 UI (ss_m20c), 0.32 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.7 mV rms noise assumed | at least 0.15 UI | model | model |
+| training time on the model | 3.5 µs (tt_25c), 3.0 µs (ss_105c), 3.2 µs (ss_m20c), 3.7 µs (ff_m20c) | stretch: under 2 µs | model and logic | model |
+| residual slicer offset after trim, 20 samples | 2.6 mV (tt_25c), 4.0 mV (ss_105c), 1.9 mV (ss_m20c), 3.7 mV (ff_m20c) | at most 10 mV | schematic | slicer |
+| deskew step, range, monotonic | 2.01 ps, 174 ps (tt_25c) to 2.64 ps, 166 ps (ff_m20c) and 1.96 ps, 197 ps (ss_105c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew, by `signoff sim` at each corner (see below) |
+| ck180 phase error, worst code | 3.0 ps (tt_25c), 5.8 ps (ss_105c), 4.2 ps (ss_m20c), 3.3 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew, by `signoff sim` at each corner |
+| logic bench: failed checks, calibration-failure cases, unknown outputs after reset | 0, 3, 0 | 0, at least 1, 0 | logic on the model | logic |
+| channel loss, pad capacitance, NEXT, FEXT at 6 GHz | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel, tt_25c |
 
-The lane and deskew figures come from the `lane` and `deskew` benches in the CI run of `signoff run signoff/niaplex.toml` on a clean clone (logs in build/signoff/niaplex/spec/BENCH/CORNER). It ended SIGNOFF OPEN with 14 of 32 items passed and every failing item on signoff/pending.
+The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state.
 
-The lane runs from a power-up state: the operating point of the whole slice does not converge, so the transient starts with the supply on and the dividers set by .ic. Its trim, replica and deskew codes come from a search in the lane script on short transistor decks at the same corner, because the training logic is not built yet. With every wire load doubled (the stretch row) the lane at ss_105c and ss_m20c loses the slicer clock in the deskew line and prints no figures.
-
-The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in these figures.
+In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) every row of the lane, model, slicer, logic and channel benches was met at every corner, and every failing item but one stood on the pending list. The exception was the deskew bench, which signoff stopped at its default limit of 30 minutes after 113 to 122 of its 128 codes, on a machine loaded with six lanes and the slicer benches. Its figures above come from `signoff sim` of the same bench at each corner on this circuit (delays equal code for code to the CI run's as far as it got), and the bench now has a 90-minute limit. So that run ended SIGNOFF FAIL on the deskew rows alone, and this landing's own CI run is the first with the longer limit.
 
 ## Using it
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, xschem 3.4 and the ASAP7 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list, signoff/pending, with its reason.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Verilator 5, Yosys with read_slang and the ASAP7 kit under `$PDK_ROOT`. The Python packages, cocotb among them, are in requirements.txt. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list, signoff/pending, with its reason.
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, netlists the schematics and runs the lane at tt_25c |
 | `make check` | the test command: netlists, runs pytest, then `signoff run signoff/niaplex.toml` whole |
 | `make hybrid` | the hybrid block bench at all four corners |
+| `make logic-lint`, `make logic-synth`, `make logic-bench` | Verilator lint of rtl/, Yosys synthesis with a latch check, the logic bench |
+| `make deskew-sweep` | the deskew bench at all 128 codes with every wire load doubled, at every corner |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 1669 s of wall time for this landing, 27 minutes of it in `signoff run`, which runs the lane six times (four corners and the two doubled-wire runs) side by side.
+CI took about 95 minutes of wall time on 8 cores for this landing, against about 30 for the plan: the six lanes take 20 to 28 CPU minutes each (the chain's model stage 3 to 5, the 440-bit transient 23 to 28, about 3.5 CPU seconds a simulated bit under load), the slicer bench 22 to 26 CPU minutes a corner and its fault as much again, and the logic bench and its fault about 12 minutes each. The chain costs less than the transistor code search that it replaced (the search alone was 656 whole-slice bits a lane), but the slicer bench and the three faults added more than that saved. `signoff run` took 3687 s for its benches in that run, 30 minutes of which the deskew bench spent before its time-out.
 
 ## Layout of the repository
 
@@ -65,9 +70,11 @@ CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 1669 s of 
 |---|---|
 | xschem/ | leaf schematics, and device symbols in xschem/sym |
 | spice/ | the levels above the leaves, the channel and the testbench drivers |
-| benches/ | ngspice decks, the lane and block bench scripts and the measurement code |
+| benches/ | ngspice decks, the lane, model and block bench scripts and the measurement code |
+| model/ | the link model |
+| rtl/, tb/ | the training logic and its benches |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | datasheet, design review, notes on design failures, plots |
-| tests/ | unit tests of the measurements, tests/cases/ and tests/fixtures/ |
+| tests/ | unit tests of the model and the measurements, tests/cases/, tests/fixtures/ and the planted faults in tests/faults/ |
 
-The datasheet is doc/datasheet.rst, and the design review with each finding's covering run is doc/design_review.rst.
+The datasheet is doc/datasheet.rst, the logic is described in doc/logic.rst, and the design review with each finding's covering run is doc/design_review.rst.

@@ -2,11 +2,11 @@
 
 ## Symptom
 
-ck180 must rise half a 6 GHz period (83.33 ps) after ck0, because the two slicers take the even and the odd bits. The first clock path missed that by up to 17 ps at ss_105c: the clock path alone gave a ck0 duty cycle of 60.2 % at code 0 there (build/runs/deskew/clock), and the CI lane at ss_105c with dsk 23 saw ck180 rise 92.7 ps after ck0. The timing budget allows 2 ps.
+ck180 must rise half a 6 GHz period (83.33 ps) after ck0, because the two slicers take the even and the odd bits. The first clock path missed that by up to 17 ps at ss_105c: the clock path alone gave a ck0 duty cycle of 60.2 % at code 0 there, and the CI lane at ss_105c with dsk 23 saw ck180 rise 92.7 ps after ck0. The timing budget allows 2 ps.
 
 ## Cause
 
-ck0 rises on the rising edge of the line output and ck180 on its falling edge, so any duty-cycle error on the way, and any difference between the two branches of the splitter, shows up as phase error. We measured the duty cycle at every stage with the real clock loads on ck0 and ck180 (both StrongARM slicers, the first divider, the dummy divider, the retiming latch and 2 fF of wire per branch), taking the high time at vdd/2 once the clock had run for 3 ns. A duty cycle D at a node corresponds to a phase error of (D - 50 %) of 166.7 ps if ck180 were taken from that node.
+ck0 rises on the rising edge of the line output and ck180 on its falling edge, so any duty-cycle error on the way, and any difference between the two branches of the splitter, shows up as phase error. We measured the duty cycle at every stage with the real clock loads on ck0 and ck180 (both StrongARM slicers, the first divider, the dummy divider, the retiming latch and 2 fF of wire per branch), taking the high time at vdd/2 once the clock had run for 3 ns. A duty cycle D at a node corresponds to a phase error of (D - 50 %) of 166.7 ps if ck180 were taken from that node. The first path, in build/runs/deskew/base_ss105:
 
 | Node | First path, ss_105c, code 0 (%) |
 |---|---|
@@ -19,7 +19,7 @@ ck0 rises on the rising edge of the line output and ck180 on its falling edge, s
 | ck0 | 60.1 |
 | ck180 | 40.2 |
 
-Almost all of the error came from the splitter's input inverter `a_b`. It had 2 fins and drove both branches, 12 fins of gate directly and the cross-coupled pair and output buffer through the pass gate, so at ss_105c its edges stayed far from the rails and it took 9 points off the duty cycle. Unlike a line stage it has no identical neighbour whose rise and fall mismatch cancels its own. The receiver's 2-fin output stage, which drives the 1 fF line input, took another 2 points, and at the higher codes the line itself eroded the duty cycle before it lost the clock altogether (doc/notes/deskew-running-clock.md). The receiver's self-biased first stage was within 0.7 points at every corner and is not the cause.
+Almost all of the error came from the splitter's input inverter `a_b`. It had 2 fins and drove both branches, 12 fins of gate directly and the cross-coupled pair and output buffer through the pass gate, so at ss_105c its edges stayed far from the rails and it took 9 points off the duty cycle. Unlike a line stage it has no identical neighbour whose rise and fall mismatch cancels its own. The receiver's 2-fin output stage, which drives the 1 fF line input, took another 2 points, and at the higher codes the line itself eroded the duty cycle before it lost the clock altogether (doc/notes/deskew-running-clock.md). The receiver's self-biased first stage was within 0.7 points at ss_105c and ff_m20c and is not the cause.
 
 ## Fix so far
 
@@ -37,16 +37,16 @@ The splitter's inverter and branches now have 6 fins and the cross-coupled pair 
 | ck0 | 51.2 | 50.6 | 46.2 | 50.2 |
 | ck180 | 47.9 | 48.5 | 51.3 | 49.6 |
 
-These come from build/runs/deskew/q_ss, q_ssw2 and qr_ff (the path with the 50 kohm self-bias). The splitter still adds about 2 points at ss_105c: the pass gate delays the falling edge of pre0 less than the inverter delays the falling edge of pre180, and the cross-coupled pair only halves that. The deskew bench now prints the phase error as `deskew.phase_error_ps`, the worst over all codes of |t(ck180 rise) - t(ck0 rise) - 83.33 ps| for the clock edge that it follows, with the same clock loads.
+These come from build/runs/deskew/q_ss, q_ssw2 and qr_ff, an earlier cut of the line with two cell types and the 50 kohm self-bias, but the receiver output stage and the splitter as they are now. The splitter still adds about 2 points at ss_105c: the pass gate delays the falling edge of pre0 less than the inverter delays the falling edge of pre180, and the cross-coupled pair only halves that. The deskew bench now prints the phase error as `deskew.phase_error_ps`, the worst over all codes of |t(ck180 rise) - t(ck0 rise) - 83.33 ps| for the clock edge that it follows, with the same clock loads.
 
-| Corner | Phase error, worst over codes (ps) |
-|---|---|
-| ff_m20c | 3.35 |
-| tt_25c | 2.99 |
-| ss_m20c | 4.16 |
-| ss_105c | 5.75 |
+| Corner | Phase error, worst over codes (ps) | With the wires doubled (ps) |
+|---|---|---|
+| ff_m20c | 3.35 | 2.29 |
+| tt_25c | 2.99 | 2.80 |
+| ss_m20c | 4.16 | 3.51 |
+| ss_105c | 5.75 | 4.55 |
 
-These come from the same `signoff sim` runs as the step figures (doc/notes/deskew-binary-weighting.md). The error went from 17 ps to under 6 ps but still misses the 2 ps of the timing budget at every corner.
+These come from the same `signoff sim` runs as the step figures (doc/notes/deskew-binary-weighting.md) and from `make deskew-sweep` (build/runs/deskew/wire_scale_2). The error went from 17 ps to under 6 ps but still misses the 2 ps of the timing budget at every corner.
 
 ## Attempts on the splitter
 
@@ -58,4 +58,4 @@ Each was run on the clock path alone at ss_105c and ff_m20c, code 0, with the re
 
 ## Open
 
-The phase error at the slow corners stays above 2 ps. Sizing cannot match a pass gate to an inverter over the corners, so the next step is a duty-cycle corrector: average ck0 and ck180 with two RC filters, integrate their difference, and move the trip point of an AC-coupled stage just ahead of the splitter. While pre0 and pre180 cross together, the difference of the two averages is twice the phase error at the slicers, whatever the rise and fall of the output buffers. It needs a loop that settles within the bench's first nanosecond or a bench that waits for it.
+The phase error stays above 2 ps at every corner. Sizing cannot match a pass gate to an inverter over the corners, so the next step is a duty-cycle corrector: average ck0 and ck180 with two RC filters, integrate their difference, and move the trip point of an AC-coupled stage just ahead of the splitter. While pre0 and pre180 cross together, the difference of the two averages is twice the phase error at the slicers, whatever the rise and fall of the output buffers. It needs a loop that settles within the bench's first nanosecond or a bench that waits for it.

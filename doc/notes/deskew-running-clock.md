@@ -10,7 +10,14 @@ The line was 32 stages of 2-fin inverters, each carrying up to four 8-fin units,
 
 ## Fix
 
-A stage now carries at most two units. The line has 64 stages of 4-fin inverters in 16 cells; every stage has one dsk6 unit and one unit of dsk5 to dsk0 or the spare (doc/notes/deskew-binary-weighting.md). A unit is 13 fins of slvt NMOS gate. The slvt channel inverts early in both edges, so a fin adds more delay at mid-rail for the same tail, and 13 fins give the range that 16 fins of lvt would. At ss_105c with the wires doubled and code 127 every line node still swings within 12 mV of the rails and the clock runs to ck0 (build/runs/deskew/q_ssw2).
+A stage now carries at most two units. The line has 64 stages of 4-fin inverters in 16 cells; every stage has one dsk6 unit and one unit of dsk5 to dsk0 or the spare (doc/notes/deskew-binary-weighting.md). A unit is 13 fins of slvt NMOS gate. The slvt channel inverts early in both edges, so a fin adds more delay at mid-rail for the same tail, and 13 fins give the range that 16 fins of lvt would. At ss_105c with the wires doubled and code 127 every line node still swings within 12 mV of the rails and the clock runs to ck0 (build/runs/deskew/q_ssw2). The deskew bench with every wire load doubled (`make deskew-sweep`, build/runs/deskew/wire_scale_2) follows the running clock at all 128 codes at every corner:
+
+| Corner | Largest step (ps) | Smallest step (ps) | Range (ps) | Monotonic | Code 0, ckf_pad to ck0 (ps) |
+|---|---|---|---|---|---|
+| ff_m20c | 2.01 | 0.25 | 167.8 | 1 | 555 |
+| tt_25c | 2.17 | 0.66 | 176.6 | 1 | 792 |
+| ss_m20c | 1.98 | 0.55 | 181.6 | 1 | 1063 |
+| ss_105c | 1.90 | 0.85 | 196.3 | 1 | 1167 |
 
 ## Attempts
 
