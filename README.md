@@ -47,7 +47,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state.
 
-In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) every row of the lane, model, slicer, logic and channel benches was met at every corner, and every failing item but one stood on the pending list. The exception was the deskew bench, which signoff stopped at its default limit of 30 minutes after 113 to 122 of its 128 codes, on a machine loaded with six lanes and the slicer benches. Its figures above come from `signoff sim` of the same bench at each corner on this circuit (delays equal code for code to the CI run's as far as it got), and the bench now has a 90-minute limit. So that run ended SIGNOFF FAIL on the deskew rows alone, and this landing's own CI run is the first with the longer limit. Of the three planted faults (tests/faults/), the logic slip was caught by the logic bench (21 failed checks) and the crossed trim bits by the slicer bench (30.5 mV at tt_25c and 23.2 mV at ss_105c against 10 mV, the other corners still running when this was written). The replica-load slip ends the training on the model in FAIL at every corner, so the model bench stops instead of printing a failing margin, which signoff counts as no catch; it stands on the pending list (doc/notes/model-fault-not-caught.md).
+In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) every row of the lane, model, slicer, logic and channel benches was met at every corner, and every failing item but one stood on the pending list. The exception was the deskew bench, which signoff stopped at its default limit of 30 minutes after 113 to 122 of its 128 codes, on a machine loaded with six lanes and the slicer benches. Its figures above come from `signoff sim` of the same bench at each corner on this circuit (delays equal code for code to the CI run's as far as it got), and the bench now has a 90-minute limit. So that run ended SIGNOFF FAIL on the deskew rows and on the replica-load fault below, which was not yet on the pending list, and this landing's own CI run is the first with the longer limit. Of the three planted faults (tests/faults/), the logic slip was caught by the logic bench (21 failed checks) and the crossed trim bits by the slicer bench (30.5 mV at tt_25c and 23.2 mV at ss_105c against 10 mV, the other corners still running when this was written). The replica-load slip ends the training on the model in FAIL at every corner, so the model bench stops instead of printing a failing margin, which signoff counts as no catch; it stands on the pending list (doc/notes/model-fault-not-caught.md).
 
 ## Using it
 
