@@ -139,9 +139,9 @@ def wire_scale_of(env):
     return float(match.group(1))
 
 
-def levels_text():
+def levels_text(levels=LEVELS):
     lines = []
-    for level in LEVELS:
+    for level in levels:
         path = ROOT / level
         if not path.exists():
             raise CharacteriseError(f"missing SPICE level {level}")

@@ -15,6 +15,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
+import characterise  # noqa: E402
 import corner  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
@@ -92,16 +93,6 @@ def environment(args):
     return dict(header=corner.header(name, wire_scale), netlist="".join(f".include {cell}\n" for cell in cells),
                 netlist_files=cells, folder=folder, vdd=vdd, corner=name,
                 wire_scale=1.0 if wire_scale is None else wire_scale, signoff=False)
-
-
-def levels_text():
-    lines = []
-    for level in LEVELS:
-        path = ROOT / level
-        if not path.exists():
-            raise LaneError(f"missing SPICE level {level}")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
 
 
 # stimulus
@@ -195,7 +186,7 @@ SAVED = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxd4)", "v(rxd5)", "v(rx
 
 def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=()):
     vdd = env["vdd"]
-    lines = [title, env["header"], env["netlist"], levels_text()]
+    lines = [title, env["header"], env["netlist"], characterise.levels_text(LEVELS)]
 
     # supplies
     lines.append(f"Vdd_slice vdd_slice 0 pwl(0 0 {RAMP:.5e} {vdd})")
@@ -540,7 +531,7 @@ def echo_phase_ui(own_start, t0, echo_start, ui=UI):
 def transmit_timing_deck(env, plan, stop):
     """Transmitter and replica alone, started as in the lane, to time own bits at dq."""
     vdd = env["vdd"]
-    lines = ["niaplex lane transmit timing", env["header"], env["netlist"], levels_text()]
+    lines = ["niaplex lane transmit timing", env["header"], env["netlist"], characterise.levels_text(LEVELS)]
     lines.append(f"Vdd vdd 0 pwl(0 0 {RAMP:.5e} {vdd})")
     lines.append(f"Vmid mid 0 pwl(0 0 {RAMP:.5e} {vdd / 2})")
     lines.append("Xtx txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck_tx6 tx_idle pad dq ck_tx1g5 ck_tx750 vdd 0 tx")

@@ -29,7 +29,7 @@ First review
      - The deskew range of 31 steps (46 ps at ff) was shorter than one UI, so the eye-centre search clipped a passing run and landed 7 to 13 ps off centre.
      - serious
      - A longer line of switched MOS-gate unit loads covering more than one UI at every corner, each step at most 4 ps; the code goes to the middle of a whole passing run, never to a run that touches an end.
-     - Deskew bench (``deskew``) at all 128 codes and all four corners in every sign-off run, following the seventh clock edge: the reworked line carries a running clock at every code and corner and gives 166 ps (ff_m20c) to 197 ps (ss_105c) of range. Logic bench cases eye_at_low_end and eye_at_high_end (``logic`` bench), in which the eye sits at an end of the range and the code goes to the middle of the whole run.
+     - Deskew bench (``deskew``) at all 128 codes and all four corners, following the seventh clock edge: in ``signoff sim`` runs of the bench at each corner the reworked line carries a running clock at every code and corner and gives 166 ps (ff_m20c) to 197 ps (ss_105c) of range. Logic bench cases eye_at_low_end and eye_at_high_end (``logic`` bench), in which the eye sits at an end of the range and the code goes to the middle of the whole run.
    * - 4
      - The replica search saw one fixed, unknown phase of the own UI, so strength and slew errors add in both correlations; strength settles wrong (11.3 dB at a 6 ps slew error), and a wrong echo lag gives random signs that pass.
      - serious
@@ -64,7 +64,7 @@ First review
      - With ideal unit capacitors the deskew step spreads by 2.5 times over corners, close to what the step and range rows allow together.
      - minor
      - MOS-gate unit loads, both extreme corners run first.
-     - Deskew bench at all four corners: the largest step is 1.96 ps (ss_105c) to 2.64 ps (ff_m20c).
+     - Deskew bench at all four corners (``signoff sim`` runs of the bench at each corner; the CI run of this change stopped it at signoff's 30-minute limit): the largest step is 1.96 ps (ss_105c) to 2.64 ps (ff_m20c).
    * - 11
      - The voltage budget used the high-frequency own swing where the DC share at 0.665 V is 388 mV, overstating the eye by about 16 mV.
      - minor
