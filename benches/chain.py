@@ -46,7 +46,11 @@ def parse_figures(text):
 
 
 def train(pulses, folder, echo_phase_ui=None, skew_ps=None):
-    """Codes and training time from the logic trained on the model."""
+    """Codes, training time and figures of the logic trained on the model.
+
+    A training that ran and ended in FAIL (exit 1) still gives the codes that the
+    logic left in its registers, with passed False and no time. Any other exit, or
+    output without all five codes, fails the stage."""
     if not TRAINER.is_file():
         raise ChainError(f"no training script {TRAINER.relative_to(ROOT)}, so the model stage has no codes")
     folder = pathlib.Path(folder)
@@ -60,51 +64,69 @@ def train(pulses, folder, echo_phase_ui=None, skew_ps=None):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TRAINING_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise ChainError(f"training on the model ran past {TRAINING_TIMEOUT} s") from None
-    (folder / "train.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ChainError(f"training on the model failed (exit {result.returncode}), see {folder / 'train.log'}")
+    log = folder / "train.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise ChainError(f"training on the model did not run (exit {result.returncode}), see {log}")
+    passed = result.returncode == 0
     figures = parse_figures(result.stdout)
     try:
         codes = {name: int(figures[f"code_{name}"]) for name in CODE_NAMES}
-        time_us = float(figures["training_time_us"])
     except (KeyError, ValueError) as error:
-        raise ChainError(f"training output lacks or garbles {error}, see {folder / 'train.log'}") from None
-    if not math.isfinite(time_us) or time_us <= 0:
-        raise ChainError(f"training time {time_us} us")
-    return model.check_codes(codes), time_us, figures
+        raise ChainError(f"training output lacks or garbles {error}, see {log}") from None
+    time_us = None
+    if passed:
+        try:
+            time_us = float(figures["training_time_us"])
+        except (KeyError, ValueError) as error:
+            raise ChainError(f"training output lacks or garbles {error}, see {log}") from None
+        if not math.isfinite(time_us) or time_us <= 0:
+            raise ChainError(f"training time {time_us} us")
+    figures["failures"] = [line.removeprefix("error: ") for line in result.stderr.splitlines()
+                           if line.startswith("error: ")]
+    if not passed and not figures["failures"]:
+        raise ChainError(f"training ended in FAIL without saying why, see {log}")
+    return model.check_codes(codes), time_us, figures, passed
+
+
+def evaluate(link, pulses, folder, codes=None, echo_phase_ui=None, skew_ps=None):
+    """Train the logic on the model (unless codes are given) and take the margins at its codes.
+
+    A training that ends in FAIL is a result, not a crash: training_passed is 0 and
+    the margins are those of the codes that the logic left. Given codes, or
+    "reference" for the model's own best ones, are for runs outside signoff."""
+    result = {}
+    if codes is None:
+        codes, time_us, figures, passed = train(pulses, pathlib.Path(folder) / "train", echo_phase_ui, skew_ps)
+        result["from_logic"] = 1
+        result["training_passed"] = int(passed)
+        result["training_failures"] = figures["failures"]
+        if passed:
+            result["training_time_us"] = time_us
+            if "training_cycles" in figures:
+                result["training_cycles"] = int(figures["training_cycles"])
+    else:
+        codes = reference_codes(link) if codes == "reference" else model.check_codes(codes)
+        result["from_logic"] = 0
+    if not link.clock_runs(codes["dsk"]):
+        raise ChainError(f"dsk {codes['dsk']} carries no running clock in the model")
+    margins = link.margins(codes)
+    result.update(pulses=str(pulses), codes=codes, margins=margins,
+                  figures={name: margins[name] for name in FIGURES},
+                  independent=link.margins(codes, crosstalk_phases="independent"),
+                  latency_ui=link.latency(codes), mismatch=link.data["mismatch"])
+    return result
 
 
 def model_stage(env, folder, workers, mismatch_seed="lane", codes=None):
-    """Characterise, load the model, train the logic on it and take the margins at its codes.
-
-    codes skips the training and is for development runs only: it yields no training time."""
+    """Characterise, load the model, then evaluate() with the own echo at phase 0."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
         pulses = characterise.run(env, folder / "blocks", workers, mismatch_seed)
     except characterise.CharacteriseError as error:
         raise ChainError(f"characterisation failed: {error}") from None
-    link = model.Link.load(pulses)
-    result = {"pulses": str(pulses)}
-    if codes is None:
-        codes, time_us, figures = train(pulses, folder / "train")
-        result["training_time_us"] = time_us
-        if "training_cycles" in figures:
-            result["training_cycles"] = int(figures["training_cycles"])
-    elif codes == "reference":
-        codes = reference_codes(link)
-    else:
-        codes = model.check_codes(codes)
-    if not link.clock_runs(codes["dsk"]):
-        raise ChainError(f"trained dsk {codes['dsk']} carries no running clock in the model")
-    margins = link.margins(codes)
-    result.update({name: margins[name] for name in FIGURES})
-    result["codes"] = codes
-    result["margins"] = margins
-    result["independent"] = link.margins(codes, crosstalk_phases="independent")
-    result["latency"] = link.latency(codes)
-    result["mismatch"] = link.data["mismatch"]
-    return result
+    return evaluate(model.Link.load(pulses), pulses, folder, codes)
 
 
 def reference_codes(link):
@@ -132,6 +154,32 @@ def reference_codes(link):
     return codes
 
 
+def print_stage(result, prefix=""):
+    """The stage's figures as name = value lines, and what the training said on stderr."""
+    lines = [(name, result["figures"][name]) for name in FIGURES]
+    lines += [(name, result[name]) for name in ("training_passed", "training_time_us", "training_cycles")
+              if name in result]
+    lines += [(f"code_{name}", result["codes"][name]) for name in CODE_NAMES]
+    lines.append(("latency_ui", result["latency_ui"]))
+    margins = result["margins"]
+    lines += [(name, margins[name]) for name in ("isi_mv", "echo_mv", "crosstalk_mv", "offset_ck0_mv",
+                                                  "offset_ck180_mv", "q") + PHASE_FIGURES]
+    # every aggressor end and the echo at a worst phase of its own, for comparison
+    lines += [(name.replace("_mv", "_independent_mv").replace("_ui", "_independent_ui"),
+               result["independent"][name]) for name in INDEPENDENT_FIGURES]
+    for name, value in lines:
+        text = f"{float(value):.6g}" if isinstance(value, (float, np.floating)) else f"{value}"
+        print(f"{prefix}{name} = {text}")
+    print("# crosstalk phases: the own echo, n1a and n3a share one worst phase (one transmit clock), "
+          "n1b and n3b another (the far die's clock); the *_independent figures give each its own",
+          file=sys.stderr)
+    if result.get("training_passed") == 0:
+        print("# training on the model ended in FAIL; the margins are at the codes the logic left: "
+              + "; ".join(result["training_failures"]), file=sys.stderr)
+    if not result["from_logic"]:
+        print("# run on given codes: no training, so no training time", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_25c", help="corner for a run outside signoff")
@@ -155,27 +203,7 @@ def main(argv=None):
         return 1
     print(f"# corner {env['corner']}, wire_scale {env['wire_scale']:g}, pulses {result['pulses']}", file=sys.stderr)
     print(f"# mismatch: {result['mismatch']}", file=sys.stderr)
-    for name in FIGURES:
-        print(f"{name} = {result[name]:.6g}")
-    if "training_time_us" in result:
-        print(f"training_time_us = {result['training_time_us']:.6g}")
-    if "training_cycles" in result:
-        print(f"training_cycles = {result['training_cycles']}")
-    for name in CODE_NAMES:
-        print(f"code_{name} = {result['codes'][name]}")
-    print(f"latency_ui = {result['latency']}")
-    margins = result["margins"]
-    for name in ("isi_mv", "echo_mv", "crosstalk_mv", "offset_ck0_mv", "offset_ck180_mv", "q") + PHASE_FIGURES:
-        print(f"{name} = {margins[name]:.6g}")
-    # every aggressor end and the echo at a worst phase of its own, for comparison
-    independent = result["independent"]
-    for name in INDEPENDENT_FIGURES:
-        print(f"{name.replace('_mv', '_independent_mv').replace('_ui', '_independent_ui')} = {independent[name]:.6g}")
-    print("# crosstalk phases: the own echo, n1a and n3a share one worst phase (one transmit clock), "
-          "n1b and n3b another (the far die's clock); the *_independent figures give each its own",
-          file=sys.stderr)
-    if "training_time_us" not in result:
-        print("# development run on given codes: no training, so no training time", file=sys.stderr)
+    print_stage(result)
     return 0
 
 

@@ -626,7 +626,6 @@ def model_stage(env, plan, workers, codes=None):
     import concurrent.futures
 
     import chain
-    import characterise
     import model
 
     folder = env["folder"] / "model"
@@ -643,29 +642,12 @@ def model_stage(env, plan, workers, codes=None):
         own_start, polarity = timing.result()
     link = model.Link.load(pulses)
     phase = echo_phase_ui(own_start, plan["t0"], link.own_start)
-    result = dict(link=link, pulses=str(pulses), own_start=own_start, polarity=polarity,
-                  echo_phase_ui=phase, skew_ps=SKEW_PS)
-    if codes is None:
-        try:
-            codes, time_us, figures = chain.train(pulses, folder / "train", phase, SKEW_PS)
-        except chain.ChainError as error:
-            raise LaneError(str(error)) from None
-        result["training_time_us"] = time_us
-        if "training_cycles" in figures:
-            result["training_cycles"] = int(figures["training_cycles"])
-        result["from_logic"] = 1
-    else:
-        codes = model.check_codes(codes)
-        result["from_logic"] = 0
-    if not link.clock_runs(codes["dsk"]):
-        raise LaneError(f"dsk {codes['dsk']} carries no running clock in the model")
-    margins = link.margins(codes)
-    result["figures"] = {name: margins[name] for name in chain.FIGURES}
-    result["margins"] = margins
-    result["codes"] = codes
-    result["latency_ui"] = link.latency(codes)
-    result["cpu_s"] = child_cpu() - cpu
-    result["wall_s"] = time.monotonic() - wall
+    try:
+        result = chain.evaluate(link, pulses, folder, codes, phase, SKEW_PS)
+    except chain.ChainError as error:
+        raise LaneError(str(error)) from None
+    result.update(link=link, own_start=own_start, polarity=polarity, echo_phase_ui=phase, skew_ps=SKEW_PS,
+                  cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall)
     return result
 
 
@@ -684,15 +666,11 @@ def print_figures(figures, prefix=""):
 
 
 def print_model_stage(stage, prefix=""):
-    print_figures(stage["figures"], prefix)
-    extra = {name: stage[name] for name in ("training_time_us", "training_cycles") if name in stage}
-    print_figures(extra, prefix)
-    print_figures({f"code_{name}": stage["codes"][name] for name in CODE_NAMES}, prefix)
-    margins = stage["margins"]
-    print_figures({name: margins[name] for name in ("isi_mv", "echo_mv", "crosstalk_mv", "offset_ck0_mv",
-                                                     "offset_ck180_mv", "q") if name in margins}, prefix)
-    print_figures(dict(latency_ui=stage["latency_ui"], echo_phase_ui=stage["echo_phase_ui"],
-                       skew_ps=stage["skew_ps"], stage_cpu_s=stage["cpu_s"], stage_wall_s=stage["wall_s"]), prefix)
+    import chain
+
+    chain.print_stage(stage, prefix)
+    print_figures(dict(echo_phase_ui=stage["echo_phase_ui"], skew_ps=stage["skew_ps"],
+                       stage_cpu_s=stage["cpu_s"], stage_wall_s=stage["wall_s"]), prefix)
 
 
 def main(argv=None):

@@ -44,6 +44,8 @@ def main():
         if name in figures:
             print(f"{name} = {figures[name]}")
     failed = [check for check in result["checks"] if not check["ok"]]
+    print(f"training_passed = {0 if failed else 1}")
+    print(f"# near end ends in {figures.get('near_state')}, cause {figures.get('near_cause')}", file=sys.stderr)
     for check in failed:
         print(f"error: {check['name']}: {check['detail']}", file=sys.stderr)
     return 1 if failed else 0

@@ -14,13 +14,23 @@ def test_parse_figures_reads_name_value_lines():
 
 def test_training_codes_and_time(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_ok.py")
-    codes, time_us, figures = chain.train(tmp_path / "pulses.json", tmp_path / "train")
+    codes, time_us, figures, passed = chain.train(tmp_path / "pulses.json", tmp_path / "train")
     assert codes == dict(trim0=-3, trim1=4, rep_str=17, rep_slew=3, dsk=40)
     assert time_us == pytest.approx(1.667)
     assert figures["training_cycles"] == "1250"
+    assert passed and figures["failures"] == []
 
 
-@pytest.mark.parametrize("script", ["model_trainer_fail.py", "model_trainer_garbled.py", "model_trainer_absent.py"])
+def test_training_that_ends_in_fail_gives_the_codes_left(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_fail_codes.py")
+    codes, time_us, figures, passed = chain.train(tmp_path / "pulses.json", tmp_path / "train")
+    assert not passed and time_us is None
+    assert codes == dict(trim0=-3, trim1=4, rep_str=17, rep_slew=3, dsk=40)
+    assert figures["failures"] == ["near_locks: state fail, cause prbs_errors"]
+
+
+@pytest.mark.parametrize("script", ["model_trainer_fail.py", "model_trainer_garbled.py", "model_trainer_absent.py",
+                                    "model_trainer_crash.py", "model_trainer_fail_silent.py"])
 def test_training_that_fails_or_is_missing_fails_the_stage(tmp_path, monkeypatch, script):
     monkeypatch.setattr(chain, "TRAINER", CASES / script)
     with pytest.raises(chain.ChainError):
@@ -36,3 +46,29 @@ def test_reference_codes_of_the_synthetic_file():
     assert codes["trim0"] == 0 and codes["trim1"] == 0
     assert codes["dsk"] == 66
     assert link.clock_runs(codes["dsk"])
+
+
+def test_failed_training_is_a_figure_with_margins_at_the_codes_left(tmp_path, monkeypatch):
+    import model
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_fail_codes.py")
+    pulses = CASES / "pulses_synthetic.json"
+    link = model.Link.load(pulses)
+    result = chain.evaluate(link, pulses, tmp_path)
+    codes = dict(trim0=-3, trim1=4, rep_str=17, rep_slew=3, dsk=40)
+    assert result["training_passed"] == 0 and result["from_logic"] == 1
+    assert "training_time_us" not in result
+    assert result["codes"] == codes
+    assert result["figures"]["timing_margin_ui"] == link.margins(codes)["timing_margin_ui"]
+
+
+def test_passed_training_prints_its_time_and_pass(tmp_path, monkeypatch, capsys):
+    import model
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_ok.py")
+    pulses = CASES / "pulses_synthetic.json"
+    result = chain.evaluate(model.Link.load(pulses), pulses, tmp_path)
+    chain.print_stage(result, "model_")
+    printed = chain.parse_figures(capsys.readouterr().out)
+    assert printed["model_training_passed"] == "1"
+    assert printed["model_training_time_us"] == "1.667"
+    assert printed["model_code_dsk"] == "40"
+    assert "model_timing_margin_independent_ui" in printed

@@ -10,4 +10,6 @@ The slip is found, but by the training rather than by the margin row. benches/ch
 
 ## Fix
 
-Not made yet. The model stage should report a training that ended in FAIL as a figure of its own and still print the margins that decide the row, for example the model's margin at its own best codes beside training_failed = 1, so that the row fails on a number and a stopped simulation stays an error. Until then the fault stands on the pending list as not caught.
+benches/chain.py now tells the two exits apart. A training that ran and ended in FAIL (exit 1, every code read back from the logic's registers, and the failed checks given) is a result: the model bench prints training_passed = 0 and the margins at the codes that the logic left, and exits 0. A training that could not run (exit 2, a crash, a time-out, or output without all five codes) still stops the bench. The project row training_passed (min 1) holds every corner's training to LOCK, so a failed training can't pass behind a margin that happens to be met.
+
+With the slip planted (a copy of the tree with the patch applied and the netlists rebuilt, model stage at tt_25c outside signoff, /tmp/fault_rep/run), the near end failed its final check in phase 7 at codes -24, -14, 17, 3, 66, and the model bench printed timing_margin_ui = -0.542, eye_height_mv = -156 and training_passed = 0: the own echo left after the hybrid grows to 146 mV, against 14 mV on the clean circuit, and shuts the eye at every code. The model's own best codes (chain.reference_codes) give the same -0.542 UI.
