@@ -36,6 +36,8 @@ module train_meas #(
   output logic        timeout
 );
 
+  `include "bit_count.svh"
+
   localparam logic [2:0] MAJORITY = 3'd0;
   localparam logic [2:0] LAGS     = 3'd1;
   localparam logic [2:0] LEVEL    = 3'd2;
@@ -92,17 +94,6 @@ module train_meas #(
     .word_errors(word_errors), .word_ones(word_ones),
     .errors(unused_errors), .ones(unused_ones)
   );
-
-  // Ones of a word, summed as a tree so the counts stay short paths
-  function automatic logic [4:0] count16(input logic [15:0] bits);
-    logic [1:0] pairs [8];
-    logic [2:0] quads [4];
-    logic [3:0] octets [2];
-    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
-    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
-    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
-    return {1'b0, octets[0]} + {1'b0, octets[1]};
-  endfunction
 
   // per-word counts
   logic [4:0]  lag_agree [32];
