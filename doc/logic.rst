@@ -38,8 +38,8 @@ The sequencer, its measurements, its time-outs and the codes all run on the tran
      - moves ``dsk`` toward its target by one code a word cycle
    * - ``regs``
      - APB registers
-   * - ``bit_count_pkg``
-     - the ones count of a 16-bit word, shared by the checker and the measuring windows
+   * - ``bit_count16``
+     - ones of a 16-bit word, for the checker and the measuring windows
 
 Ports
 -----

@@ -19,8 +19,6 @@ module prbs7_check (
   output logic [10:0] ones
 );
 
-  `include "bit_count.svh"
-
   logic [6:0]  history;
   logic [22:0] bits;
   logic [15:0] mismatch;
@@ -29,9 +27,10 @@ module prbs7_check (
     bits     = {word, history};
     mismatch = '0;
     for (int k = 0; k < 16; k++) mismatch[k] = (bits[k + 7] ^ bits[k + 1] ^ bits[k]) & !(skip_head && k < 7);
-    word_errors = count16(mismatch);
-    word_ones   = count16(word);
   end
+
+  bit_count16 u_count_errors (.bits(mismatch), .count(word_errors));
+  bit_count16 u_count_ones   (.bits(word),     .count(word_ones));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

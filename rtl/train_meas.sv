@@ -36,8 +36,6 @@ module train_meas #(
   output logic        timeout
 );
 
-  `include "bit_count.svh"
-
   localparam logic [2:0] MAJORITY = 3'd0;
   localparam logic [2:0] LAGS     = 3'd1;
   localparam logic [2:0] LEVEL    = 3'd2;
@@ -111,11 +109,7 @@ module train_meas #(
   always_comb begin
     for (int l = 0; l < 32; l++) begin
       for (int j = 0; j < 16; j++) lag_bits_of[l][j] = ~(rx_word[j] ^ own[47 + j - l]);
-      lag_agree[l] = count16(lag_bits_of[l]);
     end
-
-    ones_even = count16(rx_word & 16'h5555);
-    ones_odd  = count16(rx_word & 16'haaaa);
 
     // aligned[16 + j] is the own bit of decision j, aligned[15 + j] the one
     // before; the top bit stands in for the one own bit not sent yet at lag 0
@@ -124,8 +118,6 @@ module train_meas #(
       level_mask[j] = (aligned[15 + j] == aligned[16 + j]) && (aligned[16 + j] == aligned[17 + j]);
       level_hits[j] = level_mask[j] && (rx_word[j] == aligned[16 + j]);
     end
-    level_count = count16(level_mask);
-    level_agree = count16(level_hits);
 
     // Four own edges around the lag, from the one into the bit before to
     // the one out of the bit after; a decision agrees when it takes the new value.
@@ -134,9 +126,21 @@ module train_meas #(
         edge_mask[k][j] = aligned[14 + j + k] != aligned[15 + j + k];
         edge_hits[k][j] = edge_mask[k][j] && (rx_word[j] == aligned[15 + j + k]);
       end
-      edge_count[k] = count16(edge_mask[k]);
-      edge_agree[k] = count16(edge_hits[k]);
     end
+  end
+
+  bit_count16 u_count_even  (.bits(rx_word & 16'h5555), .count(ones_even));
+  bit_count16 u_count_odd   (.bits(rx_word & 16'haaaa), .count(ones_odd));
+  bit_count16 u_count_level (.bits(level_mask), .count(level_count));
+  bit_count16 u_agree_level (.bits(level_hits), .count(level_agree));
+
+  for (genvar l = 0; l < 32; l++) begin : g_lag
+    bit_count16 u_agree (.bits(lag_bits_of[l]), .count(lag_agree[l]));
+  end
+
+  for (genvar k = 0; k < 4; k++) begin : g_edge
+    bit_count16 u_count (.bits(edge_mask[k]), .count(edge_count[k]));
+    bit_count16 u_agree (.bits(edge_hits[k]), .count(edge_agree[k]));
   end
 
   // window

@@ -3,7 +3,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: logic-lint logic-synth logic-bench
 logic-lint:
-	verilator --lint-only -Wall -Irtl $(RTL)
+	verilator --lint-only -Wall $(RTL)
 
 # generic synthesis, fails on any latch
 logic-synth:

@@ -26,7 +26,7 @@ def _runner():
 
 
 def _build(runner, folder, always):
-    runner.build(sources=SOURCES, includes=[ROOT / "rtl"], hdl_toplevel="link_top", build_dir=folder,
+    runner.build(sources=SOURCES, hdl_toplevel="link_top", build_dir=folder,
                  build_args=["-g2012"], always=always, log_file=folder / "build.log")
 
 
