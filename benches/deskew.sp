@@ -8,9 +8,9 @@ Deskew line delay against code, forwarded clock pad to ck0, and slicer clock pha
 .option rshunt=1e12
 
 * supply
-* Every code starts from a supply ramp with uic. The line parks at the rails
-* with no clock, and its operating point with all units off does not converge,
-* so the bench never asks for one.
+* The run starts from a supply ramp with uic. The line parks at the rails with
+* no clock, and its operating point with all units off does not converge, so the
+* bench never asks for one.
 Vdd vdd 0 PWL(0 0 50p {vdd})
 Vload vload 0 PWL(0 0 50p {vdd})
 Vref reference 0 {vdd}
@@ -28,6 +28,8 @@ Xpad ckf_pad vdd 0 pad_esd
 Cw_ckf ckf_pad 0 {1f*wire_scale*cap_scale}
 
 * deskew code, driven as by a logic output
+* The sources stay at DC here, so that a run of one code can set them, and the
+* control block turns them into a counter.
 Vd0 code0 0 0
 Vd1 code1 0 0
 Vd2 code2 0 0
@@ -75,6 +77,14 @@ Cw_d3b d3b 0 {1f*wire_scale*cap_scale}
 Cw_dd dd 0 {1f*wire_scale*cap_scale}
 Cw_dbd dbd 0 {1f*wire_scale*cap_scale}
 
+
+* hold of each code, in periods of the clock
+* With every wire load doubled the line at ss_105c runs past ten periods, so
+* the doubled-wire sweep sets 12.
+.param hold_periods = 10
+Vhold hold_periods 0 {hold_periods}
+Rhold hold_periods 0 1meg
+
 .control
 let supply = @vref[dc]
 let half = supply/2
@@ -86,67 +96,91 @@ let step_max = -1e9
 let step_min = 1e9
 let monotonic = 1
 let phase_max = 0
+
+* code counter
+* The code counts up from 0 to 127 in one run, one step at a time as the
+* training logic moves dsk, with all bits switching together in 15 ps. Each
+* code is held for hold_periods clock periods (10, or 1.67 ns), where the logic
+* holds 8. The followed edge reaches the pad about 290 ps after a step, once the decoder
+* outputs have settled, and at ss_105c its ck180 rise comes 1.18 ns later at
+* code 127, which leaves 200 ps before the next step. An even count keeps every
+* followed edge on the same phase of the dividers on ck0 and ck180, whose loads
+* move the delay by 0.14 ps and the ck180 spacing by up to 0.3 ps between the
+* two phases. The first step is at 0.95 ns, so that code 0 follows the seventh
+* edge.
+let hold = @vhold[dc]*period
+let base = 950e-12
+let slew = 15e-12
+let weight = 1
+foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6
+  let onset = base + weight*hold
+  let width = weight*hold - slew
+  let cycle = 2*weight*hold
+  alter $source pulse = [ 0 $&supply $&onset $&slew $&slew $&width $&cycle ]
+  let weight = 2*weight
+end
+
+* nodes measured
+save ckf_pad xdut.line0 xdut.line1 xdut.line2 xdut.line3 xdut.line4 xdut.line5 xdut.line6 xdut.line7 xdut.line8 xdut.line9 xdut.line10 xdut.line11 xdut.line12 xdut.line13 xdut.line14 xdut.line15 xdut.line16 ck0 ck180
+let stop = base + 128*hold
+tran 1p $&stop 0 5p uic
+
 let code = 0
-let stop = 4e-9
+while code < 128
+  let change = base + code*hold
+  let next_change = change + hold
 
-foreach b6 0 1
-foreach b5 0 1
-foreach b4 0 1
-foreach b3 0 1
-foreach b2 0 1
-foreach b1 0 1
-foreach b0 0 1
-  let level = $b0*supply
-  alter vd0 dc = $&level
-  let level = $b1*supply
-  alter vd1 dc = $&level
-  let level = $b2*supply
-  alter vd2 dc = $&level
-  let level = $b3*supply
-  alter vd3 dc = $&level
-  let level = $b4*supply
-  alter vd4 dc = $&level
-  let level = $b5*supply
-  alter vd5 dc = $&level
-  let level = $b6*supply
-  alter vd6 dc = $&level
-  tran 1p $&stop 0 5p uic
-
-  * Follow the seventh clock edge down the line, cell by cell, once the clock has
-  * run for a nanosecond. A line that passes a first edge can still lose a running
-  * clock, so the first edge is not enough. Every hop is shorter than a clock
-  * period, so the first crossing after the previous one belongs to the same edge
-  * even when the whole delay spans several periods.
+  * Follow the first clock edge a period or more after the step down the line,
+  * cell by cell. Every hop is shorter than a clock period, so the first
+  * crossing after the previous one belongs to the same edge even when the
+  * whole delay spans several periods. A line that drops the edge picks up one
+  * after the next step, and that fails the code. ngspice keeps a measured time
+  * to seven digits and hands a vector to a command with six, which is 0.5 ps
+  * late in the run, so every search starts 1 ps ahead of the crossing before
+  * it, and the delay and the ck180 spacing are measured as differences.
+  let after = change + period
+  let lost = 0
   let start = -1
-  meas tran start when v(ckf_pad)=$&half rise=7 > /dev/null
+  meas tran start when v(ckf_pad)=$&half rise=1 td=$&after > /dev/null
   let edge = start
-  if edge <= 0
-    let failed = 1
+  if edge <= change
+    let lost = 1
   end
   foreach tap xdut.line0 xdut.line1 xdut.line2 xdut.line3 xdut.line4 xdut.line5 xdut.line6 xdut.line7 xdut.line8 xdut.line9 xdut.line10 xdut.line11 xdut.line12 xdut.line13 xdut.line14 xdut.line15 xdut.line16 ck0
+    let last = edge - 1e-12
     let next = -1
-    meas tran next when v($tap)=$&half rise=1 td=$&edge > /dev/null
+    meas tran next when v($tap)=$&half rise=1 td=$&last > /dev/null
     if next <= edge
-      let failed = 1
+      let lost = 1
     end
     let edge = next
   end
-  let delay = (edge - start)*1e12
+  let lag = -1
+  meas tran lag trig v(ckf_pad) val=$&half rise=1 td=$&after targ v(ck0) val=$&half rise=1 td=$&last > /dev/null
+  let delay = lag*1e12
 
   * slicer clock phase
   * ck180 must rise half a period after the ck0 edge just followed. Its first
-  * rise after that edge is taken, and one outside the period fails the code.
-  let rise180 = -1
-  meas tran rise180 when v(ck180)=$&half rise=1 td=$&edge > /dev/null
-  let spacing = rise180 - edge
+  * rise after that edge is taken, and one outside the period, or after the
+  * next step, fails the code.
+  let early = edge - 1e-12
+  let spacing = -1
+  meas tran spacing trig v(ck0) val=$&half rise=1 td=$&last targ v(ck180) val=$&half rise=1 td=$&early > /dev/null
   if spacing <= 0
-    let failed = 1
+    let lost = 1
   end
   if spacing >= period
-    let failed = 1
+    let lost = 1
+  end
+  if edge + spacing >= next_change
+    let lost = 1
   end
   let phase = abs(spacing - period/2)*1e12
   echo "code $&code delay_ps $&delay phase_ps $&phase"
+  if lost > 0
+    echo "deskew: code $&code lost its edge or ran past the next step"
+    let failed = 1
+  end
   if phase > phase_max
     let phase_max = phase
   end
@@ -167,20 +201,6 @@ foreach b0 0 1
   end
   let previous = delay
   let code = code + 1
-
-  * The next code runs only as long as this edge took plus a margin that
-  * covers the next ck180 rise and a few steps.
-  let stop = edge + 150e-12
-  if failed > 0
-    let stop = 4.5e-9
-  end
-  destroy all
-end
-end
-end
-end
-end
-end
 end
 
 let range = previous - first

@@ -58,8 +58,15 @@ def judge(found, specs):
     return failed
 
 
+HOLD_LINE = ".param hold_periods = 10"
+
+
 def deck(corner_name, wire_scale):
     body = (ROOT / "benches" / "deskew.sp").read_text()
+    if HOLD_LINE not in body:
+        raise ValueError(f"benches/deskew.sp has no line {HOLD_LINE!r}")
+    # the slower doubled-wire line needs a longer hold, and an even count
+    body = body.replace(HOLD_LINE, f".param hold_periods = {10 if wire_scale <= 1 else 12}")
     title, _, rest = body.partition("\n")
     includes = "".join(f".include {ROOT / 'build' / 'xschem' / (leaf + '.spice')}\n" for leaf in deskew_clock.LEAVES)
     return title + "\n" + corner.header(corner_name, wire_scale) + includes + rest

@@ -44,6 +44,10 @@ def figures(log):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
 
 
+def failed_codes(log):
+    return [int(code) for code in re.findall(r"^deskew: code (\d+) lost its edge", log, re.M)]
+
+
 def stand_in_delays(weights):
     return [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(128)]
 
@@ -64,6 +68,7 @@ def test_sweep_figures_known_answer(steps_sweep):
     log, _ = steps_sweep
     result = figures(log)
     assert set(result) == FIGURES
+    assert failed_codes(log) == []
     assert result["step_max_ps"] == pytest.approx(1.3, abs=0.03)
     assert result["step_min_ps"] == pytest.approx(0.8, abs=0.03)
     assert result["range_ps"] == pytest.approx(127.7, abs=0.03)
@@ -79,8 +84,8 @@ def test_sweep_phase_at_each_code(steps_sweep):
 
 
 def test_sweep_delays_known_answer(steps_sweep):
-    # eighteen hops of 5 ps, timed from the pad's first edge, and the seventh edge
-    # that the deck follows comes within a picosecond of six periods later
+    # eighteen hops of 5 ps, timed from the pad's first edge, and every edge that
+    # the deck follows comes within a picosecond of a whole number of periods later
     _, delays = steps_sweep
     assert 89 < delays[0] < 92
     relative = [delay - delays[0] for delay in delays]
@@ -113,6 +118,23 @@ def test_sweep_dead_tap_gives_no_figures(tmp_path):
     assert "deskew: an edge was not found, no figures" in log
     assert not FIGURES & set(figures(log))
     assert "code 126 delay_ps" in log
+    assert failed_codes(log) == [127]
+
+
+def test_sweep_tap_dead_at_one_code_gives_no_figures(tmp_path):
+    # line4 dies at code 64 alone, so the next rise it makes comes after the step
+    # to code 65 and must not pass for the edge it lost; the other codes keep
+    # their delays
+    log = corner.run(sweep_deck("deskew_rxclk_stuck_mid.sp", "tt_25c"), tmp_path, timeout=SWEEP_TIMEOUT)
+    assert "deskew: an edge was not found, no figures" in log
+    assert not FIGURES & set(figures(log))
+    assert failed_codes(log) == [64]
+    delays = {int(code): float(delay) for code, delay in re.findall(r"^code (\d+) delay_ps (\S+) ", log, re.M)}
+    assert sorted(delays) == list(range(128))
+    assert delays[64] - delays[0] > 1000
+    expected = stand_in_delays(STEPS_WEIGHTS)
+    others = [code for code in range(128) if code != 64]
+    assert [delays[code] - delays[0] for code in others] == pytest.approx([expected[code] for code in others], abs=0.03)
 
 
 def first_edge(corner_name, folder):
@@ -373,3 +395,18 @@ def test_table_marks_the_failing_corner():
     assert "| fail | 2.50 | 190.00 | 1 | 3.25 | deskew_phase_error |" in lines["ss_105c"]
     assert "| fail | - | - | - | - | deskew_step, deskew_range, deskew_monotonic, deskew_phase_error |" in lines["ff_m20c"]
     assert "wire_scale 2" in text
+
+
+def test_sweep_deck_holds_each_code_longer_with_doubled_wires(monkeypatch):
+    monkeypatch.setattr(deskew_sweep.corner, "header", lambda name, scale: f"* {name} {scale}\n")
+    assert ".param hold_periods = 10\n" in deskew_sweep.deck("tt_25c", 1.0)
+    doubled = deskew_sweep.deck("ss_105c", 2.0)
+    assert ".param hold_periods = 12\n" in doubled and "hold_periods = 10" not in doubled
+
+
+def test_sweep_deck_without_the_hold_line_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "deskew.sp").write_text("title\n.control\nlet hold = 10\n.endc\n.end\n")
+    monkeypatch.setattr(deskew_sweep, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        deskew_sweep.deck("tt_25c", 2.0)
