@@ -167,7 +167,7 @@ With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch
 Link model
 ----------
 
-The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end at its own worst phase instead, the timing margin is 0.27 UI at tt_25c and 0.23 UI at ss_105c at the codes the logic found (benches/chain.py runs outside signoff, build/runs/model2/chain_tt and chain_ss).
+The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end and the own echo at a worst phase of its own instead, the timing margin at the same codes is 0.146 UI at tt_25c, 0.223 UI at ss_105c, 0.268 UI at ss_m20c and 0.269 UI at ff_m20c (the ``*_independent`` figures of the ``model`` bench in the CI run). Under that more pessimistic assumption the row would be missed at tt_25c by 0.004 UI, where the crosstalk grows from 25.0 to 28.8 mV and the echo from 13.4 to 20.9 mV of the half eye. The row is judged with the bundle's phases, for the reason above.
 
 Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
 
@@ -216,12 +216,20 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - 1.33
      - 1.58
      - 
+   * - training ends in LOCK
+     - yes
+     - yes
+     - yes
+     - yes
+     - at every corner (project row)
    * - training time on the model (µs)
      - 3.47
      - 2.99
      - 3.20
      - 3.72
      - stretch: under 2
+
+A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number wherever the block decks can still measure it (doc/notes/model-fault-not-caught.md), and the project row training_passed holds every corner to LOCK.
 
 The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_105c.png, written by benches/plot_bathtub.py) is from a model run at ss_105c outside signoff.
 
@@ -290,9 +298,9 @@ The slicer bench takes about 22 to 26 CPU minutes a corner against the plan's 2,
 Deskew line
 -----------
 
-The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage carries at most two switched units of 13 fins of slvt NMOS gate (doc/notes/deskew-running-clock.md and deskew-binary-weighting.md). The bench follows the seventh clock edge down the line at every code, so it checks a running clock. At code 0 the clock takes 626 ps from the pad to ck0 at tt_25c, 456 ps at ff_m20c and 891 ps at ss_105c (benches/deskew_clock.py), and the receiver, decoder, line and splitter with the slicer clock buffers draw 0.52 mW at code 0 and 0.66 mW at code 127 at tt_25c.
+The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage carries at most two switched units of 13 fins of slvt NMOS gate (doc/notes/deskew-running-clock.md and deskew-binary-weighting.md). The bench steps the code from 0 to 127 in one transient while the clock runs, as the logic moves it, and holds each code for ten clock periods. At every code it follows the first edge that reaches the pad a period after the step tap by tap down the line and takes the ck180 rise after it, so it checks a running clock through every code change (doc/notes/deskew-bench-run-time.md). At code 0 the clock takes 626 ps from the pad to ck0 at tt_25c, 456 ps at ff_m20c and 891 ps at ss_105c (benches/deskew_clock.py), and the receiver, decoder, line and splitter with the slicer clock buffers draw 0.52 mW at code 0 and 0.66 mW at code 127 at tt_25c.
 
-.. list-table:: Deskew bench at all 128 codes, schematic (``deskew`` bench, ``signoff sim`` at each corner)
+.. list-table:: Deskew bench at all 128 codes, schematic (``deskew`` bench, CI run)
    :header-rows: 1
 
    * - Figure
@@ -302,10 +310,10 @@ The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage car
      - ff_m20c
      - Limit
    * - largest step (ps)
-     - 2.01
-     - 1.96
-     - 2.52
-     - 2.64
+     - 1.94
+     - 1.94
+     - 2.53
+     - 2.61
      - at most 4
    * - range (ps)
      - 174
@@ -320,15 +328,15 @@ The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage car
      - 1
      - 1
    * - ck180 phase error, worst code (ps)
-     - 3.0
-     - 5.8
-     - 4.2
-     - 3.3
+     - 3.09
+     - 5.67
+     - 4.12
+     - 3.23
      - at most 2 (project row)
 
-These figures are from ``signoff sim signoff/niaplex.toml deskew`` runs at each corner on this circuit (build/signoff/deskew_CORNER.sim.deskew on the machine that made them). In the CI run the deskew bench was stopped by signoff's default limit of 30 minutes after 113 to 122 codes, on a machine loaded with six lanes and the slicer benches, and its delays agree code for code with these runs as far as it got. The bench now has 90 minutes.
+The stepped bench agrees with the earlier one, which started a fresh transient for every code, within 0.09 ps of delay and 0.15 ps of ck180 error over all 128 codes at tt_25c (doc/notes/deskew-bench-run-time.md), and costs about a quarter less CPU.
 
-With every wire load doubled the line also carries a running clock at all 128 codes at every corner, with the largest step 1.90 to 2.17 ps and a range of 168 to 196 ps (``make deskew-sweep``, build/runs/deskew/wire_scale_2). The phase error of ck180 is down from 17 ps, but it still misses the 2 ps of the timing budget (doc/notes/deskew-duty-cycle.md) and stands on the pending list. The model takes each slicer's own delay table, so its timing margins carry that error.
+With every wire load doubled the line also carries a running clock at all 128 codes at every corner, with the largest step 1.90 to 2.17 ps and a range of 168 to 196 ps (``make deskew-sweep``, build/runs/deskew/wire_scale_2, run with the earlier bench that started a fresh transient for every code; the sweep now holds each code for 12 periods and was not run again). The phase error of ck180 is down from 17 ps, but it still misses the 2 ps of the timing budget (doc/notes/deskew-duty-cycle.md) and stands on the pending list. The model takes each slicer's own delay table, so its timing margins carry that error.
 
 Blocks
 ------

@@ -29,7 +29,7 @@ First review
      - The deskew range of 31 steps (46 ps at ff) was shorter than one UI, so the eye-centre search clipped a passing run and landed 7 to 13 ps off centre.
      - serious
      - A longer line of switched MOS-gate unit loads covering more than one UI at every corner, each step at most 4 ps; the code goes to the middle of a whole passing run, never to a run that touches an end.
-     - Deskew bench (``deskew``) at all 128 codes and all four corners, following the seventh clock edge: in ``signoff sim`` runs of the bench at each corner the reworked line carries a running clock at every code and corner and gives 166 ps (ff_m20c) to 197 ps (ss_105c) of range. Logic bench cases eye_at_low_end and eye_at_high_end (``logic`` bench), in which the eye sits at an end of the range and the code goes to the middle of the whole run.
+     - Deskew bench (``deskew``) at all 128 codes and all four corners, stepping the code in one transient while the clock runs and following an edge down the line at every code: in the CI run the reworked line carries a running clock at every code and corner and gives 166 ps (ff_m20c) to 197 ps (ss_105c) of range. Logic bench cases eye_at_low_end and eye_at_high_end (``logic`` bench), in which the eye sits at an end of the range and the code goes to the middle of the whole run.
    * - 4
      - The replica search saw one fixed, unknown phase of the own UI, so strength and slew errors add in both correlations; strength settles wrong (11.3 dB at a 6 ps slew error), and a wrong echo lag gives random signs that pass.
      - serious
@@ -120,12 +120,12 @@ Revised training and model chain
      - The coarse deskew sweep stopped the receive word clock. At ss_105c the line lost a running 6 GHz clock above code 91, so ck_rx750 stopped, and a sequencer on that clock would freeze and never reach FAIL.
      - serious
      - The line carries a running clock at every code and corner. The sequencer and its time-outs run on the transmit word clock, and the model marks codes without a running clock.
-     - Deskew bench at all 128 codes at every corner (following the seventh edge); the doubled-wire sweep ``make deskew-sweep`` (recorded in doc/notes/deskew-running-clock.md); logic bench case receive_clock_stops, which ends in FAIL by time-out.
+     - Deskew bench at all 128 codes at every corner, with the code stepped while the clock runs, as the logic moves it; the doubled-wire sweep ``make deskew-sweep`` (recorded in doc/notes/deskew-running-clock.md); logic bench case receive_clock_stops, which ends in FAIL by time-out.
    * - 13
      - With one delay table the logic centred one eye. With ck180 17 ps off 180° at ss_105c the odd eye lost most of its margin while a one-table model reported 0.24 UI.
      - serious
      - The slicer clock phase error is held to 2 ps at every code and corner. The model takes separate ck0 and ck180 tables and reports each slicer's margin, and the lane compares each slicer's sampling margin with the model.
-     - deskew.phase_error_ps at every corner (a row of the project's configuration, still open at 3.0 to 5.8 ps, see the pending list); model.timing_margin_ck0_ui and timing_margin_ck180_ui (``model`` bench); lane.sampling_margin_ck0_ui and ck180 beside the model's (``lane`` bench).
+     - deskew.phase_error_ps at every corner (a row of the project's configuration, still open at 3.1 to 5.7 ps in the CI run, see the pending list); model.timing_margin_ck0_ui and timing_margin_ck180_ui (``model`` bench); lane.sampling_margin_ck0_ui and ck180 beside the model's (``lane`` bench).
    * - 14
      - The measuring end could not tell when the far PRBS was valid, so the first deskew window failed and a run clipped at its start looked whole; the code landed 15 ps off centre.
      - serious
@@ -140,5 +140,5 @@ Revised training and model chain
      - CI could not stay near 30 minutes with a transistor code search in every lane.
      - serious
      - The search is replaced by block decks, the model and the logic trained on it, and the lane starts from a short supply ramp.
-     - The CI wall time of each landing, recorded in the README. The chain costs less than the search it replaces, but the slicer bench and the three faults added more than the search saved, so CI is over 30 minutes (see the README).
+     - The CI wall time of each landing, recorded in the README. The chain costs less than the search it replaces, but the slicer bench and the three faults added more than the search saved, so CI is over 30 minutes: 4053 s in the last CI run, with the deskew bench stepped in one transient (see the README).
 

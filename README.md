@@ -25,7 +25,7 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run of `signoff run signoff/niaplex.toml` on a clean clone of this commit, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 1c6a61a, whose circuits, benches and logic this commit keeps as they are, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
@@ -38,16 +38,16 @@ Every figure below names its source: schematic (transistors with junction areas 
 | model against transistors, eye height for the same bits | 2.8 % (tt_25c), 8.2 % (ss_105c), 16.1 % (ss_m20c), 12.3 % (ff_m20c) | at most 20 % | model and schematic | lane |
 | energy | 0.29 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
 | timing margin at an estimated 1e-12, worse slicer | 0.23 UI (tt_25c), 0.27 UI (ss_105c), 0.29 UI (ss_m20c), 0.32 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.7 mV rms noise assumed | at least 0.15 UI | model | model |
-| training time on the model | 3.5 µs (tt_25c), 3.0 µs (ss_105c), 3.2 µs (ss_m20c), 3.7 µs (ff_m20c) | stretch: under 2 µs | model and logic | model |
+| training on the model | ends in LOCK at every corner, in 3.5 µs (tt_25c), 3.0 µs (ss_105c), 3.2 µs (ss_m20c), 3.7 µs (ff_m20c) | LOCK (project row); stretch: under 2 µs | model and logic | model |
 | residual slicer offset after trim, 20 samples | 2.6 mV (tt_25c), 4.0 mV (ss_105c), 1.9 mV (ss_m20c), 3.7 mV (ff_m20c) | at most 10 mV | schematic | slicer |
-| deskew step, range, monotonic | 2.01 ps, 174 ps (tt_25c) to 2.64 ps, 166 ps (ff_m20c) and 1.96 ps, 197 ps (ss_105c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew, by `signoff sim` at each corner (see below) |
-| ck180 phase error, worst code | 3.0 ps (tt_25c), 5.8 ps (ss_105c), 4.2 ps (ss_m20c), 3.3 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew, by `signoff sim` at each corner |
+| deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c) to 2.61 ps, 166 ps (ff_m20c) and 1.94 ps, 197 ps (ss_105c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
+| ck180 phase error, worst code | 3.1 ps (tt_25c), 5.7 ps (ss_105c), 4.1 ps (ss_m20c), 3.2 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew |
 | logic bench: failed checks, calibration-failure cases, unknown outputs after reset | 0, 3, 0 | 0, at least 1, 0 | logic on the model | logic |
 | channel loss, pad capacitance, NEXT, FEXT at 6 GHz | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel, tt_25c |
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state.
 
-In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) every row of the lane, model, slicer, logic and channel benches was met at every corner, and every failing item but one stood on the pending list. The exception was the deskew bench, which signoff stopped at its default limit of 30 minutes after 113 to 122 of its 128 codes, on a machine loaded with six lanes and the slicer benches. Its figures above come from `signoff sim` of the same bench at each corner on this circuit (delays equal code for code to the CI run's as far as it got), and the bench now has a 90-minute limit. So that run ended SIGNOFF FAIL on the deskew rows and on the replica-load fault below, which was not yet on the pending list, and this landing's own CI run is the first with the longer limit. Of the three planted faults (tests/faults/), the logic slip was caught by the logic bench (21 failed checks) and the crossed trim bits by the slicer bench (30.5 mV at tt_25c and 23.2 mV at ss_105c against 10 mV, the other corners still running when this was written). The replica-load slip ends the training on the model in FAIL at every corner, so the model bench stops instead of printing a failing margin, which signoff counts as no catch; it stands on the pending list (doc/notes/model-fault-not-caught.md).
+In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 4053 s) every row of the lane, model, slicer, logic, deskew and channel benches was met at every corner except the project's ck180 phase-error row, which stands on the pending list. Of the three planted faults (tests/faults/), the logic slip was caught by the logic bench and the crossed trim bits by the slicer bench (30.5 mV at tt_25c and 23.2 mV at ss_105c against 10 mV). The replica-load slip now fails the timing margin row on a number at tt_25c and ff_m20c (-0.54 UI, with the training ending in FAIL), but at ss_105c and ss_m20c the model's own-pulse decks stop because the slow replica's residual outlasts their window, and signoff counts a row with a stopped corner as no catch. That run therefore ended SIGNOFF FAIL on the faults check alone; the fault is back on the pending list (doc/notes/model-fault-not-caught.md), which makes the same figures SIGNOFF OPEN.
 
 ## Using it
 
@@ -62,7 +62,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make deskew-sweep` | the deskew bench at all 128 codes with every wire load doubled, at every corner |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took about 95 minutes of wall time on 8 cores for this landing, against about 30 for the plan: the six lanes take 20 to 28 CPU minutes each (the chain's model stage 3 to 5, the 440-bit transient 23 to 28, about 3.5 CPU seconds a simulated bit under load), the slicer bench 22 to 26 CPU minutes a corner and its fault as much again, and the logic bench and its fault about 12 minutes each. The chain costs less than the transistor code search that it replaced (the search alone was 656 whole-slice bits a lane), but the slicer bench and the three faults added more than that saved. `signoff run` took 3687 s for its benches in that run, 30 minutes of which the deskew bench spent before its time-out.
+CI took 4053 s (68 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 199 s, the benches 2424 s, and the three faults 1423 s after them. The four lanes as drawn take 20 to 23 CPU minutes each in their 440-bit transient after about 5 CPU minutes of model stage, and the two doubled-wire lanes stop in their block decks, the slicer bench about 22 to 26 CPU minutes a corner, and its fault as much again, which alone holds the faults stage for its 20 minutes. The deskew bench now steps the code in one transient (about 13 to 16 CPU minutes a corner, a quarter less than before, doc/notes/deskew-bench-run-time.md). The landing before took 4538 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
 
 ## Layout of the repository
 
