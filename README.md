@@ -62,7 +62,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make deskew-sweep` | the deskew bench at all 128 codes with every wire load doubled, at every corner |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 4053 s (68 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 199 s, the benches 2424 s, and the three faults 1423 s after them. The four lanes as drawn take 20 to 23 CPU minutes each in their 440-bit transient after about 5 CPU minutes of model stage, and the two doubled-wire lanes stop in their block decks, the slicer bench about 22 to 26 CPU minutes a corner, and its fault as much again, which alone holds the faults stage for its 20 minutes. The deskew bench now steps the code in one transient (about 13 to 16 CPU minutes a corner, a quarter less than before, doc/notes/deskew-bench-run-time.md). A second whole CI run on a fresh clone of commit ab011c2, with the fault on the pending list and nothing else changed but documents, ended SIGNOFF OPEN with exit 0 in 3889 s (benches 2305 s, faults 1413 s). The landing before took 4538 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
+CI took 4053 s (68 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 199 s, the benches 2424 s, and the three faults 1423 s after them. Each of the four lanes as drawn takes about 5 CPU minutes in its model stage and 20 to 23 in its 440-bit transient, while the two doubled-wire lanes stop in their block decks. The slicer bench takes about 22 to 26 CPU minutes a corner and its fault as much again, so that fault alone holds the faults stage for about 20 minutes. The deskew bench now steps the code in one transient and took 13 to 16 CPU minutes a corner in `signoff sim` runs, a quarter less than before (doc/notes/deskew-bench-run-time.md). A second whole CI run on a fresh clone of commit ab011c2, with the fault on the pending list and nothing else changed but documents, ended SIGNOFF OPEN with exit 0 in 3889 s (benches 2305 s, faults 1413 s). The landing before took 4538 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
 
 ## Layout of the repository
 

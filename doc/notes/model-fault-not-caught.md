@@ -16,6 +16,6 @@ With the slip planted (a copy of the tree with the patch applied and the netlist
 
 ## Still not caught in the CI run
 
-In the CI run on a clean clone of the commit with this fix, the slip failed the row at tt_25c and ff_m20c (timing_margin_ui = -0.542 UI both, training_passed = 0), but at ss_105c and ss_m20c the model bench stopped in the block decks: "rep_str24_slew1 pulse has not settled: tail 6.56 mV against peak 53.93 mV" (ss_105c) and 5.66 against 52.45 mV (ss_m20c), build/signoff/niaplex/faults/replica_load_unscaled_cap/run/spec/model/CORNER/command.log. With ten times the replica's node capacitance its residual lasts longer than the 6 UI that the own-pulse decks keep after each edge, and the stored pulses end 8 UI after the cursor. signoff judges the row as an error when any corner gives no value, so it counts no catch, and the fault stands on the pending list again.
+In the CI run on a clean clone of commit 1c6a61a, which carries this fix (/tmp/ci on the machine that made it, 4053 s), the slip failed the row at tt_25c and ff_m20c (timing_margin_ui = -0.542 UI both, training_passed = 0), but at ss_105c and ss_m20c the model bench stopped in the block decks: "rep_str24_slew1 pulse has not settled: tail 6.56 mV against peak 53.93 mV" (ss_105c) and 5.66 against 52.45 mV (ss_m20c), build/signoff/niaplex/faults/replica_load_unscaled_cap/run/spec/model/CORNER/command.log. With ten times the replica's node capacitance its residual lasts longer than the 6 UI that the own-pulse decks keep after each edge, and the stored pulses end 8 UI after the cursor. signoff judges the row as an error when any corner gives no value, so it counts no catch, and the fault stands on the pending list again.
 
 The fix is in the block decks, not in the fault: the own-pulse decks should lengthen their window, and the pulse file its stored span, until the residual has died away, up to a fixed count of tries, so that a slow replica is measured instead of refused. That changes the pulse file's format and the model's grid, and it is not built yet.
