@@ -44,15 +44,18 @@ SLOT_UI = PRE_UI + POST_UI + 1
 # holding a one, and the fall of dq at the first ck6 edge leaves a tail below 0.05 mV
 # only after 0.4 ns, so ck6 starts at 10 ps and the baseline before the isolated one
 # begins 0.37 ns after that fall. Forcing the latches low with .ic instead costs 5 s of
-# operating point a deck. The own responses die to 0.2 mV within 6 UI, so the decks keep
-# 6 UI after each edge and the stored pulses are zero beyond.
+# operating point a deck. The own responses of the drawn circuit die to 0.2 mV within
+# 6 UI, so the decks keep 6 UI after each edge and the stored pulses are zero beyond. A
+# response that has not died by then (a slow replica) is run again with the next window,
+# three decks a case at most, and every stored pulse is zero-padded to the longest
+# window; the dq level goes high for good two UI after the window of the isolated one.
 CLOCK_OHMS = 100
 DATA_OHMS = 500
 DATA_EDGE = 20e-12
 OWN_CLOCK_START = 10e-12
 OWN_CYCLE = 4
-OWN_POST_UI = 6
-ONES_AFTER_UI = 8
+OWN_WINDOWS_UI = (6, 12, 24)
+ONES_GAP_UI = 2
 
 # replica codes of the own-pulse decks; the residual is linear in rep_str
 STRENGTHS = (8, 24)
@@ -101,6 +104,10 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replic
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+class NotSettled(CharacteriseError):
+    """A pulse that has not died away at the end of its window."""
 
 
 # environment
@@ -216,17 +223,21 @@ def slicer_loads():
     return lines
 
 
-def last_stage_lines(vdd, cycle):
+def last_stage_lines(vdd, cycle, post):
     """The serialiser's last 2:1 stage and its clock buffer, sending one even one at ck6
-    cycle cycle over zeros. Its earlier stages only fix the bit timing, and leaving them
-    out makes the deck four times faster; the dq edge still comes from the real mux."""
+    cycle cycle over zeros, and ones from post + ONES_GAP_UI UI later. Its earlier stages
+    only fix the bit timing, and leaving them out makes the deck four times faster; the
+    dq edge still comes from the real mux."""
     width = UI - EDGE
     lines = [f"Vck6 ck_tx6_src 0 pulse(0 {vdd} {OWN_CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {width:.5e} {PERIOD:.5e})",
              f"Rck6 ck_tx6_src ck_tx6 {CLOCK_OHMS}"]
     # the even bit changes on ck6's falling edges, half a UI from the edge that takes it;
-    # after the pulse both bits go high, so dq settles at its one level
+    # after the pulse both bits go high, so dq settles at its one level. post is even, so
+    # the ones start on an even bit as the isolated one does.
+    if post % 2:
+        raise CharacteriseError(f"own window of {post} UI is odd")
     rise = OWN_CLOCK_START + EDGE / 2 + (2 * cycle - 1) * UI
-    ones = rise + ONES_AFTER_UI * UI
+    ones = rise + (post + ONES_GAP_UI) * UI
     even = [(0.0, 0.0), (rise - DATA_EDGE / 2, 0.0), (rise + DATA_EDGE / 2, vdd),
             (rise + 2 * UI - DATA_EDGE / 2, vdd), (rise + 2 * UI + DATA_EDGE / 2, 0.0),
             (ones - DATA_EDGE / 2, 0.0), (ones + DATA_EDGE / 2, vdd)]
@@ -243,16 +254,16 @@ def last_stage_lines(vdd, cycle):
     return lines
 
 
-def front_lines(vdd, own_cycle=None):
+def front_lines(vdd, own_cycle=None, post=OWN_WINDOWS_UI[0]):
     """Slice blocks at the bump and the slicer input, connected as in the slice level.
 
     own_cycle is None for a silent driver (tx_idle high, dq held low) or the ck6 cycle
-    of one isolated own one."""
+    of one isolated own one, which the ones follow post + ONES_GAP_UI UI later."""
     lines = [f"Vdd vdd 0 {vdd}", f"Vdd_bench vdd_bench 0 {vdd}", "Cw_dq dq 0 {1f*wire_scale*cap_scale}"]
     if own_cycle is None:
         lines += ["Vdq dq_src 0 0", f"Rdq dq_src dq {DATA_OHMS}", f"Vtx_idle tx_idle 0 {vdd}"]
     else:
-        lines += last_stage_lines(vdd, own_cycle) + ["Vtx_idle tx_idle 0 0"]
+        lines += last_stage_lines(vdd, own_cycle, post) + ["Vtx_idle tx_idle 0 0"]
     lines += ["Xdrv dq tx_idle pad vdd 0 sst_driver",
               "Xpad pad vdd 0 pad_esd",
               "Xrep dq rep_en rep_str0 rep_str1 rep_str2 rep_str3 rep_str4 rep_slew0 rep_slew1 rep vdd 0 replica",
@@ -318,7 +329,16 @@ def settled(pulse, name, limit=0.03):
     if not peak > 0:
         raise CharacteriseError(f"{name} pulse is flat")
     if tail > limit * peak:
-        raise CharacteriseError(f"{name} pulse has not settled: tail {1e3 * tail:.2f} mV against peak {1e3 * peak:.2f} mV")
+        raise NotSettled(f"{name} pulse has not settled: tail {1e3 * tail:.2f} mV against peak {1e3 * peak:.2f} mV")
+
+
+def padded(values, post):
+    """A pulse cut post UI after its start, zero-padded to the stored span of post
+    UI or more."""
+    size = int(round((PRE_UI + post) * UI / STEP)) + 1
+    if values.size > size:
+        raise CharacteriseError(f"a pulse of {values.size} samples is longer than the stored span of {size}")
+    return np.concatenate([values, np.zeros(size - values.size)])
 
 
 # decks
@@ -336,13 +356,14 @@ def far_deck(env, alters=()):
     return deck(env, "niaplex model far and neighbour pulses", body, control), starts
 
 
-def own_deck(env, rep_en, rep_str, rep_slew, alters=()):
-    """One isolated own one over zeros, far end silent. The pulse is later referred to
-    dq's rising crossing of vdd/2."""
+def own_deck(env, rep_en, rep_str, rep_slew, alters=(), post=OWN_WINDOWS_UI[0]):
+    """One isolated own one over zeros, far end silent, and the rise to the one level
+    post + ONES_GAP_UI later; the deck runs post UI past that rise. The pulse is later
+    referred to dq's rising crossing of vdd/2."""
     vdd = env["vdd"]
     launch = OWN_CLOCK_START + EDGE / 2 + 2 * OWN_CYCLE * UI
-    stop = launch + (ONES_AFTER_UI + OWN_POST_UI + 1) * UI
-    body = front_lines(vdd, OWN_CYCLE) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd)
+    stop = launch + (2 * post + ONES_GAP_UI + 1) * UI
+    body = front_lines(vdd, OWN_CYCLE, post) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd)
     control = transient(stop, "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"], alters=alters,
                         max_step=OWN_MAX_STEP)
     title = f"niaplex model own pulse rep_en {int(rep_en)} str {rep_str} slew {rep_slew}"
@@ -609,18 +630,21 @@ def clock_delays(t, waves, vdd, codes, starts, stop):
     return table
 
 
-def own_response(t, diff, dq, vdd, name):
+def own_response(t, diff, dq, vdd, name, post=OWN_WINDOWS_UI[0]):
     """Pulse and edge term of the own driver at the slicer input, from one isolated one
     and the rise to the one level that follows it.
 
     The rising step r and the falling step f are taken apart: r from the last rise, f
     from the isolated one less r. Their odd half gives the pulse that the own symbols
     (+1 or -1) scale, and their even half the edge term that every transition adds
-    whatever its direction, because the driver's and the replica's edges differ."""
-    start, high = own_reference(t, dq, vdd)
+    whatever its direction, because the driver's and the replica's edges differ.
+
+    Both are cut post UI after their edge; a response that has not died by then raises
+    NotSettled, so that the deck can be run again with a longer window."""
+    start, high = own_reference(t, dq, vdd, post)
     low = level_before(t, diff, start)
-    isolated = cut_pulse(t, diff, start, low, OWN_POST_UI)
-    rise = cut_pulse(t, diff, high, low, OWN_POST_UI)
+    isolated = cut_pulse(t, diff, start, low, post)
+    rise = cut_pulse(t, diff, high, low, post)
     lag = int(round(UI / STEP))
     # the falling step, referred to the nominal end of the isolated one
     fall = np.zeros_like(rise)
@@ -628,19 +652,17 @@ def own_response(t, diff, dq, vdd, name):
     fall[-lag:] = fall[-lag - 1]
     swing = float(np.mean(rise[-lag:]))
     if abs(float(np.mean(fall[-2 * lag:-lag])) + swing) > 0.1 * abs(swing) + 2e-3:
-        raise CharacteriseError(f"{name}: the falling step does not settle to minus the rising one")
+        raise NotSettled(f"{name}: the falling step does not settle to minus the rising one")
     odd = (rise - fall) / 2
     even = (rise + fall) / 2
     pulse = (odd - np.concatenate([np.zeros(lag), odd[:-lag]])) / 2
     settled(pulse[:-lag], name, limit=0.1)
     even[-lag:] = 0.0
-    # zero beyond the deck's window, on the stored grid
-    tail = np.zeros(int(round((POST_UI - OWN_POST_UI) * UI / STEP)))
-    return dict(pulse=np.concatenate([pulse, tail]), edge=np.concatenate([even, tail]),
-                centre=low + swing / 2, swing=swing)
+    # zero beyond the deck's window is added when the pulses are stored
+    return dict(pulse=pulse, edge=even, centre=low + swing / 2, swing=swing, post=post)
 
 
-def own_reference(t, dq, vdd):
+def own_reference(t, dq, vdd, post=OWN_WINDOWS_UI[0]):
     """dq's rising crossing of vdd/2 at the start of the isolated one, which the own pulses
     are referred to, and the time dq goes high for good. dq may start high, as the latches
     come out of the operating point."""
@@ -651,7 +673,7 @@ def own_reference(t, dq, vdd):
     after = times[(directions == -1) & (times > rising[0])]
     if after.size != 1 or not 0.7 * UI < after[0] - rising[0] < 1.3 * UI:
         raise CharacteriseError("dq does not fall one UI after its isolated one")
-    if rising[1] - rising[0] < (OWN_POST_UI + 1) * UI:
+    if rising[1] - rising[0] < (post + 1) * UI:
         raise CharacteriseError("dq goes high for good inside the pulse window")
     return float(rising[0]), float(rising[1])
 
@@ -823,7 +845,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         for slew in range(4):
             own_cases.setdefault(f"rep_str{STRENGTHS[0]}_slew{slew}", (True, STRENGTHS[0], slew))
         for name, (rep_en, strength, slew) in own_cases.items():
-            jobs[name] = pool.submit(job, name, own_deck(env, rep_en, strength, slew, front))
+            jobs[name] = pool.submit(job, name, own_deck(env, rep_en, strength, slew, front, OWN_WINDOWS_UI[0]))
         jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
 
         results = {name: future.result() for name, future in jobs.items()}
@@ -839,13 +861,36 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         settled(pulse, name, limit=0.03 if name == "far" else 0.2)
         pulses[name] = pulse
 
-    # own responses: pulse and edge term, and the centre level while the own driver runs
+    # own responses: pulse and edge term, and the centre level while the own driver runs;
+    # a case whose response has not died within its window runs again with the next one
     own = {}
-    for name in own_cases:
-        t, waves = read_waves(folder / name / "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"])
-        own[name] = own_response(t, waves["v(rxp)"] - waves["v(rxn)"], waves["v(dq)"], vdd, name)
-        if name == "echo":
-            pads["own"] = pad_delay(t, waves["v(pad)"], own_reference(t, waves["v(dq)"], vdd)[0], "own pad")
+    waiting = list(own_cases)
+    for index, post in enumerate(OWN_WINDOWS_UI):
+        if index > 0 and waiting:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+                texts = {name: own_deck(env, *own_cases[name], front, post) for name in waiting}
+                for future in [pool.submit(job, f"{name}_{post}ui", text) for name, text in texts.items()]:
+                    future.result()
+        for name in list(waiting):
+            deck_folder = folder / (name if index == 0 else f"{name}_{post}ui")
+            t, waves = read_waves(deck_folder / "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"])
+            try:
+                own[name] = own_response(t, waves["v(rxp)"] - waves["v(rxn)"], waves["v(dq)"], vdd, name, post)
+            except NotSettled as error:
+                if index == len(OWN_WINDOWS_UI) - 1:
+                    raise
+                notes.append(f"{error} within {post} UI; run again with {OWN_WINDOWS_UI[index + 1]} UI")
+                print(f"characterise: {notes[-1]}", file=sys.stderr)
+                continue
+            waiting.remove(name)
+            if name == "echo":
+                pads["own"] = pad_delay(t, waves["v(pad)"], own_reference(t, waves["v(dq)"], vdd, post)[0],
+                                        "own pad")
+    # every pulse on one grid, zero beyond the window it was cut in
+    stored_post = max([POST_UI] + [case["post"] for case in own.values()])
+    pulses = {name: padded(values, stored_post) for name, values in pulses.items()}
+    for case in own.values():
+        case["pulse"], case["edge"] = padded(case["pulse"], stored_post), padded(case["edge"], stored_post)
 
     noise = noise_rms(results["noise"])
 
@@ -867,6 +912,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         "ui": UI,
         "step": STEP,
         "pre_ui": PRE_UI,
+        "post_ui": stored_post,
+        "own_window_ui": {name: case["post"] for name, case in own.items()},
         "made_by": "benches/characterise.py",
         "mismatch": mismatch_note,
         "pulses": {
@@ -894,6 +941,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         "slicers": {"trim_codes": list(TRIM_CODES),
                     "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)]},
         "runs": {"folder": str(folder), "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
+                 "notes": notes,
                  "cpu_seconds": round(cpu_seconds, 1), "wall_seconds": round(elapsed, 1)},
     }
     path = folder / "pulses.json"

@@ -190,13 +190,13 @@ def test_missing_waveform_file_fails(tmp_path):
 
 # own responses with unequal edges
 
-def own_waves(swing=0.2, bump=0.03, low=-0.01):
+def own_waves(swing=0.2, bump=0.03, low=-0.01, tau=20e-12, gap_ui=12):
     t = np.arange(0, 4e-9, 0.25e-12)
     start = 1e-9
-    high = start + 12 * UI
+    high = start + gap_ui * UI
 
     def step(x):
-        return np.where(x > 0, 1 - np.exp(-np.clip(x, 0, None) / 20e-12), 0.0)
+        return np.where(x > 0, 1 - np.exp(-np.clip(x, 0, None) / tau), 0.0)
 
     def glitch(x):
         y = np.clip(x, 0, None) / 10e-12
@@ -226,6 +226,54 @@ def test_own_response_splits_pulse_and_edge_term():
     y = np.clip(times, 0, None) / 10e-12
     assert result["edge"][: -round(UI / ch.STEP)] == pytest.approx(
         (bump * np.where(times > 0, y * np.exp(1 - y), 0.0))[: -round(UI / ch.STEP)], abs=2e-3 * swing)
+
+
+def test_slow_own_response_needs_the_longer_window():
+    # a 250 ps step: 19 % of the swing is still to come 6 UI after an edge, 2.5 % after 12
+    swing, tau = 0.2, 250e-12
+    t, diff, dq, start = own_waves(swing, 0.0, 0.0, tau, gap_ui=14)
+    with pytest.raises(ch.NotSettled):
+        ch.own_response(t, diff, dq, VDD, "slow", post=6)
+    result = ch.own_response(t, diff, dq, VDD, "slow", post=12)
+    assert result["post"] == 12
+    assert result["pulse"].size == round((ch.PRE_UI + 12) * UI / ch.STEP) + 1
+    times = np.arange(result["pulse"].size) * ch.STEP - ch.PRE_UI * UI
+    step = np.where(times > 0, 1 - np.exp(-np.clip(times, 0, None) / tau), 0.0)
+    later = np.where(times > UI, 1 - np.exp(-np.clip(times - UI, 0, None) / tau), 0.0)
+    # the swing is taken from the end of the window, 2.5 % short of the whole step
+    assert result["pulse"] == pytest.approx(swing * (step - later) / 2, abs=0.04 * swing)
+    # the tail is kept: 6 UI after the one's start it is exp(-5 UI / tau) = 19 % of the peak
+    at = round((ch.PRE_UI + 6) * UI / ch.STEP)
+    assert result["pulse"][at] == pytest.approx(np.exp(-5 * UI / tau) * np.max(result["pulse"]), rel=0.05)
+    stored = ch.padded(result["pulse"], 24)
+    assert stored.size == round((ch.PRE_UI + 24) * UI / ch.STEP) + 1
+    assert np.array_equal(stored[:result["pulse"].size], result["pulse"])
+    assert not np.any(stored[result["pulse"].size:])
+    with pytest.raises(ch.CharacteriseError):
+        ch.padded(stored, 12)
+
+
+def test_own_window_is_refused_when_the_ones_come_inside_it():
+    t, diff, dq, start = own_waves(gap_ui=12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.own_response(t, diff, dq, VDD, "case", post=12)
+
+
+@pytest.mark.parametrize("post", [6, 12, 24])
+def test_own_deck_sends_the_ones_after_the_window(post):
+    env = {"vdd": VDD, "header": "* header", "netlist": "* netlist"}
+    text = ch.own_deck(env, True, 8, 1, post=post)
+    line = next(line for line in text.splitlines() if line.startswith("Veven "))
+    points = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    rises = [times[i] for i in range(1, len(times)) if levels[i] > levels[i - 1]]
+    assert len(rises) == 2
+    assert rises[1] - rises[0] == pytest.approx((post + ch.ONES_GAP_UI) * UI, abs=1e-15)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    # the deck runs past the rise to the ones for the whole window
+    assert stop - rises[1] > (post + 0.5) * UI
+    with pytest.raises(ch.CharacteriseError):
+        ch.own_deck(env, True, 8, 1, post=7)
 
 
 def test_own_response_needs_one_isolated_one():

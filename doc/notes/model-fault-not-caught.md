@@ -18,4 +18,8 @@ With the slip planted (a copy of the tree with the patch applied and the netlist
 
 In the CI run on a clean clone of commit 1c6a61a, which carries this fix (/tmp/ci on the machine that made it, 4053 s), the slip failed the row at tt_25c and ff_m20c (timing_margin_ui = -0.542 UI both, training_passed = 0), but at ss_105c and ss_m20c the model bench stopped in the block decks: "rep_str24_slew1 pulse has not settled: tail 6.56 mV against peak 53.93 mV" (ss_105c) and 5.66 against 52.45 mV (ss_m20c), build/signoff/niaplex/faults/replica_load_unscaled_cap/run/spec/model/CORNER/command.log. With ten times the replica's node capacitance its residual lasts longer than the 6 UI that the own-pulse decks keep after each edge, and the stored pulses end 8 UI after the cursor. signoff judges the row as an error when any corner gives no value, so it counts no catch, and the fault stands on the pending list again.
 
-The fix is in the block decks, not in the fault: the own-pulse decks should lengthen their window, and the pulse file its stored span, until the residual has died away, up to a fixed count of tries, so that a slow replica is measured instead of refused. That changes the pulse file's format and the model's grid, and it is not built yet.
+## Second fix: the own-pulse window grows until the residual has died
+
+The fix is in the block decks, not in the fault. benches/characterise.py now runs each own-pulse case first with a 6-UI window. A case whose response has not died by the end of it (the settling test, or the falling step not yet at minus the rising one) runs again with 12 UI, then with 24 UI, and only a case still unsettled after the third deck stops the bench. The ones that follow the isolated one move out with the window, so they never fall inside it. Every stored pulse, far and neighbour ones too, is zero-padded to the longest window used. The pulse file names that span (post_ui) and each case's window (own_window_ui), and the model reads pulses of any length on the same grid. The drawn circuit settles within 6 UI at every corner, so its decks and pulse files are as before apart from the two new fields. Unit tests in tests/test_characterise.py cover a response with a 250 ps time constant: it is refused at 6 UI and kept whole at 12, and its tail is still 19 % of the peak 6 UI after the one. They also check that the deck's ones come after the window and that padding never cuts a pulse.
+
+With the slip planted (a copy of the tree with the patch applied and the netlists rebuilt, `signoff sim signoff/niaplex.toml model --corner ss_105c` in /tmp/fault_rep2), rep_str24_slew1 was refused at 6 UI (tail 6.56 mV against 53.93 mV) and kept at 12 UI. The training ended in FAIL, and the bench printed timing_margin_ui = -0.543 and training_passed = 0, so the row fails on a number at ss_105c. The block decks took 167 s of CPU there, 16 s of it in the second deck.
