@@ -67,11 +67,14 @@ PAD_NODES = dict({"far": "v(far_pad)"}, **{name: f"v({node})" for name, node in 
 
 # slicer trips: a coarse ramp through every code, then a fine one around each. Against
 # 2 ps steps, 4 ps moved one fine trip by half a ramp step (0.8 mV) and 8 ps moved no
-# coarse one.
+# coarse one. A slicer whose SR latch misses late decisions keeps its last bit over a
+# band of inputs wider than the fine span (ss_105c with doubled wires), so a fine deck
+# that does not cross runs again over the wider spans.
 TRIM_CODES = (-32, 0, 31)
 TRIP_SOURCE_OHMS = 750
 COARSE_SPAN = 0.4
 FINE_SPAN = 0.04
+FINE_SPANS = (FINE_SPAN, 0.12, COARSE_SPAN)
 RAMP_DECISIONS = 24
 COARSE_MAX_STEP = "8p"
 FINE_MAX_STEP = "4p"
@@ -108,6 +111,10 @@ class CharacteriseError(RuntimeError):
 
 class NotSettled(CharacteriseError):
     """A pulse that has not died away at the end of its window."""
+
+
+class NotCrossed(CharacteriseError):
+    """A slicer whose decisions do not cross from 0 to 1 along a trip ramp."""
 
 
 # environment
@@ -723,8 +730,10 @@ def fill_delays(measured):
     return tables
 
 
-def trip_points(t, waves, names, turn, stop, span, centres, vdd):
-    """Trip point of each slicer and code (slicer-input volts), mean of the ramp up and down."""
+def trip_points(t, waves, names, turn, stop, span, centres, vdd, hysteresis=None):
+    """Trip point of each slicer and code (slicer-input volts), mean of the ramp up and down.
+
+    hysteresis, if given, is filled in the same way with the trip up less the trip down."""
     rises = CLOCK_START + EDGE / 2 + PERIOD * np.arange(1, int((stop - CLOCK_START) / PERIOD))
     rises = rises[rises + PERIOD < stop]
     trips = {0: {}, 1: {}}
@@ -742,11 +751,34 @@ def trip_points(t, waves, names, turn, stop, span, centres, vdd):
             if reverse:
                 inputs, decisions = inputs[::-1], decisions[::-1]
             if decisions[0] != 0 or decisions[-1] != 1:
-                raise CharacteriseError(f"slicer {slicer} code {code}: the ramp does not cross its trip point")
+                raise NotCrossed(f"slicer {slicer} code {code}: the ramp does not cross its trip point")
             zeros = int(np.count_nonzero(decisions == 0))
             values.append((inputs[zeros - 1] + inputs[zeros]) / 2)
         trips[slicer][code] = float(np.mean(values) + centres[slicer][code])
+        if hysteresis is not None:
+            hysteresis.setdefault(slicer, {})[code] = float(values[0] - values[1])
     return trips
+
+
+def fine_trips(coarse, ramp, vdd, notes, spans=FINE_SPANS):
+    """Fine trips about the coarse fit, over each span in turn until every ramp crosses.
+
+    ramp(name, span) runs the deck of that name over span and gives its waves, names,
+    turn and stop. Returns the trips, the hysteresis of each slicer and code, and the span."""
+    for index, span in enumerate(spans):
+        name = "trip_fine" if index == 0 else f"trip_fine_{1e3 * span:.0f}mv"
+        t, waves, names, turn, stop = ramp(name, span)
+        hysteresis = {}
+        try:
+            trips = trip_points(t, waves, names, turn, stop, span, coarse, vdd, hysteresis)
+        except NotCrossed as error:
+            if index == len(spans) - 1:
+                raise
+            notes.append(f"{error} over {1e3 * span:.0f} mV; run again over {1e3 * spans[index + 1]:.0f} mV")
+            print(f"characterise: {notes[-1]}", file=sys.stderr)
+            continue
+        return trips, hysteresis, span
+    raise CharacteriseError("no span to run the fine trip ramps over")
 
 
 # running
@@ -821,10 +853,14 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
             job("trip_coarse", text)
             t, waves = read_waves(folder / "trip_coarse" / "trip.dat", [name for _, _, name in names])
             coarse = trip_points(t, waves, names, turn, stop, COARSE_SPAN, centres, vdd)
-            text, names, turn, stop = trip_deck(env, coarse, FINE_SPAN, mismatch_seed, FINE_MAX_STEP)
-            job("trip_fine", text)
-            t, waves = read_waves(folder / "trip_fine" / "trip.dat", [name for _, _, name in names])
-            return trip_points(t, waves, names, turn, stop, FINE_SPAN, coarse, vdd)
+
+            def ramp(name, span):
+                text, names, turn, stop = trip_deck(env, coarse, span, mismatch_seed, FINE_MAX_STEP)
+                job(name, text)
+                t, waves = read_waves(folder / name / "trip.dat", [vector for _, _, vector in names])
+                return t, waves, names, turn, stop
+
+            return fine_trips(coarse, ramp, vdd, notes)
 
         jobs["trips"] = pool.submit(trips)
 
@@ -901,7 +937,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         measured.update(clock_delays(t, waves, vdd, codes, starts, stop))
     delay0, delay180 = fill_delays(measured)
 
-    trips = results["trips"]
+    trips, hysteresis, trip_span = results["trips"]
     elapsed = time.time() - started
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
     data = {
@@ -939,7 +975,9 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         "clock": {"delay_ck0": delay0, "delay_ck180": delay180, "measured_codes": sorted(measured),
                   "reference": "ck0 from a rising and ck180 from a falling forwarded-clock boundary at the far driver"},
         "slicers": {"trim_codes": list(TRIM_CODES),
-                    "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)]},
+                    "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
+                    "hysteresis": [[hysteresis[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
+                    "trip_span": trip_span},
         "runs": {"folder": str(folder), "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
                  "notes": notes,
                  "cpu_seconds": round(cpu_seconds, 1), "wall_seconds": round(elapsed, 1)},

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import corner  # noqa: E402
 import hybrid_measure as measure  # noqa: E402
+import mismatch  # noqa: E402
 
 ROOT = corner.ROOT
 CELLS = ["hyb_div", "hyb_amp", "hyb_bias", "pad_esd"]
@@ -20,6 +21,9 @@ FAR_STEP_TIME = 200e-12
 # One-sigma threshold offsets (22 mV over the root of 48 fins) on one input
 # device and its tail, so the common-mode-to-differential gain is not zero.
 MISMATCH = 0.0032
+
+# threshold step for the offset sensitivities, small enough to stay linear
+OFFSET_STEP = 0.01
 
 
 def includes(extra=()):
@@ -35,6 +39,19 @@ def top_common_mode(corner_name, common_mode):
     # The divider node never rises above vdd, so the top point is clipped there.
     vdd = corner.corners()[corner_name]["vdd"]
     return min(common_mode, vdd)
+
+
+def amplifier_devices():
+    return mismatch.devices(str(ROOT / "build" / "xschem" / "hyb_amp.spice"), "hyb_amp")
+
+
+def offset_lines(devices):
+    lines = ["op", "echo offset nominal", "print v(rxp)-v(rxn)"]
+    for name, _ in devices:
+        lines += [f"alter @n.xhyb.xamp.{name}[delvtrand] = {OFFSET_STEP}", "op",
+                  f"echo offset {name}", "print v(rxp)-v(rxn)",
+                  f"alter @n.xhyb.xamp.{name}[delvtrand] = 0"]
+    return "\n".join(lines) + "\n"
 
 
 def amplifier_deck(corner_name, common_mode):
@@ -57,7 +74,7 @@ cwp rxp 0 {{1f*wire_scale*cap_scale}}
 cwn rxn 0 {{1f*wire_scale*cap_scale}}
 
 .control
-alter @n.xhyb.xamp.n1[delvtrand] = {MISMATCH}
+{offset_lines(amplifier_devices())}alter @n.xhyb.xamp.n1[delvtrand] = {MISMATCH}
 alter @n.xhyb.xamp.n3[delvtrand] = {MISMATCH}
 op
 print v(xhyb.np) v(xhyb.xamp.sp) v(xhyb.xamp.sn) v(rxp) v(rxn) v(xhyb.nbias) i(vsupply)
@@ -110,7 +127,8 @@ cwn rxn 0 {{1f*wire_scale*cap_scale}}
 tran 0.25p {FAR_STEP_TIME + 1.6e-9}
 let out = v(rxp) - v(rxn)
 let padv = v(pad)
-wrdata far_step.txt out padv
+let nodes = v(xhyb.np) - v(xhyb.nn)
+wrdata far_step.txt out padv nodes
 .endc
 .end
 """
@@ -119,7 +137,7 @@ wrdata far_step.txt out padv
 def run_amplifier(folder, corner_name, common_mode):
     node_cm = top_common_mode(corner_name, common_mode)
     where = folder / f"{corner_name}_cm{common_mode}"
-    corner.run(amplifier_deck(corner_name, node_cm), where)
+    log = corner.run(amplifier_deck(corner_name, node_cm), where)
     freq, (diff, node_diff) = measure.read_wrdata(where / "ac_diff.txt", 2)
     _, (common, node_common) = measure.read_wrdata(where / "ac_common.txt", 2)
     pair = diff / node_diff
@@ -133,15 +151,18 @@ def run_amplifier(folder, corner_name, common_mode):
         "bw_ghz": measure.bandwidth(freq, pair) / 1e9,
         "isi_pct": measure.isi_percent(time, out, STEP_TIME),
         "cmrr_db": measure.cmrr_db(gain, common_gain),
+        "offset_mv": 1e3 * measure.offset_sigma(measure.offset_outputs(log), amplifier_devices(), gain,
+                                                OFFSET_STEP, mismatch.SIGMA_ONE_FIN),
     }
 
 
 def run_channel(folder, corner_name):
     where = folder / f"{corner_name}_far"
     corner.run(channel_deck(corner_name), where)
-    time, (out, pad) = measure.read_wrdata(where / "far_step.txt", 2)
+    time, (out, pad, nodes) = measure.read_wrdata(where / "far_step.txt", 3)
     return {
         "corner": corner_name,
+        "far_gain": measure.step_gain(time, out, nodes, FAR_STEP_TIME),
         "far_isi_pct": measure.isi_percent(time, out, FAR_STEP_TIME),
         "pad_isi_pct": measure.isi_percent(time, pad, FAR_STEP_TIME),
         "far_dc_mv": 1e3 * measure.step_cursors(time, out, FAR_STEP_TIME)[1],
@@ -149,15 +170,15 @@ def run_channel(folder, corner_name):
 
 
 def table_text(rows, far_rows):
-    lines = ["| Corner | Node common mode (V) | Pair gain | Bandwidth (GHz) | ISI (%) | CMRR (dB) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Corner | Node common mode (V) | Pair gain | Bandwidth (GHz) | ISI (%) | CMRR (dB) | Offset sigma (mV) |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['corner']} | {row['cm_v']:.3f} | {row['gain']:.2f} | {row['bw_ghz']:.1f} "
-                     f"| {row['isi_pct']:.1f} | {row['cmrr_db']:.1f} |")
-    lines += ["", "| Corner | Far step at the slicer (mV) | ISI at the slicer (%) | ISI at the pad (%) |",
-              "|---|---|---|---|"]
+                     f"| {row['isi_pct']:.1f} | {row['cmrr_db']:.1f} | {row['offset_mv']:.2f} |")
+    lines += ["", "| Corner | Far step at the slicer (mV) | Over the node step | ISI at the slicer (%) | ISI at the pad (%) |",
+              "|---|---|---|---|---|"]
     for row in far_rows:
-        lines.append(f"| {row['corner']} | {row['far_dc_mv']:.0f} | {row['far_isi_pct']:.1f} "
+        lines.append(f"| {row['corner']} | {row['far_dc_mv']:.0f} | {row['far_gain']:.2f} | {row['far_isi_pct']:.1f} "
                      f"| {row['pad_isi_pct']:.1f} |")
     return "\n".join(lines) + "\n"
 
@@ -167,12 +188,12 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "hybrid" / "bench"))
     parser.add_argument("--out", default=str(ROOT / "build" / "hybrid"))
+    parser.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="ngspice processes at once")
     args = parser.parse_args()
     corners = args.corner or CORNERS
     runs = pathlib.Path(args.runs).resolve()
 
-    # two ngspice processes at most
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         amplifier = [pool.submit(run_amplifier, runs, name, cm) for name in corners for cm in COMMON_MODES]
         channel = [pool.submit(run_channel, runs, name) for name in corners]
         rows = [job.result() for job in amplifier]

@@ -1,6 +1,7 @@
 """Gain, bandwidth, ISI and common-mode rejection from ngspice wrdata output."""
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -110,6 +111,13 @@ def isi_percent(time, value, t_step, ui=UI):
     return 100.0 * others / abs(dc)
 
 
+def step_gain(time, output, source, t_step):
+    """Settled step of output over settled step of source, with its sign."""
+    _, out_dc, _ = step_cursors(time, output, t_step)
+    _, in_dc, _ = step_cursors(time, source, t_step)
+    return out_dc / in_dc
+
+
 def cmrr_db(differential_gain, common_to_differential_gain):
     """Differential gain over common-mode-to-differential gain, in dB."""
     if differential_gain <= 0:
@@ -117,6 +125,56 @@ def cmrr_db(differential_gain, common_to_differential_gain):
     if common_to_differential_gain <= 0:
         raise MeasureError("common-mode-to-differential gain must be positive")
     return 20.0 * math.log10(differential_gain / common_to_differential_gain)
+
+
+def offset_outputs(log, marker="offset"):
+    """Output difference after each marked op in an ngspice log, by step name.
+
+    The deck echoes "MARKER NAME" and then prints one expression, so the log
+    holds pairs of lines like "offset n1" and "v(rxp)-v(rxn) = 1.5e-03". A
+    marker without a printed value or a name given twice raises MeasureError."""
+    values = {}
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) != 2 or words[0] != marker:
+            continue
+        name = words[1]
+        if name in values:
+            raise MeasureError(f"offset step {name} twice in the log")
+        following = lines[number + 1] if number + 1 < len(lines) else ""
+        match = re.fullmatch(r"\s*\S+\s*=\s*(\S+)\s*", following)
+        if not match:
+            raise MeasureError(f"offset step {name} has no printed value")
+        try:
+            values[name] = float(match[1])
+        except ValueError:
+            raise MeasureError(f"offset step {name}: {match[1]!r} is not a number") from None
+    if not values:
+        raise MeasureError("no offset steps in the log")
+    return values
+
+
+def offset_sigma(outputs, devices, gain, step, sigma_one_fin):
+    """Input-referred offset sigma from the output moved by a threshold step on each device.
+
+    outputs maps "nominal" and every device name to the output difference,
+    devices is a list of (name, nfin), and each device's threshold sigma is
+    sigma_one_fin / sqrt(nfin). The shifts are independent, so their
+    input-referred parts add in power."""
+    if gain <= 0 or step <= 0:
+        raise MeasureError("gain and step must be positive")
+    if "nominal" not in outputs:
+        raise MeasureError("no nominal output")
+    if not devices:
+        raise MeasureError("no devices")
+    total = 0.0
+    for name, nfin in devices:
+        if name not in outputs:
+            raise MeasureError(f"no offset step for {name}")
+        sensitivity = (outputs[name] - outputs["nominal"]) / step / gain
+        total += (sensitivity * sigma_one_fin / math.sqrt(nfin)) ** 2
+    return math.sqrt(total)
 
 
 def rejection_db(pad, rep):

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -59,9 +60,14 @@ NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
 
 MISMATCH_SEED = "lane"
 
-# ck_tx6 edge to ck_tx1g5 rising: 90 to 180 ps at the corners, and the next
-# ck_tx6 edge comes 167 ps later
-TX_INSERTION_WINDOW = (50e-12, 215e-12)
+# ck_tx6 edge to ck_tx1g5 rising: 90 to 180 ps at the corners as drawn and up to 219 ps
+# with doubled wires (ss_105c). Another start state rises at least one ck_tx6 period
+# (167 ps) later, so from 255 ps at ff_m20c.
+TX_INSERTION_WINDOW = (50e-12, 240e-12)
+
+# the model bench runs its stage again with every wire load doubled
+WIRE_SCALE_DOUBLED = 2.0
+DOUBLED_PREFIX = "w2_"
 
 
 class LaneError(RuntimeError):
@@ -172,7 +178,7 @@ def transmit_lines(bits, vdd, clock=TX_CLOCK):
 
 
 def slice_instance():
-    return ("Xslice pad ckf_pad ck_tx6 txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck_tx1g5 ck_tx750\n"
+    return ("Xslice pad ckf_pad ckf_out ck_tx6 txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck_tx1g5 ck_tx750\n"
             "+ rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 ck_rx1g5 ck_rx750\n"
             "+ tx_idle rep_en rep_str0 rep_str1 rep_str2 rep_str3 rep_str4 rep_slew0 rep_slew1\n"
             "+ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5\n"
@@ -181,7 +187,7 @@ def slice_instance():
 
 SAVED = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxd4)", "v(rxd5)", "v(rxd6)", "v(rxd7)",
          "v(ck_rx1g5)", "v(xslice.rxp)", "v(xslice.rxn)", "v(xslice.ck0)", "v(xslice.ck180)",
-         "v(far_pad)", "v(pad)", "v(xslice.dq)", "v(ck_tx1g5)", "i(vdd_slice)"]
+         "v(far_pad)", "v(pad)", "v(xslice.dq)", "v(ck_tx1g5)", "i(vdd_slice)", "v(ckf_out_far)"]
 
 
 def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=()):
@@ -209,6 +215,12 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     lines.append("Xckf_drv ckf_in ckf_far bench_driver")
     lines.append("Xckf_pad ckf_far vdd_bench 0 pad_esd")
     lines.append("Xckf_line ckf_far ckf_pad chan_line")
+
+    # own forwarded clock into a partner's clock receiver
+    lines.append("Xckf_out_line ckf_out ckf_out_far chan_line")
+    lines.append("Xckf_out_pad ckf_out_far vdd_bench 0 pad_esd")
+    lines.append("Xckf_out_rx ckf_out_far ckf_out_rx vdd_bench 0 ckf_rx")
+    lines.append("Cw_ckf_out_rx ckf_out_rx 0 {1f*wire_scale*cap_scale}")
 
     # own transmit clock and txd as the logic drives them
     lines.extend(plan["tx_lines"])
@@ -518,7 +530,13 @@ def own_timing(t, v_dq, vdd, own_bits, window, ui=UI):
         if exact.size:
             offset = int(exact[0])
             return phase + (first - offset) * ui, polarity
-    raise LaneError("dq does not carry the own bits in the window")
+    raise LaneError(f"dq does not carry the own bits in the window: {own_bits_miss(read, windows)}")
+
+
+def own_bits_miss(read, windows):
+    """Fewest bits read from dq that differ from the own bits at any offset, either polarity."""
+    fewest = min(int(np.min(np.count_nonzero(windows != seen, axis=1))) for seen in (read, 1 - read))
+    return f"at best {fewest} of {read.size} bits differ"
 
 
 def echo_phase_ui(own_start, t0, echo_start, ui=UI):
@@ -651,6 +669,32 @@ def model_stage(env, plan, workers, codes=None):
     return result
 
 
+def with_wire_scale(env, scale):
+    """The same corner with wire_scale set to scale, in a run folder of its own."""
+    pattern = re.compile(r"(?im)^[ \t]*\.param[ \t]+wire_scale[ \t]*=[ \t]*[0-9.eE+-]+[ \t]*$")
+    found = pattern.findall(env["header"])
+    if len(found) != 1:
+        raise LaneError(f"the corner header sets wire_scale on {len(found)} lines, not on one .param line of its own")
+    header = pattern.sub(f".param wire_scale={scale:g}", env["header"])
+    return dict(env, header=header, wire_scale=float(scale), folder=env["folder"] / f"wire_scale_{scale:g}")
+
+
+def doubled_wire_stage(env, plan, workers, codes=None, run_stage=None):
+    """The model stage with every wire load doubled, printed with DOUBLED_PREFIX.
+
+    A stage that stops on a measurement (LaneError) prints none of its figures, so
+    every row on them is printed as not measured, and says why on stderr; the figures
+    as drawn, printed before, stand. Any other error still stops the bench."""
+    run_stage = run_stage or model_stage
+    try:
+        result = run_stage(with_wire_scale(env, WIRE_SCALE_DOUBLED), plan, workers, codes)
+    except LaneError as error:
+        print(f"model stage with wire_scale {WIRE_SCALE_DOUBLED:g} stopped: {error}", file=sys.stderr)
+        return None
+    print_model_stage(result, DOUBLED_PREFIX)
+    return result
+
+
 def main_run(env, plan, codes):
     shifts = mismatch.draw(MISMATCH_SEED, mismatch.LANE_PATHS, env["netlist_files"])
     t, waves, timing = run(env, plan, codes, "main", shifts=shifts)
@@ -694,7 +738,8 @@ def main(argv=None):
         env = environment(args)
         env["folder"].mkdir(parents=True, exist_ok=True)
         plan = make_plan(env["vdd"])
-        codes = parse_codes(args.codes) if args.codes else None
+        given = parse_codes(args.codes) if args.codes else None
+        codes = given
 
         stage = None
         if not args.no_model:
@@ -702,6 +747,8 @@ def main(argv=None):
             codes = stage["codes"]
         if args.stage == "model":
             print_model_stage(stage)
+            sys.stdout.flush()
+            doubled_wire_stage(env, plan, args.workers, given)
             return 0
 
         print_figures({f"code_{name}": codes[name] for name in CODE_NAMES})

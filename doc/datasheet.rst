@@ -17,7 +17,10 @@ Slice ports
      - the bump
    * - ckf_pad
      - in
-     - forwarded 6 GHz clock bump
+     - forwarded 6 GHz clock bump from the partner
+   * - ckf_out
+     - out
+     - own forwarded 6 GHz clock bump, in phase with ck_tx6 and edge-aligned with the data at the pad
    * - ck_tx6
      - in
      - 6 GHz transmit clock
@@ -338,6 +341,35 @@ The stepped bench agrees with the earlier one, which started a fresh transient f
 
 With every wire load doubled the line also carries a running clock at all 128 codes at every corner, with the largest step 1.90 to 2.17 ps and a range of 168 to 196 ps (``make deskew-sweep``, build/runs/deskew/wire_scale_2, run with the earlier bench that started a fresh transient for every code; the sweep now holds each code for 12 periods and was not run again). The phase error of ck180 is down from 17 ps, but it still misses the 2 ps of the timing budget (doc/notes/deskew-duty-cycle.md) and stands on the pending list. The model takes each slicer's own delay table, so its timing margins carry that error.
 
+Forwarded-clock driver
+----------------------
+
+Each end sends its own 6 GHz transmit clock to the partner on ckf_out, so the partner's clock receiver and deskew line get a clock that is edge-aligned with the data. The driver (xschem/fck_drv.sch) takes ck_tx6 through ten inversions, the same count as the data path from ck_tx6 through clk_buf, the 2:1 stage, the pre-driver and the leg, with three stacked stages that slow down with the data path's own stacks at the slow corners. Its output stage is 720 PMOS and 540 NMOS fins (about 10 Ω at tt_25c) with 40 Ω in series in each half, like the data legs, so the forwarded line is source-terminated at about 50 Ω. The driver runs from the slice's vdd, so the lane's energy row counts it. The lane loads ckf_out with the forwarded line, a 150 fF pad and the partner's clock receiver.
+
+.. list-table:: Forwarded clock at the partner's pad, schematic (benches/fck_drv.py, own data into 50 Ω at mid-rail)
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mV pp)
+     - Duty cycle (%)
+     - Rise, 20 to 80 % (ps)
+     - Data minus clock at the pads (ps)
+     - Driver power (mW)
+   * - tt_25c
+     - 632
+     - 49.7
+     - 27.4
+     - −2.1
+     - 2.14
+   * - ss_105c
+     - 522
+     - 49.4
+     - 31.1
+     - −1.1
+     - 1.75
+
+These come from build/runs/fck_drv/tt_25c and ss_105c on the machine that made the driver, outside CI. The data edges spread over 7 ps (tt_25c) and 15 ps (ss_105c) about that mean, which is the data's own ISI into 50 Ω. ss_m20c and ff_m20c were run only on a scratch deck of the driver alone (49.6 % and 49.9 % duty at the far pad). Most of the 2.14 mW charges the 0.3 pF line and the two pads. The energy row takes the whole figure, 0.18 pJ/b at tt_25c. Where one forwarded clock serves a 16-lane bundle, a lane's share is 0.011 pJ/b. The design steps are in doc/notes/fck-drv-edge-alignment.md.
+
 Blocks
 ------
 
@@ -388,9 +420,17 @@ Blocks
      - worst own signal left at the slicer input (half eye), rms rejection, best codes
      - 7.3 (ss_105c) to 11.9 mV (ff_m20c), 26.7 to 29.1 dB, rep_slew 1 at every corner
      - benches/replica_check.py, all four corners (build/runs/replica/v6/check)
+   * - replica
+     - best rep_slew on the model's own-pulse decks, wire loads as drawn and doubled
+     - 1 as drawn at every corner; 2 doubled (1 at ff_m20c); worst-phase residual 7.7 to 18.7 mV as drawn, 12.0 to 25.1 mV doubled
+     - own-pulse decks of benches/characterise.py, all four corners, outside CI (doc/notes/hybrid-replica-slew-range.md)
    * - hybrid
      - pair gain, bandwidth, ISI, CMRR at 0.33 V and the top common mode
      - 1.03 to 1.60, 32 to 53 GHz, 0.0 %, 38 to 61 dB
+     - ``make hybrid``, all four corners
+   * - hybrid
+     - pair input offset σ, from each device's threshold shifted in turn
+     - 5.4 to 5.5 mV
      - ``make hybrid``, all four corners
 
 The figures of the block benches other than ``channel``, ``deskew``, ``slicer``, ``model``, ``logic`` and ``lane`` come from runs that signoff does not make: they were made with the block benches named, in build/runs of the machine that made them, and are not part of CI.
@@ -401,7 +441,9 @@ Deviations from the plan
 ------------------------
 
 * The deskew code has 7 bits and 127 unit loads, grouped binary-weighted rather than thermometer-decoded: dsk6 switches one unit on every one of the 64 stages, dsk5 to dsk2 take whole cells, and the last cell holds dsk1, dsk0 and a spare. In a schematic the unit loads are equal, so the steps stay monotonic, and the decoder is seven buffers.
-* The hybrid pair's gain is 1.0 to 1.6, not 2. With V_GS held near 0.26 V and I·R_L near 0.1 V the gain can't exceed (gm/Id)·I·R_L. The far signal at the slicer is therefore smaller than the voltage budget assumes.
+* The hybrid pair's gain is 1.0 to 1.6, not 2. With V_GS held near 0.26 V and I·R_L near 0.1 V the gain can't exceed (gm/Id)·I·R_L. PMOS bleed sources that carry part of the pair's current past larger loads gave 2.07 small-signal gain at tt_25c, but an output can rise only by its 56 to 92 mV drop below vdd, so a full far swing compressed and the model missed the transistors by 25 % at tt_25c (doc/notes/hybrid-gain-headroom.md). The first cut stands, and the far signal at the slicer is smaller than the voltage budget assumes.
+* The hybrid pair's input offset σ is 5.4 to 5.5 mV against 4.5 mV in the plan, which holds for 48 fins a side; the pair has 32. The trim takes it out with the slicers' own offsets.
+* At tt_25c the training picks rep_slew 2 where the model's best residual is at 1 (21.8 dB of rejection in the lane against 28.7 dB at the model's best codes, build/runs/replica/slew/lane_tt_slew1, outside CI). The rejection row is met either way (doc/notes/hybrid-replica-slew-range.md).
 * The replica load is about 1.3 times k·(R_line + R_T), because the centre strength code drives 52 of the 67 units and the hybrid divider loads the node.
 * The replica's 67 units are built as six binary-weighted legs (1 to 16 on rep_str and 36 fixed), and mid_ref returns the load to 0.44 VDD through 500 Ω to put the replica's centre back on the pad's (doc/notes/hybrid-replica-rising-edge.md).
 * Flip-flops in the demultiplexer are pairs of latches, because a flip-flop retiming slicer 0 on ck180 lost the even bits.

@@ -87,7 +87,7 @@ The half-eye term and rejection at the best code are from the direct run, and th
 Hybrid amplifier
 ----------------
 
-Each input device is 32 slvt fins (offset σ 3.9 mV) with its own 32-fin tail. The degeneration is 60 Ω with 100 fF across it, and the loads are 750 Ω. hyb_bias sets the tail current by mirroring a 4-fin slvt device whose V_GS is a 0.375 share of vdd (0.249 to 0.276 V over corners). The bias and the pair draw about 0.25 mW and the two dividers about 0.12 mW at tt.
+Each input device is 32 slvt fins (threshold σ 3.9 mV, so 5.5 mV between the two) with its own 32-fin tail. The degeneration is 60 Ω with 100 fF across it, and the loads are 750 Ω. hyb_bias sets the tail current by mirroring a 4-fin slvt device whose V_GS is a 0.375 share of vdd (0.249 to 0.276 V over corners). The bias and the pair draw about 0.25 mW and the two dividers about 0.12 mW at tt.
 
 ``make hybrid`` runs the bench at every corner. Both divider inputs are driven through 50 Ω, the outputs carry 3 fF of slicer input and 1 fF of wire each, and the measurement code is benches/hybrid_measure.py.
 
@@ -95,6 +95,7 @@ Each input device is 32 slvt fins (offset σ 3.9 mV) with its own 32-fin tail. T
 * Bandwidth is the first frequency where that gain is 3 dB below its low-frequency value.
 * ISI is taken from a one-UI pulse built from the step response. It is the sum of the magnitudes of every cursor but the main one, as a percentage of the settled step.
 * CMRR is the differential gain over the common-mode-to-differential gain, with a 1σ threshold offset (3.2 mV) on one input device and its tail.
+* Offset σ is the input-referred offset of the pair for 22 mV/√fins of threshold offset on every device of hyb_amp. The bench shifts each device's threshold by 10 mV in turn, refers the change of rxp − rxn to the divider nodes by the pair gain, and adds the parts in power.
 
 The node common mode is 0.33 V and 0.735 V, with the top clipped to vdd where the divider node can't reach 0.735 V.
 
@@ -107,78 +108,92 @@ The node common mode is 0.33 V and 0.735 V, with the top clipped to vdd where th
      - Bandwidth (GHz)
      - ISI (%)
      - CMRR (dB)
+     - Offset σ (mV)
    * - tt_25c
      - 0.330
      - 1.32
      - 38.6
      - 0.0
      - 44.4
+     - 5.5
    * - tt_25c
      - 0.700
      - 1.29
      - 41.9
      - 0.0
      - 42.4
+     - 5.4
    * - ss_105c
      - 0.330
      - 1.07
      - 32.5
      - 0.0
      - 45.2
+     - 5.5
    * - ss_105c
      - 0.665
      - 1.03
      - 35.5
      - 0.0
      - 41.5
+     - 5.4
    * - ss_m20c
      - 0.330
      - 1.05
      - 32.3
      - 0.0
      - 46.8
+     - 5.4
    * - ss_m20c
      - 0.665
      - 1.12
      - 33.0
      - 0.0
      - 60.5
+     - 5.4
    * - ff_m20c
      - 0.330
      - 1.60
      - 47.0
      - 0.0
      - 43.4
+     - 5.5
    * - ff_m20c
      - 0.735
      - 1.46
      - 53.0
      - 0.0
      - 38.2
+     - 5.5
 
-The same bench also sends a full-swing far-end step through channel3 into the pad (near end silent, replica stood in by 400 Ω to VDD/2) and measures ISI at the slicer input.
+The same bench also sends a full-swing far-end step through channel3 into the pad (near end silent, replica stood in by 400 Ω to VDD/2) and measures ISI at the slicer input. The settled step at the slicer over the settled step of np − nn is the pair's large-signal gain, which falls below the small-signal gain when the outputs run out of room.
 
 .. list-table:: Far-end step through the channel (build/runs/hybrid/bench/*_far)
    :header-rows: 1
 
    * - Corner
      - Step at the slicer (mV)
+     - Over the node step
      - ISI at the slicer (%)
      - ISI at the pad (%)
    * - tt_25c
      - 196
+     - 1.35
      - 3.0
      - 2.9
    * - ss_105c
      - 155
+     - 1.10
      - 3.3
      - 3.3
    * - ss_m20c
      - 138
+     - 0.98
      - 2.5
      - 3.3
    * - ff_m20c
      - 242
+     - 1.64
      - 3.2
      - 3.2
 
@@ -188,3 +203,7 @@ Known shortfalls
 ----------------
 
 The pair gain is 1.0 to 1.6, not 2. With V_GS held near 0.26 V and I·R_L near 0.1 V the undegenerated gain can't exceed (gm/Id)·I·R_L, about 1.3 to 1.8, so only light degeneration is used and the peaking does little. The ISI is still well inside 10% at every corner, because the channel itself leaves only about 3%. The far signal at the slicer is smaller than the voltage budget assumes (155 mV rather than about 236 mV pp at ss_105c for a full step).
+
+Bleed current sources can raise the small-signal gain to 2 or more, but not the gain for a full far-end swing, because an output can rise by no more than its drop below vdd and a bleed leaves the current-source region with less than about 3 U_T across it. A version with bleeds on a common-mode loop gave a 23 % larger eye at ss_105c but compressed the large symbols at tt_25c enough that the model missed the transistors by 25 % (doc/notes/hybrid-gain-headroom.md). It is not used.
+
+The input-referred offset σ of the pair is 5.4 to 5.5 mV, above the 4.5 mV of the hybrid's budget, which the plan sized for 48 fins a side. The tails add less than 0.3 mV.

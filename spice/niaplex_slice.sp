@@ -1,6 +1,6 @@
 * Niaplex slice: transmitter, replica hybrid, receiver and forwarded-clock path
 
-.subckt niaplex_slice pad ckf_pad ck_tx6
+.subckt niaplex_slice pad ckf_pad ckf_out ck_tx6
 + txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck_tx1g5 ck_tx750
 + rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 ck_rx1g5 ck_rx750
 + tx_idle rep_en rep_str0 rep_str1 rep_str2 rep_str3 rep_str4 rep_slew0 rep_slew1
@@ -14,6 +14,10 @@ Xpad pad vdd vss pad_esd
 * replica and hybrid
 Xrep dq rep_en rep_str0 rep_str1 rep_str2 rep_str3 rep_str4 rep_slew0 rep_slew1 rep vdd vss replica
 Xhyb pad rep rxp rxn vdd vss hybrid
+
+* own forwarded clock
+Xfck ck_tx6 ckf_out vdd vss fck_drv
+Xckout ckf_out vdd vss pad_esd
 
 * forwarded clock and deskew
 Xckpad ckf_pad vdd vss pad_esd
@@ -30,4 +34,6 @@ Cw_rep rep vss {1f*wire_scale*cap_scale}
 Cw_rxp rxp vss {1f*wire_scale*cap_scale}
 Cw_rxn rxn vss {1f*wire_scale*cap_scale}
 Cw_ckf ckf_pad vss {1f*wire_scale*cap_scale}
+Cw_ckf_out ckf_out vss {1f*wire_scale*cap_scale}
+Cw_ck_tx6 ck_tx6 vss {1f*wire_scale*cap_scale}
 .ends niaplex_slice

@@ -143,6 +143,77 @@ def test_trip_points_recover_known_trips():
             assert found[slicer][code] == pytest.approx(trips[slicer][code], abs=resolution)
 
 
+def hysteretic_waves(trips, bands, span, centres):
+    """As trip_waves, for slicers that keep their last bit while the input lies within
+    half a band of the trip."""
+    turn = (ch.RAMP_DECISIONS + 0.5) * ch.PERIOD + ch.CLOCK_START
+    stop = turn + (ch.RAMP_DECISIONS + 0.5) * ch.PERIOD
+    t = np.arange(0, stop, 1e-12)
+    names = []
+    waves = {}
+    for slicer in (0, 1):
+        for code in ch.TRIM_CODES:
+            name = f"v(q{slicer}_{code})"
+            names.append((slicer, code, name))
+            edges = ch.CLOCK_START + ch.EDGE / 2 + ch.PERIOD * np.arange(0, 200) + slicer * UI
+            edges = edges[edges < stop]
+            inputs = np.interp(edges + 10e-12, [0, turn, stop], [-span / 2, span / 2, -span / 2])
+            inputs = inputs + centres[slicer][code]
+            held, decisions = 0, []
+            for value in inputs:
+                if value > trips[slicer][code] + bands[slicer][code] / 2:
+                    held = 1
+                elif value < trips[slicer][code] - bands[slicer][code] / 2:
+                    held = 0
+                decisions.append(held)
+            index = np.searchsorted(edges, t, side="right") - 1
+            waves[name] = VDD * np.where(index >= 0, np.asarray(decisions)[np.clip(index, 0, None)], 0)
+    return t, waves, names, turn, stop
+
+
+def test_trip_points_give_the_hysteresis():
+    trips = {0: {-32: -0.060, 0: 0.004, 31: 0.058}, 1: {-32: -0.055, 0: -0.002, 31: 0.063}}
+    bands = {0: {-32: 0.010, 0: 0.020, 31: 0.004}, 1: {-32: 0.016, 0: 0.002, 31: 0.012}}
+    centres = {0: {-32: -0.061, 0: 0.0, 31: 0.05}, 1: {-32: -0.05, 0: 0.0, 31: 0.06}}
+    t, waves, names, turn, stop = hysteretic_waves(trips, bands, ch.FINE_SPAN, centres)
+    hysteresis = {}
+    found = ch.trip_points(t, waves, names, turn, stop, ch.FINE_SPAN, centres, VDD, hysteresis)
+    step = ch.FINE_SPAN / ch.RAMP_DECISIONS
+    for slicer in (0, 1):
+        for code in ch.TRIM_CODES:
+            assert found[slicer][code] == pytest.approx(trips[slicer][code], abs=step)
+            assert hysteresis[slicer][code] == pytest.approx(bands[slicer][code], abs=2 * step)
+    # the slicer of the widest band keeps the sign: trip up above trip down
+    assert hysteresis[0][0] > hysteresis[0][31] + 0.01
+
+
+def test_fine_trips_widen_the_span_until_the_ramps_cross():
+    trips = {0: {-32: -0.030, 0: 0.020, 31: 0.070}, 1: {-32: -0.040, 0: 0.010, 31: 0.060}}
+    bands = {0: {-32: 0.050, 0: 0.030, 31: 0.010}, 1: {-32: 0.010, 0: 0.010, 31: 0.010}}
+    coarse = {0: {-32: -0.025, 0: 0.015, 31: 0.075}, 1: {-32: -0.035, 0: 0.012, 31: 0.058}}
+    spans = []
+
+    def ramp(name, span):
+        spans.append((name, span))
+        return hysteretic_waves(trips, bands, span, coarse)
+
+    notes = []
+    found, hysteresis, span = ch.fine_trips(coarse, ramp, VDD, notes)
+    assert spans == [("trip_fine", ch.FINE_SPAN), ("trip_fine_120mv", 0.12)] and span == 0.12
+    assert "slicer 0 code -32" in notes[0] and "120 mV" in notes[0]
+    step = 0.12 / ch.RAMP_DECISIONS
+    assert found[0][-32] == pytest.approx(-0.030, abs=step)
+    assert hysteresis[0][-32] == pytest.approx(0.050, abs=2 * step)
+
+
+def test_fine_trips_fail_when_no_span_crosses():
+    trips = {slicer: {code: 0.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}
+    bands = {slicer: {code: 1.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}
+    coarse = {slicer: {code: 0.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}
+    with pytest.raises(ch.NotCrossed):
+        ch.fine_trips(coarse, lambda name, span: hysteretic_waves(trips, bands, span, coarse), VDD, [])
+
+
 def test_trip_points_refuse_a_ramp_that_misses():
     trips = {0: {code: 0.5 for code in ch.TRIM_CODES}, 1: {code: 0.0 for code in ch.TRIM_CODES}}
     centres = {slicer: {code: 0.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}

@@ -161,3 +161,73 @@ def test_read_wrdata_garbled(tmp_path):
     write_columns(path, x, [x])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, 2)
+
+
+def test_step_gain_known_answer_and_sign():
+    time, source = rc_step(5e-12, amplitude=0.1)
+    _, output = rc_step(8e-12, amplitude=0.25)
+    assert measure.step_gain(time, output, source, 100e-12) == pytest.approx(2.5, rel=1e-3)
+    assert measure.step_gain(time, source, output, 100e-12) == pytest.approx(0.4, rel=1e-3)
+    assert measure.step_gain(time, -output, source, 100e-12) == pytest.approx(-2.5, rel=1e-3)
+
+
+def test_step_gain_flat_source_fails():
+    time, output = rc_step(5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_gain(time, output, np.zeros_like(output), 100e-12)
+
+
+# input-referred offset
+
+OFFSET_LOG = """Circuit: hybrid bench
+offset nominal
+v(rxp)-v(rxn) = 1.000000e-03
+offset n1
+v(rxp)-v(rxn) = 2.100000e-02
+offset n2
+v(rxp)-v(rxn) = -1.900000e-02
+offset n5
+v(rxp)-v(rxn) = 6.000000e-03
+"""
+
+
+def test_offset_outputs_read_every_step():
+    values = measure.offset_outputs(OFFSET_LOG)
+    assert values == {"nominal": 1e-3, "n1": 21e-3, "n2": -19e-3, "n5": 6e-3}
+
+
+def test_offset_sigma_known_answer():
+    # a 10 mV step moves the output by 20 mV at gain 2, so the pair devices refer
+    # one to one; n5 refers a quarter, and 22 mV / sqrt(4) per device gives 11 mV
+    values = measure.offset_outputs(OFFSET_LOG)
+    devices = [("n1", 4), ("n2", 4), ("n5", 4)]
+    sigma = measure.offset_sigma(values, devices, 2.0, 0.01, 0.022)
+    assert sigma == pytest.approx(0.011 * math.sqrt(2 + 0.25 ** 2), rel=1e-9)
+    # twice the gain halves the input-referred offset
+    assert measure.offset_sigma(values, devices, 4.0, 0.01, 0.022) == pytest.approx(sigma / 2)
+
+
+def test_offset_sigma_scales_with_fins():
+    values = measure.offset_outputs(OFFSET_LOG)
+    few = measure.offset_sigma(values, [("n1", 4)], 2.0, 0.01, 0.022)
+    many = measure.offset_sigma(values, [("n1", 16)], 2.0, 0.01, 0.022)
+    assert many == pytest.approx(few / 2)
+
+
+def test_offset_missing_device_fails():
+    values = measure.offset_outputs(OFFSET_LOG)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_sigma(values, [("n1", 4), ("n7", 4)], 2.0, 0.01, 0.022)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_sigma({"n1": 0.02}, [("n1", 4)], 2.0, 0.01, 0.022)
+
+
+def test_offset_garbled_log_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.offset_outputs("nothing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset_outputs("offset n1\nError: no such device\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset_outputs("offset n1\nv(rxp)-v(rxn) = abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset_outputs(OFFSET_LOG + "offset n1\nv(rxp)-v(rxn) = 1e-3\n")

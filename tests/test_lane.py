@@ -127,7 +127,8 @@ def test_deck_starts_from_a_ramp_without_initial_conditions():
 def test_transmit_clock_delay_known_answer():
     clock = lane.TX_CLOCK
     t = np.arange(0, 3e-9, 0.5e-12)
-    for delay in (90e-12, 180e-12):
+    # ff_m20c as drawn to ss_105c with doubled wires
+    for delay in (90e-12, 180e-12, 214e-12):
         wave = square(t, 8 * UI, clock.edge_time(0) + delay)
         wave[t < clock.edge_time(0)] = 0.0
         assert lane.transmit_clock_delay(t, wave, 0.7) == pytest.approx(delay + 5e-12, abs=0.5e-12)
@@ -137,6 +138,11 @@ def test_transmit_clock_delay_catches_the_other_state():
     clock = lane.TX_CLOCK
     t = np.arange(0, 3e-9, 0.5e-12)
     wave = square(t, 8 * UI, clock.edge_time(1) + 120e-12)
+    wave[t < clock.edge_time(1)] = 0.0
+    with pytest.raises(lane.LaneError):
+        lane.transmit_clock_delay(t, wave, 0.7)
+    # the fastest corner's other state, one ck_tx6 period after its 88 ps
+    wave = square(t, 8 * UI, clock.edge_time(1) + 83e-12)
     wave[t < clock.edge_time(1)] = 0.0
     with pytest.raises(lane.LaneError):
         lane.transmit_clock_delay(t, wave, 0.7)
@@ -294,6 +300,18 @@ def test_own_timing_refuses_other_bits():
         lane.own_timing(t, nrz(t, own, 0.0, high=0.7, low=0.0), 0.7, own, (30 * UI, 40 * UI))
 
 
+def test_own_timing_counts_the_bits_that_differ():
+    own = prbs.prbs9(200, seed=0x1A5)
+    t = np.arange(0, 80 * UI, 0.25e-12)
+    sent = list(own)
+    for index in (34, 41, 50):
+        sent[index] = 1 - sent[index]
+    with pytest.raises(lane.LaneError, match=r"at best 3 of \d+ bits differ"):
+        lane.own_timing(t, nrz(t, sent, 0.0, high=0.7, low=0.0), 0.7, own, (30 * UI, 70 * UI))
+    with pytest.raises(lane.LaneError, match=r"at best 3 of \d+ bits differ"):
+        lane.own_timing(t, nrz(t, sent, 0.0, high=0.0, low=0.7), 0.7, own, (30 * UI, 70 * UI))
+
+
 def test_echo_phase_known_answer():
     assert lane.echo_phase_ui(2.3 * UI + 1e-9, 1e-9, 0.5 * UI) == pytest.approx(0.8)
     assert lane.echo_phase_ui(2.3 * UI + 1e-9, 1e-9, 0.9 * UI) == pytest.approx(0.2)
@@ -385,3 +403,96 @@ def test_environment_under_signoff(monkeypatch, tmp_path):
     assert env["vdd"] == 0.665 and env["wire_scale"] == 2.0 and env["corner"] == "ss_105c"
     assert env["netlist"] == f".include {tmp_path / 'cells.spice'}\n"
     assert math.isclose(env["wire_scale"], 2.0)
+
+
+# the model stage with doubled wires
+
+HEADER = "* ss_105c\n.temp 105\n.param vdd=0.665\n.param cap_scale=1.15\n.param wire_scale=1.0\n"
+
+
+def test_with_wire_scale_sets_the_header_and_folder(tmp_path):
+    env = dict(header=HEADER, folder=tmp_path, wire_scale=1.0, vdd=0.665)
+    doubled = lane.with_wire_scale(env, 2.0)
+    assert ".param wire_scale=2\n" in doubled["header"] and "wire_scale=1.0" not in doubled["header"]
+    assert ".param cap_scale=1.15" in doubled["header"]
+    assert doubled["wire_scale"] == 2.0 and doubled["folder"] == tmp_path / "wire_scale_2"
+    assert env["header"] == HEADER and env["folder"] == tmp_path
+    for header in (HEADER.replace(".param wire_scale=1.0\n", ""), HEADER + ".param wire_scale=1.0\n",
+                   HEADER.replace(".param wire_scale=1.0", ".param cap_scale=1 wire_scale=1.0")):
+        with pytest.raises(lane.LaneError):
+            lane.with_wire_scale(dict(env, header=header), 2.0)
+
+
+@pytest.fixture
+def stage_result(tmp_path, monkeypatch):
+    """A model stage from the synthetic pulse file and a stand-in trainer."""
+    import chain
+    import model
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_ok.py")
+    pulses = CASES / "pulses_synthetic.json"
+
+    def make(folder):
+        result = chain.evaluate(model.Link.load(pulses), pulses, folder)
+        result.update(echo_phase_ui=0.25, skew_ps=0.0, cpu_s=1.0, wall_s=2.0)
+        return result
+
+    return make
+
+
+def test_model_bench_prints_the_doubled_stage_after_the_drawn_one(tmp_path, monkeypatch, capsys, stage_result):
+    import chain
+    drawn, doubled = stage_result(tmp_path / "a"), stage_result(tmp_path / "b")
+    doubled["figures"] = dict(doubled["figures"], eye_height_mv=12.5)
+    doubled["codes"] = dict(doubled["codes"], trim0=7)
+    seen = []
+
+    def stand_in(env, plan, workers, codes=None):
+        seen.append((env["wire_scale"], env["header"], env["folder"], codes))
+        return drawn if env["wire_scale"] == 1.0 else doubled
+
+    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
+                                                              vdd=0.665, corner="ss_105c", wire_scale=1.0))
+    monkeypatch.setattr(lane, "model_stage", stand_in)
+    assert lane.main(["--stage", "model"]) == 0
+    out = capsys.readouterr().out
+    lane.print_model_stage(drawn)
+    expected = capsys.readouterr().out
+    assert out.startswith(expected)
+    printed = chain.parse_figures(out[len(expected):])
+    assert printed["w2_eye_height_mv"] == "12.5" and printed["w2_code_trim0"] == "7"
+    assert all(name.startswith("w2_") for name in printed)
+    assert {"w2_timing_margin_ui", "w2_voltage_margin_mv", "w2_eye_width_ui", "w2_training_passed",
+            "w2_code_dsk", "w2_echo_phase_ui"} <= set(printed)
+    assert [entry[0] for entry in seen] == [1.0, 2.0]
+    assert ".param wire_scale=2\n" in seen[1][1] and seen[1][2] == tmp_path / "wire_scale_2"
+    assert seen[0][3] is None and seen[1][3] is None
+
+
+def test_a_stopped_doubled_stage_leaves_its_figures_out(tmp_path, monkeypatch, capsys, stage_result):
+    import chain
+    drawn = stage_result(tmp_path)
+
+    def stand_in(env, plan, workers, codes=None):
+        if env["wire_scale"] == 2.0:
+            raise lane.LaneError("dq does not carry the own bits in the window")
+        return drawn
+
+    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
+                                                              vdd=0.665, corner="ss_105c", wire_scale=1.0))
+    monkeypatch.setattr(lane, "model_stage", stand_in)
+    assert lane.main(["--stage", "model"]) == 0
+    captured = capsys.readouterr()
+    printed = chain.parse_figures(captured.out)
+    assert "timing_margin_ui" in printed and not any(name.startswith("w2_") for name in printed)
+    assert "wire_scale 2 stopped: dq does not carry" in captured.err
+
+
+def test_a_failed_drawn_stage_fails_the_bench(tmp_path, monkeypatch, capsys):
+    def stand_in(env, plan, workers, codes=None):
+        raise lane.LaneError("characterisation failed: slicer 0 code -32: the ramp does not cross its trip point")
+
+    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
+                                                              vdd=0.665, corner="ss_105c", wire_scale=1.0))
+    monkeypatch.setattr(lane, "model_stage", stand_in)
+    assert lane.main(["--stage", "model"]) == 1
+    assert capsys.readouterr().out == ""

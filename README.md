@@ -21,6 +21,8 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
                                    1:4 demux                 1:4 demux  --> rxd[7:0], 1.5 GHz
                                        ^                         ^
  ckf_pad --> clock receiver --> deskew line (dsk[6:0]) --> ck0 / ck180 (6 GHz) --> /2 /4 /8
+
+ ck_tx6 --> forwarded-clock driver (50 ohm) --> ckf_out
 ```
 
 ## Results
