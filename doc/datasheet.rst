@@ -59,7 +59,7 @@ Lane
 
 The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Icarus through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
 
-The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
+The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, the slice's own forwarded clock over a second line into a partner's pad and clock receiver, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
 .. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run)
    :header-rows: 1
@@ -115,8 +115,8 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
    * - eye height at the slicer input (mV)
      - 136
      - 121
-     - 113
-     - 190
+     - 112
+     - 189
      - at least 60 at the slow corners
    * - eye width at the slicer input (UI)
      - 0.92
@@ -132,9 +132,9 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 
    * - model against transistors, eye height (%)
      - 2.8
-     - 8.2
+     - 8.3
      - 16.1
-     - 12.3
+     - 12.6
      - at most 20
    * - sampling margin ck0, transistors / model (UI)
      - 0.44 / 0.45
@@ -148,22 +148,22 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.46 / 0.46
      - 0.47 / 0.46
      - 
-   * - energy (pJ/b)
-     - 0.29
-     - 0.25
-     - 0.24
-     - 0.36
+   * - energy, with the own forwarded-clock driver (pJ/b)
+     - 0.47
+     - 0.39
+     - 0.38
+     - 0.57
      - at most 1.0 at tt_25c
    * - transient CPU time (s)
-     - 1552
-     - 1375
-     - 1497
-     - 1659
+     - 1500
+     - 1355
+     - 1430
+     - 1586
      - 
 
 The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix and compared with txd in their stated order only. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
 
-With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run both stopped before the transient (at ss_105c in the model's slicer-trip deck, at ss_m20c in the transmitter timing deck), so the stretch row is not measured (doc/notes/lane-double-wire.md).
+With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run both stopped in the transmitter deck that times own bit 0 at dq (2 and 4 of 24 bits wrong), so the stretch row is not measured. The serialiser's 2:1 stage misses its setup time there: with doubled wires the even and odd bits reach its latches 130 ps after a ck6 rise at ss_m20c, which leaves 37 ps against the 43 ps the latch needs. At ss_105c the slicer's SR latch also misses decisions that come later than about 0.8 UI, which leaves a 41 to 56 mV band about the trip point. Neither circuit is mended yet (doc/notes/lane-double-wire.md).
 
 .. image:: lane_eye_tt.png
 
@@ -231,6 +231,50 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - 3.20
      - 3.72
      - stretch: under 2
+
+The model bench runs its stage a second time with every wire load doubled (block decks, model and training at that wire scale) and prints the figures with the prefix ``w2_``, which four stretch rows of the project's configuration judge.
+
+.. list-table:: Link model with the wire loads as drawn and doubled (``model`` bench, CI run)
+   :header-rows: 1
+
+   * - Figure, as drawn / doubled
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+     - Stretch row
+   * - timing margin at 1e-12, worse slicer (UI)
+     - 0.23 / 0.27
+     - 0.27 / stopped
+     - 0.29 / stopped
+     - 0.32 / 0.24
+     - at least 0.15
+   * - voltage margin at 1e-12 (mV)
+     - 25.2 / 32.6
+     - 29.4 / stopped
+     - 30.3 / stopped
+     - 47.3 / 29.5
+     - at least 0
+   * - peak-distortion eye height (mV)
+     - 115 / 101
+     - 95 / stopped
+     - 92 / stopped
+     - 139 / 130
+     - at least 45
+   * - eye width (UI)
+     - 0.83 / 0.78
+     - 0.83 / stopped
+     - 0.83 / stopped
+     - 0.84 / 0.82
+     - 
+   * - training ends in LOCK, rep_slew
+     - yes, 2 / yes, 1
+     - yes, 1 / stopped
+     - yes, 1 / stopped
+     - yes, 1 / yes, 2
+     - LOCK
+
+At tt_25c the doubled timing margin is larger than the one as drawn, because the training lands on other codes (rep_slew 1 rather than 2). At ss_105c and ss_m20c the doubled stage stops in the transmitter deck for the serialiser's setup failure above, so those four rows are printed as not measured there.
 
 A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number, and the project row training_passed holds every corner to LOCK. An own response that has not died within the own-pulse decks' 6-UI window, as a slow replica's, is run again with 12 and then 24 UI, and the stored pulses are zero-padded to the longest window, so such a response is measured rather than refused (doc/notes/model-fault-not-caught.md).
 

@@ -140,5 +140,5 @@ Revised training and model chain
      - CI could not stay near 30 minutes with a transistor code search in every lane.
      - serious
      - The search is replaced by block decks, the model and the logic trained on it, and the lane starts from a short supply ramp.
-     - The CI wall time of each landing, recorded in the README. The chain costs less than the search it replaces, but the slicer bench and the three faults added more than the search saved, so CI is over 30 minutes: 4053 s in the last CI run, with the deskew bench stepped in one transient (see the README).
+     - The CI wall time of each landing, recorded in the README. The chain costs less than the search it replaces, but the slicer bench and the three faults added more than the search saved, so CI is over 30 minutes: 4269 s in the last CI run, with the deskew bench stepped in one transient and the model bench run again with the wire loads doubled (see the README).
 

@@ -13,7 +13,7 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
                                          |                              |
                                    2:1 shift to VDD               2:1 shift to VDD
                                          +---> degenerated NMOS pair <--+
-                                              (gain 2, source peaking)
+                                              (gain 1.0 to 1.6, source peaking)
                                                     |  rxp / rxn
                                        +------------+------------+
                                  StrongARM 0 (trim0)       StrongARM 180 (trim1)
@@ -27,18 +27,19 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 1c6a61a, whose circuits, benches and logic this commit keeps as they are, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit cc16bad, whose circuits, benches and logic this commit keeps as they are, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
 | far-end PRBS-7 bits compared, errors | 280, 280, 280 and 272 bits, 0 errors each (tt_25c/ss_105c/ss_m20c/ff_m20c) | at least 254, none | schematic | lane |
 | codes of the lane | from the logic trained on the model at the lane's corner | | model and logic | lane |
 | own-signal rejection | 21.8 dB (tt_25c), 26.6 dB (ss_105c), 26.8 dB (ss_m20c), 29.9 dB (ff_m20c) | at least 12 dB | schematic | lane |
-| eye height at the slicer input | 136 mV (tt_25c), 121 mV (ss_105c), 113 mV (ss_m20c), 190 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
+| eye height at the slicer input | 136 mV (tt_25c), 121 mV (ss_105c), 112 mV (ss_m20c), 189 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
 | eye width at the slicer input | 0.92 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
-| eye height, wire loads doubled | not measured: both lanes stopped before the transient (doc/notes/lane-double-wire.md) | stretch: at least 45 mV | schematic | lane |
-| model against transistors, eye height for the same bits | 2.8 % (tt_25c), 8.2 % (ss_105c), 16.1 % (ss_m20c), 12.3 % (ff_m20c) | at most 20 % | model and schematic | lane |
-| energy | 0.29 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
+| eye height, wire loads doubled | not measured: both lanes stop in the transmitter deck, because the serialiser's 2:1 stage misses its setup time at the slow corners with doubled wires (doc/notes/lane-double-wire.md) | stretch: at least 45 mV | schematic | lane |
+| model margins, wire loads doubled | timing 0.27 UI (tt_25c), 0.24 UI (ff_m20c); eye height 101 mV (tt_25c), 130 mV (ff_m20c); not measured at ss_105c and ss_m20c, where the doubled stage stops in the same transmitter deck | stretch: at least 0.15 UI, 45 mV | model | model |
+| model against transistors, eye height for the same bits | 2.8 % (tt_25c), 8.3 % (ss_105c), 16.1 % (ss_m20c), 12.6 % (ff_m20c) | at most 20 % | model and schematic | lane |
+| energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c), of which the forwarded clock takes about 0.18 | at most 1.0 pJ/b | schematic | lane |
 | timing margin at an estimated 1e-12, worse slicer | 0.23 UI (tt_25c), 0.27 UI (ss_105c), 0.29 UI (ss_m20c), 0.32 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.7 mV rms noise assumed | at least 0.15 UI | model | model |
 | training on the model | ends in LOCK at every corner, in 3.5 µs (tt_25c), 3.0 µs (ss_105c), 3.2 µs (ss_m20c), 3.7 µs (ff_m20c) | LOCK (project row); stretch: under 2 µs | model and logic | model |
 | residual slicer offset after trim, 20 samples | 2.6 mV (tt_25c), 4.0 mV (ss_105c), 1.9 mV (ss_m20c), 3.7 mV (ff_m20c) | at most 10 mV | schematic | slicer |
@@ -49,7 +50,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state.
 
-In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 4053 s) every row of the lane, model, slicer, logic, deskew and channel benches was met at every corner except the project's ck180 phase-error row, which stands on the pending list. Of the three planted faults (tests/faults/), the logic slip was caught by the logic bench and the crossed trim bits by the slicer bench (30.5 mV at tt_25c and 23.2 mV at ss_105c against 10 mV). The replica-load slip now fails the timing margin row on a number at tt_25c and ff_m20c (-0.54 UI, with the training ending in FAIL), but at ss_105c and ss_m20c the model's own-pulse decks stop because the slow replica's residual outlasts their window, and signoff counts a row with a stopped corner as no catch. That run therefore ended SIGNOFF FAIL on the faults check alone; the fault is back on the pending list (doc/notes/model-fault-not-caught.md), which makes the same figures SIGNOFF OPEN.
+In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 4269 s, SIGNOFF OPEN with exit 0) every row of the lane, model, slicer, logic, deskew and channel benches was met at every corner except the project's ck180 phase-error row, which stands on the pending list. The stretch rows with every wire load doubled were printed as not measured at ss_105c and ss_m20c, and the training-time stretch row as missed. All three planted faults (tests/faults/) were caught, each by the bench it aims at: the logic slip by the logic bench, the crossed trim bits by the slicer bench (30.5 mV at tt_25c, 23.2 mV at ss_105c, 24.5 mV at ss_m20c and 40.2 mV at ff_m20c against 10 mV), and the replica-load slip by the model bench, whose timing margin fell to -0.54 UI at every corner with the training ending in FAIL. The model's own-pulse decks now run a case again with a 12- and then a 24-UI window when its response has not died within 6 UI, so the slow replica of that slip is measured at the slow corners instead of stopping the bench (doc/notes/model-fault-not-caught.md).
 
 ## Using it
 
@@ -64,7 +65,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make deskew-sweep` | the deskew bench at all 128 codes with every wire load doubled, at every corner |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 4053 s (68 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 199 s, the benches 2424 s, and the three faults 1423 s after them. Each of the four lanes as drawn takes about 5 CPU minutes in its model stage and 20 to 23 in its 440-bit transient, while the two doubled-wire lanes stop in their block decks. The slicer bench takes about 22 to 26 CPU minutes a corner and its fault as much again, so that fault alone holds the faults stage for about 20 minutes. The deskew bench now steps the code in one transient and took 13 to 16 CPU minutes a corner in `signoff sim` runs, a quarter less than before (doc/notes/deskew-bench-run-time.md). A second whole CI run on a fresh clone of commit ab011c2, with the fault on the pending list and nothing else changed but documents, ended SIGNOFF OPEN with exit 0 in 3889 s (benches 2305 s, faults 1413 s). The landing before took 4538 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
+CI took 4269 s (71 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 176 s, the benches 2572 s, and the three faults 1512 s after them. Each of the four lanes as drawn takes about 5 CPU minutes in its model stage and 23 to 26 in its 440-bit transient, and the model bench now runs its stage a second time with the wire loads doubled. The slicer bench takes about 22 to 26 CPU minutes a corner and its fault as much again, two corners at a time, so that fault alone holds the faults stage for about 25 minutes. The deskew bench steps the code in one transient and took 13 to 16 CPU minutes a corner in `signoff sim` runs (doc/notes/deskew-bench-run-time.md). The CI run of the commit before (cc79ba9) ended SIGNOFF FAIL in 7489 s, because four other simulation jobs ran on the same machine beside it and the slicer bench at tt_25c passed its 40-minute limit; with that corner's figures missing, the slicer fault could catch nothing. The earlier landings took 4053 s and 3889 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
 
 ## Layout of the repository
 

@@ -23,3 +23,5 @@ In the CI run on a clean clone of commit 1c6a61a, which carries this fix (/tmp/c
 The fix is in the block decks, not in the fault. benches/characterise.py now runs each own-pulse case first with a 6-UI window. A case whose response has not died by the end of it (the settling test, or the falling step not yet at minus the rising one) runs again with 12 UI, then with 24 UI, and only a case still unsettled after the third deck stops the bench. The ones that follow the isolated one move out with the window, so they never fall inside it. Every stored pulse, far and neighbour ones too, is zero-padded to the longest window used. The pulse file names that span (post_ui) and each case's window (own_window_ui), and the model reads pulses of any length on the same grid. The drawn circuit settles within 6 UI at every corner, so its decks and pulse files are as before apart from the two new fields. Unit tests in tests/test_characterise.py cover a response with a 250 ps time constant: it is refused at 6 UI and kept whole at 12, and its tail is still 19 % of the peak 6 UI after the one. They also check that the deck's ones come after the window and that padding never cuts a pulse.
 
 With the slip planted (a copy of the tree with the patch applied and the netlists rebuilt, `signoff sim signoff/niaplex.toml model --corner ss_105c` in /tmp/fault_rep2), rep_str24_slew1 was refused at 6 UI (tail 6.56 mV against 53.93 mV) and kept at 12 UI. The training ended in FAIL, and the bench printed timing_margin_ui = -0.543 and training_passed = 0, so the row fails on a number at ss_105c. The block decks took 167 s of CPU there, 16 s of it in the second deck.
+
+In the CI run on a clean clone of commit cc16bad (4269 s, SIGNOFF OPEN), which carries this fix, the slip failed the timing margin row at all four corners (-0.542 UI at tt_25c, -0.543 at ss_105c, -0.542 at ss_m20c and ff_m20c, training_passed = 0 at each), and signoff counted the fault as caught.
