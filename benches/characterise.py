@@ -774,8 +774,7 @@ def fine_trips(coarse, ramp, vdd, notes, spans=FINE_SPANS):
         except NotCrossed as error:
             if index == len(spans) - 1:
                 raise
-            notes.append(f"{error} over {1e3 * span:.0f} mV; run again over {1e3 * spans[index + 1]:.0f} mV")
-            print(f"characterise: {notes[-1]}", file=sys.stderr)
+            note_retry(notes, f"{error} over {1e3 * span:.0f} mV; run again over {1e3 * spans[index + 1]:.0f} mV")
             continue
         return trips, hysteresis, span
     raise CharacteriseError("no span to run the fine trip ramps over")
@@ -797,6 +796,12 @@ def log_problem(log):
         if word in log:
             return word
     return None
+
+
+def note_retry(notes, text):
+    """A deck run again with a wider span or window goes in the notes and on stderr."""
+    notes.append(text)
+    print(f"characterise: {text}", file=sys.stderr)
 
 
 def run_deck(text, folder, log_lines):
@@ -915,8 +920,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
             except NotSettled as error:
                 if index == len(OWN_WINDOWS_UI) - 1:
                     raise
-                notes.append(f"{error} within {post} UI; run again with {OWN_WINDOWS_UI[index + 1]} UI")
-                print(f"characterise: {notes[-1]}", file=sys.stderr)
+                note_retry(notes, f"{error} within {post} UI; run again with {OWN_WINDOWS_UI[index + 1]} UI")
                 continue
             waiting.remove(name)
             if name == "echo":

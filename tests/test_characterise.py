@@ -114,22 +114,8 @@ def test_fill_delays_interpolates_and_marks_dead_spans():
 
 def trip_waves(trips, span, centres):
     """SR latch outputs of every slicer and code for a ramp up and down, from known trips."""
-    turn = (ch.RAMP_DECISIONS + 0.5) * ch.PERIOD + ch.CLOCK_START
-    stop = turn + (ch.RAMP_DECISIONS + 0.5) * ch.PERIOD
-    t = np.arange(0, stop, 1e-12)
-    ramp = np.interp(t, [0, turn, stop], [-span / 2, span / 2, -span / 2])
-    names = []
-    waves = {}
-    for slicer in (0, 1):
-        for code in ch.TRIM_CODES:
-            name = f"v(q{slicer}_{code})"
-            names.append((slicer, code, name))
-            # decisions change on the sampling edge and hold until the next one
-            edges = ch.CLOCK_START + ch.EDGE / 2 + ch.PERIOD * np.arange(0, 200) + slicer * UI
-            index = np.searchsorted(edges, t, side="right") - 1
-            sampled = np.interp(edges[np.clip(index, 0, None)] + 10e-12, t, ramp) + centres[slicer][code]
-            waves[name] = VDD * (sampled > trips[slicer][code]) * (index >= 0)
-    return t, waves, names, turn, stop
+    bands = {slicer: {code: 0.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}
+    return hysteretic_waves(trips, bands, span, centres)
 
 
 def test_trip_points_recover_known_trips():
