@@ -412,7 +412,7 @@ Each end sends its own 6 GHz transmit clock to the partner on ckf_out, so the pa
      - −1.1
      - 1.75
 
-These come from build/runs/fck_drv/tt_25c and ss_105c on the machine that made the driver, outside CI. The data edges spread over 7 ps (tt_25c) and 15 ps (ss_105c) about that mean, which is the data's own ISI into 50 Ω. ss_m20c and ff_m20c were run only on a scratch deck of the driver alone (49.6 % and 49.9 % duty at the far pad). Most of the 2.14 mW charges the 0.3 pF line and the two pads. The energy row takes the whole figure, 0.18 pJ/b at tt_25c. Where one forwarded clock serves a 16-lane bundle, a lane's share is 0.011 pJ/b. The design steps are in doc/notes/fck-drv-edge-alignment.md.
+These come from build/runs/fck_drv/tt_25c and ss_105c in a working copy on the machine that made the driver, outside CI; that copy is gone, and `python3 benches/fck_drv.py` makes the runs again. The data edges spread over 7 ps (tt_25c) and 15 ps (ss_105c) about that mean, which is the data's own ISI into 50 Ω. ss_m20c and ff_m20c were run only on a scratch deck of the driver alone (49.6 % and 49.9 % duty at the far pad). Most of the 2.14 mW charges the 0.3 pF line and the two pads. The energy row takes the whole figure, 0.18 pJ/b at tt_25c. Where one forwarded clock serves a 16-lane bundle, a lane's share is 0.011 pJ/b. The design steps are in doc/notes/fck-drv-edge-alignment.md.
 
 Blocks
 ------

@@ -39,7 +39,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 | eye height, wire loads doubled | not measured: both lanes stop in the transmitter deck, because the serialiser's 2:1 stage misses its setup time at the slow corners with doubled wires (doc/notes/lane-double-wire.md) | stretch: at least 45 mV | schematic | lane |
 | model margins, wire loads doubled | timing 0.27 UI (tt_25c), 0.24 UI (ff_m20c); eye height 101 mV (tt_25c), 130 mV (ff_m20c); not measured at ss_105c and ss_m20c, where the doubled stage stops in the same transmitter deck | stretch: at least 0.15 UI, 45 mV | model | model |
 | model against transistors, eye height for the same bits | 2.8 % (tt_25c), 8.3 % (ss_105c), 16.1 % (ss_m20c), 12.6 % (ff_m20c) | at most 20 % | model and schematic | lane |
-| energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c), of which the forwarded clock takes about 0.18 | at most 1.0 pJ/b | schematic | lane |
+| energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c), of which the forwarded clock takes about 0.18 (benches/fck_drv.py at tt_25c, outside CI) | at most 1.0 pJ/b | schematic | lane |
 | timing margin at an estimated 1e-12, worse slicer | 0.23 UI (tt_25c), 0.27 UI (ss_105c), 0.29 UI (ss_m20c), 0.32 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.7 mV rms noise assumed | at least 0.15 UI | model | model |
 | training on the model | ends in LOCK at every corner, in 3.5 µs (tt_25c), 3.0 µs (ss_105c), 3.2 µs (ss_m20c), 3.7 µs (ff_m20c) | LOCK (project row); stretch: under 2 µs | model and logic | model |
 | residual slicer offset after trim, 20 samples | 2.6 mV (tt_25c), 4.0 mV (ss_105c), 1.9 mV (ss_m20c), 3.7 mV (ff_m20c) | at most 10 mV | schematic | slicer |
