@@ -455,8 +455,7 @@ def figures_of_main_run(env, plan, t, waves):
     silent_end = bit_time(plan, active_from) - UI
     own_count = int((silent_end - first_centre) / UI) // 8 * 8
     own_received, _, _ = tx_stimulus.recover_bits(t, waves["v(far_pad)"], first_centre, own_count, vdd / 2)
-    own_result = measure.align(own_received, own_bits, search_bits=ALIGN_BITS,
-                               orders={"identity": measure.ORDERS["identity"]})
+    own_result = measure.align(own_received, own_bits, search_bits=ALIGN_BITS)
 
     # time span of the compared far bits, at the near pad
     first_far = max(far_result.offset, 0)
@@ -499,8 +498,7 @@ def figures_of_main_run(env, plan, t, waves):
                    own_transitions=own_transitions, aggressor_transitions=aggressor,
                    rejection_db=rejection, eye_height_mv=1e3 * eye.height, eye_width_ui=eye.width_ui,
                    sampling_margin_ck0_ui=margins["ck0"], sampling_margin_ck180_ui=margins["ck180"],
-                   energy_pj_per_bit=energy, rx_order=list(measure.ORDERS).index(far_result.order),
-                   eye_label_agreement=agreement, tx_clock_delay_ps=1e12 * tx_delay,
+                   energy_pj_per_bit=energy, eye_label_agreement=agreement, tx_clock_delay_ps=1e12 * tx_delay,
                    own_pad_phase_ui=own_pad_phase)
     sampling = dict(edges=edges, slicer=slicer, offset=offset, window=eye_window)
     return figures, sampling

@@ -5,13 +5,6 @@ from typing import NamedTuple
 
 import numpy as np
 
-# Bit order within a received word: corrected[i] = received[order[i]]
-ORDERS = {
-    "identity": (0, 1, 2, 3, 4, 5, 6, 7),
-    "reversed": (7, 6, 5, 4, 3, 2, 1, 0),
-    "even_odd_swapped": (1, 0, 3, 2, 5, 4, 7, 6),
-}
-
 LAYOUTS = ("paired", "single")
 
 
@@ -19,7 +12,6 @@ class Alignment(NamedTuple):
     errors: int
     compared: int
     offset: int
-    order: str
 
 
 class Eye(NamedTuple):
@@ -139,20 +131,17 @@ def recover_words(t, rxd_waves, ck_wave, vdd, start=None, margin=0.1):
 
 # Bit comparison
 
-def align(received_bits, sent_bits, search_bits, orders=None, start=0, max_search_errors=2):
-    """Find the offset and word bit order once, then count errors on every later bit.
+def align(received_bits, sent_bits, search_bits, start=0, max_search_errors=2):
+    """Find the offset once, then count errors on every later bit.
 
-    received_bits start on a word boundary. The search compares
-    received_bits[start:start + search_bits] with every window of sent_bits
-    under each order and keeps the fewest errors. A tie goes to the earlier
-    order, then to the smaller offset, so a periodic pattern aligns in its
-    first period. Received bit j is then compared with sent bit j + offset
-    from start on."""
+    Bits are compared in the order the slice defines, each word's rxd[0] the
+    earliest, so a demultiplexer wired in another order fails instead of being
+    put right here. The search compares received_bits[start:start + search_bits]
+    with every window of sent_bits and keeps the fewest errors, a tie going to
+    the smaller offset, so a periodic pattern aligns in its first period.
+    Received bit j is then compared with sent bit j + offset from start on."""
     received = _bits(received_bits)
     sent = _bits(sent_bits)
-    orders = ORDERS if orders is None else orders
-    if not orders:
-        raise ValueError("no bit orders to try")
     if received.size % 8:
         raise ValueError(f"{received.size} received bits are not whole words")
     if search_bits < 32:
@@ -163,26 +152,18 @@ def align(received_bits, sent_bits, search_bits, orders=None, start=0, max_searc
         raise ValueError(f"search window of {search_bits} bits is longer than the {sent.size} sent bits")
 
     windows = np.lib.stride_tricks.sliding_window_view(sent, search_bits)
-    best = None
-    for name, order in orders.items():
-        if sorted(order) != list(range(8)):
-            raise ValueError(f"order {name} is not a permutation of 8 bits")
-        corrected = received.reshape(-1, 8)[:, list(order)].ravel()
-        mismatches = np.count_nonzero(windows != corrected[start:start + search_bits], axis=1)
-        position = int(np.argmin(mismatches))
-        if best is None or mismatches[position] < best[0]:
-            best = (int(mismatches[position]), position, name, corrected)
-
-    search_errors, position, name, corrected = best
+    mismatches = np.count_nonzero(windows != received[start:start + search_bits], axis=1)
+    position = int(np.argmin(mismatches))
+    search_errors = int(mismatches[position])
     if search_errors > max_search_errors:
         raise ValueError(
             f"no alignment over {search_bits} bits below {max_search_errors + 1} errors (best {search_errors})")
 
     offset = position - start
-    stop = min(corrected.size, sent.size - offset)
-    compared = corrected[start:stop]
+    stop = min(received.size, sent.size - offset)
+    compared = received[start:stop]
     errors = int(np.count_nonzero(compared != sent[start + offset:stop + offset]))
-    return Alignment(errors, int(compared.size), offset, name)
+    return Alignment(errors, int(compared.size), offset)
 
 
 def transitions(bits):

@@ -212,56 +212,67 @@ def test_recover_words_bad_input_fails():
 SENT = prbs.prbs(7, 1000, seed=0x4D)
 
 
-def received_from(sent_start, count, prefix=16, order=None, seed=3):
+def received_from(sent_start, count, prefix=16, seed=3):
     rng = np.random.default_rng(seed)
-    bits = [int(bit) for bit in rng.integers(0, 2, prefix)] + SENT[sent_start:sent_start + count]
-    if order is not None:
-        words = np.array(bits).reshape(-1, 8)
-        inverse = np.argsort(order)
-        bits = [int(bit) for bit in words[:, inverse].ravel()]
-    return bits
+    return [int(bit) for bit in rng.integers(0, 2, prefix)] + SENT[sent_start:sent_start + count]
+
+
+def rewired(bits, wiring):
+    """Bits as a demultiplexer whose rxd[i] carries bit wiring[i] of each word delivers them."""
+    words = np.array(bits).reshape(-1, 8)
+    return [int(bit) for bit in words[:, list(wiring)].ravel()]
 
 
 def test_align_finds_offset():
     received = received_from(37, 800)
     result = measure.align(received, SENT, 64, start=16)
-    assert result == (0, 800, 21, "identity")
+    assert result == (0, 800, 21)
 
 
-@pytest.mark.parametrize("name", ["reversed", "even_odd_swapped"])
-def test_align_finds_order(name):
-    received = received_from(37, 800, order=measure.ORDERS[name])
-    result = measure.align(received, SENT, 64, start=16)
-    assert result == (0, 800, 21, name)
+def test_align_takes_rxd0_as_the_earliest_bit():
+    stream = prbs.prbs(7, 256, seed=0x55)
+    assert measure.align(stream, stream, 48) == (0, 256, 0)
+
+
+@pytest.mark.parametrize("wiring", [(7, 6, 5, 4, 3, 2, 1, 0), (1, 0, 3, 2, 5, 4, 7, 6)],
+                         ids=["reversed", "even_odd_swapped"])
+def test_align_fails_a_demultiplexer_wired_in_another_order(wiring):
+    stream = prbs.prbs(7, 256, seed=0x55)
+    received = rewired(stream, wiring)
+    with pytest.raises(ValueError, match="no alignment"):
+        measure.align(received, stream, 48)
+    # allowed any number of errors in the search, the best offset still leaves many bits wrong
+    errors, compared, _ = measure.align(received, stream, 48, max_search_errors=48)
+    assert compared >= 100 and errors >= compared // 8
 
 
 def test_align_counts_every_error():
     received = received_from(37, 800)
     for position in (100, 101, 500, 815):
         received[position] ^= 1
-    assert measure.align(received, SENT, 64, start=16) == (4, 800, 21, "identity")
+    assert measure.align(received, SENT, 64, start=16) == (4, 800, 21)
 
 
 def test_align_tolerates_one_error_in_search():
     received = received_from(37, 800)
     received[20] ^= 1
-    assert measure.align(received, SENT, 64, start=16) == (1, 800, 21, "identity")
+    assert measure.align(received, SENT, 64, start=16) == (1, 800, 21)
 
 
 def test_align_negative_offset():
     received = received_from(0, 600, prefix=64)
-    assert measure.align(received, SENT, 64, start=64) == (0, 600, -64, "identity")
+    assert measure.align(received, SENT, 64, start=64) == (0, 600, -64)
 
 
 def test_align_periodic_sent_takes_first_period():
     received = received_from(300, 400)
-    assert measure.align(received, SENT, 64, start=16) == (0, 400, 300 % 127 - 16, "identity")
+    assert measure.align(received, SENT, 64, start=16) == (0, 400, 300 % 127 - 16)
 
 
 def test_align_stops_at_end_of_sent():
     sent = prbs.prbs(15, 1000, seed=0x2D)
     received = [1, 0, 1, 1] + sent[900:] + [0] * 40
-    assert measure.align(received, sent, 64, start=4) == (0, 100, 896, "identity")
+    assert measure.align(received, sent, 64, start=4) == (0, 100, 896)
 
 
 def test_align_without_match_fails():
@@ -293,11 +304,6 @@ def test_align_many_errors_in_search_fails():
 def test_align_bad_input_fails(received, search_bits):
     with pytest.raises(ValueError):
         measure.align(received, SENT, search_bits)
-
-
-def test_align_bad_order_fails():
-    with pytest.raises(ValueError):
-        measure.align(SENT[:400], SENT, 64, orders={"broken": (0, 0, 1, 2, 3, 4, 5, 6)})
 
 
 # transitions and fewest
