@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -42,25 +43,66 @@ def spiceinit(folder):
     return folder
 
 
-def run(deck_text, folder, timeout=3600):
+def run(deck_text, folder, timeout=3600, watch=None):
     """Write the deck into folder, run ngspice in batch and return its log text.
 
     Raises RuntimeError when ngspice fails or its log shows an aborted run,
-    because an aborted transient can still exit with code 0."""
+    because an aborted transient can still exit with code 0. watch, if given,
+    is called with each line of ngspice's output as it comes."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / "run.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=timeout)
-    log = result.stdout + result.stderr
+    command = ["ngspice", "-b", str(deck)]
+    if watch is None:
+        result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
+        returncode, log = result.returncode, result.stdout + result.stderr
+    else:
+        returncode, log = watched(command, folder, env, timeout, watch)
     (folder / "run.log").write_text(log)
     bad = ("Error", "error:", "aborted", "Timestep too small", "simulation(s) aborted")
-    if result.returncode != 0 or any(word in log for word in bad):
+    if returncode != 0 or any(word in log for word in bad):
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
     return log
+
+
+def watched(command, folder, env, timeout, watch):
+    """Exit code and output of command as subprocess.run gives them, with each line of
+    stdout also handed to watch on arrival."""
+    process = subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    out, err = [], []
+
+    # Both pipes are drained to the end whatever watch does, because a full pipe would stall ngspice.
+    def drain_out():
+        calling = True
+        for line in process.stdout:
+            out.append(line)
+            if calling:
+                try:
+                    watch(line)
+                except Exception as error:
+                    calling = False
+                    print(f"output watch stopped: {error}", file=sys.stderr)
+
+    def drain_err():
+        err.append(process.stderr.read())
+
+    readers = [threading.Thread(target=drain_out, daemon=True), threading.Thread(target=drain_err, daemon=True)]
+    for reader in readers:
+        reader.start()
+    try:
+        process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        for reader in readers:
+            reader.join()
+    return process.returncode, "".join(out) + "".join(err)
 
 
 def main():

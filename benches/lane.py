@@ -7,6 +7,7 @@ import pathlib
 import re
 import resource
 import sys
+import threading
 import time
 
 import numpy as np
@@ -99,6 +100,82 @@ def environment(args):
     return dict(header=corner.header(name, wire_scale), netlist="".join(f".include {cell}\n" for cell in cells),
                 netlist_files=cells, folder=folder, vdd=vdd, corner=name,
                 wire_scale=1.0 if wire_scale is None else wire_scale, signoff=False)
+
+
+# progress of a run
+
+PROGRESS_LOG = "progress.log"
+PROGRESS_STEP_BITS = 20
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*(\S*)")
+
+
+class Progress:
+    """Stage lines with the minutes since the start, on stderr and in the run folder's log."""
+
+    def __init__(self, log=None, stream=None, clock=time.monotonic):
+        self.log = None if log is None else pathlib.Path(log)
+        self.stream = stream
+        self.clock = clock
+        self.begin = clock()
+        self.lock = threading.Lock()
+        if self.log is not None:
+            self.log.write_text("")
+
+    def say(self, text):
+        line = f"{(self.clock() - self.begin) / 60:6.1f} min  {text}"
+        with self.lock:
+            print(line, file=self.stream or sys.stderr, flush=True)
+            if self.log is not None:
+                with open(self.log, "a") as handle:
+                    handle.write(line + "\n")
+
+
+def say(env, text):
+    progress = env.get("progress")
+    if progress is not None:
+        progress.say(text)
+
+
+def transient_time(line):
+    """Simulated time (s) that a line of ngspice's transient progress gives, None for other lines."""
+    found = REFERENCE_VALUE.findall(line)
+    if not found:
+        return None
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ValueError(f"transient progress {line.strip()!r} holds no time") from None
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"transient progress {line.strip()!r} holds no time")
+    return value
+
+
+class TransientWatch:
+    """Says how many far-end bits the transient has simulated, every step_bits bits."""
+
+    def __init__(self, progress, plan, step_bits=PROGRESS_STEP_BITS):
+        self.progress = progress
+        self.t0 = plan["t0"]
+        self.total = plan["total_bits"]
+        self.step = step_bits
+        self.next = step_bits
+        self.broken = False
+
+    def __call__(self, line):
+        if self.broken:
+            return
+        try:
+            time_value = transient_time(line)
+        except ValueError as error:
+            self.broken = True
+            self.progress.say(f"no more transient progress: {error}")
+            return
+        if time_value is None:
+            return
+        bits = int(math.floor((time_value - self.t0) / UI))
+        if bits >= self.next:
+            self.progress.say(f"transient at bit {min(bits, self.total)} of {self.total}")
+            self.next = (bits // self.step + 1) * self.step
 
 
 # stimulus
@@ -282,10 +359,13 @@ def run(env, plan, codes, name, saved=SAVED, shifts=()):
     folder = env["folder"] / name
     tstop = bit_time(plan, plan["total_bits"])
     text = build_deck(env, plan, codes, tstop, saved=saved, title=f"niaplex lane {name}", shifts=shifts)
+    progress = env.get("progress")
+    say(env, f"transistor transient ({name}), {plan['total_bits']} far-end bits, in {folder}")
     cpu, wall = child_cpu(), time.monotonic()
-    log = corner.run(text, folder, timeout=7200)
+    log = corner.run(text, folder, timeout=7200, watch=None if progress is None else TransientWatch(progress, plan))
     mismatch.check_log(log)
     timing = dict(cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall, bits=plan["total_bits"])
+    say(env, f"transient ({name}) done in {timing['wall_s'] / 60:.1f} min")
     t, waves = measure.read_wrdata(folder / "lane.dat", saved, layout="single")
     if t[-1] < tstop * 0.999:
         raise LaneError(f"the transient stopped at {t[-1]:g} s of {tstop:g} s")
@@ -544,6 +624,21 @@ def echo_phase_ui(own_start, t0, echo_start, ui=UI):
     return 0.0 if phase >= 1.0 else phase
 
 
+def echo_phase_error_ui(run_phase, model_phase):
+    """Circular distance between two echo phases given in [0, 1), in UI within [0, 0.5]."""
+    values = []
+    for value in (run_phase, model_phase):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"echo phase {value!r} is not a number") from None
+        if not (math.isfinite(value) and 0 <= value < 1):
+            raise ValueError(f"echo phase {value!r} lies outside [0, 1)")
+        values.append(value)
+    gap = abs(values[0] - values[1])
+    return min(gap, 1.0 - gap)
+
+
 def transmit_timing_deck(env, plan, stop):
     """Transmitter and replica alone, started as in the lane, to time own bits at dq."""
     vdd = env["vdd"]
@@ -569,7 +664,9 @@ def transmit_timing(env, plan, bits=24):
     first = plan["first_own_centre"] - UI / 2
     stop = first + (bits + 4) * UI
     folder = env["folder"] / "transmit"
+    say(env, "transmitter deck")
     corner.run(transmit_timing_deck(env, plan, stop), folder, timeout=3600)
+    say(env, "transmitter deck done")
     t, waves = measure.read_wrdata(folder / "tx.dat", ["v(dq)", "v(ck_tx1g5)"], layout="single")
     transmit_clock_delay(t, waves["v(ck_tx1g5)"], env["vdd"])
     return own_timing(t, waves["v(dq)"], env["vdd"], plan["own_bits"], (first + 2 * UI, stop - UI))
@@ -652,16 +749,21 @@ def model_stage(env, plan, workers, codes=None):
         if workers < 2:
             timing.result()
         try:
+            say(env, f"block decks, {workers} side by side")
             pulses = characterise.run(env, folder / "blocks", workers, MISMATCH_SEED)
+            say(env, "block decks done")
         except characterise.CharacteriseError as error:
             raise LaneError(f"characterisation failed: {error}") from None
         own_start, polarity = timing.result()
     link = model.Link.load(pulses)
     phase = echo_phase_ui(own_start, plan["t0"], link.own_start)
+    say(env, "training on the model" if codes is None else "model at the given codes")
     try:
         result = chain.evaluate(link, pulses, folder, codes, phase, SKEW_PS)
     except chain.ChainError as error:
         raise LaneError(str(error)) from None
+    if "training_passed" in result:
+        say(env, f"training ended in {'LOCK' if result['training_passed'] else 'FAIL'}")
     result.update(link=link, own_start=own_start, polarity=polarity, echo_phase_ui=phase, skew_ps=SKEW_PS,
                   cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall)
     return result
@@ -735,6 +837,8 @@ def main(argv=None):
     try:
         env = environment(args)
         env["folder"].mkdir(parents=True, exist_ok=True)
+        env["progress"] = Progress(env["folder"] / PROGRESS_LOG)
+        say(env, f"{args.stage} stage at {env['corner']}, wire_scale {env['wire_scale']:g}, in {env['folder']}")
         plan = make_plan(env["vdd"])
         given = parse_codes(args.codes) if args.codes else None
         codes = given
@@ -746,7 +850,9 @@ def main(argv=None):
         if args.stage == "model":
             print_model_stage(stage)
             sys.stdout.flush()
+            say(env, f"model stage again with wire_scale {WIRE_SCALE_DOUBLED:g}")
             doubled_wire_stage(env, plan, args.workers, given)
+            say(env, "done")
             return 0
 
         print_figures({f"code_{name}": codes[name] for name in CODE_NAMES})
@@ -755,6 +861,7 @@ def main(argv=None):
             print_model_stage(stage, "model_")
 
         t, waves, timing = main_run(env, plan, codes)
+        say(env, "comparison of the run with the sent bits and the model")
         figures, sampling = figures_of_main_run(env, plan, t, waves)
         figures.update(transient_bits=timing["bits"], transient_cpu_s=timing["cpu_s"],
                        transient_wall_s=timing["wall_s"], transient_cpu_s_per_bit=timing["cpu_s"] / timing["bits"])
@@ -762,6 +869,7 @@ def main(argv=None):
             own_start, polarity = own_timing(t, waves["v(xslice.dq)"], env["vdd"], plan["own_bits"],
                                              (bit_time(plan, STATIC_WINDOW[0]), bit_time(plan, ON_WINDOW[1])))
             figures["run_echo_phase_ui"] = echo_phase_ui(own_start, plan["t0"], stage["link"].own_start)
+            figures["echo_phase_error_ui"] = echo_phase_error_ui(figures["run_echo_phase_ui"], stage["echo_phase_ui"])
             compared = model_figures(stage["link"], codes, plan, sampling, own_start, polarity)
             compared["model_eye_error_pct"] = model_error_pct(compared["model_run_eye_height_mv"],
                                                               figures["eye_height_mv"])
@@ -770,6 +878,7 @@ def main(argv=None):
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
+    say(env, "done")
     return 0
 
 

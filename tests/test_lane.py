@@ -496,3 +496,166 @@ def test_a_failed_drawn_stage_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(lane, "model_stage", stand_in)
     assert lane.main(["--stage", "model"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# echo phase of the run against the training's
+
+@pytest.mark.parametrize("run_phase, model_phase, expected", [
+    (0.30, 0.25, 0.05), (0.25, 0.30, 0.05), (0.10, 0.60, 0.50), (0.0, 0.0, 0.0),
+])
+def test_echo_phase_error_known_answers(run_phase, model_phase, expected):
+    assert lane.echo_phase_error_ui(run_phase, model_phase) == pytest.approx(expected)
+
+
+def test_echo_phase_error_wraps_across_zero():
+    assert lane.echo_phase_error_ui(0.97, 0.02) == pytest.approx(0.05)
+    assert lane.echo_phase_error_ui(0.02, 0.97) == pytest.approx(0.05)
+    assert lane.echo_phase_error_ui(0.9, 0.3) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("run_phase, model_phase", [
+    (1.0, 0.2), (-0.1, 0.2), (0.2, math.nan), (math.inf, 0.2), (None, 0.2), ("0.2x", 0.2),
+])
+def test_echo_phase_error_refuses_garbled_phases(run_phase, model_phase):
+    with pytest.raises(ValueError):
+        lane.echo_phase_error_ui(run_phase, model_phase)
+
+
+# progress
+
+PROGRESS_TIMES = [3.67155e-10, 8.05325e-10, 1.24437e-09, 1.59992e-09, 1.98143e-09, 2.38289e-09,
+                  2.74312e-09, 3.07017e-09]
+
+
+def progress_lines(name):
+    """A case file as the lane's reader sees it: universal newlines, so every carriage return ends a line."""
+    return (CASES / name).read_text().splitlines(keepends=True)
+
+
+def test_transient_time_reads_ngspice_progress():
+    times = [lane.transient_time(line) for line in progress_lines("ngspice_progress.txt")]
+    assert [value for value in times if value is not None] == pytest.approx(PROGRESS_TIMES)
+    assert lane.transient_time("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n") is None
+    assert lane.transient_time(" Reference value :  1e-9 Reference value :  2e-9") == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("line", [" Reference value :  2.38#89e-09\n", " Reference value : \n",
+                                  " Reference value :  nan\n", " Reference value :  -1e-9\n"])
+def test_transient_time_refuses_garbled_progress(line):
+    with pytest.raises(ValueError):
+        lane.transient_time(line)
+
+
+class Clock:
+    def __init__(self):
+        self.now = 100.0
+
+    def __call__(self):
+        return self.now
+
+
+def test_progress_writes_minutes_to_stream_and_log(tmp_path, capsys):
+    clock = Clock()
+    log = tmp_path / "progress.log"
+    log.write_text("an earlier run\n")
+    progress = lane.Progress(log, clock=clock)
+    clock.now += 90
+    progress.say("block decks")
+    assert log.read_text() == "   1.5 min  block decks\n"
+    assert capsys.readouterr().err == "   1.5 min  block decks\n"
+
+
+def watched_steps(lines, step_bits=4):
+    said = []
+    progress = lane.Progress(stream=None)
+    progress.say = said.append
+    plan = dict(t0=1e-10, total_bits=40)
+    watch = lane.TransientWatch(progress, plan, step_bits=step_bits)
+    for line in lines:
+        watch(line)
+    return said
+
+
+def test_transient_watch_says_every_step_in_simulated_bits():
+    # times 0.37 to 3.07 ns from t0 = 0.1 ns are bits 3.2 to 35.6
+    said = watched_steps(progress_lines("ngspice_progress.txt"), step_bits=4)
+    assert said == ["transient at bit 8 of 40", "transient at bit 13 of 40", "transient at bit 17 of 40",
+                    "transient at bit 22 of 40", "transient at bit 27 of 40", "transient at bit 31 of 40",
+                    "transient at bit 35 of 40"]
+
+
+def test_transient_watch_stops_on_garbled_progress():
+    said = watched_steps(progress_lines("ngspice_progress_garbled.txt"), step_bits=4)
+    assert said[:4] == ["transient at bit 8 of 40", "transient at bit 13 of 40", "transient at bit 17 of 40",
+                        "transient at bit 22 of 40"]
+    assert len(said) == 5 and said[4].startswith("no more transient progress")
+
+
+def test_watched_run_hands_each_line_over_and_keeps_the_whole_output(tmp_path):
+    import subprocess
+    import sys
+
+    import corner
+    script = ("import sys\n"
+              f"text = open({str(CASES / 'ngspice_progress.txt')!r}, newline='').read()\n"
+              "for start in range(0, len(text), 50):\n"
+              "    sys.stdout.write(text[start:start + 50]); sys.stdout.flush()\n"
+              "sys.stderr.write('warning on stderr\\n')\n")
+    command = [sys.executable, "-c", script]
+    seen = []
+    returncode, log = corner.watched(command, tmp_path, None, 60, seen.append)
+    plain = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    assert returncode == 0 and log == plain.stdout + plain.stderr
+    assert "".join(seen) == plain.stdout
+    times = [lane.transient_time(line) for line in seen]
+    assert [value for value in times if value is not None] == pytest.approx(PROGRESS_TIMES)
+
+
+def test_watched_run_drains_past_a_failing_watch(tmp_path, capsys):
+    import sys
+
+    import corner
+    command = [sys.executable, "-c", "import sys\nfor n in range(20000): print('line', n)\nsys.exit(3)"]
+
+    def failing(line):
+        raise ValueError("watch broke")
+
+    returncode, log = corner.watched(command, tmp_path, None, 60, failing)
+    assert returncode == 3 and log.count("\n") == 20000
+    assert "output watch stopped: watch broke" in capsys.readouterr().err
+
+
+def test_watched_run_times_out(tmp_path):
+    import subprocess
+    import sys
+
+    import corner
+    with pytest.raises(subprocess.TimeoutExpired):
+        corner.watched([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, None, 1, print)
+
+
+def test_lane_prints_the_figures_of_its_gates(tmp_path, monkeypatch, capsys, stage_result):
+    import types
+
+    import chain
+    stage = stage_result(tmp_path)
+    stage.update(link=types.SimpleNamespace(own_start=0.0), echo_phase_ui=0.96)
+    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
+                                                              vdd=0.7, corner="tt_25c", wire_scale=1.0))
+    monkeypatch.setattr(lane, "model_stage", lambda env, plan, workers, codes=None: stage)
+    monkeypatch.setattr(lane, "main_run", lambda env, plan, codes: (None, {"v(xslice.dq)": None},
+                                                                    dict(bits=440, cpu_s=10.0, wall_s=11.0)))
+    monkeypatch.setattr(lane, "figures_of_main_run", lambda env, plan, t, waves: (dict(errors=0, bits=280,
+                                                                                       eye_height_mv=100.0), {}))
+    # own bit 0 at dq 0.03 UI after t0: the run's echo phase is 0.03, 0.07 UI from the training's 0.96
+    monkeypatch.setattr(lane, "own_timing", lambda *args: (lane.T0 + 0.03 * UI, 1))
+    monkeypatch.setattr(lane, "model_figures", lambda *args: dict(model_run_eye_height_mv=110.0))
+    assert lane.main([]) == 0
+    captured = capsys.readouterr()
+    printed = chain.parse_figures(captured.out)
+    assert printed["codes_from_logic"] == "1" and printed["model_training_passed"] == "1"
+    assert float(printed["run_echo_phase_ui"]) == pytest.approx(0.03)
+    assert float(printed["model_echo_phase_ui"]) == pytest.approx(0.96)
+    assert float(printed["echo_phase_error_ui"]) == pytest.approx(0.07)
+    log = (tmp_path / lane.PROGRESS_LOG).read_text()
+    assert "comparison" in log and log.splitlines()[-1].endswith("done")
