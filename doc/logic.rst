@@ -240,7 +240,7 @@ Verification
    * - ``partner_never_answers``
      - the sideband into the near end is cut, so the request times out (cause ack)
    * - ``late_far_prbs``
-     - the near end receives the partner's first PRBS 100 words after the partner acknowledged, and no code may land off the middle of a whole run
+     - the near end receives the partner's first PRBS 100 words after the partner acknowledged, and both ends must still lock, with the near end's codes checked as in the normal cases
    * - ``eye_at_low_end``, ``eye_at_high_end``
      - a skew puts a passing run against an end of the range, and the logic centres on a whole run elsewhere
    * - ``receive_clock_stops``

@@ -176,16 +176,15 @@ async def no_answer(bench):
 
 
 async def late_prbs(bench):
-    """The far driver starts its PRBS long after it has acknowledged; no code may land off centre."""
+    """The far driver starts its PRBS long after it has acknowledged. Both ends must still lock,
+    with the near codes centred, because a partner that comes up late is no calibration failure."""
     case = bench.case
     bench.far.late_words = case["late_words"]
     await bench.power_up()
-    await bench.train()
-    status = bench.near.status()
-    if status["state"] == lh.LOCK:
+    cycles = await bench.train()
+    bench.checks.add("training_settles", cycles is not None, f"{cycles} words")
+    if bench.expect_lock(bench.near) & bench.expect_lock(bench.far):
         bench.check_codes(bench.near, case.get("near_skew_ps", 0.0), case.get("near_echo_phase", 0.0))
-    else:
-        bench.expect_fail(bench.near, 3)
 
 
 async def eye_at_end(bench):
