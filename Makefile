@@ -9,18 +9,21 @@ all: netlist
 
 # the README's test command: unit tests, then the whole sign-off
 check: netlist
-	$(PYTHON) -m pytest -q tests
+	@echo "pytest from $$(date -u +%T)"
+	$(PYTHON) -m pytest -q -n auto tests
+	@echo "signoff run from $$(date -u +%T)"
 	signoff run signoff/niaplex.toml
+	@echo "signoff run ended $$(date -u +%T)"
 
 test: netlist
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# the typical lane alone
+# the typical lane alone, as drawn
 lane: setup netlist
-	signoff sim signoff/niaplex.toml lane --corner tt_25c
+	signoff sim signoff/niaplex.toml lane --corner tt_25c --at wire_scale=1
 
 netlist: $(NETLISTS)
 
