@@ -10,7 +10,7 @@ The replica is 67 units of 26.8 kΩ in parallel, which is 400 Ω. The units are 
 
 The pre-driver rep_slew is three inverters, the last with two switched segments of weight 1 and 2 (rep_slew[1:0]). Code 0 leaves the base stage alone, which is the slowest edge and the latest transition. The first inverter pulls down through only 3 fins, so n1 falls slowly and the rising replica edge is delayed. The main driver's pad rises about 4 ps later in the UI than it falls, and the replica now does the same. At tt_25c, str 16, slew 1 the pad crosses its mid level 51.4 ps after dq rises and 47.2 ps after dq falls, with 14.7 ps and 16.9 ps edges (20 % to 80 %), and the replica node 52.6 ps and 48.5 ps, with 14.3 ps and 16.6 ps edges.
 
-The load rep_load is 400 Ω in series with 860 Ω bypassed by 30 fF, returned to mid_ref, whose 1.13 kΩ and 900 Ω resistors add 500 Ω at 0.44 VDD. mid_ref sits below VDD/2 to keep the replica centre where it was before the pull-down was made weaker. A 15 fF capacitor at the node stands for the pad capacitance. The load is set about 1.3 times above k·(R_line + R_T) because the centre code drives only 52 of 67 units, and it includes the 4 kΩ of the hybrid divider. mid_ref draws 240 µW at tt.
+The load rep_load is 400 Ω in series with 860 Ω bypassed by 30 fF, returned to mid_ref, whose 1.75 kΩ and 700 Ω resistors add 500 Ω at 0.286 VDD. The hybrid divider lifts the replica node, which has about 330 Ω behind it, by about 19 mV more than the pad with its 29 Ω, and mid_ref sits this far below VDD/2 to take that back, so the silent slice has no static difference at the hybrid's input (doc/notes/slicer-systematic-offset.md). A 15 fF capacitor at the node stands for the pad capacitance. The load is set about 1.3 times above k·(R_line + R_T) because the centre code drives only 52 of 67 units, and it includes the 4 kΩ of the hybrid divider. mid_ref draws 200 µW at tt.
 
 .. list-table:: Replica levels at tt_25c with the divider in place (benches/replica_levels.py, build/runs/replica/v6/levels2)
    :header-rows: 1

@@ -7,11 +7,11 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=mid}
 C {iopin.sym} -400 -200 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p3 lab=vss}
-C {rscaled.sym} 0 -50 0 0 {name=R1 r=1.13k}
+C {rscaled.sym} 0 -50 0 0 {name=R1 r=1.75k}
 C {lab_pin.sym} 0 -80 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 0 -20 0 0 {name=l5 lab=mid}
-T {Thevenin split: 500 ohm at 0.44 VDD, 240 uW} 40 -60 0 0 0.2 0.2 {}
-C {rscaled.sym} 0 50 0 0 {name=R2 r=900}
+T {Thevenin split: 500 ohm at 0.286 VDD, 200 uW} 40 -60 0 0 0.2 0.2 {}
+C {rscaled.sym} 0 50 0 0 {name=R2 r=700}
 C {lab_pin.sym} 0 20 0 0 {name=l6 lab=mid}
 C {lab_pin.sym} 0 80 0 0 {name=l7 lab=vss}
-T {below VDD/2 to hold the replica centre where it was with the stronger pull-down} 40 40 0 0 0.2 0.2 {}
+T {well below VDD/2: cancels the 19 mV more that the hybrid divider lifts the 330 ohm replica node than the 29 ohm pad} 40 40 0 0 0.2 0.2 {}
