@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -13,28 +14,39 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import corner  # noqa: E402
+import idle_offset  # noqa: E402
 import mismatch  # noqa: E402
 
 PERIOD = 1 / 6e9
 SEEDS = tuple(f"s{number:02d}" for number in range(1, 21))
 PATHS = {"amp": "xhyb.xamp", "slicer0": "xsa0", "slicer1": "xsa1", "latch0": "xsr0", "latch1": "xsr1"}
-CELLS = ("strongarm", "sr_latch", "hyb_amp", "hyb_bias", "hyb_div", "pad_esd", "ck_split")
+CELLS = ("strongarm", "sr_latch", "hyb_amp", "hyb_bias", "hyb_div", "pad_esd", "ck_split",
+         "pre_drv", "sst_leg", "rep_leg", "rep_leg2", "rep_leg4", "rep_leg8", "rep_leg16", "rep_leg36",
+         "rep_slew", "rep_load", "mid_ref")
 
-# trim search, as the training logic runs it
+# trim search as the training logic runs it, a majority of 64 decisions a step
 DECISIONS = 64
 BITS = 6
 SETTLE_EDGES = 2
-
-# Thevenin sources of the idle pad and replica nodes: the own 50 ohm driver against
-# line and far driver (20 + 50 ohm), and the 400 ohm replica against its 8x scaled load
-PAD_OHMS = 29.2
-REP_OHMS = 233.0
 TRIM_OHMS = 1000.0
 
-# residual sweeps at the hybrid inputs (pad - rep), up and back down
-FINE_SPAN = 0.03
+# The transient's devices are silent, so the 64 decisions of a step agree unless the
+# input sits on the trip point, where either answer leaves the code within one step of
+# it. We take one decision a step, then one more deck checks that the code decides 1
+# and code + 1 decides 0, at whichever of the two the search left untried (code + 1
+# if it tried both). A slicer that fails the check has its whole search run again
+# with 64 decisions a step.
+STEP_DECISIONS = 1
+
+# residual sweeps at the hybrid inputs (pad - rep), up and back down. After a checked
+# search the trip lies within one step of zero, at most 4.4 mV here at ff_m20c.
+FINE_SPAN = 0.02
 COARSE_SPAN = 0.24
-SWEEP_DECISIONS = 32
+SWEEP_DECISIONS = 16
+
+# the method before the shortening, kept for the check against it (--full)
+FULL = dict(step_decisions=DECISIONS, fine_span=0.03, sweep_decisions=32, confirm=False)
+SHORT = dict(step_decisions=STEP_DECISIONS, fine_span=FINE_SPAN, sweep_decisions=SWEEP_DECISIONS, confirm=True)
 
 # largest transient step, checked against 1 ps (doc/notes/slicer-bench-run-time.md)
 MAX_STEP = "6p"
@@ -161,6 +173,30 @@ def worst(residuals):
     return float(np.max(np.abs(values)))
 
 
+def largest_code(codes, width=BITS):
+    """Largest magnitude of a set of trained trim codes."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no trim codes")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise ValueError(f"trim code {code!r} is not an integer")
+        if not -(1 << width - 1) <= code < 1 << width - 1:
+            raise ValueError(f"trim code {code} outside the {width}-bit range")
+    return int(max(abs(int(code)) for code in codes))
+
+
+def confirmed(decision_at_code, decision_above):
+    """A search result holds when its code decides 1 and the next code up 0.
+    At the top code there is no next code, and a 1 there is a saturated result."""
+    for decision in (decision_at_code, decision_above):
+        if decision not in (0, 1, None):
+            raise ValueError(f"decision must be 0, 1 or None, not {decision!r}")
+    if decision_at_code is None:
+        raise ValueError("no decision at the code itself")
+    return decision_at_code == 1 and decision_above in (0, None)
+
+
 def rising_edges(time, wave, level):
     """Times at which wave rises through level, interpolated."""
     time = np.asarray(time, dtype=float)
@@ -235,14 +271,20 @@ def environment(corner_name):
 WAVES = ("ck0", "ck180", "s0", "s1", "pad", "rep", "rxp", "rxn")
 
 
-def stimulus(vdd, points, sign):
-    """PWL source at vdd/2 plus sign times half the differential input."""
-    body = " ".join(f"{time:.6e} {vdd / 2 + sign * value / 2:.6f}" for time, value in points)
+def stimulus(level, points, sign):
+    """PWL source at level plus sign times half the differential input."""
+    body = " ".join(f"{time:.6e} {level + sign * value / 2:.7f}" for time, value in points)
     return f"pwl({body})"
+
+
+def idle_environment(env):
+    """env as benches/idle_offset.py takes it: the leaf netlists as include lines."""
+    return dict(env, netlist="".join(f".include {path}\n" for path in env["netlist"]))
 
 
 def deck(env, seed_name, codes, points, stop, alters, shunt=False):
     vdd = env["vdd"]
+    (pad_level, pad_ohms), (rep_level, rep_ohms) = env["sources"]["pad"], env["sources"]["rep"]
     wire = "{1f*wire_scale*cap_scale}"
     lines = [f"* slicer mismatch sample {seed_name}, codes {codes[0]} and {codes[1]}", env["header"]]
     lines += [f".include {path}" for path in env["netlist"]]
@@ -253,12 +295,12 @@ def deck(env, seed_name, codes, points, stop, alters, shunt=False):
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
         "",
-        "* idle pad and replica nodes with the differential input split between them",
-        f"Vpad pads 0 {stimulus(vdd, points, 1)}",
-        f"Rpad pads pad {{{PAD_OHMS}*res_scale}}",
+        "* idle pad and replica sources of the slice at this corner, input split between them",
+        f"Vpad pads 0 {stimulus(pad_level, points, 1)}",
+        f"Rpad pads pad {pad_ohms:.3f}",
         "Xpad pad vdd vss pad_esd",
-        f"Vrep reps 0 {stimulus(vdd, points, -1)}",
-        f"Rrep reps rep {{{REP_OHMS}*res_scale}}",
+        f"Vrep reps 0 {stimulus(rep_level, points, -1)}",
+        f"Rrep reps rep {rep_ohms:.3f}",
         f"Cw_pad pad vss {wire}",
         f"Cw_rep rep vss {wire}",
         "Xhyb pad rep rxp rxn vdd vss hybrid",
@@ -316,29 +358,53 @@ def simulate(env, seed_name, codes, points, stop, alters, folder):
     return read_waves(folder / "waves.txt", WAVES)
 
 
-def trim(env, seed_name, alters, folder):
+def decide(env, seed_name, codes, count, alters, folder):
+    """count decisions of both slicers at codes with the input at zero."""
+    stop = (SETTLE_EDGES + count + 1.5) * PERIOD
+    time, waves = simulate(env, seed_name, codes, [(0, 0.0)], stop, alters, folder)
+    return [decisions_of(time, waves, env["vdd"], slicer, count)[0] for slicer in (0, 1)]
+
+
+def trim(env, seed_name, alters, folder, count=DECISIONS):
     """Both slicers' trim searches, one transient a step, input at zero."""
     searches = [SarTrim(), SarTrim()]
-    stop = (SETTLE_EDGES + DECISIONS + 1.5) * PERIOD
     history = []
+    tried = [{}, {}]
     while not searches[0].done:
         codes = [search.code for search in searches]
-        time, waves = simulate(env, seed_name, codes, [(0, 0.0)], stop, alters,
-                               folder / f"step{searches[0].bit}")
+        decisions = decide(env, seed_name, codes, count, alters, folder / f"step{searches[0].bit}")
         steps = []
         for slicer, search in enumerate(searches):
-            decided, _, _ = decisions_of(time, waves, env["vdd"], slicer, DECISIONS)
-            steps.append((codes[slicer], int(decided.sum())))
-            search.step(majority(decided))
+            ones = int(decisions[slicer].sum())
+            steps.append((codes[slicer], ones))
+            tried[slicer][codes[slicer]] = majority(decisions[slicer], count)
+            search.step(tried[slicer][codes[slicer]])
         history.append(steps)
-    return searches, history
+    return searches, history, tried
 
 
-def sweep(env, seed_name, codes, span, alters, folder, centre=0.0):
+def check_trim(env, seed_name, searches, tried, alters, folder):
+    """One deck at the code or code + 1 that each search left untried; True per slicer that holds."""
+    top = (1 << BITS - 1) - 1
+    codes = []
+    for slicer, search in enumerate(searches):
+        code = search.code
+        codes.append(code + 1 if code in tried[slicer] and code < top else code)
+    decisions = decide(env, seed_name, codes, 1, alters, folder / "check")
+    results = []
+    for slicer, search in enumerate(searches):
+        found = dict(tried[slicer])
+        found[codes[slicer]] = int(decisions[slicer][0])
+        code = search.code
+        results.append(confirmed(found.get(code), found.get(code + 1) if code < top else None))
+    return results
+
+
+def sweep(env, seed_name, codes, span, alters, folder, centre=0.0, decisions=SWEEP_DECISIONS):
     """Trip point of each slicer at the hybrid inputs and the gain from there to the
     slicer input, from one up and down ramp of the differential source. A slicer
     whose decisions do not cross inside the ramp gets None."""
-    cycles = SETTLE_EDGES + SWEEP_DECISIONS
+    cycles = SETTLE_EDGES + decisions
     turn = (cycles + 0.5) * PERIOD
     stop = (2 * cycles + 1.5) * PERIOD
     start = SETTLE_EDGES * PERIOD
@@ -349,7 +415,7 @@ def sweep(env, seed_name, codes, span, alters, folder, centre=0.0):
     results = []
     for slicer in (0, 1):
         decided, hybrid, slicer_input = decisions_of(time, dict(waves, source=ramp), env["vdd"], slicer,
-                                                     2 * SWEEP_DECISIONS + 1)
+                                                     2 * decisions + 1)
         try:
             results.append((fifty_percent(hybrid, decided), gain(hybrid, slicer_input)))
         except OutOfSweep:
@@ -357,25 +423,34 @@ def sweep(env, seed_name, codes, span, alters, folder, centre=0.0):
     return results
 
 
-def run_seed(env, seed_name, shifts):
+def run_seed(env, seed_name, shifts, method=None):
+    method = method or SHORT
     folder = env["folder"] / seed_name
     alters = mismatch.alter_lines(shifts)
-    searches, history = trim(env, seed_name, alters, folder)
+    searches, history, tried = trim(env, seed_name, alters, folder, method["step_decisions"])
+    checked = "not run"
+    if method["confirm"]:
+        held = check_trim(env, seed_name, searches, tried, alters, folder)
+        checked = "held"
+        if not all(held):
+            searches, history, _ = trim(env, seed_name, alters, folder / "majority", DECISIONS)
+            checked = f"failed on slicer {held.index(False)}, searched again with {DECISIONS} decisions a step"
     codes = [search.code for search in searches]
-    measured = sweep(env, seed_name, codes, FINE_SPAN, alters, folder / "fine")
+    fine, count = method["fine_span"], method["sweep_decisions"]
+    measured = sweep(env, seed_name, codes, fine, alters, folder / "fine", decisions=count)
     if None in measured:
-        coarse = sweep(env, seed_name, codes, COARSE_SPAN, alters, folder / "coarse")
+        coarse = sweep(env, seed_name, codes, COARSE_SPAN, alters, folder / "coarse", decisions=count)
         for slicer, found in enumerate(measured):
             if found is None:
                 if coarse[slicer] is None:
                     raise OutOfSweep(f"slicer {slicer} trips outside +-{COARSE_SPAN / 2 * 1e3:.0f} mV")
-                measured[slicer] = sweep(env, seed_name, codes, FINE_SPAN, alters, folder / f"fine{slicer}",
-                                         coarse[slicer][0])[slicer]
+                measured[slicer] = sweep(env, seed_name, codes, fine, alters, folder / f"fine{slicer}",
+                                         coarse[slicer][0], count)[slicer]
         if None in measured:
             raise OutOfSweep("a fine sweep about the coarse trip point does not cross")
     return dict(seed=seed_name, codes=codes, saturated=[search.saturated for search in searches],
-                history=history, trips=[trip for trip, _ in measured], gains=[slope for _, slope in measured],
-                residuals=[trip * slope for trip, slope in measured])
+                history=history, checked=checked, trips=[trip for trip, _ in measured],
+                gains=[slope for _, slope in measured], residuals=[trip * slope for trip, slope in measured])
 
 
 def main():
@@ -383,18 +458,25 @@ def main():
     parser.add_argument("--corner", default="tt_25c", help="corner when not run under signoff")
     parser.add_argument("--seeds", nargs="+", default=list(SEEDS))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--full", action="store_true",
+                        help=f"{DECISIONS} decisions a trim step and the longer sweeps, as before the shortening")
     args = parser.parse_args()
+    method = FULL if args.full else SHORT
     try:
         env = environment(args.corner)
         samples = {name: mismatch.draw(name, PATHS, env["netlist"]) for name in args.seeds}
-    except (BenchError, mismatch.MismatchError) as error:
+        env["folder"].mkdir(parents=True, exist_ok=True)
+        env["sources"] = idle_offset.sources(idle_environment(env), env["folder"] / "idle")
+    except (BenchError, mismatch.MismatchError, idle_offset.IdleError, RuntimeError) as error:
         print(f"slicer: {error}", file=sys.stderr)
         return 1
-    env["folder"].mkdir(parents=True, exist_ok=True)
+    sources = env["sources"]
+    print(f"slicer: idle sources pad {sources['pad'][0] * 1e3:.2f} mV behind {sources['pad'][1]:.1f} ohm, "
+          f"replica {sources['rep'][0] * 1e3:.2f} mV behind {sources['rep'][1]:.1f} ohm", file=sys.stderr)
 
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        jobs = {pool.submit(run_seed, env, name, shifts): name for name, shifts in samples.items()}
+        jobs = {pool.submit(run_seed, env, name, shifts, method): name for name, shifts in samples.items()}
         for job in concurrent.futures.as_completed(jobs):
             name = jobs[job]
             try:
@@ -402,7 +484,11 @@ def main():
             except (RuntimeError, ValueError) as error:
                 failures.append(f"{name}: {error}")
 
-    table = ["seed  code0  code1  trip0_mV  trip1_mV  gain0  gain1  residual0_mV  residual1_mV  saturated"]
+    table = [f"idle sources: pad {sources['pad'][0] * 1e3:.2f} mV, {sources['pad'][1]:.1f} ohm; "
+             f"replica {sources['rep'][0] * 1e3:.2f} mV, {sources['rep'][1]:.1f} ohm",
+             f"method: {method['step_decisions']} decisions a trim step, sweeps of {method['sweep_decisions']} "
+             f"decisions each way over {method['fine_span'] * 1e3:.0f} mV",
+             "seed  code0  code1  trip0_mV  trip1_mV  gain0  gain1  residual0_mV  residual1_mV  saturated"]
     for name in args.seeds:
         if name not in results:
             continue
@@ -417,6 +503,9 @@ def main():
         for step, pair in enumerate(result["history"]):
             table.append(f"      step {step}: " + ", ".join(f"slicer {slicer} code {code} ones {ones}"
                                                          for slicer, (code, ones) in enumerate(pair)))
+        table.append(f"      check: {result['checked']}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table.append(f"ngspice CPU time: {(usage.ru_utime + usage.ru_stime) / 60:.1f} minutes")
     (env["folder"] / "slicer_table.txt").write_text("\n".join(table + failures) + "\n")
     print("\n".join(table), file=sys.stderr)
 
@@ -424,6 +513,9 @@ def main():
     measured = [value for name in results for value in results[name]["residuals"]]
     if measured:
         print(f"residual_offset_mv = {worst(measured) * 1e3:.3f}")
+    trained = [code for name in results for code in results[name]["codes"]]
+    if trained:
+        print(f"trim_code_max = {largest_code(trained)}")
     print(f"samples = {len(good)}")
     shifts = [shift for name in args.seeds for shift in samples[name]]
     print(f"sigma_vth_one_fin_mv = {mismatch.one_fin_sigma(shifts) * 1e3:.3f}")

@@ -152,6 +152,91 @@ def test_worst_rejects_bad_input(values):
         slicer.worst(values)
 
 
+# largest trained code
+
+def test_largest_code_known_answer_in_both_orders():
+    assert slicer.largest_code([3, -7, 5, 0]) == 7
+    assert slicer.largest_code([0, 5, -7, 3]) == 7
+    assert slicer.largest_code([-2, 24]) == 24
+    assert slicer.largest_code([24, -2]) == 24
+    assert slicer.largest_code([-32, 31]) == 32
+    assert slicer.largest_code([31, -32]) == 32
+
+
+@pytest.mark.parametrize("codes", [[], [1.5], ["7"], [None], [True], [32], [-33]])
+def test_largest_code_rejects_bad_input(codes):
+    with pytest.raises(ValueError):
+        slicer.largest_code(codes)
+
+
+# check of a search result
+
+def test_check_holds_at_a_crossing():
+    assert slicer.confirmed(1, 0)
+    assert slicer.confirmed(1, None)
+    assert not slicer.confirmed(0, 0)
+    assert not slicer.confirmed(1, 1)
+    assert not slicer.confirmed(0, 1)
+
+
+@pytest.mark.parametrize("pair", [(None, 0), (2, 0), (1, 0.5), (1, "0")])
+def test_check_rejects_bad_decisions(pair):
+    with pytest.raises(ValueError):
+        slicer.confirmed(*pair)
+
+
+def fake_decide(trip_code, flaky=None):
+    """Decisions of a slicer pair that trips between trip_code and trip_code + 1; at
+    the flaky code the first answer is 0 and every later one 1."""
+    seen = []
+
+    def decide(env, seed_name, codes, count, alters, folder):
+        seen.append(list(codes))
+        out = []
+        for slicer_index, code in enumerate(codes):
+            value = int(code <= trip_code[slicer_index])
+            if flaky is not None and code == flaky[slicer_index]:
+                value = int(sum(1 for pair in seen if pair[slicer_index] == code) > 1)
+            out.append(np.full(count, value))
+        return out
+    return decide, seen
+
+
+def test_trim_and_check_hold_on_a_monotonic_pair(monkeypatch, tmp_path):
+    decide, seen = fake_decide((7, -12))
+    monkeypatch.setattr(slicer, "decide", decide)
+    searches, history, tried = slicer.trim({}, "s01", [], tmp_path, count=1)
+    assert [search.code for search in searches] == [7, -12]
+    assert len(history) == slicer.BITS
+    assert slicer.check_trim({}, "s01", searches, tried, [], tmp_path) == [True, True]
+    # the check tries code + 1 where the search tried the code: 8 for slicer 0, -11 for slicer 1
+    assert seen[-1] == [8, -11]
+
+
+def test_check_fails_where_a_code_answers_both_ways(monkeypatch, tmp_path):
+    decide, _ = fake_decide((7, 3), flaky=(8, None))
+    monkeypatch.setattr(slicer, "decide", decide)
+    searches, _, tried = slicer.trim({}, "s01", [], tmp_path, count=1)
+    assert slicer.check_trim({}, "s01", searches, tried, [], tmp_path) == [False, True]
+
+
+def test_a_failed_check_searches_again_with_the_full_majority(monkeypatch, tmp_path):
+    calls = []
+
+    def trim(env, seed_name, alters, folder, count=slicer.DECISIONS):
+        calls.append(count)
+        search = slicer.SarTrim()
+        while not search.done:
+            search.step(int(search.code <= 2))
+        return [search, search], [], [{}, {}]
+    monkeypatch.setattr(slicer, "trim", trim)
+    monkeypatch.setattr(slicer, "check_trim", lambda *args: [True, False])
+    monkeypatch.setattr(slicer, "sweep", lambda *args, **kwargs: [(0.001, 0.7), (-0.001, 0.7)])
+    result = slicer.run_seed(dict(folder=tmp_path), "s01", [])
+    assert calls == [slicer.STEP_DECISIONS, slicer.DECISIONS]
+    assert "slicer 1" in result["checked"] and result["codes"] == [2, 2]
+
+
 # decisions from waveforms
 
 def synthetic(pattern, vdd=0.7, delay=60e-12, skew=0.0):
@@ -220,15 +305,19 @@ def test_read_waves_rejects_bad_files(name):
 
 # bench outcome
 
-def fake_result(name, residuals, saturated=(False, False)):
-    return dict(seed=name, codes=[1, -2], saturated=list(saturated), history=[],
+def fake_result(name, residuals, saturated=(False, False), codes=(1, -2)):
+    return dict(seed=name, codes=list(codes), saturated=list(saturated), history=[], checked="held",
                 trips=list(residuals), gains=[1.0, 1.0], residuals=list(residuals))
+
+
+SOURCES = {"pad": (0.35, 29.2), "rep": (0.33, 328.0)}
 
 
 def run_main(monkeypatch, tmp_path, capsys, outcome):
     monkeypatch.setattr(slicer, "environment", lambda corner: dict(
         header="", netlist=[CASES / "slicer_cells.spice"], folder=tmp_path, vdd=0.7, corner=corner))
-    monkeypatch.setattr(slicer, "run_seed", lambda env, name, shifts: outcome(name))
+    monkeypatch.setattr(slicer.idle_offset, "sources", lambda env, folder: SOURCES)
+    monkeypatch.setattr(slicer, "run_seed", lambda env, name, shifts, method: outcome(name))
     monkeypatch.setattr("sys.argv", ["slicer.py", "--seeds", "s01", "s02", "s03", "--workers", "1"])
     code = slicer.main()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -242,7 +331,28 @@ def test_main_prints_the_worst_of_every_seed(monkeypatch, tmp_path, capsys):
     assert float(figures["residual_offset_mv"]) == pytest.approx(4.5)
     assert figures["samples"] == "3"
     assert float(figures["sigma_vth_one_fin_mv"]) == pytest.approx(22.0)
+    assert figures["trim_code_max"] == "2"
     assert (tmp_path / "slicer_table.txt").is_file()
+
+
+def test_main_prints_the_largest_code_of_either_slicer(monkeypatch, tmp_path, capsys):
+    codes = {"s01": (3, -5), "s02": (-19, 4), "s03": (12, 0)}
+    code, figures = run_main(monkeypatch, tmp_path, capsys,
+                             lambda name: fake_result(name, (0.001, 0.001), codes=codes[name]))
+    assert code == 0
+    assert figures["trim_code_max"] == "19"
+
+
+def test_main_fails_without_idle_sources(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(slicer, "environment", lambda corner: dict(
+        header="", netlist=[CASES / "slicer_cells.spice"], folder=tmp_path, vdd=0.7, corner=corner))
+
+    def broken(env, folder):
+        raise slicer.idle_offset.IdleError("0 lines of pad_free in the log")
+    monkeypatch.setattr(slicer.idle_offset, "sources", broken)
+    monkeypatch.setattr("sys.argv", ["slicer.py", "--seeds", "s01", "--workers", "1"])
+    assert slicer.main() == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_main_fails_on_a_failed_seed(monkeypatch, tmp_path, capsys):
@@ -265,7 +375,8 @@ def test_main_fails_on_a_saturated_trim(monkeypatch, tmp_path, capsys):
 
 # decks and runs
 
-ENV = dict(header="* test corner\n", netlist=[CASES / "slicer_cells.spice"], vdd=0.7)
+ENV = dict(header="* test corner\n", netlist=[CASES / "slicer_cells.spice"], vdd=0.7,
+           sources={"pad": (0.3512, 29.2), "rep": (0.3247, 328.1)})
 
 
 def test_deck_carries_codes_mismatch_and_instances():
@@ -277,6 +388,15 @@ def test_deck_carries_codes_mismatch_and_instances():
     assert {path.split(".")[0] for path in slicer.PATHS.values()} <= names
     assert "Xsa0 rxp rxn ck0 " in text and "Xsa1 rxp rxn ck180 " in text
     assert "rshunt" not in text
+
+
+def test_deck_puts_the_inputs_on_the_idle_sources():
+    points = [(0, -0.01), (1e-10, 0.01)]
+    text = slicer.deck(ENV, "s01", [0, 0], points, 1e-9, [])
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] in ("V", "R")}
+    assert "0.000000e+00 0.3462000 1.000000e-10 0.3562000" in lines["Vpad"]
+    assert "0.000000e+00 0.3297000 1.000000e-10 0.3197000" in lines["Vrep"]
+    assert lines["Rpad"].split()[3] == "29.200" and lines["Rrep"].split()[3] == "328.100"
 
 
 def fake_runs(monkeypatch, logs):
