@@ -387,12 +387,12 @@ def noise_deck(env, alters=()):
     return deck(env, "niaplex model noise at the slicer input", body, control, extra=[".options sparse"])
 
 
-def trip_deck(env, centres, span, seed=None, max_step=FINE_MAX_STEP):
-    """Slicers behind the hybrid's output resistance, each code on its own ramp about its centre."""
+def trip_deck(env, centres, span, seed=None, max_step=FINE_MAX_STEP, common=0.6):
+    """Slicers behind the hybrid's output resistance and at its output common mode,
+    each code on its own ramp about its centre."""
     vdd = env["vdd"]
     turn = (RAMP_DECISIONS + 0.5) * PERIOD + CLOCK_START
     stop = turn + (RAMP_DECISIONS + 0.5) * PERIOD
-    common = 0.45
     lines = [f"Vdd vdd 0 {vdd}", "Vlo lo 0 0", f"Vhi hi 0 {vdd}",
              f"Vck cks 0 pulse(0 {vdd} {CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
              f"Vckb cksb 0 pulse({vdd} 0 {CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
@@ -849,18 +849,28 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         cpu[name] = seconds
         return log
 
+    # The trim step grows with the slicers' input common mode, by 40 % from 0.45 to 0.6 V
+    # at tt_25c, so the trip decks sit at the hybrid's own output common mode.
+    import idle_offset
+    try:
+        idle = idle_offset.levels(env, folder / "idle")
+    except (idle_offset.IdleError, RuntimeError) as error:
+        raise CharacteriseError(f"idle levels: {error}") from None
+    common = (idle["rxp"] + idle["rxn"]) / 2
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         jobs = {}
         # slicer trips first: a coarse deck, then a fine one about the coarse fit
         def trips():
             centres = {slicer: {code: 0.0 for code in TRIM_CODES} for slicer in (0, 1)}
-            text, names, turn, stop = trip_deck(env, centres, COARSE_SPAN, mismatch_seed, COARSE_MAX_STEP)
+            text, names, turn, stop = trip_deck(env, centres, COARSE_SPAN, mismatch_seed, COARSE_MAX_STEP,
+                                                common)
             job("trip_coarse", text)
             t, waves = read_waves(folder / "trip_coarse" / "trip.dat", [name for _, _, name in names])
             coarse = trip_points(t, waves, names, turn, stop, COARSE_SPAN, centres, vdd)
 
             def ramp(name, span):
-                text, names, turn, stop = trip_deck(env, coarse, span, mismatch_seed, FINE_MAX_STEP)
+                text, names, turn, stop = trip_deck(env, coarse, span, mismatch_seed, FINE_MAX_STEP, common)
                 job(name, text)
                 t, waves = read_waves(folder / name / "trip.dat", [vector for _, _, vector in names])
                 return t, waves, names, turn, stop
@@ -981,7 +991,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         "slicers": {"trim_codes": list(TRIM_CODES),
                     "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
                     "hysteresis": [[hysteresis[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
-                    "trip_span": trip_span},
+                    "trip_span": trip_span, "common_mode": common},
         "runs": {"folder": str(folder), "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
                  "notes": notes,
                  "cpu_seconds": round(cpu_seconds, 1), "wall_seconds": round(elapsed, 1)},
