@@ -429,10 +429,12 @@ def run_seed(env, seed_name, shifts, method=None):
     alters = mismatch.alter_lines(shifts)
     searches, history, tried = trim(env, seed_name, alters, folder, method["step_decisions"])
     checked = "not run"
+    first = []
     if method["confirm"]:
         held = check_trim(env, seed_name, searches, tried, alters, folder)
         checked = "held"
         if not all(held):
+            first = history
             searches, history, _ = trim(env, seed_name, alters, folder / "majority", DECISIONS)
             checked = f"failed on slicer {held.index(False)}, searched again with {DECISIONS} decisions a step"
     codes = [search.code for search in searches]
@@ -449,7 +451,7 @@ def run_seed(env, seed_name, shifts, method=None):
         if None in measured:
             raise OutOfSweep("a fine sweep about the coarse trip point does not cross")
     return dict(seed=seed_name, codes=codes, saturated=[search.saturated for search in searches],
-                history=history, checked=checked, trips=[trip for trip, _ in measured],
+                history=history, first=first, checked=checked, trips=[trip for trip, _ in measured],
                 gains=[slope for _, slope in measured], residuals=[trip * slope for trip, slope in measured])
 
 
@@ -500,6 +502,9 @@ def main():
                      f"{result['gains'][0]:5.3f}  {result['gains'][1]:5.3f}  "
                      f"{result['residuals'][0] * 1e3:12.2f}  {result['residuals'][1] * 1e3:12.2f}  "
                      f"{'yes' if any(result['saturated']) else 'no'}")
+        for step, pair in enumerate(result.get("first", [])):
+            table.append(f"      first search, step {step}: " + ", ".join(
+                f"slicer {slicer} code {code} ones {ones}" for slicer, (code, ones) in enumerate(pair)))
         for step, pair in enumerate(result["history"]):
             table.append(f"      step {step}: " + ", ".join(f"slicer {slicer} code {code} ones {ones}"
                                                          for slicer, (code, ones) in enumerate(pair)))
