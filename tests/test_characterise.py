@@ -398,3 +398,25 @@ def test_gmin_fallback_is_not_a_failure():
     "Error: no such vector v(rxp)\n"])
 def test_a_failed_run_is_seen_in_its_log(log):
     assert ch.log_problem(log)
+
+
+def test_trip_ramps_sit_at_the_given_common_mode():
+    env = dict(header="* test corner\n", netlist="", vdd=0.7)
+    centres = {slicer: {code: 0.0 for code in ch.TRIM_CODES} for slicer in (0, 1)}
+    for common in (0.45, 0.6):
+        text, names, turn, stop = ch.trip_deck(env, centres, 0.04, common=common)
+        sources = [line for line in text.splitlines() if line.startswith(("Vp0_p0 ", "Vn0_p0 "))]
+        assert len(sources) == 2
+        starts = [float(line.split("pwl(")[1].split()[1]) for line in sources]
+        assert starts == pytest.approx([common - 0.01, common + 0.01])
+
+
+def test_run_stops_when_the_idle_levels_fail(monkeypatch, tmp_path):
+    import idle_offset
+
+    def broken(env, folder):
+        raise idle_offset.IdleError("0 lines of rxp_free in the log")
+    monkeypatch.setattr(idle_offset, "levels", broken)
+    env = dict(header="* test corner\n", netlist="", vdd=0.7, corner="tt_25c", folder=tmp_path)
+    with pytest.raises(ch.CharacteriseError, match="idle levels"):
+        ch.run(env, tmp_path, workers=1, mismatch_seed=None)
