@@ -439,3 +439,26 @@ def test_refused_mismatch_fails_the_run(monkeypatch, tmp_path):
     fake_runs(monkeypatch, ["Error: no such device or model name n.xsa0.n1\n"])
     with pytest.raises(ValueError):
         slicer.simulate(ENV, "s01", [0, 0], [(0, 0.0)], 1e-9, [], tmp_path)
+
+
+def test_the_full_method_takes_64_decisions_and_no_check(monkeypatch, tmp_path):
+    calls = []
+
+    def trim(env, seed_name, alters, folder, count=slicer.DECISIONS):
+        calls.append(count)
+        search = slicer.SarTrim()
+        while not search.done:
+            search.step(int(search.code <= -3))
+        return [search, search], [], [{}, {}]
+
+    def check(*args):
+        raise AssertionError("the full method runs no check")
+    monkeypatch.setattr(slicer, "trim", trim)
+    monkeypatch.setattr(slicer, "check_trim", check)
+    spans = []
+    monkeypatch.setattr(slicer, "sweep", lambda env, seed, codes, span, alters, folder, centre=0.0, decisions=16:
+                        spans.append((span, decisions)) or [(0.001, 0.7), (-0.002, 0.7)])
+    result = slicer.run_seed(dict(folder=tmp_path), "s01", [], slicer.FULL)
+    assert calls == [64] and spans == [(0.03, 32)]
+    assert result["codes"] == [-3, -3] and result["checked"] == "not run"
+    assert result["residuals"] == pytest.approx([0.0007, -0.0014])

@@ -17,7 +17,7 @@ With both ends silent the pad and the replica node should sit at the same level,
 
 These are from `python3 benches/idle_offset.py --runs build/runs/idle/before` at commit c4858e7 with the idle deck added. At 2.2 to 3.0 mV a step, the -10 to -17 mV at the slicer input is 4 to 6 codes at every corner.
 
-The slicer bench did not show this, because its Thevenin sources put the pad at VDD/2 behind 29.2 Ω and the replica node at VDD/2 behind 233 Ω, where the slice has 328 Ω. Without mismatch its slicers tripped at +10.7 mV at code 0 (the note "Mismatch samples on the OSDI devices"), against 13.5 mV in the slice.
+The slicer bench saw most of this term but not all of it. Its Thevenin sources put the pad at VDD/2 behind 29.2 Ω and the replica node at VDD/2 behind 233 Ω, where the slice has 328 Ω, and without mismatch its slicers tripped at +10.7 mV at code 0 (the note "Mismatch samples on the OSDI devices") against 13.5 mV at the slicer input of the slice.
 
 The model added a second term. Its trip decks (benches/characterise.py) drove the slicers at 0.45 V of input common mode, while the hybrid's output sits at 0.58 to 0.61 V over the corners. The trim step grows with the common mode, so the model's trim range was about 30 % short and its codes about 40 % too large in magnitude. A coarse trip ramp at tt_25c without mismatch gave -56.6 and +55.7 mV at codes -32 and 31 at 0.45 V, and -80.5 and +79.9 mV with every ramp source moved up to 0.6 V (build/runs/scratch/trip_cm, from a one-off script that called trip_deck and trip_points of benches/characterise.py; the script is not kept).
 
@@ -47,7 +47,9 @@ The first is kept, because it holds every corner within 0.5 mV.
 
 ## The two slicers
 
-The lane's slicer 0 trimmed about 8 codes further than slicer 1. Without mismatch the slicer bench sees no such difference: at code 0 both slicers trip at -1.88 and -1.90 mV at the hybrid inputs (-1.28 and -1.29 mV at the slicer input) at tt_25c, from a 32-decision sweep over 30 mV (build/runs/slicer/nomismatch/tt_25c, a one-off call of the bench's own sweep with no alter lines). The clock splitter and kickback add no systematic difference between the slicers in the bench. The lane's own mismatch sample accounts for it. The slicer bench run on that sample alone (`lane`, build/runs/slicer/lane_seed/tt_25c) trims to -13 and -5, and the model's trip decks with that sample put code 0 at +32.5 mV on slicer 0 and +12.4 mV on slicer 1.
+The lane's slicer 0 trimmed about 8 codes further than slicer 1. Without mismatch the slicer bench sees no such difference: at code 0 both slicers trip at -1.88 and -1.90 mV at the hybrid inputs (-1.28 and -1.29 mV at the slicer input) at tt_25c, from a 32-decision sweep over 30 mV (build/runs/slicer/nomismatch/tt_25c, a one-off call of the bench's own sweep with no alter lines). The clock splitter and kickback add no systematic difference between the slicers in the bench.
+
+The lane's own mismatch sample accounts for the difference, and the two terms above for the rest. With that sample the model's trip decks at commit c4858e7 put code 0 at +27.7 mV on slicer 0 and +9.9 mV on slicer 1, with 1.88 mV a step, and the silent level at the slicer input was -16.1 mV. The logic therefore needed (-16.1 - 27.7)/1.88, about -23, and (-16.1 - 9.9)/1.88, about -14, and it trained -24 and -15. After the fix the decks give +32.5 and +12.4 mV at code 0 with 2.77 mV a step and a silent level of -2.2 mV, so about -13 and -5, and the logic trains -13 and -6. The slicer bench run on that sample alone trims to -13 and -5 (`lane`, build/runs/slicer/lane_seed/tt_25c).
 
 ## Results
 
@@ -56,9 +58,9 @@ The lane's slicer 0 trimmed about 8 codes further than slicer 1. Without mismatc
 | `signoff sim signoff/niaplex.toml model --corner tt_25c -j 2 --out build/signoff/model_tt` | training_passed 1, trims -13 and -6 (w2_: -15 and -6), silent level -2.2 mV with the lane's sample, trip decks at 0.600 V | build/signoff/model_tt/spec/model/tt_25c |
 | the same model stage at commit c4858e7, block decks by `python3 benches/characterise.py --corner tt_25c` and the logic trained on them | trims -24 and -15, silent level -16.1 mV, trip decks at 0.45 V | build/runs/base_model/tt_25c |
 | `python3 benches/slicer.py` on the sample `lane` at tt_25c | trims -13 and -5, residual 1.68 mV | build/runs/slicer/lane_seed/tt_25c |
-| `signoff sim signoff/niaplex.toml slicer --corner tt_25c` | 20 samples, residual 2.79 mV, largest trained code 18 | build/signoff/niaplex.sim.slicer/spec/slicer/tt_25c |
+| `signoff sim signoff/niaplex.toml slicer --corner CORNER --out build/signoff/slicer_CORNER` | 20 samples at each corner; worst residual 2.79 mV (tt_25c), 2.23 mV (ss_105c), 1.86 mV (ss_m20c), 3.48 mV (ff_m20c); largest trained code 18, 23, 21 and 15 | build/signoff/slicer_CORNER/spec/slicer/CORNER |
 
-The model's trims at tt_25c now match those that the transistors give for the same sample within one code, and what is left of them is that sample's mismatch. Over the slicer bench's 20 samples at tt_25c the codes average +3.9 on slicer 0 and +3.0 on slicer 1 (about 9 mV at the slicer input), while without mismatch the slicers trip at -1.3 mV at code 0, half a code. The 15 codes found above are gone. The smaller mean belongs to this set of samples, which is the same at every corner: it is about two to three standard errors of a 40-code mean with a spread of 7 codes, and the largest code is s14's slicer 0 at both tt_25c (18) and ss_105c (23).
+The model's trims at tt_25c now match those that the transistors give for the same sample within one code, and what is left of them is that sample's mismatch, not a systematic term. Over the slicer bench's 20 samples at tt_25c the codes average +3.9 on slicer 0 and +3.0 on slicer 1 (about 9 mV at the slicer input), while without mismatch the slicers trip at -1.3 mV at code 0, half a code. The 15 codes found above are gone. The smaller mean belongs to this set of samples, which is the same at every corner: it is about two to three standard errors of a 40-code mean with a spread of 7 codes, and the largest code is s14's slicer 0 at every corner (18, 23, 21 and 15 at tt_25c, ss_105c, ss_m20c and ff_m20c). At ss_105c that leaves one code to the row's 24, where the trim step is 2.18 mV against 2.55 mV at tt_25c.
 
 ## Still open
 
