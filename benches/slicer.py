@@ -436,7 +436,8 @@ def run_seed(env, seed_name, shifts, method=None):
         if not all(held):
             first = history
             searches, history, _ = trim(env, seed_name, alters, folder / "majority", DECISIONS)
-            checked = f"failed on slicer {held.index(False)}, searched again with {DECISIONS} decisions a step"
+            failed = " and ".join(str(slicer) for slicer, good in enumerate(held) if not good)
+            checked = f"failed on slicer {failed}, searched again with {DECISIONS} decisions a step"
     codes = [search.code for search in searches]
     fine, count = method["fine_span"], method["sweep_decisions"]
     measured = sweep(env, seed_name, codes, fine, alters, folder / "fine", decisions=count)
