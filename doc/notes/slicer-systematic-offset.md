@@ -56,6 +56,8 @@ The lane's own mismatch sample accounts for the difference, and the two terms ab
 | Run | Figures | Run folder |
 |---|---|---|
 | `signoff sim signoff/niaplex.toml model --corner tt_25c -j 2 --out build/signoff/model_tt` | training_passed 1, trims -13 and -6 (w2_: -15 and -6), silent level -2.2 mV with the lane's sample, trip decks at 0.600 V | build/signoff/model_tt/spec/model/tt_25c |
+| the same at ss_105c (`--out build/signoff/model_ss_105c`) | training_passed 1, trims -17 and -7, rep_slew 1, timing margin 0.246 UI; the doubled-wire stage stops in the transmitter deck as before | build/signoff/model_ss_105c/spec/model/ss_105c |
+| the same at ff_m20c (`--out build/signoff/model_ff_m20c`) | training_passed 1, trims -11 and -5 (w2_: the same), rep_slew 2, timing margin 0.253 UI | build/signoff/model_ff_m20c/spec/model/ff_m20c |
 | the same model stage at commit c4858e7, block decks by `python3 benches/characterise.py --corner tt_25c` and the logic trained on them | trims -24 and -15, silent level -16.1 mV, trip decks at 0.45 V | build/runs/base_model/tt_25c |
 | `python3 benches/slicer.py` on the sample `lane` at tt_25c | trims -13 and -5, residual 1.68 mV | build/runs/slicer/lane_seed/tt_25c |
 | `signoff sim signoff/niaplex.toml slicer --corner CORNER --out build/signoff/slicer_CORNER` | 20 samples at each corner; worst residual 2.79 mV (tt_25c), 2.23 mV (ss_105c), 1.86 mV (ss_m20c), 3.48 mV (ff_m20c); largest trained code 18, 23, 21 and 15 | build/signoff/slicer_CORNER/spec/slicer/CORNER |
@@ -64,4 +66,4 @@ The model's trims at tt_25c now match those that the transistors give for the sa
 
 ## Still open
 
-The model bench at tt_25c now misses its timing-margin row, 0.128 UI against at least 0.15, because the training picks rep_slew 3 where it picked 2 before. With the same pulses and the codes given, the model's margin is 0.318 UI at rep_slew 1, 0.255 UI at 2 and 0.128 UI at 3. The pick is not a property of this change alone: the logic trained on the new pulses with the old slicer trips, on the old pulses with the new trips, and on the new pulses with the old silent levels also settles at rep_slew 3 (0.110 to 0.120 UI), and only the old pulses with the old trips and levels give rep_slew 2 (build/runs/scratch/mix, from one-off mixes of the two pulses.json files, and build/runs/base_model/tt_25c/train). The slew search therefore turns on residual details of the offsets and the trims, as the note "Slew search followed the strength residual, not the slew" found for the strength residual. It was not run at the other corners.
+The model bench at tt_25c now misses its timing-margin row, 0.128 UI against at least 0.15, because the training picks rep_slew 3 where it picked 2 before. With the same pulses and the codes given, the model's margin is 0.318 UI at rep_slew 1, 0.255 UI at 2 and 0.128 UI at 3. The pick is not a property of this change alone: the logic trained on the new pulses with the old slicer trips, on the old pulses with the new trips, and on the new pulses with the old silent levels also settles at rep_slew 3 (0.110 to 0.120 UI), and only the old pulses with the old trips and levels give rep_slew 2 (build/runs/scratch/mix, from one-off mixes of the two pulses.json files, and build/runs/base_model/tt_25c/train). The slew search therefore turns on residual details of the offsets and the trims, as the note "Slew search followed the strength residual, not the slew" found for the strength residual. At ss_105c and ff_m20c the row is met (0.246 and 0.253 UI, against 0.27 and 0.32 UI in the CI run of cc16bad), and ss_m20c was not run. Before this change the trims were -22 to -28 and -14 to -16 at every corner, and they are now -11 to -17 and -5 to -7 over the three corners run.
