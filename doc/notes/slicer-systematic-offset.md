@@ -55,7 +55,7 @@ The lane's own mismatch sample accounts for the difference, and the two terms ab
 
 | Run | Figures | Run folder |
 |---|---|---|
-| `signoff sim signoff/niaplex.toml model --corner tt_25c -j 2 --out build/signoff/model_tt` | training_passed 1, trims -13 and -6 (w2_: -15 and -6), silent level -2.2 mV with the lane's sample, trip decks at 0.600 V | build/signoff/model_tt/spec/model/tt_25c |
+| `signoff sim signoff/niaplex.toml model --corner tt_25c -j 2 --out build/signoff/model_tt` | training_passed 1, trims -13 and -6 (w2_: -15 and -6), silent level -2.2 mV with the lane's sample, trip decks at 0.600 V, rep_slew 3, timing margin 0.128 UI | build/signoff/model_tt/spec/model/tt_25c |
 | the same at ss_105c (`--out build/signoff/model_ss_105c`) | training_passed 1, trims -17 and -7, rep_slew 1, timing margin 0.246 UI; the doubled-wire stage stops in the transmitter deck as before | build/signoff/model_ss_105c/spec/model/ss_105c |
 | the same at ff_m20c (`--out build/signoff/model_ff_m20c`) | training_passed 1, trims -11 and -5 (w2_: the same), rep_slew 2, timing margin 0.253 UI | build/signoff/model_ff_m20c/spec/model/ff_m20c |
 | the same model stage at commit c4858e7, block decks by `python3 benches/characterise.py --corner tt_25c` and the logic trained on them | trims -24 and -15, silent level -16.1 mV, trip decks at 0.45 V | build/runs/base_model/tt_25c |
