@@ -119,12 +119,16 @@ module train_meas #(
       level_hits[j] = level_mask[j] && (rx_word[j] == aligned[16 + j]);
     end
 
-    // Four own edges around the lag, from the one into the bit before to
-    // the one out of the bit after; a decision agrees when it takes the new value.
+    // Four own rising edges around the lag, from the one into the bit before
+    // to the one out of the bit after; a decision agrees when it is a one.
+    // Falling edges are left out because the slew code moves mostly the
+    // replica's rising edge. Between two codes the rising residual can change
+    // sign while the falling one does not, and a count over both then sits
+    // near one half.
     for (int k = 0; k < 4; k++) begin
       for (int j = 0; j < 16; j++) begin
-        edge_mask[k][j] = aligned[14 + j + k] != aligned[15 + j + k];
-        edge_hits[k][j] = edge_mask[k][j] && (rx_word[j] == aligned[15 + j + k]);
+        edge_mask[k][j] = !aligned[14 + j + k] && aligned[15 + j + k];
+        edge_hits[k][j] = edge_mask[k][j] && rx_word[j];
       end
     end
   end

@@ -155,6 +155,10 @@ module train_seq #(
   logic [6:0]  best_code;
   logic [1:0]  best_edge;
 
+  // slew search: direction, first window, and how firmly the last code read
+  logic        slew_first, slew_up;
+  logic [11:0] slew_score, last_score;
+
   // phase roles
   logic drives_first, drives_again, measures_first;
   assign drives_first   = leader ? (phase == 3'd2) : (phase == 3'd3);
@@ -187,6 +191,10 @@ module train_seq #(
 
   logic result_pass;
   assign result_pass = eye_pass(result_a, result_b, EYE_WORDS);
+
+  // distance of an edge window from a tie, |2 agree - count|
+  assign slew_score = ({result_a, 1'b0} >= {1'b0, result_b}) ? {result_a, 1'b0} - {1'b0, result_b}
+                                                              : {1'b0, result_b} - {result_a, 1'b0};
 
 
   // A walk starts two codes inside a run of two coarse codes or more, so
@@ -236,6 +244,9 @@ module train_seq #(
       best_count    <= '0;
       best_code     <= '0;
       best_edge     <= '0;
+      slew_first    <= 1'b0;
+      slew_up       <= 1'b0;
+      last_score    <= '0;
       send          <= 1'b0;
       send_phase    <= '0;
       send_pass     <= 1'b0;
@@ -358,9 +369,13 @@ module train_seq #(
           end
         end
 
-        // slew: find where own transitions show most, then search the code
+        // Slew: find where own rising edges show most, then search the code.
+        // The sweep runs at the slowest code, because near the matched code the
+        // edge term is smaller than the settled residual's tail and the best
+        // phase then lands on the tail, whose sign no slew code changes.
         T_SLEW: begin
           dither      <= 1'b1;
+          rep_slew    <= '0;
           best_metric <= '0;
           best_count  <= '0;
           best_code   <= '0;
@@ -373,13 +388,12 @@ module train_seq #(
         T_SLEW_MOVE: begin
           dsk_target <= best_code;
           if (dsk == best_code) begin
-            rep_slew  <= '0;
-            bit_index <= 3'd1;
-            step      <= T_SLEW_MEASURE;
+            rep_slew   <= 2'd2;
+            slew_first <= 1'b1;
+            step       <= T_SLEW_MEASURE;
           end
         end
         T_SLEW_MEASURE: begin
-          rep_slew      <= rep_slew | (2'd1 << bit_index);
           request       <= 1'b1;
           request_mode  <= EDGES;
           request_words <= SLEW_WORDS;
@@ -387,15 +401,32 @@ module train_seq #(
           request_lag   <= echo_lag;
           step          <= T_SLEW_WAIT;
         end
+        // The search walks from code 2 toward the codes that read the other
+        // way, to the pair where the reading turns. Of the two it keeps the one
+        // whose reading is nearer a tie, because at the matched code the sign
+        // is a coin toss and a search on the sign alone lands on either side
+        // (code 0 at tt_25c leaves five times the residual echo of code 1).
+        // A tie goes to the faster code, since the steps shrink toward code 3.
         T_SLEW_WAIT: begin
           if (result) begin
+            last_score <= slew_score;
+            slew_first <= 1'b0;
             // a residual that follows the own edge means the replica is too slow
-            if (!above_half(result_a, result_b))
-              rep_slew <= rep_slew & ~(2'd1 << bit_index);
-            if (bit_index == 3'd0) step <= T_RETURN;
-            else begin
-              bit_index <= bit_index - 3'd1;
-              step      <= T_SLEW_MEASURE;
+            if (slew_first) begin
+              slew_up  <= above_half(result_a, result_b);
+              rep_slew <= above_half(result_a, result_b) ? 2'd3 : 2'd1;
+              step     <= T_SLEW_MEASURE;
+            end else if (slew_up) begin
+              if (!above_half(result_a, result_b) && last_score < slew_score) rep_slew <= 2'd2;
+              step <= T_RETURN;
+            end else if (above_half(result_a, result_b)) begin
+              if (!(slew_score < last_score)) rep_slew <= rep_slew + 2'd1;
+              step <= T_RETURN;
+            end else if (rep_slew == 2'd0) begin
+              step <= T_RETURN;
+            end else begin
+              rep_slew <= rep_slew - 2'd1;
+              step     <= T_SLEW_MEASURE;
             end
           end
         end

@@ -11,6 +11,11 @@ from model import Link
 # words allowed for one training, well above the sum of the phase time-outs
 TRAINING_LIMIT = 6000
 
+# A slew code is taken as found when its worst-phase echo in the model is within
+# this of the best code's. At tt_25c codes 1 and 2 lie 1.3 mV apart and code 0
+# adds 50 mV.
+SLEW_ECHO_MV = 2.0
+
 
 class Bench:
     def __init__(self, dut, case):
@@ -88,11 +93,17 @@ class Bench:
                             f"(run reaches {low}..{high}, None at an end or where dsk fails)")
         null = lh.strength_null(link, codes)
         figures[f"{end.name}_best_rep_str"] = null
+        echoes = [link.margins(dict(codes, rep_slew=slew))["echo_mv"] for slew in range(4)]
+        best_slew = min(range(4), key=echoes.__getitem__)
+        figures[f"{end.name}_best_rep_slew"] = best_slew
+        found = echoes[codes["rep_slew"]]
+        self.checks.add(f"{end.name}_rep_slew_near_model", found <= echoes[best_slew] + SLEW_ECHO_MV,
+                        f"rep_slew {codes['rep_slew']} leaves {found:.1f} mV of worst-phase echo, "
+                        f"the model's best {best_slew} leaves {echoes[best_slew]:.1f} mV")
         if self.case.get("reference"):
             # the model's view of the codes found, for the report
             margins = link.margins(codes)
             best_dsk, best_margin = lh.best_timing(link, codes)
-            echoes = [link.margins(dict(codes, rep_slew=slew))["echo_mv"] for slew in range(4)]
             figures[f"{end.name}_echo_mv_by_slew"] = [round(value, 2) for value in echoes]
             figures[f"{end.name}_timing_margin_ui"] = round(margins["timing_margin_ui"], 3)
             figures[f"{end.name}_voltage_margin_mv"] = round(margins["voltage_margin_mv"], 2)
