@@ -31,6 +31,12 @@ PHASE_FIGURES = ("echo_worst_mv", "crosstalk_near_mv", "crosstalk_far_mv", "echo
 INDEPENDENT_FIGURES = ("timing_margin_ui", "voltage_margin_mv", "eye_height_mv", "echo_mv", "crosstalk_mv")
 
 
+# worst over mismatch samples: the lowest of these, the highest training time
+LOWEST = ("timing_margin_ui", "timing_margin_ck0_ui", "timing_margin_ck180_ui", "voltage_margin_mv",
+          "voltage_margin_ck0_mv", "voltage_margin_ck180_mv", "eye_height_mv", "eye_width_ui", "training_passed")
+HIGHEST = ("training_time_us",)
+
+
 class ChainError(RuntimeError):
     pass
 
@@ -154,11 +160,77 @@ def reference_codes(link):
     return codes
 
 
-def print_stage(result, prefix=""):
-    """The stage's figures as name = value lines, and what the training said on stderr."""
-    lines = [(name, result["figures"][name]) for name in FIGURES]
-    lines += [(name, result[name]) for name in ("training_passed", "training_time_us", "training_cycles")
-              if name in result]
+def sample_figures(result):
+    """The figures of one stage that the model bench takes the worst of over its samples.
+
+    A stage on given codes has no training figures. A training that ended in FAIL has
+    no time, and the reduction then fails the time rather than leave the sample out."""
+    figures = {name: result["figures"][name] for name in LOWEST if name in result["figures"]}
+    if result.get("from_logic"):
+        figures["training_passed"] = result["training_passed"]
+        if "training_time_us" in result:
+            figures["training_time_us"] = result["training_time_us"]
+    return figures
+
+
+def worst_of_samples(stages, lowest=LOWEST, highest=HIGHEST):
+    """The worst of each figure over the samples' stages: the lowest of lowest, the highest of
+    highest. Stages without training figures have none of them taken. A figure that one sample
+    lacks while another has it, or that is not a finite number, raises ChainError; the
+    training time is dropped, with the reason, when a training ended in FAIL."""
+    if not stages:
+        raise ChainError("no mismatch sample to take the worst of")
+    figures = {seed: sample_figures(stage) for seed, stage in stages.items()}
+    trained = [bool(stage.get("from_logic")) for stage in stages.values()]
+    if any(trained) and not all(trained):
+        raise ChainError("some samples were trained and some ran on given codes")
+    worst, reasons = {}, {}
+    for name in tuple(lowest) + tuple(highest):
+        if name.startswith("training_") and not all(trained):
+            continue
+        if name == "training_time_us":
+            failed = [seed for seed, stage in stages.items() if not stage.get("training_passed")]
+            if failed:
+                reasons[name] = f"training ended in FAIL on sample {', '.join(failed)}"
+                continue
+        values = {}
+        for seed, sample in figures.items():
+            if name not in sample:
+                raise ChainError(f"sample {seed} has no {name}")
+            try:
+                value = float(sample[name])
+            except (TypeError, ValueError):
+                raise ChainError(f"sample {seed}: {name} = {sample[name]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ChainError(f"sample {seed}: {name} = {value}")
+            values[seed] = value
+        pick = min if name in lowest else max
+        worst[name] = pick(values.values())
+    return dict(figures=worst, dropped=reasons)
+
+
+def print_stage(result, prefix="", worst=None):
+    """The stage's figures as name = value lines, and what the training said on stderr.
+
+    worst, from worst_of_samples, replaces the figures that it holds and leaves out those
+    that it dropped."""
+    figures = dict(result["figures"])
+    extra = {name: result[name] for name in ("training_passed", "training_time_us", "training_cycles")
+             if name in result}
+    if worst is not None:
+        for name in worst["dropped"]:
+            figures.pop(name, None)
+            extra.pop(name, None)
+        for name, value in worst["figures"].items():
+            if name in figures:
+                figures[name] = value
+            else:
+                extra[name] = value
+        # the cycles are one sample's, so they go with that sample's own figures
+        extra.pop("training_cycles", None)
+    lines = [(name, figures[name]) for name in FIGURES]
+    lines += [(name, extra[name]) for name in ("training_passed", "training_time_us", "training_cycles")
+              if name in extra]
     lines += [(f"code_{name}", result["codes"][name]) for name in CODE_NAMES]
     lines.append(("latency_ui", result["latency_ui"]))
     margins = result["margins"]
@@ -176,6 +248,8 @@ def print_stage(result, prefix=""):
     if result.get("training_passed") == 0:
         print("# training on the model ended in FAIL; the margins are at the codes the logic left: "
               + "; ".join(result["training_failures"]), file=sys.stderr)
+    for name, reason in (worst or {}).get("dropped", {}).items():
+        print(f"# {name} not printed: {reason}", file=sys.stderr)
     if not result["from_logic"]:
         print("# run on given codes: no training, so no training time", file=sys.stderr)
 

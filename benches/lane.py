@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import resource
 import sys
 import time
@@ -60,14 +59,14 @@ NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
 
 MISMATCH_SEED = "lane"
 
+# The model bench trains on the lane's sample and on these, and a row must hold on
+# the worst of them. With the wire loads scaled it keeps the lane's sample alone.
+MODEL_SAMPLES = (MISMATCH_SEED, "model_a", "model_b", "model_c", "model_d")
+
 # ck_tx6 edge to ck_tx1g5 rising: 90 to 180 ps at the corners as drawn and up to 219 ps
 # with doubled wires (ss_105c). Another start state rises at least one ck_tx6 period
 # (167 ps) later, so from 255 ps at ff_m20c.
 TX_INSERTION_WINDOW = (50e-12, 240e-12)
-
-# the model bench runs its stage again with every wire load doubled
-WIRE_SCALE_DOUBLED = 2.0
-DOUBLED_PREFIX = "w2_"
 
 
 class LaneError(RuntimeError):
@@ -278,14 +277,15 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(env, plan, codes, name, saved=SAVED, shifts=()):
+def run(env, plan, codes, name, saved=SAVED, shifts=(), bits=None):
     folder = env["folder"] / name
-    tstop = bit_time(plan, plan["total_bits"])
+    tstop = bit_time(plan, plan["total_bits"] if bits is None else bits)
     text = build_deck(env, plan, codes, tstop, saved=saved, title=f"niaplex lane {name}", shifts=shifts)
     cpu, wall = child_cpu(), time.monotonic()
     log = corner.run(text, folder, timeout=7200)
     mismatch.check_log(log)
-    timing = dict(cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall, bits=plan["total_bits"])
+    timing = dict(cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall,
+                  bits=plan["total_bits"] if bits is None else bits)
     t, waves = measure.read_wrdata(folder / "lane.dat", saved, layout="single")
     if t[-1] < tstop * 0.999:
         raise LaneError(f"the transient stopped at {t[-1]:g} s of {tstop:g} s")
@@ -638,67 +638,130 @@ def parse_codes(text):
     return codes
 
 
-def model_stage(env, plan, workers, codes=None):
-    """Block decks and the transmitter's timing at this corner, the link model, and the
-    logic trained on the model at the lane's own arrival phases (skipped for given codes)."""
+def sample_blocks(env, plan, workers, seed=MISMATCH_SEED, timing=None):
+    """Block decks of one mismatch sample at this corner, and the transmitter's timing.
+
+    Every block deck carries the sample on the hybrid pair, the slicers or the SR
+    latches, so each sample runs them all. The transmitter deck carries none, and
+    timing, its (own_start, polarity) from an earlier sample, saves running it again."""
     import concurrent.futures
 
+    folder = env["folder"] / ("model" if seed == MISMATCH_SEED else f"model_{seed}")
+    wall = time.monotonic()
+    # the transmitter deck runs beside the block decks unless one deck at a time is asked for
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        if timing is None:
+            future = pool.submit(transmit_timing, env, plan)
+            if workers < 2:
+                future.result()
+        try:
+            pulses = characterise.run(env, folder / "blocks", workers, seed)
+        except characterise.CharacteriseError as error:
+            raise LaneError(f"characterisation of sample {seed} failed: {error}") from None
+        timing = future.result() if timing is None else timing
+    return dict(seed=seed, folder=folder, pulses=pulses, timing=timing, wall_s=time.monotonic() - wall)
+
+
+def sample_stage(blocks, plan, codes=None):
+    """The link model of one sample's blocks, and the logic trained on it at the lane's
+    own arrival phases (skipped for given codes)."""
     import chain
     import model
 
-    folder = env["folder"] / "model"
-    cpu, wall = child_cpu(), time.monotonic()
-    # the transmitter deck runs beside the block decks unless one deck at a time is asked for
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        timing = pool.submit(transmit_timing, env, plan)
-        if workers < 2:
-            timing.result()
-        try:
-            pulses = characterise.run(env, folder / "blocks", workers, MISMATCH_SEED)
-        except characterise.CharacteriseError as error:
-            raise LaneError(f"characterisation failed: {error}") from None
-        own_start, polarity = timing.result()
-    link = model.Link.load(pulses)
+    wall = time.monotonic()
+    own_start, polarity = blocks["timing"]
+    link = model.Link.load(blocks["pulses"])
     phase = echo_phase_ui(own_start, plan["t0"], link.own_start)
     try:
-        result = chain.evaluate(link, pulses, folder, codes, phase, SKEW_PS)
+        result = chain.evaluate(link, blocks["pulses"], blocks["folder"], codes, phase, SKEW_PS)
     except chain.ChainError as error:
-        raise LaneError(str(error)) from None
+        raise LaneError(f"sample {blocks['seed']}: {error}") from None
     result.update(link=link, own_start=own_start, polarity=polarity, echo_phase_ui=phase, skew_ps=SKEW_PS,
-                  cpu_s=child_cpu() - cpu, wall_s=time.monotonic() - wall)
+                  seed=blocks["seed"], wall_s=blocks["wall_s"] + time.monotonic() - wall)
     return result
 
 
-def with_wire_scale(env, scale):
-    """The same corner with wire_scale set to scale, in a run folder of its own."""
-    pattern = re.compile(r"(?im)^[ \t]*\.param[ \t]+wire_scale[ \t]*=[ \t]*[0-9.eE+-]+[ \t]*$")
-    found = pattern.findall(env["header"])
-    if len(found) != 1:
-        raise LaneError(f"the corner header sets wire_scale on {len(found)} lines, not on one .param line of its own")
-    header = pattern.sub(f".param wire_scale={scale:g}", env["header"])
-    return dict(env, header=header, wire_scale=float(scale), folder=env["folder"] / f"wire_scale_{scale:g}")
-
-
-def doubled_wire_stage(env, plan, workers, codes=None, run_stage=None):
-    """The model stage with every wire load doubled, printed with DOUBLED_PREFIX.
-
-    A stage that stops on a measurement (LaneError) prints none of its figures, so
-    every row on them is printed as not measured, and says why on stderr; the figures
-    as drawn, printed before, stand. Any other error still stops the bench."""
-    run_stage = run_stage or model_stage
-    try:
-        result = run_stage(with_wire_scale(env, WIRE_SCALE_DOUBLED), plan, workers, codes)
-    except LaneError as error:
-        print(f"model stage with wire_scale {WIRE_SCALE_DOUBLED:g} stopped: {error}", file=sys.stderr)
-        return None
-    print_model_stage(result, DOUBLED_PREFIX)
+def model_stage(env, plan, workers, codes=None):
+    """Block decks, transmitter timing, link model and training on the lane's sample."""
+    cpu = child_cpu()
+    result = sample_stage(sample_blocks(env, plan, workers), plan, codes)
+    result["cpu_s"] = child_cpu() - cpu
     return result
 
 
-def main_run(env, plan, codes):
+def bench_samples(env):
+    """Mismatch samples of the model bench: all of them as drawn, the lane's alone otherwise."""
+    return MODEL_SAMPLES if env["wire_scale"] == 1.0 else (MISMATCH_SEED,)
+
+
+def model_bench(env, plan, workers, codes=None, samples=MODEL_SAMPLES):
+    """Each sample's block decks in turn, the lane's first, each training beside the next
+    sample's decks. The transmitter's timing of the first serves the rest. Returns the
+    stages by sample."""
+    import concurrent.futures
+
+    import chain
+
+    stages, timing = {}, None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as trainer:
+        futures = {}
+        for seed in samples:
+            blocks = sample_blocks(env, plan, workers, seed, timing)
+            timing = blocks["timing"]
+            futures[seed] = trainer.submit(sample_stage, blocks, plan, codes)
+        for seed, future in futures.items():
+            stages[seed] = future.result()
+            print(f"# sample {seed}: " + ", ".join(f"{name} {value:.4g}" for name, value in
+                                                  chain.sample_figures(stages[seed]).items()), file=sys.stderr)
+    return stages
+
+
+def main_run(env, plan, codes, bits=None):
     shifts = mismatch.draw(MISMATCH_SEED, mismatch.LANE_PATHS, env["netlist_files"])
-    t, waves, timing = run(env, plan, codes, "main", shifts=shifts)
+    t, waves, timing = run(env, plan, codes, "main", shifts=shifts, bits=bits)
     return t, waves, timing
+
+
+# own signal in the far-silent prefix
+
+PREFIX_BITS = FAR_FROM_BIT + 2
+
+
+def rms_about_mean(t, v, window):
+    return measure._rms_about_mean(*measure._window(*measure._trace(t, v), window))
+
+
+def prefix_windows(plan):
+    return ((bit_time(plan, STATIC_WINDOW[0]), bit_time(plan, STATIC_WINDOW[1])),
+            (bit_time(plan, ON_WINDOW[0]), bit_time(plan, ON_WINDOW[1])))
+
+
+def prefix_figures(plan, t, waves):
+    """rms of the own signal at the slicer input with the replica static and on, and their ratio."""
+    static, on = prefix_windows(plan)
+    v_diff = waves["v(xslice.rxp)"] - waves["v(xslice.rxn)"]
+    echo, residual = rms_about_mean(t, v_diff, static), rms_about_mean(t, v_diff, on)
+    return dict(echo_rms_mv=1e3 * echo, residual_rms_mv=1e3 * residual,
+                rejection_db=measure.rejection_db(t, v_diff, static, on))
+
+
+def model_prefix_figures(link, codes, plan, own_start, polarity, step=1e-12):
+    """The model's own signal for the run's own bits over the same windows, far end and
+    neighbours silent: the echo with the replica off, the residual with it on."""
+    from model.link import superpose
+
+    own = symbols_of(plan["own_bits"], polarity=polarity)
+    changes = np.abs(np.diff(np.concatenate([own[:1], own]))) / 2
+    start = own_start - plan["t0"]
+    figures = {}
+    for name, window, rep_en in zip(("echo", "residual"), prefix_windows(plan), (False, True)):
+        times = np.linspace(window[0], window[1], int(round((window[1] - window[0]) / step)) + 1)
+        at = times - plan["t0"]
+        pulse, edge, level = link.own_pulse(codes, rep_en)
+        values = level + superpose(pulse, own, at - start, link.ui) + superpose(edge, changes, at - start, link.ui)
+        figures[f"model_{name}_rms_mv"] = 1e3 * rms_about_mean(times, values, window)
+    figures["model_rejection_db"] = 20 * math.log10(figures["model_echo_rms_mv"] / figures["model_residual_rms_mv"])
+    return figures
 
 
 def print_figures(figures, prefix=""):
@@ -717,6 +780,22 @@ def print_model_stage(stage, prefix=""):
                        stage_cpu_s=stage["cpu_s"], stage_wall_s=stage["wall_s"]), prefix)
 
 
+def print_model_bench(stages, cpu_s, wall_s):
+    """The worst of each main figure over the samples under its own name, then each
+    sample's main figures and codes with its name in front. Everything else, codes
+    included, is the lane sample's, as the lane's transistors carry it."""
+    import chain
+
+    first = stages[MISMATCH_SEED]
+    chain.print_stage(first, worst=chain.worst_of_samples(stages))
+    print_figures(dict(echo_phase_ui=first["echo_phase_ui"], skew_ps=first["skew_ps"], samples=len(stages),
+                       bench_cpu_s=cpu_s, bench_wall_s=wall_s))
+    for seed, stage in stages.items():
+        figures = dict(chain.sample_figures(stage))
+        figures.update({f"code_{name}": stage["codes"][name] for name in CODE_NAMES})
+        print_figures(figures, f"sample_{seed}_")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=("model", "lane"), default="lane",
@@ -728,9 +807,16 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--workers", type=int, default=2,
                         help="block decks side by side; above 1 the transmitter deck runs beside them")
+    parser.add_argument("--prefix", action="store_true",
+                        help="with --codes: stop after the far-silent prefix and compare the own signal there")
+    parser.add_argument("--pulses", help="with --codes: the model from this pulse file, no block decks")
     args = parser.parse_args(argv)
     if args.no_model and not args.codes:
         parser.error("--no-model needs --codes")
+    if args.prefix and not args.codes:
+        parser.error("--prefix needs --codes")
+    if args.pulses and not args.prefix:
+        parser.error("--pulses needs --prefix")
     if args.stage == "model" and args.no_model:
         parser.error("--no-model has no model stage to run")
 
@@ -742,14 +828,29 @@ def main(argv=None):
         codes = given
 
         stage = None
+        if args.stage == "model":
+            cpu, wall = child_cpu(), time.monotonic()
+            stages = model_bench(env, plan, args.workers, given, bench_samples(env))
+            print_model_bench(stages, child_cpu() - cpu, time.monotonic() - wall)
+            return 0
+        if args.prefix:
+            t, waves, timing = main_run(env, plan, codes, PREFIX_BITS)
+            figures = prefix_figures(plan, t, waves)
+            figures.update(transient_bits=timing["bits"], transient_cpu_s=timing["cpu_s"])
+            if not args.no_model:
+                import model
+                link = model.Link.load(args.pulses) if args.pulses else model_stage(env, plan, args.workers,
+                                                                                    codes)["link"]
+                own_start, polarity = own_timing(t, waves["v(xslice.dq)"], env["vdd"], plan["own_bits"],
+                                                 (bit_time(plan, STATIC_WINDOW[0]), bit_time(plan, ON_WINDOW[1])))
+                figures.update(model_prefix_figures(link, codes, plan, own_start, polarity))
+                figures["model_residual_error_pct"] = model_error_pct(figures["model_residual_rms_mv"],
+                                                                      figures["residual_rms_mv"])
+            print_figures(dict({f"code_{name}": codes[name] for name in CODE_NAMES}, **figures))
+            return 0
         if not args.no_model:
             stage = model_stage(env, plan, args.workers, codes)
             codes = stage["codes"]
-        if args.stage == "model":
-            print_model_stage(stage)
-            sys.stdout.flush()
-            doubled_wire_stage(env, plan, args.workers, given)
-            return 0
 
         print_figures({f"code_{name}": codes[name] for name in CODE_NAMES})
         print(f"codes_from_logic = {stage['from_logic'] if stage else 0}")

@@ -405,22 +405,13 @@ def test_environment_under_signoff(monkeypatch, tmp_path):
     assert math.isclose(env["wire_scale"], 2.0)
 
 
-# the model stage with doubled wires
+# the model bench over mismatch samples
 
 HEADER = "* ss_105c\n.temp 105\n.param vdd=0.665\n.param cap_scale=1.15\n.param wire_scale=1.0\n"
 
 
-def test_with_wire_scale_sets_the_header_and_folder(tmp_path):
-    env = dict(header=HEADER, folder=tmp_path, wire_scale=1.0, vdd=0.665)
-    doubled = lane.with_wire_scale(env, 2.0)
-    assert ".param wire_scale=2\n" in doubled["header"] and "wire_scale=1.0" not in doubled["header"]
-    assert ".param cap_scale=1.15" in doubled["header"]
-    assert doubled["wire_scale"] == 2.0 and doubled["folder"] == tmp_path / "wire_scale_2"
-    assert env["header"] == HEADER and env["folder"] == tmp_path
-    for header in (HEADER.replace(".param wire_scale=1.0\n", ""), HEADER + ".param wire_scale=1.0\n",
-                   HEADER.replace(".param wire_scale=1.0", ".param cap_scale=1 wire_scale=1.0")):
-        with pytest.raises(lane.LaneError):
-            lane.with_wire_scale(dict(env, header=header), 2.0)
+def bench_env(tmp_path, wire_scale=1.0):
+    return dict(header=HEADER, netlist="", folder=tmp_path, vdd=0.665, corner="ss_105c", wire_scale=wire_scale)
 
 
 @pytest.fixture
@@ -433,66 +424,105 @@ def stage_result(tmp_path, monkeypatch):
 
     def make(folder):
         result = chain.evaluate(model.Link.load(pulses), pulses, folder)
-        result.update(echo_phase_ui=0.25, skew_ps=0.0, cpu_s=1.0, wall_s=2.0)
+        result.update(echo_phase_ui=0.25, skew_ps=0.0, cpu_s=1.0, wall_s=2.0, own_start=1e-10, polarity=1)
         return result
 
     return make
 
 
-def test_model_bench_prints_the_doubled_stage_after_the_drawn_one(tmp_path, monkeypatch, capsys, stage_result):
+def stand_ins(monkeypatch, stages, seen=None, fail=None):
+    """sample_blocks and sample_stage that hand out the given stages by sample."""
+    def blocks(env, plan, workers, seed=lane.MISMATCH_SEED, timing=None):
+        if seen is not None:
+            seen.append((seed, timing))
+        if seed == fail:
+            raise lane.LaneError(f"characterisation of sample {seed} failed: the ramp does not cross")
+        return dict(seed=seed, timing=(1e-10, 1) if timing is None else timing)
+
+    def stage(blocks, plan, codes=None):
+        assert codes is None
+        return stages[blocks["seed"]]
+
+    monkeypatch.setattr(lane, "sample_blocks", blocks)
+    monkeypatch.setattr(lane, "sample_stage", stage)
+
+
+def test_model_bench_prints_the_worst_sample_and_each_sample(tmp_path, monkeypatch, capsys, stage_result):
     import chain
-    drawn, doubled = stage_result(tmp_path / "a"), stage_result(tmp_path / "b")
-    doubled["figures"] = dict(doubled["figures"], eye_height_mv=12.5)
-    doubled["codes"] = dict(doubled["codes"], trim0=7)
+    stages = {seed: stage_result(tmp_path / seed) for seed in lane.MODEL_SAMPLES}
+    low = lane.MODEL_SAMPLES[2]
+    lowest = stages[low]["figures"]["timing_margin_ui"] - 0.1
+    stages[low]["figures"] = dict(stages[low]["figures"], timing_margin_ui=lowest, eye_height_mv=12.5)
+    stages[low]["codes"] = dict(stages[low]["codes"], trim0=7)
     seen = []
-
-    def stand_in(env, plan, workers, codes=None):
-        seen.append((env["wire_scale"], env["header"], env["folder"], codes))
-        return drawn if env["wire_scale"] == 1.0 else doubled
-
-    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
-                                                              vdd=0.665, corner="ss_105c", wire_scale=1.0))
-    monkeypatch.setattr(lane, "model_stage", stand_in)
-    assert lane.main(["--stage", "model"]) == 0
-    out = capsys.readouterr().out
-    lane.print_model_stage(drawn)
-    expected = capsys.readouterr().out
-    assert out.startswith(expected)
-    printed = chain.parse_figures(out[len(expected):])
-    assert printed["w2_eye_height_mv"] == "12.5" and printed["w2_code_trim0"] == "7"
-    assert all(name.startswith("w2_") for name in printed)
-    assert {"w2_timing_margin_ui", "w2_voltage_margin_mv", "w2_eye_width_ui", "w2_training_passed",
-            "w2_code_dsk", "w2_echo_phase_ui"} <= set(printed)
-    assert [entry[0] for entry in seen] == [1.0, 2.0]
-    assert ".param wire_scale=2\n" in seen[1][1] and seen[1][2] == tmp_path / "wire_scale_2"
-    assert seen[0][3] is None and seen[1][3] is None
-
-
-def test_a_stopped_doubled_stage_leaves_its_figures_out(tmp_path, monkeypatch, capsys, stage_result):
-    import chain
-    drawn = stage_result(tmp_path)
-
-    def stand_in(env, plan, workers, codes=None):
-        if env["wire_scale"] == 2.0:
-            raise lane.LaneError("dq does not carry the own bits in the window")
-        return drawn
-
-    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
-                                                              vdd=0.665, corner="ss_105c", wire_scale=1.0))
-    monkeypatch.setattr(lane, "model_stage", stand_in)
+    stand_ins(monkeypatch, stages, seen)
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
     assert lane.main(["--stage", "model"]) == 0
     captured = capsys.readouterr()
     printed = chain.parse_figures(captured.out)
+    assert float(printed["timing_margin_ui"]) == pytest.approx(lowest, abs=1e-5)
+    assert float(printed["eye_height_mv"]) == 12.5
+    # codes and the rest are the lane sample's
+    assert printed["code_trim0"] == "-3" and printed["samples"] == str(len(lane.MODEL_SAMPLES))
+    assert printed[f"sample_{low}_code_trim0"] == "7"
+    assert float(printed[f"sample_{low}_timing_margin_ui"]) == pytest.approx(lowest, abs=1e-5)
+    for seed in lane.MODEL_SAMPLES:
+        assert {f"sample_{seed}_timing_margin_ui", f"sample_{seed}_training_passed",
+                f"sample_{seed}_training_time_us"} <= set(printed)
+        assert f"# sample {seed}: timing_margin_ui" in captured.err
+    # the lane's sample first, and the transmitter's timing of the first stage for the rest
+    assert [entry[0] for entry in seen] == list(lane.MODEL_SAMPLES)
+    assert seen[0] == (lane.MISMATCH_SEED, None)
+    assert all(entry[1] == (1e-10, 1) for entry in seen[1:])
+    assert len(set(lane.MODEL_SAMPLES)) == 5
+
+
+@pytest.mark.parametrize("first_bad", [True, False])
+def test_model_bench_takes_the_lower_margin_in_either_order(tmp_path, monkeypatch, capsys, stage_result,
+                                                            first_bad):
+    import chain
+    stages = {seed: stage_result(tmp_path / seed) for seed in lane.MODEL_SAMPLES}
+    good = stages[lane.MISMATCH_SEED]["figures"]["voltage_margin_mv"]
+    bad = lane.MODEL_SAMPLES[0 if first_bad else -1]
+    stages[bad]["figures"] = dict(stages[bad]["figures"], voltage_margin_mv=good - 30)
+    stand_ins(monkeypatch, stages)
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
+    assert lane.main(["--stage", "model"]) == 0
+    printed = chain.parse_figures(capsys.readouterr().out)
+    assert float(printed["voltage_margin_mv"]) == pytest.approx(good - 30, abs=1e-3)
+
+
+def test_model_bench_with_scaled_wires_keeps_the_lane_sample(tmp_path, monkeypatch, capsys, stage_result):
+    import chain
+    seen = []
+    stand_ins(monkeypatch, {lane.MISMATCH_SEED: stage_result(tmp_path)}, seen)
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path, 2.0))
+    assert lane.main(["--stage", "model"]) == 0
+    printed = chain.parse_figures(capsys.readouterr().out)
+    assert [entry[0] for entry in seen] == [lane.MISMATCH_SEED] and printed["samples"] == "1"
     assert "timing_margin_ui" in printed and not any(name.startswith("w2_") for name in printed)
-    assert "wire_scale 2 stopped: dq does not carry" in captured.err
 
 
-def test_a_failed_drawn_stage_fails_the_bench(tmp_path, monkeypatch, capsys):
-    def stand_in(env, plan, workers, codes=None):
-        raise lane.LaneError("characterisation failed: slicer 0 code -32: the ramp does not cross its trip point")
+def test_a_failed_sample_fails_the_bench(tmp_path, monkeypatch, capsys, stage_result):
+    stages = {seed: stage_result(tmp_path / seed) for seed in lane.MODEL_SAMPLES}
+    stand_ins(monkeypatch, stages, fail=lane.MODEL_SAMPLES[3])
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
+    assert lane.main(["--stage", "model"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and f"sample {lane.MODEL_SAMPLES[3]} failed" in captured.err
 
-    monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
-                                                              vdd=0.665, corner="ss_105c", wire_scale=1.0))
-    monkeypatch.setattr(lane, "model_stage", stand_in)
+
+def test_a_sample_without_a_figure_fails_the_bench(tmp_path, monkeypatch, capsys, stage_result):
+    stages = {seed: stage_result(tmp_path / seed) for seed in lane.MODEL_SAMPLES}
+    del stages[lane.MODEL_SAMPLES[1]]["figures"]["eye_width_ui"]
+    stand_ins(monkeypatch, stages)
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
+    assert lane.main(["--stage", "model"]) == 1
+    assert f"sample {lane.MODEL_SAMPLES[1]} has no eye_width_ui" in capsys.readouterr().err
+
+
+def test_a_failed_lane_sample_fails_the_bench(tmp_path, monkeypatch, capsys):
+    stand_ins(monkeypatch, {}, fail=lane.MISMATCH_SEED)
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
     assert lane.main(["--stage", "model"]) == 1
     assert capsys.readouterr().out == ""
