@@ -526,3 +526,69 @@ def test_a_failed_lane_sample_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
     assert lane.main(["--stage", "model"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# own signal in the far-silent prefix
+
+def prefix_plan():
+    plan = lane.make_plan(0.7)
+    return plan, lane.prefix_windows(plan)
+
+
+def test_prefix_figures_known_answer():
+    plan, (static, on) = prefix_plan()
+    t = np.linspace(0.0, lane.bit_time(plan, lane.PREFIX_BITS), 200001)
+    # 40 mV and 4 mV sines, each a whole number of periods in its window, on a 0.3 V level
+    period = lane.UI * 4
+    echo = np.where((t >= static[0]) & (t <= static[1]), 0.04 * np.sin(2 * np.pi * (t - static[0]) / period), 0.0)
+    residual = np.where((t >= on[0]) & (t <= on[1]), 0.004 * np.sin(2 * np.pi * (t - on[0]) / period), 0.0)
+    waves = {"v(xslice.rxp)": 0.3 + echo + residual, "v(xslice.rxn)": np.full(t.shape, 0.1)}
+    figures = lane.prefix_figures(plan, t, waves)
+    assert figures["echo_rms_mv"] == pytest.approx(40 / math.sqrt(2), rel=1e-3)
+    assert figures["residual_rms_mv"] == pytest.approx(4 / math.sqrt(2), rel=1e-3)
+    assert figures["rejection_db"] == pytest.approx(20.0, abs=0.01)
+    # the windows in the other order give the opposite sign
+    swapped = {"v(xslice.rxp)": 0.3 + 0.1 * echo + 10 * residual, "v(xslice.rxn)": waves["v(xslice.rxn)"]}
+    assert lane.prefix_figures(plan, t, swapped)["rejection_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_prefix_figures_refuse_a_short_run():
+    plan, (static, on) = prefix_plan()
+    t = np.linspace(0.0, on[1] - lane.UI, 1001)
+    waves = {"v(xslice.rxp)": np.sin(t / lane.UI), "v(xslice.rxn)": np.zeros(t.shape)}
+    with pytest.raises(ValueError):
+        lane.prefix_figures(plan, t, waves)
+
+
+class Square:
+    """A link whose own response is an NRZ of amplitude a, with the replica on or off."""
+
+    def __init__(self, echo, residual):
+        import model.pulses as pulses
+        step = lane.UI / 80
+        self.ui = lane.UI
+        self.parts = {}
+        for rep_en, amplitude in ((False, echo), (True, residual)):
+            pulse = pulses.Pulse(np.full(81, amplitude), step)
+            edge = pulses.Pulse(np.zeros(81), step)
+            self.parts[rep_en] = (pulse, edge, 0.25)
+
+    def own_pulse(self, codes, rep_en):
+        return self.parts[rep_en]
+
+
+def test_model_prefix_figures_known_answer():
+    plan, _ = prefix_plan()
+    figures = lane.model_prefix_figures(Square(0.05, 0.005), {}, plan, plan["t0"] + 3e-12, 1)
+    # an NRZ of +-a whose ones and zeros are nearly balanced has an rms about its mean close to a
+    assert figures["model_echo_rms_mv"] == pytest.approx(50, rel=0.03)
+    assert figures["model_residual_rms_mv"] == pytest.approx(5, rel=0.03)
+    assert figures["model_rejection_db"] == pytest.approx(20.0, abs=0.05)
+    flipped = lane.model_prefix_figures(Square(0.005, 0.05), {}, plan, plan["t0"] + 3e-12, -1)
+    assert flipped["model_rejection_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_prefix_and_pulses_need_their_options():
+    for argv in (["--prefix"], ["--codes=-24,-15,16,1,65", "--pulses", "p.json"]):
+        with pytest.raises(SystemExit):
+            lane.main(argv)

@@ -1,0 +1,35 @@
+# Slew search took a coin toss between two codes
+
+## Symptom
+
+In lane runs at all four corners with other mismatch samples and bit patterns than the lane's own, the training on the model picked slew 3 at tt_25c and slew 0 at ss_m20c. There the model's timing margin fell to 0.08 to 0.12 UI and to -0.54 UI, and rejection at ss_m20c fell to 12.9 dB. In the CI run of cc16bad the training picked slew 2 at tt_25c, where the model's best is 1, and the lane on those codes gave 21.8 dB of rejection against 28.7 dB at slew 1 (see the note "Replica slew range against the main driver").
+
+## Cause
+
+The model's residual at the slicer input, 2 to 9 UI after an isolated rising and falling own edge at rep_str 16 (pulse file of the model bench at tt_25c, build/runs/slew_residual/pulses_tt.json), shows three things.
+
+| Slew | Rising edge, 49 ps | Rising edge, 61 ps | Falling edge, 61 ps |
+|---|---|---|---|
+| 0 | +6.5 mV | +90.6 mV | +35.2 mV |
+| 1 | -7.0 mV | +10.5 mV | +10.0 mV |
+| 2 | -24.6 mV | -20.3 mV | +15.5 mV |
+| 3 | -37.1 mV | -32.5 mV | +3.6 mV |
+
+Times are from the start of the own bit, and a positive figure means the pad leads the replica (the replica is too slow). The falling residual reads too slow at every code, because the slew code moves mostly the replica's rising edge. The search counted both directions, so from slew 1 to 2, where the rising residual turns and the falling one does not, the count sat near one half.
+
+Counting the rising edges alone left two more faults. The sweep that picks the sampling phase ran at the default slew 1, where the rising residual is a doublet of a few millivolts. There the largest correlation could fall on the tail of the settled residual, which reads too slow at every code (+2.7 mV on average over the two dithered strengths, 133 ps after the edge at slew 3), and the search then ran to code 3. That is the far end of case normal_phase7 of the logic bench. And slew 1, the matched code, reads either way, so a search on the sign alone ends at 0 or at 1. Code 0 leaves 62.5 mV of worst-phase echo in the model against 12.1 mV at code 1 and 13.4 mV at code 2.
+
+## Fix
+
+The slew search in train_meas counts rising edges only. The sweep runs at slew 0, where the rising edge term (about 90 mV) stands well above the tail, so the kept phase lies on the edge. The code search reads slew 2 first and walks toward the codes that read the other way, to the pair where the reading turns. Of the two it keeps the code whose count lies nearer one half, and the faster one on a tie. The logic bench now checks every locked end's slew against the model (the worst-phase echo at the trained slew must lie within 2 mV of the best code's).
+
+## Runs
+
+Logic bench cases normal_phase0 and normal_phase7 on the pulse file above (`python3 tb/logic_bench.py --pulses build/runs/slew_residual/pulses_tt.json --only normal_phase7,normal_phase0 --jobs 1 --out FOLDER`):
+
+| Search | Folder | normal_phase0 near, far | normal_phase7 near, far |
+|---|---|---|---|
+| both edge directions (cc16bad) | build/signoff/niaplex.sim.model (CI, lane's phases) | 2 at the lane's phases | |
+| rising edges only | build/runs/logic/rising_p7 | 0, 1 | 1, 3 |
+| rising only, sweep at slew 0 | build/runs/logic/sweep0_p7 | 0, 0 | 1, 0 |
+| rising only, sweep at slew 0, pair nearer a tie | build/runs/logic/search_p7 | 1, 1 | 1, 1 |
