@@ -57,8 +57,13 @@ OWN_CYCLE = 4
 OWN_WINDOWS_UI = (6, 12, 24)
 ONES_GAP_UI = 2
 
-# replica codes of the own-pulse decks; the residual is linear in rep_str
-STRENGTHS = (8, 24)
+# Replica codes of the own-pulse decks: every slew at rep_str 16, near where the
+# training lands, and 24 at the default slew for the strength slope. The model takes
+# the residual as linear in rep_str with the default slew's slope at every slew, and
+# that slope differs between slews, so the base strength is kept near the trained one.
+# With a base of 8 the residual at rep_str 16 came out 23 % low at slew 3 against the
+# lane's transistors at tt_25c.
+STRENGTHS = (16, 24)
 DEFAULT_SLEW = 1
 
 NEIGHBOURS = ("n1a", "n1b", "n3a", "n3b")
