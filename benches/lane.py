@@ -810,13 +810,15 @@ def main(argv=None):
     parser.add_argument("--prefix", action="store_true",
                         help="with --codes: stop after the far-silent prefix and compare the own signal there")
     parser.add_argument("--pulses", help="with --codes: the model from this pulse file, no block decks")
+    parser.add_argument("--reuse", action="store_true",
+                        help="with --prefix: read the transient already in the run folder instead of running it")
     args = parser.parse_args(argv)
     if args.no_model and not args.codes:
         parser.error("--no-model needs --codes")
     if args.prefix and not args.codes:
         parser.error("--prefix needs --codes")
-    if args.pulses and not args.prefix:
-        parser.error("--pulses needs --prefix")
+    if (args.pulses or args.reuse) and not args.prefix:
+        parser.error("--pulses and --reuse need --prefix")
     if args.stage == "model" and args.no_model:
         parser.error("--no-model has no model stage to run")
 
@@ -834,9 +836,15 @@ def main(argv=None):
             print_model_bench(stages, child_cpu() - cpu, time.monotonic() - wall)
             return 0
         if args.prefix:
-            t, waves, timing = main_run(env, plan, codes, PREFIX_BITS)
-            figures = prefix_figures(plan, t, waves)
-            figures.update(transient_bits=timing["bits"], transient_cpu_s=timing["cpu_s"])
+            if args.reuse:
+                t, waves = measure.read_wrdata(env["folder"] / "main" / "lane.dat", SAVED, layout="single")
+                if t[-1] < bit_time(plan, PREFIX_BITS) * 0.999:
+                    raise LaneError(f"the transient in {env['folder']} stops before the end of the prefix")
+                figures = prefix_figures(plan, t, waves)
+            else:
+                t, waves, timing = main_run(env, plan, codes, PREFIX_BITS)
+                figures = prefix_figures(plan, t, waves)
+                figures.update(transient_bits=timing["bits"], transient_cpu_s=timing["cpu_s"])
             if not args.no_model:
                 import model
                 link = model.Link.load(args.pulses) if args.pulses else model_stage(env, plan, args.workers,

@@ -589,6 +589,6 @@ def test_model_prefix_figures_known_answer():
 
 
 def test_prefix_and_pulses_need_their_options():
-    for argv in (["--prefix"], ["--codes=-24,-15,16,1,65", "--pulses", "p.json"]):
+    for argv in (["--prefix"], ["--codes=-24,-15,16,1,65", "--pulses", "p.json"], ["--codes=-24,-15,16,1,65", "--reuse"]):
         with pytest.raises(SystemExit):
             lane.main(argv)
