@@ -646,7 +646,7 @@ def sample_blocks(env, plan, workers, seed=MISMATCH_SEED, timing=None):
     timing, its (own_start, polarity) from an earlier sample, saves running it again."""
     import concurrent.futures
 
-    folder = env["folder"] / ("model" if seed == MISMATCH_SEED else f"model_{seed}")
+    folder = env["folder"] / ("model" if seed == MISMATCH_SEED else seed)
     wall = time.monotonic()
     # the transmitter deck runs beside the block decks unless one deck at a time is asked for
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
