@@ -1,0 +1,38 @@
+# Model rows met on one mismatch sample
+
+## Symptom
+
+The model bench characterised the blocks on the lane's mismatch sample alone, so every model row was judged on one draw of the hybrid pair, the slicers and the SR latches. Lane runs on other samples and bit patterns showed model timing margins of 0.08 to 0.12 UI at tt_25c and -0.54 UI at ss_m20c, where the bench on the lane's sample had met the 0.15 UI row.
+
+## Fix
+
+The model bench now runs its stage on the lane's sample and on four more named samples (model_a to model_d, drawn by benches/mismatch.py as the lane's is). It prints the worst of each main figure under its own name: the lowest timing and voltage margins (both slicers), eye height, eye width and training_passed, and the highest training time. The training time is left out, with the reason on stderr, when a training ends in FAIL, so its row is not measured rather than met. A sample that lacks a figure, or a stage that stops, fails the bench. Each sample's main figures and codes are printed as well, as sample_SEED_NAME, and the other figures (codes, echo, crosstalk and so on) are the lane sample's, because the lane's transistors carry that sample. The lane bench keeps its own sample.
+
+Every block deck carries the sample, on the hybrid pair, on the slicers and latches under test or on the slicers and latches that load rxp, rxn and the clock, so each sample runs them all. Only the transmitter deck, which times the own bits at dq, is shared. Each training runs beside the next sample's decks. The decks do change from sample to sample, so sharing them would have been wrong. Between the lane's sample and model_a at tt_25c the far pulse peak moved from 100.0 to 96.2 mV, the echo by up to 6.8 mV, the silent level by 0.7 mV and the trip points by up to 30 mV. The deskew delays moved by 0.02 ps at most.
+
+With the wire loads doubled (signoff rows with `at = { wire_scale = 2.0 }`), the bench keeps the lane's sample alone, so that the extra corner runs cost one stage each.
+
+## Result
+
+At tt_25c (`signoff sim signoff/niaplex.toml model --corner tt_25c`, run folder build/after/build/signoff/niaplex.sim.model/spec/model/tt_25c on a copy of commit 1ad05f1, whose extra samples' decks sit in model_model_a to model_model_d, named model_a to model_d since):
+
+| Sample | Timing margin (UI) | Voltage margin (mV) | Eye height (mV) | Codes (trim0, trim1, rep_str, rep_slew, dsk) |
+|---|---|---|---|---|
+| lane | 0.329 | 44.9 | 125.9 | -24, -14, 16, 1, 66 |
+| model_a | 0.314 | 43.0 | 121.2 | -9, -10, 16, 1, 65 |
+| model_b | 0.325 | 41.7 | 117.5 | -2, -4, 16, 1, 66 |
+| model_c | 0.311 | 43.6 | 124.9 | -13, -5, 16, 1, 65 |
+| model_d | 0.330 | 44.8 | 123.9 | -13, -8, 16, 1, 66 |
+| worst | 0.311 | 41.7 | 117.5 | |
+
+Every training ended in LOCK in 3.46 to 3.47 µs.
+
+## Run time
+
+| Bench at tt_25c | CPU | Wall |
+|---|---|---|
+| Before: the lane's sample as drawn, then again with doubled wires (commit c4858e7, build/before) | 12.3 min (6.0 and 6.3) | 12.8 min |
+| After: five samples as drawn (build/after) | 24.9 min | 19.9 min |
+| After: the lane's sample with doubled wires, a run of its own | DOUBLE_CPU | DOUBLE_WALL |
+
+Both were run while the machine carried a load average of about 16 on its 8 cores. The aim of about 12 CPU minutes a corner with five samples is not met. The block decks of one sample took 279 to 295 CPU s and its training about 60 s, and only the transmitter deck (about 2 CPU minutes) is shared. The deskew deck is the one deck that the sample hardly moves (0.02 ps), and it takes about a fifth of a sample's decks, but its slicer loads carry the sample and it is run again.
