@@ -175,7 +175,7 @@ Every measurement is a window of received words that starts 8 word cycles (the p
 * Offset trim. A six-bit successive approximation runs on both slicers at once with the replica off. Each step takes the majority of 64 decisions of the slicer (even bits for slicer 0, odd bits for slicer 1). The trip point rises with the code, so a majority of zeros clears the trial bit. A result at either end of the code range fails the step.
 * Echo lag. With the replica off and the far end silent, the decisions of 8 words are correlated with the own bits at 32 lags at once, from ``lag base`` words back. The lag with the most agreement is accepted only when two thirds of the bits agree, or the step fails. Disagreement is not counted, because the echo adds to the own level, and because with the sample on an own edge the PRBS-7 recursion makes a third bit disagree with three quarters of the decisions (see the note "Echo lag search took a PRBS-7 alias at an own-edge phase").
 * Strength. With the replica on, a five-bit binary search counts agreement with the own bit at the echo lag on bits whose neighbours are equal to it. More than half in agreement means the replica is too weak.
-* Slew. With the slew at code 0, dsk is swept over codes 0 to 64 in steps of 4, and at each code four own rising edges around the echo lag are correlated with the decisions. The code and edge that follow the decisions most are kept. The search then reads the sign of that edge's correlation at slew 2 (a one after a rising edge means the replica is too slow) and walks one code at a time toward the codes that read the other way, to the pair where the reading turns. Of that pair it keeps the code whose count lies nearer one half, and on a tie the faster one. For example, at tt_25c code 2 reads too fast, and code 1 reads either way, because it is the matched code and its rising residual is a doublet of a few millivolts. If code 1 reads too slow the pair is 1 and 2, if too fast the walk goes on to code 0, which reads too slow, and the pair is 0 and 1. Either way code 1 has the count nearer one half and is kept. Only rising edges are counted because the slew code moves mostly the replica's rising edge, while its falling edge lags the pad's at every code, so a count over both directions sits near one half wherever the rising residual turns (see the note "Slew search took a coin toss between two codes"). The sweep runs at code 0, the slowest, because there the edge term stands well above the tail of the settled residual and the kept phase lies on the edge. While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If the best correlation stays under half of the edges counted, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
+* Slew. With the slew at code 0, dsk is swept over codes 0 to 64 in steps of 4, and at each code four own rising edges around the echo lag are correlated with the decisions. The code and edge with the most ones after the edge are kept, because at code 0 the replica is too slow on the edge itself, and a firm count of zeros lies before the edge. The search then reads the sign of that edge's correlation at slew 2 (a one after a rising edge means the replica is too slow) and walks one code at a time toward the codes that read the other way, to the pair where the reading turns. Of that pair it keeps the code whose count lies nearer one half, and on a tie the faster one. For example, at tt_25c code 2 reads too fast, and code 1 reads either way, because it is the matched code and its rising residual is a doublet of a few millivolts. If code 1 reads too slow the pair is 1 and 2, if too fast the walk goes on to code 0, which reads too slow, and the pair is 0 and 1. Either way code 1 has the count nearer one half and is kept. Only rising edges are counted because the slew code moves mostly the replica's rising edge, while its falling edge lags the pad's at every code, so a count over both directions sits near one half wherever the rising residual turns (see the note "Slew search took a coin toss between two codes"). The sweep runs at code 0, the slowest, because there the edge term stands well above the tail of the settled residual and the kept phase lies on the edge. While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If the best correlation stays under half of the edges counted, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
 * Deskew. A sweep visits every code from 0 and stops at the first passing run with a failing code on each side. A window passes only with no checker error and 40 to 60 % ones over 64 bits. The two ends of the run are then walked one code at a time, from two codes inside the run outward to the first failing code, so both ends are measured again. dsk goes to the middle of the run only if both walks ended at a failing code. A run that reaches either end of the range is never used, and the sweep resumes above it. With no whole run by code 127 the step fails. The sweep visits every code, not every fourth, because the failing gap between two runs is only one to three codes wide in the model at tt_25c (see the note "Deskew sweep stepped over narrow failing gaps").
 * Check. With both ends sending PRBS-7 at their trained codes, 1024 decisions must have no checker error and 40 to 60 % ones.
 

@@ -287,7 +287,9 @@ module train_meas #(
     best_lag   = tree_lag[0];
   end
 
-  // Edge that follows the decisions most, either way
+  // Edge with the most ones after it. Only a residual of the slow side
+  // counts, because the slew sweep runs at the slowest code, where a firm
+  // count of zeros lies before the edge rather than on it.
   logic [9:0] edge_score, best_edge_score;
   logic [1:0] best_edge;
   logic [8:0] best_edge_total;
@@ -298,8 +300,7 @@ module train_meas #(
     best_edge_total = '0;
     for (int k = 0; k < 4; k++) begin
       edge_score = ({edge_sum[k], 1'b0} >= {1'b0, edge_total[k]}) ?
-                   {edge_sum[k], 1'b0} - {1'b0, edge_total[k]} :
-                   {1'b0, edge_total[k]} - {edge_sum[k], 1'b0};
+                   {edge_sum[k], 1'b0} - {1'b0, edge_total[k]} : '0;
       if (edge_score > best_edge_score) begin
         best_edge_score = edge_score;
         best_edge       = 2'(k);
