@@ -19,7 +19,7 @@ Times are from the start of the own bit, and a positive figure means the pad lea
 
 Counting the rising edges alone left two more faults. The sweep that picks the sampling phase ran at the default slew 1, where the rising residual is a doublet of a few millivolts. There the largest correlation could fall on the tail of the settled residual, which reads too slow at every code (+2.7 mV on average over the two dithered strengths, 133 ps after the edge at slew 3), and the search then ran to code 3. That is the far end of case normal_phase7 of the logic bench. And slew 1, the matched code, reads either way, so a search on the sign alone ends at 0 or at 1. Code 0 leaves 62.5 mV of worst-phase echo in the model against 12.1 mV at code 1 and 13.4 mV at code 2.
 
-## Fix
+## Fix, first part
 
 The slew search in train_meas counts rising edges only. The sweep runs at slew 0, where the rising edge term (about 90 mV) stands well above the tail, so the kept phase lies on the edge. The code search reads slew 2 first and walks toward the codes that read the other way, to the pair where the reading turns. Of the two it keeps the code whose count lies nearer one half, and the faster one on a tie. The logic bench now checks every locked end's slew against the model (the worst-phase echo at the trained slew must lie within 2 mV of the best code's).
 
@@ -33,3 +33,20 @@ Logic bench cases normal_phase0 and normal_phase7 on the pulse file above (`pyth
 | rising edges only | build/runs/logic/rising_p7 | 0, 1 | 1, 3 |
 | rising only, sweep at slew 0 | build/runs/logic/sweep0_p7 | 0, 0 | 1, 0 |
 | rising only, sweep at slew 0, pair nearer a tie | build/runs/logic/search_p7 | 1, 1 | 1, 1 |
+
+## Still open
+
+With the own-pulse decks at rep_str 16 for every slew (see the note "Model's residual echo off at slews other than 1"), the model's worst-phase echo at tt_25c is 72.9, 3.8, 19.3 and 34.5 mV at slews 0 to 3, so a missed slew now costs enough to fail the final check. The whole logic bench on that model (`signoff sim signoff/niaplex.toml logic` on a copy of commit b22c61a, build/logiccopy/build/signoff/niaplex.sim.logic/spec/logic/tt_25c) gave 6 failed checks. The near end of normal_phase2 kept slew 2 and the far end of normal_phase5 slew 3, and the near ends of normal_phase3 and normal_phase4 kept slew 0 and failed the final check (cause check). Every other case passed, with 3 calibration-failure cases and no unknown output after reset.
+
+The cause is the same as before, at other phases. At slew 0 the count reads too slow over a plateau of about 0.9 UI, from the rising edge into the tail of the settled residual, where every code reads too slow. The sweep keeps the first phase with the largest count, and that can lie in the tail (then the search runs up to code 3) or before the edge, where slew 0 reads too fast as well.
+
+The nine arrival-phase cases were run again on the pulse file of that run with other searches (`python3 tb/logic_bench.py --pulses PULSES --only normal_phase0,...,normal_phase7,roles_swapped`):
+
+| Search | Folder | Cases with a failed check |
+|---|---|---|
+| rising edges only, bit search on the sign, sweep at slew 1 (the first attempt) | build/runs/logic/var_v1 | 7 of 9: no lock in phases 0, 2, 4, 5 and 6, far slew 0 in phase 3 and 3 in phase 7 |
+| rising only, pair nearer a tie, sweep at slew 1 | build/runs/logic/var_v3 | 8 of 9: no lock in phases 0, 2, 4 and 6, a slew off the best in 1, 3, 5 and 7 |
+| rising only, pair nearer a tie, sweep at slew 0 | build/logiccopy | 4 of 9, as above |
+| as above, the sweep keeping the phase with the most ones rather than the firmest count either way | build/runs/logic/var_v4 | 1 of 9: far slew 3 in phase 5 |
+
+The last search is the one now in train_meas: a firm count of zeros at slew 0 lies before the edge, where the replica is ahead of the pad, so only ones are counted when the phase is picked. The phase can still land in the tail, as at the far end of normal_phase5. A search that picks its phase where slew 0 and slew 3 read apart, rather than where slew 0 reads most ones, should keep the phase on the edge. It needs a second sweep or a stored count per code and was not tried.
