@@ -251,7 +251,7 @@ Verification
 Results
 -------
 
-The figures below come from the logic bench run by ``signoff sim`` at tt_25c (run folder ``build/signoff/logic.sim.logic/spec/logic/tt_25c``), with the pulse file that ``benches/characterise.py`` made in that run. All 20 cases passed (``failures = 0``), the three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 19.8 CPU minutes on a shared machine, 6.9 of them in the characterisation.
+The figures below come from the logic bench run by ``signoff sim signoff/niaplex.toml logic`` at tt_25c on commit 0f4d977 (run folder ``build/signoff/niaplex.sim.logic/spec/logic/tt_25c`` of a copy of that commit), with the pulse file that ``benches/characterise.py`` made in that run. 19 of the 20 cases passed. The far end of normal_phase5 kept slew 3 where the model's best is 1 (``failures = 1``, see the note "Slew search took a coin toss between two codes"). The three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 18.7 CPU minutes and 9.6 minutes of wall time on a shared machine.
 
 .. list-table:: Codes found at the near end against the model (tt_25c)
    :header-rows: 1
@@ -265,35 +265,35 @@ The figures below come from the logic bench run by ``signoff sim`` at tt_25c (ru
      - dsk
      - Model's whole run
    * - normal_phase0
-     - -25
-     - -15
-     - 17
-     - 3
-     - 29
-     - 2 to 57
-   * - normal_phase2
-     - -25
-     - -15
+     - -24
+     - -14
      - 16
-     - 3
-     - 43
-     - 16 to 71
+     - 1
+     - 35
+     - 7 to 64
+   * - normal_phase2
+     - -24
+     - -14
+     - 16
+     - 1
+     - 51
+     - 22 to 79
    * - normal_phase4
-     - -25
-     - -15
-     - 17
-     - 3
-     - 58
-     - 31 to 85
+     - -24
+     - -14
+     - 16
+     - 1
+     - 65
+     - 37 to 94
    * - normal_phase6
      - -24
-     - -15
-     - 17
-     - 3
-     - 72
-     - 45 to 100
+     - -14
+     - 16
+     - 1
+     - 80
+     - 52 to 110
 
-The model puts the trip points at the silent signal centre at trim codes -24.2 and -14.4, and the settled residual of the replica is smallest at rep_str 16. Its worst-phase residual echo falls with the slew code (107, 67, 59 and 49 mV at codes 0 to 3), so code 3, the end of the range, is the best the replica offers. dsk lands within one code of the middle of the whole run in every case.
+The model puts the trip points at the silent signal centre at trim codes -23.6 and -13.9, and the settled residual of the replica is smallest at rep_str 16. Its worst-phase residual echo at rep_str 16 is 72.9, 3.8, 19.3 and 34.5 mV at slew codes 0 to 3, so code 1 is the best by far. dsk lands within one code of the middle of the whole run in every case.
 
 .. list-table:: Word cycles of each phase, case normal_phase0
    :header-rows: 1
@@ -310,17 +310,17 @@ The model puts the trip points at the silent signal centre at trim codes -24.2 a
      - Total
    * - Word cycles
      - 150
-     - 860
-     - 658
+     - 933
+     - 751
      - 150
      - 149
      - 150
      - 106
-     - 2242 (2.99 µs)
+     - 2408 (3.21 µs)
 
-Over the eight arrival phases the training took 2242 to 2633 word cycles (2.99 to 3.51 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0.
+Over the eight arrival phases the training took 2408 to 2779 word cycles (3.21 to 3.71 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0.
 
-Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 14469 cells, 1833 of them flip-flops, and no latch (``build/logic/stat.txt``).
+Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 14354 cells, 1847 of them flip-flops, and no latch (``build/logic/stat.txt``).
 
 The trace below shows the training of case normal_phase0: the deskew code and the verdict of every deskew window at both ends, and the trims and replica codes, over transmit word cycles. The thick band of rep_str is the strength alternating while slew is measured.
 

@@ -50,3 +50,5 @@ The nine arrival-phase cases were run again on the pulse file of that run with o
 | as above, the sweep keeping the phase with the most ones rather than the firmest count either way | build/runs/logic/var_v4 | 1 of 9: far slew 3 in phase 5 |
 
 The last search is the one now in train_meas: a firm count of zeros at slew 0 lies before the edge, where the replica is ahead of the pad, so only ones are counted when the phase is picked. The phase can still land in the tail, as at the far end of normal_phase5. A search that picks its phase where slew 0 and slew 3 read apart, rather than where slew 0 reads most ones, should keep the phase on the edge. It needs a second sweep or a stored count per code and was not tried.
+
+The whole logic bench on commit 0f4d977, which holds that search (`signoff sim signoff/niaplex.toml logic` on a copy, build/logiccopy2/build/signoff/niaplex.sim.logic/spec/logic/tt_25c), gave 1 failed check: the far end of normal_phase5 kept slew 3 (34.5 mV of worst-phase echo against 3.8 mV at slew 1). The other 19 cases passed, every other locked end kept slew 1, and the bench found 3 calibration-failure cases and no unknown output after reset. The logic_failures row is therefore still missed.
