@@ -10,7 +10,7 @@ The model bench now runs its stage on the lane's sample and on four more named s
 
 Every block deck carries the sample, on the hybrid pair, on the slicers and latches under test or on the slicers and latches that load rxp, rxn and the clock, so each sample runs them all. Only the transmitter deck, which times the own bits at dq, is shared. Each training runs beside the next sample's decks. The decks do change from sample to sample, so sharing them would have been wrong. Between the lane's sample and model_a at tt_25c the far pulse peak moved from 100.0 to 96.2 mV, the echo by up to 6.8 mV, the silent level by 0.7 mV and the trip points by up to 30 mV. The deskew delays moved by 0.02 ps at most.
 
-With the wire loads doubled (signoff rows with `at = { wire_scale = 2.0 }`), the bench keeps the lane's sample alone, so that the extra corner runs cost one stage each.
+With the wire loads doubled (signoff rows with `at = { wire_scale = 2.0 }`), the bench keeps the lane's sample alone, so that the extra corner runs cost one stage each. That run at tt_25c printed samples = 1, a timing margin of 0.238 UI, a voltage margin of 26.2 mV and a 115.7 mV eye, with the training in LOCK at slew 2 (build/runs/model_w2_tt). It ran outside signoff with one deck at a time, so the signoff rows at wire_scale 2 were not run.
 
 ## Result
 
@@ -25,7 +25,7 @@ At tt_25c (`signoff sim signoff/niaplex.toml model --corner tt_25c`, run folder 
 | model_d | 0.330 | 44.8 | 123.9 | -13, -8, 16, 1, 66 |
 | worst | 0.311 | 41.7 | 117.5 | |
 
-Every training ended in LOCK in 3.46 to 3.47 µs.
+Every training ended in LOCK in 3.46 to 3.47 µs. Those trainings ran the slew search of commit 1ad05f1, whose sweep kept the firmest count either way; the bench was not run again on the present search (commit 0f4d977).
 
 ## Run time
 
@@ -33,6 +33,10 @@ Every training ended in LOCK in 3.46 to 3.47 µs.
 |---|---|---|
 | Before: the lane's sample as drawn, then again with doubled wires (commit c4858e7, build/before) | 12.3 min (6.0 and 6.3) | 12.8 min |
 | After: five samples as drawn (build/after) | 24.9 min | 19.9 min |
-| After: the lane's sample with doubled wires, a run of its own | DOUBLE_CPU | DOUBLE_WALL |
+| After: the lane's sample with doubled wires, a run of its own (`python3 benches/lane.py --stage model --corner tt_25c --wire-scale 2 --workers 1 --out build/runs/model_w2_tt`, commit 0f4d977) | 5.2 min | 5.2 min |
 
 Both were run while the machine carried a load average of about 16 on its 8 cores. The aim of about 12 CPU minutes a corner with five samples is not met. The block decks of one sample took 279 to 295 CPU s and its training about 60 s, and only the transmitter deck (about 2 CPU minutes) is shared. The deskew deck is the one deck that the sample hardly moves (0.02 ps), and it takes about a fifth of a sample's decks, but its slicer loads carry the sample and it is run again.
+
+## Planted fault
+
+The replica-load fault (tests/faults/replica_load_unscaled_cap.patch) now reruns only the bench as drawn. On a copy of commit 0ad4293 with the patch applied and the cells netlisted again, the bench at tt_25c (`signoff sim signoff/niaplex.toml model --corner tt_25c --at wire_scale=1`, build/faultcopy/build/signoff/niaplex.sim.model/spec/model/tt_25c_wire_scale_1.0) ended every sample's training in FAIL at slew 3 and printed a timing margin of -0.542 UI, so the 0.15 UI row fails. It took 26.0 CPU minutes and 17.4 minutes of wall time. The other corners were not run.
