@@ -175,7 +175,7 @@ Every measurement is a window of received words that starts 8 word cycles (the p
 * Offset trim. A six-bit successive approximation runs on both slicers at once with the replica off. Each step takes the majority of 64 decisions of the slicer (even bits for slicer 0, odd bits for slicer 1). The trip point rises with the code, so a majority of zeros clears the trial bit. A result at either end of the code range fails the step.
 * Echo lag. With the replica off and the far end silent, the decisions of 8 words are correlated with the own bits at 32 lags at once, from ``lag base`` words back. The lag with the most agreement is accepted only when two thirds of the bits agree, or the step fails. Disagreement is not counted, because the echo adds to the own level, and because with the sample on an own edge the PRBS-7 recursion makes a third bit disagree with three quarters of the decisions (see the note "Echo lag search took a PRBS-7 alias at an own-edge phase").
 * Strength. With the replica on, a five-bit binary search counts agreement with the own bit at the echo lag on bits whose neighbours are equal to it. More than half in agreement means the replica is too weak.
-* Slew. dsk is swept over codes 0 to 64 in steps of 4, and at each code four own edges around the echo lag are correlated with the decisions on own transitions. The code and edge that follow the decisions most are kept, and a two-bit binary search on the sign of that edge's correlation sets the slew (a decision that takes the new value after the edge means the replica is too slow). While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If the best correlation stays under half of the edges counted, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
+* Slew. With the slew at code 0, dsk is swept over codes 0 to 64 in steps of 4, and at each code four own rising edges around the echo lag are correlated with the decisions. The code and edge with the most ones after the edge are kept, because at code 0 the replica is too slow on the edge itself, and a firm count of zeros lies before the edge. The search then reads the sign of that edge's correlation at slew 2 (a one after a rising edge means the replica is too slow) and walks one code at a time toward the codes that read the other way, to the pair where the reading turns. Of that pair it keeps the code whose count lies nearer one half, and on a tie the faster one. For example, at tt_25c code 2 reads too fast, and code 1 reads either way, because it is the matched code and its rising residual is a doublet of a few millivolts. If code 1 reads too slow the pair is 1 and 2, if too fast the walk goes on to code 0, which reads too slow, and the pair is 0 and 1. Either way code 1 has the count nearer one half and is kept. Only rising edges are counted because the slew code moves mostly the replica's rising edge, while its falling edge lags the pad's at every code, so a count over both directions sits near one half wherever the rising residual turns (see the note "Slew search took a coin toss between two codes"). The sweep runs at code 0, the slowest, because there the edge term stands well above the tail of the settled residual and the kept phase lies on the edge. While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If the best correlation stays under half of the edges counted, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
 * Deskew. A sweep visits every code from 0 and stops at the first passing run with a failing code on each side. A window passes only with no checker error and 40 to 60 % ones over 64 bits. The two ends of the run are then walked one code at a time, from two codes inside the run outward to the first failing code, so both ends are measured again. dsk goes to the middle of the run only if both walks ended at a failing code. A run that reaches either end of the range is never used, and the sweep resumes above it. With no whole run by code 127 the step fails. The sweep visits every code, not every fourth, because the failing gap between two runs is only one to three codes wide in the model at tt_25c (see the note "Deskew sweep stepped over narrow failing gaps").
 * Check. With both ends sending PRBS-7 at their trained codes, 1024 decisions must have no checker error and 40 to 60 % ones.
 
@@ -251,7 +251,7 @@ Verification
 Results
 -------
 
-The figures below come from the logic bench run by ``signoff sim`` at tt_25c (run folder ``build/signoff/logic.sim.logic/spec/logic/tt_25c``), with the pulse file that ``benches/characterise.py`` made in that run. All 20 cases passed (``failures = 0``), the three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 19.8 CPU minutes on a shared machine, 6.9 of them in the characterisation.
+The figures below come from the logic bench run by ``signoff sim signoff/niaplex.toml logic`` at tt_25c on commit 0f4d977 (run folder ``build/signoff/niaplex.sim.logic/spec/logic/tt_25c`` of a copy of that commit), with the pulse file that ``benches/characterise.py`` made in that run. 19 of the 20 cases passed. The far end of normal_phase5 kept slew 3 where the model's best is 1 (``failures = 1``, see the note "Slew search took a coin toss between two codes"). The three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 18.7 CPU minutes and 9.6 minutes of wall time on a shared machine.
 
 .. list-table:: Codes found at the near end against the model (tt_25c)
    :header-rows: 1
@@ -265,35 +265,35 @@ The figures below come from the logic bench run by ``signoff sim`` at tt_25c (ru
      - dsk
      - Model's whole run
    * - normal_phase0
-     - -25
-     - -15
-     - 17
-     - 3
-     - 29
-     - 2 to 57
-   * - normal_phase2
-     - -25
-     - -15
+     - -24
+     - -14
      - 16
-     - 3
-     - 43
-     - 16 to 71
+     - 1
+     - 35
+     - 7 to 64
+   * - normal_phase2
+     - -24
+     - -14
+     - 16
+     - 1
+     - 51
+     - 22 to 79
    * - normal_phase4
-     - -25
-     - -15
-     - 17
-     - 3
-     - 58
-     - 31 to 85
+     - -24
+     - -14
+     - 16
+     - 1
+     - 65
+     - 37 to 94
    * - normal_phase6
      - -24
-     - -15
-     - 17
-     - 3
-     - 72
-     - 45 to 100
+     - -14
+     - 16
+     - 1
+     - 80
+     - 52 to 110
 
-The model puts the trip points at the silent signal centre at trim codes -24.2 and -14.4, and the settled residual of the replica is smallest at rep_str 16. Its worst-phase residual echo falls with the slew code (107, 67, 59 and 49 mV at codes 0 to 3), so code 3, the end of the range, is the best the replica offers. dsk lands within one code of the middle of the whole run in every case.
+The model puts the trip points at the silent signal centre at trim codes -23.6 and -13.9, and the settled residual of the replica is smallest at rep_str 16. Its worst-phase residual echo at rep_str 16 is 72.9, 3.8, 19.3 and 34.5 mV at slew codes 0 to 3, so code 1 is the best by far. dsk lands within one code of the middle of the whole run in every case.
 
 .. list-table:: Word cycles of each phase, case normal_phase0
    :header-rows: 1
@@ -310,17 +310,17 @@ The model puts the trip points at the silent signal centre at trim codes -24.2 a
      - Total
    * - Word cycles
      - 150
-     - 860
-     - 658
+     - 933
+     - 751
      - 150
      - 149
      - 150
      - 106
-     - 2242 (2.99 µs)
+     - 2408 (3.21 µs)
 
-Over the eight arrival phases the training took 2242 to 2633 word cycles (2.99 to 3.51 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0.
+Over the eight arrival phases the training took 2408 to 2779 word cycles (3.21 to 3.71 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0.
 
-Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 14469 cells, 1833 of them flip-flops, and no latch (``build/logic/stat.txt``).
+Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 14354 cells, 1847 of them flip-flops, and no latch (``build/logic/stat.txt``).
 
 The trace below shows the training of case normal_phase0: the deskew code and the verdict of every deskew window at both ends, and the trims and replica codes, over transmit word cycles. The thick band of rep_str is the strength alternating while slew is measured.
 

@@ -119,12 +119,16 @@ module train_meas #(
       level_hits[j] = level_mask[j] && (rx_word[j] == aligned[16 + j]);
     end
 
-    // Four own edges around the lag, from the one into the bit before to
-    // the one out of the bit after; a decision agrees when it takes the new value.
+    // Four own rising edges around the lag, from the one into the bit before
+    // to the one out of the bit after; a decision agrees when it is a one.
+    // Falling edges are left out because the slew code moves mostly the
+    // replica's rising edge. Between two codes the rising residual can change
+    // sign while the falling one does not, and a count over both then sits
+    // near one half.
     for (int k = 0; k < 4; k++) begin
       for (int j = 0; j < 16; j++) begin
-        edge_mask[k][j] = aligned[14 + j + k] != aligned[15 + j + k];
-        edge_hits[k][j] = edge_mask[k][j] && (rx_word[j] == aligned[15 + j + k]);
+        edge_mask[k][j] = !aligned[14 + j + k] && aligned[15 + j + k];
+        edge_hits[k][j] = edge_mask[k][j] && rx_word[j];
       end
     end
   end
@@ -283,7 +287,9 @@ module train_meas #(
     best_lag   = tree_lag[0];
   end
 
-  // Edge that follows the decisions most, either way
+  // Edge with the most ones after it. Only a residual of the slow side
+  // counts, because the slew sweep runs at the slowest code, where a firm
+  // count of zeros lies before the edge rather than on it.
   logic [9:0] edge_score, best_edge_score;
   logic [1:0] best_edge;
   logic [8:0] best_edge_total;
@@ -294,8 +300,7 @@ module train_meas #(
     best_edge_total = '0;
     for (int k = 0; k < 4; k++) begin
       edge_score = ({edge_sum[k], 1'b0} >= {1'b0, edge_total[k]}) ?
-                   {edge_sum[k], 1'b0} - {1'b0, edge_total[k]} :
-                   {1'b0, edge_total[k]} - {edge_sum[k], 1'b0};
+                   {edge_sum[k], 1'b0} - {1'b0, edge_total[k]} : '0;
       if (edge_score > best_edge_score) begin
         best_edge_score = edge_score;
         best_edge       = 2'(k);
