@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import characterise  # noqa: E402
 import corner  # noqa: E402
+import fold  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import prbs  # noqa: E402
@@ -30,6 +31,10 @@ EDGE = 15e-12
 LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replica.sp",
           "spice/hybrid.sp", "spice/rxclk.sp", "spice/rx.sp", "spice/niaplex_slice.sp",
           "spice/channel.sp", "spice/fwd_line.sp", "spice/bench_drivers.sp"]
+
+# Each group of four identical driver legs runs as one instance with m=4 on
+# every device, which saves 96 of the slice's 1351 transistors per iteration.
+FOLDED_LEVELS = {"spice/driver.sp": "sst_driver"}
 
 CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
 
@@ -190,9 +195,21 @@ SAVED = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxd4)", "v(rxd5)", "v(rx
          "v(far_pad)", "v(pad)", "v(xslice.dq)", "v(ck_tx1g5)", "i(vdd_slice)", "v(ckf_out_far)"]
 
 
+def levels_text(env, folded=FOLDED_LEVELS):
+    leaves = "".join(pathlib.Path(path).read_text() for path in env["netlist_files"])
+    parts = []
+    for level in LEVELS:
+        if level in folded:
+            text, _ = fold.fold((ROOT / level).read_text(), folded[level], leaves)
+            parts.append(f"* {level}, identical groups folded\n{text}")
+        else:
+            parts.append(characterise.levels_text([level]))
+    return "".join(parts)
+
+
 def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=()):
     vdd = env["vdd"]
-    lines = [title, env["header"], env["netlist"], characterise.levels_text(LEVELS)]
+    lines = [title, env["header"], env["netlist"], levels_text(env)]
 
     # supplies
     lines.append(f"Vdd_slice vdd_slice 0 pwl(0 0 {RAMP:.5e} {vdd})")
