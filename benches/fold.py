@@ -180,3 +180,60 @@ def fold(level_text, cell, leaf_text):
 
     others = ["\n".join([cells[name][2]] + cells[name][1] + [".ends"]) for name in cells if name != cell]
     return "\n".join(others + list(made.values()) + ["\n".join(lines)]) + "\n", removed
+
+
+# check of the folded driver against the drawn one
+
+def driver_deck(header, cells, level, rshunt):
+    options = f".options rshunt={rshunt:g}" if rshunt else "* no rshunt"
+    return "\n".join([
+        "niaplex driver fold check", header, "".join(f".include {cell}\n" for cell in cells), level,
+        "Vdd vdd 0 {vdd}", "Vdq dq 0 pulse(0 {vdd} 50p 15p 15p 68p 166.7p)",
+        "Vidle tx_idle 0 pwl(0 0 1n 0 1.015n {vdd})",
+        "Xdrv dq tx_idle pad vdd 0 sst_driver", "Rterm pad mid 50", "Vmid mid 0 {vdd/2}", "Cpad pad 0 0.2p",
+        options, ".control", "set wr_singlescale", "set wr_vecnames", "tran 0.5p 1.6n 0 0.5p",
+        "wrdata out.dat v(pad) i(vdd)", ".endc", ".end"]) + "\n"
+
+
+def main(argv=None):
+    import argparse
+    import pathlib
+    import sys
+
+    import numpy as np
+
+    root = pathlib.Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root / "benches"))
+    import corner
+    import measure
+
+    parser = argparse.ArgumentParser(description="drawn and folded SST driver, with and without rshunt")
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--out", default=str(root / "build" / "runs" / "fold"))
+    args = parser.parse_args(argv)
+    cells = sorted((root / "build" / "xschem").glob("*.spice"))
+    if not cells:
+        raise FoldError("no leaf netlists in build/xschem: run make netlist")
+    drawn = f".include {root / 'spice' / 'driver.sp'}"
+    folded, removed = fold((root / "spice" / "driver.sp").read_text(), "sst_driver",
+                           "".join(cell.read_text() for cell in cells))
+    names = ["v(pad)", "i(vdd)"]
+    waves = {}
+    for name, level, rshunt in (("drawn", drawn, 1e9), ("folded", folded, 1e9),
+                                ("drawn_noshunt", drawn, None), ("folded_noshunt", folded, None)):
+        folder = pathlib.Path(args.out) / args.corner / name
+        corner.run(driver_deck(corner.header(args.corner), cells, level, rshunt), folder)
+        waves[name] = measure.read_wrdata(folder / "out.dat", names, layout="single")
+    print(f"legs_folded_away = {removed}")
+    for label, first, second in (("fold_rshunt", "drawn", "folded"), ("fold_no_rshunt", "drawn_noshunt", "folded_noshunt"),
+                                 ("rshunt_itself", "drawn_noshunt", "drawn")):
+        (t_a, a), (t_b, b) = waves[first], waves[second]
+        if not np.array_equal(t_a, t_b):
+            raise FoldError(f"{first} and {second} took different time points")
+        print(f"{label}_pad_mv = {1e3 * np.max(np.abs(a['v(pad)'] - b['v(pad)'])):.3g}")
+        print(f"{label}_supply_ua = {1e6 * np.max(np.abs(a['i(vdd)'] - b['i(vdd)'])):.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

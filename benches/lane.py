@@ -33,7 +33,10 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replic
           "spice/channel.sp", "spice/fwd_line.sp", "spice/bench_drivers.sp"]
 
 # Each group of four identical driver legs runs as one instance with m=4 on
-# every device, which saves 96 of the slice's 1351 transistors per iteration.
+# every device, 96 fewer transistors to evaluate per iteration. Without rshunt
+# the folded driver matches the drawn one to 1 nV. rshunt puts 1 nS on every
+# node, device-internal ones too, and the folded deck has fewer nodes, so the
+# pad moves by up to 0.05 mV, less than rshunt itself moves it (0.07 mV).
 FOLDED_LEVELS = {"spice/driver.sp": "sst_driver"}
 
 CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
@@ -207,9 +210,9 @@ def levels_text(env, folded=FOLDED_LEVELS):
     return "".join(parts)
 
 
-def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=()):
+def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=(), folded=FOLDED_LEVELS):
     vdd = env["vdd"]
-    lines = [title, env["header"], env["netlist"], levels_text(env)]
+    lines = [title, env["header"], env["netlist"], levels_text(env, folded)]
 
     # supplies
     lines.append(f"Vdd_slice vdd_slice 0 pwl(0 0 {RAMP:.5e} {vdd})")
@@ -260,7 +263,10 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     # divider's state node floats near 0.27 V, but its precharged node x sits
     # above 0.96 vdd at every corner, so the first ck_tx6 edge reads the state
     # as low and ck_tx1g5 rises on that edge, as the transmit stimulus assumes.
+    # Keep the 2 ps step ceiling. At 3 ps ck0 comes out 1.4 ps later and the
+    # sampling figures move with it.
     lines.append(f"tran 1p {tstop:.4e} 0 2p uic")
+    lines.append("rusage traniter tranpoints accept rejected")
     lines.append("wrdata lane.dat " + save)
     lines.append(".endc")
     lines.append(".end")
