@@ -18,7 +18,6 @@ sys.path.insert(0, str(ROOT))
 
 import characterise  # noqa: E402
 import corner  # noqa: E402
-import fold  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import prbs  # noqa: E402
@@ -32,12 +31,6 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replic
           "spice/hybrid.sp", "spice/rxclk.sp", "spice/rx.sp", "spice/niaplex_slice.sp",
           "spice/channel.sp", "spice/fwd_line.sp", "spice/bench_drivers.sp"]
 
-# Each group of four identical driver legs runs as one instance with m=4 on
-# every device, 96 fewer transistors to evaluate per iteration. Without rshunt
-# the folded driver matches the drawn one to 1 nV. rshunt puts 1 nS on every
-# node, device-internal ones too, and the folded deck has fewer nodes, so the
-# pad moves by up to 0.05 mV, less than rshunt itself moves it (0.07 mV).
-FOLDED_LEVELS = {"spice/driver.sp": "sst_driver"}
 
 CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
 
@@ -198,21 +191,10 @@ SAVED = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxd4)", "v(rxd5)", "v(rx
          "v(far_pad)", "v(pad)", "v(xslice.dq)", "v(ck_tx1g5)", "i(vdd_slice)", "v(ckf_out_far)"]
 
 
-def levels_text(env, folded=FOLDED_LEVELS):
-    leaves = "".join(pathlib.Path(path).read_text() for path in env["netlist_files"])
-    parts = []
-    for level in LEVELS:
-        if level in folded:
-            text, _ = fold.fold((ROOT / level).read_text(), folded[level], leaves)
-            parts.append(f"* {level}, identical groups folded\n{text}")
-        else:
-            parts.append(characterise.levels_text([level]))
-    return "".join(parts)
-
-
-def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=(), folded=FOLDED_LEVELS):
+def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=(), levels=None):
     vdd = env["vdd"]
-    lines = [title, env["header"], env["netlist"], levels_text(env, folded)]
+    levels = characterise.levels_text(LEVELS) if levels is None else levels
+    lines = [title, env["header"], env["netlist"], levels]
 
     # supplies
     lines.append(f"Vdd_slice vdd_slice 0 pwl(0 0 {RAMP:.5e} {vdd})")

@@ -10,8 +10,13 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
+import numpy as np  # noqa: E402
+
+import characterise  # noqa: E402
 import corner  # noqa: E402
+import fold  # noqa: E402
 import lane  # noqa: E402
+import measure  # noqa: E402
 import mismatch  # noqa: E402
 
 # short plan: replica on at bit 16, far end from bit 32
@@ -99,6 +104,41 @@ def statistics(log):
     return found
 
 
+def differences(folder, reference, vdd, saved=lane.SAVED):
+    """Largest moves of the slicer clocks, slicer input and pad against a reference run."""
+    t, waves = measure.read_wrdata(folder / "lane.dat", saved, layout="single")
+    t_ref, ref = measure.read_wrdata(reference / "lane.dat", saved, layout="single")
+    found = {}
+    for name in ("ck0", "ck180"):
+        edges = measure.edges(t, waves[f"v(xslice.{name})"], vdd / 2)
+        edges_ref = measure.edges(t_ref, ref[f"v(xslice.{name})"], vdd / 2)
+        if len(edges) != len(edges_ref) or len(edges) < 8:
+            raise CostError(f"{name} has {len(edges)} rising edges against {len(edges_ref)}")
+        shift = 1e12 * (edges - edges_ref)
+        found[f"{name}_shift_ps_max"] = float(np.max(np.abs(shift)))
+        found[f"{name}_shift_ps_median"] = float(np.median(shift))
+    grid = np.arange(0.0, min(t[-1], t_ref[-1]), 0.25e-12)
+    diff = (np.interp(grid, t, waves["v(xslice.rxp)"] - waves["v(xslice.rxn)"])
+            - np.interp(grid, t_ref, ref["v(xslice.rxp)"] - ref["v(xslice.rxn)"]))
+    found["slicer_input_mv_max"] = 1e3 * float(np.max(np.abs(diff)))
+    pad = np.interp(grid, t, waves["v(pad)"]) - np.interp(grid, t_ref, ref["v(pad)"])
+    found["pad_mv_max"] = 1e3 * float(np.max(np.abs(pad)))
+    return found
+
+
+def folded_levels(env):
+    """The lane's levels with each group of four identical driver legs as one instance with m=4."""
+    leaves = "".join(pathlib.Path(path).read_text() for path in env["netlist_files"])
+    parts = []
+    for level in lane.LEVELS:
+        if level == "spice/driver.sp":
+            text, _ = fold.fold((ROOT / level).read_text(), "sst_driver", leaves)
+            parts.append(text)
+        else:
+            parts.append(characterise.levels_text([level]))
+    return "".join(parts)
+
+
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -112,10 +152,11 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=48, help="bits in the transient, at least 40")
     parser.add_argument("--remove", default="", help=f"comma-separated parts to take out: {', '.join(PARTS)}")
     parser.add_argument("--step", type=float, default=2e-12, help="step ceiling (s)")
-    parser.add_argument("--no-fold", action="store_true", help="the driver as drawn, legs unfolded")
+    parser.add_argument("--fold", action="store_true", help="driver legs folded in fours")
     parser.add_argument("--corner", default="tt_25c")
     parser.add_argument("--codes", default="-24,-15,16,2,65", help="trim0,trim1,rep_str,rep_slew,dsk")
     parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--against", help="run folder of the same length and parts to compare the waves with")
     args = parser.parse_args(argv)
     parts = [part for part in args.remove.split(",") if part]
     unknown = set(parts) - set(PARTS)
@@ -128,9 +169,9 @@ def main(argv=None):
                               rep_on=REPLICA_ON_BIT)
         shifts = mismatch.draw(lane.MISMATCH_SEED, mismatch.LANE_PATHS, env["netlist_files"])
         tstop = lane.bit_time(plan, plan["total_bits"])
-        folded = {} if args.no_fold else lane.FOLDED_LEVELS
-        text = lane.build_deck(env, plan, lane.parse_codes(args.codes), tstop, shifts=shifts, folded=folded)
-        text = edited_deck(text, parts, replaced_levels(parts, env["folder"] / "levels"))
+        levels = folded_levels(env) if args.fold else None
+        text = lane.build_deck(env, plan, lane.parse_codes(args.codes), tstop, shifts=shifts, levels=levels)
+        text = edited_deck(text, parts, replaced_levels(parts, env["folder"].resolve() / "levels"))
         ceiling = f" 0 {args.step * 1e12:g}p uic"
         text, count = re.subn(r"(?m)^(tran 1p \S+) 0 2p uic$", rf"\1{ceiling}", text)
         if count != 1:
@@ -139,6 +180,10 @@ def main(argv=None):
         log = corner.run(text, env["folder"], timeout=7200)
         cpu = child_cpu() - cpu
         found = statistics(log)
+        if args.against:
+            saved = [name for name in lane.SAVED if not ("partner" in parts or "fck_drv" in parts)
+                     or name != "v(ckf_out_far)"]
+            found.update(differences(env["folder"], pathlib.Path(args.against), env["vdd"], saved))
     except (CostError, lane.LaneError, RuntimeError, ValueError, KeyError) as error:
         print(f"lane cost failed: {error}", file=sys.stderr)
         return 1
@@ -150,6 +195,9 @@ def main(argv=None):
         print(f"{key} = {found[key]}")
     print(f"iterations_per_bit = {found['iterations'] / bits:.1f}")
     print(f"points_per_bit = {found['points'] / bits:.1f}")
+    for key, value in found.items():
+        if key not in STATISTICS.values():
+            print(f"{key} = {value:.4g}")
     return 0
 
 

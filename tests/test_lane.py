@@ -105,7 +105,7 @@ def test_plan_timeline():
 
 
 def test_deck_starts_from_a_ramp_without_initial_conditions():
-    env = dict(header="* header\n", netlist="* cells\n", vdd=0.7, netlist_files=leaf_netlists())
+    env = dict(header="* header\n", netlist="* cells\n", vdd=0.7)
     plan = lane.make_plan(0.7)
     codes = dict(trim0=0, trim1=0, rep_str=16, rep_slew=1, dsk=8)
     shifts = [lane.mismatch.Shift("slicer0", "xslice.xrx.xsa0", "n1", 2, 0.01)]
@@ -120,25 +120,6 @@ def test_deck_starts_from_a_ramp_without_initial_conditions():
     clock = next(line for line in lines if line.startswith("Vsrc_ck_tx6"))
     assert clock.split("pulse(")[1].split()[:3] == ["0", "0.7", f"{lane.TX_CLOCK.start:.5e}"]
     assert lane.TX_CLOCK.start > lane.RAMP
-
-
-def test_deck_folds_the_driver_legs_in_fours():
-    env = dict(header="* header\n", netlist="* cells\n", vdd=0.7, netlist_files=leaf_netlists())
-    codes = dict(trim0=0, trim1=0, rep_str=16, rep_slew=1, dsk=8)
-    lines = lane.build_deck(env, lane.make_plan(0.7), codes, 1e-9).splitlines()
-    assert not any(line.startswith(".include") and line.endswith("spice/driver.sp") for line in lines)
-    legs = [line for line in lines if line.startswith("Xleg")]
-    assert legs == ["Xleg0 g0 pad vdd vss sst_leg_m4", "Xleg4 g4 pad vdd vss sst_leg_m4"]
-    assert "Xpre4 dq tx_idle vss g4 vdd vss pre_drv_m4" in lines
-    start = lines.index(".subckt sst_leg_m4 g pad vdd vss")
-    body = lines[start + 1:lines.index(".ends", start)]
-    assert body and all(line.endswith(" m=4") for line in body)
-
-
-def leaf_netlists():
-    cells = sorted((pathlib.Path(__file__).resolve().parent.parent / "build" / "xschem").glob("*.spice"))
-    assert cells, "run make netlist first"
-    return cells
 
 
 # transmit clock

@@ -1,5 +1,6 @@
 import pathlib
 
+import numpy as np
 import pytest
 
 import lane
@@ -63,3 +64,70 @@ def test_a_part_missing_from_the_deck_raises():
     text = deck().replace("Xckf_out_pad", "Xother_pad")
     with pytest.raises(lane_cost.CostError):
         lane_cost.edited_deck(text, ["partner"], {})
+
+
+# wave differences against a reference run
+
+def write_run(folder, shift, offset):
+    """A lane.dat with a 6 GHz ck0 and ck180 late by shift and the slicer input up by offset."""
+    folder.mkdir(parents=True)
+    t = np.arange(0.0, 2e-9, 0.25e-12)
+    period = 1 / 6e9
+    ck0 = 0.7 * (((t - shift - period / 4) % period) < period / 2)
+    ck180 = 0.7 * (((t - shift - 3 * period / 4) % period) < period / 2)
+    rxp = 0.35 + 0.05 * np.sin(2 * np.pi * 3e9 * t) + offset
+    columns = {"v(xslice.ck0)": ck0, "v(xslice.ck180)": ck180, "v(xslice.rxp)": rxp, "v(pad)": 0.3 + 0 * t}
+    header = ["time"] + lane.SAVED
+    rows = [[time] + [columns.get(name, np.zeros_like(t))[index] if name in columns else 0.35
+                      for name in lane.SAVED] for index, time in enumerate(t)]
+    text = " ".join(header) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+    (folder / "lane.dat").write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_differences_known_answer_in_both_orders(tmp_path, order):
+    late = write_run(tmp_path / "late", 1.5e-12, 0.003)
+    early = write_run(tmp_path / "early", 0.0, 0.0)
+    found = lane_cost.differences(*((late, early) if order == 1 else (early, late)), 0.7)
+    assert found["ck0_shift_ps_median"] == pytest.approx(1.5 * order, abs=0.05)
+    assert found["ck180_shift_ps_median"] == pytest.approx(1.5 * order, abs=0.05)
+    assert found["ck0_shift_ps_max"] == pytest.approx(1.5, abs=0.05)
+    assert found["slicer_input_mv_max"] == pytest.approx(3.0, abs=0.01)
+    assert found["pad_mv_max"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_differences_refuse_a_missing_run(tmp_path):
+    early = write_run(tmp_path / "early", 0.0, 0.0)
+    with pytest.raises(FileNotFoundError):
+        lane_cost.differences(tmp_path / "none", early, 0.7)
+
+
+def test_differences_refuse_unequal_edge_counts(tmp_path):
+    early = write_run(tmp_path / "early", 0.0, 0.0)
+    short = tmp_path / "short"
+    short.mkdir()
+    lines = (early / "lane.dat").read_text().splitlines()
+    (short / "lane.dat").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(lane_cost.CostError):
+        lane_cost.differences(short, early, 0.7)
+
+
+# folded driver
+
+def test_lane_deck_holds_the_drawn_driver():
+    lines = deck().splitlines()
+    assert any(line.startswith(".include") and line.endswith("spice/driver.sp") for line in lines)
+    assert not any("_m4" in line for line in lines)
+
+
+def test_folded_levels_fold_the_driver_legs_in_fours():
+    cells = sorted((pathlib.Path(__file__).resolve().parent.parent / "build" / "xschem").glob("*.spice"))
+    lines = lane_cost.folded_levels(dict(netlist_files=cells)).splitlines()
+    assert not any(line.startswith(".include") and line.endswith("spice/driver.sp") for line in lines)
+    assert [line for line in lines if line.startswith("Xleg")] == ["Xleg0 g0 pad vdd vss sst_leg_m4",
+                                                                    "Xleg4 g4 pad vdd vss sst_leg_m4"]
+    assert "Xpre4 dq tx_idle vss g4 vdd vss pre_drv_m4" in lines
+    start = lines.index(".subckt sst_leg_m4 g pad vdd vss")
+    body = lines[start + 1:lines.index(".ends", start)]
+    assert body and all(line.endswith(" m=4") for line in body)
