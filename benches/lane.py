@@ -31,7 +31,6 @@ LEVELS = ["spice/serialiser.sp", "spice/driver.sp", "spice/tx.sp", "spice/replic
           "spice/hybrid.sp", "spice/rxclk.sp", "spice/rx.sp", "spice/niaplex_slice.sp",
           "spice/channel.sp", "spice/fwd_line.sp", "spice/bench_drivers.sp"]
 
-
 CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
 
 # supply ramp, then far-end bit boundaries at the far driver from T0
