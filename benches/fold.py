@@ -137,8 +137,9 @@ def fold(level_text, cell, leaf_text):
     A cluster is a set of lines that share internal nets (g0 with its pre-driver,
     leg and wire load). Clusters that match line for line, internal nets aside,
     hang on the same shared nets, so their internal nets carry the same voltages
-    and one cluster with m on every device is exactly equivalent. Returns the
-    text and the number of clusters folded away."""
+    and one cluster with m on every device is exactly equivalent. ngspice's
+    rshunt is the exception, because it loads every node and the folded deck
+    has fewer. Returns the text and the number of clusters folded away."""
     cells = subckts(level_text)
     if cell not in cells:
         raise FoldError(f"no subcircuit {cell} in the level")

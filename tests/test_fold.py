@@ -23,7 +23,7 @@ def reversed_clusters(text):
 
 
 def instances(text, cell):
-    ports, body, _ = fold.subckts(text)[cell]
+    _, body, _ = fold.subckts(text)[cell]
     return [line for line in body if line.startswith("X")]
 
 

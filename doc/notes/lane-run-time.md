@@ -19,7 +19,7 @@ ngspice's own counts for a 96-bit lane deck at tt_25c show that the cost is the 
 | CPU time | 365 s, 3.8 s a bit |
 | time points | 5156, 54 a bit, none rejected |
 | Newton iterations | 19077, 3.7 a point |
-| matrix load (device evaluation) | 321 s, 87 % |
+| matrix load (device evaluation), by ngspice's clock | 321 s, 87 % |
 | LU factor, solve, truncation error | 24 s, 9.5 s, 9.7 s |
 
 Each iteration evaluates 1369 BSIM-CMG instances at about 12 µs each. The 2 ps step ceiling alone gives 42 points a bit. The other 12 come after breakpoints, about four a bit (the corners of the far-grid sources and of the transmit clock and data), after each of which ngspice takes a step of a tenth of the last one and doubles it back to the ceiling.
