@@ -60,12 +60,13 @@ The forwarded-clock driver and the partner's receiver add no time points and no 
 
 | Change | Effect on the cost | Effect on the figures | Run folder | Kept |
 |---|---|---|---|---|
+| step ceiling 1 ps | 64 % more iterations (6.45 CPU s a bit) | ck0 1.24 ps earlier (median, 1.32 ps at most), ck180 1.23 ps, slicer input up to 2.3 mV apart | build/runs/speed/step/1p | no |
 | step ceiling 3 ps | 18 % fewer iterations, 86 rejected points in 96 bits | ck0 1.42 ps later (median, 1.96 ps at most), ck180 1.37 ps, slicer input up to 4.0 mV apart | build/runs/speed/step/3p | no |
 | step ceiling 4 ps | 25 % fewer iterations, 186 rejected points | ck0 2.3 to 3.4 ps later | build/runs/speed/exp/tmax4_96 | no |
 | vntol 10 µV in place of 1 µV | 1.3 % fewer iterations | not compared | build/runs/speed/exp/vntol48 | no |
 | driver legs folded in fours (m=4) | 7 % fewer transistors, 1.3 % more points (9 rejected in 48 bits), whole lane the same CPU time | agree to four digits | build/runs/speed/after_tt | no |
 
-A larger step moves the clocks because the forwarded clock runs through its receiver, the 64 stages of the deskew line and the splitter before it reaches the slicers, and the integration error of each edge adds up along them. The move at 3 ps is 0.017 UI of sampling phase, close to one deskew step (1.94 ps at tt_25c), so the ceiling stays at 2 ps. It also means that the 2 ps lane's own ck0 carries an integration error of the same order (see the last section). The 3 ps row was made with `python3 benches/lane_cost.py --bits 96 --step 3e-12 --against build/runs/speed/step/2p`. The 4 ps and vntol rows were run from the same deck before the cost bench had its options (the 2 ps deck of that series gave exactly the iteration count of the cost bench), so they name a run folder but no command of the project. Gear integration was measured earlier at 14 % more time and was not tried again.
+A larger step moves the clocks because the forwarded clock runs through its receiver, the 64 stages of the deskew line and the splitter before it reaches the slicers, and the integration error of each edge adds up along them. The move at 3 ps is 0.017 UI of sampling phase, close to one deskew step (1.94 ps at tt_25c), so the ceiling stays at 2 ps. It also means that the 2 ps lane's own ck0 carries an integration error of the same order (see the last section). The 1 and 3 ps rows were made with `python3 benches/lane_cost.py --bits 96 --step 1e-12 --out build/runs/speed/step/1p --against build/runs/speed/step/2p` and the same with 3e-12 and step/3p. The 4 ps and vntol rows were run from the same deck before the cost bench had its options (the 2 ps deck of that series gave exactly the iteration count of the cost bench), so they name a run folder but no command of the project. Gear integration was measured earlier at 14 % more time and was not tried again.
 
 No two transistors of the slice are truly in parallel (same four nodes, model and size), so only identical copies can be folded, and the SST driver's legs are the only ones. Legs 0 to 3 are identical and hang on the same nets, and so are legs 4 to 7, so each group can run as one pre-driver and one leg with m=4 on every device (`benches/fold.py` builds the copy from the leaf netlists and checks that the clusters match). ngspice applies an instance m to OSDI devices exactly (tests/test_fold.py runs four inverter legs and their fold, which agree within 10 nV), while a multiplier on the subcircuit line does not reach them (see the note on the subcircuit multiplier). `python3 benches/fold.py --out build/runs/speed/fold` runs the driver alone, drawn and folded:
 
@@ -106,4 +107,4 @@ Nothing. The lane deck is the one it was, apart from an `rusage` line that write
 
 The lane stays at about 3.6 CPU seconds a bit. Within what may be changed without changing the simulation, the cost is set by 1369 transistors, 3.7 iterations a point and 54 points a bit, and 1 CPU second a bit would need under a third of that. What could get there changes what is simulated and needs a decision. Examples are fewer deskew stages in the lane than on the die (14 cells out took 18 % of the transistors and 25 % of the CPU time in the table), a larger step with the clock move checked, or a lane that runs fewer bits.
 
-The step test also shows that the lane's ck0 phase is not converged at 2 ps. Going from 2 to 3 ps moved it 1.4 ps and to 4 ps about 2.6 ps, so the 2 ps run probably sits about 1 ps from the converged phase, 0.01 UI on each sampling margin. A run at 1 ps would show it.
+The step test also shows that the lane's slicer clocks are not converged at 2 ps. Against the 2 ps run, ck0 comes 1.24 ps earlier at 1 ps, 1.42 ps later at 3 ps and about 2.6 ps later at 4 ps, close to 1.3 ps for every picosecond of step. Taken to a step of zero, the 2 ps lane's ck0 and ck180 come about 2.5 ps (0.03 UI) late. The sampling margins carry that error. The deskew decks (benches/deskew.sp and benches/deskew_clock.py), which make the model's ck0 and ck180 tables, run with a 5 ps ceiling, and how far their delays move with the step was not checked.
