@@ -267,9 +267,10 @@ SAVED = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxd4)", "v(rxd5)", "v(rx
          "v(far_pad)", "v(pad)", "v(xslice.dq)", "v(ck_tx1g5)", "i(vdd_slice)", "v(ckf_out_far)"]
 
 
-def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=()):
+def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shifts=(), levels=None):
     vdd = env["vdd"]
-    lines = [title, env["header"], env["netlist"], characterise.levels_text(LEVELS)]
+    levels = characterise.levels_text(LEVELS) if levels is None else levels
+    lines = [title, env["header"], env["netlist"], levels]
 
     # supplies
     lines.append(f"Vdd_slice vdd_slice 0 pwl(0 0 {RAMP:.5e} {vdd})")
@@ -320,7 +321,10 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     # divider's state node floats near 0.27 V, but its precharged node x sits
     # above 0.96 vdd at every corner, so the first ck_tx6 edge reads the state
     # as low and ck_tx1g5 rises on that edge, as the transmit stimulus assumes.
+    # Keep the 2 ps step ceiling. At 3 ps ck0 comes out 1.4 ps later and the
+    # sampling figures move with it.
     lines.append(f"tran 1p {tstop:.4e} 0 2p uic")
+    lines.append("rusage traniter tranpoints accept rejected")
     lines.append("wrdata lane.dat " + save)
     lines.append(".endc")
     lines.append(".end")
