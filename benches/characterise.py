@@ -231,10 +231,11 @@ def slicer_loads():
 
 
 def last_stage_lines(vdd, cycle, post):
-    """The serialiser's last 2:1 stage and its clock buffer, sending one even one at ck6
+    """The serialiser's last 2:1 stage and its clocking, sending one even one at ck6
     cycle cycle over zeros, and ones from post + ONES_GAP_UI UI later. Its earlier stages
     only fix the bit timing, and leaving them out makes the deck four times faster; the
-    dq edge still comes from the real mux."""
+    dq edge still comes from the real mux behind both ck6 buffers. The first divider
+    stays on ck_tx6 as its load, with its outputs on their wire alone."""
     width = UI - EDGE
     lines = [f"Vck6 ck_tx6_src 0 pulse(0 {vdd} {OWN_CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {width:.5e} {PERIOD:.5e})",
              f"Rck6 ck_tx6_src ck_tx6 {CLOCK_OHMS}"]
@@ -251,12 +252,14 @@ def last_stage_lines(vdd, cycle, post):
     odd = [(0.0, 0.0), (ones - DATA_EDGE / 2, 0.0), (ones + DATA_EDGE / 2, vdd)]
     lines += [f"Veven even_src 0 {pwl(even)}", f"Reven even_src even {DATA_OHMS}",
               f"Vodd odd_src 0 {pwl(odd)}", f"Rodd odd_src odd {DATA_OHMS}",
-              "Xbuf6 ck_tx6 ck6 ck6b vdd 0 clk_buf",
+              "Xbuf6e ck_tx6 ck6e ck6eb vdd 0 clk_buf",
+              "Xbuf6 ck6e ck6 ck6b vdd 0 clk_buf",
+              "Xdiv1 ck_tx6 q3 q3b vdd 0 clk_div2",
               "Xl6_e even ck6b ck6 fa vdd 0 ser_latch",
               "Xl6_o0 odd ck6b ck6 fx vdd 0 ser_latch",
               "Xl6_o1 fx ck6 ck6b fb vdd 0 ser_latch",
               "Xmux_f fa fb ck6 ck6b dq vdd 0 ser_mux2"]
-    for net in ("ck6", "ck6b", "even", "odd", "fa", "fx", "fb"):
+    for net in ("ck_tx6", "ck6e", "ck6eb", "ck6", "ck6b", "q3", "q3b", "even", "odd", "fa", "fx", "fb"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cap_scale}}")
     return lines
 
@@ -365,11 +368,13 @@ def far_deck(env, alters=()):
 
 def own_deck(env, rep_en, rep_str, rep_slew, alters=(), post=OWN_WINDOWS_UI[0]):
     """One isolated own one over zeros, far end silent, and the rise to the one level
-    post + ONES_GAP_UI later; the deck runs post UI past that rise. The pulse is later
-    referred to dq's rising crossing of vdd/2."""
+    post + ONES_GAP_UI later; the deck runs more than post UI past that rise. The pulse
+    is later referred to dq's rising crossing of vdd/2."""
     vdd = env["vdd"]
     launch = OWN_CLOCK_START + EDGE / 2 + 2 * OWN_CYCLE * UI
-    stop = launch + (2 * post + ONES_GAP_UI + 1) * UI
+    # dq follows its ck_tx6 edge by up to 110 ps (ss_105c, doubled wires), so the deck
+    # runs on for two UI after the window of the last rise rather than one
+    stop = launch + (2 * post + ONES_GAP_UI + 2) * UI
     body = front_lines(vdd, OWN_CYCLE, post) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd)
     control = transient(stop, "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"], alters=alters,
                         max_step=OWN_MAX_STEP)

@@ -3,8 +3,13 @@
 .subckt serialiser txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck_tx6 dq ck_tx1g5 ck_tx750 vdd vss
 
 * clock tree and dividers
-Xbuf6 ck_tx6 ck6 ck6b vdd vss clk_buf
-Xdiv1 ck6 q3 q3b vdd vss clk_div2
+* Xdiv1 takes ck_tx6 ahead of the two ck6 buffers, so the 4:2 bits change near the
+* middle of the ck6 period. Clocked from ck6 they reach the 2:1 latches too late with
+* doubled wires at the slow corners. Xbuf6e is there for its delay alone, and its yb
+* output is left on its wire.
+Xbuf6e ck_tx6 ck6e ck6eb vdd vss clk_buf
+Xbuf6 ck6e ck6 ck6b vdd vss clk_buf
+Xdiv1 ck_tx6 q3 q3b vdd vss clk_div2
 Xbuf3 q3 ck3 ck3b vdd vss clk_buf
 Xdiv2 ck3 q1g5 q1g5b vdd vss clk_div2
 Xbuf1g5 q1g5 ck1g5 ck1g5b vdd vss clk_buf
@@ -61,6 +66,9 @@ Xl6_o1 fx ck6 ck6b fb vdd vss ser_latch
 Xmux_f fa fb ck6 ck6b dq vdd vss ser_mux2
 
 * wire between leaves
+Cw_ck_tx6 ck_tx6 vss {1f*wire_scale*cap_scale}
+Cw_ck6e ck6e vss {1f*wire_scale*cap_scale}
+Cw_ck6eb ck6eb vss {1f*wire_scale*cap_scale}
 Cw_ck6 ck6 vss {1f*wire_scale*cap_scale}
 Cw_ck6b ck6b vss {1f*wire_scale*cap_scale}
 Cw_q3 q3 vss {1f*wire_scale*cap_scale}

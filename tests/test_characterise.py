@@ -333,6 +333,27 @@ def test_own_deck_sends_the_ones_after_the_window(post):
         ch.own_deck(env, True, 8, 1, post=7)
 
 
+def serialiser_lines():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "serialiser.sp").read_text()
+    body = text.split(".subckt serialiser", 1)[1].split(".ends", 1)[0]
+    return [line.split() for line in body.splitlines()[1:] if line.strip() and not line.startswith("*")]
+
+
+def test_last_stage_is_the_serialisers_own():
+    stub = [line.split() for line in ch.last_stage_lines(VDD, ch.OWN_CYCLE, 6) if line[0] in "XC"]
+    drawn = {line[0]: [token if token != "vss" else "0" for token in line] for line in serialiser_lines()}
+    instances = [line for line in stub if line[0].startswith("X")]
+    assert {line[0] for line in instances} == {"Xbuf6e", "Xbuf6", "Xdiv1", "Xl6_e", "Xl6_o0", "Xl6_o1", "Xmux_f"}
+    for line in instances:
+        assert line == drawn[line[0]]
+    # every net of the copy carries the wire that it carries in the serialiser
+    nets = {token for line in instances for token in line[1:-3]} - {"dq"}
+    wires = [line for line in stub if line[0].startswith("C")]
+    assert {line[1] for line in wires} == nets
+    for line in wires:
+        assert line == drawn[line[0]]
+
+
 def test_own_response_needs_one_isolated_one():
     t, diff, dq, start = own_waves()
     dq = np.where(t > start + 3 * UI, VDD, dq)
