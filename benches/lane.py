@@ -60,10 +60,10 @@ NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
 
 MISMATCH_SEED = "lane"
 
-# ck_tx6 edge to ck_tx1g5 rising: 90 to 180 ps at the corners as drawn and up to 219 ps
+# ck_tx6 edge to ck_tx1g5 rising: 79 to 153 ps at the corners as drawn and up to 200 ps
 # with doubled wires (ss_105c). Another start state rises at least one ck_tx6 period
-# (167 ps) later, so from 255 ps at ff_m20c.
-TX_INSERTION_WINDOW = (50e-12, 240e-12)
+# (167 ps) later, so from 245 ps at ff_m20c.
+TX_INSERTION_WINDOW = (50e-12, 220e-12)
 
 # the model bench runs its stage again with every wire load doubled
 WIRE_SCALE_DOUBLED = 2.0

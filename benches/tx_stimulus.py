@@ -16,12 +16,14 @@ UI = 1.0 / 12e9
 WORD_BITS = 8
 CK6_PER_WORD = 4
 
-# ck_tx6 edge (source mid-edge) to ck_tx1g5 at the tx port, tt_25c; 90 to 180 ps over the corners
-CLOCK_INSERTION = 130e-12
+# ck_tx6 edge (source mid-edge) to ck_tx1g5 at the tx port, tt_25c; 79 to 153 ps over the
+# corners as drawn and up to 200 ps with doubled wires
+CLOCK_INSERTION = 110e-12
 
-# txd changes this long after the nominal ck_tx1g5 rising edge, so 20 to 110 ps after the
-# real edge at every corner and always well before the falling edge that samples it
-LAUNCH_DELAY = 70e-12
+# txd changes this long after the nominal ck_tx1g5 rising edge, so 47 to 121 ps after the
+# real edge at the corners as drawn, with it at ss_105c with doubled wires, and always well
+# before the falling edge that samples it
+LAUNCH_DELAY = 90e-12
 DATA_EDGE = 20e-12
 DATA_IMPEDANCE = 500.0
 

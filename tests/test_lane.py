@@ -128,7 +128,7 @@ def test_transmit_clock_delay_known_answer():
     clock = lane.TX_CLOCK
     t = np.arange(0, 3e-9, 0.5e-12)
     # ff_m20c as drawn to ss_105c with doubled wires
-    for delay in (90e-12, 180e-12, 214e-12):
+    for delay in (74e-12, 150e-12, 195e-12):
         wave = square(t, 8 * UI, clock.edge_time(0) + delay)
         wave[t < clock.edge_time(0)] = 0.0
         assert lane.transmit_clock_delay(t, wave, 0.7) == pytest.approx(delay + 5e-12, abs=0.5e-12)
@@ -141,8 +141,8 @@ def test_transmit_clock_delay_catches_the_other_state():
     wave[t < clock.edge_time(1)] = 0.0
     with pytest.raises(lane.LaneError):
         lane.transmit_clock_delay(t, wave, 0.7)
-    # the fastest corner's other state, one ck_tx6 period after its 88 ps
-    wave = square(t, 8 * UI, clock.edge_time(1) + 83e-12)
+    # the fastest corner's other state, one ck_tx6 period after its 79 ps
+    wave = square(t, 8 * UI, clock.edge_time(1) + 74e-12)
     wave[t < clock.edge_time(1)] = 0.0
     with pytest.raises(lane.LaneError):
         lane.transmit_clock_delay(t, wave, 0.7)
