@@ -11,13 +11,13 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
 C {pfet.sym} 0 -150 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -180 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -120 0 0 {name=l2 lab=n1}
-C {lab_pin.sym} -20 -150 0 0 {name=l3 lab=ck}
+C {lab_pin.sym} -20 -150 0 0 {name=l3 lab=e2}
 C {lab_pin.sym} 20 -150 0 0 {name=l4 lab=vdd}
-T {2 fins: as ck_tx6's own buffer, a light load on the port} 40 -115 0 0 0.15 0.15 {}
+T {2 fins: as the input of the second ck6 buffer} 40 -115 0 0 0.15 0.15 {}
 C {nfet.sym} 0 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} 20 30 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l7 lab=ck}
+C {lab_pin.sym} -20 0 0 0 {name=l7 lab=e2}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 T {2 fins: as the pull-up} 40 35 0 0 0.15 0.15 {}
 C {pfet.sym} 300 -150 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
@@ -200,4 +200,32 @@ C {wire.sym} -600 600 0 0 {name=CW16 c=0.15f}
 C {lab_pin.sym} -600 600 0 0 {name=l124 lab=mp}
 C {wire.sym} -600 640 0 0 {name=CW17 c=0.15f}
 C {lab_pin.sym} -600 640 0 0 {name=l125 lab=mn}
-T {Ten inversions from ck to pad, as many as from ck_tx6 through the serialiser and a driver leg, so the clock leaves in phase with ck_tx6 and on the data edges.} -400 -500 0 0 0.2 0.2 {}
+T {Twelve inversions from ck to pad, as many as from ck_tx6 through the serialiser's two ck6 buffers, its 2:1 stage and a driver leg, so the clock leaves on the data edges.} -400 -500 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -750 0 0 {name=N27 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 -780 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 20 -720 0 0 {name=l127 lab=e1}
+C {lab_pin.sym} -20 -750 0 0 {name=l128 lab=ck}
+C {lab_pin.sym} 20 -750 0 0 {name=l129 lab=vdd}
+T {2 fins: as the first ck6 buffer's input, a light load on the port} 40 -715 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -600 0 0 {name=N28 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 -630 0 0 {name=l130 lab=e1}
+C {lab_pin.sym} 20 -570 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} -20 -600 0 0 {name=l132 lab=ck}
+C {lab_pin.sym} 20 -600 0 0 {name=l133 lab=vss}
+T {2 fins: as the pull-up} 40 -565 0 0 0.15 0.15 {}
+C {pfet.sym} 300 -750 0 0 {name=N29 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 320 -780 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 320 -720 0 0 {name=l135 lab=e2}
+C {lab_pin.sym} 280 -750 0 0 {name=l136 lab=e1}
+C {lab_pin.sym} 320 -750 0 0 {name=l137 lab=vdd}
+T {4 fins: the first ck6 buffer's 6 would raise the duty cycle by 1.5 to 3 points on this light load} 340 -715 0 0 0.15 0.15 {}
+C {nfet.sym} 300 -600 0 0 {name=N30 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 320 -630 0 0 {name=l138 lab=e2}
+C {lab_pin.sym} 320 -570 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 280 -600 0 0 {name=l140 lab=e1}
+C {lab_pin.sym} 320 -600 0 0 {name=l141 lab=vss}
+T {4 fins: as the first ck6 buffer's output stage} 340 -565 0 0 0.15 0.15 {}
+C {wire.sym} -600 680 0 0 {name=CW18 c=0.15f}
+C {lab_pin.sym} -600 680 0 0 {name=l142 lab=e1}
+C {wire.sym} -600 720 0 0 {name=CW19 c=0.15f}
+C {lab_pin.sym} -600 720 0 0 {name=l143 lab=e2}
