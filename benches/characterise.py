@@ -239,7 +239,8 @@ def last_stage_lines(vdd, cycle, post):
     width = UI - EDGE
     lines = [f"Vck6 ck_tx6_src 0 pulse(0 {vdd} {OWN_CLOCK_START:.5e} {EDGE:.5e} {EDGE:.5e} {width:.5e} {PERIOD:.5e})",
              f"Rck6 ck_tx6_src ck_tx6 {CLOCK_OHMS}"]
-    # the even bit changes on ck6's falling edges, half a UI from the edge that takes it;
+    # the even bit changes on ck_tx6's falling edges, 33 to 62 ps after the ck6 rise before
+    # the one that takes it, where the serialiser's 4:2 bits change 29 to 73 ps after it;
     # after the pulse both bits go high, so dq settles at its one level. post is even, so
     # the ones start on an even bit as the isolated one does.
     if post % 2:

@@ -8,7 +8,7 @@ The numbers below assume:
   * the logic launches each txd word LAUNCH_DELAY after the nominal ck_tx1g5 rising edge,
     through 500 ohm with 20 ps edges, and holds word 0 from t = 0;
   * the first bit leaves the pad FIRST_BIT_EDGES ck_tx6 periods after the first clock edge,
-    plus PAD_DELAY (measured at tt_25c, see the tx block bench).
+    plus PAD_DELAY (tt_25c).
 """
 import dataclasses
 
@@ -32,8 +32,10 @@ DATA_IMPEDANCE = 500.0
 # 2 until the 4:2 stage samples it and 1 until the 2:1 stage does
 FIRST_BIT_EDGES = 7
 
-# source ck_tx6 edge to the pad crossing of a bit edge, tt_25c, 50 ohm to vdd/2 and 150 fF
-PAD_DELAY = 110e-12
+# source ck_tx6 edge to the pad crossing of a bit edge, tt_25c, 50 ohm to vdd/2 and 150 fF:
+# 110 ps in the tx block bench with one ck6 buffer, and the second one moved the pad
+# edges 18 ps later in the forwarded-clock bench
+PAD_DELAY = 128e-12
 
 DIVIDERS = ("xser.xdiv1", "xser.xdiv2", "xser.xdiv3")
 
