@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import pathlib
 import sys
 

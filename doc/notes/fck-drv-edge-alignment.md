@@ -41,3 +41,14 @@ With --reference the bench drives the same line from the lane's far-end testbenc
 | tt_25c | testbench driver | 638 | 50.0 | 26.9 | 51.3 |
 | ss_105c | fck_drv | 522 | 49.4 | 31.1 | 52.5 |
 | ss_105c | testbench driver | 550 | 50.0 | 29.5 | 52.7 |
+
+## After the serialiser's second ck6 buffer
+
+The serialiser's 2:1 stage now takes its clock through two clk_buf cells (note "Serialiser 2:1 stage misses its setup time with doubled wires"), so own data leave 16 ps later at tt_25c and 23 ps later at ss_105c. The driver therefore got two more inversions in front, a 2/2-fin and a 4/4-fin inverter, twelve in all. The first mirrors the buffer's input stage. The second has 4 PMOS fins where the buffer has 6, because on this light load the 6-fin pull-up raised the duty cycle at the far pad to 51.2 % at tt_25c and 52.2 % at ss_105c (build/runs/ser_fck/tt_25c and ss_105c). A scratch deck of the bench without the transmitter (build/scratch/fck_duty.py, outside the project, runs build/scratch/duty_tt_A, duty_ss_A, duty_tt_D and duty_ss_D) gave 49.4 and 49.3 % with a 3-fin first PMOS and the 6/4 second stage, and 49.8 and 49.7 % with a 3/3 second stage, which added no delay. The 4/4 stage was kept.
+
+| Run | Corner | Data minus clock at the pads (ps) | Spread (ps) | Duty at the far pad (%) | Partner ck0 duty (%) | Energy (pJ/b) |
+|---|---|---|---|---|---|---|
+| build/runs/ser_fck/tt_25c_b | tt_25c | 2.6 | 9.3 | 49.9 | 51.2 | 0.179 |
+| build/runs/ser_fck/ss_105c_b | ss_105c | 6.0 | 19.5 | 50.0 | 52.6 | 0.146 |
+
+Command: `python3 benches/fck_drv.py --corner CORNER --out build/runs/ser_fck/CORNER_b`. The clock now leads the data by 2.6 and 6.0 ps (it lagged by 2.1 and 1.1 ps), because the data path's new buffer drives 1 fF of wire and the driver's copy 0.15 fF. ss_m20c and ff_m20c were not run.
