@@ -65,10 +65,10 @@ MISMATCH_SEED = "lane"
 # the worst of them. With the wire loads scaled it keeps the lane's sample alone.
 MODEL_SAMPLES = (MISMATCH_SEED, "model_a", "model_b", "model_c", "model_d")
 
-# ck_tx6 edge to ck_tx1g5 rising: 90 to 180 ps at the corners as drawn and up to 219 ps
+# ck_tx6 edge to ck_tx1g5 rising: 79 to 153 ps at the corners as drawn and up to 200 ps
 # with doubled wires (ss_105c). Another start state rises at least one ck_tx6 period
-# (167 ps) later, so from 255 ps at ff_m20c.
-TX_INSERTION_WINDOW = (50e-12, 240e-12)
+# (167 ps) later, so from 245 ps at ff_m20c.
+TX_INSERTION_WINDOW = (50e-12, 220e-12)
 
 
 class LaneError(RuntimeError):

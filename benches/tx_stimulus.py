@@ -8,7 +8,7 @@ The numbers below assume:
   * the logic launches each txd word LAUNCH_DELAY after the nominal ck_tx1g5 rising edge,
     through 500 ohm with 20 ps edges, and holds word 0 from t = 0;
   * the first bit leaves the pad FIRST_BIT_EDGES ck_tx6 periods after the first clock edge,
-    plus PAD_DELAY (measured at tt_25c, see the tx block bench).
+    plus PAD_DELAY (tt_25c).
 """
 import dataclasses
 
@@ -16,12 +16,14 @@ UI = 1.0 / 12e9
 WORD_BITS = 8
 CK6_PER_WORD = 4
 
-# ck_tx6 edge (source mid-edge) to ck_tx1g5 at the tx port, tt_25c; 90 to 180 ps over the corners
-CLOCK_INSERTION = 130e-12
+# ck_tx6 edge (source mid-edge) to ck_tx1g5 at the tx port, tt_25c; 79 to 153 ps over the
+# corners as drawn and up to 200 ps with doubled wires
+CLOCK_INSERTION = 110e-12
 
-# txd changes this long after the nominal ck_tx1g5 rising edge, so 20 to 110 ps after the
-# real edge at every corner and always well before the falling edge that samples it
-LAUNCH_DELAY = 70e-12
+# txd changes this long after the nominal ck_tx1g5 rising edge, so 47 to 121 ps after the
+# real edge at the corners as drawn, with it at ss_105c with doubled wires, and always well
+# before the falling edge that samples it
+LAUNCH_DELAY = 90e-12
 DATA_EDGE = 20e-12
 DATA_IMPEDANCE = 500.0
 
@@ -30,8 +32,10 @@ DATA_IMPEDANCE = 500.0
 # 2 until the 4:2 stage samples it and 1 until the 2:1 stage does
 FIRST_BIT_EDGES = 7
 
-# source ck_tx6 edge to the pad crossing of a bit edge, tt_25c, 50 ohm to vdd/2 and 150 fF
-PAD_DELAY = 110e-12
+# source ck_tx6 edge to the pad crossing of a bit edge, tt_25c, 50 ohm to vdd/2 and 150 fF:
+# 110 ps in the tx block bench with one ck6 buffer, and the second one moved the pad
+# edges 18 ps later in the forwarded-clock bench
+PAD_DELAY = 128e-12
 
 DIVIDERS = ("xser.xdiv1", "xser.xdiv2", "xser.xdiv3")
 
