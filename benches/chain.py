@@ -24,7 +24,7 @@ CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
 TRAINING_TIMEOUT = 3600
 
 FIGURES = ("timing_margin_ui", "timing_margin_ck0_ui", "timing_margin_ck180_ui", "voltage_margin_mv",
-           "voltage_margin_ck0_mv", "voltage_margin_ck180_mv", "eye_height_mv", "eye_width_ui",
+           "voltage_margin_ck0_mv", "voltage_margin_ck180_mv", "slicer_band_mv", "eye_height_mv", "eye_width_ui",
            "noise_mv", "jitter_ps")
 # the bundle's crosstalk phases, and the figures repeated with every phase independent
 PHASE_FIGURES = ("echo_worst_mv", "crosstalk_near_mv", "crosstalk_far_mv", "echo_phase_ps")

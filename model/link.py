@@ -77,6 +77,7 @@ class Link:
         self.delays = data["delays"]
         self.trim_codes = data["trim_codes"]
         self.trips = data["trips"]
+        self.hysteresis = data["hysteresis"]
         self._cache = {}
 
     @classmethod
@@ -122,6 +123,12 @@ class Link:
     def trip(self, slicer, trim):
         """Slicer trip point at the trim code (slicer-input volts), between measured codes."""
         return float(np.interp(trim, self.trim_codes, self.trips[slicer]))
+
+    def band(self, slicer):
+        """Band about the trip over which the slicer keeps its last bit (volts): the largest
+        over the measured codes. A negative band comes from the ramp's step alone and counts
+        as none."""
+        return max(0.0, max(self.hysteresis[slicer]))
 
     def threshold(self, slicer, codes, rep_en=True, own_active=True):
         """Slicer trip against the centre of the signal at its input: the residual offset."""
@@ -230,6 +237,9 @@ class Link:
         }
         delays = self.clock_delays(codes["dsk"])
         names = ("ck0", "ck180")
+        for slicer, name in enumerate(names):
+            result[f"slicer_band_{name}_mv"] = 1e3 * self.band(slicer)
+        result["slicer_band_mv"] = max(result[f"slicer_band_{name}_mv"] for name in names)
         if delays is None:
             for name in names:
                 result[f"voltage_margin_{name}_mv"] = -math.inf
@@ -239,7 +249,8 @@ class Link:
                 # nearest sampling instant of this slicer to the eye centre
                 sample = centre_phase + (delays[slicer] - centre_phase + self.ui / 2) % self.ui - self.ui / 2
                 threshold = self.threshold(slicer, codes, rep_en)
-                opening = far - self.loss(eye, threshold) - self.q * self.noise_rms
+                # the last bit moves the trip by up to half the band either way
+                opening = far - self.loss(eye, threshold) - self.q * self.noise_rms - self.band(slicer) / 2
                 index = int(round(sample / PHASE_STEP))
                 if not 0 <= index < phases.size:
                     raise ValueError("sampling phase outside the pulse")

@@ -185,6 +185,13 @@ def parse(data):
     trips = [[_number(value, f"slicers.trip[{row}]") for value in trips[row]] for row in range(2)]
     if any(len(row) != len(trim_codes) for row in trips):
         raise PulseFileError("slicers.trip rows must match trim_codes")
+    # trip going up less trip going down; the model takes it, so a file without it fails
+    bands = _get(slicers, "hysteresis", "slicers")
+    if not isinstance(bands, list) or len(bands) != 2 or not all(isinstance(row, list) for row in bands):
+        raise PulseFileError("slicers.hysteresis needs one row per slicer")
+    bands = [[_number(value, f"slicers.hysteresis[{row}]") for value in bands[row]] for row in range(2)]
+    if any(len(row) != len(trim_codes) for row in bands):
+        raise PulseFileError("slicers.hysteresis rows must match trim_codes")
 
     return dict(
         corner=corner, vdd=_number(_get(data, "vdd", "pulse file"), "vdd"),
@@ -197,6 +204,7 @@ def parse(data):
         silent=_number(_get(levels, "silent", "levels"), "levels.silent"),
         echo_level=_number(_get(levels, "echo", "levels"), "levels.echo"),
         noise_rms=noise_rms, pad_delay=pad_delay, delays=delays, trim_codes=trim_codes, trips=trips,
+        hysteresis=bands,
         mismatch=str(data.get("mismatch", "")),
     )
 

@@ -128,6 +128,36 @@ def test_offset_costs_voltage_margin(link):
 
 # own echo with an edge term
 
+def test_slicer_band_costs_half_of_it(link):
+    base = link.margins(CODES)
+    banded = model.Link.load(CASES / "pulses_band.json").margins(CODES)
+    # slicer 0: 4, 10 and 2 mV over the codes, so 10 mV; slicer 1: 1 mV
+    assert banded["slicer_band_ck0_mv"] == pytest.approx(10.0, abs=1e-9)
+    assert banded["slicer_band_ck180_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert banded["slicer_band_mv"] == pytest.approx(10.0, abs=1e-9)
+    assert base["slicer_band_mv"] == 0.0
+    assert banded["voltage_margin_ck0_mv"] == pytest.approx(base["voltage_margin_ck0_mv"] - 5.0, abs=1e-9)
+    assert banded["voltage_margin_ck180_mv"] == pytest.approx(base["voltage_margin_ck180_mv"] - 0.5, abs=1e-9)
+    assert banded["timing_margin_ck0_ui"] < base["timing_margin_ck0_ui"]
+
+
+def test_slicer_band_of_the_other_slicer(link):
+    base = link.margins(CODES)
+    swapped = model.Link(dict(link.data, hysteresis=[[0.0, 0.001, 0.0], [0.002, 0.004, 0.010]])).margins(CODES)
+    assert swapped["slicer_band_ck0_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert swapped["slicer_band_mv"] == pytest.approx(10.0, abs=1e-9)
+    assert swapped["voltage_margin_ck0_mv"] == pytest.approx(base["voltage_margin_ck0_mv"] - 0.5, abs=1e-9)
+    assert swapped["voltage_margin_ck180_mv"] == pytest.approx(base["voltage_margin_ck180_mv"] - 5.0, abs=1e-9)
+
+
+def test_negative_band_counts_as_none(link):
+    base = link.margins(CODES)
+    negative = model.Link(dict(link.data, hysteresis=[[-0.0007, -0.0005, -0.0009], [0.0, 0.0, 0.0]]))
+    margins = negative.margins(CODES)
+    assert margins["slicer_band_ck0_mv"] == 0.0
+    assert margins["voltage_margin_ck0_mv"] == base["voltage_margin_ck0_mv"]
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_own_extremes_count_the_edge_term_once(sign):
     pulse = knots([(-0.5, 0), (0.5, 10), (1.5, 0)])
@@ -376,7 +406,8 @@ def test_eye_for_exact_bits_matches_superposition(link):
 
 @pytest.mark.parametrize("name", ["pulses_truncated.json", "pulses_missing_clock.json", "pulses_nan.json",
                                   "pulses_wrong_version.json", "pulses_short_echo.json", "pulses_missing_timing.json",
-                                  "pulses_absent.json"])
+                                  "pulses_absent.json", "pulses_missing_band.json", "pulses_garbled_band.json",
+                                  "pulses_short_band.json"])
 def test_broken_pulse_file_fails(name):
     with pytest.raises(model.PulseFileError):
         model.Link.load(CASES / name)

@@ -72,3 +72,14 @@ def test_passed_training_prints_its_time_and_pass(tmp_path, monkeypatch, capsys)
     assert printed["model_training_time_us"] == "1.667"
     assert printed["model_code_dsk"] == "40"
     assert "model_timing_margin_independent_ui" in printed
+
+
+def test_stage_prints_the_slicer_band_beside_the_voltage_margin(tmp_path, monkeypatch, capsys):
+    import model
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_ok.py")
+    pulses = CASES / "pulses_band.json"
+    result = chain.evaluate(model.Link.load(pulses), pulses, tmp_path)
+    chain.print_stage(result, "w2_")
+    printed = chain.parse_figures(capsys.readouterr().out)
+    assert printed["w2_slicer_band_mv"] == "10"
+    assert float(printed["w2_voltage_margin_mv"]) == pytest.approx(result["margins"]["voltage_margin_mv"], rel=1e-5)

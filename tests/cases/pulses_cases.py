@@ -62,7 +62,8 @@ def synthetic():
         "noise": {"rms": 1e-3, "band": [1e7, 1e11], "node": "v(rxp) - v(rxn)"},
         "timing": {"pad_delay": {name: 0.0 for name in ("own", "far", "n1a", "n1b", "n3a", "n3b")}},
         "clock": {"delay_ck0": dead, "delay_ck180": list(dead)},
-        "slicers": {"trim_codes": [-32, 0, 31], "trip": [[-0.064, 0.0, 0.062], [-0.064, 0.0, 0.062]]},
+        "slicers": {"trim_codes": [-32, 0, 31], "trip": [[-0.064, 0.0, 0.062], [-0.064, 0.0, 0.062]],
+                    "hysteresis": [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]], "trip_span": 0.04},
     }
 
 
@@ -92,6 +93,23 @@ def main():
     short = copy.deepcopy(good)
     short["pulses"]["echo"] = short["pulses"]["echo"][:-3]
     (HERE / "pulses_short_echo.json").write_text(json.dumps(short))
+
+    # slicer bands: a known one, none, a garbled entry and a short row
+    banded = copy.deepcopy(good)
+    banded["slicers"]["hysteresis"] = [[0.004, 0.010, 0.002], [0.001, -0.0008, 0.0]]
+    (HERE / "pulses_band.json").write_text(json.dumps(banded))
+
+    unbanded = copy.deepcopy(good)
+    del unbanded["slicers"]["hysteresis"]
+    (HERE / "pulses_missing_band.json").write_text(json.dumps(unbanded))
+
+    garbled = copy.deepcopy(good)
+    garbled["slicers"]["hysteresis"][1][2] = "4 mV"
+    (HERE / "pulses_garbled_band.json").write_text(json.dumps(garbled))
+
+    short_band = copy.deepcopy(good)
+    short_band["slicers"]["hysteresis"][0] = [0.0, 0.0]
+    (HERE / "pulses_short_band.json").write_text(json.dumps(short_band))
 
 
 if __name__ == "__main__":
