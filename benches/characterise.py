@@ -67,9 +67,9 @@ PAD_NODES = dict({"far": "v(far_pad)"}, **{name: f"v({node})" for name, node in 
 
 # slicer trips: a coarse ramp through every code, then a fine one around each. Against
 # 2 ps steps, 4 ps moved one fine trip by half a ramp step (0.8 mV) and 8 ps moved no
-# coarse one. A slicer whose SR latch misses late decisions keeps its last bit over a
-# band of inputs wider than the fine span (ss_105c with doubled wires), so a fine deck
-# that does not cross runs again over the wider spans.
+# coarse one. A slicer that keeps its last bit over a band of inputs wider than the fine
+# span (the NOR-latch slicer at ss_105c with doubled wires) makes the fine deck run again
+# over the wider spans.
 TRIM_CODES = (-32, 0, 31)
 TRIP_SOURCE_OHMS = 750
 COARSE_SPAN = 0.4
@@ -780,6 +780,41 @@ def fine_trips(coarse, ramp, vdd, notes, spans=FINE_SPANS):
     raise CharacteriseError("no span to run the fine trip ramps over")
 
 
+def slicer_trips(env, folder, mismatch_seed, notes, job):
+    """A coarse trip deck, then fine ones about the coarse fit. job(name, text) runs a deck
+    in folder/name. Returns the trips, the hysteresis and the span, as fine_trips does."""
+    folder = pathlib.Path(folder)
+    vdd = env["vdd"]
+    centres = {slicer: {code: 0.0 for code in TRIM_CODES} for slicer in (0, 1)}
+    text, names, turn, stop = trip_deck(env, centres, COARSE_SPAN, mismatch_seed, COARSE_MAX_STEP)
+    job("trip_coarse", text)
+    t, waves = read_waves(folder / "trip_coarse" / "trip.dat", [name for _, _, name in names])
+    coarse = trip_points(t, waves, names, turn, stop, COARSE_SPAN, centres, vdd)
+
+    def ramp(name, span):
+        text, names, turn, stop = trip_deck(env, coarse, span, mismatch_seed, FINE_MAX_STEP)
+        job(name, text)
+        t, waves = read_waves(folder / name / "trip.dat", [vector for _, _, vector in names])
+        return t, waves, names, turn, stop
+
+    return fine_trips(coarse, ramp, vdd, notes)
+
+
+def trips_only(env, folder, mismatch_seed="lane"):
+    """The slicer trip decks alone; writes folder/trips.json and returns its contents."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    notes = []
+    trips, hysteresis, span = slicer_trips(env, folder, mismatch_seed, notes,
+                                           lambda name, text: run_deck(text, folder / name, notes))
+    data = {"corner": env["corner"], "wire_scale": wire_scale_of(env), "trim_codes": list(TRIM_CODES),
+            "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
+            "hysteresis": [[hysteresis[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
+            "trip_span": span, "mismatch": mismatch_seed or "none", "notes": notes}
+    (folder / "trips.json").write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
 # running
 
 GMIN_FALLBACK = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\s*$", re.M)
@@ -851,23 +886,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         jobs = {}
-        # slicer trips first: a coarse deck, then a fine one about the coarse fit
-        def trips():
-            centres = {slicer: {code: 0.0 for code in TRIM_CODES} for slicer in (0, 1)}
-            text, names, turn, stop = trip_deck(env, centres, COARSE_SPAN, mismatch_seed, COARSE_MAX_STEP)
-            job("trip_coarse", text)
-            t, waves = read_waves(folder / "trip_coarse" / "trip.dat", [name for _, _, name in names])
-            coarse = trip_points(t, waves, names, turn, stop, COARSE_SPAN, centres, vdd)
-
-            def ramp(name, span):
-                text, names, turn, stop = trip_deck(env, coarse, span, mismatch_seed, FINE_MAX_STEP)
-                job(name, text)
-                t, waves = read_waves(folder / name / "trip.dat", [vector for _, _, vector in names])
-                return t, waves, names, turn, stop
-
-            return fine_trips(coarse, ramp, vdd, notes)
-
-        jobs["trips"] = pool.submit(trips)
+        # slicer trips first, they are two decks in a row
+        jobs["trips"] = pool.submit(slicer_trips, env, folder, mismatch_seed, notes, job)
 
         # dsk decks next, they are the longest
         size = math.ceil(len(DSK_MEASURED) / DSK_DECKS)
@@ -998,15 +1018,25 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--mismatch-seed", default="lane", help="named sample, or 'none'")
+    parser.add_argument("--trips-only", action="store_true", help="the slicer trip decks alone, into trips.json")
     args = parser.parse_args(argv)
     if args.mismatch_seed == "none":
         args.mismatch_seed = None
     try:
         env = environment(args.corner, args.wire_scale, args.out)
-        path = run(env, args.out, args.workers, args.mismatch_seed)
+        if args.trips_only:
+            data = trips_only(env, args.out, args.mismatch_seed)
+        else:
+            path = run(env, args.out, args.workers, args.mismatch_seed)
     except (CharacteriseError, ValueError, OSError, KeyError) as error:
         print(f"characterise failed: {error}", file=sys.stderr)
         return 1
+    if args.trips_only:
+        for slicer, row in enumerate(data["hysteresis"]):
+            for code, band in zip(TRIM_CODES, row):
+                print(f"band_slicer{slicer}_code{code} = {1e3 * band:.2f} mV")
+        print(f"trip_span = {1e3 * data['trip_span']:.0f} mV")
+        return 0
     data = json.loads(path.read_text())
     print(f"pulses = {path}")
     print(f"cpu_seconds = {data['runs']['cpu_seconds']}")

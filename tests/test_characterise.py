@@ -1,3 +1,4 @@
+import json
 import pathlib
 
 import numpy as np
@@ -206,6 +207,32 @@ def test_trip_points_refuse_a_ramp_that_misses():
     t, waves, names, turn, stop = trip_waves(trips, ch.FINE_SPAN, centres)
     with pytest.raises(ch.CharacteriseError):
         ch.trip_points(t, waves, names, turn, stop, ch.FINE_SPAN, centres, VDD)
+
+
+def test_trips_only_writes_the_bands(tmp_path, monkeypatch, capsys):
+    trips = {0: {-32: -0.060, 0: 0.004, 31: 0.058}, 1: {-32: -0.055, 0: -0.002, 31: 0.063}}
+    bands = {0: {-32: 0.004, 0: 0.0055, 31: -0.0007}, 1: {-32: 0.001, 0: 0.002, 31: 0.003}}
+    env = dict(corner="nokit_25c", wire_scale=2.0, vdd=VDD, header="", netlist="", folder=tmp_path)
+    monkeypatch.setattr(ch, "environment", lambda *args: env)
+    monkeypatch.setattr(ch, "slicer_trips", lambda *args: (trips, bands, 0.12))
+    assert ch.main(["--out", str(tmp_path), "--trips-only"]) == 0
+    data = json.loads((tmp_path / "trips.json").read_text())
+    assert data["hysteresis"] == [[0.004, 0.0055, -0.0007], [0.001, 0.002, 0.003]]
+    assert data["trip"][1] == [-0.055, -0.002, 0.063] and data["trip_span"] == 0.12 and data["wire_scale"] == 2.0
+    printed = capsys.readouterr().out
+    assert "band_slicer0_code0 = 5.50 mV" in printed and "band_slicer0_code31 = -0.70 mV" in printed
+
+
+def test_trips_only_fails_when_a_ramp_never_crosses(tmp_path, monkeypatch):
+    env = dict(corner="nokit_25c", wire_scale=1.0, vdd=VDD, header="", netlist="", folder=tmp_path)
+    monkeypatch.setattr(ch, "environment", lambda *args: env)
+
+    def never(*args):
+        raise ch.NotCrossed("slicer 0 code 0: the ramp does not cross its trip point")
+
+    monkeypatch.setattr(ch, "slicer_trips", never)
+    assert ch.main(["--out", str(tmp_path), "--trips-only"]) == 1
+    assert not (tmp_path / "trips.json").exists()
 
 
 # pulses and noise
