@@ -16,7 +16,7 @@ C {lab_pin.sym} -480 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -520 0 0 0 {name=l2 lab=sb}
 C {lab_pin.sym} -480 30 0 0 {name=l3 lab=s}
 C {lab_pin.sym} -480 0 0 0 {name=l4 lab=vdd}
-T {3 fins against 1: s rises while sb is still near 0.4 V, so a late set pulse is caught} -460 20 0 0 0.2 0.2 {}
+T {3 fins against 1: s starts to rise early on a falling sb, so a late set pulse is caught} -460 20 0 0 0.2 0.2 {}
 C {nfet.sym} -500 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -480 70 0 0 {name=l5 lab=s}
 C {lab_pin.sym} -520 100 0 0 {name=l6 lab=sb}
@@ -40,7 +40,7 @@ C {lab_pin.sym} -180 -30 0 0 {name=l17 lab=mb}
 C {lab_pin.sym} -220 0 0 0 {name=l18 lab=s}
 C {lab_pin.sym} -180 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -180 0 0 0 {name=l20 lab=vss}
-T {6 fins slvt: pulls mb past the keeper within a 20 ps pulse at ss_105c} -160 20 0 0 0.2 0.2 {}
+T {6 fins slvt: pulls mb past the keeper before the precharge ends a late set pulse} -160 20 0 0 0.2 0.2 {}
 C {nfet.sym} -200 100 0 0 {name=N6 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} -180 70 0 0 {name=l21 lab=m}
 C {lab_pin.sym} -220 100 0 0 {name=l22 lab=r}
