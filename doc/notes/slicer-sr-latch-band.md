@@ -66,18 +66,22 @@ The slicer bench at tt_25c gave 2.61 mV of residual offset over its 20 samples (
 
 The receiver testbench (`python3 benches/rx_function.py --corner CORNER --out build/runs/latch/function`) compared 320 bits with no error at tt_25c and at ss_105c, with received bit j equal to sent bit j+6 at both.
 
-The model stage ran outside signoff with one deck at a time (`python3 benches/lane.py --stage model --corner CORNER --workers 1 --out build/runs/latch/model_CORNER`) at tt_25c and ff_m20c, as drawn and with doubled wires.
+The model stage ran outside signoff with one deck at a time (`python3 benches/lane.py --stage model --corner CORNER --workers 1 --out build/runs/latch/model_CORNER`) at every corner, as drawn and with doubled wires.
 
 | Corner | Timing margin | Voltage margin | Slicer band | Eye height | Codes (trim0, trim1, rep_str, rep_slew, dsk) |
 |---|---|---|---|---|---|
 | tt_25c as drawn | 0.114 UI | 8.9 mV | 0.75 mV | 97.4 mV | -23, -14, 16, 3, 66 |
 | tt_25c doubled | 0.269 UI | 32.2 mV | 2.44 mV | 100.7 mV | -25, -15, 16, 1, 65 |
+| ss_105c as drawn | 0.260 UI | 28.0 mV | 2.47 mV | 94.8 mV | -25, -14, 15, 1, 46 |
+| ss_105c doubled | stopped | | | | |
+| ss_m20c as drawn | 0.301 UI | 31.8 mV | 2.50 mV | 94.0 mV | -26, -14, 14, 1, 50 |
+| ss_m20c doubled | stopped | | | | |
 | ff_m20c as drawn | 0.321 UI | 47.7 mV | 0.95 mV | 139.1 mV | -22, -14, 18, 1, 74 |
 | ff_m20c doubled | 0.249 UI | 30.4 mV | 0.87 mV | 127.3 mV | -23, -15, 17, 2, 61 |
 
-At tt_25c as drawn the training settled at rep_slew 3, where the residual echo is 29.1 mV, and the timing margin fell below the 0.15 UI row. At the codes that the CI run of cc16bad trained (-24, -15, 16, 2, 65) the same pulse file gives 0.238 UI and 27.3 mV. The slew choice depends on the trips by less than a millivolt: the same training on that pulse file with both slicers' trips moved by +1 mV and by -1 mV settled at rep_slew 2 and dsk 65 both times (`python3 tb/train_on_model.py --pulses build/runs/latch/slew/pulses_p1mv.json --out build/runs/latch/slew/train_p1mv --echo-phase 0.533415`, and m1mv). The new latch moved the trips by its own mismatch sample, and that was enough to land the slew search on code 3. The slew search itself is not changed here.
+At tt_25c as drawn the training settled at rep_slew 3, where the residual echo is 29.1 mV, and the timing margin fell below the 0.15 UI row. At the codes trained before the change (-24, -15, 16, 2, 65, the table of model figures in the note "Lane stops before its transient with every wire load doubled") the same pulse file gives 0.238 UI and 27.3 mV. The slew choice depends on the trips by less than a millivolt: the same training on that pulse file with both slicers' trips moved by +1 mV and by -1 mV settled at rep_slew 2 and dsk 65 both times (`python3 tb/train_on_model.py --pulses build/runs/latch/slew/pulses_p1mv.json --out build/runs/latch/slew/train_p1mv --echo-phase 0.533415`, and m1mv). The new latch moves the trips a little, through its own devices and their mismatch sample, and that was enough to land the slew search on code 3. The slew search itself is not changed here.
 
-The model stage was not run at ss_105c and ss_m20c. With doubled wires it stops there at the transmitter deck, on the serialiser's setup failure, so the bands above come from the trip decks alone.
+At ss_105c and ss_m20c the stage with doubled wires stopped at the transmitter deck, on the serialiser's setup failure (2 and 4 of 24 own bits wrong at dq), so the bands above come from the trip decks alone. As drawn, the margins at these corners lie within 1.5 mV and 0.01 UI of those before the change (same table).
 
 ## Status
 
