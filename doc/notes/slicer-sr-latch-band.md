@@ -62,7 +62,7 @@ A trim decode that leaves the integration nodes bare at code 0 was not tried. It
 
 ## Checks of the new latch
 
-The slicer bench at tt_25c gave 2.61 mV of residual offset over its 20 samples (limit 10 mV, `signoff sim signoff/niaplex.toml slicer --corner tt_25c`, build/signoff/niaplex.sim.slicer/spec/slicer/tt_25c), the same as the CI run of cc16bad. At ss_105c it gave 4.25 mV (build/signoff/niaplex.sim.slicer/spec/slicer/ss_105c), against 4.0 mV in that CI run. The bench was not run at ss_m20c and ff_m20c.
+The slicer bench at tt_25c gave 2.61 mV of residual offset over its 20 samples (limit 10 mV, `signoff sim signoff/niaplex.toml slicer --corner tt_25c`, build/signoff/niaplex.sim.slicer/spec/slicer/tt_25c), the same as the CI run of cc16bad. At ss_105c it gave 4.25 mV and at ss_m20c 1.95 mV (build/signoff/niaplex.sim.slicer/spec/slicer/CORNER), against 4.0 and 1.9 mV in that CI run. The bench was not run at ff_m20c.
 
 The receiver testbench (`python3 benches/rx_function.py --corner CORNER --out build/runs/latch/function`) compared 320 bits with no error at tt_25c and at ss_105c, with received bit j equal to sent bit j+6 at both.
 
