@@ -153,3 +153,14 @@ def test_print_stage_puts_the_worst_in_place(tmp_path, monkeypatch, capsys):
     assert "training_time_us" not in printed and "training_cycles" not in printed
     assert printed["code_dsk"] == "40"
     assert "training_time_us not printed: training ended in FAIL on sample other" in captured.err
+
+
+def test_stage_prints_the_slicer_band_beside_the_voltage_margin(tmp_path, monkeypatch, capsys):
+    import model
+    monkeypatch.setattr(chain, "TRAINER", CASES / "model_trainer_ok.py")
+    pulses = CASES / "pulses_band.json"
+    result = chain.evaluate(model.Link.load(pulses), pulses, tmp_path)
+    chain.print_stage(result, "w2_")
+    printed = chain.parse_figures(capsys.readouterr().out)
+    assert printed["w2_slicer_band_mv"] == "10"
+    assert float(printed["w2_voltage_margin_mv"]) == pytest.approx(result["margins"]["voltage_margin_mv"], rel=1e-5)
