@@ -251,7 +251,7 @@ def decisions_of(time, waves, vdd, slicer, count):
 
 # decks
 
-def environment(corner_name):
+def environment(corner_name, wire_scale=None, out=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -263,8 +263,9 @@ def environment(corner_name):
     missing = [str(cell) for cell in cells if not cell.is_file()]
     if missing:
         raise BenchError(f"missing leaf netlists {', '.join(missing)}: run make netlist")
-    return dict(header=corner.header(corner_name), netlist=cells,
-                folder=ROOT / "build" / "runs" / "slicer" / corner_name,
+    tag = corner_name if wire_scale is None else f"{corner_name}_wire{wire_scale:g}"
+    return dict(header=corner.header(corner_name, wire_scale), netlist=cells,
+                folder=pathlib.Path(out) if out else ROOT / "build" / "runs" / "slicer" / tag,
                 vdd=corner.corners()[corner_name]["vdd"], corner=corner_name)
 
 
@@ -461,12 +462,14 @@ def main():
     parser.add_argument("--corner", default="tt_25c", help="corner when not run under signoff")
     parser.add_argument("--seeds", nargs="+", default=list(SEEDS))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--wire-scale", type=float, help="wire_scale when not run under signoff")
+    parser.add_argument("--out", help="run folder when not run under signoff")
     parser.add_argument("--full", action="store_true",
                         help=f"{DECISIONS} decisions a trim step and the longer sweeps, as before the shortening")
     args = parser.parse_args()
     method = FULL if args.full else SHORT
     try:
-        env = environment(args.corner)
+        env = environment(args.corner, args.wire_scale, args.out)
         samples = {name: mismatch.draw(name, PATHS, env["netlist"]) for name in args.seeds}
         env["folder"].mkdir(parents=True, exist_ok=True)
         env["sources"] = idle_offset.sources(idle_environment(env), env["folder"] / "idle")

@@ -142,3 +142,123 @@ Revised training and model chain
      - The search is replaced by block decks, the model and the logic trained on it, and the lane starts from a short supply ramp.
      - The CI wall time of each landing, recorded in the README. The chain costs less than the search it replaces, but the slicer bench and the three faults added more than the search saved, so CI is over 30 minutes: 4269 s in the last CI run, with the deskew bench stepped in one transient and the model bench run again with the wire loads doubled (see the README).
 
+
+Trained lane
+------------
+
+After the slice trained itself on the link model and the lane ran at the logic's codes, the design was read again: the netlists, benches, model, logic and tests, once for the circuits and once for the model's equations and the honesty of the gates, with a clean-clone CI run of the same commit and short simulations of single cases. Findings 32 to 37 come from a reading of the revised plan that followed. A finding that later work fixes says so, and its item stays on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The hybrid pair's bias fixes V_GS from a resistor divider, so its tail current follows the process. At ss_m20c it is 60 µA a side with 53 mV of load drop and 198 mV of V_DS unused (gain 1.02 to 1.11), and at ss_105c the headroom at the top of the input range caps the plain pair near 1.5, against a gain of about two.
+     - serious
+     - A replica half-circuit servo that holds the load drop at the most the top allows, and a cross-coupled NMOS negative conductance across the loads on a constant-gm bias. Not built yet.
+     - Pending item hybrid-gain. The hybrid bench (``make hybrid``) prints the gain at both ends of the common mode at every corner, outside CI.
+   * - 18
+     - ck180 lands 3.1 to 5.7 ps from 180° (2 ps budgeted), because the splitter matches a pass gate to an inverter, and the error changes sign with code and wire load.
+     - serious
+     - A duty-cycle loop on the ck180 branch after the splitter (see 35). Not built yet.
+     - deskew.phase_error_ps at every corner, on the pending list; ``make deskew-sweep`` with doubled wires gave 2.30 to 4.82 ps (build/runs/deskew/wire_scale_2).
+   * - 19
+     - With doubled wires the serialiser's 4:2 bits changed 130 ps after a ck6 rise at ss_m20c, 37 ps before the 2:1 latch closed, so 6 of 25 even bits went wrong and both doubled-wire lanes stopped in the transmitter deck.
+     - serious
+     - The first divider takes ck_tx6 ahead of the ck6 buffers, and the 2:1 stage's clock passes a second clk_buf, so the bits change near the middle of the ck6 period (doc/notes/serialiser-setup.md).
+     - ``make serialiser-timing`` at every corner and both wire scales: setup at least 66.5 ps (ss_105c doubled), hold at least 28.8 ps (ff_m20c), no wrong bit. The doubled-wire lanes at ss_105c and ss_m20c in the CI run.
+   * - 20
+     - At ss_105c with doubled wires the StrongARM resolves 0.83 to 0.98 UI after the clock, the precharge cuts the set pulse short, and the NOR SR latch keeps its last bit over a 41 to 56 mV band about the trip. The model ignored the band.
+     - serious
+     - Skewed input inverters pull a ratioed slvt latch low directly, so a short set pulse flips it, and the model takes half of the band in the pulse file off each slicer's voltage margin (doc/notes/slicer-sr-latch-band.md).
+     - ``python3 benches/characterise.py --trips-only`` at every corner and both wire scales: at most 5.65 mV (ss_105c doubled). model.slicer_band_mv at every corner in the model bench; unit tests with a known band.
+   * - 21
+     - The lane's trained trims were −22 to −28 of −32 on slicer 0 and −14 to −16 on slicer 1. The silent slice left −10 to −17 mV at the slicer input (the hybrid divider lifts the 330 Ω replica node 19 mV more than the 29 Ω pad), the model's trip decks ran at 0.45 V where the hybrid's output sits near 0.6 V, and the slicer bench's Thevenin sources saw neither.
+     - serious
+     - mid_ref at 0.286 VDD behind the same 500 Ω, the slicer bench fed from the silent slice's measured pad and replica levels, and the trip decks at the hybrid's idle output common mode (doc/notes/slicer-systematic-offset.md).
+     - benches/idle_offset.py: −0.40 to +0.50 mV at the slicer input over the corners. Project row slicer_trim_code_max (at most 24 of 32) on the slicer bench at every corner.
+   * - 22
+     - The lane compared the far bits in three orders and kept the best, so a demultiplexer wired reversed or with even and odd swapped passed every row.
+     - serious
+     - The far and own bits are compared only in the order the slice defines, rxd[0] the earliest (doc/notes/lane-bit-order.md).
+     - tests/test_measure.py: a PRBS-7 stream read through the reversed and the swapped wiring finds no alignment, and the defined order gives no error.
+   * - 23
+     - The lane ran the transistors at whatever codes a failed training left, and checked neither LOCK nor the echo phase, and the logic bench's late-far-PRBS case also passed when the logic gave up with the deskew cause.
+     - serious
+     - Project rows on the lane for training passed, codes from the logic and the echo phase (within 0.05 UI of the training's), and the late-PRBS case expects LOCK. The slew search counts rising edges only, so its pick is no longer a coin toss between two codes (doc/notes/logic-slew-coin-toss.md), and the model bench trains on five mismatch samples and prints the worst of each figure (doc/notes/model-bench-samples.md).
+     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement at every corner; logic bench case late_far_prbs; the model bench's worst over the samples lane and model_a to model_d.
+   * - 24
+     - The lane's supply is an ideal source, so the driver's data-dependent current never moves the rail that the clock path and the hybrid bias share, and the model's jitter is unchecked.
+     - serious
+     - A bench supply network in the lane and the model's decks, with ripple and ck0 jitter printed. Not built yet.
+     - Later work; the lane still runs on an ideal source.
+   * - 25
+     - The model interpolates the deskew delays from three codes, so every step is the average step, and the delay at the trained code is never measured.
+     - serious
+     - Enough codes measured that the trained code's delay and the largest step are measured. Not built yet.
+     - Later work.
+   * - 26
+     - The model's residual offset is only its own trim quantisation, and its noise leaves out the comparator.
+     - serious
+     - Residual offset the larger of the model's own and a stated 4 mV, and a stated comparator noise. Not built yet.
+     - Later work.
+   * - 27
+     - The forwarded clock is an ideal 50 % bench clock in the model and the lane, while the slice's own driver and the partner's serialiser have duty-cycle and even/odd errors.
+     - serious
+     - Both taken from the slice's own driver and serialiser as stated timing terms. Not built yet.
+     - Later work.
+   * - 28
+     - CI took 4269 s against the 30-minute aim, with the doubled-wire lanes stopping early. The slicer bench took 22 to 26 CPU minutes a corner and its fault as much again.
+     - serious
+     - The slicer bench takes one decision a trim step and confirms the result, rerunning a sample with 64 decisions a step where the check fails. The model bench's doubled-wire stage became rows at wire_scale 2, so the model fault reruns only the bench as drawn. The unit tests run on every core.
+     - CI wall time and its breakdown in the README. The lane's cost was measured part by part (doc/notes/lane-run-time.md) and stays at 3.6 CPU seconds a bit, so CI is still over 45 minutes.
+   * - 29
+     - The far-end bench driver's resistance follows the near end's res_scale, so the replica matches the far termination by construction.
+     - minor
+     - Crossed corners with the far end at another corner than the slice. Not run yet.
+     - Later work.
+   * - 30
+     - A silent driver burns about 2.45 mW through training, which no figure states.
+     - minor
+     - The datasheet states the idle power.
+     - Not stated yet.
+   * - 31
+     - The model's pulse decks load the hybrid with slicers held in reset, so their kickback never reaches the model.
+     - minor
+     - Left to the model's agreement row.
+     - lane.model_eye_error_pct at every corner.
+   * - 32
+     - The revised boost cell, at g_x·R_L of 0.35 and 17 mV of drop, compresses a full far swing by 13 to 15 %.
+     - serious
+     - The cell sized for about 35 mV of drop, its current in the servo's replica, compression at most 5 %. Not built yet.
+     - Later work, with finding 17.
+   * - 33
+     - With the static term, a 12 mV σ slicer and a 4.5 mV σ pair at gain 2, a 3σ sample needs the whole ±62 mV trim range.
+     - serious
+     - Static term removed at its source (finding 21); a 3 mV step at the slowest corner. The step is not resized yet.
+     - slicer_trim_code_max at every corner; the step with the hybrid's gain in later work.
+   * - 34
+     - The CI budget by stage did not close at 45 minutes with the doubled-wire lanes in full.
+     - serious
+     - As finding 28.
+     - As finding 28.
+   * - 35
+     - A duty-cycle loop at the clock receiver would hold the whole deskew line inside it and move ck0 with its correction.
+     - serious
+     - The loop trims the ck180 branch alone. Not built yet.
+     - deskew.phase_error_ps, on the pending list.
+   * - 36
+     - The servo's replica and the loop's detector carry no mismatch in any bench, and extra model samples assumed pulses that do not depend on the sample.
+     - serious
+     - hyb_bias and the detector carry the fixed-seed sample, and each extra model sample reruns the decks that it changes. The model part is built: every block deck runs again for each sample.
+     - The model bench's five samples; the rest with findings 17 and 35.
+   * - 37
+     - Behind the package inductance 10 pF of decoupling alone resonates near 8 GHz.
+     - minor
+     - 1 nF for the rest of the die's decoupling in the bench supply network. Not built yet.
+     - Later work, with finding 24.
