@@ -314,7 +314,7 @@ SOURCES = {"pad": (0.35, 29.2), "rep": (0.33, 328.0)}
 
 
 def run_main(monkeypatch, tmp_path, capsys, outcome):
-    monkeypatch.setattr(slicer, "environment", lambda corner: dict(
+    monkeypatch.setattr(slicer, "environment", lambda corner, wire_scale=None, out=None: dict(
         header="", netlist=[CASES / "slicer_cells.spice"], folder=tmp_path, vdd=0.7, corner=corner))
     monkeypatch.setattr(slicer.idle_offset, "sources", lambda env, folder: SOURCES)
     monkeypatch.setattr(slicer, "run_seed", lambda env, name, shifts, method: outcome(name))
@@ -344,7 +344,7 @@ def test_main_prints_the_largest_code_of_either_slicer(monkeypatch, tmp_path, ca
 
 
 def test_main_fails_without_idle_sources(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(slicer, "environment", lambda corner: dict(
+    monkeypatch.setattr(slicer, "environment", lambda corner, wire_scale=None, out=None: dict(
         header="", netlist=[CASES / "slicer_cells.spice"], folder=tmp_path, vdd=0.7, corner=corner))
 
     def broken(env, folder):
