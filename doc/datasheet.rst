@@ -310,7 +310,7 @@ The cases are normal training at eight arrival phases across one UI and with the
 Slicer offset after trim
 ------------------------
 
-The slicer bench (benches/slicer.py) puts a named mismatch sample on every device of the hybrid pair, both StrongARM slicers and their SR latches, by DELVTRAND at 22 mV/√fins (doc/notes/slicer-mismatch-sample.md). Each sample is trimmed by the logic's successive approximation (6 bits, majority of 64 decisions a step, from code 0) at the real 6 GHz clock with both ends silent, and the residual is then found by an input sweep at the hybrid inputs and referred to the slicer input by the measured gain.
+The slicer bench (benches/slicer.py) puts a named mismatch sample on every device of the hybrid pair, both StrongARM slicers and their SR latches, by DELVTRAND at 22 mV/√fins (doc/notes/slicer-mismatch-sample.md). The hybrid is driven from the silent slice's own pad and replica levels and source resistances, which benches/idle_offset.py measures at the corner first, so the bench sees the same static term as the lane (doc/notes/slicer-systematic-offset.md). Each sample is trimmed by the logic's successive approximation (6 bits from code 0) at the real 6 GHz clock with both ends silent. The transient is noiseless, so each step takes one decision, and a last deck checks that the final code decides 1 and the next code up 0. Where that check fails, the sample's whole search runs again with the logic's majority of 64 decisions a step. The residual is then found by an input sweep of 16 decisions each way over 20 mV at the hybrid inputs and referred to the slicer input by the measured gain. The largest trained code over the samples and both slicers is a project row, at most 24 of 32, so that every corner keeps a quarter of the trim range for what the bench does not see.
 
 .. list-table:: Slicer mismatch bench, 20 named samples a corner, schematic (``slicer`` bench, CI run)
    :header-rows: 1
@@ -340,7 +340,7 @@ The slicer bench (benches/slicer.py) puts a named mismatch sample on every devic
      - 22.0
      - at least 22
 
-The slicer bench takes about 22 to 26 CPU minutes a corner against the plan's 2, because every sample simulates about 470 clock periods (doc/notes/slicer-bench-run-time.md).
+The one-decision search gave the same 40 codes as the 64-decision search on all 20 samples at tt_25c, with the residuals within 0.45 mV (doc/notes/slicer-bench-run-time.md). It takes 4 to 5 CPU minutes a corner, against 22 to 26 before.
 
 Deskew line
 -----------
@@ -383,12 +383,48 @@ The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage car
 
 The stepped bench agrees with the earlier one, which started a fresh transient for every code, within 0.09 ps of delay and 0.15 ps of ck180 error over all 128 codes at tt_25c (doc/notes/deskew-bench-run-time.md), and costs about a quarter less CPU.
 
-With every wire load doubled the line also carries a running clock at all 128 codes at every corner, with the largest step 1.90 to 2.17 ps and a range of 168 to 196 ps (``make deskew-sweep``, build/runs/deskew/wire_scale_2, run with the earlier bench that started a fresh transient for every code; the sweep now holds each code for 12 periods and was not run again). The phase error of ck180 is down from 17 ps, but it still misses the 2 ps of the timing budget (doc/notes/deskew-duty-cycle.md) and stands on the pending list. The model takes each slicer's own delay table, so its timing margins carry that error.
+With every wire load doubled the line also carries a running clock at all 128 codes at every corner, with the largest step 1.91 to 2.15 ps, a range of 168 to 197 ps and a ck180 phase error of 2.30 to 4.82 ps (``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps, with the stepped bench holding each code for 12 periods, build/runs/deskew/wire_scale_2). The phase error of ck180 is down from 17 ps, but it still misses the 2 ps of the timing budget (doc/notes/deskew-duty-cycle.md) and stands on the pending list. The model takes each slicer's own delay table, so its timing margins carry that error.
+
+Serialiser timing
+-----------------
+
+The serialiser's last stage takes the 4:2 stage's even and odd bits into two latches that close on the rise of ck6. The first divider takes ck_tx6 itself, ahead of the two clk_buf cells that make ck6, so the 4:2 bits change near the middle of the ck6 period at every corner and both wire scales. Setup is the time from a change of the even or odd bit to the ck6 rise that closes its latch, and hold the time from the ck6 rise before it to the change, each the worst of 35 captures of own PRBS-9 started as in the lane.
+
+.. list-table:: Serialiser 2:1 stage, schematic (``make serialiser-timing``, build/runs/serialiser_timing, outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Setup even / odd (ps)
+     - Hold even / odd (ps)
+     - Bits taken wrong
+   * - tt_25c
+     - as drawn / doubled
+     - 113.9 / 114.5, 99.4 / 99.9
+     - 38.9 / 39.2, 50.4 / 50.7
+     - 0 of 70 each
+   * - ss_105c
+     - as drawn / doubled
+     - 90.5 / 91.1, 66.5 / 67.2
+     - 54.2 / 54.4, 72.5 / 72.7
+     - 0 of 70 each
+   * - ss_m20c
+     - as drawn / doubled
+     - 98.6 / 99.2, 76.8 / 77.4
+     - 51.0 / 51.3, 68.4 / 68.6
+     - 0 of 70 each
+   * - ff_m20c
+     - as drawn / doubled
+     - 128.4 / 128.9, 119.5 / 120.1
+     - 28.8 / 29.1, 35.9 / 36.2
+     - 0 of 70 each
+
+With the divider behind the ck6 buffer, as before, ss_m20c with doubled wires left 28.8 ps of setup and 17 of 70 bits were taken wrong, which stopped both doubled-wire lanes (doc/notes/serialiser-setup.md). The latch's own setup need was not measured. It lies between 39 ps, where bits went wrong at ss_105c with doubled wires, and the 66.5 ps that it now has there.
 
 Forwarded-clock driver
 ----------------------
 
-Each end sends its own 6 GHz transmit clock to the partner on ckf_out, so the partner's clock receiver and deskew line get a clock that is edge-aligned with the data. The driver (xschem/fck_drv.sch) takes ck_tx6 through ten inversions, the same count as the data path from ck_tx6 through clk_buf, the 2:1 stage, the pre-driver and the leg, with three stacked stages that slow down with the data path's own stacks at the slow corners. Its output stage is 720 PMOS and 540 NMOS fins (about 10 Ω at tt_25c) with 40 Ω in series in each half, like the data legs, so the forwarded line is source-terminated at about 50 Ω. The driver runs from the slice's vdd, so the lane's energy row counts it. The lane loads ckf_out with the forwarded line, a 150 fF pad and the partner's clock receiver.
+Each end sends its own 6 GHz transmit clock to the partner on ckf_out, so the partner's clock receiver and deskew line get a clock that is edge-aligned with the data. The driver (xschem/fck_drv.sch) takes ck_tx6 through twelve inversions, the same count as the data path from ck_tx6 through the two clk_buf cells, the 2:1 stage, the pre-driver and the leg, with three stacked stages that slow down with the data path's own stacks at the slow corners. Its output stage is 720 PMOS and 540 NMOS fins (about 10 Ω at tt_25c) with 40 Ω in series in each half, like the data legs, so the forwarded line is source-terminated at about 50 Ω. The driver runs from the slice's vdd, so the lane's energy row counts it. The lane loads ckf_out with the forwarded line, a 150 fF pad and the partner's clock receiver.
 
 .. list-table:: Forwarded clock at the partner's pad, schematic (benches/fck_drv.py, own data into 50 Ω at mid-rail)
    :header-rows: 1
@@ -401,18 +437,18 @@ Each end sends its own 6 GHz transmit clock to the partner on ckf_out, so the pa
      - Driver power (mW)
    * - tt_25c
      - 632
-     - 49.7
+     - 49.9
      - 27.4
-     - −2.1
+     - 2.6
      - 2.14
    * - ss_105c
      - 522
-     - 49.4
+     - 50.0
      - 31.1
-     - −1.1
+     - 6.0
      - 1.75
 
-These come from build/runs/fck_drv/tt_25c and ss_105c in a working copy on the machine that made the driver, outside CI; that copy is gone, and `python3 benches/fck_drv.py` makes the runs again. The data edges spread over 7 ps (tt_25c) and 15 ps (ss_105c) about that mean, which is the data's own ISI into 50 Ω. ss_m20c and ff_m20c were run only on a scratch deck of the driver alone (49.6 % and 49.9 % duty at the far pad). Most of the 2.14 mW charges the 0.3 pF line and the two pads. The energy row takes the whole figure, 0.18 pJ/b at tt_25c. Where one forwarded clock serves a 16-lane bundle, a lane's share is 0.011 pJ/b. The design steps are in doc/notes/fck-drv-edge-alignment.md.
+The duty cycle and the data-to-clock skew come from `python3 benches/fck_drv.py --corner CORNER --out build/runs/ser_fck/CORNER_b` after the two inversions were added in front (doc/notes/serialiser-setup.md), outside CI. The swing, rise time and power are from the runs before that change, in a working copy that is gone; the two inversions drive only the old first stage, so they were not run again. The data edges spread over 7 ps (tt_25c) and 15 ps (ss_105c) about that mean, which is the data's own ISI into 50 Ω. ss_m20c and ff_m20c were run only on a scratch deck of the driver alone (49.6 % and 49.9 % duty at the far pad). Most of the 2.14 mW charges the 0.3 pF line and the two pads. The energy row takes the whole figure, 0.18 pJ/b at tt_25c. Where one forwarded clock serves a 16-lane bundle, a lane's share is 0.011 pJ/b. The design steps are in doc/notes/fck-drv-edge-alignment.md.
 
 Blocks
 ------
@@ -487,11 +523,12 @@ Deviations from the plan
 * The deskew code has 7 bits and 127 unit loads, grouped binary-weighted rather than thermometer-decoded: dsk6 switches one unit on every one of the 64 stages, dsk5 to dsk2 take whole cells, and the last cell holds dsk1, dsk0 and a spare. In a schematic the unit loads are equal, so the steps stay monotonic, and the decoder is seven buffers.
 * The hybrid pair's gain is 1.0 to 1.6, not 2. With V_GS held near 0.26 V and I·R_L near 0.1 V the gain can't exceed (gm/Id)·I·R_L. PMOS bleed sources that carry part of the pair's current past larger loads gave 2.07 small-signal gain at tt_25c, but an output can rise only by its 56 to 92 mV drop below vdd, so a full far swing compressed and the model missed the transistors by 25 % at tt_25c (doc/notes/hybrid-gain-headroom.md). The first cut stands, and the far signal at the slicer is smaller than the voltage budget assumes.
 * The hybrid pair's input offset σ is 5.4 to 5.5 mV against 4.5 mV in the plan, which holds for 48 fins a side; the pair has 32. The trim takes it out with the slicers' own offsets.
-* At tt_25c the training picks rep_slew 2 where the model's best residual is at 1 (21.8 dB of rejection in the lane against 28.7 dB at the model's best codes, build/runs/replica/slew/lane_tt_slew1, outside CI). The rejection row is met either way (doc/notes/hybrid-replica-slew-range.md).
 * The replica load is about 1.3 times k·(R_line + R_T), because the centre strength code drives 52 of the 67 units and the hybrid divider loads the node.
-* The replica's 67 units are built as six binary-weighted legs (1 to 16 on rep_str and 36 fixed), and mid_ref returns the load to 0.44 VDD through 500 Ω to put the replica's centre back on the pad's (doc/notes/hybrid-replica-rising-edge.md).
+* The replica's 67 units are built as six binary-weighted legs (1 to 16 on rep_str and 36 fixed), and mid_ref returns the load to 0.286 VDD through 500 Ω, well below VDD/2, because the hybrid divider lifts the 330 Ω replica node about 19 mV more than the 29 Ω pad. The silent slice then leaves −0.40 to +0.50 mV at the slicer input over the corners (benches/idle_offset.py, doc/notes/slicer-systematic-offset.md).
 * Flip-flops in the demultiplexer are pairs of latches, because a flip-flop retiming slicer 0 on ck180 lost the even bits.
 * ck180 lands 3.0 to 5.8 ps from half a period after ck0 at the worst code, against 2 ps in the timing budget (doc/notes/deskew-duty-cycle.md).
 * The logic's deskew sweep visits every code rather than every fourth, and its echo-lag search counts agreement only, with a threshold of two thirds (doc/notes/logic-echo-lag-alias.md). Training therefore takes 2242 to 2633 word cycles (3.0 to 3.5 µs) against the plan's 1300.
 * The three logic figures come from one command bench named ``logic`` that runs both the reset test and the cocotb cases, because signoff judges a figure by the name of the bench that prints it.
-* The model's own-pulse decks drive the serialiser's last 2:1 stage and its clock buffer rather than the whole transmitter (doc/notes/model-dq-source.md), and the deskew delay table is measured at codes 0, 64 and 127 and interpolated.
+* The model's own-pulse decks drive the serialiser's last 2:1 stage, its two clock buffers and the first divider rather than the whole transmitter (doc/notes/model-dq-source.md), and the deskew delay table is measured at codes 0, 64 and 127 and interpolated.
+* The serialiser's first divider takes ck_tx6 itself and the 2:1 stage's clock passes two clk_buf cells, so the 4:2 bits change near the middle of the ck6 period at every corner and wire scale (doc/notes/serialiser-setup.md).
+* The slicer's SR latch is a ratioed slvt latch pulled low directly by skewed input inverters rather than a NOR latch, so a short set pulse flips it (doc/notes/slicer-sr-latch-band.md).
