@@ -150,7 +150,7 @@ module niaplex_logic #(
   logic [2:0]  request_mode;
   logic [6:0]  request_words, request_tag, result_tag;
   logic [4:0]  request_lag, result_lag;
-  logic [10:0] result_a, result_b, result_c, result_d;
+  logic [10:0] result_a, result_b, result_c;
   logic [15:0] own_word;
 
   train_meas #(.DEPTH(DEPTH)) measure (
@@ -160,7 +160,7 @@ module niaplex_logic #(
     .request(request), .request_mode(request_mode), .request_words(request_words),
     .request_tag(request_tag), .request_lag(request_lag),
     .result(result), .result_tag(result_tag),
-    .result_a(result_a), .result_b(result_b), .result_c(result_c), .result_d(result_d),
+    .result_a(result_a), .result_b(result_b), .result_c(result_c),
     .result_lag(result_lag), .timeout(timeout)
   );
 
@@ -184,7 +184,7 @@ module niaplex_logic #(
     .flush(flush), .request(request), .request_mode(request_mode),
     .request_words(request_words), .request_tag(request_tag), .request_lag(request_lag),
     .result(result), .result_tag(result_tag),
-    .result_a(result_a), .result_b(result_b), .result_c(result_c), .result_d(result_d),
+    .result_a(result_a), .result_b(result_b), .result_c(result_c),
     .result_lag(result_lag), .timeout(timeout),
     .dsk(dsk), .drive(drive), .rep_en(seq_rep_en),
     .trim0(seq_trim0), .trim1(seq_trim1), .rep_str(seq_rep_str), .rep_slew(seq_rep_slew),

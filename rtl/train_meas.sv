@@ -31,7 +31,6 @@ module train_meas #(
   output logic [10:0] result_a,
   output logic [10:0] result_b,
   output logic [10:0] result_c,
-  output logic [10:0] result_d,
   output logic [4:0]  result_lag,
   output logic        timeout
 );
@@ -41,6 +40,8 @@ module train_meas #(
   localparam logic [2:0] LEVEL    = 3'd2;
   localparam logic [2:0] EDGES    = 3'd3;
   localparam logic [2:0] WINDOW   = 3'd4;
+  localparam logic [2:0] TURN     = 3'd5;
+  localparam logic [2:0] READ     = 3'd6;
 
   localparam int REQUEST_BITS = 3 + 7 + 7 + 5;
   localparam int HISTORY = 19;
@@ -229,7 +230,7 @@ module train_meas #(
               sum_a <= sum_a + {6'd0, level_agree};
               sum_b <= sum_b + {6'd0, level_count};
             end
-            EDGES: begin
+            EDGES, TURN, READ: begin
               for (int k = 0; k < 4; k++) begin
                 edge_sum[k]   <= edge_sum[k] + {4'd0, edge_agree[k]};
                 edge_total[k] <= edge_total[k] + {4'd0, edge_count[k]};
@@ -287,25 +288,36 @@ module train_meas #(
     best_lag   = tree_lag[0];
   end
 
-  // Edge with the most ones after it. Only a residual of the slow side
-  // counts, because the slew sweep runs at the slowest code, where a firm
-  // count of zeros lies before the edge rather than on it.
-  logic [9:0] edge_score, best_edge_score;
-  logic [1:0] best_edge;
-  logic [8:0] best_edge_total;
+  // Slew readings, each edge as 2 agree - count, so a residual that follows
+  // the own rising edge reads above zero. An EDGES window (at slew 0) is
+  // kept. A TURN window (at slew 3) marks the edges where the two read at
+  // least half their edges apart, which lie on the edge term rather than in
+  // the settled residual's tail. It reports both windows summed over the
+  // marked edges, and a READ window (another code) its own sum over them.
+  logic signed [10:0] reading [4];
+  logic signed [10:0] base_reading [4];
+  logic        [8:0]  base_total [4];
+  logic        [3:0]  turn_edges, marked;
+  logic signed [11:0] apart;
+  logic signed [10:0] base_sum, turn_sum, read_sum;
+  logic        [10:0] turn_count;
 
   always_comb begin
-    best_edge_score = '0;
-    best_edge       = '0;
-    best_edge_total = '0;
+    base_sum   = '0;
+    turn_sum   = '0;
+    read_sum   = '0;
+    turn_count = '0;
     for (int k = 0; k < 4; k++) begin
-      edge_score = ({edge_sum[k], 1'b0} >= {1'b0, edge_total[k]}) ?
-                   {edge_sum[k], 1'b0} - {1'b0, edge_total[k]} : '0;
-      if (edge_score > best_edge_score) begin
-        best_edge_score = edge_score;
-        best_edge       = 2'(k);
-        best_edge_total = edge_total[k];
+      reading[k] = $signed({1'b0, edge_sum[k], 1'b0}) - $signed({2'b0, edge_total[k]});
+      apart      = 12'(base_reading[k]) - 12'(reading[k]);
+      turn_edges[k] = !apart[11] &&
+                      ({apart[10:0], 1'b0} >= {3'b0, base_total[k]} + {3'b0, edge_total[k]});
+      if (turn_edges[k]) begin
+        base_sum   = base_sum + base_reading[k];
+        turn_sum   = turn_sum + reading[k];
+        turn_count = turn_count + {2'd0, base_total[k]} + {2'd0, edge_total[k]};
       end
+      if (marked[k]) read_sum = read_sum + reading[k];
     end
   end
 
@@ -317,8 +329,12 @@ module train_meas #(
       result_a   <= '0;
       result_b   <= '0;
       result_c   <= '0;
-      result_d   <= '0;
       result_lag <= '0;
+      marked     <= '0;
+      for (int k = 0; k < 4; k++) begin
+        base_reading[k] <= '0;
+        base_total[k]   <= '0;
+      end
     end else begin
       result <= finishing;
       if (!active && next_ready) lag_bits <= '0;
@@ -327,17 +343,22 @@ module train_meas #(
         result_tag <= window_tag;
         result_lag <= window_lag;
         result_c   <= '0;
-        result_d   <= '0;
         if (window_mode == LAGS) begin
           result_a   <= {2'd0, best_score};
           result_c   <= {2'd0, lag_bits};
           result_lag <= best_lag;
         end else if (window_mode == EDGES) begin
-          // the edge named by the tag, and the strongest edge
-          result_a <= {2'd0, edge_sum[window_tag[1:0]]};
-          result_b <= {2'd0, edge_total[window_tag[1:0]]};
-          result_c <= {1'd0, best_edge_score};
-          result_d <= {best_edge, best_edge_total};
+          for (int k = 0; k < 4; k++) begin
+            base_reading[k] <= reading[k];
+            base_total[k]   <= edge_total[k];
+          end
+        end else if (window_mode == TURN) begin
+          marked   <= turn_edges;
+          result_a <= base_sum;
+          result_b <= turn_sum;
+          result_c <= turn_count;
+        end else if (window_mode == READ) begin
+          result_a <= read_sum;
         end else begin
           result_a <= sum_a;
           result_b <= sum_b;

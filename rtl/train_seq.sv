@@ -39,7 +39,6 @@ module train_seq #(
   input  logic [10:0] result_a,
   input  logic [10:0] result_b,
   input  logic [10:0] result_c,
-  input  logic [10:0] result_d,
   input  logic [4:0]  result_lag,
   input  logic        timeout,
 
@@ -73,6 +72,8 @@ module train_seq #(
   localparam logic [2:0] LAGS     = 3'd1;
   localparam logic [2:0] LEVEL    = 3'd2;
   localparam logic [2:0] EDGES    = 3'd3;
+  localparam logic [2:0] TURN     = 3'd5;
+  localparam logic [2:0] READ     = 3'd6;
   localparam logic [2:0] WINDOW   = 3'd4;
 
   // fail causes
@@ -89,8 +90,7 @@ module train_seq #(
   localparam logic [6:0] TRIM_WORDS  = 7'd8;
   localparam logic [6:0] ECHO_WORDS  = 7'd8;
   localparam logic [6:0] LEVEL_WORDS = 7'd8;
-  localparam logic [6:0] EDGE_WORDS  = 7'd4;
-  localparam logic [6:0] SLEW_WORDS  = 7'd8;
+  localparam logic [6:0] EDGE_WORDS  = 7'd8;
   localparam logic [6:0] EYE_WORDS   = 7'd4;
   localparam logic [6:0] CHECK_WORDS = 7'd64;
 
@@ -117,7 +117,7 @@ module train_seq #(
 
   typedef enum logic [4:0] {
     T_IDLE, T_TRIM, T_TRIM_WAIT, T_ECHO, T_ECHO_WAIT, T_LEVEL, T_LEVEL_WAIT,
-    T_SLEW, T_SLEW_MOVE, T_SLEW_MEASURE, T_SLEW_WAIT, T_DESKEW,
+    T_SLEW, T_DESKEW,
     T_SWEEP_MOVE, T_SWEEP_DWELL, T_SWEEP_DRAIN, T_CENTRE,
     T_RETURN, T_CHECK, T_CHECK_WAIT, T_DONE, T_FAILED
   } step_t;
@@ -150,14 +150,9 @@ module train_seq #(
   logic [6:0]  run_a, run_b, run_lo, run_hi;
   logic        edge_first, edge_open, edge_bounded, top_whole;
 
-  // slew sweep best
-  logic [10:0] best_metric, best_count;
-  logic [6:0]  best_code;
-  logic [1:0]  best_edge;
-
-  // slew search: direction, first window, and how firmly the last code read
-  logic        slew_first, slew_up;
-  logic [11:0] slew_score, last_score;
+  // slew sweep: each code's readings summed over the turning edges
+  logic signed [15:0] turn_sum [4];
+  logic        [15:0] turn_count;
 
   // phase roles
   logic drives_first, drives_again, measures_first;
@@ -192,10 +187,12 @@ module train_seq #(
   logic result_pass;
   assign result_pass = eye_pass(result_a, result_b, EYE_WORDS);
 
-  // distance of an edge window from a tie, |2 agree - count|
-  assign slew_score = ({result_a, 1'b0} >= {1'b0, result_b}) ? {result_a, 1'b0} - {1'b0, result_b}
-                                                              : {1'b0, result_b} - {result_a, 1'b0};
+  logic [1:0] nearest_slew;
 
+  slew_pick u_pick (
+    .sum0(turn_sum[0]), .sum1(turn_sum[1]), .sum2(turn_sum[2]), .sum3(turn_sum[3]),
+    .slew(nearest_slew)
+  );
 
   // A walk starts two codes inside a run of two coarse codes or more, so
   // a noisy code right at the edge can't end it before it starts.
@@ -240,13 +237,8 @@ module train_seq #(
       edge_open     <= 1'b0;
       edge_bounded  <= 1'b0;
       top_whole     <= 1'b0;
-      best_metric   <= '0;
-      best_count    <= '0;
-      best_code     <= '0;
-      best_edge     <= '0;
-      slew_first    <= 1'b0;
-      slew_up       <= 1'b0;
-      last_score    <= '0;
+      for (int code = 0; code < 4; code++) turn_sum[code] <= '0;
+      turn_count    <= '0;
       send          <= 1'b0;
       send_phase    <= '0;
       send_pass     <= 1'b0;
@@ -369,66 +361,22 @@ module train_seq #(
           end
         end
 
-        // Slew: find where own rising edges show most, then search the code.
-        // The sweep runs at the slowest code, because near the matched code the
-        // edge term is smaller than the settled residual's tail and the best
-        // phase then lands on the tail, whose sign no slew code changes.
+        // Slew: dsk is swept over a UI and more, and each step is read at
+        // slew 0, 3, 1 and 2 in turn. Only edges where codes 0 and 3 read
+        // apart are summed, because in the settled residual's tail every code
+        // reads too slow. On the edge term the crossing code moves with the
+        // phase (between 0 and 1 early on the edge and between 1 and 2 later
+        // at tt_25c), so the code whose sum over all of them lies nearest
+        // zero is kept rather than the turn at any one phase.
         T_SLEW: begin
-          dither      <= 1'b1;
-          rep_slew    <= '0;
-          best_metric <= '0;
-          best_count  <= '0;
-          best_code   <= '0;
-          best_edge   <= '0;
-          sweep       <= SW_SLEW;
-          sweep_code  <= '0;
-          sweep_last  <= SLEW_LAST;
-          step        <= T_SWEEP_MOVE;
-        end
-        T_SLEW_MOVE: begin
-          dsk_target <= best_code;
-          if (dsk == best_code) begin
-            rep_slew   <= 2'd2;
-            slew_first <= 1'b1;
-            step       <= T_SLEW_MEASURE;
-          end
-        end
-        T_SLEW_MEASURE: begin
-          request       <= 1'b1;
-          request_mode  <= EDGES;
-          request_words <= SLEW_WORDS;
-          request_tag   <= {5'd0, best_edge};
-          request_lag   <= echo_lag;
-          step          <= T_SLEW_WAIT;
-        end
-        // The search walks from code 2 toward the codes that read the other
-        // way, to the pair where the reading turns. Of the two it keeps the one
-        // whose reading is nearer a tie, because at the matched code the sign
-        // is a coin toss and a search on the sign alone lands on either side
-        // (code 0 at tt_25c leaves five times the residual echo of code 1).
-        // A tie goes to the faster code, since the steps shrink toward code 3.
-        T_SLEW_WAIT: begin
-          if (result) begin
-            last_score <= slew_score;
-            slew_first <= 1'b0;
-            // a residual that follows the own edge means the replica is too slow
-            if (slew_first) begin
-              slew_up  <= above_half(result_a, result_b);
-              rep_slew <= above_half(result_a, result_b) ? 2'd3 : 2'd1;
-              step     <= T_SLEW_MEASURE;
-            end else if (slew_up) begin
-              if (!above_half(result_a, result_b) && last_score < slew_score) rep_slew <= 2'd2;
-              step <= T_RETURN;
-            end else if (above_half(result_a, result_b)) begin
-              if (!(slew_score < last_score)) rep_slew <= rep_slew + 2'd1;
-              step <= T_RETURN;
-            end else if (rep_slew == 2'd0) begin
-              step <= T_RETURN;
-            end else begin
-              rep_slew <= rep_slew - 2'd1;
-              step     <= T_SLEW_MEASURE;
-            end
-          end
+          dither     <= 1'b1;
+          rep_slew   <= '0;
+          for (int code = 0; code < 4; code++) turn_sum[code] <= '0;
+          turn_count <= '0;
+          sweep      <= SW_SLEW;
+          sweep_code <= '0;
+          sweep_last <= SLEW_LAST;
+          step       <= T_SWEEP_MOVE;
         end
 
         // deskew: coarse sweep for a whole passing run, then both edges fine
@@ -449,9 +397,10 @@ module train_seq #(
           dwell      <= '0;
           if (dsk == sweep_code && dsk_target == sweep_code) begin
             request       <= 1'b1;
-            request_mode  <= (sweep == SW_SLEW) ? EDGES : WINDOW;
+            request_mode  <= (sweep != SW_SLEW) ? WINDOW : (rep_slew == 2'd0) ? EDGES :
+                             (rep_slew == 2'd3) ? TURN : READ;
             request_words <= (sweep == SW_SLEW) ? EDGE_WORDS : EYE_WORDS;
-            request_tag   <= sweep_code;
+            request_tag   <= (sweep == SW_SLEW) ? sweep_code | {5'd0, rep_slew} : sweep_code;
             request_lag   <= echo_lag;
             outstanding   <= outstanding + 3'd1 - {2'd0, result};
             step          <= T_SWEEP_DWELL;
@@ -461,7 +410,10 @@ module train_seq #(
           // the code is held for the window and the slack, arrival word included
           dwell <= dwell + 7'd1;
           if (dwell == ((sweep == SW_SLEW) ? EDGE_WORDS : EYE_WORDS) + SLACK - 7'd2) begin
-            if ((sweep == SW_COARSE && candidate) || sweep_code == sweep_last ||
+            if (sweep == SW_SLEW && rep_slew != 2'd2) begin
+              rep_slew <= (rep_slew == 2'd0) ? 2'd3 : (rep_slew == 2'd3) ? 2'd1 : 2'd2;
+              step     <= T_SWEEP_MOVE;
+            end else if ((sweep == SW_COARSE && candidate) || sweep_code == sweep_last ||
                 ((sweep == SW_TOP || sweep == SW_BOTTOM) && !edge_first && !edge_open)) begin
               step <= T_SWEEP_DRAIN;
             end else begin
@@ -469,6 +421,7 @@ module train_seq #(
                 SW_SLEW: begin
                   sweep_code <= sweep_code + 7'd4;
                   dsk_target <= sweep_code + 7'd4;
+                  rep_slew   <= '0;
                 end
                 SW_COARSE: begin
                   sweep_code <= sweep_code + COARSE_STEP;
@@ -491,13 +444,14 @@ module train_seq #(
           if (outstanding == 3'd0 && !result) begin
             case (sweep)
               SW_SLEW: begin
-                if ({best_metric, 1'b0} >= {1'b0, best_count} && best_count >= 11'd8) begin
-                  step <= T_SLEW_MOVE;
+                // at least one window's edges on the edge term at both codes
+                if (turn_count >= 16'd64) begin
+                  rep_slew <= nearest_slew;
                 end else begin
                   rep_slew  <= SLEW_DEFAULT;
                   slew_flag <= 1'b1;
-                  step      <= T_RETURN;
                 end
+                step <= T_RETURN;
               end
               SW_COARSE: begin
                 if (candidate) begin
@@ -585,11 +539,12 @@ module train_seq #(
       if (result && (step == T_SWEEP_MOVE || step == T_SWEEP_DWELL || step == T_SWEEP_DRAIN)) begin
         case (sweep)
           SW_SLEW: begin
-            if (result_c > best_metric) begin
-              best_metric <= result_c;
-              best_count  <= {2'd0, result_d[8:0]};
-              best_code   <= result_tag;
-              best_edge   <= result_d[10:9];
+            if (result_tag[1:0] == 2'd3) begin
+              turn_sum[0] <= turn_sum[0] + 16'($signed(result_a));
+              turn_sum[3] <= turn_sum[3] + 16'($signed(result_b));
+              turn_count  <= turn_count + {5'd0, result_c};
+            end else if (result_tag[1:0] != 2'd0) begin
+              turn_sum[result_tag[1:0]] <= turn_sum[result_tag[1:0]] + 16'($signed(result_a));
             end
           end
           SW_COARSE: begin

@@ -100,6 +100,6 @@ module link_end #(
                        logic_end.sequencer.result_pass, logic_end.sequencer.step,
                        logic_end.sequencer.sweep, logic_end.sequencer.result_tag,
                        logic_end.sequencer.result_a, logic_end.sequencer.result_c,
-                       logic_end.sequencer.result_d};
+                       logic_end.sequencer.result_b};
 
 endmodule

@@ -126,7 +126,7 @@ class End:
         return {
             "state": field(62, 4), "phase": field(59, 3), "cause": field(55, 4), "slew_flag": field(54, 1),
             "echo_lag": field(49, 5), "result": field(48, 1), "pass": field(47, 1), "step": field(42, 5),
-            "sweep": field(40, 2), "tag": field(33, 7), "a": field(22, 11), "c": field(11, 11), "d": field(0, 11),
+            "sweep": field(40, 2), "tag": field(33, 7), "a": field(22, 11), "c": field(11, 11), "b": field(0, 11),
         }
 
     def status(self):
@@ -195,9 +195,9 @@ class End:
         row = dict(word=self.words, phase=probe["phase"], state=probe["state"], rep_en=rep_en, **codes)
         if probe["result"]:
             if probe["step"] not in SWEEP_STEPS:
-                row["result"] = [probe["step"], probe["a"], probe["c"], probe["d"]]
+                row["result"] = [probe["step"], probe["a"], probe["b"], probe["c"]]
             elif probe["sweep"] == 0:
-                row["edges"] = [probe["tag"], probe["c"], probe["d"] >> 9, probe["d"] & 511]
+                row["edges"] = [probe["tag"], probe["a"], probe["b"]]
             else:
                 row["window"] = probe["tag"]
                 row["pass"] = probe["pass"]
@@ -213,7 +213,7 @@ class End:
 
 
 # sweep steps of train_seq (T_SWEEP_MOVE, T_SWEEP_DWELL, T_SWEEP_DRAIN)
-SWEEP_STEPS = (12, 13, 14)
+SWEEP_STEPS = (9, 10, 11)
 
 
 async def apb_write(end, address, data):
