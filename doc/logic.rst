@@ -34,6 +34,8 @@ The sequencer, its measurements, its time-outs and the codes all run on the tran
      - phases, handshakes, steps and time-outs
    * - ``train_meas``
      - measuring windows: majority, echo lags, level and edge correlations, eye windows
+   * - ``slew_pick``
+     - slew code from the sweep's edge sums
    * - ``dsk_ramp``
      - moves ``dsk`` toward its target by one code a word cycle
    * - ``regs``
@@ -175,7 +177,7 @@ Every measurement is a window of received words that starts 8 word cycles (the p
 * Offset trim. A six-bit successive approximation runs on both slicers at once with the replica off. Each step takes the majority of 64 decisions of the slicer (even bits for slicer 0, odd bits for slicer 1). The trip point rises with the code, so a majority of zeros clears the trial bit. A result at either end of the code range fails the step.
 * Echo lag. With the replica off and the far end silent, the decisions of 8 words are correlated with the own bits at 32 lags at once, from ``lag base`` words back. The lag with the most agreement is accepted only when two thirds of the bits agree, or the step fails. Disagreement is not counted, because the echo adds to the own level, and because with the sample on an own edge the PRBS-7 recursion makes a third bit disagree with three quarters of the decisions (see the note "Echo lag search took a PRBS-7 alias at an own-edge phase").
 * Strength. With the replica on, a five-bit binary search counts agreement with the own bit at the echo lag on bits whose neighbours are equal to it. More than half in agreement means the replica is too weak.
-* Slew. With the slew at code 0, dsk is swept over codes 0 to 64 in steps of 4, and at each code four own rising edges around the echo lag are correlated with the decisions. The code and edge with the most ones after the edge are kept, because at code 0 the replica is too slow on the edge itself, and a firm count of zeros lies before the edge. The search then reads the sign of that edge's correlation at slew 2 (a one after a rising edge means the replica is too slow) and walks one code at a time toward the codes that read the other way, to the pair where the reading turns. Of that pair it keeps the code whose count lies nearer one half, and on a tie the faster one. For example, at tt_25c code 2 reads too fast, and code 1 reads either way, because it is the matched code and its rising residual is a doublet of a few millivolts. If code 1 reads too slow the pair is 1 and 2, if too fast the walk goes on to code 0, which reads too slow, and the pair is 0 and 1. Either way code 1 has the count nearer one half and is kept. Only rising edges are counted because the slew code moves mostly the replica's rising edge, while its falling edge lags the pad's at every code, so a count over both directions sits near one half wherever the rising residual turns (see the note "Slew search took a coin toss between two codes"). The sweep runs at code 0, the slowest, because there the edge term stands well above the tail of the settled residual and the kept phase lies on the edge. While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If the best correlation stays under half of the edges counted, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
+* Slew. dsk is swept over codes 0 to 64 in steps of 4, and at each step four own rising edges around the echo lag are correlated with the decisions at slew 0, 3, 1 and 2 in turn, over 8 words at each code. An edge reads 2 × agree - count, so it reads above zero when a residual follows the own edge, which means the replica is too slow. An edge is used only where codes 0 and 3 read at least half its edges apart. Such an edge lies on the edge term of the residual, because in the tail of the settled residual every code reads too slow and before the edge code 0 reads too fast as well. The readings of each code are summed over every edge used in the sweep. The code is then taken from the first pair of codes whose sums differ in sign, and of the two the one whose sum is nearer zero (the slower one on a tie). Codes beyond that pair are not compared, since the sums need not keep falling past the turn. For example, the far end of case normal_phase5 summed 284, -72, -240 and -333 at codes 0 to 3, so the pair is 0 and 1 and code 1 is kept. The sum over the whole edge is used because the code where the reading turns moves with the phase along the edge. At tt_25c the turn lies between codes 0 and 1 early on the edge and between 1 and 2 later, so a search at any one phase lands on either side (see the note "Slew search took a coin toss between two codes"). Only rising edges are counted because the slew code moves mostly the replica's rising edge, while its falling edge lags the pad's at every code. While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If fewer than 64 edges are used over the sweep, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
 * Deskew. A sweep visits every code from 0 and stops at the first passing run with a failing code on each side. A window passes only with no checker error and 40 to 60 % ones over 64 bits. The two ends of the run are then walked one code at a time, from two codes inside the run outward to the first failing code, so both ends are measured again. dsk goes to the middle of the run only if both walks ended at a failing code. A run that reaches either end of the range is never used, and the sweep resumes above it. With no whole run by code 127 the step fails. The sweep visits every code, not every fourth, because the failing gap between two runs is only one to three codes wide in the model at tt_25c (see the note "Deskew sweep stepped over narrow failing gaps").
 * Check. With both ends sending PRBS-7 at their trained codes, 1024 decisions must have no checker error and 40 to 60 % ones.
 

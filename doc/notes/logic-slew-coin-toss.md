@@ -34,7 +34,7 @@ Logic bench cases normal_phase0 and normal_phase7 on the pulse file above (`pyth
 | rising only, sweep at slew 0 | build/runs/logic/sweep0_p7 | 0, 0 | 1, 0 |
 | rising only, sweep at slew 0, pair nearer a tie | build/runs/logic/search_p7 | 1, 1 | 1, 1 |
 
-## Still open
+## Remaining case after the first part
 
 With the own-pulse decks at rep_str 16 for every slew (see the note "Model's residual echo off at slews other than 1"), the model's worst-phase echo at tt_25c is 72.9, 3.8, 19.3 and 34.5 mV at slews 0 to 3, so a missed slew now costs enough to fail the final check. The whole logic bench on that model (`signoff sim signoff/niaplex.toml logic` on a copy of commit b22c61a, build/logiccopy/build/signoff/niaplex.sim.logic/spec/logic/tt_25c) gave 6 failed checks. The near end of normal_phase2 kept slew 2 and the far end of normal_phase5 slew 3, and the near ends of normal_phase3 and normal_phase4 kept slew 0 and failed the final check (cause check). Every other case passed, with 3 calibration-failure cases and no unknown output after reset.
 
@@ -51,4 +51,27 @@ The nine arrival-phase cases were run again on the pulse file of that run with o
 
 The last search is the one now in train_meas: a firm count of zeros at slew 0 lies before the edge, where the replica is ahead of the pad, so only ones are counted when the phase is picked. The phase can still land in the tail, as at the far end of normal_phase5. A search that picks its phase where slew 0 and slew 3 read apart, rather than where slew 0 reads most ones, should keep the phase on the edge. It needs a second sweep or a stored count per code and was not tried.
 
-The whole logic bench on commit 0f4d977, which holds that search (`signoff sim signoff/niaplex.toml logic` on a copy, build/logiccopy2/build/signoff/niaplex.sim.logic/spec/logic/tt_25c), gave 1 failed check: the far end of normal_phase5 kept slew 3 (34.5 mV of worst-phase echo against 3.8 mV at slew 1). The other 19 cases passed, every other locked end kept slew 1, and the bench found 3 calibration-failure cases and no unknown output after reset. The logic_failures row is therefore still missed.
+The whole logic bench on commit 0f4d977, which holds that search (`signoff sim signoff/niaplex.toml logic` on a copy, build/logiccopy2/build/signoff/niaplex.sim.logic/spec/logic/tt_25c), gave 1 failed check: the far end of normal_phase5 kept slew 3 (34.5 mV of worst-phase echo against 3.8 mV at slew 1). The other 19 cases passed, every other locked end kept slew 1, and the bench found 3 calibration-failure cases and no unknown output after reset. The logic_failures row was therefore still missed.
+
+## Fix, second part
+
+The sweep now reads every slew code at every phase, and the code is taken from readings summed over the whole edge term rather than from one phase. At each dsk step (0 to 64 in steps of 4) the four rising edges are read at slew 0, 3, 1 and 2, 8 words a code. An edge counts where codes 0 and 3 read at least half its edges apart, and each code's readings (2 × agree - count) are summed over the counted edges. The kept code is the one nearer zero of the first pair of codes whose sums differ in sign. The turn at one phase moves along the edge, between codes 0 and 1 early on it and between 1 and 2 later, so any search at one phase is a coin toss between two codes. Summed over the edge, the turn lies close to code 1 in every case run so far.
+
+## Attempts, second part
+
+All runs below used the pulse file of the whole logic bench on commit 0f4d977, copied to build/runs/slew2/pulses.json, with `python3 tb/logic_bench.py --pulses build/runs/slew2/pulses.json --only CASES --out FOLDER`. The nine cases are normal_phase0 to normal_phase7 and roles_swapped.
+
+| Search | Folder | Result |
+|---|---|---|
+| sweep reads slew 0 and then slew 3 at each step, keeps the edge and phase where the two read furthest apart, then the search of the first part | build/runs/slew2/turn_v1 | 2 of 9 failed: far end of normal_phase5 and near end of roles_swapped kept slew 2 (19.3 mV against 3.8 mV) |
+| sum of \|2 × agree - count\| over every phase and edge for each code, quietest code kept | build/runs/slew2/firm_v1_p5 (normal_phase5 only) | no code stood out at either end, so both kept the default with slew_flag set |
+| signed sums over the edges where codes 0 and 3 read apart, sum nearest zero over all four codes, 4-word windows | build/runs/slew2/sum_v1 | 9 of 9 passed, slew 1 at every end, 2440 to 2811 word cycles |
+| as above, first pair that turns and the one nearer zero, 8-word windows (now in the logic) | build/runs/slew2/pair_v2 | 9 of 9 passed, slew 1 at every end, 2631 to 2811 word cycles |
+
+In the first attempt the difference between slew 0 and slew 3 stayed at 12 to 16 of about 32 edges over dsk 28 to 64 at one edge, so the phase kept was the top of a plateau picked by noise. At the phase it kept for the far end of normal_phase5 (dsk 64), the search read 17 of 32 ones at slew 2, a tie (debug run build/runs/slew2/dbg_p5).
+
+The second attempt fails because the decisions give the sign of the residual and not its size. With little noise, a residual of a few millivolts reads as firmly as one of 70 mV, so the sums follow the phases where any residual shows rather than its size. At the far end of normal_phase5 they were 401, 393, 483 and 421 at codes 0 to 3, with code 2 the loudest. A run of all nine cases (build/runs/slew2/firm_v1) was spoiled by an edit of the sources during the run and is not counted.
+
+In the third attempt the sums of codes 1 and 2 tied twice (-52 and -52 at the far end of normal_phase3, -56 and -56 at the near end of normal_phase5), where the tie went to the slower code. Code 2 lies beyond the turn between 0 and 1 there, so the last attempt compares only the pair that turns. It also reads 8 words a code instead of 4. The sums at the nine cases' 18 ends then were 183 to 316 at code 0, -117 to +25 at code 1, -204 to -293 at code 2 and -229 to -355 at code 3.
+
+The last search adds 223 word cycles to the training of normal_phase0 (2631 against 2408) and 32 to normal_phase7 (2811 against 2779). Phase 2 ends when both ends are done, and at the later arrival phases the follower's deskew there takes longer than the leader's slew sweep.
