@@ -253,7 +253,7 @@ Verification
 Results
 -------
 
-The figures below come from the logic bench run by ``signoff sim signoff/niaplex.toml logic`` at tt_25c on commit 0f4d977 (run folder ``build/signoff/niaplex.sim.logic/spec/logic/tt_25c`` of a copy of that commit), with the pulse file that ``benches/characterise.py`` made in that run. 19 of the 20 cases passed. The far end of normal_phase5 kept slew 3 where the model's best is 1 (``failures = 1``, see the note "Slew search took a coin toss between two codes"). The three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 18.7 CPU minutes and 9.6 minutes of wall time on a shared machine.
+The figures below come from the logic bench run by ``signoff sim signoff/niaplex.toml logic`` at tt_25c on commit 533f423 (run folder ``build/signoff/niaplex.sim.logic/spec/logic/tt_25c``), with the pulse file that ``benches/characterise.py`` made in that run. All 20 cases passed (``failures = 0``), and every locked end of the nine arrival-phase and role cases kept slew 1, the model's best. The three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 9.3 minutes of wall time on a shared machine.
 
 .. list-table:: Codes found at the near end against the model (tt_25c)
    :header-rows: 1
@@ -313,17 +313,17 @@ The model puts the trip points at the silent signal centre at trim codes -23.6 a
    * - Word cycles
      - 150
      - 933
-     - 751
+     - 974
      - 150
      - 149
      - 150
      - 106
-     - 2408 (3.21 µs)
+     - 2631 (3.51 µs)
 
-Over the eight arrival phases the training took 2408 to 2779 word cycles (3.21 to 3.71 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0.
+Over the eight arrival phases the training took 2631 to 2811 word cycles (3.51 to 3.75 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0. The slew sweep reads four codes of 8 words at each of its 17 steps, and it is about 470 word cycles longer than the sweep and search of commit 0f4d977 (the span of the alternating strength in the traces of normal_phase0 on both commits). A phase ends when both ends are done, so much of that is hidden behind the partner's deskew. The training grew by 30 to 223 word cycles over the eight arrival phases, most at the early ones, where the deskew is shortest (223 in phase 3 of normal_phase0, 974 word cycles against 751).
 
-Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 14354 cells, 1847 of them flip-flops, and no latch (``build/logic/stat.txt``).
+Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 16701 cells, 1950 of them flip-flops, and no latch (``make logic-synth`` on commit 533f423, ``build/logic/stat.txt``).
 
-The trace below shows the training of case normal_phase0: the deskew code and the verdict of every deskew window at both ends, and the trims and replica codes, over transmit word cycles. The thick band of rep_str is the strength alternating while slew is measured.
+The trace below shows the training of case normal_phase0 in the run above: the deskew code and the verdict of every deskew window at both ends, and the trims and replica codes, over transmit word cycles. The thick band of rep_str is the strength alternating while slew is measured, and rep_slew steps through 0, 3, 1 and 2 at each step of the slew sweep's staircase in dsk. It was drawn with ``python3 tb/plot_training_trace.py build/signoff/niaplex.sim.logic/spec/logic/tt_25c/cases/normal_phase0/trace.json --out doc/training_trace.png``.
 
 .. image:: training_trace.png

@@ -75,3 +75,5 @@ The second attempt fails because the decisions give the sign of the residual and
 In the third attempt the sums of codes 1 and 2 tied twice (-52 and -52 at the far end of normal_phase3, -56 and -56 at the near end of normal_phase5), where the tie went to the slower code. Code 2 lies beyond the turn between 0 and 1 there, so the last attempt compares only the pair that turns. It also reads 8 words a code instead of 4. The sums at the nine cases' 18 ends then were 183 to 316 at code 0, -117 to +25 at code 1, -204 to -293 at code 2 and -229 to -355 at code 3.
 
 The last search adds 223 word cycles to the training of normal_phase0 (2631 against 2408) and 32 to normal_phase7 (2811 against 2779). Phase 2 ends when both ends are done, and at the later arrival phases the follower's deskew there takes longer than the leader's slew sweep.
+
+The whole logic bench on commit 533f423, which holds the last search (`signoff sim signoff/niaplex.toml logic`, build/signoff/niaplex.sim.logic/spec/logic/tt_25c), passed all 20 cases. Every locked end of the nine cases kept slew 1 with the sums above, the bench found 3 calibration-failure cases and no unknown output after reset, and the training of normal_phase0 took 2631 word cycles (3.51 µs). The logic_failures row is met again.
