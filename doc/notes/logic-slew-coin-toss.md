@@ -77,3 +77,15 @@ In the third attempt the sums of codes 1 and 2 tied twice (-52 and -52 at the fa
 The last search adds 223 word cycles to the training of normal_phase0 (2631 against 2408) and 32 to normal_phase7 (2811 against 2779). Phase 2 ends when both ends are done, and at the later arrival phases the follower's deskew there takes longer than the leader's slew sweep.
 
 The whole logic bench on commit 533f423, which holds the last search (`signoff sim signoff/niaplex.toml logic`, build/signoff/niaplex.sim.logic/spec/logic/tt_25c), passed all 20 cases. Every locked end of the nine cases kept slew 1 with the sums above, the bench found 3 calibration-failure cases and no unknown output after reset, and the training of normal_phase0 took 2631 word cycles (3.51 µs). The logic_failures row is met again.
+
+The logic was also trained once on pulse files that no logic case uses (`python3 tb/train_on_model.py --pulses PULSES --out build/runs/slew2/train_tt_SAMPLE`). Those were the four extra mismatch samples of a five-sample model bench at tt_25c on commit b22c61a, and an older doubled-wire pulse file at tt_25c whose residual decks ran at rep_str 8. The model's worst-phase echo at the trained codes is given for slews 0 to 3.
+
+| Pulse file | Slew kept | Model's echo by slew (mV) | Word cycles |
+|---|---|---|---|
+| sample a | 1 | 69.7, 3.7, 19.0, 33.8 | 2650 |
+| sample b | 1 | 71.7, 11.9, 22.2, 33.5 | 2644 |
+| sample c | 1 | 71.9, 3.8, 19.3, 34.4 | 2650 |
+| sample d | 1 | 68.7, 4.1, 21.3, 34.5 | 2643 |
+| doubled wire loads, base rep_str 8 | 2 | 68.9, 21.9, 14.8, 24.4 | 2636 |
+
+Every training locked and kept the model's best code, including code 2 where the doubled wire loads move the best there. The same command on the pulse file of the whole bench above (build/runs/slew2/train_tt) kept slew 1 in 2651 word cycles (3.54 µs).
