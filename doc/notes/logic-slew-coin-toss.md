@@ -78,7 +78,7 @@ The last search adds 223 word cycles to the training of normal_phase0 (2631 agai
 
 The whole logic bench on commit 533f423, which holds the last search (`signoff sim signoff/niaplex.toml logic`, build/signoff/niaplex.sim.logic/spec/logic/tt_25c), passed all 20 cases. Every locked end of the nine cases kept slew 1 with the sums above, the bench found 3 calibration-failure cases and no unknown output after reset, and the training of normal_phase0 took 2631 word cycles (3.51 µs). The logic_failures row is met again.
 
-The logic was also trained once on pulse files that no logic case uses (`python3 tb/train_on_model.py --pulses PULSES --out build/runs/slew2/train_tt_SAMPLE`). Those were the four extra mismatch samples of a five-sample model bench at tt_25c on commit b22c61a, and an older doubled-wire pulse file at tt_25c whose residual decks ran at rep_str 8. The model's worst-phase echo at the trained codes is given for slews 0 to 3.
+The logic was also trained once on pulse files that no logic case uses (`python3 tb/train_on_model.py --pulses PULSES --out build/runs/slew2/train_tt_SAMPLE`). Those were the four extra mismatch samples of the model bench at tt_25c on commit 1ad05f1 (the five-sample run of the note "Model rows met on one mismatch sample"), and the doubled-wire pulse file of the model bench at tt_25c on commit c4858e7, whose residual decks ran at rep_str 8. The model's worst-phase echo at the trained codes is given for slews 0 to 3.
 
 | Pulse file | Slew kept | Model's echo by slew (mV) | Word cycles |
 |---|---|---|---|
