@@ -858,17 +858,47 @@ def log_problem(log):
     return None
 
 
+def read_log(folder):
+    log = pathlib.Path(folder) / "run.log"
+    return log.read_text(errors="replace") if log.is_file() else ""
+
+
 def note_retry(notes, text):
     """A deck run again with a wider span or window goes in the notes and on stderr."""
     notes.append(text)
     print(f"characterise: {text}", file=sys.stderr)
 
 
+TRAN_LINE = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.M)
+
+
+def halved_step(text):
+    """The deck with the largest step of its one tran line halved, or None without one."""
+    lines = TRAN_LINE.findall(text)
+    if len(lines) != 1:
+        return None
+    step = lines[0][1]
+    value = float(step[:-1]) * 1e-12 if step.endswith("p") else float(step)
+    return TRAN_LINE.sub(lambda match: f"{match.group(1)}{value / 2:.4g}{match.group(3)}", text)
+
+
 def run_deck(text, folder, log_lines):
-    """Run one deck and return its log; any sign of a failed or aborted run raises."""
+    """Run one deck and return its log; any sign of a failed or aborted run raises.
+
+    A transient that stops on 'Timestep too small' runs once more with its largest step
+    halved, because the solver can give up at a fast edge that a shorter step passes."""
     started = time.time()
     try:
-        log = corner.run(text, folder, timeout=3600)
+        try:
+            log = corner.run(text, folder, timeout=3600)
+        except RuntimeError as error:
+            retry = halved_step(text)
+            if "Timestep too small" not in str(error) + read_log(folder) or retry is None:
+                raise
+            print(f"characterise: {pathlib.Path(folder).name} stopped on a too small step, "
+                  "run again with half the largest step", file=sys.stderr)
+            log_lines.append(f"{pathlib.Path(folder).name}: run again with half the largest step")
+            log = corner.run(retry, folder, timeout=3600)
     except RuntimeError as error:
         raise CharacteriseError(str(error)) from None
     except Exception as error:  # a time-out or a missing ngspice

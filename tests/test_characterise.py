@@ -469,3 +469,53 @@ def test_run_stops_when_the_idle_levels_fail(monkeypatch, tmp_path):
     env = dict(header="* test corner\n", netlist="", vdd=0.7, corner="tt_25c", folder=tmp_path)
     with pytest.raises(ch.CharacteriseError, match="idle levels"):
         ch.run(env, tmp_path, workers=1, mismatch_seed=None)
+
+
+# a transient that gives up on a too small step
+
+def test_halved_step_halves_the_largest_step_only():
+    assert ch.halved_step("t\ntran 0.2p 8.3e-09 0 8p\n.endc\n") == "t\ntran 0.2p 8.3e-09 0 4e-12\n.endc\n"
+    assert ch.halved_step("tran 1p 4e-9 0 2e-12 uic\n") == "tran 1p 4e-9 0 1e-12 uic\n"
+    assert ch.halved_step("op\n") is None
+    assert ch.halved_step("tran 1p 4e-9 0 2p\ntran 1p 4e-9 0 2p\n") is None
+
+
+def test_run_deck_retries_a_too_small_step_once(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, folder, timeout):
+        decks.append(text)
+        if len(decks) == 1:
+            (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3e-09\n")
+            raise RuntimeError("ngspice failed, see run.log")
+        return "done\n"
+
+    monkeypatch.setattr(ch.corner, "run", fake_run)
+    notes = []
+    log, _ = ch.run_deck("t\ntran 0.2p 8e-09 0 8p\n", tmp_path, notes)
+    assert log == "done\n" and decks[1] == "t\ntran 0.2p 8e-09 0 4e-12\n"
+    assert "half the largest step" in notes[0]
+
+
+def test_run_deck_does_not_retry_other_failures(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, timeout):
+        calls.append(text)
+        (tmp_path / "run.log").write_text("Error: no such model\n")
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(ch.corner, "run", fake_run)
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_deck("t\ntran 0.2p 8e-09 0 8p\n", tmp_path, [])
+    assert len(calls) == 1
+
+
+def test_run_deck_fails_when_the_retry_fails_too(tmp_path, monkeypatch):
+    def fake_run(text, folder, timeout):
+        (tmp_path / "run.log").write_text("Timestep too small\n")
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(ch.corner, "run", fake_run)
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_deck("t\ntran 0.2p 8e-09 0 8p\n", tmp_path, [])
