@@ -1,6 +1,11 @@
 """Identical parallel groups of a SPICE level folded into one instance with a device multiplier."""
+import pathlib
 import re
+import sys
 from collections import Counter
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 
 
 class FoldError(ValueError):
@@ -9,18 +14,10 @@ class FoldError(ValueError):
 
 def logical_lines(text):
     """Lines of a netlist with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise FoldError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return mismatch._lines(text)
+    except mismatch.MismatchError as error:
+        raise FoldError(str(error)) from None
 
 
 def subckts(text):
@@ -198,13 +195,10 @@ def driver_deck(header, cells, level, rshunt):
 
 def main(argv=None):
     import argparse
-    import pathlib
-    import sys
 
     import numpy as np
 
     root = pathlib.Path(__file__).resolve().parent.parent
-    sys.path.insert(0, str(root / "benches"))
     import corner
     import measure
 

@@ -58,11 +58,13 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, netlists the schematics and runs the lane at tt_25c |
+| `make lane` | installs the Python packages, netlists the schematics and runs the lane at tt_25c as drawn; it says each stage and the transient's progress in `progress.log` of its run folder (build/signoff/niaplex.sim.lane/spec/lane/tt_25c_wire_scale_1.0), and the rest of its stderr in `command.log` beside it |
 | `make check` | the test command: netlists, runs pytest, then `signoff run signoff/niaplex.toml` whole |
 | `make hybrid` | the hybrid block bench at all four corners |
 | `make logic-lint`, `make logic-synth`, `make logic-bench` | Verilator lint of rtl/, Yosys synthesis with a latch check, the logic bench |
 | `make deskew-sweep` | the deskew bench at all 128 codes with every wire load doubled, at every corner |
+| `make serialiser-timing` | setup and hold of the serialiser's 2:1 latches at every corner and both wire scales |
+| `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
 CI took 4269 s (71 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 176 s, the benches 2572 s, and the three faults 1512 s after them. Each of the four lanes as drawn takes about 5 CPU minutes in its model stage and 23 to 26 in its 440-bit transient, and the model bench now runs its stage a second time with the wire loads doubled. The slicer bench takes about 22 to 26 CPU minutes a corner and its fault as much again, two corners at a time, so that fault alone holds the faults stage for about 25 minutes. The deskew bench steps the code in one transient and took 13 to 16 CPU minutes a corner in `signoff sim` runs (doc/notes/deskew-bench-run-time.md). The CI run of the commit before (cc79ba9) ended SIGNOFF FAIL in 7489 s, because four other simulation jobs ran on the same machine beside it and the slicer bench at tt_25c passed its 40-minute limit; with that corner's figures missing, the slicer fault could catch nothing. The earlier landings took 4053 s and 3889 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
