@@ -53,6 +53,7 @@ TX_CLOCK = tx_stimulus.ClockSource(start=150e-12)
 
 # far driver to near pad, and slicer to first rxd capture, with margin
 CHANNEL_DELAY = 16e-12
+OWN_READ_LATE_BITS = 2
 RX_PIPELINE = 1.5e-9
 
 OWN_SEED = 0x1A5
@@ -534,9 +535,11 @@ def figures_of_main_run(env, plan, t, waves):
     received = received[:len(received) - len(received) % 8]
     far_result = measure.align(received, far["bits"], search_bits=ALIGN_BITS)
 
-    # own bits at the far bump while the far end is silent
+    # own bits at the far bump while the far end is silent, read from OWN_READ_LATE_BITS in,
+    # because at ss_105c with doubled wires own bit 0 reaches the pad more than half a UI
+    # after the stimulus's nominal time, and align finds the offset only forward
     own_bits = plan["own_bits"]
-    first_centre = plan["first_own_centre"] + CHANNEL_DELAY
+    first_centre = plan["first_own_centre"] + CHANNEL_DELAY + OWN_READ_LATE_BITS * UI
     silent_end = bit_time(plan, active_from) - UI
     own_count = int((silent_end - first_centre) / UI) // 8 * 8
     own_received, _, _ = tx_stimulus.recover_bits(t, waves["v(far_pad)"], first_centre, own_count, vdd / 2)

@@ -755,3 +755,34 @@ def test_prefix_and_pulses_need_their_options():
     for argv in (["--prefix"], ["--codes=-24,-15,16,1,65", "--pulses", "p.json"], ["--codes=-24,-15,16,1,65", "--reuse"]):
         with pytest.raises(SystemExit):
             lane.main(argv)
+
+
+# own bits read at the far bump when they arrive late
+
+def own_wave(bits, first_centre, vdd=0.7, ui=UI, step=1e-12):
+    t = np.arange(first_centre - 4 * ui, first_centre + (len(bits) + 4) * ui, step)
+    index = np.floor((t - first_centre + ui / 2) / ui).astype(int)
+    inside = (index >= 0) & (index < len(bits))
+    levels = np.where(inside, np.asarray(bits)[np.clip(index, 0, len(bits) - 1)], 0.5)
+    return t, vdd * levels
+
+
+@pytest.mark.parametrize("late_ui", [0.0, 0.3, 0.7, 1.2])
+def test_own_bits_read_from_late_bits_in_align_with_the_stream(late_ui):
+    import tx_stimulus
+    sent = prbs.prbs9(200, seed=lane.OWN_SEED)
+    nominal = 1e-9
+    t, wave = own_wave(sent, nominal + late_ui * UI)
+    start = nominal + lane.OWN_READ_LATE_BITS * UI
+    received, _, _ = tx_stimulus.recover_bits(t, wave, start, 120, 0.35)
+    result = measure.align(received, sent, search_bits=lane.ALIGN_BITS)
+    assert result.errors == 0 and result.compared >= 100
+
+
+def test_own_bits_read_at_the_nominal_time_miss_a_stream_a_bit_late():
+    import tx_stimulus
+    sent = prbs.prbs9(200, seed=lane.OWN_SEED)
+    t, wave = own_wave(sent, 1e-9 + 0.7 * UI)
+    received, _, _ = tx_stimulus.recover_bits(t, wave, 1e-9, 120, 0.35)
+    with pytest.raises(ValueError, match="no alignment"):
+        measure.align(received, sent, search_bits=lane.ALIGN_BITS)
