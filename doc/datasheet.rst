@@ -57,11 +57,11 @@ The deskew code has 7 bits where the plan had 6. A second reading of the plan sh
 Lane
 ----
 
-The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Icarus through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
+The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Icarus through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``, and three project rows hold it to a training that ended in LOCK, to codes from the logic and to an echo phase of the transistor run within 0.05 UI of the one the training used, so a failed or misplaced training can't pass for a lane. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
 
 The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, the slice's own forwarded clock over a second line into a partner's pad and clock receiver, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
-.. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run)
+.. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run of commit 95553ab)
    :header-rows: 1
 
    * - Figure
@@ -71,11 +71,17 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - ff_m20c
      - Limit
    * - codes trim0, trim1, rep_str, rep_slew, dsk (from the logic on the model)
-     - -24, -15, 16, 2, 65
-     - -25, -14, 15, 1, 46
-     - -28, -15, 15, 1, 50
-     - -22, -14, 18, 1, 74
+     - -13, -6, 16, 1, 66
+     - -16, -6, 15, 1, 46
+     - -15, -6, 15, 1, 50
+     - -10, -5, 18, 1, 74
      - 
+   * - training on the model ended in LOCK, codes from the logic, run's echo phase against the training's (UI)
+     - yes, yes, 0.005
+     - yes, yes, 0.009
+     - yes, yes, 0.007
+     - yes, yes, 0.002
+     - yes, yes, at most 0.05 (project rows)
    * - far-end PRBS-7 bits compared
      - 280
      - 280
@@ -96,9 +102,9 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 
    * - own transitions
      - 132
-     - 133
      - 134
-     - 129
+     - 133
+     - 130
      - at least 64
    * - fewest aggressor transitions
      - 133
@@ -107,45 +113,45 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 130
      - at least 64
    * - own-signal rejection (dB)
-     - 21.8
-     - 26.6
-     - 26.8
-     - 29.9
+     - 32.0
+     - 24.6
+     - 26.4
+     - 30.4
      - at least 12
    * - eye height at the slicer input (mV)
-     - 136
-     - 121
-     - 112
-     - 189
+     - 166
+     - 114
+     - 107
+     - 163
      - at least 60 at the slow corners
    * - eye width at the slicer input (UI)
-     - 0.92
+     - 0.91
      - 0.85
      - 0.88
      - 0.91
      - at least 0.45 at the slow corners
    * - model's eye height for the run's bits (mV)
-     - 140
+     - 170
      - 131
-     - 131
-     - 213
+     - 120
+     - 205
      - 
    * - model against transistors, eye height (%)
-     - 2.8
-     - 8.3
-     - 16.1
-     - 12.6
-     - at most 20
+     - 2.7
+     - 14.7
+     - 12.3
+     - 26.0
+     - at most 20 (missed at ff_m20c, on the pending list)
    * - sampling margin ck0, transistors / model (UI)
-     - 0.44 / 0.45
+     - 0.45 / 0.46
+     - 0.41 / 0.43
      - 0.42 / 0.42
-     - 0.42 / 0.43
      - 0.45 / 0.46
      - 
    * - sampling margin ck180, transistors / model (UI)
-     - 0.46 / 0.47
-     - 0.43 / 0.41
      - 0.46 / 0.46
+     - 0.43 / 0.44
+     - 0.45 / 0.46
      - 0.47 / 0.46
      - 
    * - energy, with the own forwarded-clock driver (pJ/b)
@@ -155,26 +161,26 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.57
      - at most 1.0 at tt_25c
    * - transient CPU time (s)
-     - 1500
-     - 1355
-     - 1430
-     - 1586
+     - 1678
+     - 1538
+     - 1621
+     - 1741
      - 
 
-The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix and compared with txd in their stated order only. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
+The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
 
-With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run both stopped in the transmitter deck that times own bit 0 at dq (2 and 4 of 24 bits wrong), so the stretch row is not measured. The serialiser's 2:1 stage misses its setup time there: with doubled wires the even and odd bits reach its latches 130 ps after a ck6 rise at ss_m20c, which leaves 37 ps against the 43 ps the latch needs. At ss_105c the slicer's SR latch also misses decisions that come later than about 0.8 UI, which leaves a 41 to 56 mV band about the trip point. Neither circuit is mended yet (doc/notes/lane-double-wire.md).
+With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run the ss_m20c lane gave 83.5 mV with no bit error. The ss_105c lane received every far bit but stopped on its reading of the own bits at the far bump, because own data reach the pad more than half a UI later there than the stimulus's nominal time. The reader now starts two bits in, and the same transient read again gives 79.4 mV and no error (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
 
 .. image:: lane_eye_tt.png
 
 Link model
 ----------
 
-The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end and the own echo at a worst phase of its own instead, the timing margin at the same codes is 0.146 UI at tt_25c, 0.223 UI at ss_105c, 0.268 UI at ss_m20c and 0.269 UI at ff_m20c (the ``*_independent`` figures of the ``model`` bench in the CI run). Under that more pessimistic assumption the row would be missed at tt_25c by 0.004 UI, where the crosstalk grows from 25.0 to 28.8 mV and the echo from 13.4 to 20.9 mV of the half eye. The row is judged with the bundle's phases, for the reason above.
+The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end and the own echo at a worst phase of its own instead, the timing margin of the lane's sample at the same codes is 0.289 UI at tt_25c, 0.220 UI at ss_105c, 0.240 UI at ss_m20c and 0.269 UI at ff_m20c (the ``*_independent`` figures of the ``model`` bench in the CI run of commit 95553ab), where the crosstalk grows from 22.4 to 29.0 mV of the half eye at tt_25c. The row is judged with the bundle's phases, for the reason above, and it is met either way.
 
 Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
 
-.. list-table:: Link model at the four corners, at the codes the logic found (``model`` bench, CI run)
+.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit 95553ab)
    :header-rows: 1
 
    * - Figure
@@ -184,97 +190,49 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - ff_m20c
      - Limit
    * - timing margin at 1e-12, worse slicer (UI)
-     - 0.23
-     - 0.27
      - 0.29
-     - 0.32
+     - 0.24
+     - 0.25
+     - 0.31
      - at least 0.15
-   * - timing margin ck0 / ck180 (UI)
-     - 0.23 / 0.26
-     - 0.27 / 0.32
-     - 0.29 / 0.33
-     - 0.32 / 0.33
-     - 
-   * - voltage margin at 1e-12 (mV)
-     - 25.2
-     - 29.4
-     - 30.3
-     - 47.3
+   * - voltage margin at 1e-12, worse slicer (mV)
+     - 36.1
+     - 23.5
+     - 18.7
+     - 40.1
      - 
    * - peak-distortion eye height (mV) and width (UI)
-     - 115, 0.83
-     - 95, 0.83
-     - 92, 0.83
-     - 139, 0.84
+     - 108, 0.83
+     - 83, 0.80
+     - 72, 0.80
+     - 124, 0.83
      - 
-   * - half-eye terms: ISI, echo, crosstalk (mV)
-     - 4.3, 13.4, 25.0
-     - 4.3, 9.6, 17.5
-     - 4.2, 6.2, 20.2
-     - 4.9, 9.4, 37.7
+   * - slicer band about the trip, lane's sample (mV)
+     - 0.8
+     - 2.5
+     - 2.5
+     - 0.8
      - 
-   * - noise at the slicer input, rms (mV)
-     - 1.60
-     - 1.65
-     - 1.33
-     - 1.58
-     - 
-   * - training ends in LOCK
+   * - training ends in LOCK, on all five samples
      - yes
      - yes
      - yes
      - yes
      - at every corner (project row)
-   * - training time on the model (µs)
+   * - rep_slew trained, every sample
+     - 1
+     - 1
+     - 1
+     - 1
+     - 
+   * - training time on the model, longest sample (µs)
+     - 3.53
      - 3.47
-     - 2.99
-     - 3.20
-     - 3.72
+     - 3.47
+     - 3.73
      - stretch: under 2
 
-The model bench runs its stage a second time with every wire load doubled (block decks, model and training at that wire scale) and prints the figures with the prefix ``w2_``, which four stretch rows of the project's configuration judge.
-
-.. list-table:: Link model with the wire loads as drawn and doubled (``model`` bench, CI run)
-   :header-rows: 1
-
-   * - Figure, as drawn / doubled
-     - tt_25c
-     - ss_105c
-     - ss_m20c
-     - ff_m20c
-     - Stretch row
-   * - timing margin at 1e-12, worse slicer (UI)
-     - 0.23 / 0.27
-     - 0.27 / stopped
-     - 0.29 / stopped
-     - 0.32 / 0.24
-     - at least 0.15
-   * - voltage margin at 1e-12 (mV)
-     - 25.2 / 32.6
-     - 29.4 / stopped
-     - 30.3 / stopped
-     - 47.3 / 29.5
-     - at least 0
-   * - peak-distortion eye height (mV)
-     - 115 / 101
-     - 95 / stopped
-     - 92 / stopped
-     - 139 / 130
-     - at least 45
-   * - eye width (UI)
-     - 0.83 / 0.78
-     - 0.83 / stopped
-     - 0.83 / stopped
-     - 0.84 / 0.82
-     - 
-   * - training ends in LOCK, rep_slew
-     - yes, 2 / yes, 1
-     - yes, 1 / stopped
-     - yes, 1 / stopped
-     - yes, 1 / yes, 2
-     - LOCK
-
-At tt_25c the doubled timing margin is larger than the one as drawn, because the training lands on other codes (rep_slew 1 rather than 2). At ss_105c and ss_m20c the doubled stage stops in the transmitter deck for the serialiser's setup failure above, so those four rows are printed as not measured there.
+The model bench trains on the lane's mismatch sample and on four more named samples (model_a to model_d), each with its own block decks, because a margin that holds on one draw of the hybrid pair and the slicers proves little (doc/notes/model-bench-samples.md). It prints the worst of each main figure under its own name and each sample's figures beside them. The slicer's band about its trip, from the trip decks, is taken off each slicer's voltage margin by half (doc/notes/slicer-sr-latch-band.md). With every wire load doubled the same bench runs at wire_scale 2 on the lane's sample alone, and four stretch rows judge its figures, which the margin table below gives.
 
 A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number, and the project row training_passed holds every corner to LOCK. An own response that has not died within the own-pulse decks' 6-UI window, as a slow replica's, is run again with 12 and then 24 UI, and the stored pulses are zero-padded to the longest window, so such a response is measured rather than refused (doc/notes/model-fault-not-caught.md).
 
@@ -282,12 +240,102 @@ The training time comes from the logic on the model and misses the 2 µs stretch
 
 .. image:: bathtub_ss_105c.png
 
+Margins as drawn and with doubled wires
+---------------------------------------
+
+On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire load doubled. The table gives each margin at every corner with the wire loads as drawn and doubled, as drawn / doubled. Each figure is marked schematic (transistors) or model, and the list under the table names its run.
+
+.. list-table:: Margins, as drawn / doubled wires
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+   * - eye height at the slicer input (mV)
+     - schematic
+     - 166 / 167
+     - 114 / 79
+     - 107 / 84
+     - 163 / 165
+   * - eye width at the slicer input (UI)
+     - schematic
+     - 0.91 / 0.90
+     - 0.85 / 0.88
+     - 0.88 / 0.87
+     - 0.91 / 0.90
+   * - own-signal rejection (dB)
+     - schematic
+     - 32.0 / 23.5
+     - 24.6 / 17.1
+     - 26.4 / 21.1
+     - 30.4 / 25.1
+   * - voltage margin at 1e-12, worse slicer (mV)
+     - model
+     - 36.1 / 26.8
+     - 23.5 / 14.5
+     - 18.7 / 17.1
+     - 40.1 / 35.6
+   * - timing margin at 1e-12, worse slicer (UI)
+     - model
+     - 0.29 / 0.24
+     - 0.24 / 0.17
+     - 0.25 / 0.21
+     - 0.31 / 0.27
+   * - slicer band about the trip, lane's sample (mV)
+     - model decks
+     - 0.8 / 2.6
+     - 2.5 / 5.8
+     - 2.5 / 4.1
+     - 0.8 / 1.0
+   * - deskew step, largest (ps)
+     - schematic
+     - 1.94 / 2.15
+     - 1.94 / 1.91
+     - 2.53 / 2.00
+     - 2.61 / 2.00
+   * - deskew range (ps)
+     - schematic
+     - 174 / 177
+     - 197 / 197
+     - 180 / 182
+     - 166 / 168
+   * - ck180 phase error, worst code (ps)
+     - schematic
+     - 3.09 / 2.78
+     - 5.67 / 4.82
+     - 4.12 / 3.46
+     - 3.23 / 2.30
+   * - residual slicer offset after trim, 20 samples (mV)
+     - schematic
+     - 2.8 / 2.5
+     - 2.2 / failed
+     - 2.5 / 2.2
+     - 3.5 / 3.0
+   * - energy (pJ/b)
+     - schematic
+     - 0.47 / 0.50
+     - 0.39 / 0.42
+     - 0.38 / 0.41
+     - 0.57 / 0.59
+
+The runs behind the table:
+
+* As drawn, every figure comes from the CI run of commit 95553ab: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench.
+* Doubled, the model's figures come from the same CI run, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lane at ss_m20c is the ``lane`` bench of that run at wire_scale 2. The lane at ss_105c with doubled wires stopped there on its reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md). Its figures above come from the same transient read again with the mended reader, outside CI, which also gave 280 far and 120 own bits without error. The lanes at tt_25c and ff_m20c, and the slicer bench at every corner, come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
+* The slicer bench at ss_105c with doubled wires measured 3 of its 20 samples (1.7 mV at worst) and refused the other 17, because each of their input sweeps showed 6 decisions that no single trip point explains, the 4 to 6 mV band about the trip that the slicer keeps there. The bench takes no band yet, so that corner is recorded as failed.
+* The doubled lanes at tt_25c and ff_m20c trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model's eye for their bits was 2.6 % and 18.3 % from the transistors'. At ss_m20c it was 28.2 %, which no row judges with doubled wires.
+
+The band about the trip comes from the model's slicer trip decks (doc/notes/slicer-sr-latch-band.md), and the model takes half of it off each slicer's voltage margin.
+
 Training logic
 --------------
 
 The logic and its registers are described in doc/logic.rst. Its self-checking bench (tb/logic_bench.py, the ``logic`` bench) first runs the block decks at tt_25c for a pulse file, then runs a plain Icarus reset test and 20 cocotb cases in which two logic instances train each other through the sideband wires, each around its end of the model.
 
-.. list-table:: Logic bench, tt_25c (``logic`` bench, CI run)
+.. list-table:: Logic bench, tt_25c (``logic`` bench, CI run of commit 95553ab)
    :header-rows: 1
 
    * - Figure
@@ -303,7 +351,7 @@ The logic and its registers are described in doc/logic.rst. Its self-checking be
      - 0
      - 0
 
-The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0.
+The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The late-far-PRBS case expects both ends to lock with the near codes centred, and every locked end's slew must leave at most 2 mV more worst-phase echo in the model than its best code. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0 of a whole logic bench run on the present slew search (doc/logic.rst).
 
 .. image:: training_trace.png
 
@@ -312,7 +360,7 @@ Slicer offset after trim
 
 The slicer bench (benches/slicer.py) puts a named mismatch sample on every device of the hybrid pair, both StrongARM slicers and their SR latches, by DELVTRAND at 22 mV/√fins (doc/notes/slicer-mismatch-sample.md). The hybrid is driven from the silent slice's own pad and replica levels and source resistances, which benches/idle_offset.py measures at the corner first, so the bench sees the same static term as the lane (doc/notes/slicer-systematic-offset.md). Each sample is trimmed by the logic's successive approximation (6 bits from code 0) at the real 6 GHz clock with both ends silent. The transient is noiseless, so each step takes one decision, and a last deck checks that the final code decides 1 and the next code up 0. Where that check fails, the sample's whole search runs again with the logic's majority of 64 decisions a step. The residual is then found by an input sweep of 16 decisions each way over 20 mV at the hybrid inputs and referred to the slicer input by the measured gain. The largest trained code over the samples and both slicers is a project row, at most 24 of 32, so that every corner keeps a quarter of the trim range for what the bench does not see.
 
-.. list-table:: Slicer mismatch bench, 20 named samples a corner, schematic (``slicer`` bench, CI run)
+.. list-table:: Slicer mismatch bench, 20 named samples a corner, schematic (``slicer`` bench, CI run of commit 95553ab)
    :header-rows: 1
 
    * - Figure
@@ -322,11 +370,17 @@ The slicer bench (benches/slicer.py) puts a named mismatch sample on every devic
      - ff_m20c
      - Limit
    * - worst residual offset after trim (mV)
-     - 2.6
-     - 4.0
-     - 1.9
-     - 3.7
+     - 2.8
+     - 2.2
+     - 2.5
+     - 3.5
      - at most 10
+   * - largest trained trim code, either slicer
+     - 18
+     - 23
+     - 21
+     - 15
+     - at most 24 of 32 (project row)
    * - samples trimmed and measured
      - 20
      - 20
@@ -339,6 +393,12 @@ The slicer bench (benches/slicer.py) puts a named mismatch sample on every devic
      - 22.0
      - 22.0
      - at least 22
+   * - ngspice CPU time (minutes)
+     - 3.8
+     - 4.6
+     - 5.2
+     - 4.1
+     - 
 
 The one-decision search gave the same 40 codes as the 64-decision search on all 20 samples at tt_25c, with the residuals within 0.45 mV (doc/notes/slicer-bench-run-time.md). It takes 4 to 5 CPU minutes a corner, against 22 to 26 before.
 
@@ -347,7 +407,7 @@ Deskew line
 
 The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage carries at most two switched units of 13 fins of slvt NMOS gate (doc/notes/deskew-running-clock.md and deskew-binary-weighting.md). The bench steps the code from 0 to 127 in one transient while the clock runs, as the logic moves it, and holds each code for ten clock periods. At every code it follows the first edge that reaches the pad a period after the step tap by tap down the line and takes the ck180 rise after it, so it checks a running clock through every code change (doc/notes/deskew-bench-run-time.md). At code 0 the clock takes 626 ps from the pad to ck0 at tt_25c, 456 ps at ff_m20c and 891 ps at ss_105c (benches/deskew_clock.py), and the receiver, decoder, line and splitter with the slicer clock buffers draw 0.52 mW at code 0 and 0.66 mW at code 127 at tt_25c.
 
-.. list-table:: Deskew bench at all 128 codes, schematic (``deskew`` bench, CI run)
+.. list-table:: Deskew bench at all 128 codes, schematic (``deskew`` bench, CI run of commit 95553ab)
    :header-rows: 1
 
    * - Figure
@@ -527,7 +587,7 @@ Deviations from the plan
 * The replica's 67 units are built as six binary-weighted legs (1 to 16 on rep_str and 36 fixed), and mid_ref returns the load to 0.286 VDD through 500 Ω, well below VDD/2, because the hybrid divider lifts the 330 Ω replica node about 19 mV more than the 29 Ω pad. The silent slice then leaves −0.40 to +0.50 mV at the slicer input over the corners (benches/idle_offset.py, doc/notes/slicer-systematic-offset.md).
 * Flip-flops in the demultiplexer are pairs of latches, because a flip-flop retiming slicer 0 on ck180 lost the even bits.
 * ck180 lands 3.0 to 5.8 ps from half a period after ck0 at the worst code, against 2 ps in the timing budget (doc/notes/deskew-duty-cycle.md).
-* The logic's deskew sweep visits every code rather than every fourth, and its echo-lag search counts agreement only, with a threshold of two thirds (doc/notes/logic-echo-lag-alias.md). Training therefore takes 2242 to 2633 word cycles (3.0 to 3.5 µs) against the plan's 1300.
+* The logic's deskew sweep visits every code rather than every fourth, and its echo-lag search counts agreement only, with a threshold of two thirds (doc/notes/logic-echo-lag-alias.md). The slew search sweeps every code over the whole own edge (doc/notes/logic-slew-coin-toss.md). Training therefore takes 3.47 to 3.73 µs on the model in the CI run of commit 95553ab against the plan's 1300 word cycles (1.7 µs).
 * The three logic figures come from one command bench named ``logic`` that runs both the reset test and the cocotb cases, because signoff judges a figure by the name of the bench that prints it.
 * The model's own-pulse decks drive the serialiser's last 2:1 stage, its two clock buffers and the first divider rather than the whole transmitter (doc/notes/model-dq-source.md), and the deskew delay table is measured at codes 0, 64 and 127 and interpolated.
 * The serialiser's first divider takes ck_tx6 itself and the 2:1 stage's clock passes two clk_buf cells, so the 4:2 bits change near the middle of the ck6 period at every corner and wire scale (doc/notes/serialiser-setup.md).

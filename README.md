@@ -27,30 +27,31 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit cc16bad, whose circuits, benches and logic this commit keeps as they are, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 95553ab, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it keep its circuits and logic. They change the lane's reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md), documents, one refactor and the pending list. The ranges run over the four corners unless a corner is named.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
 | far-end PRBS-7 bits compared, errors | 280, 280, 280 and 272 bits, 0 errors each (tt_25c/ss_105c/ss_m20c/ff_m20c) | at least 254, none | schematic | lane |
-| codes of the lane | from the logic trained on the model at the lane's corner | | model and logic | lane |
-| own-signal rejection | 21.8 dB (tt_25c), 26.6 dB (ss_105c), 26.8 dB (ss_m20c), 29.9 dB (ff_m20c) | at least 12 dB | schematic | lane |
-| eye height at the slicer input | 136 mV (tt_25c), 121 mV (ss_105c), 112 mV (ss_m20c), 189 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
-| eye width at the slicer input | 0.92 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
-| eye height, wire loads doubled | not measured: both lanes stop in the transmitter deck, because the serialiser's 2:1 stage misses its setup time at the slow corners with doubled wires (doc/notes/lane-double-wire.md) | stretch: at least 45 mV | schematic | lane |
-| model margins, wire loads doubled | timing 0.27 UI (tt_25c), 0.24 UI (ff_m20c); eye height 101 mV (tt_25c), 130 mV (ff_m20c); not measured at ss_105c and ss_m20c, where the doubled stage stops in the same transmitter deck | stretch: at least 0.15 UI, 45 mV | model | model |
-| model against transistors, eye height for the same bits | 2.8 % (tt_25c), 8.3 % (ss_105c), 16.1 % (ss_m20c), 12.6 % (ff_m20c) | at most 20 % | model and schematic | lane |
-| energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c), of which the forwarded clock takes about 0.18 (benches/fck_drv.py at tt_25c, outside CI) | at most 1.0 pJ/b | schematic | lane |
-| timing margin at an estimated 1e-12, worse slicer | 0.23 UI (tt_25c), 0.27 UI (ss_105c), 0.29 UI (ss_m20c), 0.32 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.7 mV rms noise assumed | at least 0.15 UI | model | model |
-| training on the model | ends in LOCK at every corner, in 3.5 µs (tt_25c), 3.0 µs (ss_105c), 3.2 µs (ss_m20c), 3.7 µs (ff_m20c) | LOCK (project row); stretch: under 2 µs | model and logic | model |
-| residual slicer offset after trim, 20 samples | 2.6 mV (tt_25c), 4.0 mV (ss_105c), 1.9 mV (ss_m20c), 3.7 mV (ff_m20c) | at most 10 mV | schematic | slicer |
-| deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c) to 2.61 ps, 166 ps (ff_m20c) and 1.94 ps, 197 ps (ss_105c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
+| codes of the lane, and its gates | from the logic trained on the model at the lane's corner, which ended in LOCK at an echo phase within 0.009 UI of the run's at every corner | LOCK, codes from the logic, at most 0.05 UI (project rows) | model and logic | lane |
+| own-signal rejection | 32.0 dB (tt_25c), 24.6 dB (ss_105c), 26.4 dB (ss_m20c), 30.4 dB (ff_m20c) | at least 12 dB | schematic | lane |
+| eye height at the slicer input | 166 mV (tt_25c), 114 mV (ss_105c), 107 mV (ss_m20c), 163 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
+| eye width at the slicer input | 0.91 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
+| eye height, wire loads doubled | 83.5 mV (ss_m20c); at ss_105c the lane stopped on its reading of the own bits at the far bump, since mended, and the same transient read again gives 79.4 mV with no bit error (doc/notes/lane-own-bits-late.md) | stretch: at least 45 mV | schematic | lane |
+| model against transistors, eye height for the same bits | 2.7 % (tt_25c), 14.7 % (ss_105c), 12.3 % (ss_m20c), 26.0 % (ff_m20c, on the pending list, doc/notes/model-agreement-ff.md) | at most 20 % | model and schematic | lane |
+| energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
+| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | 0.29 UI (tt_25c), 0.24 UI (ss_105c), 0.25 UI (ss_m20c), 0.31 UI (ff_m20c); 0.4 ps rms jitter and 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
+| model margins, wire loads doubled, lane's sample | timing 0.24, 0.17, 0.21 and 0.27 UI; eye height 109, 69, 69 and 113 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
+| training on the model | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.47 to 3.73 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
+| residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.5 mV (ss_m20c), 3.5 mV (ff_m20c) | at most 10 mV | schematic | slicer |
+| largest trained trim code over the 20 samples | 18 (tt_25c), 23 (ss_105c), 21 (ss_m20c), 15 (ff_m20c) of 32 | at most 24 (project row) | schematic | slicer |
+| deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c), 1.94 ps, 197 ps (ss_105c), 2.53 ps, 180 ps (ss_m20c), 2.61 ps, 166 ps (ff_m20c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
 | ck180 phase error, worst code | 3.1 ps (tt_25c), 5.7 ps (ss_105c), 4.1 ps (ss_m20c), 3.2 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew |
 | logic bench: failed checks, calibration-failure cases, unknown outputs after reset | 0, 3, 0 | 0, at least 1, 0 | logic on the model | logic |
 | channel loss, pad capacitance, NEXT, FEXT at 6 GHz | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel, tt_25c |
 
-The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state.
+The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
 
-In that CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 4269 s, SIGNOFF OPEN with exit 0) every row of the lane, model, slicer, logic, deskew and channel benches was met at every corner except the project's ck180 phase-error row, which stands on the pending list. The stretch rows with every wire load doubled were printed as not measured at ss_105c and ss_m20c, and the training-time stretch row as missed. All three planted faults (tests/faults/) were caught, each by the bench it aims at: the logic slip by the logic bench, the crossed trim bits by the slicer bench (30.5 mV at tt_25c, 23.2 mV at ss_105c, 24.5 mV at ss_m20c and 40.2 mV at ff_m20c against 10 mV), and the replica-load slip by the model bench, whose timing margin fell to -0.54 UI at every corner with the training ending in FAIL. The model's own-pulse decks now run a case again with a 12- and then a 24-UI window when its response has not died within 6 UI, so the slow replica of that slip is measured at the slow corners instead of stopping the bench (doc/notes/model-fault-not-caught.md).
+@@CI@@
 
 ## Using it
 
