@@ -64,7 +64,7 @@ Neither circuit failure is fixed here. The 2:1 stage needs its even and odd bits
 
 ## Status
 
-Open, as the project item lane-double-wire on the pending list. With both bench fixes, the model stage with doubled wires passes its block decks at both slow corners and stops at the transmitter deck, on the serialiser's setup failure above (`signoff sim signoff/niaplex.toml lane --corner CORNER --at wire_scale=2`, copied to build/runs/double-wire/signoff/lane_CORNER_w2). The stretch row of the eye height therefore still has no value, although the eye itself is open (below). The model does not know the slicer's band, so its voltage margin with doubled wires at ss_105c is too high by up to half of it.
+Both circuit failures are mended. The serialiser's first divider now takes ck_tx6 ahead of two ck6 buffers (doc/notes/serialiser-setup.md), and the SR latch takes a short set pulse, with a band of at most 5.8 mV at ss_105c with doubled wires, half of which the model takes off its voltage margin (doc/notes/slicer-sr-latch-band.md). In the CI run of commit 95553ab the model bench at wire_scale 2 ran to the end at all four corners, and the doubled-wire lane at ss_m20c printed every figure (83.5 mV of eye). The one at ss_105c received every far bit and stopped on its reading of the own bits at the far bump, which is mended too (doc/notes/lane-own-bits-late.md). The sections below describe the failures as they were.
 
 ## The lane past the stop, by hand
 
