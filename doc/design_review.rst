@@ -146,7 +146,7 @@ Revised training and model chain
 Trained lane
 ------------
 
-After the slice trained itself on the link model and the lane ran at the logic's codes, the design was read again: the netlists, benches, model, logic and tests, once for the circuits and once for the model's equations and the honesty of the gates, with a clean-clone CI run of the same commit and short simulations of single cases. Findings 32 to 37 come from a reading of the revised plan that followed. A finding that later work fixes says so, and its item stays on the pending list until then.
+After the slice trained itself on the link model and the lane ran at the logic's codes, the design was read again: the netlists, benches, model, logic and tests, once for the circuits and once for the model's equations and the honesty of the gates, with a clean-clone CI run of the same commit and short simulations of single cases. Findings 32 to 37 come from a reading of the revised plan that followed. A finding that later work fixes says so, and its item stays on the pending list until then. The model's agreement with the transistors at ff_m20c fell to 26.0 % with the fixes of findings 19 to 21 and stands on the pending list (doc/notes/model-agreement-ff.md).
 
 .. list-table::
    :header-rows: 1
@@ -171,17 +171,17 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - With doubled wires the serialiser's 4:2 bits changed 130 ps after a ck6 rise at ss_m20c, 37 ps before the 2:1 latch closed, so 6 of 25 even bits went wrong and both doubled-wire lanes stopped in the transmitter deck.
      - serious
      - The first divider takes ck_tx6 ahead of the ck6 buffers, and the 2:1 stage's clock passes a second clk_buf, so the bits change near the middle of the ck6 period (doc/notes/serialiser-setup.md).
-     - ``make serialiser-timing`` at every corner and both wire scales: setup at least 66.5 ps (ss_105c doubled), hold at least 28.8 ps (ff_m20c), no wrong bit. The doubled-wire lanes at ss_105c and ss_m20c in the CI run.
+     - ``make serialiser-timing`` at every corner and both wire scales: setup at least 66.5 ps (ss_105c doubled), hold at least 28.8 ps (ff_m20c), no wrong bit. In the CI run of commit 95553ab the model bench at wire_scale 2 ran at all four corners and the doubled-wire lane at ss_m20c printed every figure (83.5 mV). The one at ss_105c received every bit and stopped on its own-bit reading, since mended (doc/notes/lane-own-bits-late.md).
    * - 20
      - At ss_105c with doubled wires the StrongARM resolves 0.83 to 0.98 UI after the clock, the precharge cuts the set pulse short, and the NOR SR latch keeps its last bit over a 41 to 56 mV band about the trip. The model ignored the band.
      - serious
      - Skewed input inverters pull a ratioed slvt latch low directly, so a short set pulse flips it, and the model takes half of the band in the pulse file off each slicer's voltage margin (doc/notes/slicer-sr-latch-band.md).
-     - ``python3 benches/characterise.py --trips-only`` at every corner and both wire scales: at most 5.65 mV (ss_105c doubled). model.slicer_band_mv at every corner in the model bench; unit tests with a known band.
+     - ``python3 benches/characterise.py --trips-only`` at every corner and both wire scales: at most 5.65 mV (ss_105c doubled). model.slicer_band_mv in the CI run of commit 95553ab: 0.8 to 2.5 mV as drawn and 1.0 to 5.8 mV doubled; unit tests with a known band.
    * - 21
      - The lane's trained trims were −22 to −28 of −32 on slicer 0 and −14 to −16 on slicer 1. The silent slice left −10 to −17 mV at the slicer input (the hybrid divider lifts the 330 Ω replica node 19 mV more than the 29 Ω pad), the model's trip decks ran at 0.45 V where the hybrid's output sits near 0.6 V, and the slicer bench's Thevenin sources saw neither.
      - serious
      - mid_ref at 0.286 VDD behind the same 500 Ω, the slicer bench fed from the silent slice's measured pad and replica levels, and the trip decks at the hybrid's idle output common mode (doc/notes/slicer-systematic-offset.md).
-     - benches/idle_offset.py: −0.40 to +0.50 mV at the slicer input over the corners. Project row slicer_trim_code_max (at most 24 of 32) on the slicer bench at every corner.
+     - benches/idle_offset.py: −0.40 to +0.50 mV at the slicer input over the corners. Project row slicer_trim_code_max (at most 24 of 32) on the slicer bench at every corner: 15 to 23 in the CI run of commit 95553ab. The lane's trims went from −22 to −28 and −14 to −16 to −10 to −16 and −5 to −6.
    * - 22
      - The lane compared the far bits in three orders and kept the best, so a demultiplexer wired reversed or with even and odd swapped passed every row.
      - serious
@@ -191,7 +191,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - The lane ran the transistors at whatever codes a failed training left, and checked neither LOCK nor the echo phase, and the logic bench's late-far-PRBS case also passed when the logic gave up with the deskew cause.
      - serious
      - Project rows on the lane for training passed, codes from the logic and the echo phase (within 0.05 UI of the training's), and the late-PRBS case expects LOCK. The slew search counts rising edges only, so its pick is no longer a coin toss between two codes (doc/notes/logic-slew-coin-toss.md), and the model bench trains on five mismatch samples and prints the worst of each figure (doc/notes/model-bench-samples.md).
-     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement at every corner; logic bench case late_far_prbs; the model bench's worst over the samples lane and model_a to model_d.
+     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement, met at every corner in the CI run of commit 95553ab (echo phase within 0.009 UI); logic bench case late_far_prbs, which locks; the model bench's worst over the samples lane and model_a to model_d, every one at rep_slew 1 and 0.24 to 0.31 UI of timing margin.
    * - 24
      - The lane's supply is an ideal source, so the driver's data-dependent current never moves the rail that the clock path and the hybrid bias share, and the model's jitter is unchecked.
      - serious
