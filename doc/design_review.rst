@@ -216,7 +216,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - CI took 4269 s against the 30-minute aim, with the doubled-wire lanes stopping early. The slicer bench took 22 to 26 CPU minutes a corner and its fault as much again.
      - serious
      - The slicer bench takes one decision a trim step and confirms the result, rerunning a sample with 64 decisions a step where the check fails. The model bench's doubled-wire stage became rows at wire_scale 2, so the model fault reruns only the bench as drawn. The unit tests run on every core.
-     - CI wall time and its breakdown in the README. The lane's cost was measured part by part (doc/notes/lane-run-time.md) and stays at 3.6 CPU seconds a bit, so CI is still over 45 minutes.
+     - CI wall time and its breakdown in the README: 5903 s in the CI run of commit 95553ab (pytest 180 s, benches 3795 s with two extra lanes beside them, faults 1920 s). The lane's cost was measured part by part (doc/notes/lane-run-time.md) and stays at 3.5 to 4.0 CPU seconds a bit, and the model bench's five samples cost about 100 CPU minutes in the benches and again in its fault, so CI is still over 45 minutes. Open.
    * - 29
      - The far-end bench driver's resistance follows the near end's res_scale, so the replica matches the far termination by construction.
      - minor
@@ -226,7 +226,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - A silent driver burns about 2.45 mW through training, which no figure states.
      - minor
      - The datasheet states the idle power.
-     - Not stated yet.
+     - Not stated yet; open.
    * - 31
      - The model's pulse decks load the hybrid with slicers held in reset, so their kickback never reaches the model.
      - minor

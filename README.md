@@ -51,7 +51,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
 
-@@CI@@
+That CI run (`bash .ci/run` on a clean clone of 95553ab with an empty HOME, CI=true, 8 cores) ended SIGNOFF FAIL after 5903 s on one row, the model's eye agreement at ff_m20c (26.0 % against 20 %), which now stands on the pending list with its analysis (doc/notes/model-agreement-ff.md). Every other failing item was already on the list, and all three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench, and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner. The commits after it were not run through CI as a whole: the own-bit reading was checked on that run's six lane transients, the model bench with four decks side by side gave the same figures at tt_25c (build/runs/w4_tt), and pytest passed (640 tests).
 
 ## Using it
 
@@ -68,7 +68,18 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 4269 s (71 minutes) of wall time on 8 cores in that run, against about 30 minutes for the plan: pytest 176 s, the benches 2572 s, and the three faults 1512 s after them. Each of the four lanes as drawn takes about 5 CPU minutes in its model stage and 23 to 26 in its 440-bit transient, and the model bench now runs its stage a second time with the wire loads doubled. The slicer bench takes about 22 to 26 CPU minutes a corner and its fault as much again, two corners at a time, so that fault alone holds the faults stage for about 25 minutes. The deskew bench steps the code in one transient and took 13 to 16 CPU minutes a corner in `signoff sim` runs (doc/notes/deskew-bench-run-time.md). The CI run of the commit before (cc79ba9) ended SIGNOFF FAIL in 7489 s, because four other simulation jobs ran on the same machine beside it and the slicer bench at tt_25c passed its 40-minute limit; with that corner's figures missing, the slicer fault could catch nothing. The earlier landings took 4053 s and 3889 s. The 30-minute aim is not met, and no bench can be cut further without dropping samples, codes or compared bits that the rows need.
+CI took 5903 s (98 minutes) on 8 cores in the run of 95553ab, against 45 minutes for this stage of the plan. pytest took 180 s, the benches 3795 s and the three faults 1920 s after them. Two doubled-wire lanes of `make margins-doubled` ran beside the first 47 minutes of the benches, so the benches' figure is high by roughly their 66 CPU minutes over 8 cores. Where the CPU went, from the runs' own counts:
+
+| Bench | CPU a corner | Runs |
+|---|---|---|
+| lane | 5.3 to 5.9 min of model stage and 25.6 to 29.0 min of 440-bit transient (3.5 to 4.0 CPU s a bit) | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 20 to 22.5 min (about 4.7 a sample and 1 of training) | 4 as drawn |
+| model, doubled wires, lane's sample | 4.8 to 5.5 min | 4 |
+| deskew | 13 to 16 min | 4 |
+| slicer | 3.8 to 5.2 min of ngspice | 4 |
+| logic | about 19 min (10 wall) | 1 |
+
+The faults run two corners at a time, so the replica-load fault, which reruns the five-sample model bench at every corner, held the faults stage for 32 minutes. The model bench now runs four block decks side by side, which halved its wall time at tt_25c with the same figures, so that fault should take about half as long. The lane's cost was measured part by part (doc/notes/lane-run-time.md): it follows the 1369 transistors, 54 time points a bit at the 2 ps step that the slicer clocks need, and 3.7 Newton iterations a point, and nothing tried cut it without moving the figures. The slicer bench went from 22 to 26 CPU minutes a corner to 4 to 5. CI stays over 45 minutes: the lanes alone hold about 200 CPU minutes, and the five model samples about 100 in the benches and again in the fault. `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 
