@@ -68,16 +68,16 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 5903 s (98 minutes) on 8 cores in the run of 95553ab, against 45 minutes for this stage of the plan. pytest took 180 s, the benches 3795 s and the three faults 1920 s after them. Two doubled-wire lanes of `make margins-doubled` ran beside the first 47 minutes of the benches, so the benches' figure is high by roughly their 66 CPU minutes over 8 cores. Where the CPU went, from the runs' own counts:
+CI took 5903 s (98 minutes) on 8 cores in the run of 95553ab, against 45 minutes for this stage of the plan. pytest took 180 s, the benches 3795 s and the three faults 1920 s after them. Two doubled-wire lanes of `make margins-doubled` ran beside the first 47 minutes of the benches, so the benches' figure is high by roughly their 66 CPU minutes over 8 cores. Where the CPU went, from the runs' own counts where the table does not say otherwise:
 
 | Bench | CPU a corner | Runs |
 |---|---|---|
 | lane | 5.3 to 5.9 min of model stage and 25.6 to 29.0 min of 440-bit transient (3.5 to 4.0 CPU s a bit) | 6 (4 as drawn, 2 doubled) |
 | model, five samples | 20 to 22.5 min (about 4.7 a sample and 1 of training) | 4 as drawn |
 | model, doubled wires, lane's sample | 4.8 to 5.5 min | 4 |
-| deskew | 13 to 16 min | 4 |
+| deskew | 13 to 16 min, from earlier `signoff sim` runs (doc/notes/deskew-bench-run-time.md); the line is unchanged | 4 |
 | slicer | 3.8 to 5.2 min of ngspice | 4 |
-| logic | about 19 min (10 wall) | 1 |
+| logic | about 19 min (10 wall), from a `signoff sim` run of the present logic | 1 |
 
 The faults run two corners at a time, so the replica-load fault, which reruns the five-sample model bench at every corner, held the faults stage for 32 minutes. The model bench now runs four block decks side by side, which halved its wall time at tt_25c with the same figures, so that fault should take about half as long. The lane's cost was measured part by part (doc/notes/lane-run-time.md): it follows the 1369 transistors, 54 time points a bit at the 2 ps step that the slicer clocks need, and 3.7 Newton iterations a point, and nothing tried cut it without moving the figures. The slicer bench went from 22 to 26 CPU minutes a corner to 4 to 5. CI stays over 45 minutes: the lanes alone hold about 200 CPU minutes, and the five model samples about 100 in the benches and again in the fault. `make lane` writes its progress to progress.log, as the command table says.
 
