@@ -917,8 +917,12 @@ def run_deck(text, folder, log_lines):
     return log, seconds
 
 
-def run(env, folder=None, workers=2, mismatch_seed="lane"):
-    """Run every deck at env's corner and write folder/pulses.json; returns its path."""
+def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
+    """Run every deck at env's corner and write folder/pulses.json; returns its path.
+
+    With shared, the pulse file of the lane sample at the same corner, the decks of
+    SHARED_DECKS are taken from that file instead of run."""
+    base = None if shared is None else shared_base(shared, env)
     folder = pathlib.Path(folder or env["folder"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
@@ -930,6 +934,9 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
     else:
         mismatch_note = (f"seed {mismatch_seed!r} from benches/mismatch.py on the hybrid pair, both slicers and "
                          f"both SR latches, in every deck")
+        if base is not None:
+            mismatch_note = mismatch_note.replace("in every deck", f"in every deck but {' and '.join(SHARED_DECKS)}, "
+                                                  f"which come from {shared}")
     started = time.time()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     cpu = {}
@@ -950,7 +957,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
         size = math.ceil(len(DSK_MEASURED) / DSK_DECKS)
         dsk_sets = [list(DSK_MEASURED[first:first + size]) for first in range(0, len(DSK_MEASURED), size)]
         dsk_texts = {}
-        for codes in dsk_sets:
+        for codes in dsk_sets if base is None else []:
             text, starts, stop, vectors = dsk_deck(env, codes, loads)
             name = f"dsk_{codes[0]:03d}"
             dsk_texts[name] = (codes, starts, stop, vectors)
@@ -964,7 +971,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
             own_cases.setdefault(f"rep_str{STRENGTHS[0]}_slew{slew}", (True, STRENGTHS[0], slew))
         for name, (rep_en, strength, slew) in own_cases.items():
             jobs[name] = pool.submit(job, name, own_deck(env, rep_en, strength, slew, front, OWN_WINDOWS_UI[0]))
-        jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
+        if base is None:
+            jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
 
         results = {name: future.result() for name, future in jobs.items()}
 
@@ -1009,14 +1017,18 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
     for case in own.values():
         case["pulse"], case["edge"] = padded(case["pulse"], stored_post), padded(case["edge"], stored_post)
 
-    noise = noise_rms(results["noise"])
-
     # clock delay tables
-    measured = {}
-    for name, (codes, starts, stop, vectors) in dsk_texts.items():
-        t, waves = read_waves(folder / name / "dsk.dat", vectors)
-        measured.update(clock_delays(t, waves, vdd, codes, starts, stop))
-    delay0, delay180 = fill_delays(measured)
+    if base is None:
+        noise = noise_rms(results["noise"])
+        measured = {}
+        for name, (codes, starts, stop, vectors) in dsk_texts.items():
+            t, waves = read_waves(folder / name / "dsk.dat", vectors)
+            measured.update(clock_delays(t, waves, vdd, codes, starts, stop))
+        delay0, delay180 = fill_delays(measured)
+        clock = {"delay_ck0": delay0, "delay_ck180": delay180, "measured_codes": sorted(measured),
+                 "reference": "ck0 from a rising and ck180 from a falling forwarded-clock boundary at the far driver"}
+    else:
+        noise, clock = base["noise"]["rms"], base["clock"]
 
     trips, hysteresis, trip_span = results["trips"]
     elapsed = time.time() - started
@@ -1053,19 +1065,39 @@ def run(env, folder=None, workers=2, mismatch_seed="lane"):
                    "reference": "own: from dq rising through vdd/2; far and neighbours: from the middle of "
                                 "the bench source's edge; each to the pad's first crossing of half its pulse"},
         "noise": {"rms": noise, "band": list(NOISE_BAND), "node": "v(rxp) - v(rxn)"},
-        "clock": {"delay_ck0": delay0, "delay_ck180": delay180, "measured_codes": sorted(measured),
-                  "reference": "ck0 from a rising and ck180 from a falling forwarded-clock boundary at the far driver"},
+        "clock": clock,
         "slicers": {"trim_codes": list(TRIM_CODES),
                     "trip": [[trips[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
                     "hysteresis": [[hysteresis[slicer][code] for code in TRIM_CODES] for slicer in (0, 1)],
                     "trip_span": trip_span, "common_mode": common},
-        "runs": {"folder": str(folder), "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
+        "runs": {"folder": str(folder), "shared_from": None if shared is None else str(shared),
+                 "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
                  "notes": notes,
                  "cpu_seconds": round(cpu_seconds, 1), "wall_seconds": round(elapsed, 1)},
     }
     path = folder / "pulses.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path
+
+
+# decks that every sample shares with the lane sample: the deskew line and the
+# noise hardly see the sample (0.02 ps of delay at most at tt_25c)
+SHARED_DECKS = ("dsk", "noise")
+
+
+def shared_base(path, env):
+    """The pulse file that a sample shares, checked against this corner."""
+    try:
+        base = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CharacteriseError(f"shared pulse file {path}: {error}") from None
+    if base.get("format") != FORMAT:
+        raise CharacteriseError(f"shared pulse file {path} has format {base.get('format')}, not {FORMAT}")
+    wanted = {"corner": env["corner"], "vdd": env["vdd"], "wire_scale": wire_scale_of(env)}
+    for key, value in wanted.items():
+        if base.get(key) != value:
+            raise CharacteriseError(f"shared pulse file {path} is for {key} {base.get(key)!r}, not {value!r}")
+    return base
 
 
 def main(argv=None):

@@ -741,12 +741,12 @@ def parse_codes(text):
     return codes
 
 
-def sample_blocks(env, plan, workers, seed=MISMATCH_SEED, timing=None):
+def sample_blocks(env, plan, workers, seed=MISMATCH_SEED, timing=None, shared=None):
     """Block decks of one mismatch sample at this corner, and the transmitter's timing.
 
-    Every block deck carries the sample on the hybrid pair, the slicers or the SR
-    latches, so each sample runs them all. The transmitter deck carries none, and
-    timing, its (own_start, polarity) from an earlier sample, saves running it again."""
+    The transmitter deck carries no sample, and timing, its (own_start, polarity) from
+    an earlier sample, saves running it again. With shared, the lane sample's pulse
+    file, the decks of characterise.SHARED_DECKS come from it."""
     import concurrent.futures
 
     folder = env["folder"] / ("model" if seed == MISMATCH_SEED else seed)
@@ -758,8 +758,9 @@ def sample_blocks(env, plan, workers, seed=MISMATCH_SEED, timing=None):
             if workers < 2:
                 future.result()
         try:
-            say(env, f"block decks of sample {seed}, {workers} side by side")
-            pulses = characterise.run(env, folder / "blocks", workers, seed)
+            which = "block decks" if shared is None else f"block decks but {' and '.join(characterise.SHARED_DECKS)}"
+            say(env, f"{which} of sample {seed}, {workers} side by side")
+            pulses = characterise.run(env, folder / "blocks", workers, seed, shared)
             say(env, f"block decks of sample {seed} done")
         except characterise.CharacteriseError as error:
             raise LaneError(f"characterisation of sample {seed} failed: {error}") from None
@@ -804,20 +805,29 @@ def bench_samples(env):
 
 
 def model_bench(env, plan, workers, codes=None, samples=MODEL_SAMPLES):
-    """Each sample's block decks in turn, the lane's first, each training beside the next
-    sample's decks. The transmitter's timing of the first serves the rest. Returns the
-    stages by sample."""
+    """The lane sample's block decks first, then the other samples side by side, each
+    sharing the deskew and noise decks with the lane sample, which it hardly changes.
+    Each sample trains as soon as its decks are done. The transmitter's timing of the
+    first serves the rest. Returns the stages by sample."""
     import concurrent.futures
 
     import chain
 
-    stages, timing = {}, None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as trainer:
-        futures = {}
-        for seed in samples:
-            blocks = sample_blocks(env, plan, workers, seed, timing)
-            timing = blocks["timing"]
-            futures[seed] = trainer.submit(sample_stage, blocks, plan, codes)
+    if samples[0] != MISMATCH_SEED:
+        raise LaneError(f"the model bench starts from the lane's sample {MISMATCH_SEED!r}")
+    stages = {}
+    side = max(1, workers // 2)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=side) as trainer, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=side) as decks:
+        first = sample_blocks(env, plan, workers, samples[0])
+        futures = {samples[0]: trainer.submit(sample_stage, first, plan, codes)}
+
+        def one(seed):
+            blocks = sample_blocks(env, plan, 2, seed, first["timing"], first["pulses"])
+            return trainer.submit(sample_stage, blocks, plan, codes)
+
+        for seed, future in [(seed, decks.submit(one, seed)) for seed in samples[1:]]:
+            futures[seed] = future.result()
         for seed, future in futures.items():
             stages[seed] = future.result()
             if "training_passed" in stages[seed]:

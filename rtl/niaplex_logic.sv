@@ -199,7 +199,6 @@ module niaplex_logic #(
   assign rep_str    = override_enable[2] ? override_codes[16:12] : seq_rep_str;
   assign rep_slew   = override_enable[3] ? override_codes[18:17] : seq_rep_slew;
   assign dsk_target = override_enable[4] ? override_codes[25:19] : seq_dsk_target;
-  assign rep_en     = seq_rep_en;
 
   dsk_ramp deskew_ramp (.clk(ck_tx750), .rst_n(rst_tx_n), .target(dsk_target), .dsk(dsk));
 
@@ -224,6 +223,11 @@ module niaplex_logic #(
 
   assign own_word = tx_word;
   assign tx_idle  = idle_held;
+
+  // The replica follows dq, which carries PRBS while the driver is idle, so it
+  // would put its whole swing on the hybrid with no echo to cancel. It runs only
+  // while the driver does.
+  assign rep_en   = seq_rep_en & ~idle_held;
 
   tx_gearbox transmit_gearbox (
     .ck_word(ck_tx750), .rst_word_n(rst_tx_n),

@@ -519,3 +519,35 @@ def test_run_deck_fails_when_the_retry_fails_too(tmp_path, monkeypatch):
     monkeypatch.setattr(ch.corner, "run", fake_run)
     with pytest.raises(ch.CharacteriseError):
         ch.run_deck("t\ntran 0.2p 8e-09 0 8p\n", tmp_path, [])
+
+
+# a further sample shares the lane sample's pulse file
+
+def shared_file(tmp_path, **changes):
+    base = {"format": ch.FORMAT, "corner": "tt_25c", "vdd": 0.7, "wire_scale": 1.0,
+            "levels": {"silent": 0.002, "echo": 0.010, "residual": {"rep_str16_slew1": -0.004, "rep_str24_slew1": 0.001}}}
+    base.update(changes)
+    path = tmp_path / "pulses.json"
+    path.write_text(json.dumps(base))
+    return path
+
+
+def corner_env(corner="tt_25c", vdd=0.7, wire_scale=1.0):
+    return {"corner": corner, "vdd": vdd, "wire_scale": wire_scale}
+
+
+def test_shared_file_must_be_of_the_same_corner_and_format(tmp_path):
+    env = corner_env()
+    assert ch.shared_base(shared_file(tmp_path), env)["corner"] == "tt_25c"
+    for changes in ({"corner": "ff_m20c"}, {"vdd": 0.735}, {"wire_scale": 2.0}, {"format": ch.FORMAT - 1}):
+        with pytest.raises(ch.CharacteriseError):
+            ch.shared_base(shared_file(tmp_path, **changes), env)
+
+
+def test_a_missing_or_garbled_shared_file_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError):
+        ch.shared_base(tmp_path / "absent.json", corner_env())
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"format\": ")
+    with pytest.raises(ch.CharacteriseError):
+        ch.shared_base(garbled, corner_env())

@@ -432,12 +432,12 @@ def stage_result(tmp_path, monkeypatch):
 
 def stand_ins(monkeypatch, stages, seen=None, fail=None):
     """sample_blocks and sample_stage that hand out the given stages by sample."""
-    def blocks(env, plan, workers, seed=lane.MISMATCH_SEED, timing=None):
+    def blocks(env, plan, workers, seed=lane.MISMATCH_SEED, timing=None, shared=None):
         if seen is not None:
-            seen.append((seed, timing))
+            seen.append((seed, timing, shared))
         if seed == fail:
             raise lane.LaneError(f"characterisation of sample {seed} failed: the ramp does not cross")
-        return dict(seed=seed, timing=(1e-10, 1) if timing is None else timing)
+        return dict(seed=seed, timing=(1e-10, 1) if timing is None else timing, pulses=f"{seed}/pulses.json")
 
     def stage(blocks, plan, codes=None):
         assert codes is None
@@ -472,8 +472,10 @@ def test_model_bench_prints_the_worst_sample_and_each_sample(tmp_path, monkeypat
         assert f"# sample {seed}: timing_margin_ui" in captured.err
     # the lane's sample first, and the transmitter's timing of the first stage for the rest
     assert [entry[0] for entry in seen] == list(lane.MODEL_SAMPLES)
-    assert seen[0] == (lane.MISMATCH_SEED, None)
+    assert seen[0] == (lane.MISMATCH_SEED, None, None)
     assert all(entry[1] == (1e-10, 1) for entry in seen[1:])
+    # and the lane sample's pulse file for the decks that they share
+    assert all(entry[2] == f"{lane.MISMATCH_SEED}/pulses.json" for entry in seen[1:])
     assert len(set(lane.MODEL_SAMPLES)) == 5
 
 
