@@ -510,6 +510,71 @@ Each end sends its own 6 GHz transmit clock to the partner on ckf_out, so the pa
 
 The duty cycle and the data-to-clock skew come from `python3 benches/fck_drv.py --corner CORNER --out build/runs/ser_fck/CORNER_b` after the two inversions were added in front (doc/notes/serialiser-setup.md), outside CI. The swing, rise time and power are from the runs before that change, in a working copy that is gone; the two inversions drive only the old first stage, so they were not run again. The data edges spread over 7 ps (tt_25c) and 15 ps (ss_105c) about that mean, which is the data's own ISI into 50 Ω. ss_m20c and ff_m20c were run only on a scratch deck of the driver alone (49.6 % and 49.9 % duty at the far pad). Most of the 2.14 mW charges the 0.3 pF line and the two pads. The energy row takes the whole figure, 0.18 pJ/b at tt_25c. Where one forwarded clock serves a 16-lane bundle, a lane's share is 0.011 pJ/b. The design steps are in doc/notes/fck-drv-edge-alignment.md.
 
+Idle power
+----------
+
+While tx_idle is high the driver terminates the line at mid-rail. Legs 0 to 3 stay on to vdd and legs 4 to 7 to ground, so a steady current runs from vdd to ground through both halves. That current is what a split termination of the legs' own resistance needs, VDD/(4·R_T). At tt_25c the up legs draw 3.48 mA, 99.4 % of the 3.50 mA of a 50 Ω split termination, and over the corners the share follows R_T (41.9 to 59.2 Ω in the block table below), from 84 % at ss_105c to 118 % at ff_m20c. The driver draws nothing beyond its termination, and less idle current would need a termination that is not drawn from vdd and ground, such as a mid-rail supply, which the slice does not have.
+
+The testbench (benches/idle_power.py) builds the silent slice as benches/idle_offset.py does for the static offset: the SST driver with its pre-drivers, the replica with its load and mid-rail reference, the pad clamp and the hybrid, with dq held low and the far end and both neighbours at mid-rail behind their 50 Ω testbench drivers. A 0 V source in the supply pin of each block gives its current at the operating point, and the up and down legs are read from the resistors of their on halves. The replica is off (rep_en low), as in the first offset trim. Two more cases keep everything else the same: the replica on at rep_str 16, and the far end sending one period of PRBS-7 at full swing, with the currents averaged over that period of a transient. The far end's own current comes from its testbench source and is not counted.
+
+.. list-table:: Supply of the silent slice, schematic (``make idle-power`` on commit a46578d, build/runs/idle_power, outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+   * - idle power, far end silent (mW)
+     - 3.28
+     - 2.51
+     - 2.50
+     - 4.35
+   * - supply current (mA)
+     - 4.69
+     - 3.78
+     - 3.75
+     - 5.92
+   * - driver, up legs / down legs (mA)
+     - 3.48 / 3.53
+     - 2.81 / 2.86
+     - 2.87 / 2.91
+     - 4.35 / 4.40
+   * - driver power, legs and pre-drivers (mW)
+     - 2.44
+     - 1.87
+     - 1.91
+     - 3.19
+   * - replica off, mid-rail reference / legs (mA)
+     - 0.26 / 0.44
+     - 0.22 / 0.35
+     - 0.22 / 0.36
+     - 0.32 / 0.55
+   * - hybrid, dividers / amplifier / bias (mA)
+     - 0.17 / 0.27 / 0.07
+     - 0.14 / 0.21 / 0.06
+     - 0.14 / 0.12 / 0.04
+     - 0.21 / 0.39 / 0.09
+   * - rest of the slice, replica, hybrid and pad clamp (mW)
+     - 0.85
+     - 0.64
+     - 0.59
+     - 1.15
+   * - idle power, replica on at rep_str 16 (mW)
+     - 3.14
+     - 2.41
+     - 2.38
+     - 4.16
+   * - idle power, far end sending PRBS-7 (mW)
+     - 3.27
+     - 2.51
+     - 2.49
+     - 4.34
+
+The down legs also sink the current that the hybrid's pad divider feeds into the pad, so their figure is a little larger, and it is not added into the power. The pre-drivers and the off halves of the legs draw at most 3.3 µA (ss_105c), and the pad clamp at most 48 nA. The replica draws more when it is off than when it is on with dq low (0.70 against 0.45 mA at tt_25c), because a held leg keeps one half up and the other down across its two 46 kΩ resistors, like the driver at a small scale. A far end that sends moves the pad about mid-rail, and the idle power falls by 0.007 to 0.011 mW, well under 1 %.
+
+The figure counts the blocks that draw current with no clock. It leaves out the serialiser and the transmit clock dividers, the slice's own forwarded-clock driver, the clock receiver, the deskew line, the slicers and the demultiplexer. Through training ck_tx6 and the partner's forwarded clock keep running, and the logic sends its PRBS words into the serialiser while tx_idle is high, so these blocks draw about what they draw when the slice sends, which the lane's energy row counts. Their leakage with the clocks stopped was not measured.
+
 Blocks
 ------
 
