@@ -971,8 +971,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
             own_cases.setdefault(f"rep_str{STRENGTHS[0]}_slew{slew}", (True, STRENGTHS[0], slew))
         for name, (rep_en, strength, slew) in own_cases.items():
             jobs[name] = pool.submit(job, name, own_deck(env, rep_en, strength, slew, front, OWN_WINDOWS_UI[0]))
-        if base is None:
-            jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
+        jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
 
         results = {name: future.result() for name, future in jobs.items()}
 
@@ -1017,9 +1016,10 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
     for case in own.values():
         case["pulse"], case["edge"] = padded(case["pulse"], stored_post), padded(case["edge"], stored_post)
 
+    noise = noise_rms(results["noise"])
+
     # clock delay tables
     if base is None:
-        noise = noise_rms(results["noise"])
         measured = {}
         for name, (codes, starts, stop, vectors) in dsk_texts.items():
             t, waves = read_waves(folder / name / "dsk.dat", vectors)
@@ -1028,7 +1028,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
         clock = {"delay_ck0": delay0, "delay_ck180": delay180, "measured_codes": sorted(measured),
                  "reference": "ck0 from a rising and ck180 from a falling forwarded-clock boundary at the far driver"}
     else:
-        noise, clock = base["noise"]["rms"], base["clock"]
+        clock = base["clock"]
 
     trips, hysteresis, trip_span = results["trips"]
     elapsed = time.time() - started
@@ -1073,16 +1073,19 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
         "runs": {"folder": str(folder), "shared_from": None if shared is None else str(shared),
                  "deck_wall_seconds": {name: round(value, 1) for name, value in cpu.items()},
                  "notes": notes,
-                 "cpu_seconds": round(cpu_seconds, 1), "wall_seconds": round(elapsed, 1)},
+                 # samples that share decks run side by side, and the children's CPU
+                 # time of the process would count each other's decks
+                 "cpu_seconds": None if shared is not None else round(cpu_seconds, 1),
+                 "wall_seconds": round(elapsed, 1)},
     }
     path = folder / "pulses.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path
 
 
-# decks that every sample shares with the lane sample: the deskew line and the
-# noise hardly see the sample (0.02 ps of delay at most at tt_25c)
-SHARED_DECKS = ("dsk", "noise")
+# decks that every sample shares with the lane sample: the deskew line hardly sees
+# the sample (0.02 ps of delay at most at tt_25c)
+SHARED_DECKS = ("dsk",)
 
 
 def shared_base(path, env):

@@ -806,7 +806,7 @@ def bench_samples(env):
 
 def model_bench(env, plan, workers, codes=None, samples=MODEL_SAMPLES):
     """The lane sample's block decks first, then the other samples side by side, each
-    sharing the deskew and noise decks with the lane sample, which it hardly changes.
+    sharing the deskew decks with the lane sample, which it hardly changes.
     Each sample trains as soon as its decks are done. The transmitter's timing of the
     first serves the rest. Returns the stages by sample."""
     import concurrent.futures
