@@ -8,7 +8,7 @@ The model bench characterised the blocks on the lane's mismatch sample alone, so
 
 The model bench now runs its stage on the lane's sample and on four more named samples (model_a to model_d, drawn by benches/mismatch.py as the lane's is). It prints the worst of each main figure under its own name: the lowest timing and voltage margins (both slicers), eye height, eye width and training_passed, and the highest training time. The training time is left out, with the reason on stderr, when a training ends in FAIL, so its row is not measured rather than met. A sample that lacks a figure, or a stage that stops, fails the bench. Each sample's main figures and codes are printed as well, as sample_SEED_NAME, and the other figures (codes, echo, crosstalk and so on) are the lane sample's, because the lane's transistors carry that sample. The lane bench keeps its own sample.
 
-Every block deck carries the sample, on the hybrid pair, on the slicers and latches under test or on the slicers and latches that load rxp, rxn and the clock, so each sample runs them all. Only the transmitter deck, which times the own bits at dq, is shared. Each training runs beside the next sample's decks. The decks do change from sample to sample, so sharing them would have been wrong. Between the lane's sample and model_a at tt_25c the far pulse peak moved from 100.0 to 96.2 mV, the echo by up to 6.8 mV, the silent level by 0.7 mV and the trip points by up to 30 mV. The deskew delays moved by 0.02 ps at most.
+Every block deck carries the sample, on the hybrid pair, on the slicers and latches under test or on the slicers and latches that load rxp, rxn and the clock. Between the lane's sample and model_a at tt_25c the far pulse peak moved from 100.0 to 96.2 mV, the echo by up to 6.8 mV, the silent level by 0.7 mV and the trip points by up to 30 mV, so each sample runs those decks again. The deskew delays moved by 0.02 ps at most, so the four further samples take the deskew decks from the lane sample's pulse file, and the transmitter deck, which times the own bits at dq, is shared as well. The lane sample's decks run first, and then the other samples two at a time, each training as soon as its decks are done.
 
 With the wire loads doubled (signoff rows with `at = { wire_scale = 2.0 }`), the bench keeps the lane's sample alone, so that the extra corner runs cost one stage each. That run at tt_25c printed samples = 1, a timing margin of 0.238 UI, a voltage margin of 26.2 mV and a 115.7 mV eye, with the training in LOCK at slew 2 (build/runs/model_w2_tt). It ran outside signoff with one deck at a time, so the signoff rows at wire_scale 2 were not run.
 
@@ -40,3 +40,15 @@ Both were run while the machine carried a load average of about 16 on its 8 core
 ## Planted fault
 
 The replica-load fault (tests/faults/replica_load_unscaled_cap.patch) now reruns only the bench as drawn. On a copy of commit 0ad4293 with the patch applied and the cells netlisted again, the bench at tt_25c (`signoff sim signoff/niaplex.toml model --corner tt_25c --at wire_scale=1`, build/faultcopy/build/signoff/niaplex.sim.model/spec/model/tt_25c_wire_scale_1.0) ended every sample's training in FAIL at slew 3 and printed a timing margin of -0.542 UI, so the 0.15 UI row fails. It took 26.0 CPU minutes and 17.4 minutes of wall time. The other corners were not run.
+
+## Sharing decks between samples
+
+The plan lets each further sample rerun only the decks that it changes. Three ways were run at tt_25c, each with `signoff sim signoff/niaplex.toml model --corner tt_25c --at wire_scale=1 --out build/runs/NAME` on a loaded machine, and compared with the model bench of the CI run of commit 95553ab, which ran every deck for every sample.
+
+| Shared with the lane sample | Largest change of a sample's figures | Codes | Run |
+|---|---|---|---|
+| every deck but the trip and far decks | timing margin 0.008 UI, voltage margin 2.0 mV, eye height 4.9 mV (model_d) | same | build/runs/shared_tt |
+| the deskew and noise decks | timing margin 0.0012 UI, voltage margin 0.31 mV | same | build/runs/share2_tt |
+| the deskew decks | timing margin 0.0003 UI, voltage margin and eye height unchanged | same | build/runs/share3_tt |
+
+The first moves the figures because the echo and replica pulses carry the pair's gain mismatch, and the second because the pair's mismatch moves its noise. Only the deskew decks are shared. They took about a fifth of a further sample's deck time (63 to 86 s of 295 to 400 s in the CI run), and the noise deck is only 2 to 5 s. The bench at tt_25c took 6.4 minutes of wall time with four workers (build/runs/share3_tt).
