@@ -6,12 +6,24 @@ In the CI run of commit 95553ab the lane at ff_m20c gave a 162.7 mV eye at the s
 
 ## What was measured
 
-The transistors' slicer input at the 272 sampling instants was compared with the model's for the same far, own and neighbour bits (a script that calls the lane's own figures_of_main_run and the model's eye_for_bits on the run's lane.dat and pulse file, outside CI). The transistors sit 9.4 mV nearer zero than the model on the ones and 8.3 mV on the zeros, on both slicers alike. A least-squares fit of the difference on the far, own and neighbour symbols at lags -2 to 3 finds the far cursor 8.7 mV smaller in the transistors (about 8 % of the far signal) and an own-cursor term of -3.5 mV with an own-times-far product of +3.6 mV, which is the shape of a far signal that compresses when the own bit has the same sign (the top-of-range compression of the hybrid pair). 8.3 mV rms of the difference is left that none of these terms explains, against 1.5 mV at tt_25c.
+The transistors' slicer input at the 266 sampling instants of the eye was compared with the model's for the same far, own and neighbour bits, by a script outside the project that calls the lane's own figures_of_main_run and model_figures on the run's lane.dat and pulse file. The transistors sit 9.4 mV nearer zero than the model on the ones and 8.3 mV on the zeros, on both slicers alike, and the difference has 13.5 mV rms at ff_m20c against 4.3 mV at tt_25c. 64 of the 266 samples differ by more than 15 mV.
+
+The difference follows the hybrid's output common mode at the sampling instant. At ff_m20c that common mode moves from 548 to 645 mV with the data (578 to 607 mV at tt_25c), and the samples at the top of that range, where the pair carries the least current, are up to 35 mV smaller in the transistors than in the model. A fit of the difference to the model's value times a gain that is linear and quadratic in the output common mode leaves 5.4 mV rms (from 13.5), and the corrected model's eye is 168.8 mV against the transistors' 162.7 mV (3.7 %). The same fit at tt_25c changes the model's eye from 170.1 to 165.1 mV against 165.6 mV.
 
 ## Cause
 
-Not found yet. The changes that reach ff_m20c are the SR latch (the slicers' load and kickback on the hybrid output, which the model's decks do not see because they hold the slicers in reset), mid_ref at 0.286 VDD (the replica node's level moves down by about 19 mV, so the hybrid's replica input sits lower), the trained trims near -10 and -5 in place of -22 and -14, and the own data's later launch. The next step is to run the lane at ff_m20c with each of these taken back in turn and the hybrid's outputs and the StrongARM integration nodes saved.
+The hybrid pair's gain depends on its input common mode, which the pad and replica carry with the data. At ff_m20c the load drop goes from 187 mV to 90 mV (output common mode 548 to 645 mV at 0.735 V), so the pair's current halves when both inputs are low, and its gain falls with it. Its split tails (32-fin lvt at 20 nm) are biased at a fixed gate voltage and see the input common mode on their drains. Whether they leave saturation there or only follow it through their output conductance was not separated. The model superposes pulse responses taken about one operating point and can't see that product of common mode and signal. At ff_m20c the common mode moves three times as far as at tt_25c, and mid_ref at 0.286 VDD moved the replica's level down, so the low end of the range is reached more often. The cause is the hybrid bias of design-review finding 17, which the hybrid's rebuild (servo bias and the compression row of at most 5 %) addresses.
+
+## Attempts
+
+| Attempt | Figure | Run |
+|---|---|---|
+| Kickback: the StrongARM's integration nodes couple back into rxp and rxn at the clock edge, and the model's decks hold the slicers in reset (finding 31). Two cross-coupled neutralising devices of 5 fins (gate on rxp, drain and source on xn, and the mirror) added to the StrongARM's netlist, lane at ff_m20c at the codes of the CI run | transistors' eye 162.8 mV (from 162.7), model 205.0 mV, 26 % | /work/wt/kick/build/runs/kick5_ff, `python3 benches/lane.py --corner ff_m20c --codes=-10,-5,18,1,74 --no-model` on a netlist edited by hand, not committed |
+| The same with 10-fin neutralising devices | 163.0 mV, 26 % | /work/wt/kick10/build/runs/kick10_ff, the same command |
+| Common-mode-dependent gain fitted offline to the CI run's samples (analysis only, no model change) | model 168.8 mV against 162.7 mV, 3.7 % | the CI run of 95553ab |
+
+Kickback is not the cause, because cancelling the drain coupling left the eye where it was.
 
 ## Status
 
-Open, on the pending list under niaplex:spec:model_eye_agreement with the figure above.
+Open, on the pending list under niaplex:spec:model_eye_agreement. The fix is in the hybrid: a tail that holds its current over the input range, from the servo bias that the hybrid's rebuild brings. If that does not bring the common-mode swing down, the model needs a gain term in the output common mode, with the common mode superposed from the same decks (their rxp and rxn are already saved) and the gain taken from a hybrid deck at a few input common modes.
