@@ -226,12 +226,12 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - A silent driver burns about 2.45 mW through training, which no figure states.
      - minor
      - The datasheet states the idle power.
-     - Not stated yet; open.
+     - The datasheet's idle power section: 3.28 mW at tt_25c with the far end silent, 2.44 mW of it in the driver's termination, 2.50 to 4.35 mW over the corners, by block (``make idle-power`` on commit a46578d, build/runs/idle_power). Reading the logic for it showed that the replica ran while the driver was idle; rep_en is now gated by the driver's idle flag (doc/notes/logic-replica-idle.md).
    * - 31
      - The model's pulse decks load the hybrid with slicers held in reset, so their kickback never reaches the model.
      - minor
      - Left to the model's agreement row.
-     - lane.model_eye_error_pct at every corner.
+     - lane.model_eye_error_pct at every corner. It worsened to 26.0 % at ff_m20c, and neutralising devices across the StrongARM's input pair left the transistors' eye where it was (162.8 against 162.7 mV), so kickback is not the cause. The cause is the hybrid pair's gain in its input common mode (doc/notes/model-agreement-ff.md), left to the hybrid's rebuild and on the pending list.
    * - 32
      - The revised boost cell, at g_x·R_L of 0.35 and 17 mV of drop, compresses a full far swing by 13 to 15 %.
      - serious
