@@ -123,30 +123,56 @@ def code_bits(code, width=BITS):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def fifty_percent(inputs, decisions):
-    """Input at which half the decisions of a sweep are 1.
+def crossing(inputs, decisions):
+    """Trip point of one ramp, midway between the inputs on either side of its one change
+    of decision. A rising ramp must go from 0 to 1 and a falling one from 1 to 0."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = bits(decisions)
+    if inputs.shape != decisions.shape or inputs.size < 4:
+        raise ValueError("a ramp needs at least 4 inputs with a decision each")
+    steps = np.diff(inputs)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the ramp's inputs do not move one way")
+    rising = steps[0] > 0
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size > 1:
+        raise ValueError(f"{changes.size} changes of decision on the {'rising' if rising else 'falling'} ramp")
+    if changes.size == 0:
+        raise OutOfSweep("the ramp does not cross the trip point")
+    index = int(changes[0])
+    if decisions[index] != (0 if rising else 1):
+        raise ValueError("the decisions fall as the input rises")
+    return float((inputs[index] + inputs[index + 1]) / 2)
 
-    The zeros are counted and the input is taken between the sorted inputs on
-    either side of that count, so an up and a down ramp together give the middle
-    of the hysteresis. The lowest input must give 0 and the highest 1."""
+
+def trips_each_way(inputs, decisions):
+    """Trip point going up and going down, from a sweep in time order made of one
+    rising and one falling ramp, either first.
+
+    The SR latch keeps its last bit over a band about the trip at slow corners, so
+    each direction is fitted on its own. Returns the trip going up and the trip going
+    down, whose difference is the band. The turning point belongs to both ramps."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = bits(decisions)
     if inputs.shape != decisions.shape or inputs.size < 8:
         raise ValueError("inputs and decisions must match and hold at least 8 samples")
     if not np.all(np.isfinite(inputs)):
         raise ValueError("inputs must be finite")
-    order = np.argsort(inputs, kind="stable")
-    inputs, decisions = inputs[order], decisions[order]
-    if decisions[0] != 0 or decisions[-1] != 1:
-        raise OutOfSweep("the sweep does not cross the trip point from 0 to 1")
-    zeros = int(np.count_nonzero(decisions == 0))
-    middle = (inputs[zeros - 1] + inputs[zeros]) / 2
-    # hysteresis puts a few decisions on the wrong side of the middle, many mean a broken record
-    stray = (np.count_nonzero((decisions == 1) & (inputs < middle))
-             + np.count_nonzero((decisions == 0) & (inputs > middle)))
-    if stray > max(4, decisions.size // 8):
-        raise ValueError(f"{stray} decisions disagree with a single trip point")
-    return float(middle)
+    turn = int(np.argmax(inputs) if inputs[1] > inputs[0] else np.argmin(inputs))
+    if turn in (0, inputs.size - 1):
+        raise ValueError("the sweep does not turn")
+    first = crossing(inputs[:turn + 1], decisions[:turn + 1])
+    second = crossing(inputs[turn:], decisions[turn:])
+    return (first, second) if inputs[1] > inputs[0] else (second, first)
+
+
+def largest_band(bands):
+    """Largest of a set of bands, trip up less trip down. A band below zero is the
+    ramp's step alone, so it is kept as it is."""
+    values = np.asarray(list(bands), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("bands must be a non-empty set of finite values")
+    return float(np.max(values))
 
 
 def gain(inputs, outputs):
@@ -402,9 +428,9 @@ def check_trim(env, seed_name, searches, tried, alters, folder):
 
 
 def sweep(env, seed_name, codes, span, alters, folder, centre=0.0, decisions=SWEEP_DECISIONS):
-    """Trip point of each slicer at the hybrid inputs and the gain from there to the
-    slicer input, from one up and down ramp of the differential source. A slicer
-    whose decisions do not cross inside the ramp gets None."""
+    """Trip point going up and going down of each slicer at the hybrid inputs, and the
+    gain from there to the slicer input, from one up and down ramp of the differential
+    source. A slicer whose decisions do not cross both ways inside the ramp gets None."""
     cycles = SETTLE_EDGES + decisions
     turn = (cycles + 0.5) * PERIOD
     stop = (2 * cycles + 1.5) * PERIOD
@@ -418,7 +444,7 @@ def sweep(env, seed_name, codes, span, alters, folder, centre=0.0, decisions=SWE
         decided, hybrid, slicer_input = decisions_of(time, dict(waves, source=ramp), env["vdd"], slicer,
                                                      2 * decisions + 1)
         try:
-            results.append((fifty_percent(hybrid, decided), gain(hybrid, slicer_input)))
+            results.append((*trips_each_way(hybrid, decided), gain(hybrid, slicer_input)))
         except OutOfSweep:
             results.append(None)
     return results
@@ -448,13 +474,16 @@ def run_seed(env, seed_name, shifts, method=None):
             if found is None:
                 if coarse[slicer] is None:
                     raise OutOfSweep(f"slicer {slicer} trips outside +-{COARSE_SPAN / 2 * 1e3:.0f} mV")
+                centre = (coarse[slicer][0] + coarse[slicer][1]) / 2
                 measured[slicer] = sweep(env, seed_name, codes, fine, alters, folder / f"fine{slicer}",
-                                         coarse[slicer][0], count)[slicer]
+                                         centre, count)[slicer]
         if None in measured:
             raise OutOfSweep("a fine sweep about the coarse trip point does not cross")
     return dict(seed=seed_name, codes=codes, saturated=[search.saturated for search in searches],
-                history=history, first=first, checked=checked, trips=[trip for trip, _ in measured],
-                gains=[slope for _, slope in measured], residuals=[trip * slope for trip, slope in measured])
+                history=history, first=first, checked=checked,
+                trips=[(up + down) / 2 for up, down, _ in measured], gains=[slope for _, _, slope in measured],
+                residuals=[(up + down) / 2 * slope for up, down, slope in measured],
+                bands=[(up - down) * slope for up, down, slope in measured])
 
 
 def main():
@@ -494,7 +523,9 @@ def main():
              f"replica {sources['rep'][0] * 1e3:.2f} mV, {sources['rep'][1]:.1f} ohm",
              f"method: {method['step_decisions']} decisions a trim step, sweeps of {method['sweep_decisions']} "
              f"decisions each way over {method['fine_span'] * 1e3:.0f} mV",
-             "seed  code0  code1  trip0_mV  trip1_mV  gain0  gain1  residual0_mV  residual1_mV  saturated"]
+             "trips at the hybrid inputs, residuals and bands at the slicer input",
+             "seed  code0  code1  trip0_mV  trip1_mV  gain0  gain1  residual0_mV  residual1_mV  "
+             "band0_mV  band1_mV  saturated"]
     for name in args.seeds:
         if name not in results:
             continue
@@ -505,6 +536,7 @@ def main():
                      f"{result['trips'][0] * 1e3:8.2f}  {result['trips'][1] * 1e3:8.2f}  "
                      f"{result['gains'][0]:5.3f}  {result['gains'][1]:5.3f}  "
                      f"{result['residuals'][0] * 1e3:12.2f}  {result['residuals'][1] * 1e3:12.2f}  "
+                     f"{result['bands'][0] * 1e3:8.2f}  {result['bands'][1] * 1e3:8.2f}  "
                      f"{'yes' if any(result['saturated']) else 'no'}")
         for step, pair in enumerate(result.get("first", [])):
             table.append(f"      first search, step {step}: " + ", ".join(
@@ -522,6 +554,9 @@ def main():
     measured = [value for name in results for value in results[name]["residuals"]]
     if measured:
         print(f"residual_offset_mv = {worst(measured) * 1e3:.3f}")
+    bands = [value for name in results for value in results[name]["bands"]]
+    if bands:
+        print(f"band_mv = {largest_band(bands) * 1e3:.3f}")
     trained = [code for name in results for code in results[name]["codes"]]
     if trained:
         print(f"trim_code_max = {largest_code(trained)}")

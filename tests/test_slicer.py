@@ -81,44 +81,102 @@ def test_code_bits():
         slicer.code_bits(32)
 
 
-# 50 % point of a sweep
+# trip points of an up and down sweep
 
-UP = np.linspace(-0.015, 0.015, 33)
-
-
-def test_fifty_percent_rising_ramp():
-    assert slicer.fifty_percent(UP, (UP > 0.0041).astype(int)) == pytest.approx(0.0042188, abs=1e-6)
+RISE = np.linspace(-0.01, 0.01, 17)
+UP_DOWN = np.concatenate([RISE, RISE[-2::-1]])
+DOWN_UP = UP_DOWN[::-1].copy()
 
 
-def test_fifty_percent_up_and_down_takes_the_middle_of_the_hysteresis():
-    down = UP[::-1]
-    inputs = np.concatenate([UP, down])
-    decisions = np.concatenate([(UP > 0.003).astype(int), (down > -0.001).astype(int)])
-    assert slicer.fifty_percent(inputs, decisions) == pytest.approx(0.001, abs=0.0005)
+def latch(inputs, up, down):
+    """Decisions of a slicer that goes to 1 above up and to 0 below down and keeps its
+    last bit between them; it starts on the side of the first input."""
+    state = int(inputs[0] > (up + down) / 2)
+    decisions = []
+    for value in inputs:
+        state = 1 if value > up else 0 if value < down else state
+        decisions.append(state)
+    return np.array(decisions)
 
 
-def test_fifty_percent_negative_trip():
-    assert slicer.fifty_percent(UP, (UP > -0.0087).astype(int)) == pytest.approx(-0.0089063, abs=1e-6)
+def test_crossing_known_answer_each_way():
+    assert slicer.crossing(RISE, (RISE > 0.0036).astype(int)) == pytest.approx(0.003125)
+    assert slicer.crossing(RISE[::-1], (RISE[::-1] > -0.001).astype(int)) == pytest.approx(-0.000625)
 
 
-@pytest.mark.parametrize("decisions", [np.zeros(33, int), np.ones(33, int), (UP < 0.002).astype(int)])
-def test_fifty_percent_out_of_sweep(decisions):
+def test_trips_each_way_known_band_up_first():
+    up, down = slicer.trips_each_way(UP_DOWN, latch(UP_DOWN, 0.0036, -0.001))
+    assert up == pytest.approx(0.003125) and down == pytest.approx(-0.000625)
+
+
+def test_trips_each_way_known_band_down_first():
+    up, down = slicer.trips_each_way(DOWN_UP, latch(DOWN_UP, 0.0036, -0.001))
+    assert up == pytest.approx(0.003125) and down == pytest.approx(-0.000625)
+
+
+def test_trips_each_way_without_a_band_agree():
+    up, down = slicer.trips_each_way(UP_DOWN, (UP_DOWN > -0.0049).astype(int))
+    assert up == pytest.approx(-0.004375) and down == pytest.approx(-0.004375)
+
+
+def test_trips_each_way_band_wider_than_the_old_fit_allowed():
+    # 7 mV of band, 11 decisions that one trip point does not explain
+    up, down = slicer.trips_each_way(UP_DOWN, latch(UP_DOWN, 0.0049, -0.0021))
+    assert up == pytest.approx(0.004375) and down == pytest.approx(-0.001875)
+
+
+@pytest.mark.parametrize("decisions", [
+    np.zeros(UP_DOWN.size, int),
+    np.ones(UP_DOWN.size, int),
+    latch(UP_DOWN, 0.005, -0.0125),
+    latch(UP_DOWN, 0.0125, -0.005),
+])
+def test_trips_each_way_out_of_sweep(decisions):
     with pytest.raises(slicer.OutOfSweep):
-        slicer.fifty_percent(UP, decisions)
+        slicer.trips_each_way(UP_DOWN, decisions)
 
 
-def test_fifty_percent_rejects_garbled_records():
-    scattered = np.array([0, 1] * 16 + [1])
+def test_trips_each_way_rejects_garbled_records():
+    decisions = latch(UP_DOWN, 0.0036, -0.001)
+    twice = decisions.copy()
+    twice[3] = 1
+    with pytest.raises(ValueError, match="3 changes of decision on the rising ramp"):
+        slicer.trips_each_way(UP_DOWN, twice)
+    twice = decisions.copy()
+    twice[-3] = 1
+    with pytest.raises(ValueError, match="changes of decision on the falling ramp"):
+        slicer.trips_each_way(UP_DOWN, twice)
+    with pytest.raises(ValueError, match="fall as the input rises"):
+        slicer.trips_each_way(UP_DOWN, 1 - decisions)
     with pytest.raises(ValueError):
-        slicer.fifty_percent(UP, scattered)
+        slicer.trips_each_way(UP_DOWN, np.array([0, 1] * 16 + [1]))
     with pytest.raises(ValueError):
-        slicer.fifty_percent(UP[:-1], (UP > 0).astype(int))
+        slicer.trips_each_way(UP_DOWN[:-1], decisions)
     with pytest.raises(ValueError):
-        slicer.fifty_percent(np.where(UP > 0.01, np.nan, UP), (UP > 0).astype(int))
+        slicer.trips_each_way(np.where(UP_DOWN > 0.009, np.nan, UP_DOWN), decisions)
     with pytest.raises(ValueError):
-        slicer.fifty_percent(UP, np.where(UP > 0, 2, 0))
+        slicer.trips_each_way(UP_DOWN, np.where(decisions > 0, 2, 0))
+    with pytest.raises(ValueError, match="does not turn"):
+        slicer.trips_each_way(RISE, (RISE > 0).astype(int))
+    flat = UP_DOWN.copy()
+    flat[5] = flat[4]
+    with pytest.raises(ValueError, match="one way"):
+        slicer.trips_each_way(flat, decisions)
     with pytest.raises(ValueError):
-        slicer.fifty_percent(UP[:5], (UP[:5] > -0.012).astype(int))
+        slicer.trips_each_way(UP_DOWN[:6], decisions[:6])
+
+
+def test_largest_band_in_both_orders():
+    assert slicer.largest_band([0.0012, 0.0056, -0.0007]) == pytest.approx(0.0056)
+    assert slicer.largest_band([-0.0007, 0.0056, 0.0012]) == pytest.approx(0.0056)
+    assert slicer.largest_band([-0.0009, -0.0004]) == pytest.approx(-0.0004)
+    assert slicer.largest_band([-0.0004, -0.0009]) == pytest.approx(-0.0004)
+
+
+@pytest.mark.parametrize("values", [[], [0.001, np.nan], [np.inf]])
+def test_largest_band_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        slicer.largest_band(values)
 
 
 # gain and worst residual
@@ -231,10 +289,55 @@ def test_a_failed_check_searches_again_with_the_full_majority(monkeypatch, tmp_p
         return [search, search], [], [{}, {}]
     monkeypatch.setattr(slicer, "trim", trim)
     monkeypatch.setattr(slicer, "check_trim", lambda *args: [True, False])
-    monkeypatch.setattr(slicer, "sweep", lambda *args, **kwargs: [(0.001, 0.7), (-0.001, 0.7)])
+    monkeypatch.setattr(slicer, "sweep", lambda *args, **kwargs: [(0.001, 0.001, 0.7), (-0.001, -0.001, 0.7)])
     result = slicer.run_seed(dict(folder=tmp_path), "s01", [])
     assert calls == [slicer.STEP_DECISIONS, slicer.DECISIONS]
     assert "slicer 1" in result["checked"] and result["codes"] == [2, 2]
+
+
+def held_trim(monkeypatch):
+    def trim(env, seed_name, alters, folder, count=slicer.DECISIONS):
+        search = slicer.SarTrim()
+        while not search.done:
+            search.step(int(search.code <= 2))
+        return [search, search], [], [{}, {}]
+    monkeypatch.setattr(slicer, "trim", trim)
+    monkeypatch.setattr(slicer, "check_trim", lambda *args: [True, True])
+
+
+def test_run_seed_takes_the_centre_and_the_band_at_the_slicer_input(monkeypatch, tmp_path):
+    held_trim(monkeypatch)
+    monkeypatch.setattr(slicer, "sweep",
+                        lambda *args, **kwargs: [(0.004, 0.001, 0.7), (-0.001, -0.002, 0.5)])
+    result = slicer.run_seed(dict(folder=tmp_path), "s01", [])
+    assert result["trips"] == pytest.approx([0.0025, -0.0015])
+    assert result["residuals"] == pytest.approx([0.00175, -0.00075])
+    assert result["bands"] == pytest.approx([0.0021, 0.0005])
+
+
+def test_run_seed_centres_the_second_fine_sweep_on_both_coarse_trips(monkeypatch, tmp_path):
+    held_trim(monkeypatch)
+    centres = []
+
+    def sweep(env, seed_name, codes, span, alters, folder, centre=0.0, decisions=16):
+        centres.append((pathlib.Path(folder).name, centre))
+        if folder.name == "fine":
+            return [(0.001, 0.0, 0.7), None]
+        if folder.name == "coarse":
+            return [(0.0, -0.01, 0.7), (0.03, 0.01, 0.7)]
+        return [None, (0.021, 0.019, 0.7)]
+    monkeypatch.setattr(slicer, "sweep", sweep)
+    result = slicer.run_seed(dict(folder=tmp_path), "s01", [])
+    assert centres[-1] == ("fine1", pytest.approx(0.02))
+    assert result["trips"] == pytest.approx([0.0005, 0.02])
+    assert result["bands"] == pytest.approx([0.0007, 0.0014])
+
+
+def test_run_seed_fails_where_the_coarse_sweep_does_not_cross(monkeypatch, tmp_path):
+    held_trim(monkeypatch)
+    monkeypatch.setattr(slicer, "sweep", lambda *args, **kwargs: [(0.001, 0.0, 0.7), None])
+    with pytest.raises(slicer.OutOfSweep):
+        slicer.run_seed(dict(folder=tmp_path), "s01", [])
 
 
 # decisions from waveforms
@@ -286,6 +389,48 @@ def test_rising_edges_known_times():
     assert edges == pytest.approx([1e-10, 3e-10, 5e-10, 7e-10, 9e-10], abs=1e-12)
 
 
+def latch_waves(points, stop, trips, slope=0.7, vdd=0.7, delay=60e-12):
+    """Waves of a slicer pair on the ramp points, slicer k at 1 above trips[k][0] and at 0
+    below trips[k][1], keeping its last bit between them."""
+    time = np.arange(0, stop, 0.5e-12)
+    first = 0.3 * slicer.PERIOD
+    phase = ((time - first) / slicer.PERIOD) % 1.0
+    waves = {"ck0": np.where((phase < 0.5) & (time >= first), vdd, 0.0),
+             "ck180": np.where((phase >= 0.5) & (time >= first), vdd, 0.0)}
+    ramp = np.interp(time, *zip(*points))
+    for index, (up, down) in enumerate(trips):
+        state, wave = 0, np.zeros_like(time)
+        edge = first + 0.5 * index * slicer.PERIOD
+        while edge < stop:
+            value = np.interp(edge, *zip(*points))
+            state = 1 if value > up else 0 if value < down else state
+            wave[time >= edge + delay] = vdd * state
+            edge += slicer.PERIOD
+        waves[f"s{index}"] = wave
+    waves.update(pad=ramp / 2, rep=-ramp / 2, rxp=slope * ramp / 2, rxn=-slope * ramp / 2)
+    return time, waves
+
+
+def test_sweep_finds_each_slicer_trip_both_ways(monkeypatch, tmp_path):
+    trips = [(0.0031, -0.0022), (-0.0012, -0.0019)]
+    monkeypatch.setattr(slicer, "simulate", lambda env, seed, codes, points, stop, alters, folder:
+                        latch_waves(points, stop, trips))
+    measured = slicer.sweep(dict(vdd=0.7), "s01", [0, 0], 0.02, [], tmp_path)
+    step = 0.02 / slicer.SWEEP_DECISIONS
+    for (up, down), (found_up, found_down, slope) in zip(trips, measured):
+        assert found_up == pytest.approx(up, abs=step / 2)
+        assert found_down == pytest.approx(down, abs=step / 2)
+        assert slope == pytest.approx(0.7)
+
+
+def test_sweep_gives_none_where_the_band_leaves_the_ramp(monkeypatch, tmp_path):
+    trips = [(0.0031, -0.0122), (0.0, -0.001)]
+    monkeypatch.setattr(slicer, "simulate", lambda env, seed, codes, points, stop, alters, folder:
+                        latch_waves(points, stop, trips))
+    measured = slicer.sweep(dict(vdd=0.7), "s01", [0, 0], 0.02, [], tmp_path)
+    assert measured[0] is None and measured[1] is not None
+
+
 # waveform files
 
 def test_read_waves(tmp_path):
@@ -305,9 +450,9 @@ def test_read_waves_rejects_bad_files(name):
 
 # bench outcome
 
-def fake_result(name, residuals, saturated=(False, False), codes=(1, -2)):
+def fake_result(name, residuals, saturated=(False, False), codes=(1, -2), bands=(0.0005, -0.0003)):
     return dict(seed=name, codes=list(codes), saturated=list(saturated), history=[], checked="held",
-                trips=list(residuals), gains=[1.0, 1.0], residuals=list(residuals))
+                trips=list(residuals), gains=[1.0, 1.0], residuals=list(residuals), bands=list(bands))
 
 
 SOURCES = {"pad": (0.35, 29.2), "rep": (0.33, 328.0)}
@@ -341,6 +486,16 @@ def test_main_prints_the_largest_code_of_either_slicer(monkeypatch, tmp_path, ca
                              lambda name: fake_result(name, (0.001, 0.001), codes=codes[name]))
     assert code == 0
     assert figures["trim_code_max"] == "19"
+
+
+@pytest.mark.parametrize("order", [("s01", "s03"), ("s03", "s01")])
+def test_main_prints_the_largest_band_in_both_orders(monkeypatch, tmp_path, capsys, order):
+    bands = {order[0]: (0.0021, -0.0004), "s02": (0.0008, 0.0), order[1]: (0.0003, 0.0056)}
+    code, figures = run_main(monkeypatch, tmp_path, capsys,
+                             lambda name: fake_result(name, (0.001, 0.001), bands=bands[name]))
+    assert code == 0
+    assert float(figures["band_mv"]) == pytest.approx(5.6)
+    assert "band0_mV" in (tmp_path / "slicer_table.txt").read_text()
 
 
 def test_main_fails_without_idle_sources(monkeypatch, tmp_path, capsys):
@@ -457,7 +612,7 @@ def test_the_full_method_takes_64_decisions_and_no_check(monkeypatch, tmp_path):
     monkeypatch.setattr(slicer, "check_trim", check)
     spans = []
     monkeypatch.setattr(slicer, "sweep", lambda env, seed, codes, span, alters, folder, centre=0.0, decisions=16:
-                        spans.append((span, decisions)) or [(0.001, 0.7), (-0.002, 0.7)])
+                        spans.append((span, decisions)) or [(0.001, 0.001, 0.7), (-0.002, -0.002, 0.7)])
     result = slicer.run_seed(dict(folder=tmp_path), "s01", [], slicer.FULL)
     assert calls == [64] and spans == [(0.03, 32)]
     assert result["codes"] == [-3, -3] and result["checked"] == "not run"
