@@ -124,8 +124,13 @@ def code_bits(code, width=BITS):
 
 
 def crossing(inputs, decisions):
-    """Trip point of one ramp, midway between the inputs on either side of its one change
-    of decision. A rising ramp must go from 0 to 1 and a falling one from 1 to 0."""
+    """Trip point of one ramp, after as many inputs as there are decisions of the ramp's
+    first value. A rising ramp must go from 0 to 1 and a falling one from 1 to 0.
+
+    Next to its trip the slicer can take one decision the other way, because the
+    kickback of the decision before moves its input (0 1 0 1 going up at ss_105c), so
+    the two decisions either side of the trip may be swapped. Any other decision
+    against the trip fails the ramp."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = bits(decisions)
     if inputs.shape != decisions.shape or inputs.size < 4:
@@ -134,15 +139,18 @@ def crossing(inputs, decisions):
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise ValueError("the ramp's inputs do not move one way")
     rising = steps[0] > 0
-    changes = np.nonzero(np.diff(decisions))[0]
-    if changes.size > 1:
-        raise ValueError(f"{changes.size} changes of decision on the {'rising' if rising else 'falling'} ramp")
-    if changes.size == 0:
+    first = 0 if rising else 1
+    changes = int(np.count_nonzero(np.diff(decisions)))
+    if changes == 0:
         raise OutOfSweep("the ramp does not cross the trip point")
-    index = int(changes[0])
-    if decisions[index] != (0 if rising else 1):
+    if decisions[0] != first and decisions[-1] == first:
         raise ValueError("the decisions fall as the input rises")
-    return float((inputs[index] + inputs[index + 1]) / 2)
+    count = int(np.count_nonzero(decisions == first))
+    expected = np.where(np.arange(decisions.size) < count, first, 1 - first)
+    stray = np.nonzero(decisions != expected)[0]
+    if decisions[0] != first or decisions[-1] == first or not set(stray.tolist()) <= {count - 1, count}:
+        raise ValueError(f"{changes} changes of decision on the {'rising' if rising else 'falling'} ramp")
+    return float((inputs[count - 1] + inputs[count]) / 2)
 
 
 def trips_each_way(inputs, decisions):

@@ -125,6 +125,33 @@ def test_trips_each_way_band_wider_than_the_old_fit_allowed():
     assert up == pytest.approx(0.004375) and down == pytest.approx(-0.001875)
 
 
+def test_trips_each_way_takes_a_swapped_pair_at_the_trip():
+    # 0 1 0 1 going up and 1 0 1 0 going down, as s07 gave at ss_105c
+    decisions = latch(UP_DOWN, 0.0036, -0.001)
+    decisions[[10, 11]] = [1, 0]
+    decisions[[24, 25]] = [0, 1]
+    up, down = slicer.trips_each_way(UP_DOWN, decisions)
+    assert up == pytest.approx(0.003125) and down == pytest.approx(-0.000625)
+
+
+def test_trips_each_way_refuses_a_stray_decision_a_step_from_the_trip():
+    decisions = latch(UP_DOWN, 0.0036, -0.001)
+    decisions[[9, 11]] = [1, 0]
+    with pytest.raises(ValueError, match="3 changes of decision on the rising ramp"):
+        slicer.trips_each_way(UP_DOWN, decisions)
+    decisions = latch(UP_DOWN, 0.0036, -0.001)
+    decisions[[23, 25]] = [0, 1]
+    with pytest.raises(ValueError, match="3 changes of decision on the falling ramp"):
+        slicer.trips_each_way(UP_DOWN, decisions)
+
+
+def test_crossing_refuses_a_ramp_that_starts_on_the_wrong_side():
+    with pytest.raises(ValueError):
+        slicer.crossing(RISE, np.array([1, 0] + [1] * 15))
+    with pytest.raises(ValueError):
+        slicer.crossing(RISE, np.array([0] * 8 + [1] * 4 + [0] * 5))
+
+
 @pytest.mark.parametrize("decisions", [
     np.zeros(UP_DOWN.size, int),
     np.ones(UP_DOWN.size, int),
