@@ -127,10 +127,9 @@ def crossing(inputs, decisions):
     """Trip point of one ramp, after as many inputs as there are decisions of the ramp's
     first value. A rising ramp must go from 0 to 1 and a falling one from 1 to 0.
 
-    Next to its trip the slicer can take one decision the other way, because the
-    kickback of the decision before moves its input (0 1 0 1 going up at ss_105c), so
-    the two decisions either side of the trip may be swapped. Any other decision
-    against the trip fails the ramp."""
+    Next to its trip a decision can pull the one after it the other way by less than
+    a ramp step (0 1 0 1 going up at ss_105c), so the two decisions either side of the
+    trip may be swapped. Any other decision against the trip fails the ramp."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = bits(decisions)
     if inputs.shape != decisions.shape or inputs.size < 4:
@@ -175,8 +174,8 @@ def trips_each_way(inputs, decisions):
 
 
 def largest_band(bands):
-    """Largest of a set of bands, trip up less trip down. A band below zero is the
-    ramp's step alone, so it is kept as it is."""
+    """Largest of a set of bands, trip up less trip down. A band below zero is left by
+    the ramp's step and is kept as measured."""
     values = np.asarray(list(bands), dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("bands must be a non-empty set of finite values")

@@ -310,10 +310,10 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - 3.23 / 2.30
    * - residual slicer offset after trim, 20 samples (mV)
      - schematic
-     - 2.8 / 2.5
-     - 2.2 / failed
-     - 2.5 / 2.2
-     - 3.5 / 3.0
+     - 2.8 / 2.4
+     - 2.2 / 2.5
+     - 2.5 / 2.1
+     - 3.5 / 2.9
    * - energy (pJ/b)
      - schematic
      - 0.47 / 0.50
@@ -324,8 +324,8 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
 The runs behind the table:
 
 * As drawn, every figure comes from the CI run of commit 95553ab: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench.
-* Doubled, the model's figures come from the same CI run, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lane at ss_m20c is the ``lane`` bench of that run at wire_scale 2. The lane at ss_105c with doubled wires stopped there on its reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md). Its figures above come from the same transient read again with the mended reader, outside CI, which also gave 280 far and 120 own bits without error. The lanes at tt_25c and ff_m20c, and the slicer bench at every corner, come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
-* The slicer bench at ss_105c with doubled wires measured 3 of its 20 samples (1.7 mV at worst) and refused the other 17, because each of their input sweeps showed 6 decisions that no single trip point explains, the 4 to 6 mV band about the trip that the slicer keeps there. The bench takes no band yet, so that corner is recorded as failed.
+* Doubled, the model's figures come from the same CI run, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lane at ss_m20c is the ``lane`` bench of that run at wire_scale 2. The lane at ss_105c with doubled wires stopped there on its reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md). Its figures above come from the same transient read again with the mended reader, outside CI, which also gave 280 far and 120 own bits without error. The lanes at tt_25c and ff_m20c come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
+* The slicer bench with doubled wires ran on commit afacfca, with its sweep fitted each way, as ``signoff sim signoff/niaplex.toml slicer --corner ss_105c --at wire_scale=2`` (build/runs/band/final_ss_105c_w2, a copy of its run folder) and as ``make build/runs/margins_w2/slicer_CORNER.txt``, the targets of ``make margins-doubled``, at the other corners (build/runs/margins_w2/slicer_CORNER). At ss_105c it measured all 20 samples, with bands of up to 4.5 mV at the slicer input, where the single-trip fit before it had refused 17 of them (doc/notes/slicer-bench-band.md). There slicer 0 of sample s14 trains to code 27, beyond the 24 of the project row, which is judged as drawn.
 * The doubled lanes at tt_25c and ff_m20c trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model's eye for their bits was 2.6 % and 18.3 % from the transistors'. At ss_m20c it was 28.2 %, which no row judges with doubled wires.
 
 The band about the trip comes from the model's slicer trip decks (doc/notes/slicer-sr-latch-band.md), and the model takes half of it off each slicer's voltage margin.
@@ -358,7 +358,7 @@ The cases are normal training at eight arrival phases across one UI and with the
 Slicer offset after trim
 ------------------------
 
-The slicer bench (benches/slicer.py) puts a named mismatch sample on every device of the hybrid pair, both StrongARM slicers and their SR latches, by DELVTRAND at 22 mV/√fins (doc/notes/slicer-mismatch-sample.md). The hybrid is driven from the silent slice's own pad and replica levels and source resistances, which benches/idle_offset.py measures at the corner first, so the bench sees the same static term as the lane (doc/notes/slicer-systematic-offset.md). Each sample is trimmed by the logic's successive approximation (6 bits from code 0) at the real 6 GHz clock with both ends silent. The transient is noiseless, so each step takes one decision, and a last deck checks that the final code decides 1 and the next code up 0. Where that check fails, the sample's whole search runs again with the logic's majority of 64 decisions a step. The residual is then found by an input sweep of 16 decisions each way over 20 mV at the hybrid inputs and referred to the slicer input by the measured gain. The largest trained code over the samples and both slicers is a project row, at most 24 of 32, so that every corner keeps a quarter of the trim range for what the bench does not see.
+The slicer bench (benches/slicer.py) puts a named mismatch sample on every device of the hybrid pair, both StrongARM slicers and their SR latches, by DELVTRAND at 22 mV/√fins (doc/notes/slicer-mismatch-sample.md). The hybrid is driven from the silent slice's own pad and replica levels and source resistances, which benches/idle_offset.py measures at the corner first, so the bench sees the same static term as the lane (doc/notes/slicer-systematic-offset.md). Each sample is trimmed by the logic's successive approximation (6 bits from code 0) at the real 6 GHz clock with both ends silent. The transient is noiseless, so each step takes one decision, and a last deck checks that the final code decides 1 and the next code up 0. Where that check fails, the sample's whole search runs again with the logic's majority of 64 decisions a step. The residual is then found by an input sweep of 16 decisions each way over 20 mV at the hybrid inputs. The SR latch keeps its last bit over a band about the trip, so each direction of the sweep gives its own trip. The residual is the centre of the two, referred to the slicer input by the measured gain, and the band is their difference (doc/notes/slicer-bench-band.md). The bench prints the largest band over the samples as ``band_mv``, which no row judges. The largest trained code over the samples and both slicers is a project row, at most 24 of 32, so that every corner keeps a quarter of the trim range for what the bench does not see.
 
 .. list-table:: Slicer mismatch bench, 20 named samples a corner, schematic (``slicer`` bench, CI run of commit 95553ab)
    :header-rows: 1
@@ -399,6 +399,8 @@ The slicer bench (benches/slicer.py) puts a named mismatch sample on every devic
      - 5.2
      - 4.1
      - 
+
+Run again on commit afacfca, which fits each direction of the sweep on its own, the bench gave the same largest codes and residuals of 2.76, 2.20, 2.43 and 3.45 mV, with the largest band 0.46, 0.51, 0.47 and 1.22 mV (tt_25c, ss_105c, ss_m20c, ff_m20c; ``signoff sim signoff/niaplex.toml slicer --corner CORNER``, build/runs/band/final_CORNER, copies of the run folders). A band under one ramp step (0.6 to 0.9 mV at the slicer input) is within the sweep's resolution.
 
 The one-decision search gave the same 40 codes as the 64-decision search on all 20 samples at tt_25c, with the residuals within 0.45 mV (doc/notes/slicer-bench-run-time.md). It takes 4 to 5 CPU minutes a corner, against 22 to 26 before.
 
