@@ -120,9 +120,9 @@ def test_trips_each_way_without_a_band_agree():
 
 
 def test_trips_each_way_band_wider_than_the_old_fit_allowed():
-    # 7 mV of band, 11 decisions that one trip point does not explain
-    up, down = slicer.trips_each_way(UP_DOWN, latch(UP_DOWN, 0.0049, -0.0021))
-    assert up == pytest.approx(0.004375) and down == pytest.approx(-0.001875)
+    # 6 decisions against a single trip point, which the old fit refused
+    up, down = slicer.trips_each_way(UP_DOWN, latch(UP_DOWN, 0.0061, -0.0021))
+    assert up == pytest.approx(0.005625) and down == pytest.approx(-0.001875)
 
 
 def test_trips_each_way_takes_a_swapped_pair_at_the_trip():

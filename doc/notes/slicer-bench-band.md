@@ -62,6 +62,8 @@ The 20 samples at ss_105c with doubled wires, residuals and bands at the slicer 
 
 The bands of 1.5 to 4.5 mV lie below the 3.9 to 5.7 mV of the model's trip decks at this corner, which run codes −32, 0 and 31 on another mismatch sample, so the half band that the model takes off is not short of what this bench sees.
 
+The planted fault of crossed trim bits (tests/faults/slicer_trim_bits_crossed.patch), applied to a copy of commit afacfca and netlisted again, still misses both rows at tt_25c with 30.7 mV of residual offset and code 27, with 11 samples through the coarse sweep (`signoff sim signoff/niaplex.toml slicer --corner tt_25c` in build/faultcopy, run folder build/faultcopy/build/signoff/niaplex.sim.slicer/spec/slicer/tt_25c).
+
 ## Still open
 
 With doubled wires at ss_105c slicer 0 of s14 trains to code 27, past the project row of at most 24. The trim search was the same before the change, whose trim decks for s14 carried the same codes, but the sweep that failed after it kept the code out of the figures. At ss_m20c with doubled wires the largest code is 24, at the row. The row is judged as drawn, where the largest code at ss_105c is 23.
