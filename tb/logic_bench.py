@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Logic bench: the reset test in Icarus and the cocotb cases around the link model."""
+"""Logic bench: the reset test in Icarus and the cocotb cases around the link model, in Verilator."""
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import pathlib
 import re
@@ -50,13 +51,13 @@ def reset_test(folder):
     return parse_reset_log(ran.stdout)
 
 
-def characterise(folder, corner):
+def characterise(folder, corner, workers=2):
     """Pulse file of the corner from the block decks. The logic bench lists no cells, so the
     decks take the corner's header from benches/corner.py and the leaf netlists of build/xschem
     rather than what signoff sets for a bench with cells."""
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, str(ROOT / "benches" / "characterise.py"), "--out", str(folder),
-               "--corner", corner, "--workers", "2"]
+               "--corner", corner, "--workers", str(workers)]
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
     with open(folder / "characterise.log", "w") as log:
@@ -164,12 +165,40 @@ def cases(pulses, folder):
     return table
 
 
+def idle_cores():
+    """Cores that the one-minute load average leaves idle, at least two. NIAPLEX_LOGIC_JOBS, when
+    set, caps the count on a shared machine."""
+    cores = len(os.sched_getaffinity(0))
+    count = max(2, cores - math.ceil(os.getloadavg()[0]))
+    cap = os.environ.get("NIAPLEX_LOGIC_JOBS")
+    if cap:
+        if not cap.isdigit() or int(cap) < 1:
+            raise BenchError(f"NIAPLEX_LOGIC_JOBS must be a whole number of processes, not {cap!r}")
+        count = min(count, int(cap))
+    return count
+
+
+def same_run(first, second):
+    """Names of the parts (checks, figures, trace) in which two runs of one case differ; a run
+    that left no trace differs in it."""
+    differ = [part for part in ("checks", "figures") if first["result"].get(part) != second["result"].get(part)]
+    traces = []
+    for run in (first, second):
+        path = pathlib.Path(run["out"]) / "trace.json"
+        traces.append(json.loads(path.read_text()) if path.exists() else None)
+    if traces[0] is None or traces[0] != traces[1]:
+        differ.append("trace")
+    return differ
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/runs/logic/bench)")
     parser.add_argument("--pulses", help="reuse this pulse file instead of characterising")
     parser.add_argument("--corner", default="tt_25c")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, help="processes at once (default: the idle cores, at least 2)")
+    parser.add_argument("--simulator", choices=logic_run.SIMULATORS, default="verilator",
+                        help="simulator of the cases; with Verilator the reference case runs in Icarus as well")
     parser.add_argument("--only", help="comma-separated case names, while working")
     args = parser.parse_args()
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic" / "bench")
@@ -177,6 +206,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     begin = time.time()
     errors = []
+    try:
+        jobs = max(1, args.jobs) if args.jobs else idle_cores()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     try:
         unknown = reset_test(folder / "reset")
@@ -184,32 +218,57 @@ def main():
         errors.append(str(error))
         unknown = None
 
+    # Verilator is two-state, so a four-state Icarus run of the reference case goes beside it:
+    # it keeps the unknown-output check alive and must agree with Verilator in every detail.
+    cross_check = args.simulator != "icarus"
     try:
-        pulses = pathlib.Path(args.pulses).resolve() if args.pulses else characterise(folder / "pulses", args.corner)
+        builds = {args.simulator: logic_run.build(folder / "sim_build", args.simulator, jobs)}
+        if cross_check:
+            builds["icarus"] = logic_run.build(folder / "sim_build_icarus", "icarus")
+        pulses = pathlib.Path(args.pulses).resolve() if args.pulses else characterise(folder / "pulses", args.corner,
+                                                                                     jobs)
         Link.load(pulses)
         table = cases(pulses, folder / "cases")
         if args.only:
             wanted = set(args.only.split(","))
             table = [case for case in table if case["name"] in wanted]
-        build = logic_run.build(folder / "sim_build")
     except (BenchError, logic_run.SimulationError, ValueError) as error:
         errors.append(str(error))
-        table, build = [], None
+        table, builds = [], {}
 
     results = {}
     failures = 0
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-        jobs = {pool.submit(logic_run.run_case, build, case): case for case in table if case["kind"] != "missing"}
+    reference = next((case for case in table if case.get("reference")), None)
+    icarus_run = None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        # the slow Icarus run goes first, so the short ones fill the other workers around it
+        if cross_check and reference is not None:
+            icarus_case = dict(reference, out=str(pathlib.Path(reference["out"]) / "icarus"))
+            icarus_run = pool.submit(logic_run.run_case, builds["icarus"], icarus_case)
+        runs = {pool.submit(logic_run.run_case, builds[args.simulator], case): case
+                for case in table if case["kind"] != "missing"}
         for case in table:
             if case["kind"] == "missing":
                 results[case["name"]] = dict(case=case["name"], checks=[dict(name="case_set_up", ok=False,
                                                                             detail=case["reason"])])
-        for job in concurrent.futures.as_completed(jobs):
-            case = jobs[job]
+        for run in concurrent.futures.as_completed(runs):
+            case = runs[run]
             try:
-                results[case["name"]] = job.result()
+                results[case["name"]] = run.result()
             except logic_run.SimulationError as error:
                 errors.append(str(error))
+        if icarus_run is not None:
+            try:
+                icarus_result = icarus_run.result()
+            except logic_run.SimulationError as error:
+                errors.append(f"Icarus run: {error}")
+            else:
+                if reference["name"] in results:
+                    differ = same_run(dict(result=results[reference["name"]], out=reference["out"]),
+                                      dict(result=icarus_result, out=icarus_case["out"]))
+                    if differ:
+                        errors.append(f"{reference['name']} differs between Verilator and Icarus in "
+                                      f"{', '.join(differ)}, see {icarus_case['out']}")
 
     cal_fail_cases = 0
     summary = []
@@ -236,11 +295,12 @@ def main():
     print(f"cal_fail_cases = {cal_fail_cases}")
     if unknown is not None:
         print(f"reset_unknown_outputs = {unknown}")
-    reference = results.get("normal_phase0", {}).get("figures", {})
+    figures = results.get("normal_phase0", {}).get("figures", {})
     for name in ("training_cycles", "training_time_us"):
-        if name in reference:
-            print(f"{name} = {reference[name]}")
+        if name in figures:
+            print(f"{name} = {figures[name]}")
     print(f"cases = {len(results)}")
+    print(f"jobs = {jobs}")
     print(f"bench_seconds = {time.time() - begin:.0f}")
     return 1 if errors or unknown is None else 0
 

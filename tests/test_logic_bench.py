@@ -1,4 +1,5 @@
-"""Helpers of the logic bench: window rule, run finder, trim reference, reset log and trace plot."""
+"""Helpers of the logic bench: window rule, run finder, trim reference, reset log, trace plot and simulator cross-check."""
+import json
 import pathlib
 import sys
 
@@ -10,6 +11,7 @@ sys.path[:0] = [str(TB), str(TB.parent)]
 
 import logic_bench  # noqa: E402
 import logic_harness as lh  # noqa: E402
+import logic_run  # noqa: E402
 import plot_training_trace  # noqa: E402
 import prbs  # noqa: E402
 
@@ -172,3 +174,78 @@ class StubResidual:
 def test_strength_null_finds_the_smallest_settled_residual():
     assert lh.strength_null(StubResidual(12.2), CODES) == 12
     assert lh.strength_null(StubResidual(25.8), CODES) == 26
+
+
+# simulator cross-check and worker count
+
+
+def write_run(folder, checks, figures, trace):
+    folder.mkdir(parents=True, exist_ok=True)
+    if trace is not None:
+        (folder / "trace.json").write_text(json.dumps(trace))
+    return dict(result=dict(checks=checks, figures=figures), out=str(folder))
+
+
+CHECKS = [dict(name="near_locks", ok=True, detail="state lock"), dict(name="far_locks", ok=True, detail="state lock")]
+TRACE = {"near": [dict(word=1, dsk=40), dict(word=2, dsk=41)], "far": [dict(word=1, dsk=7)]}
+
+
+def test_same_run_finds_no_difference_in_equal_runs(tmp_path):
+    first = write_run(tmp_path / "a", CHECKS, {"training_cycles": 2631}, TRACE)
+    second = write_run(tmp_path / "b", [dict(check) for check in CHECKS], {"training_cycles": 2631}, dict(TRACE))
+    assert logic_bench.same_run(first, second) == []
+
+
+def test_same_run_names_each_part_that_differs_in_both_orders(tmp_path):
+    failed = [dict(CHECKS[0]), dict(CHECKS[1], ok=False, detail="state fail")]
+    moved = {"near": [dict(word=1, dsk=40), dict(word=2, dsk=42)], "far": TRACE["far"]}
+    first = write_run(tmp_path / "a", CHECKS, {"training_cycles": 2631}, TRACE)
+    second = write_run(tmp_path / "b", failed, {"training_cycles": 2632}, moved)
+    assert logic_bench.same_run(first, second) == ["checks", "figures", "trace"]
+    assert logic_bench.same_run(second, first) == ["checks", "figures", "trace"]
+
+
+def test_same_run_counts_a_missing_trace_as_a_difference(tmp_path):
+    first = write_run(tmp_path / "a", CHECKS, {}, TRACE)
+    second = write_run(tmp_path / "b", CHECKS, {}, None)
+    assert logic_bench.same_run(first, second) == ["trace"]
+    assert logic_bench.same_run(second, first) == ["trace"]
+    assert logic_bench.same_run(second, write_run(tmp_path / "c", CHECKS, {}, None)) == ["trace"]
+
+
+def test_same_run_refuses_a_garbled_trace(tmp_path):
+    first = write_run(tmp_path / "a", CHECKS, {}, TRACE)
+    second = write_run(tmp_path / "b", CHECKS, {}, None)
+    (tmp_path / "b" / "trace.json").write_text('{"near": [')
+    with pytest.raises(ValueError):
+        logic_bench.same_run(first, second)
+
+
+def test_idle_cores_leaves_out_the_load(monkeypatch):
+    monkeypatch.delenv("NIAPLEX_LOGIC_JOBS", raising=False)
+    monkeypatch.setattr(logic_bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setattr(logic_bench.os, "getloadavg", lambda: (2.4, 0.0, 0.0))
+    assert logic_bench.idle_cores() == 5
+    monkeypatch.setattr(logic_bench.os, "getloadavg", lambda: (7.9, 0.0, 0.0))
+    assert logic_bench.idle_cores() == 2
+
+
+def test_idle_cores_keeps_under_the_cap(monkeypatch):
+    monkeypatch.setattr(logic_bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setattr(logic_bench.os, "getloadavg", lambda: (0.0, 0.0, 0.0))
+    monkeypatch.setenv("NIAPLEX_LOGIC_JOBS", "3")
+    assert logic_bench.idle_cores() == 3
+    monkeypatch.setenv("NIAPLEX_LOGIC_JOBS", "12")
+    assert logic_bench.idle_cores() == 8
+
+
+@pytest.mark.parametrize("cap", ["0", "two", "-1", "2.5"])
+def test_idle_cores_refuses_a_garbled_cap(monkeypatch, cap):
+    monkeypatch.setenv("NIAPLEX_LOGIC_JOBS", cap)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.idle_cores()
+
+
+def test_build_refuses_an_unknown_simulator(tmp_path):
+    with pytest.raises(logic_run.SimulationError):
+        logic_run.build(tmp_path, "nosim")
