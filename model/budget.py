@@ -2,7 +2,6 @@
 import math
 
 import numpy as np
-from scipy.special import erfcinv
 
 TARGET_RATE = 1e-12
 
@@ -11,10 +10,13 @@ def q_of_rate(rate=TARGET_RATE):
     """Q such that a Gaussian tail beyond Q sigma holds rate: 0.5 * erfc(Q / sqrt 2) = rate."""
     if not 0 < rate < 0.5:
         raise ValueError("error rate must lie in (0, 0.5)")
+    from scipy.special import erfcinv
     return math.sqrt(2.0) * float(erfcinv(2.0 * rate))
 
 
-Q = q_of_rate()
+# q_of_rate() written out, which a test holds to the last bit. Every logic bench case starts a
+# simulator with the model in it, and scipy would add half a second to each start.
+Q = 7.034483825301131
 
 
 def cursors(pulse, phase, ui, span=None):

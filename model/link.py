@@ -151,7 +151,8 @@ class Link:
         codes = check_codes(codes)
         if crosstalk_phases not in CROSSTALK_PHASES:
             raise ValueError(f"crosstalk_phases must be one of {CROSSTALK_PHASES}")
-        key = ("eye", tuple(codes.values()), bool(rep_en), crosstalk_phases)
+        # the eye follows the replica codes alone, so a sweep of dsk or the trims reuses it
+        key = ("eye", codes["rep_str"], codes["rep_slew"], bool(rep_en), crosstalk_phases)
         if key in self._cache:
             return self._cache[key]
         far = self.far.causal()

@@ -30,6 +30,7 @@ def knots(points, step=UI / 20, span=(-2, 8)):
 
 def test_q_at_1e_12_is_7_03():
     assert model.Q == pytest.approx(7.034, abs=1e-3)
+    assert model.Q == model.q_of_rate()
     assert model.q_of_rate(1e-12) == pytest.approx(7.0345, abs=1e-4)
     assert model.q_of_rate(1e-9) == pytest.approx(5.998, abs=1e-3)
 
@@ -435,3 +436,16 @@ def test_synthetic_file_is_current():
     spec.loader.exec_module(cases)
     assert json.loads(SYNTHETIC.read_text()) == json.loads(json.dumps(cases.synthetic()))
     assert math.isclose(cases.UI, UI)
+
+
+def test_eye_cache_follows_the_replica_codes_only():
+    shared = model.Link.load(SYNTHETIC)
+    sweep = [dict(CODES, dsk=dsk) for dsk in (10, 64, 120)] + [dict(CODES, trim0=-5, trim1=7),
+                                                                 dict(CODES, rep_str=20), dict(CODES, rep_slew=3)]
+    for codes in sweep + list(reversed(sweep)):
+        fresh = model.Link.load(SYNTHETIC).margins(codes)
+        assert shared.margins(codes) == fresh
+    assert shared.eye(dict(CODES, dsk=10)) is shared.eye(dict(CODES, dsk=120, trim0=-5))
+    assert shared.eye(dict(CODES, rep_str=20)) is not shared.eye(CODES)
+    assert shared.eye(dict(CODES, rep_slew=3)) is not shared.eye(CODES)
+    assert shared.eye(CODES, rep_en=False) is not shared.eye(CODES)
