@@ -221,12 +221,15 @@ def main():
     # Verilator is two-state, so a four-state Icarus run of the reference case goes beside it:
     # it keeps the unknown-output check alive and must agree with Verilator in every detail.
     cross_check = args.simulator != "icarus"
+    spent = {"reset test": logic_run.cpu_seconds()}
     try:
         builds = {args.simulator: logic_run.build(folder / "sim_build", args.simulator, jobs)}
         if cross_check:
             builds["icarus"] = logic_run.build(folder / "sim_build_icarus", "icarus")
+        spent["builds"] = logic_run.cpu_seconds()
         pulses = pathlib.Path(args.pulses).resolve() if args.pulses else characterise(folder / "pulses", args.corner,
                                                                                      jobs)
+        spent["characterisation"] = logic_run.cpu_seconds()
         Link.load(pulses)
         table = cases(pulses, folder / "cases")
         if args.only:
@@ -269,6 +272,12 @@ def main():
                     if differ:
                         errors.append(f"{reference['name']} differs between Verilator and Icarus in "
                                       f"{', '.join(differ)}, see {icarus_case['out']}")
+
+    spent["cases"] = logic_run.cpu_seconds()
+    before = 0.0
+    for stage, total in spent.items():
+        print(f"# CPU seconds of the {stage}: {total - before:.0f}", file=sys.stderr)
+        before = total
 
     cal_fail_cases = 0
     summary = []
