@@ -225,6 +225,10 @@ Verification
 
 ``make -f tb/logic.mk logic-lint`` runs Verilator 5.046 with ``-Wall`` over ``rtl/*.sv``, and ``make -f tb/logic.mk logic-synth`` synthesises the top in Yosys 0.69 through ``read_slang`` and fails on any latch. ``python3 tb/logic_bench.py`` is the logic bench. It runs a plain Icarus reset test, which counts the output bits of ``niaplex_logic`` that are unknown after reset with the clocks running, and then the cocotb cases. Each case joins two logic instances by their sideband wires alone and puts each around its own end of the link model, with its own pulse file, echo phase, skew and noise seed. The bench turns ``txd`` into own symbols, ``tx_idle`` into silent symbols and the partner's ``txd`` into far symbols, steps the model once a word and drives ``rxd`` with the decisions. It stops an end's receive clocks where the model marks no running clock or where a case asks for it. Every case checks that dsk moves by at most one code a word cycle at both ends outside a reset, and that no output is unknown. In the bench a code change reaches the FIFO output 7 word cycles later, one less than the pipeline depth that the logic allows for.
 
+The cases run in Verilator (``--timing``), each from one build of the bench, because Icarus spent about 50 of the 60 CPU seconds of a case in its interpreter. Verilator is two-state, so its outputs are never unknown. The reference case (``normal_phase0``) therefore runs a second time in Icarus, and the bench fails unless both runs give the same checks, figures and trace word for word. That run and the reset test are where the bench looks for unknown values. ``--simulator icarus`` runs every case in Icarus as before.
+
+The bench runs as many cases at once as the one-minute load average leaves cores idle, at least two, and the block decks of the pulse file get the same count. ``--jobs`` sets the count, and the environment variable ``NIAPLEX_LOGIC_JOBS`` caps it on a shared machine. The bench prints the CPU seconds of its stages to stderr.
+
 .. list-table:: Bench cases
    :header-rows: 1
    :widths: 22 60

@@ -27,7 +27,7 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 95553ab, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it keep its circuits and logic. They change the lane's reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md), documents, one refactor and the pending list. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 95553ab, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it keep its circuits and logic. They change the lane's reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md), the simulator of the logic bench's cases (doc/notes/logic-bench-run-time.md), documents, one refactor and the pending list. The ranges run over the four corners unless a corner is named.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
 
-That CI run (`bash .ci/run` on a clean clone of 95553ab with an empty HOME, CI=true, 8 cores) ended SIGNOFF FAIL after 5903 s on one row, the model's eye agreement at ff_m20c (26.0 % against 20 %), which now stands on the pending list with its analysis (doc/notes/model-agreement-ff.md). Every other failing item was already on the list, and all three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench, and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner. The commits after it were not run through CI as a whole: the own-bit reading was checked on that run's six lane transients, the model bench with four decks side by side gave the same figures at tt_25c (build/runs/w4_tt), and pytest passed (640 tests).
+That CI run (`bash .ci/run` on a clean clone of 95553ab with an empty HOME, CI=true, 8 cores) ended SIGNOFF FAIL after 5903 s on one row, the model's eye agreement at ff_m20c (26.0 % against 20 %), which now stands on the pending list with its analysis (doc/notes/model-agreement-ff.md). Every other failing item was already on the list, and all three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench, and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner. The commits after it were not run through CI as a whole: the own-bit reading was checked on that run's six lane transients, the model bench with four decks side by side gave the same figures at tt_25c (build/runs/w4_tt), the logic bench with its cases in Verilator gave the same results at tt_25c case for case and still caught the deskew fault (build/runs/logic_after), and pytest passed (640 tests).
 
 ## Using it
 
@@ -77,7 +77,7 @@ CI took 5903 s (98 minutes) on 8 cores in the run of 95553ab, against 45 minutes
 | model, doubled wires, lane's sample | 4.8 to 5.5 min | 4 |
 | deskew | 13 to 16 min, from earlier `signoff sim` runs (doc/notes/deskew-bench-run-time.md); the line is unchanged | 4 |
 | slicer | 3.8 to 5.2 min of ngspice | 4 |
-| logic | about 19 min (10 wall), from a `signoff sim` run of the present logic | 1 |
+| logic | 8.6 min (4.5 wall), with the cases in Verilator and the reference case again in Icarus, against 17.9 min (9.0 wall) all in Icarus before, the same results case for case; `signoff sim` at tt_25c on two workers, build/runs/logic_after and build/runs/logic_before (doc/notes/logic-bench-run-time.md) | 1 |
 
 The faults run two corners at a time, so the replica-load fault, which reruns the five-sample model bench at every corner, held the faults stage for 32 minutes. The model bench now runs four block decks side by side, which halved its wall time at tt_25c with the same figures, so that fault should take about half as long. The lane's cost was measured part by part (doc/notes/lane-run-time.md): it follows the 1369 transistors, 54 time points a bit at the 2 ps step that the slicer clocks need, and 3.7 Newton iterations a point, and nothing tried cut it without moving the figures. The slicer bench went from 22 to 26 CPU minutes a corner to 4 to 5. CI stays over 45 minutes: the lanes alone hold about 200 CPU minutes, and the five model samples about 100 in the benches and again in the fault. `make lane` writes its progress to progress.log, as the command table says.
 
