@@ -51,7 +51,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
 
-That CI run (`bash .ci/run` on a clean clone of 95553ab with an empty HOME, CI=true, 8 cores) ended SIGNOFF FAIL after 5903 s on one row, the model's eye agreement at ff_m20c (26.0 % against 20 %), which now stands on the pending list with its analysis (doc/notes/model-agreement-ff.md). Every other failing item was already on the list, and all three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench, and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner. The commits after it were not run through CI as a whole: the own-bit reading was checked on that run's six lane transients, the model bench with four decks side by side gave the same figures at tt_25c (build/runs/w4_tt), the logic bench with its cases in Verilator gave the same results at tt_25c case for case and still caught the deskew fault (build/runs/logic_after), and pytest passed (640 tests).
+That CI run (`bash .ci/run` on a clean clone of 95553ab with an empty HOME, CI=true, 8 cores) ended SIGNOFF FAIL after 5903 s on one row, the model's eye agreement at ff_m20c (26.0 % against 20 %), which now stands on the pending list with its analysis (doc/notes/model-agreement-ff.md). Every other failing item was already on the list, and all three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench, and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner. The commits after it were not run through CI as a whole: the own-bit reading was checked on that run's six lane transients, the model bench with four decks side by side gave the same figures at tt_25c (build/runs/w4_tt), the logic bench with its cases in Verilator gave the same results at tt_25c case for case and still caught the deskew fault (build/runs/logic_after), and pytest passed (652 tests).
 
 ## Using it
 

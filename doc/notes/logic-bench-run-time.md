@@ -30,6 +30,6 @@ Both runs at tt_25c through `signoff sim` give `failures = 0`, `cal_fail_cases =
 | after, Verilator and the Icarus reference | 514 | 4:30 | 266 | build/runs/logic_after |
 | after, deskew fault applied | 432 | 3:44 | 229 | build/faultcopy/build/runs/logic_fault |
 
-The after run was `NIAPLEX_LOGIC_JOBS=2 /usr/bin/time -v signoff sim signoff/niaplex.toml logic --corner tt_25c --out build/runs/logic_after` on commit ec33409, held to two processes because the machine was shared. Of its 514 s, the cases took 104 s by cocotb's clock and the Icarus reference 47 s, and the rest went to the builds, the simulator starts and the reset test. The fault run was the same command on a copy of commit 3972180 with tests/faults/logic_deskew_end_run.patch applied. It gave `logic_failures = 21`: dsk was not centred at both ends of the nine normal and role cases and at the near end of late_far_prbs and both eye-at-end cases. The Icarus reference agreed with Verilator there too. By its stage report it spent 3 CPU s on the reset test, 55 s on the builds, 229 s on the block decks and 143 s on the cases.
+The after run was `NIAPLEX_LOGIC_JOBS=2 /usr/bin/time -v signoff sim signoff/niaplex.toml logic --corner tt_25c --out build/runs/logic_after` on commit ec33409, held to two processes because the machine was shared. Of its 514 s, the cases took 104 s by cocotb's clock and the Icarus reference 47 s, and the rest went to the builds, the simulator starts and the reset test. The fault run was the same command on a copy of commit 3972180 with tests/faults/logic_deskew_end_run.patch applied. It gave `logic_failures = 21`: dsk was not centred at both ends of the nine normal and role cases and at the near end of late_far_prbs and both eye-at-end cases. The Icarus reference agreed with Verilator there too, and so did every case when the same copy ran them all in Icarus (`NIAPLEX_LOGIC_JOBS=2 python3 tb/logic_bench.py --simulator icarus --pulses PULSES --out build/runs/logic_fault_icarus` in the copy, with PULSES the fault run's pulse file, 796 CPU s for the cases): the same 21 failed checks, and the same result.json and trace.json for all 20 cases. By its stage report it spent 3 CPU s on the reset test, 55 s on the builds, 229 s on the block decks and 143 s on the cases.
 
 The block decks are now half of the bench, and the fault run characterises the same corner again. Keeping the pulse file between the two runs was not tried.
