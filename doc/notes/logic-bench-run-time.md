@@ -6,7 +6,7 @@ The logic bench took about 18 CPU minutes and 9 minutes of wall time at tt_25c, 
 
 ## Cause
 
-Icarus, not Python, held most of a case. One Icarus run of `normal_phase0` took 61.6 CPU s. Under `perf record` (build/prof/p1), 52 % of its samples were in the vvp interpreter and another 25 % in the C++ type checks, string compares and allocation that vvp calls, so the simulator held about three quarters. Python and numpy held the rest, about 12 s. The RTL's combinational loops (the 32 lags by 16 bits of train_meas, among others) run as interpreted code in vvp on every change of their inputs.
+Icarus, not Python, held most of a case. One Icarus run of `normal_phase0` took 61.6 CPU s. Under `perf record` (build/prof/p1), 52 % of its samples were in the vvp interpreter and another 25 % in the C++ type checks, string compares and allocation that vvp calls, so the simulator held about three quarters. Python and numpy held the rest, about 12 s. The hottest vvp functions convert vectors to integers and compare them, which is what the for loops of the RTL's combinational blocks (the 32 lags by 16 bits of train_meas, among others) turn into. Which block costs the most was not measured.
 
 In Python, cProfile through cocotb's `COCOTB_ENABLE_PROFILING` (build/prof/p0) showed the model's `Stream.step` once a word at each end as the largest part. The reference case also spent about 4 s in `best_timing`, which takes the model's margins at all 128 deskew codes and computed the same eye for each, because the eye cache was keyed on every code. Every simulator start also imported scipy for one constant, about 0.55 s.
 
@@ -14,7 +14,7 @@ In Python, cProfile through cocotb's `COCOTB_ENABLE_PROFILING` (build/prof/p0) s
 
 The cases now run in Verilator 5.046 with `--timing`, from one build of the bench. The same `normal_phase0` took 9.7 s there, with the same checks, figures and trace word for word. The build costs 55 to 72 CPU s once a run.
 
-Verilator is two-state, so the check that no output is unknown can't fail in it. The reference case therefore runs a second time in Icarus beside the others, and the bench fails unless both runs give the same checks, figures and trace. That run and the plain Icarus reset test keep the four-state checks. It costs about 47 s, which we kept, because it also proves on every run that the two simulators agree.
+Verilator is two-state, so the check that no output is unknown can't fail in it. The reference case therefore runs a second time in Icarus beside the others, and the bench fails unless both runs give the same checks, figures and trace. That run and the plain Icarus reset test keep the four-state checks. It costs about 47 s, which we kept, because it also shows on every run that the two simulators agree.
 
 The model's eye cache is now keyed on the replica codes alone, which is all the eye depends on, and Q is written out in budget.py with a test that holds it to q_of_rate() to the last bit. The bench sizes its workers to the idle cores (at least two), and the block decks get the same count.
 
