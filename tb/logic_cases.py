@@ -136,6 +136,8 @@ class Bench:
                             f"{end.dsk_jumps} steps larger than one code {end.dsk_jump_first}")
             self.checks.add(f"{end.name}_no_unknown_output", end.unknown_words == 0 and end.words > 0,
                             f"{end.unknown_words} words with an unknown output {end.unknown_first}")
+            self.checks.add(f"{end.name}_replica_off_while_idle", end.replica_idle_words == 0,
+                            f"{end.replica_idle_words} words with rep_en high and the driver idle {end.replica_idle_first}")
         out = pathlib.Path(self.case["out"])
         out.mkdir(parents=True, exist_ok=True)
         result = dict(case=self.case["name"], checks=self.checks.items, figures=self.figures,

@@ -92,6 +92,8 @@ class End:
         self.dsk_jump_first = ""
         self.unknown_words = 0
         self.unknown_first = ""
+        self.replica_idle_words = 0
+        self.replica_idle_first = ""
         self.silenced = False
         self.late_words = 0
         self.late_left = 0
@@ -156,6 +158,10 @@ class End:
                 self.dsk_jump_first = self.dsk_jump_first or f"word {self.words}: {self.last_dsk} to {codes['dsk']}"
             if not in_reset:
                 self.last_dsk = codes["dsk"]
+            # the replica follows dq, which toggles while the driver is idle
+            if rep_en and idle and not in_reset:
+                self.replica_idle_words += 1
+                self.replica_idle_first = self.replica_idle_first or f"word {self.words}"
             self.codes = codes
             word = int(handle.own_word.value)
 

@@ -65,6 +65,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make logic-lint`, `make logic-synth`, `make logic-bench` | Verilator lint of rtl/, Yosys synthesis with a latch check, the logic bench |
 | `make deskew-sweep` | the deskew bench at all 128 codes with every wire load doubled, at every corner |
 | `make serialiser-timing` | setup and hold of the serialiser's 2:1 latches at every corner and both wire scales |
+| `make idle-power` | the silent slice's supply current by block at every corner, into build/runs/idle_power |
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
