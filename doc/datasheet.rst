@@ -232,7 +232,7 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - 3.73
      - stretch: under 2
 
-The model bench trains on the lane's mismatch sample and on four more named samples (model_a to model_d), each with its own block decks, because a margin that holds on one draw of the hybrid pair and the slicers proves little (doc/notes/model-bench-samples.md). It prints the worst of each main figure under its own name and each sample's figures beside them. The slicer's band about its trip, from the trip decks, is taken off each slicer's voltage margin by half (doc/notes/slicer-sr-latch-band.md). With every wire load doubled the same bench runs at wire_scale 2 on the lane's sample alone, and four stretch rows judge its figures, which the margin table below gives.
+The model bench trains on the lane's mismatch sample and on four more named samples (model_a to model_d), because a margin that holds on one draw of the hybrid pair and the slicers proves little (doc/notes/model-bench-samples.md). Each sample runs its own block decks but the deskew decks, which the sample moves by 0.02 ps at most and which the four further samples take from the lane sample's pulse file. It prints the worst of each main figure under its own name and each sample's figures beside them. The slicer's band about its trip, from the trip decks, is taken off each slicer's voltage margin by half (doc/notes/slicer-sr-latch-band.md). With every wire load doubled the same bench runs at wire_scale 2 on the lane's sample alone, and four stretch rows judge its figures, which the margin table below gives.
 
 A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number, and the project row training_passed holds every corner to LOCK. An own response that has not died within the own-pulse decks' 6-UI window, as a slow replica's, is run again with 12 and then 24 UI, and the stored pulses are zero-padded to the longest window, so such a response is measured rather than refused (doc/notes/model-fault-not-caught.md).
 
