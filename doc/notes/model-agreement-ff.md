@@ -12,7 +12,11 @@ The difference follows the hybrid's output common mode at the sampling instant. 
 
 ## Cause
 
-The hybrid pair's gain depends on its input common mode, which the pad and replica carry with the data. At ff_m20c the load drop goes from 187 mV to 90 mV (output common mode 548 to 645 mV at 0.735 V), so the pair's current halves when both inputs are low, and its gain falls with it. Its split tails (32-fin lvt at 20 nm) are biased at a fixed gate voltage and see the input common mode on their drains. Whether they leave saturation there or only follow it through their output conductance was not separated. The model superposes pulse responses taken about one operating point and can't see that product of common mode and signal. At ff_m20c the common mode moves three times as far as at tt_25c, and mid_ref at 0.286 VDD moved the replica's level down, so the low end of the range is reached more often. The cause is the hybrid bias of design-review finding 17, which the hybrid's rebuild (servo bias and the compression row of at most 5 %) addresses.
+Not fully separated. The difference follows the output common mode at the sampling instant, but the hybrid's DC transfer does not move that common mode so far. A DC sweep of the hybrid alone at ff_m20c (pad and replica together from 0 to 0.735 V, then the pad swept against the replica held at 0.21, 0.37 and 0.53 V, outside the project in /tmp) kept both split tails at 203 to 206 µA and the output common mode between 602 and 630 mV. So the 548 to 645 mV excursions in the lane are dynamic, from the own edges through the dividers and the pair's capacitances or from the slicers' kickback, which is mostly common mode. Which one was not separated.
+
+The same sweep shows the pair's large-signal compression, which the model's superposition of pulses taken from the idle level does not see. Its incremental gain from the pad to the output falls from 0.86 at zero difference to 0.81 at ±0.1 V and 0.65 at ±0.2 V of pad-to-replica difference at ff_m20c, and from 0.71 to 0.67 and 0.54 at tt_25c. The far swing at the pad is about ±0.2 V. That compression is alike at both corners, so it explains the model's 3.7 % gain error at tt_25c better than the 26 % at ff_m20c.
+
+Both point at the hybrid, whose rebuild brings a row for the compression of a full far step (at most 5 %, design-review findings 17 and 32).
 
 ## Attempts
 
@@ -26,4 +30,4 @@ Kickback is not the cause, because cancelling the drain coupling left the eye wh
 
 ## Status
 
-Open, on the pending list under niaplex:spec:model_eye_agreement. The fix is in the hybrid: a tail that holds its current over the input range, from the servo bias that the hybrid's rebuild brings. If that does not bring the common-mode swing down, the model needs a gain term in the output common mode, with the common mode superposed from the same decks (their rxp and rxn are already saved) and the gain taken from a hybrid deck at a few input common modes.
+Open, on the pending list under niaplex:spec:model_eye_agreement. The fix belongs to the hybrid's rebuild, which must hold a full far swing within 5 % of linear. The next measurement is the lane's output common mode against the own edges and the slicer clocks at ff_m20c, to find what moves it by 100 mV. If the rebuilt hybrid still leaves the common mode swinging, the model needs a gain term in it, with the common mode superposed from the same decks (their rxp and rxn are already saved).
