@@ -231,7 +231,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - The model's pulse decks load the hybrid with slicers held in reset, so their kickback never reaches the model.
      - minor
      - Left to the model's agreement row.
-     - lane.model_eye_error_pct at every corner. It worsened to 26.0 % at ff_m20c, and neutralising devices across the StrongARM's input pair left the transistors' eye where it was (162.8 against 162.7 mV), so kickback is not the cause. The difference follows the hybrid's output common mode, which swings by 100 mV with the data at ff_m20c, and the pair compresses a full far swing by about a quarter (doc/notes/model-agreement-ff.md); left to the hybrid's rebuild and on the pending list.
+     - lane.model_eye_error_pct at every corner. It worsened to 26.0 % at ff_m20c, and neutralising devices across the StrongARM's input pair left the transistors' eye where it was (162.8 against 162.7 mV), so kickback is not the cause. The samples taken just after an own transition are 21.6 % below the model and the rest 4.0 %: the common-mode step of an own edge lowers the hybrid's gain for the far signal, which the model's own decks, run with the far end silent, can't carry (doc/notes/model-agreement-ff.md). Left to the hybrid's rebuild and on the pending list.
    * - 32
      - The revised boost cell, at g_x·R_L of 0.35 and 17 mV of drop, compresses a full far swing by 13 to 15 %.
      - serious

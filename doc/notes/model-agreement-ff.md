@@ -12,11 +12,11 @@ The difference follows the hybrid's output common mode at the sampling instant. 
 
 ## Cause
 
-Not fully separated. The difference follows the output common mode at the sampling instant, but the hybrid's DC transfer does not move that common mode so far. A DC sweep of the hybrid alone at ff_m20c (pad and replica together from 0 to 0.735 V, then the pad swept against the replica held at 0.21, 0.37 and 0.53 V, outside the project in /tmp) kept both split tails at 203 to 206 µA and the output common mode between 602 and 630 mV. So the 548 to 645 mV excursions in the lane are dynamic, from the own edges through the dividers and the pair's capacitances or from the slicers' kickback, which is mostly common mode. Which one was not separated.
+The samples that fall short are the ones taken just after an own transition. An own edge moves the pad and the replica together, and the hybrid's output common mode spikes by 30 to 50 mV at each one, so the samples at the top of the common-mode range are those within one bit of an own edge. In the kick5_ff run below (the same codes and transient as the CI run, to 0.3 mV) the 15 % of samples with the highest common mode all lay 46 to 52 ps after a dq edge, and the half with the lowest common mode a median of 133 ps after one. Taking the 20 % of highest common mode as fresh own edges, the transistors sit 26.1 mV (21.6 %) nearer zero than the model there and 4.5 mV (4.0 %) elsewhere. Without those samples the eyes are 197.7 mV and 211.0 mV (6.3 % apart).
 
-The same sweep shows the pair's large-signal compression, which the model's superposition of pulses taken from the idle level does not see. Its incremental gain from the pad to the output falls from 0.86 at zero difference to 0.81 at ±0.1 V and 0.65 at ±0.2 V of pad-to-replica difference at ff_m20c, and from 0.71 to 0.67 and 0.54 at tt_25c. The far swing at the pad is about ±0.2 V. That compression is alike at both corners, so it explains the model's 3.7 % gain error at tt_25c better than the 26 % at ff_m20c.
+The model does carry the own edge's response, from decks that run with the far end silent. What it lacks is the product of the own edge and the far signal: while the common mode spikes, the pair's tails and sources move, and the far signal is amplified less. At tt_25c the run's echo phase put the own edges 15 ps after the sampling instants, where they do not reach the samples, so the same term is present there and unseen.
 
-Both point at the hybrid, whose rebuild brings a row for the compression of a full far step (at most 5 %, design-review findings 17 and 32).
+The hybrid's DC transfer does not explain it. A DC sweep of the hybrid alone at ff_m20c (pad and replica together from 0 to 0.735 V, then the pad swept against the replica held at 0.21, 0.37 and 0.53 V, outside the project in /tmp) kept both split tails at 203 to 206 µA and the output common mode between 602 and 630 mV. The same sweep shows a static compression that the model's superposition also misses: the gain from the pad to the output falls from 0.86 at zero difference to 0.81 at ±0.1 V and 0.65 at ±0.2 V of pad-to-replica difference at ff_m20c, and from 0.71 to 0.67 and 0.54 at tt_25c. That part is alike at both corners and fits the model's 4 % error away from the own edges.
 
 ## Attempts
 
@@ -30,4 +30,4 @@ Kickback is not the cause, because cancelling the drain coupling left the eye wh
 
 ## Status
 
-Open, on the pending list under niaplex:spec:model_eye_agreement. The fix belongs to the hybrid's rebuild, which must hold a full far swing within 5 % of linear. The next measurement is the lane's output common mode against the own edges and the slicer clocks at ff_m20c, to find what moves it by 100 mV. If the rebuilt hybrid still leaves the common mode swinging, the model needs a gain term in it, with the common mode superposed from the same decks (their rxp and rxn are already saved).
+Open, on the pending list under niaplex:spec:model_eye_agreement. The model's margins at the worst echo phase lack the same term at every corner, so they may be optimistic where an own edge lands just ahead of the sampling instant. Two ways to close it: a hybrid whose differential gain does not move with the common-mode step of an own edge, with a full far swing within 5 % of linear (the compression row of the hybrid's rebuild), or own decks run with the far end held high and low, so that the model takes the own response as a function of the far level.
