@@ -12,7 +12,7 @@ The difference follows the hybrid's output common mode at the sampling instant. 
 
 ## Cause
 
-The samples that fall short are the ones taken just after an own transition. An own edge moves the pad and the replica together, and the hybrid's output common mode spikes by 30 to 50 mV at each one, so the samples at the top of the common-mode range are those within one bit of an own edge. In the kick5_ff run below (the same codes and transient as the CI run, to 0.3 mV) the 15 % of samples with the highest common mode all lay 46 to 52 ps after a dq edge, and the half with the lowest common mode a median of 133 ps after one. Taking the 20 % of highest common mode as fresh own edges, the transistors sit 26.1 mV (21.6 %) nearer zero than the model there and 4.5 mV (4.0 %) elsewhere. Without those samples the eyes are 197.7 mV and 211.0 mV (6.3 % apart).
+The samples that fall short are the ones taken just after an own transition. An own edge moves the pad and the replica together, and the hybrid's output common mode spikes by 30 to 50 mV at each one, so the samples at the top of the common-mode range are those within one bit of an own edge. In the kick5_ff run below (the CI run's codes, with the neutralising devices of the first attempt, and an eye within 0.2 mV of the CI run's) the 15 % of samples with the highest common mode all lay 46 to 52 ps after a dq edge, and the half with the lowest common mode a median of 133 ps after one. Taking the 20 % of highest common mode as fresh own edges, the transistors sit 26.1 mV (21.6 %) nearer zero than the model there and 4.5 mV (4.0 %) elsewhere. Without those samples the eyes are 197.7 mV and 211.0 mV (6.3 % apart).
 
 The model does carry the own edge's response, from decks that run with the far end silent. What it lacks is the product of the own edge and the far signal: while the common mode spikes, the pair's tails and sources move, and the far signal is amplified less. At tt_25c the run's echo phase put the own edges 15 ps after the sampling instants, where they do not reach the samples, so the same term is present there and unseen.
 
