@@ -27,7 +27,7 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 95553ab, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it keep its circuits and logic. They change the lane's reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md), the simulator of the logic bench's cases (doc/notes/logic-bench-run-time.md), documents, one refactor and the pending list. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit d3443c8, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it change only documents and the pending list's wording. The ranges run over the four corners unless a corner is named.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
@@ -37,12 +37,12 @@ Every figure below names its source: schematic (transistors with junction areas 
 | eye height at the slicer input | 166 mV (tt_25c), 114 mV (ss_105c), 107 mV (ss_m20c), 163 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
 | eye width at the slicer input | 0.91 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
 | eye height, wire loads doubled | 83.5 mV (ss_m20c); at ss_105c the lane stopped on its reading of the own bits at the far bump, since mended, and the same transient read again gives 79.4 mV with no bit error (doc/notes/lane-own-bits-late.md) | stretch: at least 45 mV | schematic | lane |
-| model against transistors, eye height for the same bits | 2.7 % (tt_25c), 14.7 % (ss_105c), 12.3 % (ss_m20c), 26.0 % (ff_m20c, on the pending list, doc/notes/model-agreement-ff.md) | at most 20 % | model and schematic | lane |
+| model against transistors, eye height for the same bits | 2.7 % (tt_25c), 14.7 % (ss_105c), 12.3 % (ss_m20c), 26.0 % (ff_m20c, on the pending list: the samples just after an own edge fall 21.6 % short of the model, doc/notes/model-agreement-ff.md) | at most 20 % | model and schematic | lane |
 | energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
 | timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | 0.29 UI (tt_25c), 0.24 UI (ss_105c), 0.25 UI (ss_m20c), 0.31 UI (ff_m20c); 0.4 ps rms jitter and 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
 | model margins, wire loads doubled, lane's sample | timing 0.24, 0.17, 0.21 and 0.27 UI; eye height 109, 69, 69 and 113 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
 | training on the model | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.47 to 3.73 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
-| residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.5 mV (ss_m20c), 3.5 mV (ff_m20c) | at most 10 mV | schematic | slicer |
+| residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.4 mV (ss_m20c), 3.4 mV (ff_m20c), with the largest band about the trip 0.46 to 1.22 mV | at most 10 mV | schematic | slicer |
 | largest trained trim code over the 20 samples | 18 (tt_25c), 23 (ss_105c), 21 (ss_m20c), 15 (ff_m20c) of 32 | at most 24 (project row) | schematic | slicer |
 | deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c), 1.94 ps, 197 ps (ss_105c), 2.53 ps, 180 ps (ss_m20c), 2.61 ps, 166 ps (ff_m20c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
 | ck180 phase error, worst code | 3.1 ps (tt_25c), 5.7 ps (ss_105c), 4.1 ps (ss_m20c), 3.2 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew |
@@ -51,7 +51,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
 
-That CI run (`bash .ci/run` on a clean clone of 95553ab with an empty HOME, CI=true, 8 cores) ended SIGNOFF FAIL after 5903 s on one row, the model's eye agreement at ff_m20c (26.0 % against 20 %), which now stands on the pending list with its analysis (doc/notes/model-agreement-ff.md). Every other failing item was already on the list, and all three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench, and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner. The commits after it were not run through CI as a whole: the own-bit reading was checked on that run's six lane transients, the model bench with four decks side by side gave the same figures at tt_25c (build/runs/w4_tt), the logic bench with its cases in Verilator gave the same results at tt_25c case for case and still caught the deskew fault (build/runs/logic_after), and pytest passed (652 tests).
+That CI run (`bash .ci/run` on a clean clone of d3443c8 with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 5199 s: every failing item stands on the pending list. Both doubled-wire lanes printed every figure, with 0 errors over 280 bits, 120 own bits and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c) against the 45 mV stretch row. All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (37.0 mV residual at ff_m20c) and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner.
 
 ## Using it
 
@@ -69,18 +69,20 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 5903 s (98 minutes) on 8 cores in the run of 95553ab, against 45 minutes for this stage of the plan. pytest took 180 s, the benches 3795 s and the three faults 1920 s after them. Two doubled-wire lanes of `make margins-doubled` ran beside the first 47 minutes of the benches, so the benches' figure is high by roughly their 66 CPU minutes over 8 cores. Where the CPU went, from the runs' own counts where the table does not say otherwise:
+CI took 5199 s (87 minutes) on 8 cores in the run of d3443c8, against 45 minutes for this stage of the plan: pytest 199 s, the benches 3752 s and the three faults 1238 s after them. Where the CPU went, from the runs' own counts where the table does not say otherwise:
 
-| Bench | CPU a corner | Runs |
-|---|---|---|
-| lane | 5.3 to 5.9 min of model stage and 25.6 to 29.0 min of 440-bit transient (3.5 to 4.0 CPU s a bit) | 6 (4 as drawn, 2 doubled) |
-| model, five samples | 20 to 22.5 min (about 4.7 a sample and 1 of training) | 4 as drawn |
-| model, doubled wires, lane's sample | 4.8 to 5.5 min | 4 |
-| deskew | 13 to 16 min, from earlier `signoff sim` runs (doc/notes/deskew-bench-run-time.md); the line is unchanged | 4 |
-| slicer | 3.8 to 5.2 min of ngspice | 4 |
-| logic | 8.6 min (4.5 wall), with the cases in Verilator and the reference case again in Icarus, against 17.9 min (9.0 wall) all in Icarus before, the same results case for case; `signoff sim` at tt_25c on two workers, build/runs/logic_after and build/runs/logic_before (doc/notes/logic-bench-run-time.md) | 1 |
+| Bench | CPU a corner | Wall a corner | Runs |
+|---|---|---|---|
+| lane | 6.0 to 6.7 min of model stage and 24.5 to 31.1 min of 440-bit transient (3.3 to 4.2 CPU s a bit) | 32 to 47 min | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 21.7 to 24.1 min | 12.1 to 15.0 min | 4 as drawn |
+| model, doubled wires, lane's sample | 5.5 to 5.9 min | 3.2 to 4.9 min | 4 |
+| deskew | 13 to 16 min, from earlier `signoff sim` runs (doc/notes/deskew-bench-run-time.md); the deck is unchanged | 19.5 to 33.2 min | 4 |
+| slicer | 3 to 6 min (doc/notes/slicer-bench-band.md) | 3.0 to 5.5 min | 4 |
+| logic | 8.5 min by its stage report (builds 68 s, block decks 276 s, cases 162 s, reset test 3 s) | 10.7 min | 1 |
 
-The faults run two corners at a time, so the replica-load fault, which reruns the five-sample model bench at every corner, held the faults stage for 32 minutes. The model bench now runs four block decks side by side, which halved its wall time at tt_25c with the same figures, so that fault should take about half as long. The lane's cost was measured part by part (doc/notes/lane-run-time.md): it follows the 1369 transistors, 54 time points a bit at the 2 ps step that the slicer clocks need, and 3.7 Newton iterations a point, and nothing tried cut it without moving the figures. The slicer bench went from 22 to 26 CPU minutes a corner to 4 to 5. CI stays over 45 minutes: the lanes alone hold about 200 CPU minutes, and the five model samples about 100 in the benches and again in the fault. `make lane` writes its progress to progress.log, as the command table says.
+The benches add up to about 405 CPU minutes, 51 minutes on 8 cores if they packed perfectly. signoff runs eight jobs at a time and started the six lanes and two slicer corners first, so the other two slicer corners and then the four deskew corners ran two at a time in the two free slots. That chain (slicer 9.5 minutes, deskew 20 and then 33 minutes, slowed by the model benches that filled the machine once the lanes ended) set the end of the stage at 62.5 minutes. The faults ran all three side by side, each two corners at a time, and the model fault's two waves (8.8 to 13.8 minutes a corner) held the stage for 20.6 minutes.
+
+What changed since the run of 95553ab (5903 s): the logic bench runs its cases in Verilator (8.5 CPU minutes against 17.9, same results case for case, doc/notes/logic-bench-run-time.md); the model bench runs its further samples two at a time and shares the deskew decks with the lane sample (same codes, figures within 0.0003 UI at tt_25c, doc/notes/model-bench-samples.md); the slicer bench fits its sweep each way. Nothing that a row needs is dropped. Still to try, in order of the time they should save: the deskew sweep split into four decks of 32 codes side by side, so that it no longer trails the stage; the trainings of the model and lane benches in Verilator as the logic bench's cases are (30 to 50 CPU s a training, about 50 trainings a CI); the lane's model stage, which repeats the model bench's decks of the lane's sample. The benches and faults add up to about 520 CPU minutes, 65 minutes on 8 cores at perfect packing, and the six lanes hold about 200 of them at 3.3 to 4.2 CPU s a bit (doc/notes/lane-run-time.md), so CI can't reach 45 minutes with the lanes in full until the lane's cost a bit or the model bench's falls (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 

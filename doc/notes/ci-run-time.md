@@ -1,0 +1,33 @@
+# CI over 45 minutes
+
+## Symptom
+
+CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone).
+
+| Stage | 95553ab | d3443c8 |
+|---|---|---|
+| pytest | 180 s | 199 s |
+| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s |
+| faults | 1920 s | 1238 s |
+
+## Where the time goes
+
+In the run of d3443c8 the benches held about 405 CPU minutes and the faults about 118 (the model bench again at four corners, 92, the slicer bench at four, 18, and the logic bench, 8). That is 65 minutes on 8 cores if every core were busy all the time. The six lanes hold about 200 CPU minutes, one ngspice thread each, at 3.3 to 4.2 CPU s a simulated bit, and a lane takes 32 to 47 minutes of wall time.
+
+signoff runs eight jobs at a time. It started the six lanes and two slicer corners at once, then the other slicer corners and the four deskew corners in the two slots left, two at a time. The model and logic benches waited for the lanes to end and then filled the machine with their worker threads, which slowed the last two deskew corners to 30.5 and 33.2 minutes of wall time for 13 to 16 CPU minutes each. The slicer-then-deskew chain therefore set the stage's end at 62.5 minutes, while the lanes had ended by 47. In the faults the model bench ran two corners at a time in two waves of 8.8 to 13.8 minutes.
+
+## Attempts
+
+| What was tried | Figure | Run or note | Kept |
+|---|---|---|---|
+| Slicer bench: one decision a step where the transient is noiseless, shown equal on all 20 samples first | 22 to 26 CPU minutes a corner down to 4 to 5 | doc/notes/slicer-bench-run-time.md | yes |
+| Lane: step ceiling of 1, 3 and 4 ps, vntol 10 µV, driver legs folded | no saving without moving ck0 by 1.2 to 3.4 ps, or no saving at all | doc/notes/lane-run-time.md | no |
+| Lane: BSIM-CMG compiled again from the kit's Verilog-A with `openvaf -O 3` in place of the kit's library | 23.99 CPU s against 24.66 on the model's far deck at tt_25c (3 %); the library is already optimised | /tmp/osdi, outside the project | no |
+| Lane: the partner's receiver, the forwarded-clock driver, the neighbours' drivers, the deskew cells, the replica legs and the channel, each taken out of a 48-bit deck | the cost follows the transistor count; the deskew cells are the largest share outside the data path (about a quarter) | doc/notes/lane-run-time.md | nothing to cut |
+| Model bench: four decks side by side, further samples two at a time | wall time halved with the same figures | build/runs/w4_tt, build/runs/share3_tt | yes |
+| Model bench: further samples share the lane sample's decks | every deck but trips and far: figures move by up to 0.008 UI; deskew decks alone: within 0.0003 UI, same codes, about a fifth of a further sample's deck time | doc/notes/model-bench-samples.md | deskew decks only |
+| Logic bench: cases in Verilator, the reference case again in Icarus | 17.9 CPU minutes down to 8.5, same results case for case | doc/notes/logic-bench-run-time.md | yes |
+
+## Next
+
+The deskew sweep split into four decks of 32 codes that run side by side would end the slicer-then-deskew chain at about the lanes' end, which should take the benches stage to about 50 minutes. The trainings of the model and lane benches still run in Icarus. Verilator should save about 30 to 50 CPU s a training, from the logic bench's cases, and CI runs about 50 of them. The lane's model stage repeats the model bench's decks of the lane's sample, six times 6 CPU minutes. None of these brings the 520 CPU minutes under the 360 that 45 minutes on 8 cores allows: that needs the lane's cost a bit or the model bench's five samples to fall by about half.
