@@ -312,8 +312,8 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - schematic
      - 2.8 / 2.4
      - 2.2 / 2.5
-     - 2.5 / 2.1
-     - 3.5 / 2.9
+     - 2.4 / 2.1
+     - 3.4 / 2.9
    * - energy (pJ/b)
      - schematic
      - 0.47 / 0.50
@@ -323,8 +323,8 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
 
 The runs behind the table:
 
-* As drawn, every figure comes from the CI run of commit 95553ab: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench.
-* Doubled, the model's figures come from the same CI run, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lane at ss_m20c is the ``lane`` bench of that run at wire_scale 2. The lane at ss_105c with doubled wires stopped there on its reading of the own bits at the far bump (doc/notes/lane-own-bits-late.md). Its figures above come from the same transient read again with the mended reader, outside CI, which also gave 280 far and 120 own bits without error. The lanes at tt_25c and ff_m20c come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
+* As drawn, every figure comes from the CI run of commit d3443c8: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The CI run of commit 95553ab gave the same figures to the digits shown, but for the slicer bench's residuals, which it fitted with a single trip point.
+* Doubled, the model's figures come from the same CI run, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, and both printed every figure, with 280 far and 120 own bits and no error (the ss_105c lane of the run of 95553ab had stopped on its reading of the own bits at the far bump, doc/notes/lane-own-bits-late.md). The lanes at tt_25c and ff_m20c come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
 * The slicer bench with doubled wires ran on commit afacfca, with its sweep fitted each way, as ``signoff sim signoff/niaplex.toml slicer --corner ss_105c --at wire_scale=2`` (build/runs/band/final_ss_105c_w2, a copy of its run folder) and as ``make build/runs/margins_w2/slicer_CORNER.txt``, the targets of ``make margins-doubled``, at the other corners (build/runs/margins_w2/slicer_CORNER). At ss_105c it measured all 20 samples, with bands of up to 4.5 mV at the slicer input, where the single-trip fit before it had refused 17 of them (doc/notes/slicer-bench-band.md). There slicer 0 of sample s14 trains to code 27, beyond the 24 of the project row, which is judged as drawn.
 * The doubled lanes at tt_25c and ff_m20c trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model's eye for their bits was 2.6 % and 18.3 % from the transistors'. At ss_m20c it was 28.2 %, which no row judges with doubled wires.
 

@@ -171,17 +171,17 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - With doubled wires the serialiser's 4:2 bits changed 130 ps after a ck6 rise at ss_m20c, 37 ps before the 2:1 latch closed, so 6 of 25 even bits went wrong and both doubled-wire lanes stopped in the transmitter deck.
      - serious
      - The first divider takes ck_tx6 ahead of the ck6 buffers, and the 2:1 stage's clock passes a second clk_buf, so the bits change near the middle of the ck6 period (doc/notes/serialiser-setup.md).
-     - ``make serialiser-timing`` at every corner and both wire scales: setup at least 66.5 ps (ss_105c doubled), hold at least 28.8 ps (ff_m20c), no wrong bit. In the CI run of commit 95553ab the model bench at wire_scale 2 ran at all four corners and the doubled-wire lane at ss_m20c printed every figure (83.5 mV). The one at ss_105c received every bit and stopped on its own-bit reading, since mended (doc/notes/lane-own-bits-late.md).
+     - ``make serialiser-timing`` at every corner and both wire scales: setup at least 66.5 ps (ss_105c doubled), hold at least 28.8 ps (ff_m20c), no wrong bit. In the CI run of commit d3443c8 the model bench at wire_scale 2 ran at all four corners and both doubled-wire lanes printed every figure, with 0 errors over 280 far and 120 own bits (79.4 mV at ss_105c, 83.5 mV at ss_m20c).
    * - 20
      - At ss_105c with doubled wires the StrongARM resolves 0.83 to 0.98 UI after the clock, the precharge cuts the set pulse short, and the NOR SR latch keeps its last bit over a 41 to 56 mV band about the trip. The model ignored the band.
      - serious
      - Skewed input inverters pull a ratioed slvt latch low directly, so a short set pulse flips it, and the model takes half of the band in the pulse file off each slicer's voltage margin (doc/notes/slicer-sr-latch-band.md).
-     - ``python3 benches/characterise.py --trips-only`` at every corner and both wire scales: at most 5.65 mV (ss_105c doubled). model.slicer_band_mv in the CI run of commit 95553ab: 0.8 to 2.5 mV as drawn and 1.0 to 5.8 mV doubled; unit tests with a known band.
+     - ``python3 benches/characterise.py --trips-only`` at every corner and both wire scales: at most 5.65 mV (ss_105c doubled). model.slicer_band_mv in the CI run of commit d3443c8: 0.8 to 2.5 mV as drawn and 1.0 to 5.8 mV doubled; unit tests with a known band. The slicer bench fits its sweep each way and prints the band (0.46 to 1.22 mV as drawn in that run, up to 4.5 mV at ss_105c doubled on commit afacfca), so it measures all 20 samples there (doc/notes/slicer-bench-band.md).
    * - 21
      - The lane's trained trims were −22 to −28 of −32 on slicer 0 and −14 to −16 on slicer 1. The silent slice left −10 to −17 mV at the slicer input (the hybrid divider lifts the 330 Ω replica node 19 mV more than the 29 Ω pad), the model's trip decks ran at 0.45 V where the hybrid's output sits near 0.6 V, and the slicer bench's Thevenin sources saw neither.
      - serious
      - mid_ref at 0.286 VDD behind the same 500 Ω, the slicer bench fed from the silent slice's measured pad and replica levels, and the trip decks at the hybrid's idle output common mode (doc/notes/slicer-systematic-offset.md).
-     - benches/idle_offset.py: −0.40 to +0.50 mV at the slicer input over the corners. Project row slicer_trim_code_max (at most 24 of 32) on the slicer bench at every corner: 15 to 23 in the CI run of commit 95553ab. The lane's trims went from −22 to −28 and −14 to −16 to −10 to −16 and −5 to −6.
+     - benches/idle_offset.py: −0.40 to +0.50 mV at the slicer input over the corners. Project row slicer_trim_code_max (at most 24 of 32) on the slicer bench at every corner: 15 to 23 in the CI run of commit d3443c8 (27 at ss_105c with doubled wires, where the row is not judged, doc/notes/slicer-bench-band.md). The lane's trims went from −22 to −28 and −14 to −16 to −10 to −16 and −5 to −6.
    * - 22
      - The lane compared the far bits in three orders and kept the best, so a demultiplexer wired reversed or with even and odd swapped passed every row.
      - serious
@@ -191,7 +191,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - The lane ran the transistors at whatever codes a failed training left, and checked neither LOCK nor the echo phase, and the logic bench's late-far-PRBS case also passed when the logic gave up with the deskew cause.
      - serious
      - Project rows on the lane for training passed, codes from the logic and the echo phase (within 0.05 UI of the training's), and the late-PRBS case expects LOCK. The slew search counts rising edges only, so its pick is no longer a coin toss between two codes (doc/notes/logic-slew-coin-toss.md), and the model bench trains on five mismatch samples and prints the worst of each figure (doc/notes/model-bench-samples.md).
-     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement, met at every corner in the CI run of commit 95553ab (echo phase within 0.009 UI); logic bench case late_far_prbs, which locks; the model bench's worst over the samples lane and model_a to model_d, every one at rep_slew 1 and 0.24 to 0.31 UI of timing margin.
+     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement, met at every corner in the CI run of commit d3443c8 (echo phase within 0.009 UI); logic bench case late_far_prbs, which locks; the model bench's worst over the samples lane and model_a to model_d, every one at rep_slew 1 and 0.24 to 0.31 UI of timing margin.
    * - 24
      - The lane's supply is an ideal source, so the driver's data-dependent current never moves the rail that the clock path and the hybrid bias share, and the model's jitter is unchecked.
      - serious
@@ -216,7 +216,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - CI took 4269 s against the 30-minute aim, with the doubled-wire lanes stopping early. The slicer bench took 22 to 26 CPU minutes a corner and its fault as much again.
      - serious
      - The slicer bench takes one decision a trim step and confirms the result, rerunning a sample with 64 decisions a step where the check fails. The model bench's doubled-wire stage became rows at wire_scale 2, so the model fault reruns only the bench as drawn. The unit tests run on every core.
-     - CI wall time and its breakdown in the README: 5903 s in the CI run of commit 95553ab (pytest 180 s, benches 3795 s with two extra lanes beside them, faults 1920 s). The lane's cost was measured part by part (doc/notes/lane-run-time.md) and stays at 3.5 to 4.0 CPU seconds a bit, and the model bench's five samples cost about 100 CPU minutes in the benches and again in its fault, so CI is still over 45 minutes. Open.
+     - CI wall time and its breakdown in the README: 5199 s in the CI run of commit d3443c8 (pytest 199 s, benches 3752 s, faults 1238 s), after the logic bench moved its cases to Verilator and the model bench's samples ran two at a time. The benches and faults hold about 520 CPU minutes, 65 minutes on 8 cores at best, and the slicer-then-deskew chain in two of signoff's eight slots set the benches' end (doc/notes/ci-run-time.md). Open.
    * - 29
      - The far-end bench driver's resistance follows the near end's res_scale, so the replica matches the far termination by construction.
      - minor
