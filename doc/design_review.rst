@@ -255,7 +255,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
    * - 36
      - The servo's replica and the loop's detector carry no mismatch in any bench, and extra model samples assumed pulses that do not depend on the sample.
      - serious
-     - hyb_bias and the detector carry the fixed-seed sample, and each extra model sample reruns the decks that it changes. The model part is built: every block deck runs again for each sample.
+     - hyb_bias and the detector carry the fixed-seed sample, and each extra model sample reruns the decks that it changes. The model part is built: every block deck but the deskew decks runs again for each sample, and those, which the sample moves by 0.02 ps at most, come from the lane sample's (doc/notes/model-bench-samples.md).
      - The model bench's five samples; the rest with findings 17 and 35.
    * - 37
      - Behind the package inductance 10 pF of decoupling alone resonates near 8 GHz.
