@@ -16,7 +16,9 @@ The samples that fall short are the ones taken just after an own transition. An 
 
 The model does carry the own edge's response, from decks that run with the far end silent. What it lacks is the product of the own edge and the far signal: while the common mode spikes, the pair's tails and sources move, and the far signal is amplified less. At tt_25c the run's echo phase put the own edges 15 ps after the sampling instants, where they do not reach the samples, so the same term is present there and unseen.
 
-The hybrid's DC transfer does not explain it. A DC sweep of the hybrid alone at ff_m20c (pad and replica together from 0 to 0.735 V, then the pad swept against the replica held at 0.21, 0.37 and 0.53 V, outside the project in /tmp) kept both split tails at 203 to 206 µA and the output common mode between 602 and 630 mV. The same sweep shows a static compression that the model's superposition also misses: the gain from the pad to the output falls from 0.86 at zero difference to 0.81 at ±0.1 V and 0.65 at ±0.2 V of pad-to-replica difference at ff_m20c, and from 0.71 to 0.67 and 0.54 at tt_25c. That part is alike at both corners and fits the model's 4 % error away from the own edges.
+The model's own deck shows the product directly. The CI run's own deck at ff_m20c (rep_str 16, slew 1) was run again three times with the far bench driver held at 0, 0.3675 and 0.735 V instead of mid-rail only (copies of the deck in /tmp, outside the project). The own step's residual at the slicer input settled at +7.5 mV with the far end at mid-rail and at −8.3 mV with it high, and right after the edge the two differ by up to 27 mV (8.5 mV rms over the deck). With the far end low they differ by up to 26.5 mV at the edge and settle together (3.0 mV rms). An own edge moves the pad and the replica together by about half the own swing, and the pair, unbalanced by the far signal, turns part of that common-mode step into a differential one.
+
+The hybrid's DC transfer does not explain the common-mode excursions. A DC sweep of the hybrid alone at ff_m20c (pad and replica together from 0 to 0.735 V, then the pad swept against the replica held at 0.21, 0.37 and 0.53 V, outside the project in /tmp) kept both split tails at 203 to 206 µA and the output common mode between 602 and 630 mV. The same sweep shows a static compression that the model's superposition also misses: the gain from the pad to the output falls from 0.86 at zero difference to 0.81 at ±0.1 V and 0.65 at ±0.2 V of pad-to-replica difference at ff_m20c, and from 0.71 to 0.67 and 0.54 at tt_25c. That part is alike at both corners and fits the model's 4 % error away from the own edges.
 
 ## Attempts
 
@@ -30,4 +32,4 @@ Kickback is not the cause, because cancelling the drain coupling left the eye wh
 
 ## Status
 
-Open, on the pending list under niaplex:spec:model_eye_agreement. The model's margins at the worst echo phase lack the same term at every corner, so they may be optimistic where an own edge lands just ahead of the sampling instant. Two ways to close it: a hybrid whose differential gain does not move with the common-mode step of an own edge, with a full far swing within 5 % of linear (the compression row of the hybrid's rebuild), or own decks run with the far end held high and low, so that the model takes the own response as a function of the far level.
+Open, on the pending list under niaplex:spec:model_eye_agreement. The model's margins at the worst echo phase lack the same term at every corner, so they may be optimistic where an own edge lands just ahead of the sampling instant. Two ways to close it: a hybrid whose differential gain does not move with the common-mode step of an own edge, with a full far swing within 5 % of linear (the compression row of the hybrid's rebuild), or own decks run with the far end held high and low, as in the three runs above, so that the model takes the own response as a function of the far level.
