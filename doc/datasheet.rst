@@ -169,7 +169,7 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
 
 The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
 
-With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run the ss_m20c lane gave 83.5 mV with no bit error. The ss_105c lane received every far bit but stopped on its reading of the own bits at the far bump, because own data reach the pad more than half a UI later there than the stimulus's nominal time. The reader now starts two bits in, and the same transient read again gives 79.4 mV and no error (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
+With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run of commit d3443c8 both printed every figure, with no error over 280 far and 120 own bits, and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c). Own data reach the pad more than half a UI after the stimulus's nominal time at ss_105c with doubled wires, so the reader of the own bits at the far bump starts two bits in (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
 
 .. image:: lane_eye_tt.png
 
@@ -333,7 +333,7 @@ The band about the trip comes from the model's slicer trip decks (doc/notes/slic
 Training logic
 --------------
 
-The logic and its registers are described in doc/logic.rst. Its self-checking bench (tb/logic_bench.py, the ``logic`` bench) first runs the block decks at tt_25c for a pulse file, then runs a plain Icarus reset test and 20 cocotb cases in which two logic instances train each other through the sideband wires, each around its end of the model.
+The logic and its registers are described in doc/logic.rst. Its self-checking bench (tb/logic_bench.py, the ``logic`` bench) first runs the block decks at tt_25c for a pulse file, then runs a plain Icarus reset test and 20 cocotb cases in which two logic instances train each other through the sideband wires, each around its end of the model. The cases run in Verilator, and the reference case runs again in Icarus, whose four states the unknown-output check needs; the bench fails unless the two runs agree in every check, figure and trace (doc/notes/logic-bench-run-time.md).
 
 .. list-table:: Logic bench, tt_25c (``logic`` bench, CI run of commit 95553ab)
    :header-rows: 1
@@ -400,7 +400,7 @@ The slicer bench (benches/slicer.py) puts a named mismatch sample on every devic
      - 4.1
      - 
 
-Run again on commit afacfca, which fits each direction of the sweep on its own, the bench gave the same largest codes and residuals of 2.76, 2.20, 2.43 and 3.45 mV, with the largest band 0.46, 0.51, 0.47 and 1.22 mV (tt_25c, ss_105c, ss_m20c, ff_m20c; ``signoff sim signoff/niaplex.toml slicer --corner CORNER``, build/runs/band/final_CORNER, copies of the run folders). A band under one ramp step (0.6 to 0.9 mV at the slicer input) is within the sweep's resolution.
+Run again on commit afacfca, which fits each direction of the sweep on its own, the bench gave the same largest codes and residuals of 2.76, 2.20, 2.43 and 3.45 mV, with the largest band 0.46, 0.51, 0.47 and 1.22 mV (tt_25c, ss_105c, ss_m20c, ff_m20c; ``signoff sim signoff/niaplex.toml slicer --corner CORNER``, build/runs/band/final_CORNER, copies of the run folders). The CI run of commit d3443c8 gave the same figures to 0.01 mV. A band under one ramp step (0.6 to 0.9 mV at the slicer input) is within the sweep's resolution.
 
 The one-decision search gave the same 40 codes as the 64-decision search on all 20 samples at tt_25c, with the residuals within 0.45 mV (doc/notes/slicer-bench-run-time.md). It takes 4 to 5 CPU minutes a corner, against 22 to 26 before.
 
