@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Static offset of the hybrid in the slice's idle state, and the idle pad and replica sources."""
 import argparse
+import math
 import pathlib
 import sys
 
@@ -59,8 +60,9 @@ def deck(env, hybrid=True):
     return "\n".join(lines) + "\n"
 
 
-def figure(log, name):
-    """Value printed as 'name = value'; a missing or garbled line fails."""
+def figure(log, name, limit=10.0, what="a node voltage"):
+    """Value printed as 'name = value'; a missing, repeated or garbled line fails, and so
+    does a value that is not finite or lies beyond limit."""
     found = [line for line in log.splitlines() if line.startswith(f"{name} = ")]
     if len(found) != 1:
         raise IdleError(f"{len(found)} lines of {name} in the log")
@@ -68,8 +70,8 @@ def figure(log, name):
         value = float(found[0].split("=", 1)[1])
     except ValueError:
         raise IdleError(f"unparsed line {found[0]!r}") from None
-    if value != value or abs(value) > 10:
-        raise IdleError(f"{name} = {value} is not a node voltage")
+    if not math.isfinite(value) or abs(value) > limit:
+        raise IdleError(f"{name} = {value} is not {what}")
     return value
 
 

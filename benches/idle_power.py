@@ -26,9 +26,9 @@ TERMINATION_OHMS = 50.0
 REP_STR = 16
 
 # Far end active: one whole PRBS-7 period is averaged, so every bit counts once whatever
-# the channel delay. The lead bits let the pad settle after the operating point.
+# the channel delay. The first bits let the pad settle after the operating point.
 FAR_START = 0.5e-9
-LEAD_BITS = 12
+SETTLE_BITS = 12
 PERIOD_BITS = 127
 TAIL_BITS = 3
 MAX_STEP = "3p"
@@ -86,13 +86,13 @@ def network(vdd, rep_en, far=None):
 
 def far_points(vdd):
     """PWL of the far end: mid-rail, then PRBS-7 at full swing from FAR_START."""
-    bits = prbs.prbs7(LEAD_BITS + PERIOD_BITS + TAIL_BITS)
+    bits = prbs.prbs7(SETTLE_BITS + PERIOD_BITS + TAIL_BITS)
     return characterise.nrz_points([vdd * bit for bit in bits], FAR_START, vdd / 2)
 
 
 def window():
     """Start and stop of the averaged PRBS period."""
-    start = FAR_START + LEAD_BITS * characterise.UI
+    start = FAR_START + SETTLE_BITS * characterise.UI
     return start, start + PERIOD_BITS * characterise.UI
 
 
@@ -129,16 +129,10 @@ def deck(env, rep_en, far, waves="waves.txt"):
 
 def reading(log, name):
     """Value printed as 'name = value'; a missing, repeated or garbled line fails."""
-    found = [line for line in log.splitlines() if line.startswith(f"{name} = ")]
-    if len(found) != 1:
-        raise PowerError(f"{len(found)} lines of {name} in the log")
     try:
-        value = float(found[0].split("=", 1)[1])
-    except ValueError:
-        raise PowerError(f"unparsed line {found[0]!r}") from None
-    if not math.isfinite(value) or abs(value) > 1.0:
-        raise PowerError(f"{name} = {value} is no current or voltage of this slice")
-    return value
+        return idle_offset.figure(log, name, limit=1.0, what="a current or voltage of this slice")
+    except idle_offset.IdleError as error:
+        raise PowerError(str(error)) from None
 
 
 def average(times, values, start, stop):
