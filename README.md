@@ -69,7 +69,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 5199 s (87 minutes) on 8 cores in the run of d3443c8, against 45 minutes for this stage of the plan: pytest 199 s, the benches 3752 s and the three faults 1238 s after them. Where the CPU went, from the runs' own counts where the table does not say otherwise:
+CI took 5199 s (87 minutes) on 8 cores in the run of d3443c8, against 45 minutes for this stage of the plan: pytest 199 s, the benches 3752 s and the three faults 1238 s after them. A second clean-clone run on commit 247877d, which changes only the idle power bench's reader and documents, ended SIGNOFF OPEN in 4945 s (pytest 224 s, benches 3549 s, faults 1156 s) with the same failing items, all on the pending list, and the three faults caught. Where the CPU went, from the runs' own counts where the table does not say otherwise:
 
 | Bench | CPU a corner | Wall a corner | Runs |
 |---|---|---|---|
