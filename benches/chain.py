@@ -20,7 +20,8 @@ import model  # noqa: E402
 
 TRAINER = ROOT / "tb" / "train_on_model.py"
 CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
-# one training in Icarus takes minutes; a stuck one must not hold the run forever
+# a training, with its wait for the shared Verilator build, takes a minute or two;
+# a stuck one must not hold the run forever
 TRAINING_TIMEOUT = 3600
 
 FIGURES = ("timing_margin_ui", "timing_margin_ck0_ui", "timing_margin_ck180_ui", "voltage_margin_mv",

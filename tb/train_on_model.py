@@ -17,6 +17,8 @@ def main():
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--echo-phase", type=float, default=0.0, help="own UI grid against the far one, in UI")
     parser.add_argument("--skew-ps", type=float, default=0.0, help="far data against the forwarded clock")
+    parser.add_argument("--simulator", choices=logic_run.SIMULATORS, default="verilator",
+                        help="verilator runs from the build shared under build/sim; icarus builds into the run folder")
     args = parser.parse_args()
     out = pathlib.Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -32,8 +34,14 @@ def main():
                 far_pulses=str(pulses), near_echo_phase=args.echo_phase, near_skew_ps=args.skew_ps,
                 far_echo_phase=(args.echo_phase + 0.5) % 1.0, near_noise_seed=21, far_noise_seed=22)
     try:
-        build = logic_run.build(out / "sim_build")
-        result = logic_run.run_case(build, case)
+        if args.simulator == "verilator":
+            build = logic_run.shared_build("verilator")
+            plusargs = logic_run.RANDOM_POWER_UP
+        else:
+            build = logic_run.build(out / "sim_build", "icarus")
+            plusargs = ()
+        print(f"# {args.simulator} build {build.folder}", file=sys.stderr)
+        result = logic_run.run_case(build, case, plusargs)
     except logic_run.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
