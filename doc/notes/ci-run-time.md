@@ -30,4 +30,4 @@ signoff runs eight jobs at a time. It started the six lanes and two slicer corne
 
 ## Next
 
-The deskew sweep split into four decks of 32 codes that run side by side would end the slicer-then-deskew chain at about the lanes' end, which should take the benches stage to about 50 minutes. The trainings of the model and lane benches still run in Icarus. Verilator should save about 30 to 50 CPU s a training, from the logic bench's cases, and CI runs about 50 of them. The lane's model stage repeats the model bench's decks of the lane's sample, six times 6 CPU minutes. None of these brings the 520 CPU minutes under the 360 that 45 minutes on 8 cores allows: that needs the lane's cost a bit or the model bench's five samples to fall by about half.
+The deskew sweep split into four decks of 32 codes that run side by side would end the slicer-then-deskew chain at about the lanes' end, which should take the benches stage to about 50 minutes. The trainings of the model and lane benches now run in Verilator at about 5 CPU s a training against 21 to 26 s in Icarus, about 50 of them a CI (doc/notes/training-simulator.md). The lane's model stage repeats the model bench's decks of the lane's sample, six times 6 CPU minutes. None of these brings the 520 CPU minutes under the 360 that 45 minutes on 8 cores allows: that needs the lane's cost a bit or the model bench's five samples to fall by about half.
