@@ -85,6 +85,16 @@ Cw_dbd dbd 0 {1f*wire_scale*cap_scale}
 Vhold hold_periods 0 {hold_periods}
 Rhold hold_periods 0 1meg
 
+* codes swept
+* benches/deskew_bench.py runs the sweep in segments side by side, each from its
+* own supply ramp.
+.param first_code = 0
+.param last_code = 127
+Vfirst first_code 0 {first_code}
+Rfirst first_code 0 1meg
+Vlast last_code 0 {last_code}
+Rlast last_code 0 1meg
+
 .control
 let supply = @vref[dc]
 let half = supply/2
@@ -98,36 +108,55 @@ let monotonic = 1
 let phase_max = 0
 
 * code counter
-* The code counts up from 0 to 127 in one run, one step at a time as the
-* training logic moves dsk, with all bits switching together in 15 ps. Each
-* code is held for hold_periods clock periods (10, or 1.67 ns), where the logic
-* holds 8. The followed edge reaches the pad about 290 ps after a step, once the decoder
-* outputs have settled, and at ss_105c its ck180 rise comes 1.18 ns later at
-* code 127, which leaves 200 ps before the next step. An even count keeps every
-* followed edge on the same phase of the dividers on ck0 and ck180, whose loads
-* move the delay by 0.14 ps and the ck180 spacing by up to 0.3 ps between the
-* two phases. The first step is at 0.95 ns, so that code 0 follows the seventh
-* edge.
+* The code counts up from first_code to last_code in one run, one step at a time
+* as the training logic moves dsk, with all bits switching together in 15 ps.
+* Each code is held for hold_periods clock periods (10, or 1.67 ns), where the
+* logic holds 8. The followed edge reaches the pad about 290 ps after a step,
+* once the decoder outputs have settled, and at ss_105c its ck180 rise comes
+* 1.18 ns later at code 127, which leaves 200 ps before the next step. An even
+* count keeps every followed edge on the same phase of the dividers on ck0 and
+* ck180, whose loads move the delay by 0.14 ps and the ck180 spacing by up to
+* 0.3 ps between the two phases. The first code is measured from 0.95 ns, so
+* that it follows the seventh edge.
+
+* The code sits at 0 through the supply ramp and steps to first_code at 0.95 ns,
+* because the dividers come out of the ramp in a phase against each other that
+* depends on the code. Segments that ramped at their own first code measured the
+* ck180 errors from code 64 on 0.11 to 0.14 ps below the run that counts from 0.
+* The code that lands from 0 comes out up to 0.3 ps off, and
+* benches/deskew_bench.py drops it.
+let first_code = @vfirst[dc]
+let last_code = @vlast[dc]
 let hold = @vhold[dc]*period
 let base = 950e-12
 let slew = 15e-12
 let weight = 1
 foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6
-  let onset = base + weight*hold
-  let width = weight*hold - slew
-  let cycle = 2*weight*hold
-  alter $source pulse = [ 0 $&supply $&onset $&slew $&slew $&width $&cycle ]
+  set points = ( 0 0 )
+  let level = 0
+  let code = first_code
+  while code <= last_code
+    let change = base + (code - first_code)*hold
+    let next = supply*(floor(code/weight) % 2)
+    if next <> level
+      let settled = change + slew
+      set points = ( $points $&change $&level $&settled $&next )
+      let level = next
+    end
+    let code = code + 1
+  end
+  alter $source pwl = [ $points ]
   let weight = 2*weight
 end
 
 * nodes measured
 save ckf_pad xdut.line0 xdut.line1 xdut.line2 xdut.line3 xdut.line4 xdut.line5 xdut.line6 xdut.line7 xdut.line8 xdut.line9 xdut.line10 xdut.line11 xdut.line12 xdut.line13 xdut.line14 xdut.line15 xdut.line16 ck0 ck180
-let stop = base + 128*hold
+let stop = base + (last_code - first_code + 1)*hold
 tran 1p $&stop 0 5p uic
 
-let code = 0
-while code < 128
-  let change = base + code*hold
+let code = first_code
+while code <= last_code
+  let change = base + (code - first_code)*hold
   let next_change = change + hold
 
   * Follow the first clock edge a period or more after the step down the line,
@@ -185,7 +214,7 @@ while code < 128
     let phase_max = phase
   end
 
-  if code > 0
+  if code > first_code
     let step = delay - previous
     if step > step_max
       let step_max = step

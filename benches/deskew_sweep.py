@@ -9,7 +9,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import corner  # noqa: E402
-import deskew_clock  # noqa: E402
+import deskew_bench  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt_25c", "ss_105c", "ss_m20c", "ff_m20c"]
@@ -58,32 +58,15 @@ def judge(found, specs):
     return failed
 
 
-HOLD_LINE = ".param hold_periods = 10"
-
-
-def deck(corner_name, wire_scale):
-    body = (ROOT / "benches" / "deskew.sp").read_text()
-    if HOLD_LINE not in body:
-        raise ValueError(f"benches/deskew.sp has no line {HOLD_LINE!r}")
-    # the slower doubled-wire line needs a longer hold, and an even count
-    body = body.replace(HOLD_LINE, f".param hold_periods = {10 if wire_scale <= 1 else 12}")
-    title, _, rest = body.partition("\n")
-    includes = "".join(f".include {ROOT / 'build' / 'xschem' / (leaf + '.spice')}\n" for leaf in deskew_clock.LEAVES)
-    return title + "\n" + corner.header(corner_name, wire_scale) + includes + rest
-
-
-def sweep(corner_name, wire_scale, folder):
-    """Run one corner and return its log text; a failed run still returns its log."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "spice"
-    if not link.exists():
-        link.symlink_to(ROOT / "spice")
+def sweep(corner_name, wire_scale, folder, jobs=deskew_bench.SEGMENTS):
+    """Run one corner and return its merged log text; a failed run still returns its log."""
+    log = pathlib.Path(folder) / "run.log"
+    log.unlink(missing_ok=True)
     try:
-        return corner.run(deck(corner_name, wire_scale), folder, timeout=4 * 3600)
-    except RuntimeError:
-        log = folder / "run.log"
-        return log.read_text() if log.exists() else ""
+        deskew_bench.sweep(deskew_bench.local_environment(corner_name, wire_scale, folder), jobs)
+    except deskew_bench.BenchError as error:
+        print(f"{corner_name}: {error}", file=sys.stderr)
+    return log.read_text() if log.exists() else ""
 
 
 def table(results, wire_scale, specs):
@@ -103,14 +86,16 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="corners to run (default every corner); the table takes every corner run in --out")
     parser.add_argument("--wire-scale", type=float, default=1.0)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=deskew_bench.SEGMENTS, help="ngspice runs at once")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     names = args.corner or CORNERS
     out = pathlib.Path(args.out)
     specs = rows()
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        list(pool.map(lambda name: sweep(name, args.wire_scale, out / name), names))
+    # each corner runs its segments side by side
+    segment_jobs = min(args.jobs, deskew_bench.SEGMENTS)
+    with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs // segment_jobs)) as pool:
+        list(pool.map(lambda name: sweep(name, args.wire_scale, out / name, segment_jobs), names))
     results = []
     for name in CORNERS:
         log = out / name / "run.log"

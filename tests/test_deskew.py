@@ -1,5 +1,6 @@
 """Deskew bench: code sweep deck on stand-in lines, clock measurements and sweep logs."""
 import functools
+import os
 import pathlib
 import re
 import sys
@@ -7,6 +8,7 @@ import sys
 import pytest
 
 import corner
+import deskew_bench
 import deskew_clock
 import deskew_plot
 import deskew_sweep
@@ -397,16 +399,342 @@ def test_table_marks_the_failing_corner():
     assert "wire_scale 2" in text
 
 
-def test_sweep_deck_holds_each_code_longer_with_doubled_wires(monkeypatch):
-    monkeypatch.setattr(deskew_sweep.corner, "header", lambda name, scale: f"* {name} {scale}\n")
-    assert ".param hold_periods = 10\n" in deskew_sweep.deck("tt_25c", 1.0)
-    doubled = deskew_sweep.deck("ss_105c", 2.0)
+# segment decks
+
+def test_segments_cover_every_code_once():
+    parts = deskew_bench.segments()
+    assert [(part.start, part.first, part.last) for part in parts] == [(0, 0, 31), (30, 32, 63), (62, 64, 95), (94, 96, 127)]
+    assert [part.name for part in parts] == ["codes_000_031", "codes_032_063", "codes_064_095", "codes_096_127"]
+
+
+@pytest.mark.parametrize("codes, count, lead", [(128, 3, 1), (128, 4, 32), (128, 4, 1)])
+def test_segments_that_do_not_split_fail(codes, count, lead):
+    with pytest.raises(ValueError):
+        deskew_bench.segments(codes, count, lead)
+
+
+def test_segment_deck_sets_codes_and_hold():
+    segment = deskew_bench.Segment(62, 64, 95)
+    text = deskew_bench.deck("* corner\n", ".include cells.spice\n", segment, 1.0)
+    assert text.splitlines()[:3] == [DECK.read_text().partition("\n")[0], "* corner", ".include cells.spice"]
+    assert ".param first_code = 62\n" in text and ".param last_code = 95\n" in text
+    assert ".param hold_periods = 10\n" in text
+    assert f".include {ROOT / 'spice' / 'rxclk.sp'}\n" in text and ".include spice/" not in text
+    doubled = deskew_bench.deck("* corner\n", "", segment, 2.0)
     assert ".param hold_periods = 12\n" in doubled and "hold_periods = 10" not in doubled
 
 
-def test_sweep_deck_without_the_hold_line_fails(monkeypatch, tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "deskew.sp").write_text("title\n.control\nlet hold = 10\n.endc\n.end\n")
-    monkeypatch.setattr(deskew_sweep, "ROOT", tmp_path)
+@pytest.mark.parametrize("line", [".param hold_periods = 10", ".param first_code = 0", ".param last_code = 127"])
+def test_segment_deck_without_a_parameter_line_fails(line):
+    body = DECK.read_text()
     with pytest.raises(ValueError):
-        deskew_sweep.deck("tt_25c", 2.0)
+        deskew_bench.deck("", "", deskew_bench.Segment(0, 0, 31), body=body.replace(line + "\n", ""))
+
+
+# segments on the stand-in lines
+
+def stand_in_env(tmp_path, monkeypatch, stand_in):
+    deck_path = tmp_path / "deskew.sp"
+    deck_path.write_text(sweep_deck(stand_in, "tt_25c"))
+    monkeypatch.setattr(deskew_bench, "DECK", deck_path)
+    monkeypatch.setattr(corner, "run", functools.partial(corner.run, timeout=SWEEP_TIMEOUT))
+    return dict(header="", includes="", folder=tmp_path / "run", corner="tt_25c", wire_scale=1.0)
+
+
+def test_segments_on_stand_in_known_answer(tmp_path, monkeypatch):
+    # the -1 ps step into code 64 crosses a segment boundary, so it is measured
+    # only because the segment of codes 64 to 95 starts two codes early
+    found = deskew_bench.sweep(stand_in_env(tmp_path, monkeypatch, "deskew_rxclk_fall.sp"), jobs=2)
+    assert found["step_max_ps"] == pytest.approx(1.5, abs=0.03)
+    assert found["step_min_ps"] == pytest.approx(-1.0, abs=0.03)
+    assert found["range_ps"] == pytest.approx(126.0, abs=0.03)
+    assert found["monotonic"] == 0
+    assert found["phase_error_ps"] == pytest.approx(3.5, abs=0.03)
+    delays = deskew_plot.read_sweep(tmp_path / "run" / "run.log")
+    assert [delay - delays[0] for delay in delays] == pytest.approx(stand_in_delays(FALL_WEIGHTS), abs=0.03)
+    assert sorted(path.name for path in (tmp_path / "run").glob("codes_*")) == [
+        part.name for part in deskew_bench.segments()]
+
+
+def test_segment_that_loses_its_edge_fails(tmp_path, monkeypatch):
+    # line4 dies at code 64 alone, in the segment of codes 64 to 95
+    env = stand_in_env(tmp_path, monkeypatch, "deskew_rxclk_stuck_mid.sp")
+    with pytest.raises(deskew_bench.BenchError, match="codes_064_095: codes 64 lost"):
+        deskew_bench.sweep(env, jobs=2)
+    assert "step_max_ps" not in (tmp_path / "run" / "run.log").read_text()
+
+
+# merge of the segment tables
+
+def delay_of(code):
+    # 1.5 ps steps, 2.5 ps into code 32 and 0.5 ps into code 100
+    return 600 + 1.5 * code + (code >= 32) - (code >= 100)
+
+
+def phase_of(code):
+    return 2.75 if code == 64 else 1.0 + code / 1000
+
+
+def tables_of(delay, phase, parts=None):
+    parts = parts or deskew_bench.segments()
+    return [{code: (delay(code), phase(code)) for code in range(part.start, part.last + 1)} for part in parts]
+
+
+def merged_figures(delay, phase=phase_of):
+    return deskew_bench.figures(*deskew_bench.merge(tables_of(delay, phase), deskew_bench.segments()))
+
+
+def test_merge_known_answer():
+    delays, phases, steps = deskew_bench.merge(tables_of(delay_of, phase_of), deskew_bench.segments())
+    assert delays == [delay_of(code) for code in range(128)]
+    assert phases == [phase_of(code) for code in range(128)]
+    assert len(steps) == 127 and steps[31] == pytest.approx(2.5) and steps[99] == pytest.approx(0.5)
+    found = deskew_bench.figures(delays, phases, steps)
+    assert found == pytest.approx({"step_max_ps": 2.5, "step_min_ps": 0.5, "range_ps": 190.5,
+                                   "monotonic": 1, "phase_error_ps": 2.75})
+
+
+def test_merge_worst_step_and_phase_in_the_other_order():
+    found = merged_figures(lambda code: 600 + 1.5 * code - (code >= 32) + (code >= 100),
+                           lambda code: 2.75 if code == 127 else 2.0)
+    assert found == pytest.approx({"step_max_ps": 2.5, "step_min_ps": 0.5, "range_ps": 190.5,
+                                   "monotonic": 1, "phase_error_ps": 2.75})
+
+
+@pytest.mark.parametrize("dip, step_min", [(5, -0.3), (64, -0.3), (120, -0.3), (64, 0.0)])
+def test_merge_non_monotonic(dip, step_min):
+    # one step of -0.3 ps or 0 early, across a boundary or late
+    found = merged_figures(lambda code: 600 + 1.5 * code - (1.5 - step_min) * (code >= dip))
+    assert found["monotonic"] == 0
+    assert found["step_min_ps"] == pytest.approx(step_min)
+    assert found["step_max_ps"] == pytest.approx(1.5)
+    assert found["range_ps"] == pytest.approx(127 * 1.5 - 1.5 + step_min)
+
+
+def test_merge_falling_line():
+    found = merged_figures(lambda code: 800 - 1.5 * code + 0.5 * (code >= 70))
+    assert found == pytest.approx({"step_max_ps": -1.0, "step_min_ps": -1.5, "range_ps": -190.0,
+                                   "monotonic": 0, "phase_error_ps": 2.75})
+
+
+def test_merge_takes_each_code_and_step_from_one_segment():
+    # the second run of code 31 comes out 0.03 ps late, within the tolerance; the
+    # delay of code 31 is that of its own segment, and the step into 32 that of
+    # the run which measured both
+    tables = tables_of(delay_of, phase_of)
+    delay, phase = tables[1][31]
+    tables[1][31] = (delay + 0.03, phase + 0.06)
+    delays, phases, steps = deskew_bench.merge(tables, deskew_bench.segments())
+    assert delays[31] == delay_of(31) and phases[31] == phase_of(31)
+    assert steps[30] == pytest.approx(1.5)
+    assert steps[31] == pytest.approx(2.47)
+
+
+@pytest.mark.parametrize("delay, phase", [(0.07, 0.0), (-0.07, 0.0), (0.0, 0.15), (0.0, -0.15)])
+def test_merge_disagreeing_overlap_fails(delay, phase):
+    tables = tables_of(delay_of, phase_of)
+    old_delay, old_phase = tables[2][63]
+    tables[2][63] = (old_delay + delay, old_phase + phase)
+    with pytest.raises(deskew_bench.BenchError, match="code 63"):
+        deskew_bench.merge(tables, deskew_bench.segments())
+
+
+def test_merge_drops_the_code_that_lands_from_zero():
+    tables = tables_of(delay_of, phase_of)
+    delay, phase = tables[3][94]
+    tables[3][94] = (delay + 5, phase + 5)
+    assert merged_figures(delay_of) == deskew_bench.figures(*deskew_bench.merge(tables, deskew_bench.segments()))
+
+
+@pytest.mark.parametrize("segment, code", [(0, 0), (1, 30), (1, 31), (1, 40), (3, 127)])
+def test_merge_missing_code_fails(segment, code):
+    tables = tables_of(delay_of, phase_of)
+    del tables[segment][code]
+    with pytest.raises(deskew_bench.BenchError):
+        deskew_bench.merge(tables, deskew_bench.segments())
+
+
+def test_merge_extra_code_or_segment_fails():
+    tables = tables_of(delay_of, phase_of)
+    tables[0][32] = (delay_of(32), phase_of(32))
+    with pytest.raises(deskew_bench.BenchError):
+        deskew_bench.merge(tables, deskew_bench.segments())
+    with pytest.raises(deskew_bench.BenchError):
+        deskew_bench.merge(tables_of(delay_of, phase_of)[:3], deskew_bench.segments())
+
+
+def test_merge_segments_that_leave_a_gap_fail():
+    parts = [deskew_bench.Segment(0, 0, 31), deskew_bench.Segment(33, 33, 63),
+             deskew_bench.Segment(63, 64, 95), deskew_bench.Segment(95, 96, 127)]
+    with pytest.raises(deskew_bench.BenchError):
+        deskew_bench.merge(tables_of(delay_of, phase_of, parts), parts)
+
+
+def test_merge_step_from_the_code_that_lands_fails():
+    # one code ahead would take the step into code 32 from the code that landed
+    parts = [deskew_bench.Segment(0, 0, 31), deskew_bench.Segment(31, 32, 63),
+             deskew_bench.Segment(62, 64, 95), deskew_bench.Segment(94, 96, 127)]
+    with pytest.raises(deskew_bench.BenchError, match=r"steps into codes \[32\]"):
+        deskew_bench.merge(tables_of(delay_of, phase_of, parts), parts)
+
+
+# segment logs
+
+SEGMENT = deskew_bench.Segment(30, 32, 63)
+
+
+def segment_log(segment, delay=delay_of, phase=phase_of):
+    lines = ["Circuit: deskew", "Warning: Model issue on line 35 :"]
+    lines += [f"code {code} delay_ps {delay(code):.6g} phase_ps {phase(code):.6g}"
+              for code in range(segment.start, segment.last + 1)]
+    return "\n".join(lines) + "\n" + FIGURE_LINES
+
+
+def test_segment_log_known_answer():
+    table = deskew_bench.read_segment(segment_log(SEGMENT), SEGMENT)
+    assert sorted(table) == list(range(30, 64))
+    assert table[40] == (delay_of(40), pytest.approx(phase_of(40)))
+
+
+def edited_log(old, new):
+    text = segment_log(SEGMENT)
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("code 40 delay_ps 661 phase_ps 1.04\n", ""),
+    ("code 30 delay_ps 645 phase_ps 1.03\n", ""),
+    ("code 31 delay_ps 646.5 phase_ps 1.031\n", ""),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps 661 phase_ps 1.04\ncode 40 delay_ps 661 phase_ps 1.04"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps 6.6.1 phase_ps 1.04"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps 661"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps nan phase_ps 1.04"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps 661 phase_ps inf"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40.0 delay_ps 661 phase_ps 1.04"),
+    ("code 63 delay_ps 695.5 phase_ps 1.063", "code 63 delay_ps 695.5 phase_ps 1.063\ncode 64 delay_ps 697 phase_ps 2.75"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps 661 phase_ps 1.04\ndeskew: code 40 lost its edge or ran past the next step"),
+    ("code 40 delay_ps 661 phase_ps 1.04", "code 40 delay_ps 661 phase_ps 1.04\ndeskew: something else"),
+    ("step_max_ps = 2.5\n", "deskew: an edge was not found, no figures\n"),
+    ("phase_error_ps = 1.5\n", ""),
+    ("Circuit: deskew\n", "Circuit: deskew\nWarning from checkvalid: vector ! is not available or has zero length.\n"),
+])
+def test_segment_log_garbled_fails(old, new):
+    with pytest.raises(deskew_bench.BenchError):
+        deskew_bench.read_segment(edited_log(old, new), SEGMENT)
+
+
+# runner on fake runs
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """corner.run that answers each segment's deck with logs(segment) and keeps the decks."""
+    decks = {}
+
+    def run(text, folder, timeout=None):
+        start = int(re.search(r"^\.param first_code = (\d+)$", text, re.M).group(1))
+        last = int(re.search(r"^\.param last_code = (\d+)$", text, re.M).group(1))
+        segment = next(part for part in deskew_bench.segments() if (part.start, part.last) == (start, last))
+        decks[segment.name] = text
+        return logs(segment)
+
+    monkeypatch.setattr(corner, "run", run)
+    monkeypatch.setattr(deskew_bench, "local_environment", lambda name, scale, folder: dict(
+        header="* corner\n", includes="", folder=pathlib.Path(folder), corner=name, wire_scale=scale or 1.0))
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    return decks
+
+
+def run_main(monkeypatch, tmp_path, capsys, logs):
+    decks = fake_runs(monkeypatch, tmp_path, logs)
+    monkeypatch.setattr(sys, "argv", ["deskew_bench.py", "--corner", "tt_25c", "--out", str(tmp_path / "run")])
+    code = deskew_bench.main()
+    return code, capsys.readouterr(), decks
+
+
+def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
+    code, output, decks = run_main(monkeypatch, tmp_path, capsys, segment_log)
+    assert code == 0
+    assert output.out == ("step_max_ps = 2.5\nstep_min_ps = 0.5\nrange_ps = 190.5\n"
+                          "monotonic = 1\nphase_error_ps = 2.75\n")
+    assert sorted(decks) == [part.name for part in deskew_bench.segments()]
+    assert deskew_plot.read_sweep(tmp_path / "run" / "run.log") == pytest.approx(
+        [delay_of(code) for code in range(128)])
+
+
+def test_main_in_signoff_environment(monkeypatch, tmp_path, capsys):
+    decks = fake_runs(monkeypatch, tmp_path, segment_log)
+    header = tmp_path / "header.spice"
+    header.write_text("* signoff corner\n.param wire_scale=2\n")
+    for name, value in [("HEADER", header), ("NETLIST", tmp_path / "cells.spice"), ("DIR", tmp_path / "signoff"),
+                        ("VDD", "0.7"), ("CORNER", "ss_105c"), ("WIRE_SCALE", "2")]:
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(sys, "argv", ["deskew_bench.py"])
+    assert deskew_bench.main() == 0
+    assert capsys.readouterr().out.count(" = ") == 5
+    text = decks["codes_096_127"]
+    assert "* signoff corner\n.param wire_scale=2\n" in text
+    assert f".include {tmp_path / 'cells.spice'}\n" in text
+    assert ".param hold_periods = 12\n" in text
+    assert (tmp_path / "signoff" / "run.log").is_file()
+
+
+def test_main_fails_on_a_failed_segment(monkeypatch, tmp_path, capsys):
+    def logs(segment):
+        if segment.first == 64:
+            raise RuntimeError("ngspice failed, see run.log")
+        return segment_log(segment)
+
+    code, output, _ = run_main(monkeypatch, tmp_path, capsys, logs)
+    assert code == 1
+    assert output.out == ""
+    assert "codes_064_095: ngspice failed" in output.err
+    assert "step_max_ps" not in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_main_fails_on_a_lost_edge(monkeypatch, tmp_path, capsys):
+    def logs(segment):
+        text = segment_log(segment)
+        return text + "deskew: code 100 lost its edge or ran past the next step\n" if segment.first == 96 else text
+
+    code, output, _ = run_main(monkeypatch, tmp_path, capsys, logs)
+    assert code == 1 and output.out == ""
+    assert "codes 100 lost" in output.err
+
+
+def test_main_fails_on_a_disagreeing_overlap(monkeypatch, tmp_path, capsys):
+    def logs(segment):
+        if segment.first == 96:
+            return segment_log(segment, delay=lambda code: delay_of(code) + 0.3)
+        return segment_log(segment)
+
+    code, output, _ = run_main(monkeypatch, tmp_path, capsys, logs)
+    assert code == 1 and output.out == ""
+    assert "code 95" in output.err
+
+
+def test_main_without_a_corner_fails(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, segment_log)
+    monkeypatch.setattr(sys, "argv", ["deskew_bench.py"])
+    assert deskew_bench.main() == 1
+
+
+def test_sweep_table_from_the_runner(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, segment_log)
+    log = deskew_sweep.sweep("tt_25c", 2.0, tmp_path / "tt_25c")
+    assert deskew_sweep.figures(log) == pytest.approx(
+        {"step_max_ps": 2.5, "step_min_ps": 0.5, "range_ps": 190.5, "monotonic": 1, "phase_error_ps": 2.75})
+
+
+def test_sweep_table_of_a_failed_corner(monkeypatch, tmp_path):
+    (tmp_path / "tt_25c").mkdir()
+    (tmp_path / "tt_25c" / "run.log").write_text(segment_log(SEGMENT))
+
+    def logs(segment):
+        raise RuntimeError("ngspice failed")
+
+    fake_runs(monkeypatch, tmp_path, logs)
+    log = deskew_sweep.sweep("tt_25c", 1.0, tmp_path / "tt_25c")
+    with pytest.raises(ValueError):
+        deskew_sweep.figures(log)

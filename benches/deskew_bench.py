@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Deskew bench: the 128-code sweep of benches/deskew.sp as four transients side by side."""
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import corner  # noqa: E402
+
+DECK = ROOT / "benches" / "deskew.sp"
+CELLS = ["ckf_rx", "dsk_cell", "dsk_decode", "ck_split", "pad_esd",
+         "strongarm", "sr_latch", "clk_div2", "dmx_latch"]
+CODES = 128
+SEGMENTS = 4
+FIGURES = ["step_max_ps", "step_min_ps", "range_ps", "monotonic", "phase_error_ps"]
+
+# Every segment but the first starts two codes ahead of its own. The first of
+# them lands straight from code 0 and is taken on the seventh edge after the
+# ramp, which put it up to 0.3 ps off the run that counts from 0 at tt_25c, so
+# it is dropped. The second is measured in both runs, gives the step into the
+# segment's first code from one transient, and must agree within these limits.
+# The two runs agreed within 0.002 ps and 0.004 ps at tt_25c. A code off by one
+# would differ by a whole step (0.24 ps at the least), and a divider that came
+# up in the other phase would move the ck180 error by 0.1 to 0.3 ps.
+LEAD = 2
+DELAY_TOLERANCE_PS = 0.05
+PHASE_TOLERANCE_PS = 0.1
+
+HOLD_LINE = ".param hold_periods = 10"
+FIRST_LINE = ".param first_code = 0"
+LAST_LINE = ".param last_code = 127"
+
+CODE_LINE = re.compile(r"code (\d+) delay_ps (\S+) phase_ps (\S+)")
+LOST_LINE = re.compile(r"deskew: code (\d+) lost its edge or ran past the next step")
+FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Segment:
+    start: int
+    first: int
+    last: int
+
+    @property
+    def name(self):
+        return f"codes_{self.first:03d}_{self.last:03d}"
+
+
+def segments(codes=CODES, count=SEGMENTS, lead=LEAD):
+    """Codes of each run: start is the first simulated, first to last are its own."""
+    size = codes // count
+    if size * count != codes or not 2 <= lead < size:
+        raise ValueError(f"{codes} codes do not split into {count} segments with a lead of {lead}")
+    return [Segment(max(0, index * size - lead), index * size, (index + 1) * size - 1) for index in range(count)]
+
+
+# decks
+
+def hold_periods(wire_scale):
+    # the slower doubled-wire line needs a longer hold, and an even count
+    return 10 if wire_scale <= 1 else 12
+
+
+def deck(header, includes, segment, wire_scale=1.0, body=None):
+    text = DECK.read_text() if body is None else body
+    for line in (HOLD_LINE, FIRST_LINE, LAST_LINE):
+        if text.count(line + "\n") != 1:
+            raise ValueError(f"benches/deskew.sp must hold the line {line!r} once")
+    text = text.replace(HOLD_LINE, f".param hold_periods = {hold_periods(wire_scale)}")
+    text = text.replace(FIRST_LINE, f".param first_code = {segment.start}")
+    text = text.replace(LAST_LINE, f".param last_code = {segment.last}")
+    text = re.sub(r"^\.include spice/", f".include {ROOT / 'spice'}/", text, flags=re.M)
+    title, _, rest = text.partition("\n")
+    return title + "\n" + header.rstrip("\n") + "\n" + includes + rest
+
+
+def environment(args):
+    """Corner header, cell netlists, wire scale and run folder, from signoff or from a local run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if header and netlist and folder:
+        return dict(header=pathlib.Path(header).read_text(), includes=f".include {netlist}\n",
+                    folder=pathlib.Path(folder), corner=os.environ.get("SIGNOFF_CORNER", "signoff"),
+                    wire_scale=float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")))
+    if args.corner is None:
+        raise BenchError("no signoff environment: give --corner")
+    wire_scale = 1.0 if args.wire_scale is None else args.wire_scale
+    folder = pathlib.Path(args.out) if args.out else ROOT / "build" / "runs" / "deskew" / f"{args.corner}_wire{wire_scale:g}"
+    return local_environment(args.corner, args.wire_scale, folder)
+
+
+def local_environment(corner_name, wire_scale, folder):
+    cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(cell) for cell in cells if not cell.is_file()]
+    if missing:
+        raise BenchError(f"missing leaf netlists {', '.join(missing)}: run make netlist")
+    return dict(header=corner.header(corner_name, wire_scale),
+                includes="".join(f".include {cell}\n" for cell in cells),
+                folder=pathlib.Path(folder), corner=corner_name,
+                wire_scale=1.0 if wire_scale is None else wire_scale)
+
+
+# segment logs
+
+def read_segment(log, segment):
+    """Delay and ck180 error (ps) of every code that one run measured."""
+    table = {}
+    lost = []
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("code "):
+            match = CODE_LINE.fullmatch(line)
+            if not match:
+                raise BenchError(f"{segment.name}: unreadable line {line!r}")
+            code = int(match.group(1))
+            try:
+                values = float(match.group(2)), float(match.group(3))
+            except ValueError:
+                raise BenchError(f"{segment.name}: unreadable line {line!r}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{segment.name}: code {code} is not a number ({line!r})")
+            if code in table:
+                raise BenchError(f"{segment.name}: code {code} printed twice")
+            table[code] = values
+        elif line.startswith("Warning from checkvalid"):
+            # a control block expression that names no vector only warns
+            raise BenchError(f"{segment.name}: {line}")
+        elif line.startswith("deskew:"):
+            match = LOST_LINE.fullmatch(line)
+            if match:
+                lost.append(int(match.group(1)))
+            elif line != "deskew: an edge was not found, no figures":
+                raise BenchError(f"{segment.name}: unreadable line {line!r}")
+    if lost:
+        raise BenchError(f"{segment.name}: codes {', '.join(map(str, lost))} lost their edge or ran past the next step")
+    if "deskew: an edge was not found" in log:
+        raise BenchError(f"{segment.name}: an edge was not found")
+    expected = list(range(segment.start, segment.last + 1))
+    if sorted(table) != expected:
+        missing = sorted(set(expected) - set(table))
+        extra = sorted(set(table) - set(expected))
+        raise BenchError(f"{segment.name}: codes missing {missing or 'none'}, codes not asked for {extra or 'none'}")
+    printed = {match.group(1) for match in map(FIGURE_LINE.fullmatch, log.splitlines()) if match}
+    if not set(FIGURES) <= printed:
+        raise BenchError(f"{segment.name}: the deck did not finish its figures")
+    return table
+
+
+# merge
+
+def merge(tables, parts):
+    """Delays, ck180 errors and steps of all codes from the runs of each segment.
+
+    Each code takes its values from the segment that owns it, and the step into
+    a code comes from that same run. A code measured twice must agree, except a
+    segment's first, which lands from code 0."""
+    if len(tables) != len(parts):
+        raise BenchError(f"{len(tables)} segment tables for {len(parts)} segments")
+    delays, phases, steps = {}, {}, {}
+    for table, segment in zip(tables, parts):
+        if sorted(table) != list(range(segment.start, segment.last + 1)):
+            raise BenchError(f"{segment.name}: codes do not run from {segment.start} to {segment.last}")
+        for code in range(segment.first, segment.last + 1):
+            if code in delays:
+                raise BenchError(f"code {code} is owned by two segments")
+            delays[code], phases[code] = table[code]
+            if code - 1 in table and (code - 1 > segment.start or segment.start == segment.first):
+                steps[code] = table[code][0] - table[code - 1][0]
+    if sorted(delays) != list(range(CODES)):
+        raise BenchError(f"codes {sorted(set(range(CODES)) - set(delays))} are in no segment")
+    if sorted(steps) != list(range(1, CODES)):
+        raise BenchError(f"steps into codes {sorted(set(range(1, CODES)) - set(steps))} are in no run")
+    for table, segment in zip(tables, parts):
+        for code in range(segment.start + 1, segment.first):
+            delay, phase = table[code]
+            if abs(delay - delays[code]) > DELAY_TOLERANCE_PS or abs(phase - phases[code]) > PHASE_TOLERANCE_PS:
+                raise BenchError(
+                    f"code {code}: {segment.name} gives {delay} ps and {phase} ps, its own segment "
+                    f"{delays[code]} ps and {phases[code]} ps, beyond {DELAY_TOLERANCE_PS} ps and {PHASE_TOLERANCE_PS} ps")
+    return [delays[code] for code in range(CODES)], [phases[code] for code in range(CODES)], \
+        [steps[code] for code in range(1, CODES)]
+
+
+def figures(delays, phases, steps):
+    return {
+        "step_max_ps": max(steps),
+        "step_min_ps": min(steps),
+        "range_ps": delays[-1] - delays[0],
+        "monotonic": int(all(step > 0 for step in steps)),
+        "phase_error_ps": max(phases),
+    }
+
+
+def figure_lines(found):
+    return "".join(f"{name} = {found[name]:.6g}\n" for name in FIGURES)
+
+
+def code_lines(delays, phases):
+    return "".join(f"code {code} delay_ps {delay:.6g} phase_ps {phase:.6g}\n"
+                   for code, (delay, phase) in enumerate(zip(delays, phases)))
+
+
+# runs
+
+def run_segment(env, segment):
+    folder = env["folder"] / segment.name
+    text = deck(env["header"], env["includes"], segment, env["wire_scale"])
+    try:
+        log = corner.run(text, folder, timeout=None)
+    except RuntimeError as error:
+        raise BenchError(f"{segment.name}: {error}") from None
+    return read_segment(log, segment)
+
+
+def sweep(env, jobs=SEGMENTS):
+    """Run the segments side by side and return the figures.
+
+    The folder's run.log gets the merged code lines and the figures, or the
+    reasons why there are none."""
+    parts = segments()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    log = env["folder"] / "run.log"
+    with concurrent.futures.ThreadPoolExecutor(min(jobs, len(parts))) as pool:
+        futures = [pool.submit(run_segment, env, segment) for segment in parts]
+    errors, tables = [], []
+    for future in futures:
+        try:
+            tables.append(future.result())
+        except BenchError as error:
+            errors.append(str(error))
+    if errors:
+        log.write_text("".join(f"deskew: {error}\n" for error in errors))
+        raise BenchError("; ".join(errors))
+    try:
+        delays, phases, steps = merge(tables, parts)
+    except BenchError as error:
+        log.write_text(f"deskew: {error}\n")
+        raise
+    found = figures(delays, phases, steps)
+    log.write_text(code_lines(delays, phases) + figure_lines(found))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of a local run, outside signoff")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--jobs", type=int, default=SEGMENTS)
+    parser.add_argument("--out", help="run folder of a local run")
+    args = parser.parse_args()
+    try:
+        env = environment(args)
+        found = sweep(env, args.jobs)
+    except BenchError as error:
+        print(f"deskew: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(figure_lines(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
