@@ -24,12 +24,13 @@ FIGURES = ["step_max_ps", "step_min_ps", "range_ps", "monotonic", "phase_error_p
 
 # Every segment but the first starts two codes ahead of its own. The first of
 # them lands straight from code 0 and is taken on the seventh edge after the
-# ramp, which put it up to 0.3 ps off the run that counts from 0 at tt_25c, so
-# it is dropped. The second is measured in both runs, gives the step into the
+# ramp, which put it up to 0.3 ps of delay and 0.67 ps of ck180 error off its
+# own segment, so it is dropped. The second is measured in both runs, gives the step into the
 # segment's first code from one transient, and must agree within these limits.
-# The two runs agreed within 0.002 ps and 0.004 ps at tt_25c. A code off by one
-# would differ by a whole step (0.24 ps at the least), and a divider that came
-# up in the other phase would move the ck180 error by 0.1 to 0.3 ps.
+# The two runs agreed within 0.012 ps of delay and 0.018 ps of ck180 error at
+# the four corners. A code off by one would differ by a whole step (0.24 ps at
+# the least), and a divider that came up in the other phase would move the
+# ck180 error by 0.1 to 0.3 ps.
 LEAD = 2
 DELAY_TOLERANCE_PS = 0.05
 PHASE_TOLERANCE_PS = 0.1

@@ -407,7 +407,7 @@ The one-decision search gave the same 40 codes as the 64-decision search on all 
 Deskew line
 -----------
 
-The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage carries at most two switched units of 13 fins of slvt NMOS gate (doc/notes/deskew-running-clock.md and deskew-binary-weighting.md). The bench steps the code from 0 to 127 in one transient while the clock runs, as the logic moves it, and holds each code for ten clock periods. At every code it follows the first edge that reaches the pad a period after the step tap by tap down the line and takes the ck180 rise after it, so it checks a running clock through every code change (doc/notes/deskew-bench-run-time.md). At code 0 the clock takes 626 ps from the pad to ck0 at tt_25c, 456 ps at ff_m20c and 891 ps at ss_105c (benches/deskew_clock.py), and the receiver, decoder, line and splitter with the slicer clock buffers draw 0.52 mW at code 0 and 0.66 mW at code 127 at tt_25c.
+The deskew line has 64 stages of 4-fin inverters in 16 cells, and each stage carries at most two switched units of 13 fins of slvt NMOS gate (doc/notes/deskew-running-clock.md and deskew-binary-weighting.md). The bench steps the code from 0 to 127 while the clock runs, as the logic moves it, in four transients of 32 codes side by side, and holds each code for ten clock periods (doc/notes/deskew-bench-split.md). At every code it follows the first edge that reaches the pad a period after the step tap by tap down the line and takes the ck180 rise after it, so it checks a running clock through every code change (doc/notes/deskew-bench-run-time.md). At code 0 the clock takes 626 ps from the pad to ck0 at tt_25c, 456 ps at ff_m20c and 891 ps at ss_105c (benches/deskew_clock.py), and the receiver, decoder, line and splitter with the slicer clock buffers draw 0.52 mW at code 0 and 0.66 mW at code 127 at tt_25c.
 
 .. list-table:: Deskew bench at all 128 codes, schematic (``deskew`` bench, CI run of commit 95553ab)
    :header-rows: 1
