@@ -18,6 +18,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import corner  # noqa: E402
+import deck_cache  # noqa: E402
 import measure  # noqa: E402
 
 FORMAT = 2
@@ -882,12 +883,12 @@ def halved_step(text):
     return TRAN_LINE.sub(lambda match: f"{match.group(1)}{value / 2:.4g}{match.group(3)}", text)
 
 
-def run_deck(text, folder, log_lines):
-    """Run one deck and return its log; any sign of a failed or aborted run raises.
+def fresh_deck(text, folder):
+    """Run one deck and return its log and notes; any sign of a failed or aborted run raises.
 
     A transient that stops on 'Timestep too small' runs once more with its largest step
     halved, because the solver can give up at a fast edge that a shorter step passes."""
-    started = time.time()
+    notes = []
     try:
         try:
             log = corner.run(text, folder, timeout=3600)
@@ -897,12 +898,17 @@ def run_deck(text, folder, log_lines):
                 raise
             print(f"characterise: {pathlib.Path(folder).name} stopped on a too small step, "
                   "run again with half the largest step", file=sys.stderr)
-            log_lines.append(f"{pathlib.Path(folder).name}: run again with half the largest step")
+            notes.append(f"{pathlib.Path(folder).name}: run again with half the largest step")
             log = corner.run(retry, folder, timeout=3600)
     except RuntimeError as error:
         raise CharacteriseError(str(error)) from None
     except Exception as error:  # a time-out or a missing ngspice
         raise CharacteriseError(f"{folder}: {error}") from None
+    check_log(text, log, folder)
+    return log, notes
+
+
+def check_log(text, log, folder):
     word = log_problem(log)
     if word:
         raise CharacteriseError(f"{folder}/run.log reports '{word}'")
@@ -912,9 +918,27 @@ def run_deck(text, folder, log_lines):
             mismatch.check_log(log)
         except mismatch.MismatchError as error:
             raise CharacteriseError(f"{folder}: {error}") from None
+
+
+def run_deck(text, folder, log_lines):
+    """Log and seconds of one deck, from the deck cache when it holds the deck's key.
+
+    A deck from the cache counts 0 s here, and its note gives the seconds of the run
+    that made the entry."""
+    started = time.time()
+    try:
+        result = deck_cache.run(text, folder, lambda: fresh_deck(text, folder))
+    except OSError as error:
+        raise CharacteriseError(f"{folder}: deck cache: {error}") from None
+    log_lines.extend(result["notes"])
+    name = pathlib.Path(folder).name
+    if result["cached"]:
+        check_log(text, result["log"], folder)
+        log_lines.append(f"{name}: from the deck cache {result['key'][:16]}, run in {result['seconds']:.1f} s")
+        return result["log"], 0.0
     seconds = time.time() - started
-    log_lines.append(f"{pathlib.Path(folder).name}: {seconds:.1f} s")
-    return log, seconds
+    log_lines.append(f"{name}: {seconds:.1f} s")
+    return result["log"], seconds
 
 
 def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
