@@ -51,7 +51,7 @@ def ngspice_version():
         raise KeyUnknown(f"ngspice -v: {error}") from None
     if result.returncode != 0 or "ngspice" not in result.stdout:
         raise KeyUnknown(f"ngspice -v gave exit code {result.returncode}")
-    return "\n".join(line for line in result.stdout.splitlines() if "Creation Date" not in line)
+    return result.stdout
 
 
 _digests = {}
