@@ -80,9 +80,9 @@ CI took 5199 s (87 minutes) on 8 cores in the run of d3443c8, against 45 minutes
 | slicer | 3 to 6 min (doc/notes/slicer-bench-band.md) | 3.0 to 5.5 min | 4 |
 | logic | 8.5 min by its stage report (builds 68 s, block decks 276 s, cases 162 s, reset test 3 s) | 10.7 min | 1 |
 
-The benches add up to about 405 CPU minutes, 51 minutes on 8 cores if they packed perfectly. signoff runs eight jobs at a time and started the six lanes and two slicer corners first, so the other two slicer corners and then the four deskew corners ran two at a time in the two free slots. That chain (slicer 9.5 minutes, deskew 20 and then 33 minutes, slowed by the model benches that filled the machine once the lanes ended) set the end of the stage at 62.5 minutes. The faults ran all three side by side, each two corners at a time, and the model fault's two waves (8.8 to 13.8 minutes a corner) held the stage for 20.6 minutes.
+The benches add up to about 405 CPU minutes, 51 minutes on 8 cores if they packed perfectly. signoff runs eight jobs at a time and started the six lanes and two slicer corners first, so the other two slicer corners and then the four deskew corners ran two at a time in the two free slots. That chain (slicer 9.5 minutes, deskew 20 and then 33 minutes, slowed by the model benches that filled the machine once the lanes ended) set the end of the stage at 62.5 minutes. The faults ran all three side by side, each two corners at a time, and the model fault's two waves (8.8 to 13.8 minutes a corner) held the stage for 20.6 minutes. Since then the block decks go through a cache keyed on their content (doc/notes/deck-cache.md), so the model bench takes the lane sample's decks from the lane bench at the same corner, and the replica fault takes the trip and deskew decks that do not contain the replica, about 30 CPU minutes of the benches and 20 of the fault by the estimate there.
 
-What changed since the run of 95553ab (5903 s): the logic bench runs its cases in Verilator (8.5 CPU minutes against 17.9, same results case for case, doc/notes/logic-bench-run-time.md); the model bench runs its further samples two at a time and shares the deskew decks with the lane sample (same codes, figures within 0.0003 UI at tt_25c, doc/notes/model-bench-samples.md); the slicer bench fits its sweep each way. Nothing that a row needs is dropped. Still to try, in order of the time they should save: the deskew sweep split into four decks of 32 codes side by side, so that it no longer trails the stage; the trainings of the model and lane benches in Verilator as the logic bench's cases are (30 to 50 CPU s a training, about 50 trainings a CI); the lane's model stage, which repeats the model bench's decks of the lane's sample. The benches and faults add up to about 520 CPU minutes, 65 minutes on 8 cores at perfect packing, and the six lanes hold about 200 of them at 3.3 to 4.2 CPU s a bit (doc/notes/lane-run-time.md), so CI can't reach 45 minutes with the lanes in full until the lane's cost a bit or the model bench's falls (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.
+What changed since the run of 95553ab (5903 s): the logic bench runs its cases in Verilator (8.5 CPU minutes against 17.9, same results case for case, doc/notes/logic-bench-run-time.md); the model bench runs its further samples two at a time and shares the deskew decks with the lane sample (same codes, figures within 0.0003 UI at tt_25c, doc/notes/model-bench-samples.md); the slicer bench fits its sweep each way. Nothing that a row needs is dropped. Still to try, in order of the time they should save: the deskew sweep split into four decks of 32 codes side by side, so that it no longer trails the stage; the trainings of the model and lane benches in Verilator as the logic bench's cases are (30 to 50 CPU s a training, about 50 trainings a CI). The benches and faults add up to about 520 CPU minutes, 65 minutes on 8 cores at perfect packing, and the six lanes hold about 200 of them at 3.3 to 4.2 CPU s a bit (doc/notes/lane-run-time.md), so CI can't reach 45 minutes with the lanes in full until the lane's cost a bit or the model bench's falls (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 
