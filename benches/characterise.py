@@ -20,7 +20,7 @@ sys.path.insert(0, str(HERE))
 import corner  # noqa: E402
 import measure  # noqa: E402
 
-FORMAT = 2
+FORMAT = 3
 UI = 1.0 / 12e9
 EDGE = 15e-12
 PERIOD = 2 * UI
@@ -65,6 +65,12 @@ ONES_GAP_UI = 2
 # lane's transistors at tt_25c.
 STRENGTHS = (16, 24)
 DEFAULT_SLEW = 1
+
+# The own edge steps the pad and the replica together, and a pair unbalanced by the
+# far signal turns part of that common-mode step into a differential one. The base
+# code's own deck runs again with the far driver held at each rail, so that the model
+# can take the own response as a function of the far level.
+FAR_LEVELS = {"far_high": 1, "far_low": -1}
 
 NEIGHBOURS = ("n1a", "n1b", "n3a", "n3b")
 NEIGHBOUR_NODES = {"n1a": "n1_a", "n1b": "n1_b", "n3a": "n3_a", "n3b": "n3_b"}
@@ -372,19 +378,25 @@ def far_deck(env, alters=()):
     return deck(env, "niaplex model far and neighbour pulses", body, control), starts
 
 
-def own_deck(env, rep_en, rep_str, rep_slew, alters=(), post=OWN_WINDOWS_UI[0]):
-    """One isolated own one over zeros, far end silent, and the rise to the one level
-    post + ONES_GAP_UI later; the deck runs more than post UI past that rise. The pulse
-    is later referred to dq's rising crossing of vdd/2."""
+def own_deck(env, rep_en, rep_str, rep_slew, far_level=0, alters=(), post=OWN_WINDOWS_UI[0]):
+    """One isolated own one over zeros, and the rise to the one level post + ONES_GAP_UI
+    later; the deck runs more than post UI past that rise. The far end is silent, or held
+    at a rail for far_level +1 or -1. The pulse is later referred to dq's rising crossing
+    of vdd/2."""
     vdd = env["vdd"]
     launch = OWN_CLOCK_START + EDGE / 2 + 2 * OWN_CYCLE * UI
     # dq follows its ck_tx6 edge by up to 110 ps (ss_105c, doubled wires), so the deck
     # runs on for two UI after the window of the last rise rather than one
     stop = launch + (2 * post + ONES_GAP_UI + 2) * UI
-    body = front_lines(vdd, OWN_CYCLE, post) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd)
+    if far_level not in (-1, 0, 1):
+        raise CharacteriseError(f"far level {far_level!r} is not -1, 0 or +1")
+    far = None if far_level == 0 else [(0.0, vdd * (far_level + 1) / 2)]
+    body = front_lines(vdd, OWN_CYCLE, post) + code_lines(vdd, rep_en, rep_str, rep_slew) + channel_lines(vdd, far)
     control = transient(stop, "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"], alters=alters,
                         max_step=OWN_MAX_STEP)
     title = f"niaplex model own pulse rep_en {int(rep_en)} str {rep_str} slew {rep_slew}"
+    if far_level:
+        title += f" far {'high' if far_level > 0 else 'low'}"
     return deck(env, title, body, control)
 
 
@@ -964,13 +976,15 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
             jobs[name] = pool.submit(job, name, text)
         far_text, far_starts = far_deck(env, front)
         jobs["far"] = pool.submit(job, "far", far_text)
-        own_cases = {"echo": (False, 16, DEFAULT_SLEW)}
+        own_cases = {"echo": (False, 16, DEFAULT_SLEW, 0)}
         for strength in STRENGTHS:
-            own_cases[f"rep_str{strength}_slew{DEFAULT_SLEW}"] = (True, strength, DEFAULT_SLEW)
+            own_cases[f"rep_str{strength}_slew{DEFAULT_SLEW}"] = (True, strength, DEFAULT_SLEW, 0)
         for slew in range(4):
-            own_cases.setdefault(f"rep_str{STRENGTHS[0]}_slew{slew}", (True, STRENGTHS[0], slew))
-        for name, (rep_en, strength, slew) in own_cases.items():
-            jobs[name] = pool.submit(job, name, own_deck(env, rep_en, strength, slew, front, OWN_WINDOWS_UI[0]))
+            own_cases.setdefault(f"rep_str{STRENGTHS[0]}_slew{slew}", (True, STRENGTHS[0], slew, 0))
+        for name, level in FAR_LEVELS.items():
+            own_cases[name] = (True, STRENGTHS[0], DEFAULT_SLEW, level)
+        for name, case in own_cases.items():
+            jobs[name] = pool.submit(job, name, own_deck(env, *case, front, OWN_WINDOWS_UI[0]))
         jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
 
         results = {name: future.result() for name, future in jobs.items()}
@@ -1031,6 +1045,7 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
         clock = base["clock"]
 
     trips, hysteresis, trip_span = results["trips"]
+    residual_names = [name for name in own if name != "echo" and name not in FAR_LEVELS]
     elapsed = time.time() - started
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
     data = {
@@ -1050,16 +1065,21 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
             "neighbours": {name: pulses[name].tolist() for name in NEIGHBOURS},
             "echo": own["echo"]["pulse"].tolist(),
             "echo_edge": own["echo"]["edge"].tolist(),
-            "residual": {name: case["pulse"].tolist() for name, case in own.items() if name != "echo"},
-            "residual_edge": {name: case["edge"].tolist() for name, case in own.items() if name != "echo"},
+            "residual": {name: case["pulse"].tolist() for name, case in own.items() if name in residual_names},
+            "residual_edge": {name: case["edge"].tolist() for name, case in own.items() if name in residual_names},
+            "residual_far": {name: own[name]["pulse"].tolist() for name in FAR_LEVELS},
+            "residual_far_edge": {name: own[name]["edge"].tolist() for name in FAR_LEVELS},
         },
         "own_reference": "dq rising through vdd/2, from the serialiser's last stage",
         "replica_codes": {name: {"rep_str": own_cases[name][1], "rep_slew": own_cases[name][2]}
                           for name in own if name != "echo"},
+        "far_levels": {name: {"level": level, "reference": f"rep_str{STRENGTHS[0]}_slew{DEFAULT_SLEW}",
+                              "far_driver_v": vdd * (level + 1) / 2} for name, level in FAR_LEVELS.items()},
         "levels": {
             "silent": silent,
             "echo": own["echo"]["centre"],
-            "residual": {name: case["centre"] for name, case in own.items() if name != "echo"},
+            "residual": {name: case["centre"] for name, case in own.items() if name in residual_names},
+            "residual_far": {name: own[name]["centre"] for name in FAR_LEVELS},
         },
         "timing": {"pad_delay": pads,
                    "reference": "own: from dq rising through vdd/2; far and neighbours: from the middle of "

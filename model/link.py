@@ -70,6 +70,22 @@ class Link:
                                (high[2] - low[2]) / span)
         self.base = {slew: residuals[(self.base_strength, slew)] for slew in range(4)}
 
+        # own response against the far level f (-1, 0 or +1) as r0 + f*r1 + f*f*r2, from the
+        # base code's decks with the far end at mid-rail and held at each rail
+        far_held = data["residual_far"]
+        deltas = {}
+        for level in (1, -1):
+            key, pulse, edge = far_held[level]
+            reference = residuals[key]
+            deltas[level] = (pulse - reference[0], edge - reference[1])
+        self.far_product = tuple((high - low).scaled(0.5) for high, low in zip(deltas[1], deltas[-1]))
+        self.far_square = tuple((high + low).scaled(0.5) for high, low in zip(deltas[1], deltas[-1]))
+        # far signal at the slicer input for a long run of ones, which f is taken against;
+        # the median over phases keeps the knees of a sampled pulse out of it
+        phases = np.arange(20) * self.ui / 20
+        lags = np.arange(math.floor(self.far.times[0] / self.ui) - 1, math.ceil(self.far.end / self.ui) + 2)
+        self.far_dc = float(np.median(self.far(phases[:, None] + lags[None, :] * self.ui).sum(axis=1)))
+
         # own responses start at this time on the stored grid; the stream puts it at 0
         start = min(self.echo.start(), self.echo_edge.start())
         self.own_start = start - 5e-12 if math.isfinite(start) else 0.0
@@ -115,10 +131,28 @@ class Link:
         slope_pulse, slope_edge, slope_level = self.strength_slope
         return pulse + slope_pulse.scaled(offset), edge + slope_edge.scaled(offset), level + slope_level * offset
 
-    def own_pulse(self, codes, rep_en):
-        if rep_en:
-            return self.residual(codes["rep_str"], codes["rep_slew"])
-        return self.echo, self.echo_edge, self.echo_level
+    def own_pulse(self, codes, rep_en, far_level=0.0):
+        """Own pulse, edge term and centre; with the replica on, far_level between -1 and +1
+        gives the response while the far signal sits at that share of its level for a run of
+        ones (+1 and -1 are the decks with the far end held at a rail). The echo, with the
+        replica off, is only ever taken with the far end silent."""
+        if not rep_en:
+            return self.echo, self.echo_edge, self.echo_level
+        pulse, edge, level = self.residual(codes["rep_str"], codes["rep_slew"])
+        if isinstance(far_level, bool) or not isinstance(far_level, (int, float)) or not -1 <= far_level <= 1:
+            raise ValueError(f"far level {far_level!r} lies outside -1..+1")
+        if far_level:
+            square = far_level * far_level
+            pulse = pulse + self.far_product[0].scaled(far_level) + self.far_square[0].scaled(square)
+            edge = edge + self.far_product[1].scaled(far_level) + self.far_square[1].scaled(square)
+        return pulse, edge, level
+
+    def far_level(self, far_part):
+        """Far signal at the slicer input as a level between -1 and +1; a link without a far
+        signal has none."""
+        if not self.far_dc > 0:
+            return np.zeros(np.shape(far_part))
+        return np.clip(np.asarray(far_part) / self.far_dc, -1.0, 1.0)
 
     def trip(self, slicer, trim):
         """Slicer trip point at the trim code (slicer-input volts), between measured codes."""
@@ -165,7 +199,14 @@ class Link:
         # extremes over the echo phase fall on phases where a lag meets a sample
         grids = [pulse] + ([self.near_aggressors[name] for name in NEAR_ENDS] if bundle else [])
         echo_phases = np.unique(np.concatenate([np.round(np.mod(item.times, self.ui), 18) for item in grids]))
-        own_high, own_low = budget.own_extremes(pulse, edge, self.ui, echo_phases)
+        if rep_en:
+            # the upper rail is sampled with the far signal at the inner edge of its own eye,
+            # where the eye is widest, and the lower rail at minus that
+            level = float(self.far_level(np.max(main - isi)))
+            own_low = budget.own_extremes(*self.own_pulse(codes, rep_en, level)[:2], self.ui, echo_phases)[1]
+            own_high = budget.own_extremes(*self.own_pulse(codes, rep_en, -level)[:2], self.ui, echo_phases)[0]
+        else:
+            own_high, own_low = budget.own_extremes(pulse, edge, self.ui, echo_phases)
         if bundle:
             near_terms = {name: budget.cursor_sums(self.near_aggressors[name], echo_phases, self.ui)
                           for name in NEAR_ENDS}
@@ -307,12 +348,20 @@ class Link:
             own = np.asarray(own, dtype=float)
             changes = np.abs(np.diff(np.concatenate([own[:1], own]))) / 2
 
+        def own_part(pulse, edge, at):
+            return superpose(pulse, own, at - own_start, self.ui) + superpose(edge, changes, at - own_start, self.ui)
+
         def voltage(at):
             total = np.full(at.shape, level)
-            total += superpose(self.far, far, at, self.ui)
+            far_part = superpose(self.far, far, at, self.ui)
+            total += far_part
             if own is not None:
-                total += superpose(own_pulse, own, at - own_start, self.ui)
-                total += superpose(own_edge, changes, at - own_start, self.ui)
+                total += own_part(own_pulse, own_edge, at)
+                if rep_en:
+                    # the far level at the sample scales the product of own edge and far signal
+                    level_now = self.far_level(far_part)
+                    total += level_now * own_part(*self.far_product, at)
+                    total += level_now ** 2 * own_part(*self.far_square, at)
             for name, symbols in (neighbours or {}).items():
                 total += superpose(self.neighbours[name], np.asarray(symbols, dtype=float), at, self.ui)
             return total

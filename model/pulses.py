@@ -5,8 +5,9 @@ import pathlib
 
 import numpy as np
 
-FORMAT = 2
+FORMAT = 3
 NEIGHBOURS = ("n1a", "n1b", "n3a", "n3b")
+FAR_LEVELS = {"far_high": 1, "far_low": -1}
 DSK_CODES = 128
 
 
@@ -146,6 +147,28 @@ def parse(data):
     if not pairs:
         raise PulseFileError("no slew code has residual pulses at two strengths")
 
+    # the base code's own response with the far end held at each rail
+    far_table = _get(pulses, "residual_far", "pulses")
+    far_edge_table = _get(pulses, "residual_far_edge", "pulses")
+    far_levels = _get(data, "far_levels", "pulse file")
+    residual_far = {}
+    for name, level in FAR_LEVELS.items():
+        entry = _get(far_levels, name, "far_levels")
+        if _get(entry, "level", f"far_levels.{name}") != level:
+            raise PulseFileError(f"far_levels.{name}.level must be {level}")
+        reference = _get(entry, "reference", f"far_levels.{name}")
+        code = _get(codes_table, name, "replica_codes")
+        key = (_code(_get(code, "rep_str", f"replica_codes.{name}"), f"replica_codes.{name}.rep_str", 0, 31),
+               _code(_get(code, "rep_slew", f"replica_codes.{name}"), f"replica_codes.{name}.rep_slew", 0, 3))
+        if reference not in residual_table or key not in residuals:
+            raise PulseFileError(f"far_levels.{name} refers to {reference!r}, which has no residual pulse")
+        if _get(codes_table, reference, "replica_codes") != code:
+            raise PulseFileError(f"far_levels.{name} and its reference {reference!r} differ in replica codes")
+        residual_far[level] = (key, _array(_get(far_table, name, "pulses.residual_far"),
+                                           f"pulses.residual_far.{name}", length),
+                               _array(_get(far_edge_table, name, "pulses.residual_far_edge"),
+                                      f"pulses.residual_far_edge.{name}", length))
+
     # noise, clock tables and slicer trips
     noise = _get(data, "noise", "pulse file")
     noise_rms = _number(_get(noise, "rms", "noise"), "noise.rms")
@@ -201,6 +224,8 @@ def parse(data):
         neighbours={name: Pulse(values, step, origin) for name, values in neighbours.items()},
         residuals={key: (Pulse(values, step, origin), Pulse(edge, step, origin), level)
                    for key, (values, edge, level) in residuals.items()},
+        residual_far={level: (key, Pulse(values, step, origin), Pulse(edge, step, origin))
+                      for level, (key, values, edge) in residual_far.items()},
         silent=_number(_get(levels, "silent", "levels"), "levels.silent"),
         echo_level=_number(_get(levels, "echo", "levels"), "levels.echo"),
         noise_rms=noise_rms, pad_delay=pad_delay, delays=delays, trim_codes=trim_codes, trips=trips,

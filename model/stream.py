@@ -69,13 +69,21 @@ class Stream:
         own_pulse, own_edge, own_level = link.own_pulse(codes, rep_en)
         own_pulse = own_pulse.shifted(-link.own_start).causal()
         own_edge = own_edge.shifted(-link.own_start).causal()
+        # with the replica on, the own response moves with the far level f at the decision
+        # as f * product + f * f * square
+        terms = {"product": link.far_product, "square": link.far_square} if rep_en else {}
+        terms = {name: [pulse.shifted(-link.own_start).causal() for pulse in pair] for name, pair in terms.items()}
         far = link.far.causal()
         rows = {name: np.zeros((2, self.taps)) for name in HISTORIES}
+        far_rows = {name: np.zeros((2, 2, self.taps)) for name in terms}
         for slicer, phase in enumerate((phase0, phase1)):
             times = (lags - 2) * self.ui + phase
             rows["far"][slicer] = far(times - self.skew)
             rows["own"][slicer] = own_pulse(times - self.echo_phase)
             rows["edge"][slicer] = own_edge(times - self.echo_phase)
+            for name, (pulse, edge) in terms.items():
+                far_rows[name][0, slicer] = pulse(times - self.echo_phase)
+                far_rows[name][1, slicer] = edge(times - self.echo_phase)
             for name, pulse in link.neighbours.items():
                 if name in link.near_aggressors:
                     near = link.near_aggressors[name].shifted(-link.own_start).causal()
@@ -87,6 +95,7 @@ class Stream:
         parity = np.arange(WORD) % 2
         table = dict(
             rows=np.stack([rows[name][:, ::-1][parity] for name in HISTORIES]),
+            far_rows={name: pair[:, :, ::-1][:, parity] for name, pair in far_rows.items()},
             threshold=[link.trip(slicer, codes[f"trim{slicer}"]) for slicer in (0, 1)],
             level_active=own_level, level_silent=link.silent)
         self._cache[key] = table
@@ -115,7 +124,14 @@ class Stream:
             # no running clock: the slicers stop and the latches hold the last decision
             return [self.last] * WORD
 
-        total = np.einsum("kij,kij->i", self.history[:, self.windows], table["rows"])
+        windows = self.history[:, self.windows]
+        parts = np.einsum("kij,kij->ki", windows, table["rows"])
+        total = parts.sum(axis=0)
+        if table["far_rows"]:
+            level = self.link.far_level(parts[HISTORIES.index("far")])
+            own_windows = windows[[HISTORIES.index("own"), HISTORIES.index("edge")]]
+            for name, power in (("product", 1), ("square", 2)):
+                total += level ** power * np.einsum("kij,kij->i", own_windows, table["far_rows"][name])
 
         # the signal centre moves while the own driver runs
         own_now = symbols["own"] != 0

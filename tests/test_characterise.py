@@ -361,6 +361,26 @@ def test_own_deck_sends_the_ones_after_the_window(post):
         ch.own_deck(env, True, 8, 1, post=7)
 
 
+@pytest.mark.parametrize("level, volts", [(1, VDD), (0, VDD / 2), (-1, 0.0)])
+def test_own_deck_holds_the_far_end_at_its_level(level, volts):
+    env = {"vdd": VDD, "header": "* header", "netlist": "* netlist"}
+    text = ch.own_deck(env, True, 16, 1, level)
+    line = next(line for line in text.splitlines() if line.startswith("Vfar "))
+    value = line.split(None, 3)[3]
+    held = float(value.split("pwl(")[1].rstrip(")").split()[1]) if "pwl(" in value else float(value)
+    assert held == pytest.approx(volts, abs=1e-9)
+    # the far driver stays put through the deck
+    assert "pwl(" not in value or len(value.split("pwl(")[1].rstrip(")").split()) == 2
+    assert ("far high" in text.splitlines()[0]) == (level == 1)
+    assert ("far low" in text.splitlines()[0]) == (level == -1)
+
+
+def test_own_deck_refuses_another_far_level():
+    env = {"vdd": VDD, "header": "* header", "netlist": "* netlist"}
+    with pytest.raises(ch.CharacteriseError):
+        ch.own_deck(env, True, 16, 1, 2)
+
+
 def serialiser_lines():
     text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "serialiser.sp").read_text()
     body = text.split(".subckt serialiser", 1)[1].split(".ends", 1)[0]

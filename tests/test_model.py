@@ -179,10 +179,15 @@ def test_own_extremes_edge_on_an_older_lag():
     assert (high[0], low[0]) == pytest.approx((0.014, -0.010))
 
 
+def held_alike(residuals, key=(8, 1)):
+    """Far-held responses equal to the base code's own, so that the far level moves nothing."""
+    return {level: (key, residuals[key][0], residuals[key][1]) for level in (1, -1)}
+
+
 def test_edge_term_shifts_the_slicer_loss(link):
     edge = knots([(0.5, 0), (1.5, 6), (2.5, 0)])
     residuals = {key: (pulse, edge, level) for key, (pulse, _, level) in link.data["residuals"].items()}
-    shifted = model.Link(dict(link.data, residuals=residuals))
+    shifted = model.Link(dict(link.data, residuals=residuals, residual_far=held_alike(residuals)))
     margins = shifted.margins(CODES)
     # cursors 10 and -4 with an edge of +6 on the first: the own signal spans -8 (-10 + 6 - 4)
     # to +20 (10 + 6 + 4), so the eye still loses 14 mV of its half but a slicer at the
@@ -311,6 +316,7 @@ def lone_cursor_link(link, post=0.0):
     zero = Pulse(np.zeros(far.values.size), far.step, far.origin)
     residuals = {key: (zero, zero, 0.0) for key in link.data["residuals"]}
     return model.Link(dict(link.data, far=far, echo=zero, echo_edge=zero, residuals=residuals,
+                           residual_far=held_alike(residuals),
                            neighbours={name: zero for name in link.neighbours}))
 
 
@@ -403,12 +409,120 @@ def test_eye_for_exact_bits_matches_superposition(link):
     assert eye["eye_height_mv"] == pytest.approx(2 * (100 - 20), abs=1e-6)
 
 
+# own response against the far level
+
+def far_level_link(link, high_mv, low_mv, silent_mv=10.0):
+    """Lone far cursor of 100 mV and a flat own residual of silent_mv over the same UI, with
+    the base code's own response high_mv and low_mv while the far end is held at each rail."""
+    flat = lone_cursor_link(link)
+    zero = flat.echo
+    own = knots([(0.99, 0), (1.0, silent_mv), (2.0, silent_mv), (2.01, 0)])
+    residuals = {key: (own, zero, 0.0) for key in link.data["residuals"]}
+    held = {level: ((8, 1), knots([(0.99, 0), (1.0, value), (2.0, value), (2.01, 0)]), zero)
+            for level, value in ((1, high_mv), (-1, low_mv))}
+    return model.Link(dict(flat.data, far=flat.far, echo=zero, echo_edge=zero, residuals=residuals,
+                           residual_far=held, neighbours=flat.neighbours))
+
+
+def test_own_pulse_at_each_far_level():
+    link = model.Link.load(CASES / "pulses_far_level.json")
+    at = np.array([1.5, 2.5]) * UI
+    # far high: the first cursor halves to 5 mV and the edge term gains 4 mV; far low: as silent
+    for level, pulse, edge in ((1, [0.005, -0.004], [0.004, 0.0]), (0, [0.010, -0.004], [0.0, 0.0]),
+                               (-1, [0.010, -0.004], [0.0, 0.0])):
+        got = link.own_pulse(CODES, True, level)
+        assert got[0](at) == pytest.approx(pulse, abs=1e-9)
+        assert got[1](at) == pytest.approx(edge, abs=1e-9)
+    # the echo has no far-held decks
+    assert link.own_pulse(CODES, False, 1)[0](at) == pytest.approx(link.echo(at), abs=1e-12)
+    with pytest.raises(ValueError):
+        link.own_pulse(CODES, True, 2)
+
+
+def test_own_pulse_between_the_far_levels():
+    link = model.Link.load(CASES / "pulses_far_level.json")
+    at = np.array([1.5]) * UI
+    # product -2.5 and square -2.5 mV on the first cursor, +2 and +2 mV on its edge term
+    for level, pulse, edge in ((0.5, 0.008125, 0.0015), (-0.5, 0.010625, -0.0005)):
+        got = link.own_pulse(CODES, True, level)
+        assert got[0](at)[0] == pytest.approx(pulse, abs=1e-9)
+        assert got[1](at)[0] == pytest.approx(edge, abs=1e-9)
+    for bad in (1.5, -1.01, True, "1"):
+        with pytest.raises(ValueError):
+            link.own_pulse(CODES, True, bad)
+
+
+def test_eye_takes_the_far_level_at_the_inner_edge(link):
+    # a +20 mV post-cursor: a run of ones reads 120 mV and the eye's inner edge 80 mV, so
+    # the rails take the own response at two thirds of the far levels
+    held = far_level_link(link, 4.0, 16.0)
+    held = model.Link(dict(held.data, far=lone_cursor_link(link, post=20).far))
+    assert held.far_dc == pytest.approx(0.120, abs=1e-9)
+    eye = held.eye(CODES)
+    level = 2.0 / 3.0
+    low = budget.own_extremes(*held.own_pulse(CODES, True, level)[:2], UI, eye["echo_phases"])[1]
+    high = budget.own_extremes(*held.own_pulse(CODES, True, -level)[:2], UI, eye["echo_phases"])[0]
+    assert eye["own_low"] == pytest.approx(low, abs=1e-12)
+    assert eye["own_high"] == pytest.approx(high, abs=1e-12)
+    # 10 mV silent, 4 mV high and 16 mV low give 10 - 2/3 * 6 = 6 mV on the upper rail,
+    # counted twice where two lags meet the flat top
+    assert float(np.min(eye["own_low"])) == pytest.approx(2 * -0.006, abs=1e-9)
+
+
+def test_eye_for_bits_scales_the_own_response_with_the_far_level(link):
+    # 6 mV with the far end high and 10 mV low against 10 mV silent: the own bit adds 6 mV to
+    # a far one and 10 mV to a far zero
+    held = far_level_link(link, 6.0, 10.0)
+    far = np.tile([1, -1, -1, 1, 1, 1, -1, 1], 8)
+    own = np.tile([1, 1, -1, -1, 1, -1], 11)[:far.size]
+    times = (np.arange(10, 50) + 1.5) * UI
+    eye = held.eye_for_bits(CODES, far, times, own=own)
+    values = [0.1 * far[k] + own[k] * (0.006 if far[k] > 0 else 0.010) for k in range(10, 50)]
+    assert eye["values"] == pytest.approx(np.array(values), abs=1e-9)
+
+    # swapped, the far zeros get the smaller own response
+    swapped = far_level_link(link, 10.0, 6.0).eye_for_bits(CODES, far, times, own=own)
+    values = [0.1 * far[k] + own[k] * (0.010 if far[k] > 0 else 0.006) for k in range(10, 50)]
+    assert swapped["values"] == pytest.approx(np.array(values), abs=1e-9)
+
+
+def test_eye_takes_each_rail_with_its_far_level(link):
+    # the upper rail loses the far-high response (6 mV), the lower the far-low one (14 mV)
+    held = far_level_link(link, 6.0, 14.0)
+    eye = held.eye(CODES)
+    assert eye["own_low"] == pytest.approx(far_level_link(link, 6.0, 6.0, 6.0).eye(CODES)["own_low"], abs=1e-12)
+    assert eye["own_high"] == pytest.approx(far_level_link(link, 14.0, 14.0, 14.0).eye(CODES)["own_high"], abs=1e-12)
+    assert float(np.max(eye["own_high"])) > 2 * float(-np.min(eye["own_low"]))
+    both = far_level_link(link, 10.0, 10.0).margins(CODES)["eye_height_mv"]
+    assert held.margins(CODES)["eye_height_mv"] == pytest.approx(both, abs=1e-6)
+    # at the worst echo phase two lags meet the flat top, so each extreme counts twice
+    assert far_level_link(link, 6.0, 18.0).margins(CODES)["eye_height_mv"] == pytest.approx(both - 8.0, abs=1e-6)
+
+
+def test_stream_decisions_follow_the_far_level():
+    # the own response is -120 mV with the far end high and +120 mV with it low, so an own
+    # one pulls a far one below the trip and lifts a far zero above it
+    link = model.Link.load(SYNTHETIC)
+    rng = np.random.default_rng(11)
+    far = rng.integers(0, 2, 64) * 2 - 1
+    own = rng.integers(0, 2, 64) * 2 - 1
+    for high, low in ((-120.0, 120.0), (120.0, -120.0)):
+        held = far_level_link(link, high, low)
+        stream = held.stream()
+        decisions = []
+        for word in range(4):
+            decisions += stream.step(CODES, True, own[16 * word:16 * word + 16], far[16 * word:16 * word + 16])
+        by_hand = [int(0.1 * far[g] + 1e-3 * own[g] * (high if far[g] > 0 else low) > 0) for g in range(62)]
+        assert decisions[2:] == by_hand
+
+
 # broken pulse files
 
 @pytest.mark.parametrize("name", ["pulses_truncated.json", "pulses_missing_clock.json", "pulses_nan.json",
                                   "pulses_wrong_version.json", "pulses_short_echo.json", "pulses_missing_timing.json",
                                   "pulses_absent.json", "pulses_missing_band.json", "pulses_garbled_band.json",
-                                  "pulses_short_band.json"])
+                                  "pulses_short_band.json", "pulses_missing_far_level.json",
+                                  "pulses_far_level_code.json"])
 def test_broken_pulse_file_fails(name):
     with pytest.raises(model.PulseFileError):
         model.Link.load(CASES / name)

@@ -29,7 +29,7 @@ def synthetic():
     delays = [1.5 * UI + (code - 64) * 1e-12 for code in range(128)]
     dead = [None if code >= 120 else value for code, value in enumerate(delays)]
     return {
-        "format": 2,
+        "format": 3,
         "corner": "synthetic",
         "vdd": 0.7,
         "wire_scale": 1.0,
@@ -49,13 +49,20 @@ def synthetic():
                          "rep_str8_slew0": residual, "rep_str8_slew2": residual, "rep_str8_slew3": residual},
             "residual_edge": {name: zero for name in ("rep_str8_slew1", "rep_str24_slew1", "rep_str8_slew0",
                                                       "rep_str8_slew2", "rep_str8_slew3")},
+            # the far level leaves the own response alone here
+            "residual_far": {"far_high": residual, "far_low": residual},
+            "residual_far_edge": {"far_high": zero, "far_low": zero},
         },
         "own_reference": "dq rising through vdd/2",
         "replica_codes": {"rep_str8_slew1": {"rep_str": 8, "rep_slew": 1},
                           "rep_str24_slew1": {"rep_str": 24, "rep_slew": 1},
                           "rep_str8_slew0": {"rep_str": 8, "rep_slew": 0},
                           "rep_str8_slew2": {"rep_str": 8, "rep_slew": 2},
-                          "rep_str8_slew3": {"rep_str": 8, "rep_slew": 3}},
+                          "rep_str8_slew3": {"rep_str": 8, "rep_slew": 3},
+                          "far_high": {"rep_str": 8, "rep_slew": 1},
+                          "far_low": {"rep_str": 8, "rep_slew": 1}},
+        "far_levels": {"far_high": {"level": 1, "reference": "rep_str8_slew1", "far_driver_v": 0.7},
+                       "far_low": {"level": -1, "reference": "rep_str8_slew1", "far_driver_v": 0.0}},
         "levels": {"silent": 0.0, "echo": 0.0,
                    "residual": {name: 0.0 for name in ("rep_str8_slew1", "rep_str24_slew1", "rep_str8_slew0",
                                                        "rep_str8_slew2", "rep_str8_slew3")}},
@@ -106,6 +113,21 @@ def main():
     garbled = copy.deepcopy(good)
     garbled["slicers"]["hysteresis"][1][2] = "4 mV"
     (HERE / "pulses_garbled_band.json").write_text(json.dumps(garbled))
+
+    # own response against the far level: the far end high halves the residual's first
+    # cursor and adds 4 mV to its edge term at 1.5 UI, the far end low leaves both alone
+    far_held = copy.deepcopy(good)
+    far_held["pulses"]["residual_far"]["far_high"] = knots([(0.5, 0), (1.5, 5), (2.5, -4), (3.5, 0)])
+    far_held["pulses"]["residual_far_edge"]["far_high"] = knots([(0.5, 0), (1.5, 4), (2.5, 0)])
+    (HERE / "pulses_far_level.json").write_text(json.dumps(far_held))
+
+    unheld = copy.deepcopy(good)
+    del unheld["pulses"]["residual_far"]
+    (HERE / "pulses_missing_far_level.json").write_text(json.dumps(unheld))
+
+    misheld = copy.deepcopy(good)
+    misheld["replica_codes"]["far_low"] = {"rep_str": 24, "rep_slew": 1}
+    (HERE / "pulses_far_level_code.json").write_text(json.dumps(misheld))
 
     short_band = copy.deepcopy(good)
     short_band["slicers"]["hysteresis"][0] = [0.0, 0.0]
