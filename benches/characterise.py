@@ -379,7 +379,7 @@ def far_deck(env, alters=()):
     return deck(env, "niaplex model far and neighbour pulses", body, control), starts
 
 
-def own_deck(env, rep_en, rep_str, rep_slew, far_level=0, alters=(), post=OWN_WINDOWS_UI[0]):
+def own_deck(env, rep_en, rep_str, rep_slew, alters=(), post=OWN_WINDOWS_UI[0], far_level=0):
     """One isolated own one over zeros, and the rise to the one level post + ONES_GAP_UI
     later; the deck runs more than post UI past that rise. The far end is silent, or held
     at a rail for far_level +1 or -1. The pulse is later referred to dq's rising crossing
@@ -1008,7 +1008,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
         for name, level in FAR_LEVELS.items():
             own_cases[name] = (True, STRENGTHS[0], DEFAULT_SLEW, level)
         for name, case in own_cases.items():
-            jobs[name] = pool.submit(job, name, own_deck(env, *case, front, OWN_WINDOWS_UI[0]))
+            text = own_deck(env, *case[:3], front, OWN_WINDOWS_UI[0], far_level=case[3])
+            jobs[name] = pool.submit(job, name, text)
         jobs["noise"] = pool.submit(job, "noise", noise_deck(env, front))
 
         results = {name: future.result() for name, future in jobs.items()}
@@ -1031,7 +1032,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
     for index, post in enumerate(OWN_WINDOWS_UI):
         if index > 0 and waiting:
             with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-                texts = {name: own_deck(env, *own_cases[name], front, post) for name in waiting}
+                texts = {name: own_deck(env, *own_cases[name][:3], front, post, far_level=own_cases[name][3])
+                         for name in waiting}
                 for future in [pool.submit(job, f"{name}_{post}ui", text) for name, text in texts.items()]:
                     future.result()
         for name in list(waiting):

@@ -364,7 +364,7 @@ def test_own_deck_sends_the_ones_after_the_window(post):
 @pytest.mark.parametrize("level, volts", [(1, VDD), (0, VDD / 2), (-1, 0.0)])
 def test_own_deck_holds_the_far_end_at_its_level(level, volts):
     env = {"vdd": VDD, "header": "* header", "netlist": "* netlist"}
-    text = ch.own_deck(env, True, 16, 1, level)
+    text = ch.own_deck(env, True, 16, 1, far_level=level)
     line = next(line for line in text.splitlines() if line.startswith("Vfar "))
     value = line.split(None, 3)[3]
     held = float(value.split("pwl(")[1].rstrip(")").split()[1]) if "pwl(" in value else float(value)
@@ -378,7 +378,7 @@ def test_own_deck_holds_the_far_end_at_its_level(level, volts):
 def test_own_deck_refuses_another_far_level():
     env = {"vdd": VDD, "header": "* header", "netlist": "* netlist"}
     with pytest.raises(ch.CharacteriseError):
-        ch.own_deck(env, True, 16, 1, 2)
+        ch.own_deck(env, True, 16, 1, far_level=2)
 
 
 def serialiser_lines():
