@@ -176,7 +176,7 @@ With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch
 Link model
 ----------
 
-The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end and the own echo at a worst phase of its own instead, the timing margin of the lane's sample at the same codes is 0.289 UI at tt_25c, 0.220 UI at ss_105c, 0.240 UI at ss_m20c and 0.269 UI at ff_m20c (the ``*_independent`` figures of the ``model`` bench in the CI run of commit 95553ab), where the crosstalk grows from 22.4 to 29.0 mV of the half eye at tt_25c. The row is judged with the bundle's phases, for the reason above, and it is met either way.
+The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. Both depend on the far level, because an own edge's common-mode step, through a pair held off balance by the far signal, shrinks the far signal while it lasts. The base replica code's own deck therefore also runs with the far end held at each rail, and the model takes the own response as a quadratic in the far level: at each instant of a run, at each decision of the stream, and, in the peak-distortion eye, at the inner edge of the far eye for each rail (doc/notes/model-agreement-ff.md, doc/notes/model-far-level.md). The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end and the own echo at a worst phase of its own instead, the timing margin of the lane's sample at the same codes is 0.289 UI at tt_25c, 0.220 UI at ss_105c, 0.240 UI at ss_m20c and 0.269 UI at ff_m20c (the ``*_independent`` figures of the ``model`` bench in the CI run of commit 95553ab), where the crosstalk grows from 22.4 to 29.0 mV of the half eye at tt_25c. The row is judged with the bundle's phases, for the reason above, and it is met either way.
 
 Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
 

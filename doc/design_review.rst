@@ -230,8 +230,8 @@ After the slice trained itself on the link model and the lane ran at the logic's
    * - 31
      - The model's pulse decks load the hybrid with slicers held in reset, so their kickback never reaches the model.
      - minor
-     - Left to the model's agreement row.
-     - lane.model_eye_error_pct at every corner. It worsened to 26.0 % at ff_m20c, and neutralising devices across the StrongARM's input pair left the transistors' eye where it was (162.8 against 162.7 mV), so kickback is not the cause. The samples taken just after an own transition are 21.6 % below the model and the rest 4.0 %: the common-mode step of an own edge lowers the hybrid's gain for the far signal, which the model's own decks, run with the far end silent, can't carry (doc/notes/model-agreement-ff.md). Left to the hybrid's rebuild and on the pending list.
+     - Left to the model's agreement row. The own response is now taken as a function of the far level, from own decks with the far end held at each rail.
+     - lane.model_eye_error_pct at every corner. It worsened to 26.0 % at ff_m20c, and neutralising devices across the StrongARM's input pair left the transistors' eye where it was (162.8 against 162.7 mV), so kickback is not the cause. The samples taken just after an own transition were 21.6 % below the model and the rest 4.0 %: the common-mode step of an own edge lowers the hybrid's gain for the far signal, which own decks run with the far end silent can't carry. With the far-level term the model's eye for the lanes' bits is 3.2, 8.2, 2.3 and 8.0 % from the transistors at tt_25c, ss_105c, ss_m20c and ff_m20c, against 2.7, 14.7, 12.3 and 26.0 % without it, on the lanes of commit 6252ac2 (doc/notes/model-agreement-ff.md). The same term takes the model's timing margin at ss_m20c to 0.017 UI, below its row, which stays open until the hybrid's rebuild (doc/notes/model-far-level.md, pending list).
    * - 32
      - The revised boost cell, at g_x·R_L of 0.35 and 17 mV of drop, compresses a full far swing by 13 to 15 %.
      - serious

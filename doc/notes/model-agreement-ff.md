@@ -30,6 +30,12 @@ The hybrid's DC transfer does not explain the common-mode excursions. A DC sweep
 
 Kickback is not the cause, because cancelling the drain coupling left the eye where it was.
 
-## Status
+| Own decks of the base replica code (rep_str 16, slew 1) run again with the far bench driver held at vdd and at 0, and the model taking the own pulse and edge term as r0 + f·r1 + f²·r2 of the far level f at the sample (f is the far signal at the slicer input over its level for a run of ones) | at ff_m20c the model's eye for the run's bits is 175.7 mV against 162.7 mV, 8.0 % (205.0 mV, 26.0 %, without the term, same pulse file); 3.2 %, 8.2 % and 2.3 % at tt_25c, ss_105c and ss_m20c against 2.7 %, 14.7 % and 12.3 % | the lanes of commit 6252ac2 at each corner (`python3 benches/lane.py --corner CORNER --out build/runs/lane_CORNER_base`, the transistors and their trained codes), against pulse files made with the term (`python3 benches/characterise.py --corner CORNER --workers 2 --out build/runs/char_CORNER`), compared by a script outside the project that calls the lane's figures_of_main_run and model_figures |
 
-Open, on the pending list under niaplex:spec:model_eye_agreement. The model's margins at the worst echo phase lack the same term at every corner, so they may be optimistic where an own edge lands just ahead of the sampling instant. Two ways to close it: a hybrid whose differential gain does not move with the common-mode step of an own edge, with a full far swing within 5 % of linear (the compression row of the hybrid's rebuild), or own decks run with the far end held high and low, as in the three runs above, so that the model takes the own response as a function of the far level.
+The two extra decks cost about 11 CPU s each at ff_m20c (build/runs/char_ff), against 130 s for all the decks of a sample.
+
+## Fix
+
+The own response is now a function of the far level. The two decks above are part of every sample's block decks (FAR_LEVELS in benches/characterise.py, pulse file format 3), and the model (model/link.py) takes f at each instant of a run in eye_for_bits, at each decision in the stream that the trainings use, and, in the peak-distortion eye, at the inner edge of the far eye for the upper rail and at minus that for the lower rail. The replica code's own slope and every other slew still come from the decks with the far end silent, so the term is taken as the same at every replica code. The codes that the logic trains to did not move at any corner, and the logic bench gives the same figures (failures 0, 3 calibration-failure cases, 2631 training cycles, `signoff sim signoff/niaplex.toml logic --corner tt_25c --out build/runs/logic_far` on commit 85fc649).
+
+The term was missing from the margins too, and it costs them dearly at the slow, cold corner. That is a design failure of its own, kept in doc/notes/model-far-level.md.
