@@ -10,13 +10,13 @@ all: netlist
 # the README's test command: unit tests, then the whole sign-off
 check: netlist
 	@echo "pytest from $$(date -u +%T)"
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
 	@echo "signoff run from $$(date -u +%T)"
 	signoff run signoff/niaplex.toml
 	@echo "signoff run ended $$(date -u +%T)"
 
 test: netlist
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -13,6 +13,16 @@ MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "model
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 
+# The lane transients are the longest single-threaded jobs of a sign-off run. The other
+# benches lower their own priority by this much, so that each lane keeps a core.
+BACKGROUND_NICE = 10
+
+
+def yield_to_lanes():
+    """Lower this process's priority, and that of the simulators it starts, below the lanes'."""
+    return os.nice(BACKGROUND_NICE)
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)

@@ -262,6 +262,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=SEGMENTS)
     parser.add_argument("--out", help="run folder of a local run")
     args = parser.parse_args()
+    corner.yield_to_lanes()
     try:
         env = environment(args)
         found = sweep(env, args.jobs)

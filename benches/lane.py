@@ -954,6 +954,7 @@ def main(argv=None):
 
         stage = None
         if args.stage == "model":
+            corner.yield_to_lanes()
             cpu, wall = child_cpu(), time.monotonic()
             stages = model_bench(env, plan, args.workers, given, bench_samples(env))
             print_model_bench(stages, child_cpu() - cpu, time.monotonic() - wall)

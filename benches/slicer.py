@@ -503,6 +503,7 @@ def main():
     parser.add_argument("--full", action="store_true",
                         help=f"{DECISIONS} decisions a trim step and the longer sweeps, as before the shortening")
     args = parser.parse_args()
+    corner.yield_to_lanes()
     method = FULL if args.full else SHORT
     try:
         env = environment(args.corner, args.wire_scale, args.out)

@@ -201,6 +201,8 @@ def main():
                         help="simulator of the cases; with Verilator the reference case runs in Icarus as well")
     parser.add_argument("--only", help="comma-separated case names, while working")
     args = parser.parse_args()
+    # below the lane transients, as benches/corner.py sets for the block benches
+    os.nice(10)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic" / "bench")
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,7 @@
 import math
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -10,6 +12,7 @@ import prbs
 
 UI = lane.UI
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 
 
 def square(t, period, delay, vdd=0.7, edge=10e-12):
@@ -788,3 +791,12 @@ def test_own_bits_read_at_the_nominal_time_miss_a_stream_a_bit_late():
     received, _, _ = tx_stimulus.recover_bits(t, wave, 1e-9, 120, 0.35)
     with pytest.raises(ValueError, match="no alignment"):
         measure.align(received, sent, search_bits=lane.ALIGN_BITS)
+
+
+def test_block_benches_run_below_the_lanes():
+    # a fresh process, so that the test run's own priority is left alone
+    script = ("import os, sys; sys.path.insert(0, 'benches'); import corner; "
+              "before = os.nice(0); after = corner.yield_to_lanes(); print(before, after)")
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
+    before, after = (int(value) for value in result.stdout.split())
+    assert after == min(before + 10, 19)
