@@ -57,11 +57,11 @@ The deskew code has 7 bits where the plan had 6. A second reading of the plan sh
 Lane
 ----
 
-The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Icarus through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``, and three project rows hold it to a training that ended in LOCK, to codes from the logic and to an echo phase of the transistor run within 0.05 UI of the one the training used, so a failed or misplaced training can't pass for a lane. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
+The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Verilator through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``, and three project rows hold it to a training that ended in LOCK, to codes from the logic and to an echo phase of the transistor run within 0.05 UI of the one the training used, so a failed or misplaced training can't pass for a lane. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
 
 The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, the slice's own forwarded clock over a second line into a partner's pad and clock receiver, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
-.. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run of commit 95553ab)
+.. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run of commit 34c099d)
    :header-rows: 1
 
    * - Figure
@@ -131,17 +131,17 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.91
      - at least 0.45 at the slow corners
    * - model's eye height for the run's bits (mV)
-     - 170
-     - 131
-     - 120
-     - 205
+     - 171
+     - 124
+     - 110
+     - 176
      - 
    * - model against transistors, eye height (%)
-     - 2.7
-     - 14.7
-     - 12.3
-     - 26.0
-     - at most 20 (missed at ff_m20c, on the pending list)
+     - 3.2
+     - 8.2
+     - 2.3
+     - 8.0
+     - at most 20
    * - sampling margin ck0, transistors / model (UI)
      - 0.45 / 0.46
      - 0.41 / 0.43
@@ -149,9 +149,9 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.45 / 0.46
      - 
    * - sampling margin ck180, transistors / model (UI)
-     - 0.46 / 0.46
+     - 0.46 / 0.45
      - 0.43 / 0.44
-     - 0.45 / 0.46
+     - 0.45 / 0.45
      - 0.47 / 0.46
      - 
    * - energy, with the own forwarded-clock driver (pJ/b)
@@ -161,15 +161,15 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.57
      - at most 1.0 at tt_25c
    * - transient CPU time (s)
-     - 1678
-     - 1538
-     - 1621
-     - 1741
+     - 1158
+     - 1028
+     - 1100
+     - 1211
      - 
 
 The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
 
-With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI run of commit d3443c8 both printed every figure, with no error over 280 far and 120 own bits, and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c). Own data reach the pad more than half a UI after the stimulus's nominal time at ss_105c with doubled wires, so the reader of the own bits at the far bump starts two bits in (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
+With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI runs of commits d3443c8 and 34c099d both printed every figure, with no error over 280 far and 120 own bits, and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c). Own data reach the pad more than half a UI after the stimulus's nominal time at ss_105c with doubled wires, so the reader of the own bits at the far bump starts two bits in (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
 
 .. image:: lane_eye_tt.png
 
@@ -180,7 +180,7 @@ The link model (package model/) works from the pulse responses of the block deck
 
 Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
 
-.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit 95553ab)
+.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit 34c099d)
    :header-rows: 1
 
    * - Figure
@@ -190,22 +190,22 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - ff_m20c
      - Limit
    * - timing margin at 1e-12, worse slicer (UI)
-     - 0.29
+     - 0.20
+     - 0.17
+     - 0.017 (open)
      - 0.24
-     - 0.25
-     - 0.31
      - at least 0.15
    * - voltage margin at 1e-12, worse slicer (mV)
-     - 36.1
-     - 23.5
-     - 18.7
-     - 40.1
+     - 19.6
+     - 13.9
+     - 1.7
+     - 24.7
      - 
    * - peak-distortion eye height (mV) and width (UI)
-     - 108, 0.83
-     - 83, 0.80
-     - 72, 0.80
-     - 124, 0.83
+     - 90, 0.77
+     - 79, 0.78
+     - 41, 0.65
+     - 109, 0.79
      - 
    * - slicer band about the trip, lane's sample (mV)
      - 0.8
@@ -231,6 +231,8 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - 3.47
      - 3.73
      - stretch: under 2
+
+The margins fell at every corner, and below the row at ss_m20c, when the model began to carry the own response's dependence on the far level. The design did not change and the trained codes did not move, so the earlier figures (0.29, 0.24, 0.25 and 0.31 UI in the CI run of commit 95553ab) were optimistic. At ss_m20c the timing margin is 0.125 UI for the lane's sample and 0.017 UI for model_b, and it stays on the pending list until the hybrid's rebuild (doc/notes/model-far-level.md). The project row timing_margin_met_corners holds the other three corners to 0.15 UI meanwhile.
 
 The model bench trains on the lane's mismatch sample and on four more named samples (model_a to model_d), because a margin that holds on one draw of the hybrid pair and the slicers proves little (doc/notes/model-bench-samples.md). Each sample runs its own block decks but the deskew decks, which the sample moves by 0.02 ps at most and which the four further samples take from the lane sample's pulse file. It prints the worst of each main figure under its own name and each sample's figures beside them. The slicer's band about its trip, from the trip decks, is taken off each slicer's voltage margin by half (doc/notes/slicer-sr-latch-band.md). With every wire load doubled the same bench runs at wire_scale 2 on the lane's sample alone, and four stretch rows judge its figures, which the margin table below gives.
 
@@ -274,16 +276,16 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - 30.4 / 25.1
    * - voltage margin at 1e-12, worse slicer (mV)
      - model
-     - 36.1 / 26.8
-     - 23.5 / 14.5
-     - 18.7 / 17.1
-     - 40.1 / 35.6
+     - 19.6 / 14.4
+     - 13.9 / 8.1
+     - 1.7 / 2.9
+     - 24.7 / 24.1
    * - timing margin at 1e-12, worse slicer (UI)
      - model
-     - 0.29 / 0.24
-     - 0.24 / 0.17
-     - 0.25 / 0.21
-     - 0.31 / 0.27
+     - 0.20 / 0.16
+     - 0.17 / 0.10
+     - 0.017 / 0.032
+     - 0.24 / 0.22
    * - slicer band about the trip, lane's sample (mV)
      - model decks
      - 0.8 / 2.6
@@ -323,10 +325,10 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
 
 The runs behind the table:
 
-* As drawn, every figure comes from the CI run of commit d3443c8: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The CI run of commit 95553ab gave the same figures to the digits shown, but for the slicer bench's residuals, which it fitted with a single trip point.
-* Doubled, the model's figures come from the same CI run, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, and both printed every figure, with 280 far and 120 own bits and no error (the ss_105c lane of the run of 95553ab had stopped on its reading of the own bits at the far bump, doc/notes/lane-own-bits-late.md). The lanes at tt_25c and ff_m20c come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
+* As drawn, every figure comes from the CI run of commit 34c099d: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The transistor figures are those of the CI run of commit d3443c8 to the digits shown. The model's margins are lower because it now carries the own response's dependence on the far level (doc/notes/model-far-level.md).
+* Doubled, the model's figures come from the same CI run of 34c099d, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, and both printed every figure, with 280 far and 120 own bits and no error (the ss_105c lane of the run of 95553ab had stopped on its reading of the own bits at the far bump, doc/notes/lane-own-bits-late.md). The lanes at tt_25c and ff_m20c come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
 * The slicer bench with doubled wires ran on commit afacfca, with its sweep fitted each way, as ``signoff sim signoff/niaplex.toml slicer --corner ss_105c --at wire_scale=2`` (build/runs/band/final_ss_105c_w2, a copy of its run folder) and as ``make build/runs/margins_w2/slicer_CORNER.txt``, the targets of ``make margins-doubled``, at the other corners (build/runs/margins_w2/slicer_CORNER). At ss_105c it measured all 20 samples, with bands of up to 4.5 mV at the slicer input, where the single-trip fit before it had refused 17 of them (doc/notes/slicer-bench-band.md). There slicer 0 of sample s14 trains to code 27, beyond the 24 of the project row, which is judged as drawn.
-* The doubled lanes at tt_25c and ff_m20c trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model's eye for their bits was 2.6 % and 18.3 % from the transistors'. At ss_m20c it was 28.2 %, which no row judges with doubled wires.
+* The doubled lanes at tt_25c and ff_m20c trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model of commit 95553ab, without the far-level term, put its eye for their bits 2.6 % and 18.3 % from the transistors'. In the CI run of 34c099d the doubled lanes at ss_105c and ss_m20c were 26.6 % and 10.8 % from the model, which no row judges with doubled wires.
 
 The band about the trip comes from the model's slicer trip decks (doc/notes/slicer-sr-latch-band.md), and the model takes half of it off each slicer's voltage margin.
 

@@ -191,7 +191,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - The lane ran the transistors at whatever codes a failed training left, and checked neither LOCK nor the echo phase, and the logic bench's late-far-PRBS case also passed when the logic gave up with the deskew cause.
      - serious
      - Project rows on the lane for training passed, codes from the logic and the echo phase (within 0.05 UI of the training's), and the late-PRBS case expects LOCK. The slew search counts rising edges only, so its pick is no longer a coin toss between two codes (doc/notes/logic-slew-coin-toss.md), and the model bench trains on five mismatch samples and prints the worst of each figure (doc/notes/model-bench-samples.md).
-     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement, met at every corner in the CI run of commit d3443c8 (echo phase within 0.009 UI); logic bench case late_far_prbs, which locks; the model bench's worst over the samples lane and model_a to model_d, every one at rep_slew 1 and 0.24 to 0.31 UI of timing margin.
+     - lane_training_passed, lane_codes_from_logic and lane_echo_phase_agreement, met at every corner in the CI run of commit d3443c8 (echo phase within 0.009 UI); logic bench case late_far_prbs, which locks; the model bench's worst over the samples lane and model_a to model_d, every one at rep_slew 1. Their timing margins were 0.24 to 0.31 UI then, and are 0.017 to 0.26 UI in the CI run of commit 34c099d, since the model carries the own response's dependence on the far level, with ss_m20c open (doc/notes/model-far-level.md).
    * - 24
      - The lane's supply is an ideal source, so the driver's data-dependent current never moves the rail that the clock path and the hybrid bias share, and the model's jitter is unchecked.
      - serious
@@ -215,8 +215,8 @@ After the slice trained itself on the link model and the lane ran at the logic's
    * - 28
      - CI took 4269 s against the 30-minute aim, with the doubled-wire lanes stopping early. The slicer bench took 22 to 26 CPU minutes a corner and its fault as much again.
      - serious
-     - The slicer bench takes one decision a trim step and confirms the result, rerunning a sample with 64 decisions a step where the check fails. The model bench's doubled-wire stage became rows at wire_scale 2, so the model fault reruns only the bench as drawn. The unit tests run on every core.
-     - CI wall time and its breakdown in the README: 5199 s in the CI run of commit d3443c8 (pytest 199 s, benches 3752 s, faults 1238 s), after the logic bench moved its cases to Verilator and the model bench's samples ran two at a time. The benches and faults hold about 520 CPU minutes, 65 minutes on 8 cores at best, and the slicer-then-deskew chain in two of signoff's eight slots set the benches' end (doc/notes/ci-run-time.md). Open.
+     - The slicer bench takes one decision a trim step and confirms the result, rerunning a sample with 64 decisions a step where the check fails. The model bench's doubled-wire stage became rows at wire_scale 2, so the model fault reruns only the bench as drawn. The unit tests run on every core, by work stealing. Trainings in Verilator, the deskew sweep split in four, a cache of block decks and the block benches below the lanes.
+     - CI wall time and its breakdown in the README: 2581 s in the CI run of commit 34c099d (pytest 60 s, benches 2041 s, faults 474 s), against 5199 s in the run of commit d3443c8. The trainings run in Verilator, the deskew sweep in four transients side by side, the block decks go through a cache keyed on their content, and the block benches run below the lanes, which keep a core each (doc/notes/ci-run-time.md).
    * - 29
      - The far-end bench driver's resistance follows the near end's res_scale, so the replica matches the far termination by construction.
      - minor
@@ -246,7 +246,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - The CI budget by stage did not close at 45 minutes with the doubled-wire lanes in full.
      - serious
      - As finding 28.
-     - As finding 28.
+     - As finding 28: 43 minutes with both doubled-wire lanes in full. The flow and the AMI model are still to fit under 60.
    * - 35
      - A duty-cycle loop at the clock receiver would hold the whole deskew line inside it and move ck0 with its correction.
      - serious

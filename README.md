@@ -27,7 +27,7 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit d3443c8, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it change only documents and the pending list's wording. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 34c099d, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it change only documents. The ranges run over the four corners unless a corner is named.
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
@@ -37,10 +37,10 @@ Every figure below names its source: schematic (transistors with junction areas 
 | eye height at the slicer input | 166 mV (tt_25c), 114 mV (ss_105c), 107 mV (ss_m20c), 163 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
 | eye width at the slicer input | 0.91 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
 | eye height, wire loads doubled | 83.5 mV (ss_m20c); at ss_105c the lane stopped on its reading of the own bits at the far bump, since mended, and the same transient read again gives 79.4 mV with no bit error (doc/notes/lane-own-bits-late.md) | stretch: at least 45 mV | schematic | lane |
-| model against transistors, eye height for the same bits | 2.7 % (tt_25c), 14.7 % (ss_105c), 12.3 % (ss_m20c), 26.0 % (ff_m20c, on the pending list: the samples just after an own edge fall 21.6 % short of the model, doc/notes/model-agreement-ff.md) | at most 20 % | model and schematic | lane |
+| model against transistors, eye height for the same bits | 3.2 % (tt_25c), 8.2 % (ss_105c), 2.3 % (ss_m20c), 8.0 % (ff_m20c), with the own response taken as a function of the far level (doc/notes/model-agreement-ff.md) | at most 20 % | model and schematic | lane |
 | energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
-| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | 0.29 UI (tt_25c), 0.24 UI (ss_105c), 0.25 UI (ss_m20c), 0.31 UI (ff_m20c); 0.4 ps rms jitter and 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
-| model margins, wire loads doubled, lane's sample | timing 0.24, 0.17, 0.21 and 0.27 UI; eye height 109, 69, 69 and 113 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
+| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | 0.20 UI (tt_25c), 0.17 UI (ss_105c), 0.017 UI (ss_m20c, on the pending list: an own edge just ahead of the sample shrinks the far signal through the hybrid pair, which is short of current there, doc/notes/model-far-level.md), 0.24 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
+| model margins, wire loads doubled, lane's sample | timing 0.16, 0.10, 0.03 and 0.22 UI; eye height 98, 71, 59 and 108 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
 | training on the model | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.47 to 3.73 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
 | residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.4 mV (ss_m20c), 3.4 mV (ff_m20c), with the largest band about the trip 0.46 to 1.22 mV | at most 10 mV | schematic | slicer |
 | largest trained trim code over the 20 samples | 18 (tt_25c), 23 (ss_105c), 21 (ss_m20c), 15 (ff_m20c) of 32 | at most 24 (project row) | schematic | slicer |
@@ -51,7 +51,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
 
-That CI run (`bash .ci/run` on a clean clone of d3443c8 with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 5199 s: every failing item stands on the pending list. Both doubled-wire lanes printed every figure, with 0 errors over 280 bits, 120 own bits and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c) against the 45 mV stretch row. All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (37.0 mV residual at ff_m20c) and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at every corner.
+That CI run (`bash .ci/run` on a clean clone of 34c099d with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 2581 s: every failing item stands on the pending list. Both doubled-wire lanes printed every figure, with 0 errors over 280 bits, 120 own bits and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c) against the 45 mV stretch row. All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (37.0 mV residual at ff_m20c) and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at tt_25c, ss_105c and ff_m20c, the corners that the project row timing_margin_met_corners holds while ss_m20c is open.
 
 ## Using it
 
@@ -69,20 +69,27 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 5199 s (87 minutes) on 8 cores in the run of d3443c8, against 45 minutes for this stage of the plan: pytest 199 s, the benches 3752 s and the three faults 1238 s after them. A second clean-clone run on commit 247877d, which changes only the idle power bench's reader and documents, ended SIGNOFF OPEN in 4945 s (pytest 224 s, benches 3549 s, faults 1156 s) with the same failing items, all on the pending list, and the three faults caught. Where the CPU went, from the runs' own counts where the table does not say otherwise:
+CI took 2581 s (43 minutes) on 8 cores in the run of 34c099d, against 45 minutes for this stage of the plan: pytest 60 s, the benches 2041 s and the three faults 474 s after them. The run of 01cfb6c before it, the same design and benches without the two scheduling changes described below, took 2873 s (pytest 102 s, benches 2202 s, faults 564 s) with the same figures, item for item. Where the CPU went in the run of 34c099d, from the benches' own counts:
 
 | Bench | CPU a corner | Wall a corner | Runs |
 |---|---|---|---|
-| lane | 6.0 to 6.7 min of model stage and 24.5 to 31.1 min of 440-bit transient (3.3 to 4.2 CPU s a bit) | 32 to 47 min | 6 (4 as drawn, 2 doubled) |
-| model, five samples | 21.7 to 24.1 min | 12.1 to 15.0 min | 4 as drawn |
-| model, doubled wires, lane's sample | 5.5 to 5.9 min | 3.2 to 4.9 min | 4 |
-| deskew | 9.7 to 12.5 min in four ngspice runs side by side, against 8.1 min for the single deck at tt_25c, on a loaded machine (doc/notes/deskew-bench-split.md) | 3.1 to 4.5 min (build/runs/deskew_split at tt_25c, build/runs/deskew_split_CORNER at the others); 19.5 to 33.2 min in CI as one transient | 4 |
+| lane | 3.6 to 4.2 min of model stage and 13.9 to 17.3 min of 440-bit transient (1.9 to 2.4 CPU s a bit) | 17.6 to 21.0 min | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 13.1 to 14.0 min | 13.2 to 14.0 min, at nice 10 beside the lanes | 4 as drawn |
+| model, doubled wires, lane's sample | 0.8 to 0.9 min at ss_105c and ss_m20c, whose decks the doubled lanes left in the cache; 4.4 to 4.5 min at tt_25c and ff_m20c | 2.8 to 4.1 min | 4 |
+| deskew | 9.7 to 12.5 min in four ngspice runs side by side, against 8.1 min for the single deck at tt_25c, on a loaded machine (doc/notes/deskew-bench-split.md) | 3.1 to 4.5 min alone (build/runs/deskew_split at tt_25c, build/runs/deskew_split_CORNER at the others), longer at nice 10 beside the lanes | 4 |
 | slicer | 3 to 6 min (doc/notes/slicer-bench-band.md) | 3.0 to 5.5 min | 4 |
-| logic | 8.5 min by its stage report (builds 68 s, block decks 276 s, cases 162 s, reset test 3 s) | 10.7 min | 1 |
+| logic | not counted in this run; 8.5 min before the trainings and block decks were shared (doc/notes/logic-bench-run-time.md) | 12.1 min, at nice 10 | 1 |
 
-The benches add up to about 405 CPU minutes, 51 minutes on 8 cores if they packed perfectly. signoff runs eight jobs at a time and started the six lanes and two slicer corners first, so the other two slicer corners and then the four deskew corners ran two at a time in the two free slots. That chain (slicer 9.5 minutes, deskew 20 and then 33 minutes, slowed by the model benches that filled the machine once the lanes ended) set the end of the stage at 62.5 minutes. The faults ran all three side by side, each two corners at a time, and the model fault's two waves (8.8 to 13.8 minutes a corner) held the stage for 20.6 minutes. Since then the block decks go through a cache keyed on their content (doc/notes/deck-cache.md), so the model bench takes the lane sample's decks from the lane bench at the same corner, and the replica fault takes the trip and deskew decks that do not contain the replica, about 30 CPU minutes of the benches and 20 of the fault by the estimate there.
+The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time. The other benches lower their own priority by 10 (benches/corner.py), so that the lanes keep a core each and end by 21 minutes, while the two other slots run the rest on the two cores left and the whole machine takes it once the lanes end. In the run of 01cfb6c, where every bench ran at the same priority, the lanes' transients got about 60 % of a core and ended at 33 to 37 minutes, and the benches stage ended with them. The faults run side by side after the benches, each two corners at a time: the logic fault in 1.5 minutes, the slicer fault in two waves of about 3.5 minutes and the replica fault's three corners in two waves.
 
-What changed since the run of 95553ab (5903 s): the logic bench runs its cases in Verilator (8.5 CPU minutes against 17.9, same results case for case, doc/notes/logic-bench-run-time.md); the model bench runs its further samples two at a time and shares the deskew decks with the lane sample (same codes, figures within 0.0003 UI at tt_25c, doc/notes/model-bench-samples.md); the slicer bench fits its sweep each way. Nothing that a row needs is dropped. Since that run the trainings of the model and lane benches run in Verilator from one build shared by every training of the tree, at 4.8 to 5.7 CPU s a training against 21.1 to 25.8 s in Icarus and 35 to 37 CPU s for the build, with the same codes, results and traces on nine pulse files at three corners (doc/notes/training-simulator.md, build/runs/train_compare). The deskew bench runs its sweep as four transients of 32 codes side by side, with the same delays within 0.006 ps at tt_25c (doc/notes/deskew-bench-split.md). The benches and faults add up to about 520 CPU minutes, 65 minutes on 8 cores at perfect packing, and the six lanes hold about 200 of them at 3.3 to 4.2 CPU s a bit (doc/notes/lane-run-time.md), so CI can't reach 45 minutes with the lanes in full until the lane's cost a bit or the model bench's falls (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.
+What changed since the run of d3443c8 (5199 s), with nothing that a row needs dropped:
+
+* The trainings of the model and lane benches run in Verilator from one build shared by every training of the tree, at 4.8 to 5.7 CPU s a training against 21.1 to 25.8 s in Icarus and 35 to 37 CPU s for the build, with the same codes, results and traces on nine pulse files at three corners (doc/notes/training-simulator.md).
+* The deskew bench runs its sweep as four transients of 32 codes side by side, with the same delays within 0.006 ps at tt_25c (doc/notes/deskew-bench-split.md).
+* The block decks go through a cache keyed on their content (doc/notes/deck-cache.md). The model bench takes the lane sample's decks that the lane at the same corner made, the doubled-wire model runs at ss_105c and ss_m20c take all of theirs, and the replica fault takes the trip and deskew decks, which do not hold the replica.
+* The block benches run at nice 10 below the lanes, and pytest hands out its tests by work stealing (`--dist worksteal`), which took it from 114 to 60 s, because the deskew bench's tests of 13 to 26 s each had queued on one worker.
+
+With the flow and the AMI model still to come under 60 minutes, the benches hold about 250 CPU minutes, 31 minutes on 8 cores, and the six lane transients about 94 of them (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 

@@ -2,13 +2,14 @@
 
 ## Symptom
 
-CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone).
+CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone). It now takes 2581 s, in the run of commit 34c099d.
 
-| Stage | 95553ab | d3443c8 |
-|---|---|---|
-| pytest | 180 s | 199 s |
-| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s |
-| faults | 1920 s | 1238 s |
+| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d |
+|---|---|---|---|---|
+| pytest | 180 s | 199 s | 102 s | 60 s |
+| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s |
+| faults | 1920 s | 1238 s | 564 s | 474 s |
+| whole run | 5903 s | 5199 s | 2873 s | 2581 s |
 
 ## Where the time goes
 
@@ -27,7 +28,15 @@ signoff runs eight jobs at a time. It started the six lanes and two slicer corne
 | Model bench: four decks side by side, further samples two at a time | wall time halved with the same figures | build/runs/w4_tt, build/runs/share3_tt | yes |
 | Model bench: further samples share the lane sample's decks | every deck but trips and far: figures move by up to 0.008 UI; deskew decks alone: within 0.0003 UI, same codes, about a fifth of a further sample's deck time | doc/notes/model-bench-samples.md | deskew decks only |
 | Logic bench: cases in Verilator, the reference case again in Icarus | 17.9 CPU minutes down to 8.5, same results case for case | doc/notes/logic-bench-run-time.md | yes |
+| Trainings of the model and lane benches in Verilator from one shared build | 21.1 to 25.8 CPU s a training down to 4.8 to 5.7, same codes and traces on nine pulse files | doc/notes/training-simulator.md | yes |
+| Deskew sweep as four transients of 32 codes side by side | the bench's wall time from 19.5 to 33.2 minutes in CI to about 5 to 13, the CPU about the same | doc/notes/deskew-bench-split.md | yes |
+| Block decks through a cache keyed on their content | with the trainings in Verilator, the model bench as drawn from 21.7 to 24.1 CPU minutes a corner down to 11.3 to 13.3, and doubled at ss_105c and ss_m20c from 5.5 to 5.9 down to 0.7; the faults stage from 1238 s down to 564 s, with the replica fault now judged on three corners (doc/notes/model-far-level.md) | doc/notes/deck-cache.md, CI run of 01cfb6c | yes |
+| Block benches at nice 10 below the lanes; pytest with `--dist worksteal` | lanes end at 17.6 to 21.0 minutes instead of 33 to 37, benches stage 2202 s down to 2041 s; pytest 114 s down to 60 s | CI run of 34c099d against that of 01cfb6c | yes |
+
+## Now
+
+In the run of 34c099d the six lanes held a core each and ended by 21 minutes. The two slots that they left ran the block benches on the two cores left, and the whole machine finished them by 34 minutes. The benches hold about 250 CPU minutes, 31 minutes on 8 cores, so the stage now sits within a few minutes of what the CPU allows. The faults took 474 s, of which the replica fault's three corners in two waves of two held the most.
 
 ## Next
 
-The deskew sweep split into four decks of 32 codes that run side by side would end the slicer-then-deskew chain at about the lanes' end, which should take the benches stage to about 50 minutes. The trainings of the model and lane benches now run in Verilator at about 5 CPU s a training against 21 to 26 s in Icarus, about 50 of them a CI (doc/notes/training-simulator.md). The lane's model stage repeats the model bench's decks of the lane's sample, six times 6 CPU minutes. None of these brings the 520 CPU minutes under the 360 that 45 minutes on 8 cores allows: that needs the lane's cost a bit or the model bench's five samples to fall by about half.
+The flow and the AMI model must fit under 60 minutes beside this. A further cut would have to come from CPU, not from packing: the lane transients (about 94 CPU minutes, 1.9 to 2.4 CPU s a bit, doc/notes/lane-run-time.md), the model bench's further samples (about 35 CPU minutes) or the deskew bench (about 40).
