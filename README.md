@@ -69,7 +69,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
 
-CI took 2581 s (43 minutes) on 8 cores in the run of 34c099d, against 45 minutes for this stage of the plan: pytest 60 s, the benches 2041 s and the three faults 474 s after them. The run of 01cfb6c before it, the same design and benches without the two scheduling changes described below, took 2873 s (pytest 102 s, benches 2202 s, faults 564 s) with the same figures, item for item. Where the CPU went in the run of 34c099d, from the benches' own counts:
+CI took 2581 s (43 minutes) on 8 cores in the run of 34c099d, against 45 minutes for this stage of the plan: pytest 60 s, the benches 2041 s and the three faults 474 s after them. The run of 01cfb6c before it, the same design and benches without the two scheduling changes described below, took 2873 s (pytest 102 s, benches 2202 s, faults 564 s) with the same figures, item for item. A clean-clone run of commit 557e187, which changes only documents, took 2664 s (pytest 62 s, benches 2027 s, faults 570 s) with the same figures, so the run-to-run spread is a few percent and the margin under 45 minutes is small. Where the CPU went in the run of 34c099d, from the benches' own counts:
 
 | Bench | CPU a corner | Wall a corner | Runs |
 |---|---|---|---|

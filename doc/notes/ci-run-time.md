@@ -2,14 +2,14 @@
 
 ## Symptom
 
-CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone). It now takes 2581 s, in the run of commit 34c099d.
+CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone). It now takes 2581 s in the run of commit 34c099d and 2664 s in that of 557e187, which changes only documents.
 
-| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d |
-|---|---|---|---|---|
-| pytest | 180 s | 199 s | 102 s | 60 s |
-| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s |
-| faults | 1920 s | 1238 s | 564 s | 474 s |
-| whole run | 5903 s | 5199 s | 2873 s | 2581 s |
+| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d | 557e187 |
+|---|---|---|---|---|---|
+| pytest | 180 s | 199 s | 102 s | 60 s | 62 s |
+| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s | 2027 s |
+| faults | 1920 s | 1238 s | 564 s | 474 s | 570 s |
+| whole run | 5903 s | 5199 s | 2873 s | 2581 s | 2664 s |
 
 ## Where the time goes
 
