@@ -8,11 +8,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 all: netlist
 
 # the README's test command: unit tests, then the whole sign-off
+# Each stage's CPU goes into build/ci/stages.tsv for the CI table (benches/cpu_time.py).
+STAGE = $(PYTHON) benches/cpu_time.py run --record build/ci/stages.tsv --name
 check: netlist
+	@rm -f build/ci/stages.tsv
 	@echo "pytest from $$(date -u +%T)"
-	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
+	$(STAGE) pytest -- $(PYTHON) -m pytest -q -n auto --dist worksteal tests
 	@echo "signoff run from $$(date -u +%T)"
-	signoff run signoff/niaplex.toml
+	$(STAGE) signoff -- signoff run signoff/niaplex.toml
 	@echo "signoff run ended $$(date -u +%T)"
 
 test: netlist
