@@ -18,7 +18,6 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import corner  # noqa: E402
-import deck_cache  # noqa: E402
 import measure  # noqa: E402
 
 FORMAT = 3
@@ -895,12 +894,12 @@ def halved_step(text):
     return TRAN_LINE.sub(lambda match: f"{match.group(1)}{value / 2:.4g}{match.group(3)}", text)
 
 
-def fresh_deck(text, folder):
-    """Run one deck and return its log and notes; any sign of a failed or aborted run raises.
+def run_deck(text, folder, log_lines):
+    """Run one deck and return its log and seconds; any sign of a failed or aborted run raises.
 
     A transient that stops on 'Timestep too small' runs once more with its largest step
     halved, because the solver can give up at a fast edge that a shorter step passes."""
-    notes = []
+    started = time.time()
     try:
         try:
             log = corner.run(text, folder, timeout=3600)
@@ -910,17 +909,12 @@ def fresh_deck(text, folder):
                 raise
             print(f"characterise: {pathlib.Path(folder).name} stopped on a too small step, "
                   "run again with half the largest step", file=sys.stderr)
-            notes.append(f"{pathlib.Path(folder).name}: run again with half the largest step")
+            log_lines.append(f"{pathlib.Path(folder).name}: run again with half the largest step")
             log = corner.run(retry, folder, timeout=3600)
     except RuntimeError as error:
         raise CharacteriseError(str(error)) from None
     except Exception as error:  # a time-out or a missing ngspice
         raise CharacteriseError(f"{folder}: {error}") from None
-    check_log(text, log, folder)
-    return log, notes
-
-
-def check_log(text, log, folder):
     word = log_problem(log)
     if word:
         raise CharacteriseError(f"{folder}/run.log reports '{word}'")
@@ -930,27 +924,9 @@ def check_log(text, log, folder):
             mismatch.check_log(log)
         except mismatch.MismatchError as error:
             raise CharacteriseError(f"{folder}: {error}") from None
-
-
-def run_deck(text, folder, log_lines):
-    """Log and seconds of one deck, from the deck cache when it holds the deck's key.
-
-    A deck from the cache counts 0 s here, and its note gives the seconds of the run
-    that made the entry."""
-    started = time.time()
-    try:
-        result = deck_cache.run(text, folder, lambda: fresh_deck(text, folder))
-    except OSError as error:
-        raise CharacteriseError(f"{folder}: deck cache: {error}") from None
-    log_lines.extend(result["notes"])
-    name = pathlib.Path(folder).name
-    if result["cached"]:
-        check_log(text, result["log"], folder)
-        log_lines.append(f"{name}: from the deck cache {result['key'][:16]}, run in {result['seconds']:.1f} s")
-        return result["log"], 0.0
     seconds = time.time() - started
-    log_lines.append(f"{name}: {seconds:.1f} s")
-    return result["log"], seconds
+    log_lines.append(f"{pathlib.Path(folder).name}: {seconds:.1f} s")
+    return log, seconds
 
 
 def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):

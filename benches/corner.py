@@ -44,13 +44,12 @@ def header(name, wire_scale=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit_text():
-    return f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
-
-
 def spiceinit(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {OSDI}\n"
+    )
     return folder
 
 

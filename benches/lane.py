@@ -63,7 +63,8 @@ NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
 MISMATCH_SEED = "lane"
 
 # The model bench trains on the lane's sample and on these, and a row must hold on
-# the worst of them. With the wire loads scaled it keeps the lane's sample alone.
+# the worst of them. With the wire loads scaled, or when one sample is asked for, it
+# keeps the lane's sample alone.
 MODEL_SAMPLES = (MISMATCH_SEED, "model_a", "model_b", "model_c", "model_d")
 
 # ck_tx6 edge to ck_tx1g5 rising: 79 to 153 ps at the corners as drawn and up to 200 ps
@@ -89,7 +90,8 @@ def environment(args):
         wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
         return dict(header=pathlib.Path(header).read_text(), netlist=f".include {netlist}\n",
                     netlist_files=[pathlib.Path(netlist)], folder=pathlib.Path(folder), vdd=vdd,
-                    corner=name, wire_scale=wire_scale, signoff=True)
+                    corner=name, wire_scale=wire_scale, model_samples=os.environ.get("SIGNOFF_MODEL_SAMPLES"),
+                    signoff=True)
     name = args.corner
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
@@ -100,7 +102,7 @@ def environment(args):
     folder = pathlib.Path(args.out) if args.out else ROOT / "build" / "runs" / "lane" / tag
     return dict(header=corner.header(name, wire_scale), netlist="".join(f".include {cell}\n" for cell in cells),
                 netlist_files=cells, folder=folder, vdd=vdd, corner=name,
-                wire_scale=1.0 if wire_scale is None else wire_scale, signoff=False)
+                wire_scale=1.0 if wire_scale is None else wire_scale, model_samples=args.samples, signoff=False)
 
 
 # progress of a run
@@ -799,9 +801,26 @@ def model_stage(env, plan, workers, codes=None):
     return result
 
 
+def sample_count(text):
+    """The model bench's sample count: all of them when not given, else 1 or all."""
+    if text is None:
+        return len(MODEL_SAMPLES)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if value not in (1, len(MODEL_SAMPLES)):
+        raise LaneError(f"model_samples must be 1 or {len(MODEL_SAMPLES)}, not {text!r}")
+    return int(value)
+
+
 def bench_samples(env):
-    """Mismatch samples of the model bench: all of them as drawn, the lane's alone otherwise."""
-    return MODEL_SAMPLES if env["wire_scale"] == 1.0 else (MISMATCH_SEED,)
+    """Mismatch samples of the model bench: all of them as drawn, the lane's alone with
+    scaled wires or with a count of 1."""
+    count = sample_count(env.get("model_samples"))
+    if env["wire_scale"] != 1.0 or count == 1:
+        return (MISMATCH_SEED,)
+    return MODEL_SAMPLES
 
 
 def model_bench(env, plan, workers, codes=None, samples=MODEL_SAMPLES):
@@ -926,6 +945,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_25c", help="corner for a run outside signoff")
     parser.add_argument("--wire-scale", type=float, help="wire_scale for a run outside signoff")
     parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--samples", help="model stage outside signoff: 1 for the lane's sample alone, "
+                                          f"{len(MODEL_SAMPLES)} for all")
     parser.add_argument("--workers", type=int, default=2,
                         help="block decks side by side; above 1 the transmitter deck runs beside them")
     parser.add_argument("--prefix", action="store_true",

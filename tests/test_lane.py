@@ -402,8 +402,10 @@ def test_environment_under_signoff(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "0.665")
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_105c")
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+    monkeypatch.setenv("SIGNOFF_MODEL_SAMPLES", "1.0")
     env = lane.environment(None)
     assert env["vdd"] == 0.665 and env["wire_scale"] == 2.0 and env["corner"] == "ss_105c"
+    assert env["model_samples"] == "1.0"
     assert env["netlist"] == f".include {tmp_path / 'cells.spice'}\n"
     assert math.isclose(env["wire_scale"], 2.0)
 
@@ -506,6 +508,47 @@ def test_model_bench_with_scaled_wires_keeps_the_lane_sample(tmp_path, monkeypat
     printed = chain.parse_figures(capsys.readouterr().out)
     assert [entry[0] for entry in seen] == [lane.MISMATCH_SEED] and printed["samples"] == "1"
     assert "timing_margin_ui" in printed and not any(name.startswith("w2_") for name in printed)
+
+
+@pytest.mark.parametrize("count, expected", [
+    (None, lane.MODEL_SAMPLES), ("5", lane.MODEL_SAMPLES), ("5.0", lane.MODEL_SAMPLES),
+    ("1", (lane.MISMATCH_SEED,)), ("1.0", (lane.MISMATCH_SEED,)),
+])
+def test_bench_samples_takes_the_count(tmp_path, count, expected):
+    env = dict(bench_env(tmp_path), model_samples=count)
+    assert lane.bench_samples(env) == expected
+
+
+@pytest.mark.parametrize("count", ["5", "1"])
+def test_bench_samples_keeps_the_lane_sample_with_scaled_wires(tmp_path, count):
+    env = dict(bench_env(tmp_path, 2.0), model_samples=count)
+    assert lane.bench_samples(env) == (lane.MISMATCH_SEED,)
+
+
+@pytest.mark.parametrize("count", ["0", "2", "4", "6", "1.5", "-1", "", "one", "nan", "inf", "1,5"])
+def test_bench_samples_refuses_other_counts(tmp_path, count):
+    with pytest.raises(lane.LaneError, match="model_samples"):
+        lane.bench_samples(dict(bench_env(tmp_path), model_samples=count))
+
+
+def test_a_garbled_sample_count_fails_the_bench(tmp_path, monkeypatch, capsys):
+    stand_ins(monkeypatch, {})
+    monkeypatch.setattr(lane, "environment", lambda args: dict(bench_env(tmp_path), model_samples="3"))
+    assert lane.main(["--stage", "model"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "model_samples must be 1 or 5, not '3'" in captured.err
+
+
+def test_model_bench_with_one_sample_runs_the_lane_sample_alone(tmp_path, monkeypatch, capsys, stage_result):
+    import chain
+    seen = []
+    stand_ins(monkeypatch, {lane.MISMATCH_SEED: stage_result(tmp_path)}, seen)
+    monkeypatch.setattr(lane, "environment", lambda args: dict(bench_env(tmp_path), model_samples="1"))
+    assert lane.main(["--stage", "model"]) == 0
+    printed = chain.parse_figures(capsys.readouterr().out)
+    assert [entry[0] for entry in seen] == [lane.MISMATCH_SEED] and printed["samples"] == "1"
+    assert f"sample_{lane.MISMATCH_SEED}_timing_margin_ui" in printed
+    assert not any(name.startswith("sample_model_") for name in printed)
 
 
 def test_a_failed_sample_fails_the_bench(tmp_path, monkeypatch, capsys, stage_result):
