@@ -86,7 +86,7 @@ What changed since the run of d3443c8 (5199 s), with nothing that a row needs dr
 
 * The trainings of the model and lane benches run in Verilator from one build shared by every training of the tree, at 4.8 to 5.7 CPU s a training against 21.1 to 25.8 s in Icarus and 35 to 37 CPU s for the build, with the same codes, results and traces on nine pulse files at three corners (doc/notes/training-simulator.md).
 * The deskew bench runs its sweep as four transients of 32 codes side by side, with the same delays within 0.006 ps at tt_25c (doc/notes/deskew-bench-split.md).
-* The block decks go through a cache keyed on their content (doc/notes/deck-cache.md). The model bench takes the lane sample's decks that the lane at the same corner made, the doubled-wire model runs at ss_105c and ss_m20c take all of theirs, and the replica fault takes the trip and deskew decks, which do not hold the replica.
+* In these runs the block decks went through a cache keyed on their content. It has since been removed, because benches share no results and it saved less than the run-to-run spread (doc/notes/deck-cache.md), so every bench and every fault's rerun runs its own decks. The replica fault is now judged on the model bench with the lane's sample alone (doc/notes/model-fault-one-sample.md).
 * The block benches run at nice 10 below the lanes, and pytest hands out its tests by work stealing (`--dist worksteal`), which took it from 114 to 60 s, because the deskew bench's tests of 13 to 26 s each had queued on one worker.
 
 With the flow and the AMI model still to come under 60 minutes, the benches hold about 250 CPU minutes, 31 minutes on 8 cores, and the six lane transients about 94 of them (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.

@@ -30,7 +30,7 @@ signoff runs eight jobs at a time. It started the six lanes and two slicer corne
 | Logic bench: cases in Verilator, the reference case again in Icarus | 17.9 CPU minutes down to 8.5, same results case for case | doc/notes/logic-bench-run-time.md | yes |
 | Trainings of the model and lane benches in Verilator from one shared build | 21.1 to 25.8 CPU s a training down to 4.8 to 5.7, same codes and traces on nine pulse files | doc/notes/training-simulator.md | yes |
 | Deskew sweep as four transients of 32 codes side by side | the bench's wall time from 19.5 to 33.2 minutes in CI to about 5 to 13, the CPU about the same | doc/notes/deskew-bench-split.md | yes |
-| Block decks through a cache keyed on their content | with the trainings in Verilator, the model bench as drawn from 21.7 to 24.1 CPU minutes a corner down to 11.3 to 13.3, and doubled at ss_105c and ss_m20c from 5.5 to 5.9 down to 0.7; the faults stage from 1238 s down to 564 s, with the replica fault now judged on three corners (doc/notes/model-far-level.md) | doc/notes/deck-cache.md, CI run of 01cfb6c | yes |
+| Block decks through a cache keyed on their content | with the trainings in Verilator, the model bench as drawn from 21.7 to 24.1 CPU minutes a corner down to 11.3 to 13.3, and doubled at ss_105c and ss_m20c from 5.5 to 5.9 down to 0.7; the faults stage from 1238 s down to 564 s, with the replica fault now judged on three corners (doc/notes/model-far-level.md) | doc/notes/deck-cache.md, CI run of 01cfb6c | no, removed since: benches share no results, and a clean-clone CI with it switched off took 229 CPU minutes against 233 |
 | Block benches at nice 10 below the lanes; pytest with `--dist worksteal` | lanes end at 17.6 to 21.0 minutes instead of 33 to 37, benches stage 2202 s down to 2041 s; pytest 114 s down to 60 s | CI run of 34c099d against that of 01cfb6c | yes |
 
 ## Now

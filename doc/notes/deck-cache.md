@@ -1,5 +1,7 @@
 # Block decks shared between benches through a deck cache
 
+The deck cache has been removed, and every block deck runs again in each bench and in each fault's rerun. Benches share no results, and the cache saved less than the run-to-run spread: the clean-clone CI of the slow-corner work took 1903 s and 229 CPU minutes with it switched off against 1847 s and 233 with it, with the same figures. The rest of this note describes the cache as it was.
+
 ## Design
 
 The lane bench and the model bench both run the block decks of benches/characterise.py on the lane's mismatch sample at the same corner, and the texts of those decks are the same in both. Neither bench read the other's results, so every deck of the lane sample ran twice a corner in CI, and the planted-fault stage ran every deck of the model bench again, even those that do not contain the patched cell.

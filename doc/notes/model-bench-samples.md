@@ -52,3 +52,5 @@ The plan lets each further sample rerun only the decks that it changes. Three wa
 | the deskew decks | timing margin 0.0003 UI, voltage margin and eye height unchanged | same | build/runs/share3_tt |
 
 The first moves the figures because the echo and replica pulses carry the pair's gain mismatch, and the second because the pair's mismatch moves its noise. Only the deskew decks are shared. They took about a fifth of a further sample's deck time (63 to 86 s of 295 to 400 s in the CI run), and the noise deck is only 2 to 5 s. The bench at tt_25c took 6.4 minutes of wall time with four workers (build/runs/share3_tt).
+
+Besides the deskew decks and the transmitter deck, no further deck is worth sharing. The trip, far, own-pulse and noise decks all hold the sample's alter lines, on the pair and its tail devices or on the slicers and latches that load rxp and rxn, so they change with the sample. The idle operating point that sets the trip decks' input common mode (benches/idle_offset.py) is the same for every sample, but only because it carries no mismatch at all. It took 0.45 CPU s at tt_25c (`ngspice -b run.sp` on a copy of build/runs/model5_tt/spec/model/tt_25c/model/blocks/idle/hybrid), so it still runs for each sample.
