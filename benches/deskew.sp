@@ -79,8 +79,8 @@ Cw_dbd dbd 0 {1f*wire_scale*cap_scale}
 
 
 * hold of each code, in periods of the clock
-* With every wire load doubled the line at ss_105c runs past ten periods, so
-* the doubled-wire sweep sets 12.
+* Ten periods hold every code at ss_105c. benches/deskew_bench.py sets each
+* segment's own even count from a short run of its longest code.
 .param hold_periods = 10
 Vhold hold_periods 0 {hold_periods}
 Rhold hold_periods 0 1meg
@@ -110,13 +110,13 @@ let phase_max = 0
 * code counter
 * The code counts up from first_code to last_code in one run, one step at a time
 * as the training logic moves dsk, with all bits switching together in 15 ps.
-* Each code is held for hold_periods clock periods (10, or 1.67 ns), where the
-* logic holds 8. The followed edge reaches the pad about 290 ps after a step,
-* once the decoder outputs have settled, and at ss_105c its ck180 rise comes
-* 1.18 ns later at code 127, which leaves 200 ps before the next step. An even
-* count keeps every followed edge on the same phase of the dividers on ck0 and
-* ck180, whose loads move the delay by 0.14 ps and the ck180 spacing by up to
-* 0.3 ps between the two phases. The first code is measured from 0.95 ns, so
+* Each code is held for hold_periods clock periods, where the logic holds 8.
+* The followed edge reaches the pad about 290 ps after a step, once the decoder
+* outputs have settled, and at ss_105c its ck180 rise comes 1.18 ns later at
+* code 127, which leaves 200 ps of a 10-period hold before the next step. An
+* even count keeps every followed edge on the same phase of the dividers on ck0
+* and ck180, whose loads move the delay by 0.14 ps and the ck180 spacing by up
+* to 0.3 ps between the two phases. The first code is measured from 0.95 ns, so
 * that it follows the seventh edge.
 
 * The code sits at 0 through the supply ramp and steps to first_code at 0.95 ns,
@@ -205,7 +205,11 @@ while code <= last_code
     let lost = 1
   end
   let phase = abs(spacing - period/2)*1e12
+
+  * time from the step to the ck180 rise, which sizes the hold
+  let used = (edge + spacing - change)*1e12
   echo "code $&code delay_ps $&delay phase_ps $&phase"
+  echo "hold code $&code used_ps $&used"
   if lost > 0
     echo "deskew: code $&code lost its edge or ran past the next step"
     let failed = 1

@@ -21,6 +21,7 @@ CELLS = ["ckf_rx", "dsk_cell", "dsk_decode", "ck_split", "pad_esd",
 CODES = 128
 SEGMENTS = 4
 FIGURES = ["step_max_ps", "step_min_ps", "range_ps", "monotonic", "phase_error_ps"]
+PERIOD_PS = 1e12 / 6e9
 
 # Every segment but the first starts two codes ahead of its own. The first of
 # them lands straight from code 0 and is taken on the seventh edge after the
@@ -35,16 +36,33 @@ LEAD = 2
 DELAY_TOLERANCE_PS = 0.05
 PHASE_TOLERANCE_PS = 0.1
 
+# Each segment holds its codes for the fewest clock periods, an even count, that
+# cover its longest code from the step to the ck180 rise plus a margin. The
+# longest code is the segment's last, which has every lower bit set, and a short
+# run of that code alone, stepped from code 0, gives the time about 1 ps short.
+# The margin covers that and a neighbouring code whose ck180 error is larger
+# (by up to 2.6 ps), and keeps the next step four of the simulator's largest
+# time steps clear of the ck180 rise. An even count meets every followed edge
+# with both dividers in the state that a hold of ten periods gives. The short
+# run holds its code 12 periods, and 24 if it overruns them.
+HOLD_MARGIN_PS = 20
+PROBE_HOLDS = (12, 24)
+
 HOLD_LINE = ".param hold_periods = 10"
 FIRST_LINE = ".param first_code = 0"
 LAST_LINE = ".param last_code = 127"
 
 CODE_LINE = re.compile(r"code (\d+) delay_ps (\S+) phase_ps (\S+)")
 LOST_LINE = re.compile(r"deskew: code (\d+) lost its edge or ran past the next step")
+USED_LINE = re.compile(r"hold code (\d+) used_ps (\S+)")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class LostEdge(BenchError):
     pass
 
 
@@ -69,17 +87,23 @@ def segments(codes=CODES, count=SEGMENTS, lead=LEAD):
 
 # decks
 
-def hold_periods(wire_scale):
-    # the slower doubled-wire line needs a longer hold, and an even count
-    return 10 if wire_scale <= 1 else 12
+def hold_periods(used_ps, margin_ps=HOLD_MARGIN_PS):
+    """Smallest even count of clock periods that holds a code using used_ps from its step to its ck180 rise."""
+    if isinstance(used_ps, bool) or not isinstance(used_ps, (int, float)) or not math.isfinite(used_ps) \
+            or used_ps <= 0:
+        raise ValueError(f"a code cannot use {used_ps!r} ps")
+    periods = math.ceil(round((used_ps + margin_ps) / PERIOD_PS, 9))
+    return periods + periods % 2
 
 
-def deck(header, includes, segment, wire_scale=1.0, body=None):
+def deck(header, includes, segment, hold, body=None):
+    if isinstance(hold, bool) or not isinstance(hold, int) or hold < 2 or hold % 2:
+        raise ValueError(f"a hold of {hold!r} periods is not an even count")
     text = DECK.read_text() if body is None else body
     for line in (HOLD_LINE, FIRST_LINE, LAST_LINE):
         if text.count(line + "\n") != 1:
             raise ValueError(f"benches/deskew.sp must hold the line {line!r} once")
-    text = text.replace(HOLD_LINE, f".param hold_periods = {hold_periods(wire_scale)}")
+    text = text.replace(HOLD_LINE, f".param hold_periods = {hold}")
     text = text.replace(FIRST_LINE, f".param first_code = {segment.start}")
     text = text.replace(LAST_LINE, f".param last_code = {segment.last}")
     text = re.sub(r"^\.include spice/", f".include {ROOT / 'spice'}/", text, flags=re.M)
@@ -116,8 +140,9 @@ def local_environment(corner_name, wire_scale, folder):
 
 # segment logs
 
-def read_segment(log, segment):
+def read_segment(log, segment, name=None):
     """Delay and ck180 error (ps) of every code that one run measured."""
+    name = name or segment.name
     table = {}
     lost = []
     for line in log.splitlines():
@@ -125,39 +150,58 @@ def read_segment(log, segment):
         if line.startswith("code "):
             match = CODE_LINE.fullmatch(line)
             if not match:
-                raise BenchError(f"{segment.name}: unreadable line {line!r}")
+                raise BenchError(f"{name}: unreadable line {line!r}")
             code = int(match.group(1))
             try:
                 values = float(match.group(2)), float(match.group(3))
             except ValueError:
-                raise BenchError(f"{segment.name}: unreadable line {line!r}") from None
+                raise BenchError(f"{name}: unreadable line {line!r}") from None
             if not all(math.isfinite(value) for value in values):
-                raise BenchError(f"{segment.name}: code {code} is not a number ({line!r})")
+                raise BenchError(f"{name}: code {code} is not a number ({line!r})")
             if code in table:
-                raise BenchError(f"{segment.name}: code {code} printed twice")
+                raise BenchError(f"{name}: code {code} printed twice")
             table[code] = values
         elif line.startswith("Warning from checkvalid"):
             # a control block expression that names no vector only warns
-            raise BenchError(f"{segment.name}: {line}")
+            raise BenchError(f"{name}: {line}")
         elif line.startswith("deskew:"):
             match = LOST_LINE.fullmatch(line)
             if match:
                 lost.append(int(match.group(1)))
             elif line != "deskew: an edge was not found, no figures":
-                raise BenchError(f"{segment.name}: unreadable line {line!r}")
+                raise BenchError(f"{name}: unreadable line {line!r}")
     if lost:
-        raise BenchError(f"{segment.name}: codes {', '.join(map(str, lost))} lost their edge or ran past the next step")
+        raise LostEdge(f"{name}: codes {', '.join(map(str, lost))} lost their edge or ran past the next step")
     if "deskew: an edge was not found" in log:
-        raise BenchError(f"{segment.name}: an edge was not found")
+        raise BenchError(f"{name}: an edge was not found")
     expected = list(range(segment.start, segment.last + 1))
     if sorted(table) != expected:
         missing = sorted(set(expected) - set(table))
         extra = sorted(set(table) - set(expected))
-        raise BenchError(f"{segment.name}: codes missing {missing or 'none'}, codes not asked for {extra or 'none'}")
+        raise BenchError(f"{name}: codes missing {missing or 'none'}, codes not asked for {extra or 'none'}")
     printed = {match.group(1) for match in map(FIGURE_LINE.fullmatch, log.splitlines()) if match}
     if not set(FIGURES) <= printed:
-        raise BenchError(f"{segment.name}: the deck did not finish its figures")
+        raise BenchError(f"{name}: the deck did not finish its figures")
     return table
+
+
+def read_used(log, code, name):
+    """Time in ps from the step into code to its ck180 rise, from one run's log."""
+    found = []
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("hold "):
+            match = USED_LINE.fullmatch(line)
+            if not match:
+                raise BenchError(f"{name}: unreadable line {line!r}")
+            if int(match.group(1)) == code:
+                try:
+                    found.append(float(match.group(2)))
+                except ValueError:
+                    raise BenchError(f"{name}: unreadable line {line!r}") from None
+    if len(found) != 1 or not math.isfinite(found[0]) or found[0] <= 0:
+        raise BenchError(f"{name}: code {code} gives {found or 'no'} time from its step to its ck180 rise")
+    return found[0]
 
 
 # merge
@@ -216,14 +260,38 @@ def code_lines(delays, phases):
 
 # runs
 
-def run_segment(env, segment):
-    folder = env["folder"] / segment.name
-    text = deck(env["header"], env["includes"], segment, env["wire_scale"])
+def simulate(env, segment, hold, folder, name):
+    text = deck(env["header"], env["includes"], segment, hold)
     try:
         log = corner.run(text, folder, timeout=None)
     except RuntimeError as error:
-        raise BenchError(f"{segment.name}: {error}") from None
-    return read_segment(log, segment)
+        # A code that overruns its hold also fails a measurement, which ngspice
+        # reports as an error, so the log decides whether the edge was lost.
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        if not any(LOST_LINE.fullmatch(line.strip()) for line in log.splitlines()):
+            raise BenchError(f"{name}: {error}") from None
+    return log, read_segment(log, segment, name)
+
+
+def probe(env, segment):
+    """Hold in periods for the segment, and the time its last code uses, from a run of that code alone."""
+    code = Segment(segment.last, segment.last, segment.last)
+    name = f"{segment.name} probe"
+    for hold in PROBE_HOLDS:
+        folder = env["folder"] / segment.name / f"probe_{hold}"
+        try:
+            log, _ = simulate(env, code, hold, folder, name)
+        except LostEdge:
+            continue
+        used = read_used(log, segment.last, name)
+        return hold_periods(used), used
+    raise BenchError(f"{name}: code {segment.last} lost its edge or ran past {PROBE_HOLDS[-1]} periods")
+
+
+def run_segment(env, segment):
+    hold, used = probe(env, segment)
+    _, table = simulate(env, segment, hold, env["folder"] / segment.name, segment.name)
+    return table, hold, used
 
 
 def sweep(env, jobs=SEGMENTS):
@@ -236,12 +304,15 @@ def sweep(env, jobs=SEGMENTS):
     log = env["folder"] / "run.log"
     with concurrent.futures.ThreadPoolExecutor(min(jobs, len(parts))) as pool:
         futures = [pool.submit(run_segment, env, segment) for segment in parts]
-    errors, tables = [], []
-    for future in futures:
+    errors, tables, holds = [], [], []
+    for future, segment in zip(futures, parts):
         try:
-            tables.append(future.result())
+            table, hold, used = future.result()
         except BenchError as error:
             errors.append(str(error))
+            continue
+        tables.append(table)
+        holds.append(f"hold {segment.name} periods {hold} code {segment.last} used_ps {used:.6g}\n")
     if errors:
         log.write_text("".join(f"deskew: {error}\n" for error in errors))
         raise BenchError("; ".join(errors))
@@ -251,7 +322,7 @@ def sweep(env, jobs=SEGMENTS):
         log.write_text(f"deskew: {error}\n")
         raise
     found = figures(delays, phases, steps)
-    log.write_text(code_lines(delays, phases) + figure_lines(found))
+    log.write_text("".join(holds) + code_lines(delays, phases) + figure_lines(found))
     return found
 
 

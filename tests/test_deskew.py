@@ -94,6 +94,20 @@ def test_sweep_delays_known_answer(steps_sweep):
     assert relative == pytest.approx(stand_in_delays(STEPS_WEIGHTS), abs=0.03)
 
 
+def test_sweep_time_used_known_answer(steps_sweep):
+    # From the step to the ck180 rise: the wait for the followed edge at the pad,
+    # between one and two periods, then the delay and half a period with the
+    # ck180 lag, 2.5 ps and 3.5 ps from code 64 on. The far end's clock runs at
+    # 166.67 ps, so the wait grows by 0.0333 ps a code over a 10-period hold.
+    log, delays = steps_sweep
+    used = {int(code): float(value) for code, value in re.findall(r"^hold code (\d+) used_ps (\S+)$", log, re.M)}
+    assert sorted(used) == list(range(128))
+    waits = [used[code] - delays[code] - 1e12 / 12e9 - (3.5 if code >= 64 else 2.5) for code in range(128)]
+    assert 1e12 / 6e9 < waits[0] < 2e12 / 6e9
+    drift = 10 * (166.67 - 1e12 / 6e9)
+    assert waits == pytest.approx([waits[0] + drift * code for code in range(128)], abs=0.01)
+
+
 def test_sweep_fall_at_one_code(tmp_path):
     # 1.5 ps at odd codes, so the largest step comes first, and -1 ps at code 64;
     # ck180 is 3.5 ps early and then 2.5 ps early, so the worst phase comes first
@@ -415,20 +429,73 @@ def test_segments_that_do_not_split_fail(codes, count, lead):
 
 def test_segment_deck_sets_codes_and_hold():
     segment = deskew_bench.Segment(62, 64, 95)
-    text = deskew_bench.deck("* corner\n", ".include cells.spice\n", segment, 1.0)
+    text = deskew_bench.deck("* corner\n", ".include cells.spice\n", segment, 6)
     assert text.splitlines()[:3] == [DECK.read_text().partition("\n")[0], "* corner", ".include cells.spice"]
     assert ".param first_code = 62\n" in text and ".param last_code = 95\n" in text
-    assert ".param hold_periods = 10\n" in text
+    assert ".param hold_periods = 6\n" in text and "hold_periods = 10" not in text
     assert f".include {ROOT / 'spice' / 'rxclk.sp'}\n" in text and ".include spice/" not in text
-    doubled = deskew_bench.deck("* corner\n", "", segment, 2.0)
-    assert ".param hold_periods = 12\n" in doubled and "hold_periods = 10" not in doubled
+
+
+@pytest.mark.parametrize("hold", [7, 0, -2, 8.0, "8", None, True])
+def test_segment_deck_with_an_odd_or_garbled_hold_fails(hold):
+    with pytest.raises(ValueError):
+        deskew_bench.deck("", "", deskew_bench.Segment(0, 0, 31), hold)
 
 
 @pytest.mark.parametrize("line", [".param hold_periods = 10", ".param first_code = 0", ".param last_code = 127"])
 def test_segment_deck_without_a_parameter_line_fails(line):
     body = DECK.read_text()
     with pytest.raises(ValueError):
-        deskew_bench.deck("", "", deskew_bench.Segment(0, 0, 31), body=body.replace(line + "\n", ""))
+        deskew_bench.deck("", "", deskew_bench.Segment(0, 0, 31), 10, body=body.replace(line + "\n", ""))
+
+
+# hold of each segment
+
+@pytest.mark.parametrize("used, periods", [
+    (1172.2, 8),   # 1192.2 ps needs 7.15 periods, and 7 is odd
+    (990.1, 8),    # 1010.1 ps, just past 6 periods
+    (979.9, 6),    # 999.9 ps, just inside 6 periods
+    (980.0, 6),    # exactly 6 periods
+    (1313.3, 8),   # just inside 8 periods
+    (1313.4, 10),
+    (1465.3, 10),
+    (300, 2),
+])
+def test_hold_periods_known_answer(used, periods):
+    assert deskew_bench.hold_periods(used) == periods
+
+
+def test_hold_periods_margin():
+    # the margin moves the count, and an odd count is never returned
+    assert deskew_bench.hold_periods(1000, margin_ps=0) == 6
+    assert deskew_bench.hold_periods(1000, margin_ps=1) == 8
+    assert all(deskew_bench.hold_periods(used) % 2 == 0 for used in range(100, 2000, 7))
+
+
+@pytest.mark.parametrize("used", [float("nan"), float("inf"), 0, -100.0, "1172.2", None, True])
+def test_hold_periods_garbled_input_fails(used):
+    with pytest.raises(ValueError):
+        deskew_bench.hold_periods(used)
+
+
+def test_read_used_known_answer():
+    log = "code 30 delay_ps 645 phase_ps 1.03\nhold code 30 used_ps 1040.59\nhold code 31 used_ps 1084.36\n"
+    assert deskew_bench.read_used(log, 31, "probe") == 1084.36
+    assert deskew_bench.read_used(log, 30, "probe") == 1040.59
+
+
+@pytest.mark.parametrize("log", [
+    "code 31 delay_ps 645 phase_ps 1.03\n",
+    "hold code 31 used_ps 1084.36\nhold code 31 used_ps 1084.36\n",
+    "hold code 31 used_ps 10.84.36\n",
+    "hold code 31 used_ps nan\n",
+    "hold code 31 used_ps -99.6\n",
+    "hold code 31 used 1084.36\n",
+    "hold code 30 used_ps 1084.36\n",
+])
+def test_read_used_garbled_fails(log):
+    with pytest.raises(deskew_bench.BenchError):
+        deskew_bench.read_used(log, 31, "probe")
 
 
 # segments on the stand-in lines
@@ -454,6 +521,15 @@ def test_segments_on_stand_in_known_answer(tmp_path, monkeypatch):
     assert [delay - delays[0] for delay in delays] == pytest.approx(stand_in_delays(FALL_WEIGHTS), abs=0.03)
     assert sorted(path.name for path in (tmp_path / "run").glob("codes_*")) == [
         part.name for part in deskew_bench.segments()]
+
+    # every segment's last code fits four periods with the margin, and from code
+    # 31 to 63, 95 and 127 the line adds 32, 30.5 and 32 ps and ck180 1 ps at code 64
+    holds = re.findall(r"^hold (codes_\d+_\d+) periods (\d+) code (\d+) used_ps (\S+)$",
+                       (tmp_path / "run" / "run.log").read_text(), re.M)
+    assert [(name, int(hold), int(code)) for name, hold, code, _ in holds] == [
+        (part.name, 4, part.last) for part in deskew_bench.segments()]
+    used = [float(value) for *_, value in holds]
+    assert [later - earlier for earlier, later in zip(used, used[1:])] == pytest.approx([32, 31.5, 32], abs=0.05)
 
 
 def test_segment_that_loses_its_edge_fails(tmp_path, monkeypatch):
@@ -626,16 +702,43 @@ def test_segment_log_garbled_fails(old, new):
 
 # runner on fake runs
 
-def fake_runs(monkeypatch, tmp_path, logs):
-    """corner.run that answers each segment's deck with logs(segment) and keeps the decks."""
+def used_of(code):
+    # holds of 6, 8, 8 and 8 periods for the four segments
+    return 900 + 2 * code
+
+
+def probe_log(code, hold):
+    return (f"code {code} delay_ps {delay_of(code):.6g} phase_ps {phase_of(code):.6g}\n"
+            f"hold code {code} used_ps {used_of(code):.6g}\n" + FIGURE_LINES)
+
+
+LOST_PROBE = ("code {code} delay_ps -1147.67 phase_ps 674.409\nhold code {code} used_ps -99.6331\n"
+              "deskew: code {code} lost its edge or ran past the next step\n"
+              "deskew: an edge was not found, no figures\n")
+
+
+def fake_runs(monkeypatch, tmp_path, logs, probes=probe_log):
+    """corner.run that answers each segment's deck with logs(segment), and the run of a
+    segment's last code alone with probes(code, hold), and keeps the decks. A log that
+    names a lost edge raises, as the failed measurement does in ngspice."""
     decks = {}
 
     def run(text, folder, timeout=None):
         start = int(re.search(r"^\.param first_code = (\d+)$", text, re.M).group(1))
         last = int(re.search(r"^\.param last_code = (\d+)$", text, re.M).group(1))
-        segment = next(part for part in deskew_bench.segments() if (part.start, part.last) == (start, last))
-        decks[segment.name] = text
-        return logs(segment)
+        hold = int(re.search(r"^\.param hold_periods = (\d+)$", text, re.M).group(1))
+        if start == last:
+            decks[f"probe_{last}_{hold}"] = text
+            log = probes(last, hold)
+        else:
+            segment = next(part for part in deskew_bench.segments() if (part.start, part.last) == (start, last))
+            decks[segment.name] = text
+            log = logs(segment)
+        pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+        (pathlib.Path(folder) / "run.log").write_text(log)
+        if "lost its edge" in log:
+            raise RuntimeError("ngspice failed, see run.log")
+        return log
 
     monkeypatch.setattr(corner, "run", run)
     monkeypatch.setattr(deskew_bench, "local_environment", lambda name, scale, folder: dict(
@@ -658,9 +761,73 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     assert code == 0
     assert output.out == ("step_max_ps = 2.5\nstep_min_ps = 0.5\nrange_ps = 190.5\n"
                           "monotonic = 1\nphase_error_ps = 2.75\n")
-    assert sorted(decks) == [part.name for part in deskew_bench.segments()]
-    assert deskew_plot.read_sweep(tmp_path / "run" / "run.log") == pytest.approx(
-        [delay_of(code) for code in range(128)])
+    assert sorted(decks) == [part.name for part in deskew_bench.segments()] + [
+        "probe_127_12", "probe_31_12", "probe_63_12", "probe_95_12"]
+    log = tmp_path / "run" / "run.log"
+    assert deskew_plot.read_sweep(log) == pytest.approx([delay_of(code) for code in range(128)])
+    assert deskew_sweep.figures(log.read_text())["step_max_ps"] == 2.5
+
+
+def held(text):
+    return int(re.search(r"^\.param hold_periods = (\d+)$", text, re.M).group(1))
+
+
+def test_each_segment_holds_what_its_last_code_needs(monkeypatch, tmp_path, capsys):
+    # 962 ps at code 31 fits 6 periods with the margin, 1026 ps at code 63 needs 7,
+    # which is odd, so 8
+    _, _, decks = run_main(monkeypatch, tmp_path, capsys, segment_log)
+    assert [held(decks[part.name]) for part in deskew_bench.segments()] == [6, 8, 8, 8]
+    assert re.search(r"^\.param first_code = 31$", decks["probe_31_12"], re.M)
+    lines = [line for line in (tmp_path / "run" / "run.log").read_text().splitlines() if line.startswith("hold ")]
+    assert lines == ["hold codes_000_031 periods 6 code 31 used_ps 962",
+                     "hold codes_032_063 periods 8 code 63 used_ps 1026",
+                     "hold codes_064_095 periods 8 code 95 used_ps 1090",
+                     "hold codes_096_127 periods 8 code 127 used_ps 1154"]
+
+
+def test_probe_that_overruns_runs_again_with_a_longer_hold(monkeypatch, tmp_path, capsys):
+    def probes(code, hold):
+        if code == 127 and hold == 12:
+            return LOST_PROBE.format(code=code)
+        return probe_log(code, hold) if code != 127 else probe_log(code, hold).replace("used_ps 1154", "used_ps 2100")
+
+    decks = fake_runs(monkeypatch, tmp_path, segment_log, probes)
+    monkeypatch.setattr(sys, "argv", ["deskew_bench.py", "--corner", "tt_25c", "--out", str(tmp_path / "run")])
+    assert deskew_bench.main() == 0
+    assert "probe_127_24" in decks and "probe_95_24" not in decks
+    assert held(decks["codes_096_127"]) == 14
+
+
+def test_probe_that_overruns_every_hold_fails(monkeypatch, tmp_path, capsys):
+    def probes(code, hold):
+        return LOST_PROBE.format(code=code) if code == 63 else probe_log(code, hold)
+
+    decks = fake_runs(monkeypatch, tmp_path, segment_log, probes)
+    monkeypatch.setattr(sys, "argv", ["deskew_bench.py", "--corner", "tt_25c", "--out", str(tmp_path / "run")])
+    assert deskew_bench.main() == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "codes_032_063 probe: code 63 lost its edge or ran past 24 periods" in output.err
+    assert "codes_032_063" not in decks
+    assert "step_max_ps" not in (tmp_path / "run" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("hold code 63 used_ps 1026", "hold code 63 used_ps 1.0.26"),
+    ("hold code 63 used_ps 1026\n", ""),
+    ("hold code 63 used_ps 1026", "hold code 63 used_ps 1026\nhold code 63 used_ps 1026"),
+    ("hold code 63 used_ps 1026", "hold code 63 used_ps nan"),
+    ("code 63 delay_ps", "code 62 delay_ps"),
+])
+def test_garbled_probe_fails(monkeypatch, tmp_path, capsys, old, new):
+    def probes(code, hold):
+        text = probe_log(code, hold)
+        return text.replace(old, new) if code == 63 else text
+
+    fake_runs(monkeypatch, tmp_path, segment_log, probes)
+    monkeypatch.setattr(sys, "argv", ["deskew_bench.py", "--corner", "tt_25c", "--out", str(tmp_path / "run")])
+    assert deskew_bench.main() == 1
+    assert "codes_032_063 probe: " in capsys.readouterr().err
 
 
 def test_main_in_signoff_environment(monkeypatch, tmp_path, capsys):
@@ -676,7 +843,7 @@ def test_main_in_signoff_environment(monkeypatch, tmp_path, capsys):
     text = decks["codes_096_127"]
     assert "* signoff corner\n.param wire_scale=2\n" in text
     assert f".include {tmp_path / 'cells.spice'}\n" in text
-    assert ".param hold_periods = 12\n" in text
+    assert held(text) == 8
     assert (tmp_path / "signoff" / "run.log").is_file()
 
 

@@ -8,9 +8,9 @@ ngspice keeps a measured time to seven digits, which is 0.1 ps late in a 214 ns 
 
 ## Hold
 
-Every code is held for 10 periods of the 6 GHz clock (1.67 ns) at every corner, and the first step is at 0.95 ns, so that code 0 follows the seventh edge as before. The hold is set by the longest delay at the slowest corner, ss_105c:
+Every code is held for a whole, even number of periods of the 6 GHz clock, and the first step is at 0.95 ns, so that code 0 follows the seventh edge as before. A code needs the time from its step to its ck180 rise, and the longest of these is at the slowest corner, ss_105c, and code 127:
 
-| Part of the hold at ss_105c, code 127 | Time (ps) |
+| Part of a 10-period hold at ss_105c, code 127 | Time (ps) |
 |---|---|
 | step to the followed edge at the pad | 290 |
 | pad to ck0 | 1088 |
@@ -22,6 +22,69 @@ The delays are from build/signoff/deskew_step_ss_105c.sim.deskew. The edge has t
 The count of periods is even because the divider on ck0 and the dummy divider on ck180 load the clock differently on alternate edges. At ss_105c and code 0 the delay alternates between 891.28 and 891.42 ps from one edge to the next (build/try/exp/run_A), and at code 126 the ck180 error alternates between 3.35 and 3.65 ps (build/try/exp/run_state_ss126). With an even hold every code is measured in the same state of both dividers.
 
 The deck checks that the ck180 rise of every code comes before the next step. A code that loses its edge or overruns its hold is named in the log ("deskew: code N lost its edge or ran past the next step"), and the bench then prints no figures.
+
+A deck run on its own holds every code for 10 periods (1.67 ns), which covers that code. The sign-off bench did the same at every corner until it took the hold of each segment from its own longest code (Hold per segment, below).
+
+## Hold per segment
+
+Most of a 10-period hold is idle at the fast and typical corners, and the early codes of every corner are shorter than code 127, so benches/deskew_bench.py now gives each of its four segments its own hold. The longest code of a segment is its last (31, 63, 95 or 127), because that code has every lower bit set and so switches in every unit load that another code of the segment does. Before a segment runs, a short run of that code alone steps it from code 0 at 0.95 ns, as every segment steps its first code, and holds it for 12 periods (24 if it overruns them). The deck prints, for every code, the time from its step to its ck180 rise ("hold code N used_ps T"). The segment's hold is the smallest even count of periods that covers the short run's time plus 20 ps.
+
+The short run comes out 0.6 to 1.5 ps below the same code in its segment, partly because its code lands from code 0 and partly because the far end's clock runs at 166.67 ps, a little longer than the deck's period, so the wait from a step to its followed edge grows by 0.0033 ps a period through a segment. The margin covers this and a code whose ck180 error is larger than its neighbour's (by up to 2.6 ps at ff_m20c), and keeps the next step four of the simulator's largest time steps (5 ps) clear of the ck180 rise. Nothing else changes. Each code follows the same edge, the first to reach the pad a period or more after its step (about 288 ps after it), with the dividers in the same state, and the deck's check on the ck180 rise still fails the bench for a code that overruns. A short run that overruns 24 periods fails the bench too. The bench writes the hold of each segment at the top of its run.log.
+
+| Corner | Hold, codes 0-31, 32-63, 64-95, 96-127 (periods) | Longest time from step to ck180 rise in each segment (ps) | Least time left before a step (ps) |
+|---|---|---|---|
+| tt_25c | 8, 8, 8, 8 | 1041, 1085, 1129, 1173 | 160 |
+| ss_105c | 10, 10, 10, 10 | 1318, 1368, 1417, 1466 | 200 |
+| ss_m20c | 8, 8, 10, 10 | 1230, 1276, 1322, 1367 | 57 |
+| ff_m20c | 6, 6, 6, 8 | 866, 908, 951, 991 | 49 |
+| ss_105c, wires doubled | 10, 10, 12, 12 | 1593, 1642, 1690, 1734 | 24 |
+
+In every segment at every corner the last code was the longest. What the shortened bench no longer simulates is the idle clock after each code's ck180 rise, 2 to 4 periods of it per code where the hold came down, on which nothing is measured. It adds the four short runs of about 3 ns each (5.4 s of CPU for one at tt_25c).
+
+### Runs
+
+The unchanged bench is that of commit 6940d47, run from a second checkout. Both benches were run as `python3 benches/deskew_bench.py --corner CORNER --jobs 1 --out build/runs/deskew_base_CORNER` (unchanged) and `--out build/runs/deskew_hold_CORNER` (hold per segment), and the doubled wires as `python3 benches/deskew_sweep.py --wire-scale 2 --corner ss_105c --jobs 1 --out build/runs/deskew_sweep_w2_base` and `--out build/runs/deskew_sweep_w2`, the path of `make deskew-sweep`. The corner header of a local run comes from benches/corner.py and matches signoff's but for a `.option seed` line. The CPU is the user and system time of each command under `/usr/bin/time -v` (the .time file beside each run folder), which takes in every ngspice run it waited for. Each run simulated one segment at a time on a shared machine. The two benches at tt_25c ran side by side, and so did the unchanged bench at the other three corners, while the new one ran there beside other runs of its own. The new bench under signoff, `signoff sim signoff/niaplex.toml deskew --corner tt_25c` held to three cores by taskset, gave the same figures at tt_25c in 360 s of CPU and 2.1 minutes (build/signoff/niaplex.sim.deskew).
+
+### Figures and codes
+
+At tt_25c every code's delay agrees within 0.008 ps and its ck180 error within 0.009 ps (both at code 47), and every step within 0.010 ps (into code 48). The merged log prints six digits, so a delay is read to 0.001 ps.
+
+| Code | Delay, unchanged (ps) | Delay, per segment (ps) | ck180 error, unchanged (ps) | ck180 error, per segment (ps) |
+|---|---|---|---|---|
+| 0 | 625.674 | 625.674 | 2.230 | 2.230 |
+| 31 | 668.023 | 668.020 | 1.341 | 1.344 |
+| 32 | 668.529 | 668.529 | 3.084 | 3.084 |
+| 47 | 689.974 | 689.966 | 1.812 | 1.821 |
+| 48 | 691.657 | 691.659 | 1.505 | 1.501 |
+| 63 | 712.221 | 712.217 | 0.953 | 0.960 |
+| 64 | 713.790 | 713.789 | 2.120 | 2.121 |
+| 95 | 756.303 | 756.304 | 0.568 | 0.568 |
+| 96 | 757.186 | 757.185 | 3.008 | 3.009 |
+| 127 | 800.042 | 800.041 | 0.787 | 0.789 |
+
+| Figure | tt_25c | ss_105c | ss_m20c | ff_m20c | ss_105c, wires doubled |
+|---|---|---|---|---|---|
+| step_max_ps, unchanged / per segment | 1.936 / 1.936 | 1.935 / 1.935 | 2.532 / 2.532 | 2.615 / 2.615 | 1.91 / 1.91 |
+| step_min_ps | 0.505 / 0.505 | 0.823 / 0.823 | 0.470 / 0.470 | 0.248 / 0.247 | 0.83 / 0.83 |
+| range_ps | 174.368 / 174.367 | 197.024 / 197.024 | 180.301 / 180.301 | 165.895 / 165.897 | 196.53 / 196.53 |
+| monotonic | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| phase_error_ps | 3.0841 / 3.0843 | 5.6709 / 5.6709 | 4.1170 / 4.1156 | 3.2274 / 3.2352 | 4.8324 / 4.8324 |
+| largest difference of a code's delay, ck180 error and step (ps) | 0.008, 0.009, 0.010 | 0, 0, 0 | 0.012, 0.010, 0.013 | 0.034, 0.027, 0.037 | 0.01, 0.004, 0.01 |
+
+At ss_105c the hold stays at 10 periods, and the two runs agree to the last digit, which also shows that the short runs leave the segments alone. With doubled wires the merged log of benches/deskew_sweep.py prints a delay to 0.01 ps, and one code (40) moved by that digit. At ff_m20c the differences have both signs, with a mean under 0.001 ps over every segment, and a code's delay and ck180 error move by about the same amount in opposite directions (code 10: -0.034 and +0.027 ps), as a ck0 crossing read off a different time grid would. The same code in two segments of the unchanged bench differs by as much there (code 31: 0.012 ps of delay and 0.018 ps of ck180 error).
+
+### CPU
+
+| Corner | Simulated, unchanged (ns) | Simulated, per segment with short runs (ns) | CPU, unchanged (s) | CPU, per segment (s) | Change |
+|---|---|---|---|---|---|
+| tt_25c | 227 | 194 | 435 | 370 | -15 % |
+| ss_105c | 227 | 239 | 401 | 428 | +7 % |
+| ss_m20c | 227 | 217 | 417 | 400 | -4 % |
+| ff_m20c | 227 | 161 | 492 | 353 | -28 % |
+| four corners | 908 | 811 | 1745 | 1551 | -11 % |
+| ss_105c, wires doubled | 272 | 262 | 491 | 456 | -7 % |
+
+The CPU follows the simulated time within a few percent. At ss_105c nothing is saved, because the short run of code 31 gives 1317 ps, which with the margin misses 8 periods (1333 ps) by 4 ps, so the short runs cost 5 % there.
 
 ## Cost
 
@@ -88,4 +151,4 @@ The stepped figures are from build/signoff/deskew_step_CORNER.sim.deskew. At tt_
 
 ## Doubled wires
 
-`make deskew-sweep` (benches/deskew_sweep.py) reads benches/deskew.sp as it stands, so it now runs the stepped deck. With every wire load doubled the 10-period hold is too short at ss_105c. The delay is 1167 ps at code 0 and 1364 ps at code 127, and from code 79 on the ck180 rise comes after the next step, so the deck names codes 79 to 127 and prints no figures (build/try/sweep_w2, 830 s of CPU). A hold of 12 periods leaves about 250 ps at code 127 there and simulates 257 ns, against about 340 ns for the earlier bench. The hold is therefore the deck parameter hold_periods, 10 in the sign-off bench, and benches/deskew_sweep.py sets it to 12 for doubled wires. A short run of codes 0 to 2 at tt_25c with doubled wires and a hold of 12 followed every edge (/tmp/dsk_try/w2, 792.3, 793.6 and 794.9 ps). The whole doubled-wire sweep with the stepped deck was not run yet, so the doubled-wire figures in the datasheet are still those of the bench of one code per transient.
+`make deskew-sweep` (benches/deskew_sweep.py) reads benches/deskew.sp as it stands, so it now runs the stepped deck. With every wire load doubled the 10-period hold is too short at ss_105c. The delay is 1167 ps at code 0 and 1364 ps at code 127, and from code 79 on the ck180 rise comes after the next step, so the deck names codes 79 to 127 and prints no figures (build/try/sweep_w2, 830 s of CPU). A hold of 12 periods leaves about 250 ps at code 127 there and simulates 257 ns, against about 340 ns for the earlier bench. The hold is therefore the deck parameter hold_periods, which was 10 in the sign-off bench and 12 for doubled wires until each segment took its own (Hold per segment). A short run of codes 0 to 2 at tt_25c with doubled wires and a hold of 12 followed every edge (/tmp/dsk_try/w2, 792.3, 793.6 and 794.9 ps). The doubled-wire figures in the datasheet are still those of the bench of one code per transient. The stepped deck in four segments was run with doubled wires at ss_105c alone (build/runs/deskew_sweep_w2, Hold per segment).
