@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import characterise  # noqa: E402
+import alignment  # noqa: E402
 import corner  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
@@ -59,6 +60,18 @@ RX_PIPELINE = 1.5e-9
 OWN_SEED = 0x1A5
 FAR_SEED = 0x55
 NEIGHBOUR_SEEDS = {"n1a": 0x2F31, "n1b": 0x0BE7, "n3a": 0x6D09, "n3b": 0x1357}
+
+# the earlier lanes' stimulus: ck_tx6 at TX_CLOCK, the generators at these seeds and
+# every neighbour on the far data's grid
+NOMINAL = dict(tx_shift=0.0, own_seed=OWN_SEED, neighbour_seeds=NEIGHBOUR_SEEDS, neighbour_starts={})
+
+# far bits, from the first active one, that the targets of the alignment may take: the
+# run compares from past the receive pipeline and its alignment search to near the end
+TARGET_SPAN = (64, FAR_BITS - 48)
+
+# A second training runs when the worst echo phase at the first training's codes lies
+# further than this from the phase it trained at.
+PHASE_TOLERANCE_UI = 0.02
 
 MISMATCH_SEED = "lane"
 
@@ -285,7 +298,8 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     for name, node_in, node_pad in (("n1a", "n1a_in", "n1_a"), ("n1b", "n1b_in", "n1_b"),
                                     ("n3a", "n3a_in", "n3_a"), ("n3b", "n3b_in", "n3_b")):
         levels = plan["neighbours"][name]["levels"]
-        lines.append(f"V{name} {node_in} 0 {pwl_points(ramped(nrz_points(levels, plan['t0'])))}")
+        start = plan["t0"] + plan["neighbours"][name].get("start", 0.0)
+        lines.append(f"V{name} {node_in} 0 {pwl_points(ramped(nrz_points(levels, start)))}")
         lines.append(f"X{name} {node_in} {node_pad} vdd_bench 0 far_end")
 
     # forwarded clock, edge-aligned with the far data
@@ -332,21 +346,28 @@ def build_deck(env, plan, codes, tstop, saved=SAVED, title="niaplex lane", shift
     return "\n".join(lines) + "\n"
 
 
-def make_plan(vdd, far_from=FAR_FROM_BIT, far_bits=FAR_BITS, rep_on=REPLICA_ON_BIT):
-    """Bench stimulus of one transient: far end, neighbours, forwarded clock and own data."""
+def make_plan(vdd, far_from=FAR_FROM_BIT, far_bits=FAR_BITS, rep_on=REPLICA_ON_BIT, case=None):
+    """Bench stimulus of one transient: far end, neighbours, forwarded clock and own data.
+
+    case gives ck_tx6's delay after TX_CLOCK, the own and neighbour seeds and each
+    neighbour's bit grid after the far data's; NOMINAL by default."""
+    case = NOMINAL if case is None else case
+    if not 0 <= case["tx_shift"] < 2 * UI:
+        raise LaneError(f"ck_tx6 may move by 0 to one period, not {case['tx_shift']:g} s")
     total_bits = far_from + far_bits
     bits = prbs.prbs7(far_bits, seed=FAR_SEED)
     far_levels = [vdd / 2] * far_from + [vdd * bit for bit in bits]
     neighbours = {}
-    for name, seed in NEIGHBOUR_SEEDS.items():
-        nb_bits = prbs.prbs15(far_bits, seed=seed)
-        neighbours[name] = dict(bits=nb_bits, levels=[vdd / 2] * far_from + [vdd * b for b in nb_bits])
+    for name in NEIGHBOUR_SEEDS:
+        nb_bits = prbs.prbs15(far_bits, seed=case["neighbour_seeds"][name])
+        neighbours[name] = dict(bits=nb_bits, levels=[vdd / 2] * far_from + [vdd * b for b in nb_bits],
+                                start=float(case["neighbour_starts"].get(name, 0.0)))
     own_count = 8 * math.ceil((total_bits + 24) / 8)
-    own_bits = prbs.prbs9(own_count, seed=OWN_SEED)
-    clock = TX_CLOCK
+    own_bits = prbs.prbs9(own_count, seed=case["own_seed"])
+    clock = tx_stimulus.ClockSource(start=TX_CLOCK.start + case["tx_shift"])
     return dict(t0=T0, total_bits=total_bits, far=dict(bits=bits, levels=far_levels, active_from=far_from),
                 neighbours=neighbours, own_bits=own_bits, tx_lines=transmit_lines(own_bits, vdd, clock),
-                first_own_centre=tx_stimulus.first_bit_time(clock),
+                first_own_centre=tx_stimulus.first_bit_time(clock), clock=clock, case=case,
                 rep_en_at=None if rep_on is None else T0 + rep_on * UI)
 
 
@@ -526,7 +547,7 @@ def figures_of_main_run(env, plan, t, waves):
     far = plan["far"]
     active_from = far["active_from"]
     end = t[-1]
-    tx_delay = transmit_clock_delay(t, waves["v(ck_tx1g5)"], vdd)
+    tx_delay = transmit_clock_delay(t, waves["v(ck_tx1g5)"], vdd, plan["clock"])
 
     # far-end bits from rxd
     rxd = [waves[f"v(rxd{index})"] for index in range(8)]
@@ -647,6 +668,79 @@ def echo_phase_error_ui(run_phase, model_phase):
     return min(gap, 1.0 - gap)
 
 
+# words of the emulated echo-lag search, and the lags it scores
+ECHO_LAG_WORDS = 64
+ECHO_LAG_SPAN = 24
+
+
+def echo_lags(link, codes, position_ui, words=ECHO_LAG_WORDS, span=ECHO_LAG_SPAN):
+    """What the logic's echo-lag search finds with own bit 0 starting position_ui on the far
+    grid (the stream's echo phase plus whole UI): the model's slicer decisions with the
+    replica off and the far end silent, against the own PRBS-7 at each lag. Lags are counted
+    on the far grid, so a whole UI more of position gives one lag more. Returns (lag, share
+    of agreeing decisions) for every lag, the best first and ties to the lower lag."""
+    from model.stream import WORD
+
+    position_ui = float(position_ui)
+    if not math.isfinite(position_ui):
+        raise ValueError(f"echo position {position_ui!r} is not a number")
+    whole = math.floor(position_ui)
+    phase = min(position_ui - whole, math.nextafter(1.0, 0.0))
+    stream = link.stream(phase, SKEW_PS)
+    bits = np.asarray(prbs.prbs7(words * WORD, seed=1))
+    own = 2 * bits - 1
+    decisions = []
+    for word in range(words):
+        decisions += stream.step(codes, False, own[word * WORD:(word + 1) * WORD], np.zeros(WORD))
+    decisions = np.asarray(decisions)
+    settled = stream.taps + span
+    if decisions.size <= settled + WORD:
+        raise ValueError(f"{words} words are too few to score {span} lags")
+    scores = [(whole + lag, float(np.mean(decisions[settled:] == bits[settled - lag:decisions.size - lag])))
+              for lag in range(span)]
+    return sorted(scores, key=lambda item: (-item[1], item[0]))
+
+
+def training_echo_lag(folder):
+    """Echo lag that the trained logic holds and the share of decisions that agreed at it
+    in the last echo-lag window, from the training's result and trace."""
+    import json
+
+    folder = pathlib.Path(folder)
+    try:
+        figures = json.loads((folder / "result.json").read_text())["figures"]
+        rows = json.loads((folder / "trace.json").read_text())["near"]
+        lag = int(figures["near_echo_lag"])
+    except (OSError, KeyError, ValueError, TypeError) as error:
+        raise LaneError(f"no echo lag in the training in {folder}: {error}") from None
+    # result rows are [step, a, b, c]; step 4 waits on the echo lag, a agreeing of c decisions
+    windows = [row["result"] for row in rows if isinstance(row.get("result"), list) and row["result"][:1] == [4]]
+    if not windows or not windows[-1][3]:
+        raise LaneError(f"the training in {folder} holds no echo-lag window")
+    return lag, windows[-1][1] / windows[-1][3]
+
+
+def echo_agreement(stage, codes, run_position_ui):
+    """The run's echo against the training's: the echo-lag search that the model emulates at
+    the trained position and at the run's, and the error that the gate takes, the phases'
+    distance on the UI circle plus one UI for every lag between the two searches' picks."""
+    link = stage["link"]
+    trained = echo_lags(link, codes, stage["echo_position_ui"])
+    run = echo_lags(link, codes, run_position_ui)
+    circle = echo_phase_error_ui(run_position_ui % 1.0, stage["echo_phase_ui"])
+    figures = dict(model_echo_lag=trained[0][0], model_echo_lag_share=trained[0][1],
+                   model_echo_lag_runner_up=trained[1][0], model_echo_lag_runner_up_share=trained[1][1],
+                   run_echo_lag=run[0][0], run_echo_lag_share=run[0][1],
+                   echo_phase_error_ui=circle + abs(run[0][0] - trained[0][0]))
+    if run[0][0] != trained[0][0]:
+        print(f"# echo lag: the search at the run's echo picks lag {run[0][0]}, at the training's {trained[0][0]}; "
+              "the codes were trained on another lag than the run shows", file=sys.stderr)
+    if stage.get("training_folder") is not None:
+        lag, share = training_echo_lag(stage["training_folder"])
+        figures.update(training_echo_lag=lag, training_echo_lag_share=share)
+    return figures
+
+
 def transmit_timing_deck(env, plan, stop):
     """Transmitter and replica alone, started as in the lane, to time own bits at dq."""
     vdd = env["vdd"]
@@ -676,7 +770,7 @@ def transmit_timing(env, plan, bits=24):
     corner.run(transmit_timing_deck(env, plan, stop), folder, timeout=3600)
     say(env, "transmitter deck done")
     t, waves = measure.read_wrdata(folder / "tx.dat", ["v(dq)", "v(ck_tx1g5)"], layout="single")
-    transmit_clock_delay(t, waves["v(ck_tx1g5)"], env["vdd"])
+    transmit_clock_delay(t, waves["v(ck_tx1g5)"], env["vdd"], plan.get("clock", TX_CLOCK))
     return own_timing(t, waves["v(dq)"], env["vdd"], plan["own_bits"], (first + 2 * UI, stop - UI))
 
 
@@ -695,9 +789,11 @@ def model_figures(link, codes, plan, sampling, own_start, polarity):
     far = symbols_of(plan["far"]["bits"], active_from)
     own = symbols_of(plan["own_bits"], polarity=polarity)
     neighbours = {name: symbols_of(plan["neighbours"][name]["bits"], active_from) for name in NEIGHBOUR_SEEDS}
+    starts = {name: plan["neighbours"][name].get("start", 0.0) for name in NEIGHBOUR_SEEDS}
     times = sampling["edges"] - plan["t0"]
     start = own_start - plan["t0"]
-    result = link.eye_for_bits(codes, far, times, own=own, own_start=start, neighbours=neighbours)
+    result = link.eye_for_bits(codes, far, times, own=own, own_start=start, neighbours=neighbours,
+                               neighbour_starts=starts)
 
     # the model must label every sample with the far bit that the run's labels give it
     labels = (np.asarray(result["labels"]) > 0).astype(int)
@@ -708,14 +804,56 @@ def model_figures(link, codes, plan, sampling, own_start, polarity):
         raise LaneError(f"the model labels {wrong} of {times.size} samples with other far bits than the run")
 
     def voltage(at):
-        return link.eye_for_bits(codes, far, at, own=own, own_start=start, neighbours=neighbours)["values"]
+        return link.eye_for_bits(codes, far, at, own=own, own_start=start, neighbours=neighbours,
+                                 neighbour_starts=starts)["values"]
 
     figures = dict(model_run_eye_height_mv=float(result["eye_height_mv"]),
                    model_run_eye_width_ui=float(result["eye_width_ui"]))
+    figures.update(pd_gap_figures(link, codes, figures["model_run_eye_height_mv"], times, sampling["slicer"],
+                                  start, starts))
     for index, name in enumerate(("ck0", "ck180")):
         mine = sampling["slicer"] == index
         edges = eye_edges(voltage, times[mine], labels[mine], link.ui)
         figures[f"model_sampling_margin_{name}_ui"] = sampling_margin_ui(*edges)
+    return figures
+
+
+def slicer_phases(times, slicers, ui=UI):
+    """Circular mean of each slicer's sampling instants on the UI grid, slicer 0 first."""
+    times, slicers = np.asarray(times, dtype=float), np.asarray(slicers)
+    phases = []
+    for slicer in (0, 1):
+        mine = times[slicers == slicer]
+        if mine.size == 0:
+            raise LaneError(f"slicer {slicer} has no sampling instant")
+        angle = np.angle(np.mean(np.exp(2j * np.pi * mine / ui)))
+        phases.append(float((angle / (2 * np.pi)) % 1.0 * ui))
+    return phases
+
+
+def gap_pct(run_mv, bound_mv):
+    """How far the run's bits fall short of a worst-case eye, as a share of it, in %."""
+    run_mv, bound_mv = float(run_mv), float(bound_mv)
+    if not (math.isfinite(run_mv) and math.isfinite(bound_mv)):
+        raise ValueError("eye heights must be finite")
+    if bound_mv <= 0:
+        raise ValueError(f"the worst-case eye of {bound_mv:g} mV is shut, so no gap can be taken against it")
+    return 100 * (run_mv - bound_mv) / bound_mv
+
+
+def pd_gap_figures(link, codes, run_mv, times, slicers, own_start, starts):
+    """The bench's peak-distortion eye, the one at the run's own instants with every
+    source at the phase that its die's clock gives it, and the run's bits against both."""
+    clocked, _, _ = alignment.reach_eye(link, codes, own_start, slicer_phases(times, slicers, link.ui), starts)
+    bench = link.margins(codes)["eye_height_mv"]
+    figures = dict(model_pd_eye_height_mv=bench, model_pd_clocked_eye_height_mv=1e3 * clocked,
+                   model_pd_gap_mv=run_mv - 1e3 * clocked)
+    # a shut worst-case eye leaves the share out, and its row fails on the missing figure
+    for name, bound in (("model_pd_gap_pct", 1e3 * clocked), ("model_pd_bench_gap_pct", bench)):
+        if bound > 0:
+            figures[name] = gap_pct(run_mv, bound)
+        else:
+            print(f"# {name} not printed: the worst-case eye of {bound:.4g} mV is shut", file=sys.stderr)
     return figures
 
 
@@ -787,8 +925,75 @@ def sample_stage(blocks, plan, codes=None):
     return result
 
 
+# trainings at most before the lane takes the phase of the last one
+MAX_TRAININGS = 2
+
+
+def worst_stage(env, plan, workers, codes=None):
+    """Block decks and transmitter timing at the nominal plan, then from the lane sample's
+    model the worst echo phase, the logic trained there, and the start states that put
+    every source at its worst at the target far bits. Returns the stage with the plan of
+    the run.
+
+    The worst phase follows the replica codes, which the training sets, so the first
+    training runs at the phase of the model's reference codes and a second one where the
+    trained codes move the worst phase by more than PHASE_TOLERANCE_UI."""
+    import chain
+    import model
+
+    cpu = child_cpu()
+    blocks = sample_blocks(env, plan, workers)
+    wall = time.monotonic()
+    link = model.Link.load(blocks["pulses"])
+    own_start, polarity = blocks["timing"]
+    active_from = plan["far"]["active_from"]
+    far = symbols_of(plan["far"]["bits"], active_from)
+    span = (active_from + TARGET_SPAN[0], active_from + TARGET_SPAN[1])
+    base = own_start - plan["t0"]
+    probe = chain.reference_codes(link) if codes is None else codes
+    result, trained, rounds = None, None, 0
+    try:
+        while True:
+            choice = alignment.choose_phase(link, probe, far, span, base)
+            phase = echo_phase_ui(own_start + choice["shift"], plan["t0"], link.own_start)
+            if trained is not None and (echo_phase_error_ui(phase, trained["phase"]) <= PHASE_TOLERANCE_UI
+                                        or rounds == MAX_TRAININGS or codes is not None):
+                break
+            folder = blocks["folder"] / f"round{rounds}"
+            say(env, f"{'training' if codes is None else 'model at the given codes'} at echo phase {phase:.3f} UI")
+            result = chain.evaluate(link, blocks["pulses"], folder, codes, phase, SKEW_PS)
+            if "training_passed" in result:
+                say(env, f"training ended in {'LOCK' if result['training_passed'] else 'FAIL'}")
+            trained = dict(phase=phase, shift=choice["shift"], folder=folder)
+            probe = result["codes"]
+            rounds += 1
+        states = alignment.choose_states(link, probe, far, choice["targets"], base + trained["shift"], polarity,
+                                         active_from, FAR_BITS)
+        reach, _, _ = alignment.reach_eye(link, probe, base + trained["shift"], link.clock_delays(probe["dsk"]),
+                                          alignment.all_starts(link, base + trained["shift"]))
+    except chain.ChainError as error:
+        raise LaneError(f"sample {blocks['seed']}: {error}") from None
+    except alignment.AlignmentError as error:
+        raise LaneError(f"worst case of sample {blocks['seed']}: {error}") from None
+    case = dict(tx_shift=trained["shift"], own_seed=states["own"]["seed"],
+                neighbour_seeds={name: states["neighbours"][name]["seed"] for name in NEIGHBOUR_SEEDS},
+                neighbour_starts={name: states["neighbours"][name]["start"] for name in NEIGHBOUR_SEEDS})
+    start = own_start + trained["shift"]
+    result.update(link=link, own_start=start, polarity=polarity, echo_phase_ui=trained["phase"],
+                  echo_position_ui=(start - plan["t0"] + link.own_start) / UI, skew_ps=SKEW_PS,
+                  seed=blocks["seed"], plan=make_plan(env["vdd"], case=case), trainings=rounds,
+                  training_folder=trained["folder"] / "train" / "train" if codes is None else None,
+                  phase_residual_ui=echo_phase_error_ui(phase, trained["phase"]),
+                  alignment=dict(choice, shift=trained["shift"], states=states, reach=reach),
+                  wall_s=blocks["wall_s"] + time.monotonic() - wall, cpu_s=child_cpu() - cpu)
+    return result
+
+
 def model_stage(env, plan, workers, codes=None):
-    """Block decks, transmitter timing, link model and training on the lane's sample."""
+    """Block decks, transmitter timing, link model and training on the lane's sample: at
+    the worst case, or with env["nominal"] at the earlier lanes' stimulus."""
+    if not env.get("nominal"):
+        return worst_stage(env, plan, workers, codes)
     cpu = child_cpu()
     blocks = sample_blocks(env, plan, workers)
     say(env, "training on the model" if codes is None else "model at the given codes")
@@ -796,6 +1001,8 @@ def model_stage(env, plan, workers, codes=None):
     if "training_passed" in result:
         say(env, f"training ended in {'LOCK' if result['training_passed'] else 'FAIL'}")
     result["cpu_s"] = child_cpu() - cpu
+    result["echo_position_ui"] = (result["own_start"] - plan["t0"] + result["link"].own_start) / UI
+    result["training_folder"] = blocks["folder"] / "train" / "train" if codes is None else None
     return result
 
 
@@ -933,6 +1140,9 @@ def main(argv=None):
     parser.add_argument("--pulses", help="with --codes: the model from this pulse file, no block decks")
     parser.add_argument("--reuse", action="store_true",
                         help="with --prefix: read the transient already in the run folder instead of running it")
+    parser.add_argument("--nominal", action="store_true",
+                        help="the earlier lanes' stimulus: ck_tx6 at its first start, the fixed seeds, and the "
+                             "training at the echo phase that gives, in place of the model's worst case")
     args = parser.parse_args(argv)
     if args.no_model and not args.codes:
         parser.error("--no-model needs --codes")
@@ -942,11 +1152,14 @@ def main(argv=None):
         parser.error("--pulses and --reuse need --prefix")
     if args.stage == "model" and args.no_model:
         parser.error("--no-model has no model stage to run")
+    if args.no_model and not args.nominal:
+        parser.error("--no-model has no model to take the worst case from: add --nominal")
 
     try:
         env = environment(args)
         env["folder"].mkdir(parents=True, exist_ok=True)
         env["progress"] = Progress(env["folder"] / PROGRESS_LOG)
+        env["nominal"] = args.nominal
         say(env, f"{args.stage} stage at {env['corner']}, wire_scale {env['wire_scale']:g}, in {env['folder']}")
         plan = make_plan(env["vdd"])
         given = parse_codes(args.codes) if args.codes else None
@@ -983,11 +1196,15 @@ def main(argv=None):
         if not args.no_model:
             stage = model_stage(env, plan, args.workers, codes)
             codes = stage["codes"]
+            plan = stage.get("plan", plan)
 
         print_figures({f"code_{name}": codes[name] for name in CODE_NAMES})
         print(f"codes_from_logic = {stage['from_logic'] if stage else 0}")
         if stage:
             print_model_stage(stage, "model_")
+        if stage and "alignment" in stage:
+            print_figures(dict(alignment.describe(stage["alignment"])))
+            print_figures(dict(model_trainings=stage["trainings"], model_phase_residual_ui=stage["phase_residual_ui"]))
 
         t, waves, timing = main_run(env, plan, codes)
         say(env, "comparison of the run with the sent bits and the model")
@@ -998,7 +1215,8 @@ def main(argv=None):
             own_start, polarity = own_timing(t, waves["v(xslice.dq)"], env["vdd"], plan["own_bits"],
                                              (bit_time(plan, STATIC_WINDOW[0]), bit_time(plan, ON_WINDOW[1])))
             figures["run_echo_phase_ui"] = echo_phase_ui(own_start, plan["t0"], stage["link"].own_start)
-            figures["echo_phase_error_ui"] = echo_phase_error_ui(figures["run_echo_phase_ui"], stage["echo_phase_ui"])
+            position = (own_start - plan["t0"] + stage["link"].own_start) / UI
+            figures.update(echo_agreement(stage, codes, position))
             compared = model_figures(stage["link"], codes, plan, sampling, own_start, polarity)
             compared["model_eye_error_pct"] = model_error_pct(compared["model_run_eye_height_mv"],
                                                               figures["eye_height_mv"])

@@ -108,3 +108,44 @@ def check_prbs(bits, order=7, lock_bits=16):
         history.append(expected)
         del history[0]
     return CheckResult(errors, checked, locked_at)
+
+
+def period(order):
+    """One whole period of PRBS-order, from register value 1."""
+    n, _ = _taps(order)
+    return prbs(order, (1 << n) - 1, seed=1)
+
+
+def seed_at(order, bits, index):
+    """Register value from which prbs(order, ...) sends bits[index] first, where bits is
+    period(order). The register holds the n bits sent before it, the last in bit 0."""
+    n, _ = _taps(order)
+    length = (1 << n) - 1
+    if len(bits) != length:
+        raise ValueError(f"a PRBS-{order} period holds {length} bits, got {len(bits)}")
+    if not isinstance(index, int) or isinstance(index, bool):
+        raise ValueError("index must be an integer")
+    seed = 0
+    for place in range(n):
+        seed |= int(bits[(index - 1 - place) % length]) << place
+    if seed == 0:
+        raise ValueError(f"bits are no PRBS-{order} period")
+    return seed
+
+
+def seed_for(order, pattern, position):
+    """Register value from which prbs(order, ...) sends pattern starting at bit position.
+    The pattern must occur in the sequence, which holds every run of up to order bits
+    but the all-zero one."""
+    wanted = _bit_list(pattern)
+    if not wanted:
+        raise ValueError("empty pattern")
+    if position < 0:
+        raise ValueError("position must not be negative")
+    bits = period(order)
+    length = len(bits)
+    extended = bits + bits[:len(wanted)]
+    for start in range(length):
+        if extended[start:start + len(wanted)] == wanted:
+            return seed_at(order, bits, (start - position) % length)
+    raise ValueError(f"PRBS-{order} never sends {''.join(map(str, wanted))}")

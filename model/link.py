@@ -325,11 +325,13 @@ class Link:
     def stream(self, echo_phase_ui=0.0, skew_ps=0.0, noise_seed=None):
         return Stream(self, echo_phase_ui, skew_ps, noise_seed)
 
-    def eye_for_bits(self, codes, far, sample_times, own=None, own_start=0.0, neighbours=None, rep_en=True):
+    def eye_for_bits(self, codes, far, sample_times, own=None, own_start=0.0, neighbours=None, rep_en=True,
+                     neighbour_starts=None):
         """Slicer-input voltage of a run at sample_times and its eye, by superposition.
 
-        Far bit k (and neighbour bit k) starts at k * UI at its driver; own bit i starts at
-        own_start + i * UI at the pad on the own decks' timing. Symbols are -1, 0 or +1.
+        Far bit k starts at k * UI at its driver, and neighbour bit k at k * UI plus its
+        start in neighbour_starts (0 if not given); own bit i starts at own_start + i * UI
+        at the pad on the own decks' timing. Symbols are -1, 0 or +1.
         Each sample is labelled with the far bit whose main cursor it takes."""
         codes = check_codes(codes)
         times = np.asarray(sample_times, dtype=float)
@@ -363,7 +365,8 @@ class Link:
                     total += level_now * own_part(*self.far_product, at)
                     total += level_now ** 2 * own_part(*self.far_square, at)
             for name, symbols in (neighbours or {}).items():
-                total += superpose(self.neighbours[name], np.asarray(symbols, dtype=float), at, self.ui)
+                start = (neighbour_starts or {}).get(name, 0.0)
+                total += superpose(self.neighbours[name], np.asarray(symbols, dtype=float), at - start, self.ui)
             return total
 
         offsets = np.arange(-50, 51) * 0.01 * self.ui

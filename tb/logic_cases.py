@@ -271,6 +271,7 @@ async def train(bench):
     bench.figures.update({f"code_{name}": value for name, value in bench.near.read_codes().items()})
     bench.figures["near_state"] = lh.STATE_NAMES.get(bench.near.status()["state"])
     bench.figures["near_cause"] = lh.CAUSES.get(bench.near.status()["cause"])
+    bench.figures["near_echo_lag"] = bench.near.status()["echo_lag"]
 
 
 CASES = {

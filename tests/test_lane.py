@@ -674,7 +674,8 @@ def test_lane_prints_the_figures_of_its_gates(tmp_path, monkeypatch, capsys, sta
 
     import chain
     stage = stage_result(tmp_path)
-    stage.update(link=types.SimpleNamespace(own_start=0.0), echo_phase_ui=0.96)
+    stage.update(link=types.SimpleNamespace(own_start=0.0), echo_phase_ui=0.96, echo_position_ui=0.96,
+                 training_folder=tmp_path)
     monkeypatch.setattr(lane, "environment", lambda args: dict(header=HEADER, netlist="", folder=tmp_path,
                                                               vdd=0.7, corner="tt_25c", wire_scale=1.0))
     monkeypatch.setattr(lane, "model_stage", lambda env, plan, workers, codes=None: stage)
@@ -685,6 +686,8 @@ def test_lane_prints_the_figures_of_its_gates(tmp_path, monkeypatch, capsys, sta
     # own bit 0 at dq 0.03 UI after t0: the run's echo phase is 0.03, 0.07 UI from the training's 0.96
     monkeypatch.setattr(lane, "own_timing", lambda *args: (lane.T0 + 0.03 * UI, 1))
     monkeypatch.setattr(lane, "model_figures", lambda *args: dict(model_run_eye_height_mv=110.0))
+    monkeypatch.setattr(lane, "echo_lags", lambda link, codes, position: [(5, 0.9), (6, 0.6)])
+    monkeypatch.setattr(lane, "training_echo_lag", lambda folder: (9, 0.9))
     assert lane.main([]) == 0
     captured = capsys.readouterr()
     printed = chain.parse_figures(captured.out)
@@ -800,3 +803,121 @@ def test_block_benches_run_below_the_lanes():
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
     before, after = (int(value) for value in result.stdout.split())
     assert after == min(before + 10, 19)
+
+
+# worst case: stimulus
+
+def test_plan_at_a_case_moves_the_clock_and_starts_the_generators():
+    case = dict(tx_shift=20e-12, own_seed=399, neighbour_seeds=dict(n1a=10, n3a=11, n1b=12, n3b=13),
+                neighbour_starts=dict(n1a=60e-12, n3a=61e-12))
+    plan = lane.make_plan(0.7, case=case)
+    nominal = lane.make_plan(0.7)
+    assert plan["clock"].start == pytest.approx(lane.TX_CLOCK.start + 20e-12)
+    assert plan["first_own_centre"] - nominal["first_own_centre"] == pytest.approx(20e-12)
+    assert plan["own_bits"] == prbs.prbs9(len(nominal["own_bits"]), 399)
+    assert plan["neighbours"]["n3b"]["bits"] == prbs.prbs15(lane.FAR_BITS, 13)
+    assert plan["neighbours"]["n1a"]["start"] == 60e-12 and plan["neighbours"]["n1b"]["start"] == 0.0
+    assert nominal["own_bits"] == prbs.prbs9(len(nominal["own_bits"]), lane.OWN_SEED)
+    with pytest.raises(lane.LaneError):
+        lane.make_plan(0.7, case=dict(case, tx_shift=-1e-12))
+
+
+def test_deck_drives_each_neighbour_on_its_own_grid():
+    case = dict(lane.NOMINAL, neighbour_starts=dict(n1a=30e-12))
+    plan = lane.make_plan(0.7, case=case)
+    env = dict(vdd=0.7, header=HEADER, netlist="")
+    deck = lane.build_deck(env, plan, dict(trim0=0, trim1=0, rep_str=0, rep_slew=0, dsk=0), 1e-9, levels="")
+
+    def first_edge(name):
+        line = next(line for line in deck.splitlines() if line.startswith(f"V{name} "))
+        values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+        return values[4]
+
+    # the first edge of the far-silent prefix's end, half an edge before the bit boundary
+    boundary = plan["t0"] + lane.FAR_FROM_BIT * UI - lane.EDGE / 2
+    assert first_edge("n1b") == pytest.approx(boundary, abs=1e-15)
+    assert first_edge("n1a") == pytest.approx(boundary + 30e-12, abs=1e-15)
+
+
+def test_no_model_needs_the_nominal_stimulus():
+    with pytest.raises(SystemExit):
+        lane.main(["--codes=-24,-15,16,1,65", "--no-model"])
+
+
+# worst case: gap to the peak-distortion eye
+
+def test_gap_pct_known_answers_and_garbled_input():
+    assert lane.gap_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.gap_pct(90.0, 100.0) == pytest.approx(-10.0)
+    assert lane.gap_pct(100.0, 50.0) == pytest.approx(100.0)
+    for run, bound in ((math.nan, 100.0), (100.0, math.inf), (100.0, 0.0), (100.0, -5.0)):
+        with pytest.raises(ValueError):
+            lane.gap_pct(run, bound)
+
+
+def test_slicer_phases_known_answer_and_wrap():
+    times = np.array([0.2, 1.2, 2.2, 3.2]) * UI
+    slicers = np.array([0, 1, 0, 1])
+    phases = lane.slicer_phases(times[:4], slicers[:4])
+    assert phases == [pytest.approx(0.2 * UI), pytest.approx(0.2 * UI)]
+    # 0.98 and 0.02 UI average to 0, not to half a UI
+    mixed = lane.slicer_phases(np.array([0.98, 1.5, 2.02, 3.5]) * UI, np.array([0, 1, 0, 1]))
+    assert min(mixed[0], UI - mixed[0]) == pytest.approx(0.0, abs=1e-15)
+    assert mixed[1] == pytest.approx(0.5 * UI)
+    with pytest.raises(lane.LaneError):
+        lane.slicer_phases(times[:3:2], slicers[:3:2])
+
+
+# worst case: echo lag
+
+def test_echo_lags_move_one_lag_with_a_whole_ui():
+    import model
+    link = model.Link.load(CASES / "pulses_synthetic.json")
+    codes = dict(trim0=0, trim1=0, rep_str=8, rep_slew=1, dsk=64)
+    here = lane.echo_lags(link, codes, 3.3, words=24, span=12)
+    later = lane.echo_lags(link, codes, 4.3, words=24, span=12)
+    assert later[0][0] == here[0][0] + 1
+    assert later[0][1] == pytest.approx(here[0][1])
+    assert here[0][1] >= here[1][1]
+    with pytest.raises(ValueError):
+        lane.echo_lags(link, codes, math.nan)
+
+
+def write_training(folder, lag=9, windows=((4, 120, 30, 128),)):
+    import json
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").write_text(json.dumps(dict(figures=dict(near_echo_lag=lag))))
+    rows = [dict(word=1)] + [dict(word=2 + index, result=list(window)) for index, window in enumerate(windows)]
+    (folder / "trace.json").write_text(json.dumps(dict(near=rows)))
+
+
+def test_training_echo_lag_reads_the_last_window(tmp_path):
+    write_training(tmp_path, 9, ((4, 128, 30, 128), (6, 3, 31, 0), (4, 96, 30, 128)))
+    assert lane.training_echo_lag(tmp_path) == (9, 0.75)
+
+
+def test_training_echo_lag_refuses_a_missing_or_garbled_training(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.training_echo_lag(tmp_path / "none")
+    write_training(tmp_path / "no_window", windows=((6, 3, 31, 0),))
+    with pytest.raises(lane.LaneError):
+        lane.training_echo_lag(tmp_path / "no_window")
+    write_training(tmp_path / "garbled", lag="nine")
+    with pytest.raises(lane.LaneError):
+        lane.training_echo_lag(tmp_path / "garbled")
+
+
+@pytest.mark.parametrize("run_position, expected", [(17.47, 0.02), (17.51, 1.02), (17.43, 0.06)])
+def test_echo_agreement_fails_the_gate_on_another_lag(monkeypatch, tmp_path, run_position, expected):
+    # the search picks lag 19 up to 17.5 UI and lag 20 beyond
+    def lags(link, codes, position):
+        best = 19 if position < 17.5 else 20
+        return [(best, 1.0), (best + 2, 0.5)]
+
+    monkeypatch.setattr(lane, "echo_lags", lags)
+    write_training(tmp_path, 9)
+    stage = dict(link=None, echo_position_ui=17.49, echo_phase_ui=0.49, training_folder=tmp_path)
+    figures = lane.echo_agreement(stage, {}, run_position)
+    assert figures["echo_phase_error_ui"] == pytest.approx(expected)
+    assert figures["model_echo_lag"] == 19 and figures["training_echo_lag"] == 9
+    assert figures["training_echo_lag_share"] == pytest.approx(120 / 128)

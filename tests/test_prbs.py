@@ -152,3 +152,44 @@ def test_checker_prbs9():
     assert prbs.check_prbs(prbs.prbs(9, 300, seed=77), order=9).errors == 0
     with pytest.raises(ValueError):
         prbs.check_prbs(prbs.prbs(7, 300, seed=77), order=9)
+
+
+# start states
+
+@pytest.mark.parametrize("order", [7, 9, 15])
+def test_seed_at_starts_the_period_at_any_index(order):
+    bits = prbs.period(order)
+    assert len(bits) == (1 << order) - 1
+    for index in (0, 1, 77, len(bits) - 1):
+        seed = prbs.seed_at(order, bits, index)
+        assert prbs.prbs(order, 60, seed) == (bits + bits)[index:index + 60]
+
+
+def test_seed_for_puts_a_pattern_at_a_position():
+    pattern = [1, 1, 0, 1, 0, 0, 0, 1, 1]
+    seed = prbs.seed_for(9, pattern, 123)
+    assert prbs.prbs9(140, seed)[123:132] == pattern
+    # the longest run of ones and of zeros that the sequence holds
+    assert prbs.prbs9(30, prbs.seed_for(9, [1] * 9, 4))[4:13] == [1] * 9
+    assert prbs.prbs9(30, prbs.seed_for(9, [0] * 8, 4))[4:12] == [0] * 8
+
+
+def test_seed_for_refuses_what_the_sequence_never_sends():
+    with pytest.raises(ValueError):
+        prbs.seed_for(9, [0] * 9, 0)
+    with pytest.raises(ValueError):
+        prbs.seed_for(9, [], 0)
+    with pytest.raises(ValueError):
+        prbs.seed_for(9, [1, 2], 0)
+    with pytest.raises(ValueError):
+        prbs.seed_for(9, [1, 0], -1)
+
+
+def test_seed_at_refuses_a_garbled_period():
+    bits = prbs.period(7)
+    with pytest.raises(ValueError):
+        prbs.seed_at(7, bits[:-1], 0)
+    with pytest.raises(ValueError):
+        prbs.seed_at(7, [0] * 127, 3)
+    with pytest.raises(ValueError):
+        prbs.seed_at(7, bits, 1.5)
