@@ -239,7 +239,7 @@ def describe(case, prefix="alignment_"):
     return [(prefix + name, value) for name, value in lines]
 
 
-def reach_eye(link, codes, own_start, sample_phases, starts):
+def reach_eye(link, codes, own_start, sample_phases, starts, centre=None):
     """Peak-distortion eye at given sampling instants, the one a run can reach at best.
 
     sample_phases are the slicers' instants on the far grid, starts the neighbours' bit
@@ -249,7 +249,8 @@ def reach_eye(link, codes, own_start, sample_phases, starts):
     from model import budget
 
     far = link.far.causal()
-    centre = link.margins(codes)["eye_centre_ps"] * 1e-12
+    if centre is None:
+        centre = link.margins(codes)["eye_centre_ps"] * 1e-12
     lows, highs = [], []
     for time in sample_phases:
         # the main cursor is the one that labels the sample, as in the model's eye for a run
@@ -266,3 +267,24 @@ def reach_eye(link, codes, own_start, sample_phases, starts):
         lows.append(level_active + worst_far + own_low - crosstalk)
         highs.append(level_active - worst_far + own_high + crosstalk)
     return float(min(lows) - max(highs)), lows, highs
+
+
+# echo phases tried for the worst clocked eye, per UI
+WORST_STEPS = 200
+
+
+def worst_reach_eye(link, codes, own_start, sample_phases, steps=WORST_STEPS):
+    """reach_eye at its worst over the free echo phase: the own start moved through one UI
+    in steps, the near-end neighbours with it and the far-end ones on the far data's grid.
+    Returns the height and the move (seconds, within [0, UI)) that gives it."""
+    if steps < 1:
+        raise AlignmentError("at least one echo phase must be tried")
+    centre = link.margins(codes)["eye_centre_ps"] * 1e-12
+    best = None
+    for step in range(steps):
+        move = step * link.ui / steps
+        start = own_start + move
+        height = reach_eye(link, codes, start, sample_phases, all_starts(link, start), centre)[0]
+        if best is None or height < best[0]:
+            best = (height, move)
+    return best

@@ -842,14 +842,21 @@ def gap_pct(run_mv, bound_mv):
 
 
 def pd_gap_figures(link, codes, run_mv, times, slicers, own_start, starts):
-    """The bench's peak-distortion eye, the one at the run's own instants with every
-    source at the phase that its die's clock gives it, and the run's bits against both."""
-    clocked, _, _ = alignment.reach_eye(link, codes, own_start, slicer_phases(times, slicers, link.ui), starts)
+    """The run's bits against three peak-distortion eyes of the same codes: the bench's; the
+    one at the run's sampling instants with every source at the phase that its die's clock
+    gives it and the echo at its worst phase there; and the same at the run's own echo
+    phase, which shows how well the patterns are aligned whatever the phase."""
+    phases = slicer_phases(times, slicers, link.ui)
+    worst, move = alignment.worst_reach_eye(link, codes, own_start, phases)
+    clocked, _, _ = alignment.reach_eye(link, codes, own_start, phases, starts)
     bench = link.margins(codes)["eye_height_mv"]
-    figures = dict(model_pd_eye_height_mv=bench, model_pd_clocked_eye_height_mv=1e3 * clocked,
-                   model_pd_gap_mv=run_mv - 1e3 * clocked)
+    move_ui = move / link.ui
+    figures = dict(model_pd_eye_height_mv=bench, model_pd_worst_eye_height_mv=1e3 * worst,
+                   model_pd_worst_echo_move_ui=min(move_ui, 1.0 - move_ui),
+                   model_pd_clocked_eye_height_mv=1e3 * clocked, model_pd_gap_mv=run_mv - 1e3 * worst)
     # a shut worst-case eye leaves the share out, and its row fails on the missing figure
-    for name, bound in (("model_pd_gap_pct", 1e3 * clocked), ("model_pd_bench_gap_pct", bench)):
+    for name, bound in (("model_pd_gap_pct", 1e3 * worst), ("model_pd_pattern_gap_pct", 1e3 * clocked),
+                        ("model_pd_bench_gap_pct", bench)):
         if bound > 0:
             figures[name] = gap_pct(run_mv, bound)
         else:

@@ -191,3 +191,17 @@ def test_aligned_bits_meet_the_clocked_peak_distortion_eye(synthetic, dsk):
     assert eye(lane.OWN_SEED, lane.NEIGHBOUR_SEEDS) >= bound - 1e-6
     for own_seed, seed in ((5, 77), (300, 20000), (511, 32767)):
         assert eye(own_seed, {name: seed for name in lane.NEIGHBOUR_SEEDS}) >= bound - 1e-6
+
+
+def test_worst_reach_eye_takes_the_lowest_echo_phase(synthetic):
+    link, codes, _ = synthetic
+    phases = link.clock_delays(codes["dsk"])
+    height, move = alignment.worst_reach_eye(link, codes, 3.3 * UI, phases, steps=20)
+    heights = [alignment.reach_eye(link, codes, 3.3 * UI + step * UI / 20, phases,
+                                   alignment.all_starts(link, 3.3 * UI + step * UI / 20))[0] for step in range(20)]
+    assert height == pytest.approx(min(heights))
+    assert move == pytest.approx(int(np.argmin(heights)) * UI / 20)
+    # the worst over the phase does not depend on where the sweep starts
+    assert alignment.worst_reach_eye(link, codes, 3.3 * UI + move, phases, steps=20)[0] == pytest.approx(height)
+    with pytest.raises(alignment.AlignmentError):
+        alignment.worst_reach_eye(link, codes, 0.0, phases, steps=0)
