@@ -70,7 +70,7 @@ def command_benches(config):
 def runs_under(folder, benches):
     """{(bench, run): seconds} of the command benches' runs under a signoff output folder."""
     found = {}
-    for log in sorted(pathlib.Path(folder).glob("spec/*/*/run.log")):
+    for log in sorted(pathlib.Path(folder).glob("spec/*/*/command.log")):
         bench, run_name = log.parent.parent.name, log.parent.name
         if bench in benches:
             found[(bench, run_name)] = bench_seconds(log)

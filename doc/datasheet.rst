@@ -57,11 +57,11 @@ The deskew code has 7 bits where the plan had 6. A second reading of the plan sh
 Lane
 ----
 
-The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Verilator through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``, and three project rows hold it to a training that ended in LOCK, to codes from the logic and to an echo phase of the transistor run within 0.05 UI of the one the training used, so a failed or misplaced training can't pass for a lane. The logic trains at the lane's own echo phase, which a short transmitter deck at the same corner measures before training. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
+The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) runs a chain at its corner. Short block decks measure the pulses, noise, clock delays and slicer trip points that the link model needs (benches/characterise.py). Two instances of the training logic then train each other in Verilator through their sideband wires, each around its end of the model (tb/train_on_model.py), and the near end's codes go into one deck of the whole slice on transistors. The lane prints those codes with ``codes_from_logic = 1``, and three project rows hold it to a training that ended in LOCK, to codes from the logic and to an echo phase of the transistor run within 0.05 UI of the one the training used, so a failed or misplaced training can't pass for a lane. The two dies are mesochronous, so every phase of the own echo against the receive clock occurs in the field, and the lane runs where the model says the eye is smallest. Its model stage finds the echo phase that the model's peak-distortion eye takes as its worst, and two far bits of the compared span on the far PRBS-7's worst runs, a one and a zero. It then chooses, source by source, the start states of the own PRBS-9 and of each neighbour's PRBS-15 that pull hardest against those bits (benches/alignment.py, doc/notes/lane-worst-alignment.md). ck_tx6 starts 0 to 1 UI later than its nominal time so that the echo lands at that phase, the near-end neighbours keep the near die's bit grid and the far-end ones the far die's. The logic trains at that phase, and the echo-phase row also fails where the run sits on another echo lag than the training. A fourth project row holds the model's eye for the run's bits within 2 % of its peak-distortion eye at the run's sampling instants, so the run is known to reach the worst case. The earlier lanes' phase and patterns run in ``make lane-nominal``. The slicers, their SR latches and the hybrid pair carry one fixed mismatch sample (the sample named lane, 22 mV/√fins of threshold offset), and the model's decks carry the same one, so the trim has real work to do.
 
 The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, the slice's own forwarded clock over a second line into a partner's pad and clock receiver, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
-.. list-table:: Lane at the four corners, schematic (``lane`` bench, CI run of commit 34c099d)
+.. list-table:: Lane at the four corners, at the worst echo phase and alignment, schematic (``lane`` bench, CI run of commit da63d2a)
    :header-rows: 1
 
    * - Figure
@@ -76,10 +76,16 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - -15, -6, 15, 1, 50
      - -10, -5, 18, 1, 74
      - 
+   * - worst echo phase that the lane runs at (ps), ck_tx6 later than the nominal start by (ps)
+     - 65.4, 60.6
+     - 4.5, 13.7
+     - 79.2, 30.5
+     - 51.0, 2.2
+     - 
    * - training on the model ended in LOCK, codes from the logic, run's echo phase against the training's (UI)
-     - yes, yes, 0.005
-     - yes, yes, 0.009
-     - yes, yes, 0.007
+     - yes, yes, 0.004
+     - yes, yes, 0.020
+     - yes, yes, 0.006
      - yes, yes, 0.002
      - yes, yes, at most 0.05 (project rows)
    * - far-end PRBS-7 bits compared
@@ -101,77 +107,83 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 120
      - 
    * - own transitions
-     - 132
-     - 134
-     - 133
-     - 130
+     - 135
+     - 142
+     - 135
+     - 131
      - at least 64
    * - fewest aggressor transitions
-     - 133
+     - 135
      - 132
-     - 132
-     - 130
+     - 135
+     - 131
      - at least 64
    * - own-signal rejection (dB)
-     - 32.0
-     - 24.6
-     - 26.4
-     - 30.4
+     - 31.8
+     - 26.7
+     - 27.3
+     - 30.2
      - at least 12
    * - eye height at the slicer input (mV)
-     - 166
-     - 114
-     - 107
-     - 163
+     - 124
+     - 94
+     - 72
+     - 140
      - at least 60 at the slow corners
    * - eye width at the slicer input (UI)
      - 0.91
-     - 0.85
      - 0.88
+     - 0.89
      - 0.91
      - at least 0.45 at the slow corners
    * - model's eye height for the run's bits (mV)
-     - 171
-     - 124
-     - 110
-     - 176
+     - 119
+     - 94
+     - 66
+     - 147
      - 
+   * - model's peak-distortion eye at the run's instants, echo at its worst (mV), and the run's bits above it (%)
+     - 118, 1.1
+     - 94, -0.3
+     - 65, 0.6
+     - 146, 0.8
+     - at most 2 % (project row)
    * - model against transistors, eye height (%)
-     - 3.2
-     - 8.2
-     - 2.3
-     - 8.0
+     - 3.8
+     - 0.2
+     - 8.7
+     - 4.7
      - at most 20
    * - sampling margin ck0, transistors / model (UI)
-     - 0.45 / 0.46
-     - 0.41 / 0.43
-     - 0.42 / 0.42
+     - 0.46 / 0.46
+     - 0.43 / 0.44
+     - 0.43 / 0.44
      - 0.45 / 0.46
      - 
    * - sampling margin ck180, transistors / model (UI)
      - 0.46 / 0.45
-     - 0.43 / 0.44
      - 0.45 / 0.45
-     - 0.47 / 0.46
+     - 0.46 / 0.44
+     - 0.46 / 0.45
      - 
    * - energy, with the own forwarded-clock driver (pJ/b)
      - 0.47
-     - 0.39
+     - 0.40
      - 0.38
      - 0.57
      - at most 1.0 at tt_25c
    * - transient CPU time (s)
-     - 1158
-     - 1028
-     - 1100
-     - 1211
+     - 762
+     - 664
+     - 733
+     - 826
      - 
 
-The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_tt.png, written by benches/plot_eye.py) is from the typical lane of the CI run, folded from 13.0 to 36.0 ns. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
+The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_ss_m20c.png, written by benches/plot_eye.py) is from the ss_m20c lane of the CI run of commit da63d2a, folded from 13.0 to 36.0 ns. At ss_m20c the worst case takes the eye from 107 mV at the earlier lanes' phase and patterns (``make lane-nominal`` on commit b79f2ad) down to 72 mV. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
 
-With every wire load doubled the lane runs at ss_105c and ss_m20c as the stretch row of the eye height. In the CI runs of commits d3443c8 and 34c099d both printed every figure, with no error over 280 far and 120 own bits, and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c). Own data reach the pad more than half a UI after the stimulus's nominal time at ss_105c with doubled wires, so the reader of the own bits at the far bump starts two bits in (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
+With every wire load doubled the lane runs at ss_105c and ss_m20c, at its own worst case, as the stretch row of the eye height. In the CI run of commit da63d2a both printed every figure, with no error over 280 far and 120 own bits, eyes of 82.3 mV (ss_105c) and 74.5 mV (ss_m20c), and the model's eye for the same bits 6.1 % and 5.8 % from them (stretch project row model_eye_agreement_double_wire, at most 20 %). Own data reach the pad more than half a UI after the stimulus's nominal time at ss_105c with doubled wires, so the reader of the own bits at the far bump starts two bits in (doc/notes/lane-own-bits-late.md). The margin table below has both and the doubled lanes at tt_25c and ff_m20c.
 
-.. image:: lane_eye_tt.png
+.. image:: lane_eye_ss_m20c.png
 
 Link model
 ----------
@@ -180,7 +192,7 @@ The link model (package model/) works from the pulse responses of the block deck
 
 Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
 
-.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit 34c099d)
+.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit da63d2a)
    :header-rows: 1
 
    * - Figure
@@ -238,9 +250,9 @@ The model bench trains on the lane's mismatch sample and on four more named samp
 
 A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number, and the project row training_passed holds every corner to LOCK. An own response that has not died within the own-pulse decks' 6-UI window, as a slow replica's, is run again with 12 and then 24 UI, and the stored pulses are zero-padded to the longest window, so such a response is measured rather than refused (doc/notes/model-fault-not-caught.md).
 
-The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_105c.png, written by benches/plot_bathtub.py) is from a model run at ss_105c outside signoff.
+The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_m20c.png, written by benches/plot_bathtub.py) is drawn at ss_m20c, the corner with the least timing margin, from the pulse file and trained codes of sample model_b, the worst of the five there, in the ``model`` bench of the CI run of commit da63d2a.
 
-.. image:: bathtub_ss_105c.png
+.. image:: bathtub_ss_m20c.png
 
 Margins as drawn and with doubled wires
 ---------------------------------------
@@ -258,22 +270,22 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - ff_m20c
    * - eye height at the slicer input (mV)
      - schematic
-     - 166 / 167
-     - 114 / 79
-     - 107 / 84
-     - 163 / 165
+     - 124 / 167 (nominal)
+     - 94 / 82
+     - 72 / 75
+     - 140 / 165 (nominal)
    * - eye width at the slicer input (UI)
      - schematic
-     - 0.91 / 0.90
-     - 0.85 / 0.88
-     - 0.88 / 0.87
-     - 0.91 / 0.90
+     - 0.91 / 0.90 (nominal)
+     - 0.88 / 0.80
+     - 0.89 / 0.91
+     - 0.91 / 0.90 (nominal)
    * - own-signal rejection (dB)
      - schematic
-     - 32.0 / 23.5
-     - 24.6 / 17.1
-     - 26.4 / 21.1
-     - 30.4 / 25.1
+     - 31.8 / 23.5 (nominal)
+     - 26.7 / 19.1
+     - 27.3 / 22.9
+     - 30.2 / 25.1 (nominal)
    * - voltage margin at 1e-12, worse slicer (mV)
      - model
      - 19.6 / 14.4
@@ -318,17 +330,17 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - 3.4 / 2.9
    * - energy (pJ/b)
      - schematic
-     - 0.47 / 0.50
-     - 0.39 / 0.42
+     - 0.47 / 0.50 (nominal)
+     - 0.40 / 0.42
      - 0.38 / 0.41
-     - 0.57 / 0.59
+     - 0.57 / 0.59 (nominal)
 
 The runs behind the table:
 
-* As drawn, every figure comes from the CI run of commit 34c099d: the ``lane`` bench (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The transistor figures are those of the CI run of commit d3443c8 to the digits shown. The model's margins are lower because it now carries the own response's dependence on the far level (doc/notes/model-far-level.md).
-* Doubled, the model's figures come from the same CI run of 34c099d, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, and both printed every figure, with 280 far and 120 own bits and no error (the ss_105c lane of the run of 95553ab had stopped on its reading of the own bits at the far bump, doc/notes/lane-own-bits-late.md). The lanes at tt_25c and ff_m20c come from ``make -j2 margins-doubled`` on commit 95553ab (build/runs/margins_w2), and the deskew figures from ``make deskew-sweep`` on commit c4858e7, whose deskew line this commit keeps (build/runs/deskew/wire_scale_2).
+* As drawn, every figure comes from the CI run of commit da63d2a: the ``lane`` bench at its worst echo phase and alignment (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The model, deskew and slicer figures are those of the CI run of commit 34c099d to the digits shown.
+* Doubled, the model's figures come from the same CI run of da63d2a, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, at their own worst case, and both printed every figure, with 280 far and 120 own bits and no error.
 * The slicer bench with doubled wires ran on commit afacfca, with its sweep fitted each way, as ``signoff sim signoff/niaplex.toml slicer --corner ss_105c --at wire_scale=2`` (build/runs/band/final_ss_105c_w2, a copy of its run folder) and as ``make build/runs/margins_w2/slicer_CORNER.txt``, the targets of ``make margins-doubled``, at the other corners (build/runs/margins_w2/slicer_CORNER). At ss_105c it measured all 20 samples, with bands of up to 4.5 mV at the slicer input, where the single-trip fit before it had refused 17 of them (doc/notes/slicer-bench-band.md). There slicer 0 of sample s14 trains to code 27, beyond the 24 of the project row, which is judged as drawn.
-* The doubled lanes at tt_25c and ff_m20c trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model of commit 95553ab, without the far-level term, put its eye for their bits 2.6 % and 18.3 % from the transistors'. In the CI run of 34c099d the doubled lanes at ss_105c and ss_m20c were 26.6 % and 10.8 % from the model, which no row judges with doubled wires.
+* The doubled lanes at tt_25c and ff_m20c, marked nominal, ran in ``make margins-doubled`` on commit 95553ab at the earlier lanes' phase and patterns, which that target has not been run at since. They trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model of that commit, without the far-level term, put its eye for their bits 2.6 % and 18.3 % from the transistors'. In the CI run of da63d2a the doubled lanes at ss_105c and ss_m20c were 6.1 % and 5.8 % from the model, held by the stretch project row model_eye_agreement_double_wire (at most 20 %). They were 26.6 % and 10.8 % in the CI run of 34c099d at their nominal phase.
 
 The band about the trip comes from the model's slicer trip decks (doc/notes/slicer-sr-latch-band.md), and the model takes half of it off each slicer's voltage margin.
 
@@ -353,7 +365,7 @@ The logic and its registers are described in doc/logic.rst. Its self-checking be
      - 0
      - 0
 
-The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The late-far-PRBS case expects both ends to lock with the near codes centred, and every locked end's slew must leave at most 2 mV more worst-phase echo in the model than its best code. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0 of a whole logic bench run on the present slew search (doc/logic.rst).
+The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The late-far-PRBS case expects both ends to lock with the near codes centred, and every locked end's slew must leave at most 2 mV more worst-phase echo in the model than its best code. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0 of the ``logic`` bench in the CI run of commit da63d2a (doc/logic.rst).
 
 .. image:: training_trace.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it, a second reading of the plan against the specification, with no simulation, found four more cases, and a reading of the revised training, sideband and model chain against the first lane's measured figures found five more. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
+Before any design work, reviewers who had no part in the plan worked concrete cases through it, a second reading of the plan against the specification, with no simulation, found four more cases, and a reading of the revised training, sideband and model chain against the first lane's measured figures found five more. Later readings of the trained lane and of the slow-corner work are kept in their own sections below. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
 
 First review
 ------------
@@ -262,3 +262,68 @@ After the slice trained itself on the link model and the lane ran at the logic's
      - minor
      - 1 nF for the rest of the die's decoupling in the bench supply network. Not built yet.
      - Later work, with finding 24.
+
+Slow-corner work
+----------------
+
+The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OPEN, 1847 s and 233 CPU minutes on 8 cores), its lane waveforms at ss_m20c and at ss_105c with doubled wires, the SR latch, mid-rail reference and serialiser netlists, the slicer bench's trip fit, the deck cache, the pending list and the plots. Findings 43 to 47 come from a reading of the revised plan that followed, and 43, 44 and 47 belong to the IBIS and AMI views, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The block decks went through a content-keyed cache under build/. The model bench took the lane's decks at the same corner, the doubled-wire model at ss_105c and ss_m20c took every deck, and the replica fault took its trip and deskew decks from the unfaulted run, so a slip in the key's narrowing could let a fault pass on stale decks.
+     - serious
+     - The cache is removed (benches/deck_cache.py and its readers). Every bench and every fault's rerun runs the decks it judges. Decks are shared only among the mismatch samples of one model bench run (doc/notes/deck-cache.md, doc/notes/model-bench-samples.md).
+     - The CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): no cache folder is written, every bench's decks ran in its own run folder, and all three faults were caught on decks simulated with their patched cells (the replica fault took the lane sample's timing margin to −0.54 UI at tt_25c, ss_105c and ff_m20c). The trainings' Verilator build is rebuilt whenever its sources differ, so a fault's patched copy builds its own.
+   * - 39
+     - The lane ran at the one own-echo phase that its stimulus gave. At ss_m20c it read a 107 mV eye while the model's peak-distortion eye for the same sample was 53 mV, and the dies are mesochronous, so every phase occurs.
+     - serious
+     - Every lane takes the worst echo phase from its model stage and moves ck_tx6 by 0 to 1 UI so that the echo lands there. The logic trains at that phase, and the echo-phase gate now also fails where the run's echo lag differs from the training's (doc/notes/lane-worst-alignment.md). The old stimulus stays as ``make lane-nominal``.
+     - lane rows at the worst echo phase at every corner in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): 0 errors over 272 to 280 bits, eye 124, 94, 72 and 140 mV (tt_25c, ss_105c, ss_m20c, ff_m20c), the echo phase within 0.021 UI of the training's on the same lag. ``make lane-nominal`` on commit b79f2ad read 107 mV at ss_m20c with the earlier stimulus.
+   * - 40
+     - A 2-core machine would take about two hours for 233 CPU minutes of CI, more with the flow and the AMI model, and a landing past 120 minutes is lost.
+     - serious
+     - .ci/run prints the CPU of the whole run and of each stage, bench and fault (benches/cpu_time.py). The replica fault is judged on a one-sample model bench (project row timing_margin_lane_sample), and the deskew bench holds each segment of codes only as long as its longest code needs.
+     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN), of which benches 198.4, faults 29.8 and pytest 3.2. The replica fault's row was narrowed to tt_25c after it, which takes about 14 CPU minutes more off. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at.
+   * - 41
+     - The bathtub and the training trace were drawn outside CI from a design that no longer exists.
+     - minor
+     - Both plots and the eye are drawn again from the CI run that the datasheet names, the bathtub at the corner with the least timing margin, and each names its run.
+     - doc/lane_eye_ss_m20c.png, doc/bathtub_ss_m20c.png (sample model_b, 0.017 UI) and doc/training_trace.png, each drawn from the CI run of commit da63d2a and naming it.
+   * - 42
+     - The doubled-wire lane at ss_105c was 26.6 % from the model's eye for the same bits, and no row judged it.
+     - minor
+     - A stretch project row, model_eye_agreement_double_wire, prints the agreement beside the doubled-wire lanes' figures, and a miss stands on the pending list.
+     - model_eye_agreement_double_wire in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): 6.1 % (ss_105c) and 5.8 % (ss_m20c) at the doubled lanes' own worst case, so nothing is listed.
+   * - 43
+     - An AMI model that returns only the far and crosstalk columns and puts the echo, noise and offset into model-specific outputs gives an eye 41 to 70 % high at ss, because no tool applies such outputs.
+     - serious
+     - The own driver's path to the near pad as one more column of the impulse matrix, the residual after the replica returned in it, and noise, offset and jitter in the reserved parameters. Not built yet.
+     - The AMI view, on the pending list (ami, niaplex:spec:ami_agreement).
+   * - 44
+     - An IBIS receive model of the pad with its driver off would give a tool about 2.4 times the far signal.
+     - serious
+     - A receive model whose clamps are taken with tx_idle and the hybrid's divider attached, beside a drive model, under a model selector. Not built yet.
+     - The IBIS view, on the pending list (ibis).
+   * - 45
+     - A lane at the worst echo phase still runs unaligned PRBS, so the echo and both neighbours reach their worst together in about 0.4 % of runs, and the slow-corner eye row would pass where the model says the eye is small.
+     - serious
+     - The model stage chooses two target far bits on the far PRBS-7's worst ISI runs and, source by source, the own PRBS-9 and each neighbour's PRBS-15 start state that pulls hardest against them. The near-end neighbours keep the near die's bit grid and the far-end ones the far die's. The model prints its eye for the run's bits beside the peak-distortion eye at the run's instants, and the project row lane_worst_case_reached holds the gap to 2 %.
+     - lane_worst_case_reached in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): the run's bits sit −0.3 to 1.1 % above the model's peak-distortion eye at the run's instants at every corner, where the earlier stimulus stays 45 % (tt_25c) and 68 % (ss_m20c) above it (doc/notes/lane-worst-alignment.md). The alignment search has unit tests with known answers (tests/test_alignment.py).
+   * - 46
+     - The CPU budget did not count the faults, and the fault that must move a model row reran the whole five-sample model bench at three corners (about 40 to 52 CPU minutes).
+     - serious
+     - As finding 40. The replica fault now reruns the model bench on the lane's sample alone.
+     - As finding 40: the replica fault took 11.9 CPU minutes at three corners in the CI run of commit da63d2a, against about 40 to 52 on the five-sample bench, and now runs at tt_25c alone.
+   * - 47
+     - pyibis-ami's get_init sets row_size to the whole response and leaves num_aggressors at 0, and a response tabled at 1 ps is stretched when read at another sample interval.
+     - serious
+     - The bench builds the initializer itself and the model resamples its table to the caller's interval. Not built yet.
+     - The AMI view, on the pending list (ami).

@@ -29,10 +29,10 @@ def write(path, text):
 def tree(tmp_path, lane=("tt_25c", "ss_105c"), lane_seconds=(600.0, 900.0)):
     out = tmp_path / "out"
     for name, seconds in zip(lane, lane_seconds):
-        write(out / "spec" / "lane" / name / "run.log", f"errors = 0\ncpu_s = {seconds}\n")
-    write(out / "spec" / "model" / "tt_25c" / "run.log", "cpu_s = 300\n")
+        write(out / "spec" / "lane" / name / "command.log", f"errors = 0\ncpu_s = {seconds}\n")
+    write(out / "spec" / "model" / "tt_25c" / "command.log", "cpu_s = 300\n")
     write(out / "spec" / "channel" / "tt_25c" / "run.log", "loss_db_6ghz = 2.5\n")
-    write(out / "faults" / "replica" / "run" / "spec" / "model" / "tt_25c_model_samples_1" / "run.log",
+    write(out / "faults" / "replica" / "run" / "spec" / "model" / "tt_25c_model_samples_1" / "command.log",
           "model stage\ncpu_s = 120\n")
     write(tmp_path / "niaplex.toml", CONFIG)
     write(tmp_path / "stages.tsv", "pytest\t60.0\t100\t160\t0\nsignoff\t2400.0\t160\t1960\t0\n")
@@ -93,7 +93,7 @@ def test_report_is_the_same_in_either_order(tmp_path):
 
 def test_report_fails_on_a_bench_run_without_its_line(tmp_path):
     out = tree(tmp_path)
-    write(out / "spec" / "lane" / "ff_m20c" / "run.log", "lane failed: ngspice crashed\n")
+    write(out / "spec" / "lane" / "ff_m20c" / "command.log", "lane failed: ngspice crashed\n")
     with pytest.raises(cpu_time.CpuError):
         cpu_time.report(out, tmp_path / "niaplex.toml", tmp_path / "stages.tsv")
 

@@ -27,31 +27,33 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 34c099d, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The commits after it change only documents. The ranges run over the four corners unless a corner is named.
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn) or model (the link model in model/, built from block decks at the same corner). The figures are from the CI run (`bash .ci/run`) on a clean clone of commit da63d2a, with logs in build/signoff/niaplex/spec/BENCH/CORNER. The ranges run over the four corners unless a corner is named. Every lane runs at the worst case that its model stage finds: the own echo at the model's worst phase and the own and neighbour patterns aligned against two far bits on the far pattern's worst runs (doc/notes/lane-worst-alignment.md).
 
 | Figure | Value | Limit | Source | Bench |
 |---|---|---|---|---|
 | far-end PRBS-7 bits compared, errors | 280, 280, 280 and 272 bits, 0 errors each (tt_25c/ss_105c/ss_m20c/ff_m20c) | at least 254, none | schematic | lane |
-| codes of the lane, and its gates | from the logic trained on the model at the lane's corner, which ended in LOCK at an echo phase within 0.009 UI of the run's at every corner | LOCK, codes from the logic, at most 0.05 UI (project rows) | model and logic | lane |
-| own-signal rejection | 32.0 dB (tt_25c), 24.6 dB (ss_105c), 26.4 dB (ss_m20c), 30.4 dB (ff_m20c) | at least 12 dB | schematic | lane |
-| eye height at the slicer input | 166 mV (tt_25c), 114 mV (ss_105c), 107 mV (ss_m20c), 163 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
-| eye width at the slicer input | 0.91 UI (tt_25c), 0.85 UI (ss_105c), 0.88 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
-| eye height, wire loads doubled | 83.5 mV (ss_m20c); at ss_105c the lane stopped on its reading of the own bits at the far bump, since mended, and the same transient read again gives 79.4 mV with no bit error (doc/notes/lane-own-bits-late.md) | stretch: at least 45 mV | schematic | lane |
-| model against transistors, eye height for the same bits | 3.2 % (tt_25c), 8.2 % (ss_105c), 2.3 % (ss_m20c), 8.0 % (ff_m20c), with the own response taken as a function of the far level (doc/notes/model-agreement-ff.md) | at most 20 % | model and schematic | lane |
+| codes of the lane, and its gates | from the logic trained on the model at the lane's worst echo phase, which ended in LOCK within 0.021 UI of the run's echo phase and on the same echo lag at every corner | LOCK, codes from the logic, at most 0.05 UI (project rows) | model and logic | lane |
+| worst case reached | the model's eye for the run's bits sits −0.3 to 1.1 % above its peak-distortion eye at the run's sampling instants | at most 2 % (project row) | model | lane |
+| own-signal rejection | 31.8 dB (tt_25c), 26.7 dB (ss_105c), 27.3 dB (ss_m20c), 30.2 dB (ff_m20c) | at least 12 dB | schematic | lane |
+| eye height at the slicer input | 124 mV (tt_25c), 94 mV (ss_105c), 72 mV (ss_m20c), 140 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
+| eye width at the slicer input | 0.91 UI (tt_25c), 0.88 UI (ss_105c), 0.89 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
+| eye height, wire loads doubled | 82.3 mV (ss_105c), 74.5 mV (ss_m20c), 0 errors over 280 bits each | stretch: at least 45 mV | schematic | lane |
+| model against transistors, eye height for the same bits | 3.8 % (tt_25c), 0.2 % (ss_105c), 8.7 % (ss_m20c), 4.7 % (ff_m20c); 6.1 % (ss_105c) and 5.8 % (ss_m20c) with the wire loads doubled | at most 20 % | model and schematic | lane |
 | energy, with the own forwarded-clock driver | 0.47 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
-| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | 0.20 UI (tt_25c), 0.17 UI (ss_105c), 0.017 UI (ss_m20c, on the pending list: an own edge just ahead of the sample shrinks the far signal through the hybrid pair, which is short of current there, doc/notes/model-far-level.md), 0.24 UI (ff_m20c); 0.4 ps rms jitter and 1.3 to 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
+| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | 0.20 UI (tt_25c), 0.17 UI (ss_105c), 0.017 UI (ss_m20c, on the pending list: an own edge just ahead of the sample shrinks the far signal through the hybrid pair, which is short of current there, doc/notes/model-far-level.md), 0.24 UI (ff_m20c); 0.4 ps rms jitter and 1.5 to 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
+| timing margin on the lane's sample alone | 0.25 UI (tt_25c) | at least 0.15 UI (project row, the replica fault's target) | model | model with model_samples 1 |
 | model margins, wire loads doubled, lane's sample | timing 0.16, 0.10, 0.03 and 0.22 UI; eye height 98, 71, 59 and 108 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
 | training on the model | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.47 to 3.73 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
 | residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.4 mV (ss_m20c), 3.4 mV (ff_m20c), with the largest band about the trip 0.46 to 1.22 mV | at most 10 mV | schematic | slicer |
 | largest trained trim code over the 20 samples | 18 (tt_25c), 23 (ss_105c), 21 (ss_m20c), 15 (ff_m20c) of 32 | at most 24 (project row) | schematic | slicer |
-| deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c), 1.94 ps, 197 ps (ss_105c), 2.53 ps, 180 ps (ss_m20c), 2.61 ps, 166 ps (ff_m20c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
+| deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c), 1.94 ps, 197 ps (ss_105c), 2.53 ps, 180 ps (ss_m20c), 2.62 ps, 166 ps (ff_m20c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
 | ck180 phase error, worst code | 3.1 ps (tt_25c), 5.7 ps (ss_105c), 4.1 ps (ss_m20c), 3.2 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew |
 | logic bench: failed checks, calibration-failure cases, unknown outputs after reset | 0, 3, 0 | 0, at least 1, 0 | logic on the model | logic |
 | channel loss, pad capacitance, NEXT, FEXT at 6 GHz | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel, tt_25c |
 
-The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table.
+The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table. At ss_m20c the worst case takes the transistor eye from 107 mV at the earlier lanes' phase and patterns (`make lane-nominal`) down to 72 mV. The model bench's own peak-distortion eye there is 53 mV, lower again, because it places the far-end neighbours at their own worst phase as a margin for lane-to-lane skew, which a lane can't reach.
 
-That CI run (`bash .ci/run` on a clean clone of 34c099d with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 2581 s: every failing item stands on the pending list. Both doubled-wire lanes printed every figure, with 0 errors over 280 bits, 120 own bits and eyes of 79.4 mV (ss_105c) and 83.5 mV (ss_m20c) against the 45 mV stretch row. All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (37.0 mV residual at ff_m20c) and the replica-load slip by the model bench, whose timing margin fell to −0.54 UI at tt_25c, ss_105c and ff_m20c, the corners that the project row timing_margin_met_corners holds while ss_m20c is open.
+That CI run (`bash .ci/run` on a clean clone of da63d2a with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 1842 s and 231.9 CPU minutes: every failing item stands on the pending list. All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (23.3 to 37.0 mV of residual offset) and the replica-load slip by the model bench on the lane's sample alone, whose timing margin fell to −0.54 UI at tt_25c, ss_105c and ff_m20c. The commits after it narrow the replica fault's row to tt_25c, read each bench's CPU from its command log and change documents.
 
 ## Using it
 
@@ -67,29 +69,39 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make serialiser-timing` | setup and hold of the serialiser's 2:1 latches at every corner and both wire scales |
 | `make idle-power` | the silent slice's supply current by block at every corner, into build/runs/idle_power |
 | `make -j2 margins-doubled` | the lane at tt_25c and ff_m20c and the slicer bench at every corner with every wire load doubled, which the sign-off does not run; each run's output and exit code go to build/runs/margins_w2 |
-| `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending |
+| `make lane-nominal` | the lane at tt_25c and ss_m20c with the earlier lanes' echo phase and patterns, into build/runs/lane_nominal, each run's output and exit code beside it |
+| `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending and the CPU by stage, bench and fault |
 
-CI took 2581 s (43 minutes) on 8 cores in the run of 34c099d, against 45 minutes for this stage of the plan: pytest 60 s, the benches 2041 s and the three faults 474 s after them. The run of 01cfb6c before it, the same design and benches without the two scheduling changes described below, took 2873 s (pytest 102 s, benches 2202 s, faults 564 s) with the same figures, item for item. A clean-clone run of commit 557e187, which changes only documents, took 2664 s (pytest 62 s, benches 2027 s, faults 570 s) with the same figures, so the run-to-run spread is a few percent and the margin under 45 minutes is small. Where the CPU went in the run of 34c099d, from the benches' own counts:
+CI must finish in under 45 minutes on 8 cores and within 240 CPU minutes, faults included, because a later machine may have only 2 cores and a landing whose CI passes 120 minutes is lost. .ci/run prints both. Each command bench runs under benches/cpu_time.py, which ends the bench's output with its own CPU seconds (`cpu_s`), and .ci/run adds them up by bench, fault and stage from the command logs; a bench run without that line fails CI. The CPU of the whole run is that of every process that .ci/run waited for, installs included.
 
-| Bench | CPU a corner | Wall a corner | Runs |
-|---|---|---|---|
-| lane | 3.6 to 4.2 min of model stage and 13.9 to 17.3 min of 440-bit transient (1.9 to 2.4 CPU s a bit) | 17.6 to 21.0 min | 6 (4 as drawn, 2 doubled) |
-| model, five samples | 13.1 to 14.0 min | 13.2 to 14.0 min, at nice 10 beside the lanes | 4 as drawn |
-| model, doubled wires, lane's sample | 0.8 to 0.9 min at ss_105c and ss_m20c, whose decks the doubled lanes left in the cache; 4.4 to 4.5 min at tt_25c and ff_m20c | 2.8 to 4.1 min | 4 |
-| deskew | 9.7 to 12.5 min in four ngspice runs side by side, against 8.1 min for the single deck at tt_25c, on a loaded machine (doc/notes/deskew-bench-split.md) | 3.1 to 4.5 min alone (build/runs/deskew_split at tt_25c, build/runs/deskew_split_CORNER at the others), longer at nice 10 beside the lanes | 4 |
-| slicer | 3 to 6 min (doc/notes/slicer-bench-band.md) | 3.0 to 5.5 min | 4 |
-| logic | not counted in this run; 8.5 min before the trainings and block decks were shared (doc/notes/logic-bench-run-time.md) | 12.1 min, at nice 10 | 1 |
+The run of da63d2a took 1842 s on 8 cores and 231.9 CPU minutes, with no cache of simulation results:
 
-The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time. The other benches lower their own priority by 10 (benches/corner.py), so that the lanes keep a core each and end by 21 minutes, while the two other slots run the rest on the two cores left and the whole machine takes it once the lanes end. In the run of 01cfb6c, where every bench ran at the same priority, the lanes' transients got about 60 % of a core and ended at 33 to 37 minutes, and the benches stage ended with them. The faults run side by side after the benches, each two corners at a time: the logic fault in 1.5 minutes, the slicer fault in two waves of about 3.5 minutes and the replica fault's three corners in two waves.
+| Stage or bench | CPU minutes | Runs |
+|---|---|---|
+| pytest | 3.2 | 875 tests in 54 s |
+| benches | 198.4 | |
+| lane | 89.2: 14.3 to 16.7 a run, of which the 440-bit transient takes 1.47 to 1.88 CPU s a bit | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 10.4 to 11.7 a corner | 4 |
+| model, lane's sample | 2.8 to 3.1 a corner at wire_scale 2 (4 runs) and with model_samples 1 (3 runs) | 7 |
+| deskew | 7.5 to 9.0 a corner, in four ngspice runs side by side | 4 |
+| slicer | 1.7 to 2.3 a corner | 4 |
+| logic | 4.3 | 1 |
+| faults | 29.8, in 281 s of wall time | |
+| logic_deskew_end_run | 4.8 | the logic bench |
+| slicer_trim_bits_crossed | 13.2 | the slicer bench at four corners |
+| replica_load_unscaled_cap | 11.9 | the one-sample model bench at three corners; one since |
+| signoff itself and the channel deck | 0.3 | |
 
-What changed since the run of d3443c8 (5199 s), with nothing that a row needs dropped:
+The benches stage ended after 1503 s. The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time, so the other benches lower their own priority by 10 (benches/corner.py) and the lanes keep a core each. The faults run side by side after the benches.
 
-* The trainings of the model and lane benches run in Verilator from one build shared by every training of the tree, at 4.8 to 5.7 CPU s a training against 21.1 to 25.8 s in Icarus and 35 to 37 CPU s for the build, with the same codes, results and traces on nine pulse files at three corners (doc/notes/training-simulator.md).
-* The deskew bench runs its sweep as four transients of 32 codes side by side, with the same delays within 0.006 ps at tt_25c (doc/notes/deskew-bench-split.md).
-* In these runs the block decks went through a cache keyed on their content. It has since been removed, because benches share no results and it saved less than the run-to-run spread (doc/notes/deck-cache.md), so every bench and every fault's rerun runs its own decks. The replica fault is now judged on the model bench with the lane's sample alone (doc/notes/model-fault-one-sample.md).
-* The block benches run at nice 10 below the lanes, and pytest hands out its tests by work stealing (`--dist worksteal`), which took it from 114 to 60 s, because the deskew bench's tests of 13 to 26 s each had queued on one worker.
+What changed since the run of 34c099d (2581 s), with nothing that a row needs dropped. A clean-clone run of 3ae78fa, which changes only documents after it, took 1847 s and 233 CPU minutes with the deck cache, and 1903 s and 229 CPU minutes with the cache switched off, with the same figures.
 
-With the flow and the AMI model still to come under 60 minutes, the benches hold about 250 CPU minutes, 31 minutes on 8 cores, and the six lane transients about 94 of them (doc/notes/ci-run-time.md). `make lane` writes its progress to progress.log, as the command table says.
+* The block decks no longer go through a cache. Every bench and every fault's rerun runs the decks that it judges, and decks are shared only among the mismatch samples of one model bench run (the deskew and transmitter decks, which the sample does not change, doc/notes/model-bench-samples.md). The cache had saved less than the spread between runs (doc/notes/deck-cache.md).
+* The replica fault is judged on the project row timing_margin_lane_sample, the model bench on the lane's sample alone (`at = { model_samples = 1 }`), instead of the five-sample bench at three corners, which took about 40 to 52 CPU minutes. The one-sample bench gives the lane sample's codes and figures of the five-sample bench exactly at tt_25c (doc/notes/model-fault-one-sample.md). It no longer simulates the four further samples, which the five-sample bench still does for every other model row. The row now holds tt_25c alone, which takes the fault from 11.9 CPU minutes in the run of da63d2a to about 3 to 5 and the one-sample points of the benches stage from three to one.
+* The deskew bench holds each segment of 32 codes for the even count of clock periods that its longest code needs, from a short run of that code, instead of the slowest corner's 10 everywhere (doc/notes/deskew-bench-run-time.md). At tt_25c it gives the same figures within 0.01 ps in 15 % less CPU. It no longer simulates the idle clock after each code's ck180 rise.
+* The lanes run at the worst case at no extra transient cost. The lane's model stage, with its alignment search and, at some corners, a second training, took 2.4 to 2.9 CPU minutes, and the rest of the lane's Python about 15 CPU s.
+
+The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s that the plan aims at (doc/notes/lane-run-time.md has the attempts). Without the replica fault's two dropped corners and one-sample points the run would have taken about 217 CPU minutes, which leaves about 23 for the flow and the AMI model. `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 

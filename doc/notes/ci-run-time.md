@@ -4,12 +4,12 @@
 
 CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone). It now takes 2581 s in the run of commit 34c099d and 2664 s in that of 557e187, which changes only documents.
 
-| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d | 557e187 |
-|---|---|---|---|---|---|
-| pytest | 180 s | 199 s | 102 s | 60 s | 62 s |
-| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s | 2027 s |
-| faults | 1920 s | 1238 s | 564 s | 474 s | 570 s |
-| whole run | 5903 s | 5199 s | 2873 s | 2581 s | 2664 s |
+| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d | 557e187 | da63d2a |
+|---|---|---|---|---|---|---|
+| pytest | 180 s | 199 s | 102 s | 60 s | 62 s | 54 s |
+| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s | 2027 s | 1503 s |
+| faults | 1920 s | 1238 s | 564 s | 474 s | 570 s | 281 s |
+| whole run | 5903 s | 5199 s | 2873 s | 2581 s | 2664 s | 1842 s |
 
 ## Where the time goes
 
@@ -40,3 +40,14 @@ In the run of 34c099d the six lanes held a core each and ended by 21 minutes. Th
 ## Next
 
 The flow and the AMI model must fit under 60 minutes beside this. A further cut would have to come from CPU, not from packing: the lane transients (about 94 CPU minutes, 1.9 to 2.4 CPU s a bit, doc/notes/lane-run-time.md), the model bench's further samples (about 35 CPU minutes) or the deskew bench (about 40).
+
+## CPU
+
+CI must also stay within 240 CPU minutes with its faults, because a later machine may have only 2 cores. .ci/run now prints the CPU of each stage, bench and fault from each command bench's own count (benches/cpu_time.py, the README has the table). The first run that printed it, on commit da63d2a, took 231.9 CPU minutes in all: pytest 3.2, benches 198.4 (lanes 89.2, model 64.4, deskew 32.6, slicer 7.8, logic 4.3), faults 29.8 (slicer 13.2, replica 11.9, logic 4.8). That CI still exited 1, because the table looked for each bench's count in run.log, where signoff keeps a command bench's output in command.log. The count was there, and the table now reads command.log. Its unit tests had been written against the same wrong name, so they passed.
+
+| What was tried | Figure | Run or note | Kept |
+|---|---|---|---|
+| Deck cache removed | benches share no results; the same commit with the cache switched off had taken 229 CPU minutes against 233 | doc/notes/deck-cache.md | yes |
+| Replica fault on the one-sample model bench at three corners | 11.9 CPU minutes against about 40 to 52 on the five-sample bench | CI run of da63d2a, doc/notes/model-fault-one-sample.md | narrowed to tt_25c after it |
+| Deskew hold per segment from its longest code | 11 % less CPU over the four corners, the same figures within 0.034 ps | doc/notes/deskew-bench-run-time.md | yes |
+| Lanes at the worst echo phase and alignment | no extra transient; the model stage 2.4 to 2.9 CPU minutes | CI run of da63d2a, doc/notes/lane-worst-alignment.md | yes |

@@ -51,3 +51,7 @@ The patch was applied to a throw-away worktree of commit 604fa6c and the cells w
 | one sample, tt_25c | `signoff sim signoff/niaplex.toml model --corner tt_25c --at model_samples=1 --out build/runs/model1_tt` | build/runs/model1_tt |
 | one sample, other corners | the same with `--corner CORNER --out build/runs/model1_CORNER` | build/runs/model1_ss_105c, model1_ff_m20c, model1_ss_m20c |
 | fault, one sample, tt_25c | in the patched worktree, `signoff sim signoff/niaplex.toml model --corner tt_25c --at model_samples=1 --out build/runs/fault_model1_tt` | copied to build/runs/fault_model1_tt, with the applied patch |
+
+## In CI
+
+In the CI run of commit da63d2a the fault was caught at all three corners of the row, with the lane sample's timing margin at −0.542, −0.543 and −0.542 UI, in 11.9 CPU minutes (3.0 to 5.0 a corner on the loaded machine), and the one-sample points of the benches stage took 2.8 to 3.1 CPU minutes each. The fault moves every corner by the same amount, so the row now holds tt_25c alone. The five-sample row timing_margin_met_corners still holds tt_25c, ss_105c and ff_m20c, so no corner goes unguarded.
