@@ -281,17 +281,17 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - The block decks went through a content-keyed cache under build/. The model bench took the lane's decks at the same corner, the doubled-wire model at ss_105c and ss_m20c took every deck, and the replica fault took its trip and deskew decks from the unfaulted run, so a slip in the key's narrowing could let a fault pass on stale decks.
      - serious
      - The cache is removed (benches/deck_cache.py and its readers). Every bench and every fault's rerun runs the decks it judges. Decks are shared only among the mismatch samples of one model bench run (doc/notes/deck-cache.md, doc/notes/model-bench-samples.md).
-     - The CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): no cache folder is written, every bench's decks ran in its own run folder, and all three faults were caught on decks simulated with their patched cells (the replica fault took the lane sample's timing margin to −0.54 UI at tt_25c, ss_105c and ff_m20c). The trainings' Verilator build is rebuilt whenever its sources differ, so a fault's patched copy builds its own.
+     - The CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone): no cache folder is written, every bench's decks ran in its own run folder, and all three faults were caught on decks simulated with their patched cells (the replica fault took the lane sample's timing margin to −0.54 UI at tt_25c, ss_105c and ff_m20c). The trainings' Verilator build is rebuilt whenever its sources differ, so a fault's patched copy builds its own.
    * - 39
      - The lane ran at the one own-echo phase that its stimulus gave. At ss_m20c it read a 107 mV eye while the model's peak-distortion eye for the same sample was 53 mV, and the dies are mesochronous, so every phase occurs.
      - serious
      - Every lane takes the worst echo phase from its model stage and moves ck_tx6 by 0 to 1 UI so that the echo lands there. The logic trains at that phase, and the echo-phase gate now also fails where the run's echo lag differs from the training's (doc/notes/lane-worst-alignment.md). The old stimulus stays as ``make lane-nominal``.
-     - lane rows at the worst echo phase at every corner in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): 0 errors over 272 to 280 bits, eye 124, 94, 72 and 140 mV (tt_25c, ss_105c, ss_m20c, ff_m20c), the echo phase within 0.021 UI of the training's on the same lag. ``make lane-nominal`` on commit b79f2ad read 107 mV at ss_m20c with the earlier stimulus.
+     - lane rows at the worst echo phase at every corner in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone): 0 errors over 272 to 280 bits, eye 124, 94, 72 and 140 mV (tt_25c, ss_105c, ss_m20c, ff_m20c), the echo phase within 0.021 UI of the training's on the same lag. ``make lane-nominal`` on commit b79f2ad read 107 mV at ss_m20c with the earlier stimulus.
    * - 40
      - A 2-core machine would take about two hours for 233 CPU minutes of CI, more with the flow and the AMI model, and a landing past 120 minutes is lost.
      - serious
      - .ci/run prints the CPU of the whole run and of each stage, bench and fault (benches/cpu_time.py). The replica fault is judged on a one-sample model bench (project row timing_margin_lane_sample), and the deskew bench holds each segment of codes only as long as its longest code needs.
-     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN), of which benches 198.4, faults 29.8 and pytest 3.2. The replica fault's row was narrowed to tt_25c after it, which takes about 14 CPU minutes more off. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at.
+     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone), of which benches 198.4, faults 29.8 and pytest 3.2. The replica and crossed-trim faults' rows were then narrowed to tt_25c: the CI run of commit 7c935c5 took 1770 s and 222.0 CPU minutes, faults 8.8 of them. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at.
    * - 41
      - The bathtub and the training trace were drawn outside CI from a design that no longer exists.
      - minor
@@ -301,7 +301,7 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - The doubled-wire lane at ss_105c was 26.6 % from the model's eye for the same bits, and no row judged it.
      - minor
      - A stretch project row, model_eye_agreement_double_wire, prints the agreement beside the doubled-wire lanes' figures, and a miss stands on the pending list.
-     - model_eye_agreement_double_wire in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): 6.1 % (ss_105c) and 5.8 % (ss_m20c) at the doubled lanes' own worst case, so nothing is listed.
+     - model_eye_agreement_double_wire in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone): 6.1 % (ss_105c) and 5.8 % (ss_m20c) at the doubled lanes' own worst case, so nothing is listed.
    * - 43
      - An AMI model that returns only the far and crosstalk columns and puts the echo, noise and offset into model-specific outputs gives an eye 41 to 70 % high at ss, because no tool applies such outputs.
      - serious
@@ -316,12 +316,12 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - A lane at the worst echo phase still runs unaligned PRBS, so the echo and both neighbours reach their worst together in about 0.4 % of runs, and the slow-corner eye row would pass where the model says the eye is small.
      - serious
      - The model stage chooses two target far bits on the far PRBS-7's worst ISI runs and, source by source, the own PRBS-9 and each neighbour's PRBS-15 start state that pulls hardest against them. The near-end neighbours keep the near die's bit grid and the far-end ones the far die's. The model prints its eye for the run's bits beside the peak-distortion eye at the run's instants, and the project row lane_worst_case_reached holds the gap to 2 %.
-     - lane_worst_case_reached in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN): the run's bits sit −0.3 to 1.1 % above the model's peak-distortion eye at the run's instants at every corner, where the earlier stimulus stays 45 % (tt_25c) and 68 % (ss_m20c) above it (doc/notes/lane-worst-alignment.md). The alignment search has unit tests with known answers (tests/test_alignment.py).
+     - lane_worst_case_reached in the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone): the run's bits sit −0.3 to 1.1 % above the model's peak-distortion eye at the run's instants at every corner, where the earlier stimulus stays 45 % (tt_25c) and 68 % (ss_m20c) above it (doc/notes/lane-worst-alignment.md). The alignment search has unit tests with known answers (tests/test_alignment.py).
    * - 46
      - The CPU budget did not count the faults, and the fault that must move a model row reran the whole five-sample model bench at three corners (about 40 to 52 CPU minutes).
      - serious
      - As finding 40. The replica fault now reruns the model bench on the lane's sample alone.
-     - As finding 40: the replica fault took 11.9 CPU minutes at three corners in the CI run of commit da63d2a, against about 40 to 52 on the five-sample bench, and now runs at tt_25c alone.
+     - As finding 40: the replica fault took 11.9 CPU minutes at three corners in the CI run of commit da63d2a, against about 40 to 52 on the five-sample bench, and 2.4 at tt_25c alone in the CI run of commit 7c935c5, where the crossed-trim fault, judged at tt_25c on the project row slicer_residual_offset_typical, took 2.7.
    * - 47
      - pyibis-ami's get_init sets row_size to the whole response and leaves num_aggressors at 0, and a response tabled at 1 ps is stretched when read at another sample interval.
      - serious

@@ -44,7 +44,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 | timing margin on the lane's sample alone | 0.25 UI (tt_25c) | at least 0.15 UI (project row, the replica fault's target) | model | model with model_samples 1 |
 | model margins, wire loads doubled, lane's sample | timing 0.16, 0.10, 0.03 and 0.22 UI; eye height 98, 71, 59 and 108 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
 | training on the model | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.47 to 3.73 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
-| residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.4 mV (ss_m20c), 3.4 mV (ff_m20c), with the largest band about the trip 0.46 to 1.22 mV | at most 10 mV | schematic | slicer |
+| residual slicer offset after trim, 20 samples | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.4 mV (ss_m20c), 3.4 mV (ff_m20c), with the largest band about the trip 0.46 to 1.22 mV | at most 10 mV, and at tt_25c alone in the project row that the crossed-trim fault is judged on | schematic | slicer |
 | largest trained trim code over the 20 samples | 18 (tt_25c), 23 (ss_105c), 21 (ss_m20c), 15 (ff_m20c) of 32 | at most 24 (project row) | schematic | slicer |
 | deskew step, range, monotonic | 1.94 ps, 174 ps (tt_25c), 1.94 ps, 197 ps (ss_105c), 2.53 ps, 180 ps (ss_m20c), 2.62 ps, 166 ps (ff_m20c); monotonic at every corner | at most 4 ps, at least 45 ps | schematic | deskew |
 | ck180 phase error, worst code | 3.1 ps (tt_25c), 5.7 ps (ss_105c), 4.1 ps (ss_m20c), 3.2 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew |
@@ -53,7 +53,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table. At ss_m20c the worst case takes the transistor eye from 107 mV at the earlier lanes' phase and patterns (`make lane-nominal`) down to 72 mV. The model bench's own peak-distortion eye there is 53 mV, lower again, because it places the far-end neighbours at their own worst phase as a margin for lane-to-lane skew, which a lane can't reach.
 
-That CI run (`bash .ci/run` on a clean clone of da63d2a with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 1842 s and 231.9 CPU minutes: every failing item stands on the pending list. All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (23.3 to 37.0 mV of residual offset) and the replica-load slip by the model bench on the lane's sample alone, whose timing margin fell to −0.54 UI at tt_25c, ss_105c and ff_m20c. The commits after it narrow the replica fault's row to tt_25c, read each bench's CPU from its command log and change documents.
+That CI run (`bash .ci/run` on a clean clone of da63d2a with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 1842 s and 231.9 CPU minutes, with every failing item on the pending list. It exited 1 only because the new CPU table looked for each bench's count in run.log, where signoff keeps a command bench's output in command.log (doc/notes/ci-run-time.md). All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (23.3 to 37.0 mV of residual offset over the four corners) and the replica-load slip by the model bench on the lane's sample alone, whose timing margin fell to −0.54 UI at tt_25c, ss_105c and ff_m20c. The commits after it narrow the replica and crossed-trim faults' rows to tt_25c, read each bench's CPU from its command log and change documents. The CI runs of bbebc5c and 7c935c5 gave the same figures to the last digit, and the one of 7c935c5 ended SIGNOFF OPEN with exit 0 in 1770 s and 222.0 CPU minutes.
 
 ## Using it
 
@@ -74,34 +74,34 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 CI must finish in under 45 minutes on 8 cores and within 240 CPU minutes, faults included, because a later machine may have only 2 cores and a landing whose CI passes 120 minutes is lost. .ci/run prints both. Each command bench runs under benches/cpu_time.py, which ends the bench's output with its own CPU seconds (`cpu_s`), and .ci/run adds them up by bench, fault and stage from the command logs; a bench run without that line fails CI. The CPU of the whole run is that of every process that .ci/run waited for, installs included.
 
-The run of da63d2a took 1842 s on 8 cores and 231.9 CPU minutes, with no cache of simulation results:
+The run of 7c935c5 took 1770 s on 8 cores and 222.0 CPU minutes, with no cache of simulation results:
 
 | Stage or bench | CPU minutes | Runs |
 |---|---|---|
-| pytest | 3.2 | 875 tests in 54 s |
-| benches | 198.4 | |
-| lane | 89.2: 14.3 to 16.7 a run, of which the 440-bit transient takes 1.47 to 1.88 CPU s a bit | 6 (4 as drawn, 2 doubled) |
-| model, five samples | 10.4 to 11.7 a corner | 4 |
-| model, lane's sample | 2.8 to 3.1 a corner at wire_scale 2 (4 runs) and with model_samples 1 (3 runs) | 7 |
-| deskew | 7.5 to 9.0 a corner, in four ngspice runs side by side | 4 |
-| slicer | 1.7 to 2.3 a corner | 4 |
-| logic | 4.3 | 1 |
-| faults | 29.8, in 281 s of wall time | |
-| logic_deskew_end_run | 4.8 | the logic bench |
-| slicer_trim_bits_crossed | 13.2 | the slicer bench at four corners |
-| replica_load_unscaled_cap | 11.9 | the one-sample model bench at three corners; one since |
+| pytest | 3.8 | 875 tests in 56 s |
+| benches | 209.0, in 1588 s of wall time | |
+| lane | 100.4: 14.5 to 18.3 a run, of which the 440-bit transient takes 1.5 to 1.9 CPU s a bit | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 11.2 to 11.7 a corner | 4 |
+| model, lane's sample | 2.9 a corner at wire_scale 2, and 3.0 with model_samples 1 at tt_25c | 5 |
+| deskew | 8.1 to 9.7 a corner, in four ngspice runs side by side | 4 |
+| slicer | 1.8 to 2.3 a corner | 4 |
+| logic | 4.6 | 1 |
+| faults | 8.8, in 122 s of wall time | |
+| logic_deskew_end_run | 3.7 | the logic bench |
+| slicer_trim_bits_crossed | 2.7 | the slicer bench at tt_25c |
+| replica_load_unscaled_cap | 2.4 | the one-sample model bench at tt_25c |
 | signoff itself and the channel deck | 0.3 | |
 
-The benches stage ended after 1503 s. The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time, so the other benches lower their own priority by 10 (benches/corner.py) and the lanes keep a core each. The faults run side by side after the benches.
+The same benches' CPU moves by up to about 14 % from one run to the next on this machine: the six lanes took 89.2 CPU minutes in the run of da63d2a and 101.7 in that of bbebc5c, with the same figures to the last digit. The run of da63d2a took 1842 s and 231.9 CPU minutes with the replica fault at three corners and the slicer fault at four (11.9 and 13.2 CPU minutes). The run of bbebc5c took 1846 s and 231.0 CPU minutes with the replica fault at tt_25c alone (2.6). The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time, so the other benches lower their own priority by 10 (benches/corner.py) and the lanes keep a core each. The faults run side by side after the benches.
 
 What changed since the run of 34c099d (2581 s), with nothing that a row needs dropped. A clean-clone run of 3ae78fa, which changes only documents after it, took 1847 s and 233 CPU minutes with the deck cache, and 1903 s and 229 CPU minutes with the cache switched off, with the same figures.
 
 * The block decks no longer go through a cache. Every bench and every fault's rerun runs the decks that it judges, and decks are shared only among the mismatch samples of one model bench run (the deskew and transmitter decks, which the sample does not change, doc/notes/model-bench-samples.md). The cache had saved less than the spread between runs (doc/notes/deck-cache.md).
-* The replica fault is judged on the project row timing_margin_lane_sample, the model bench on the lane's sample alone (`at = { model_samples = 1 }`), instead of the five-sample bench at three corners, which took about 40 to 52 CPU minutes. The one-sample bench gives the lane sample's codes and figures of the five-sample bench exactly at tt_25c (doc/notes/model-fault-one-sample.md). It no longer simulates the four further samples, which the five-sample bench still does for every other model row. The row now holds tt_25c alone, which takes the fault from 11.9 CPU minutes in the run of da63d2a to about 3 to 5 and the one-sample points of the benches stage from three to one.
+* The replica fault is judged on the project row timing_margin_lane_sample, the model bench on the lane's sample alone (`at = { model_samples = 1 }`), instead of the five-sample bench at three corners, which took about 40 to 52 CPU minutes. The one-sample bench gives the lane sample's codes and figures of the five-sample bench exactly at tt_25c (doc/notes/model-fault-one-sample.md). It no longer simulates the four further samples, which the five-sample bench still does for every other model row. The row now holds tt_25c alone, which took the fault from 11.9 CPU minutes in the run of da63d2a to 2.4 in that of 7c935c5, and the one-sample points of the benches stage from three to one. The crossed-trim fault is judged the same way on the project row slicer_residual_offset_typical, the locked residual-offset row at tt_25c alone, which took it from 13.2 CPU minutes at four corners to 2.7. It took every corner to 23 to 37 mV against 10 in the run of da63d2a, and the locked row still holds every corner.
 * The deskew bench holds each segment of 32 codes for the even count of clock periods that its longest code needs, from a short run of that code, instead of the slowest corner's 10 everywhere (doc/notes/deskew-bench-run-time.md). At tt_25c it gives the same figures within 0.01 ps in 15 % less CPU. It no longer simulates the idle clock after each code's ck180 rise.
 * The lanes run at the worst case at no extra transient cost. The lane's model stage, with its alignment search and, at some corners, a second training, took 2.4 to 2.9 CPU minutes, and the rest of the lane's Python about 15 CPU s.
 
-The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s that the plan aims at (doc/notes/lane-run-time.md has the attempts). Without the replica fault's two dropped corners and one-sample points the run would have taken about 217 CPU minutes, which leaves about 23 for the flow and the AMI model. `make lane` writes its progress to progress.log, as the command table says.
+The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s that the plan aims at (doc/notes/lane-run-time.md has the attempts). The run of 7c935c5 leaves 18 CPU minutes for the flow and the AMI model, with the spread between runs on top. `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 

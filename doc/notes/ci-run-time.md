@@ -2,14 +2,14 @@
 
 ## Symptom
 
-CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone). It now takes 2581 s in the run of commit 34c099d and 2664 s in that of 557e187, which changes only documents.
+CI must finish in under 45 minutes on 8 cores with the doubled-wire lanes in full. It took 4269 s in the run before the slow-corner work, 5903 s in the run of commit 95553ab and 5199 s in the run of commit d3443c8 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, logs under build/signoff/niaplex of the clone). It now takes 2581 s in the run of commit 34c099d and 2664 s in that of 557e187, which changes only documents. It took 1842 s in the run of commit da63d2a and 1770 s in that of 7c935c5.
 
-| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d | 557e187 | da63d2a |
-|---|---|---|---|---|---|---|
-| pytest | 180 s | 199 s | 102 s | 60 s | 62 s | 54 s |
-| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s | 2027 s | 1503 s |
-| faults | 1920 s | 1238 s | 564 s | 474 s | 570 s | 281 s |
-| whole run | 5903 s | 5199 s | 2873 s | 2581 s | 2664 s | 1842 s |
+| Stage | 95553ab | d3443c8 | 01cfb6c | 34c099d | 557e187 | da63d2a | 7c935c5 |
+|---|---|---|---|---|---|---|---|
+| pytest | 180 s | 199 s | 102 s | 60 s | 62 s | 54 s | 56 s |
+| benches | 3795 s, with two extra lanes of `make margins-doubled` beside them | 3752 s | 2202 s | 2041 s | 2027 s | 1503 s | 1588 s |
+| faults | 1920 s | 1238 s | 564 s | 474 s | 570 s | 281 s | 122 s |
+| whole run | 5903 s | 5199 s | 2873 s | 2581 s | 2664 s | 1842 s | 1770 s |
 
 ## Where the time goes
 
@@ -49,5 +49,8 @@ CI must also stay within 240 CPU minutes with its faults, because a later machin
 |---|---|---|---|
 | Deck cache removed | benches share no results; the same commit with the cache switched off had taken 229 CPU minutes against 233 | doc/notes/deck-cache.md | yes |
 | Replica fault on the one-sample model bench at three corners | 11.9 CPU minutes against about 40 to 52 on the five-sample bench | CI run of da63d2a, doc/notes/model-fault-one-sample.md | narrowed to tt_25c after it |
+| Replica and crossed-trim faults on rows at tt_25c alone | faults 29.8 CPU minutes down to 8.8 (replica 2.4, crossed trim 2.7, logic 3.7) | CI run of 7c935c5 | yes |
 | Deskew hold per segment from its longest code | 11 % less CPU over the four corners, the same figures within 0.034 ps | doc/notes/deskew-bench-run-time.md | yes |
 | Lanes at the worst echo phase and alignment | no extra transient; the model stage 2.4 to 2.9 CPU minutes | CI run of da63d2a, doc/notes/lane-worst-alignment.md | yes |
+
+The run of commit 7c935c5 took 222.0 CPU minutes (pytest 3.8, benches 209.0, faults 8.8), and the run of bbebc5c before it 231.0 with the replica fault alone narrowed. The same benches' CPU moves by up to about 14 % between runs on this machine (the six lanes 89.2 CPU minutes in the run of da63d2a, 101.7 in that of bbebc5c and 100.4 in that of 7c935c5, with the same figures), so a single run's total is good to about that much.
