@@ -75,6 +75,8 @@ FAR_LEVELS = {"far_high": 1, "far_low": -1}
 NEIGHBOURS = ("n1a", "n1b", "n3a", "n3b")
 NEIGHBOUR_NODES = {"n1a": "n1_a", "n1b": "n1_b", "n3a": "n3_a", "n3b": "n3_b"}
 PAD_NODES = dict({"far": "v(far_pad)"}, **{name: f"v({node})" for name, node in NEIGHBOUR_NODES.items()})
+# the near pad as every far-deck source reaches it, which the AMI model's hybrid table is fitted to
+NEAR_PAD = "v(pad)"
 
 # slicer trips: a coarse ramp through every code, then a fine one around each. Against
 # 2 ps steps, 4 ps moved one fine trip by half a ramp step (0.8 mV) and 8 ps moved no
@@ -374,7 +376,7 @@ def far_deck(env, alters=()):
     stop = starts[order[-1]] + (POST_UI + 1) * UI
     body = front_lines(vdd, None) + code_lines(vdd, False, 16, DEFAULT_SLEW)
     body += channel_lines(vdd, sources["far"], {name: sources[name] for name in NEIGHBOURS})
-    control = transient(stop, "far.dat", ["v(rxp)", "v(rxn)"] + list(PAD_NODES.values()), alters=alters)
+    control = transient(stop, "far.dat", ["v(rxp)", "v(rxn)", NEAR_PAD] + list(PAD_NODES.values()), alters=alters)
     return deck(env, "niaplex model far and neighbour pulses", body, control), starts
 
 
@@ -991,15 +993,16 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
         results = {name: future.result() for name, future in jobs.items()}
 
     # far and neighbour pulses
-    t, waves = read_waves(folder / "far" / "far.dat", ["v(rxp)", "v(rxn)"] + list(PAD_NODES.values()))
+    t, waves = read_waves(folder / "far" / "far.dat", ["v(rxp)", "v(rxn)", NEAR_PAD] + list(PAD_NODES.values()))
     diff = waves["v(rxp)"] - waves["v(rxn)"]
     silent = level_before(t, diff, far_starts["far"])
     pads = {name: pad_delay(t, waves[node], far_starts[name], name) for name, node in PAD_NODES.items()}
-    pulses = {}
+    pulses, near_pad = {}, {}
     for name, start in far_starts.items():
         pulse = cut_pulse(t, diff, start, level_before(t, diff, start))
         settled(pulse, name, limit=0.03 if name == "far" else 0.2)
         pulses[name] = pulse
+        near_pad[name] = cut_pulse(t, waves[NEAR_PAD], start, level_before(t, waves[NEAR_PAD], start))
 
     # own responses: pulse and edge term, and the centre level while the own driver runs;
     # a case whose response has not died within its window runs again with the next one
@@ -1017,6 +1020,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
             t, waves = read_waves(deck_folder / "own.dat", ["v(rxp)", "v(rxn)", "v(dq)", "v(pad)"])
             try:
                 own[name] = own_response(t, waves["v(rxp)"] - waves["v(rxn)"], waves["v(dq)"], vdd, name, post)
+                if name == "echo":
+                    own_pad = own_response(t, waves["v(pad)"], waves["v(dq)"], vdd, "echo at the pad", post)
             except NotSettled as error:
                 if index == len(OWN_WINDOWS_UI) - 1:
                     raise
@@ -1029,6 +1034,8 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
     # every pulse on one grid, zero beyond the window it was cut in
     stored_post = max([POST_UI] + [case["post"] for case in own.values()])
     pulses = {name: padded(values, stored_post) for name, values in pulses.items()}
+    near_pad = {name: padded(values, stored_post) for name, values in near_pad.items()}
+    near_pad["echo"], near_pad["echo_edge"] = (padded(own_pad[key], stored_post) for key in ("pulse", "edge"))
     for case in own.values():
         case["pulse"], case["edge"] = padded(case["pulse"], stored_post), padded(case["edge"], stored_post)
 
@@ -1071,6 +1078,10 @@ def run(env, folder=None, workers=2, mismatch_seed="lane", shared=None):
             "residual_edge": {name: case["edge"].tolist() for name, case in own.items() if name in residual_names},
             "residual_far": {name: own[name]["pulse"].tolist() for name in FAR_LEVELS},
             "residual_far_edge": {name: own[name]["edge"].tolist() for name in FAR_LEVELS},
+            # v(pad) on the same grid and timing, with the replica static for the echo
+            "pad": {"far": near_pad["far"].tolist(),
+                    "neighbours": {name: near_pad[name].tolist() for name in NEIGHBOURS},
+                    "echo": near_pad["echo"].tolist(), "echo_edge": near_pad["echo_edge"].tolist()},
         },
         "own_reference": "dq rising through vdd/2, from the serialiser's last stage",
         "replica_codes": {name: {"rep_str": own_cases[name][1], "rep_slew": own_cases[name][2]}

@@ -10,7 +10,11 @@ import sys
 import threading
 import time
 
-import numpy as np
+# numpy's BLAS would spin a thread on every core for the AMI model's small fit, where
+# the bench's cores belong to its decks
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -1070,6 +1074,20 @@ def model_bench(env, plan, workers, codes=None, samples=MODEL_SAMPLES):
     return stages
 
 
+def ami_stage(env, stage):
+    """The AMI receive model on the lane sample's own pulse file and trained codes, against
+    the link model. Its parameter set and library go into the run folder."""
+    import ami_check
+
+    say(env, "AMI receive model")
+    try:
+        figures = ami_check.compare(stage["pulses"], stage["codes"], env["folder"] / "ami", env["folder"])
+    except ami_check.AmiError as error:
+        raise LaneError(f"AMI receive model: {error}") from None
+    say(env, "AMI receive model done")
+    return figures
+
+
 def main_run(env, plan, codes, bits=None):
     shifts = mismatch.draw(MISMATCH_SEED, mismatch.LANE_PATHS, env["netlist_files"])
     t, waves, timing = run(env, plan, codes, "main", shifts=shifts, bits=bits)
@@ -1199,6 +1217,9 @@ def main(argv=None):
             cpu, wall = child_cpu(), time.monotonic()
             stages = model_bench(env, plan, args.workers, given, bench_samples(env))
             print_model_bench(stages, child_cpu() - cpu, time.monotonic() - wall)
+            # the parameter sets are for the slice as drawn
+            if env["wire_scale"] == 1.0:
+                print_figures(ami_stage(env, stages[MISMATCH_SEED]))
             return 0
         if args.prefix:
             if args.reuse:

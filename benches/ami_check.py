@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""AMI receive model against the link model: build, parameter set, run in pyibis-ami and the eye of what it returns."""
+import argparse
+import json
+import math
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "ami"))
+
+import make_tables  # noqa: E402
+import model  # noqa: E402
+
+SOURCE = ROOT / "ami" / "niaplex_rx.cpp"
+AMI_FILE = ROOT / "ami" / "niaplex_rx.ami"
+COMPILE = ["g++", "-O2", "-fPIC", "-shared", "-std=c++17"]
+COMPILE_TIMEOUT = 300
+
+# the caller's grids: the link model's own step, and 32 samples a UI
+SAMPLES_PER_UI = 32
+
+# phase grid of the eye, a whole fraction of the UI
+EYE_PHASES_PER_UI = 400
+
+# the columns run this far past the end of the pulses, for the hybrid's tail
+ROW_MARGIN_UI = 3
+
+FAILED = "AMI_Init failed"
+
+
+class AmiError(RuntimeError):
+    pass
+
+
+def build_library(folder, source=SOURCE):
+    """Compile the model into folder/niaplex_rx.so; returns its path."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / "niaplex_rx.so"
+    try:
+        result = subprocess.run(COMPILE + ["-o", str(library), str(source)], capture_output=True, text=True,
+                                timeout=COMPILE_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise AmiError(f"g++ did not run: {error}") from None
+    if result.returncode != 0 or not library.is_file():
+        raise AmiError(f"g++ failed on {source}: {result.stderr.strip()[:2000]}")
+    return library
+
+
+# columns of the caller's matrix
+
+def step_at(step_values, origin, grid_step, times):
+    """A tabled step response at times: zero before the table, held after it."""
+    grid = origin + grid_step * np.arange(step_values.size)
+    return np.interp(times, grid, step_values, left=0.0, right=float(step_values[-1]))
+
+
+def impulse_column(pulse, origin, grid_step, per_ui, dt, rows, start=0.0):
+    """Impulse in V/s on the caller's grid from start, for the symbol pulse of the pulse
+    file: the full step's central difference one interval wide, as the model takes its
+    own tables."""
+    step = make_tables.full_step(pulse, per_ui)
+    times = start + dt * np.arange(rows)
+    return (step_at(step, origin, grid_step, times + dt / 2) - step_at(step, origin, grid_step, times - dt / 2)) / dt
+
+
+def channel_matrix(pads, origin, grid_step, per_ui, ui, dt):
+    """The impulse matrix: far channel to the near pad, each neighbour's crosstalk there,
+    then the own driver's path to the near pad. The own column starts at its data edge,
+    where the model's tables put time zero. The others start with the pulse file's
+    window, because a near-end neighbour reaches the pad before its source's edge is
+    half done, and a column cut there would lose the step it has already made."""
+    end = origin + grid_step * (pads["far"].size - 1)
+    rows = int(math.ceil((end - origin + ROW_MARGIN_UI * ui) / dt))
+    names = ("far",) + make_tables.NEIGHBOURS
+    columns = [impulse_column(pads[name], origin, grid_step, per_ui, dt, rows, origin) for name in names]
+    columns.append(impulse_column(pads["echo"], origin, grid_step, per_ui, dt, rows))
+    return np.vstack(columns)
+
+
+# running the model in pyibis-ami
+
+OUT_VALUE = re.compile(r"\(\s*([A-Za-z_][A-Za-z0-9_]*)\s+([^()\s]+)\s*\)")
+
+
+def parse_out(text):
+    values = {}
+    for name, value in OUT_VALUE.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise AmiError(f"AMI_parameters_out: {name} = {value!r} is not a number") from None
+    return values
+
+
+def run_model(library, matrix, dt, ui, corner, table_folder, ami_text=None):
+    """AMI_Init through pyibis-ami on the matrix (victim first, a row per column).
+
+    pyibis-ami's get_init sets row_size to the whole response and leaves num_aggressors
+    at 0, so the initializer is built here, with num_aggressors set and row_size set
+    after the response, whose setter overwrites it."""
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+    text = ami_text if ami_text is not None else AMI_FILE.read_text()
+    try:
+        config = AMIParamConfigurator(text)
+    except RuntimeError as error:
+        raise AmiError(f"the .ami file does not parse: {error}") from None
+    if config.ami_parsing_errors:
+        raise AmiError(f"the .ami file does not parse: {'; '.join(config.ami_parsing_errors)}")
+    params = dict(config.input_ami_params)
+    params.update(corner=corner, table_folder=str(table_folder), own_column=matrix.shape[0] - 1)
+    initializer = AMIModelInitializer(params, info_params=config.info_ami_params)
+    initializer.sample_interval = dt
+    initializer.bit_time = ui
+    initializer.num_aggressors = matrix.shape[0] - 1
+    initializer.channel_response = np.ascontiguousarray(matrix, dtype=float).ravel()
+    initializer.row_size = matrix.shape[1]
+    ami = AMIModel(str(library))
+    ami.initialize(initializer)
+    message = ami.msg.decode(errors="replace") if ami.msg else ""
+    # pyibis-ami drops AMI_Init's return value, so the message is all there is
+    if not message or FAILED in message:
+        raise AmiError(message or "AMI_Init left no message")
+    out = np.array(ami.initOut, dtype=float).reshape(matrix.shape)
+    values = parse_out(ami.ami_params_out)
+    missing = [name for name in make_tables.RESERVED + ("rep_str", "rep_slew") if name not in values]
+    if missing:
+        raise AmiError(f"AMI_parameters_out lacks {', '.join(missing)}: {ami.ami_params_out}")
+    del ami
+    return dict(matrix=out, values=values, message=message)
+
+
+# the eye with the same terms on both sides
+
+def symbol_pulse(impulse, dt, per_ui):
+    """Pulse of symbol +1 against -1 from an impulse in V/s: half the full step's rise over one UI."""
+    running = np.cumsum(np.asarray(impulse, dtype=float))
+    shifted = np.concatenate([np.zeros(per_ui), running[:-per_ui]])
+    return 0.5 * dt * (running - shifted)
+
+
+def worst_phase_sum(values, per_ui):
+    """Largest sum of |values| over cursors one UI apart, over every phase."""
+    values = np.asarray(values, dtype=float)
+    size = int(math.ceil(values.size / per_ui)) * per_ui
+    padded = np.concatenate([np.abs(values), np.zeros(size - values.size)])
+    return float(np.max(padded.reshape(-1, per_ui).sum(axis=0)))
+
+
+def pd_eye(victim, aggressors, step, ui, noise_rms, sensitivity, jitter, q=model.Q):
+    """Eye height (V) at the best sampling instant, by peak distortion.
+
+    The same terms on either side: the victim's main cursor less its other cursors, each
+    aggressor (the four crosstalk ends and the own residual) at a worst phase of its
+    own, Q times the noise, the receiver sensitivity (residual offset and half the
+    slicer band) off each rail, and the worst of that over the sampling instant moved
+    by jitter either way (Q times Rj, plus Dj and DCD). Pulses are on a grid of step
+    seconds and are taken between samples by straight lines."""
+    if not (step > 0 and ui > 0):
+        raise AmiError("the eye needs a positive step and UI")
+    arrays = [np.asarray(victim, dtype=float)] + [np.asarray(item, dtype=float) for item in aggressors]
+    for values in arrays:
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise AmiError("an eye input is missing, empty or not finite")
+    fine = ui / EYE_PHASES_PER_UI
+
+    def resampled(values):
+        grid = step * np.arange(values.size)
+        return np.interp(np.arange(0.0, grid[-1] + fine / 2, fine), grid, values)
+
+    main = resampled(arrays[0])
+    per_ui = EYE_PHASES_PER_UI
+    isi = np.zeros(main.size)
+    for lag in range(1, int(math.ceil(main.size / per_ui)) + 1):
+        shift = lag * per_ui
+        if shift >= main.size:
+            break
+        isi[:-shift] += np.abs(main[shift:])
+        isi[shift:] += np.abs(main[:-shift])
+    crosstalk = sum(worst_phase_sum(resampled(values), per_ui) for values in arrays[1:])
+    half = main - isi - crosstalk - q * noise_rms - sensitivity
+    reach = int(round(jitter / fine))
+    if reach > 0:
+        padded = np.concatenate([np.full(reach, -np.inf), half, np.full(reach, -np.inf)])
+        windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
+        half = windows.min(axis=1)
+    centre = int(np.argmax(half))
+    return dict(eye_v=2 * float(half[centre]), centre_s=centre * fine, crosstalk_v=crosstalk,
+                main_v=float(main[centre]), isi_v=float(isi[centre]))
+
+
+def eye_terms(values, q=model.Q):
+    """Noise, sensitivity and the jitter span of the eye from reserved values."""
+    for name in make_tables.RESERVED:
+        if name not in values or not math.isfinite(values[name]) or values[name] < 0:
+            raise AmiError(f"reserved value {name} is missing or not a non-negative number")
+    return dict(noise_rms=values["Rx_GaussianNoise"], sensitivity=values["Rx_Receiver_Sensitivity"],
+                jitter=q * values["Rx_Rj"] + values["Rx_Dj"] + values["Rx_DCD"])
+
+
+def link_pick(link, per_ui):
+    """Replica codes of the smallest worst-phase residual, edge term included, on the
+    link model's pulses and phase grid: the rule of its reference codes, taken apart
+    from the model's own choice."""
+    phases = link.far.step * np.arange(per_ui)
+    echo = {}
+    for strength in range(32):
+        for slew in range(4):
+            high, low = model.budget.own_extremes(*link.residual(strength, slew)[:2], link.ui, phases)
+            echo[strength, slew] = float(np.max(high - low))
+    return min(echo, key=echo.get)
+
+
+def link_eye(link, codes, per_ui):
+    """The link model's eye with the same terms as the model's: its far, crosstalk and
+    linear residual pulses at the slicer input, without the own edge term and the own
+    response's dependence on the far level, which no impulse matrix can carry."""
+    strength, slew = link_pick(link, per_ui)
+    aggressors = [link.neighbours[name].values for name in make_tables.NEIGHBOURS]
+    aggressors.append(link.residual(strength, slew)[0].values)
+    eye = pd_eye(link.far.values, aggressors, link.far.step, link.ui,
+                 **eye_terms(make_tables.reserved_values(link, codes)))
+    return dict(eye, rep_str=strength, rep_slew=slew)
+
+
+def ami_eye(result, dt, ui):
+    per_ui = int(round(ui / dt))
+    pulses = [symbol_pulse(row, dt, per_ui) for row in result["matrix"]]
+    eye = pd_eye(pulses[0], pulses[1:], dt, ui, **eye_terms(result["values"]))
+    return dict(eye, rep_str=int(result["values"]["rep_str"]), rep_slew=int(result["values"]["rep_slew"]))
+
+
+def error_pct(ami_v, link_v):
+    if not (math.isfinite(ami_v) and math.isfinite(link_v)) or link_v == 0:
+        raise AmiError(f"eyes of {ami_v} and {link_v} V do not give an error")
+    return 100 * abs(ami_v - link_v) / abs(link_v)
+
+
+def compare(pulses_path, codes, folder, run):
+    """Build the model, write its parameter set from this run's pulse file, run it at the
+    link model's step and at SAMPLES_PER_UI a UI, and compare each eye with the link
+    model's. Returns the figures."""
+    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder = pathlib.Path(folder)
+    library = build_library(folder)
+    try:
+        table_path, table = make_tables.write_table(pulses_path, codes, folder, run)
+        data = json.loads(pathlib.Path(pulses_path).read_text())
+        link = model.Link(model.pulses.parse(data), pulses_path)
+        pads = make_tables.pad_pulses(data)
+    except (make_tables.TableError, ValueError, OSError) as error:
+        raise AmiError(f"parameter set: {error}") from None
+    per_ui = make_tables.samples_per_ui(link.ui, link.far.step)
+    reference = link_eye(link, codes, per_ui)
+    figures = {"ami_link_eye_mv": 1e3 * reference["eye_v"], "ami_link_rep_str": reference["rep_str"],
+               "ami_link_rep_slew": reference["rep_slew"]}
+    errors = {}
+    for label, dt in (("link_step", link.far.step), (f"{SAMPLES_PER_UI}_per_ui", link.ui / SAMPLES_PER_UI)):
+        matrix = channel_matrix(pads, link.far.origin, link.far.step, per_ui, link.ui, dt)
+        result = run_model(library, matrix, dt, link.ui, link.corner, folder)
+        eye = ami_eye(result, dt, link.ui)
+        errors[label] = error_pct(eye["eye_v"], reference["eye_v"])
+        figures.update({f"ami_eye_{label}_mv": 1e3 * eye["eye_v"], f"ami_error_{label}_pct": errors[label],
+                        f"ami_rep_str_{label}": eye["rep_str"], f"ami_rep_slew_{label}": eye["rep_slew"]})
+    figures["ami_error_pct"] = max(errors.values())
+    for name, fit in table["fit"].items():
+        figures[f"ami_hybrid_fit_{name}_rms_pct"] = fit["rms_pct"]
+    # g++ included
+    figures["ami_cpu_s"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    print(f"# AMI parameter set {table_path}", file=sys.stderr)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pulses", required=True, help="pulses.json of a model bench's lane sample")
+    parser.add_argument("--codes", required=True, help="its trained trim0,trim1,rep_str,rep_slew,dsk")
+    parser.add_argument("--out", required=True, help="folder for the library and the parameter set")
+    args = parser.parse_args(argv)
+    try:
+        values = [int(value) for value in args.codes.split(",")]
+        if len(values) != 5:
+            raise ValueError(f"codes {args.codes!r} are not five integers")
+        codes = dict(zip(("trim0", "trim1", "rep_str", "rep_slew", "dsk"), values))
+        figures = compare(args.pulses, codes, args.out, args.pulses)
+    except (AmiError, ValueError) as error:
+        print(f"ami check failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
