@@ -435,8 +435,9 @@ def stage_result(tmp_path, monkeypatch):
     return make
 
 
-def stand_ins(monkeypatch, stages, seen=None, fail=None):
-    """sample_blocks and sample_stage that hand out the given stages by sample."""
+def stand_ins(monkeypatch, stages, seen=None, fail=None, ami=None):
+    """sample_blocks and sample_stage that hand out the given stages by sample, and an AMI
+    stage that gives ami's figures or, without them, a fixed error."""
     def blocks(env, plan, workers, seed=lane.MISMATCH_SEED, timing=None, shared=None):
         if seen is not None:
             seen.append((seed, timing, shared))
@@ -448,8 +449,14 @@ def stand_ins(monkeypatch, stages, seen=None, fail=None):
         assert codes is None
         return stages[blocks["seed"]]
 
+    def ami_stage(env, stage):
+        if ami is None:
+            return {"ami_error_pct": 1.5}
+        return ami(env, stage)
+
     monkeypatch.setattr(lane, "sample_blocks", blocks)
     monkeypatch.setattr(lane, "sample_stage", stage)
+    monkeypatch.setattr(lane, "ami_stage", ami_stage)
 
 
 def test_model_bench_prints_the_worst_sample_and_each_sample(tmp_path, monkeypatch, capsys, stage_result):
@@ -567,6 +574,38 @@ def test_a_sample_without_a_figure_fails_the_bench(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
     assert lane.main(["--stage", "model"]) == 1
     assert f"sample {lane.MODEL_SAMPLES[1]} has no eye_width_ui" in capsys.readouterr().err
+
+
+def test_model_bench_prints_the_ami_error_of_the_lane_sample(tmp_path, monkeypatch, capsys, stage_result):
+    import chain
+    stages = {seed: stage_result(tmp_path / seed) for seed in lane.MODEL_SAMPLES}
+    asked = []
+    stand_ins(monkeypatch, stages, ami=lambda env, stage: asked.append(stage) or {"ami_error_pct": 2.5})
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
+    assert lane.main(["--stage", "model"]) == 0
+    assert chain.parse_figures(capsys.readouterr().out)["ami_error_pct"] == "2.5"
+    assert asked == [stages[lane.MISMATCH_SEED]]
+
+
+def test_model_bench_fails_where_the_ami_model_fails(tmp_path, monkeypatch, capsys, stage_result):
+    stages = {seed: stage_result(tmp_path / seed) for seed in lane.MODEL_SAMPLES}
+
+    def failing(env, stage):
+        raise lane.LaneError("AMI receive model: niaplex_rx AMI_Init failed: no own column")
+
+    stand_ins(monkeypatch, stages, ami=failing)
+    monkeypatch.setattr(lane, "environment", lambda args: bench_env(tmp_path))
+    assert lane.main(["--stage", "model"]) == 1
+    captured = capsys.readouterr()
+    assert "ami_error_pct" not in captured.out and "no own column" in captured.err
+
+
+def test_ami_stage_fails_on_a_pulse_file_without_pad_pulses(tmp_path):
+    stage = dict(pulses=ROOT / "tests" / "cases" / "pulses_synthetic.json",
+                 codes=dict(trim0=0, trim1=0, rep_str=16, rep_slew=1, dsk=64))
+    env = dict(bench_env(tmp_path), progress=None)
+    with pytest.raises(lane.LaneError, match="AMI receive model"):
+        lane.ami_stage(env, stage)
 
 
 def test_a_failed_lane_sample_fails_the_bench(tmp_path, monkeypatch, capsys):
