@@ -254,6 +254,157 @@ The training time comes from the logic on the model and misses the 2 µs stretch
 
 .. image:: bathtub_ss_m20c.png
 
+AMI receive model
+-----------------
+
+The receive path from the near pad to the slicer input is delivered as an IBIS-AMI Rx model for channel and package simulation: ami/niaplex_rx.cpp, built with g++ by ``make ami`` into build/ami/niaplex_rx.so beside ami/niaplex_rx.ami and the parameter sets of the four corners (ami/tables/niaplex_rx_CORNER.tab). It has AMI_Init and AMI_Close only, returns its impulse matrix (Init_Returns_Impulse True, GetWave_Exists False), and follows the link model's receive path, so a tool sees the same hybrid, residual echo and slicer budget as our margins.
+
+In a simultaneous bidirectional link the own echo is the largest impairment, and a tool applies no model-specific output parameter, so the own driver travels in the impulse matrix as a column of its own. The matrix holds six columns, each an impulse response in V/s at the caller's sample interval, for a data step from 0 to 1 at its source:
+
+.. list-table:: Columns of the impulse matrix
+   :header-rows: 1
+
+   * - Column
+     - Holds
+     - Time zero
+   * - 0 (victim)
+     - far driver to the near pad
+     - any
+   * - 1 to 4
+     - crosstalk of n1a, n1b, n3a and n3b at the near pad
+     - any
+   * - own_column (5)
+     - own driver to the near pad
+     - the own data edge (dq through vdd/2)
+
+AMI_Init works in three steps. It takes off the own column the reference echo, which is the own driver's signal at the pad on the link model's own channel. It passes every column through the hybrid's response. Then it adds to the own column the residual that the replica leaves at the codes it picks. With the link model's channel the returned own column is therefore the link model's residual, and another channel changes it through the hybrid alone, which is the replica's response at those codes subtracted from the own column through the hybrid. The large echo cancels at the pad on one grid before the hybrid, so a coarse sample interval does not turn the difference of two large signals into error.
+
+The hybrid's response is a FIR of 160 taps on the link model's step (UI/80), fitted by least squares from v(pad) to v(rxp) - v(rxn) over the far deck's five pulses (far and each neighbour, with the own driver silent and the replica static). It is tabled in 1/s. For the caller's interval each tap is shared between the two caller taps around it in proportion to its distance from each and scaled by the table's step, so the taps keep the FIR's sum at any interval and are the FIR itself at the table's step. The own echo is left out of the fit because the hybrid passes the own swing with about 6 % less gain than the far one (doc/notes/ami-hybrid-fit.md). That share stays in the residual tables, which hold the link model's residual pulses themselves. The model bench's pulse file carries the pad pulses (v(pad) of the far deck and of the echo deck) for this fit.
+
+The replica codes are those of the smallest worst-phase spread of the residual over every symbol sequence, the rule of the link model's reference codes: strength 0 to 31 and slew 0 to 3, with the residual linear in strength as in the link model. The pulse comes from the caller's own column, and the edge term that every own transition adds, which a column cannot carry, comes from the reference channel and steers the pick alone (doc/notes/ami-replica-pick.md). The training's binary search nulls the residual's cursor at the echo lag rather than its spread, so it lands within two strength codes of the model's pick, and on the same slew, at every corner (table below).
+
+The reserved parameters come from the link model's budget at the corner, at the codes that the logic trained on the model, and AMI_Init returns the values of its parameter set in AMI_parameters_out with the codes it picked. The .ami file gives them as Corner values of tt_25c, ss_105c and ff_m20c (typ, min and max). ss_m20c, which has no IBIS corner, is the parameter set corner ss_m20c, whose values must be entered from its AMI_parameters_out or from the table below.
+
+.. list-table:: Reserved parameters of the model (model, runs below)
+   :header-rows: 1
+
+   * - Parameter
+     - Taken from
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+   * - Rx_GaussianNoise (mV rms)
+     - noise at the slicer input
+     - 1.59
+     - 1.65
+     - 1.32
+     - 1.57
+   * - Rx_Receiver_Sensitivity (mV)
+     - residual offset after trim and half the slicer band, worse slicer
+     - 2.63
+     - 2.10
+     - 1.67
+     - 2.47
+   * - Rx_Rj (ps rms)
+     - uncorrelated clock jitter at each slicer
+     - 0.40
+     - 0.40
+     - 0.40
+     - 0.40
+   * - Rx_Dj (ps)
+     - half the deskew step at the trained code
+     - 0.69
+     - 0.78
+     - 0.71
+     - 0.66
+   * - Rx_DCD (ps)
+     - half the gap of ck180 from half a period after ck0
+     - 1.09
+     - 2.34
+     - 1.50
+     - 0.49
+
+.. list-table:: Model-specific parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - corner
+     - tt_25c
+     - parameter set: tt_25c, ss_105c, ss_m20c or ff_m20c
+   * - own_column
+     - 5
+     - column of the own driver, 1 to num_aggressors (Max_Init_Aggressors is 5)
+   * - table_folder
+     - empty
+     - folder of the parameter sets; empty for the library's own folder
+
+A bad parameter, a missing or incomplete parameter set, and a garbled impulse matrix (a value that is not finite, an all-zero column, a row_size shorter than the hybrid or four UI, a bit time that is not a whole number of intervals, or no own column) make AMI_Init return 0 with the reason in its message, which starts "niaplex_rx AMI_Init failed". pyibis-ami drops AMI_Init's return value, so a caller must read the message. Note also that pyibis-ami 10.1 hands channel_response to AMI_Init unchanged and multiplies the input and the returned matrix by the interval only where it draws them (get_responses), so both are in V/s. Its get_init sets row_size to the length of the whole response and leaves num_aggressors at 0, which would hand the model one victim six columns long, so the bench builds the initializer itself with num_aggressors set and row_size set after the response.
+
+The model bench checks the model at every corner on the lane's sample (benches/ami_check.py). It builds the library, writes the parameter set from its own run's pulse file and trained codes, and runs the model in pyibis-ami on the link model's channel (the pad pulses of the pulse file as impulse columns) at the link model's step and at 32 samples a UI. It then builds an eye from exactly what the model returns, its columns and its reserved values, and compares it with the link model's eye built with the same terms from the link model's own slicer-input pulses: the far pulse by peak distortion, the four crosstalk pulses and the linear residual each at a worst phase of its own, 7.03 times the noise, the sensitivity off each rail, and the worst of that over the sampling instant moved by 7.03 Rj + Dj + DCD either way. The link model's side picks its replica codes by the same rule on its own pulses. The own edge term, the own response's dependence on the far level and the crosstalk phases that the bundle shares are not in this eye, because no impulse matrix can carry them, so it is a check of the model against its source and not a margin of the slice. The row ami_agreement holds the worse of the two errors to 5 %.
+
+.. list-table:: AMI model against the link model, lane's sample (model, ``signoff sim -j 1 --out build/ami_runs/CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1`` on commit fa09a57, run folders build/ami_runs/CORNER/spec/model/CORNER_model_samples_1.0)
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c
+     - ss_105c
+     - ss_m20c
+     - ff_m20c
+     - Limit
+   * - link model's eye with the same terms (mV)
+     - 74.3
+     - 52.4
+     - 53.9
+     - 91.8
+     - 
+   * - AMI eye at the link model's step (mV), error
+     - 75.2, 1.14 %
+     - 52.6, 0.39 %
+     - 53.6, 0.64 %
+     - 93.1, 1.44 %
+     - 
+   * - AMI eye at 32 samples a UI (mV), error
+     - 76.1, 2.41 %
+     - 53.3, 1.82 %
+     - 54.4, 0.84 %
+     - 93.9, 2.31 %
+     - 
+   * - ami_error_pct, the worse of the two
+     - 2.41
+     - 1.82
+     - 0.84
+     - 2.31
+     - at most 5
+   * - replica codes picked by the model at both steps and by the link model (rep_str, rep_slew)
+     - 15, 1
+     - 14, 1
+     - 14, 1
+     - 16, 1
+     - 
+   * - codes trained by the logic on the model (rep_str, rep_slew)
+     - 16, 1
+     - 15, 1
+     - 15, 1
+     - 18, 1
+     - 
+   * - hybrid fit error on the far pulse, rms and peak (% of its peak)
+     - 0.15, 0.47
+     - 0.14, 0.40
+     - 0.32, 0.93
+     - 0.14, 0.48
+     - 
+   * - AMI step's CPU, g++ included (s)
+     - 2.1
+     - 2.2
+     - 2.2
+     - 2.2
+     - 
+
+At 32 samples a UI the model's eye comes out 1 to 2 mV above the link model's, because the cursor sums of the aggressors are taken at the caller's coarser phases and can miss their peaks, as any tool on that grid does. The committed parameter sets were written by ``python3 ami/make_tables.py`` from the pulse files of those runs, with the codes they trained, and their data lines are those that the bench wrote in each run folder. The .ami file is written from them by ``python3 ami/make_tables.py --ami``. The first builds of the model missed by 3.7 % where the bench cut the near-end crosstalk columns at their source's edge (doc/notes/ami-column-start.md).
+
 Margins as drawn and with doubled wires
 ---------------------------------------
 

@@ -111,9 +111,22 @@ The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s that the
 | spice/ | the levels above the leaves, the channel and the testbench drivers |
 | benches/ | ngspice decks, the lane, model and block bench scripts and the measurement code |
 | model/ | the link model |
+| ami/ | the AMI receive model, its .ami file, its generator and the parameter sets of the four corners |
 | rtl/, tb/ | the training logic and its benches |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | datasheet, design review, notes on design failures, plots |
 | tests/ | unit tests of the model and the measurements, tests/cases/, tests/fixtures/ and the planted faults in tests/faults/ |
 
 The datasheet is doc/datasheet.rst, the logic is described in doc/logic.rst, and the design review with each finding's covering run is doc/design_review.rst.
+
+## AMI receive model
+
+The receive model loads in pyibis-ami with three commands. The first builds the library and puts the .ami file and the four parameter sets beside it:
+
+```
+make ami
+python3 -i -c "import sys; sys.path.insert(0, 'benches')"
+>>> import ami_check; result = ami_check.run_model("build/ami/niaplex_rx.so", matrix, dt, 1 / 12e9, "ss_m20c", "build/ami")
+```
+
+`matrix` has one row per column of the impulse matrix in V/s at the interval `dt` (a whole fraction of the UI): the far channel to the near pad, the crosstalk of n1a, n1b, n3a and n3b there, and the own driver's path to the near pad from its data edge. `result["matrix"]` holds the columns at the slicer input and `result["values"]` the reserved parameters and the replica codes that the model returned. run_model builds pyibis-ami's initializer itself, because get_init leaves num_aggressors at 0, and it raises on the failure message of AMI_Init, whose return value pyibis-ami drops. The datasheet's section on the AMI receive model gives the columns, the parameters and the agreement with the link model.
