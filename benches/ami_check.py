@@ -126,8 +126,11 @@ def run_model(library, matrix, dt, ui, corner, table_folder, ami_text=None):
     initializer.num_aggressors = matrix.shape[0] - 1
     initializer.channel_response = np.ascontiguousarray(matrix, dtype=float).ravel()
     initializer.row_size = matrix.shape[1]
-    ami = AMIModel(str(library))
-    ami.initialize(initializer)
+    try:
+        ami = AMIModel(str(library))
+        ami.initialize(initializer)
+    except (OSError, RuntimeError) as error:
+        raise AmiError(f"pyibis-ami could not run {library}: {error}") from None
     message = ami.msg.decode(errors="replace") if ami.msg else ""
     # pyibis-ami drops AMI_Init's return value, so the message is all there is
     if not message or FAILED in message:
@@ -247,6 +250,15 @@ def error_pct(ami_v, link_v):
     return 100 * abs(ami_v - link_v) / abs(link_v)
 
 
+def worse_error(errors):
+    """The larger of the errors at the two steps, both of which must be there."""
+    labels = ("link_step", f"{SAMPLES_PER_UI}_per_ui")
+    missing = [label for label in labels if label not in errors or not math.isfinite(errors[label])]
+    if missing:
+        raise AmiError(f"no AMI error at {', '.join(missing)}")
+    return max(errors[label] for label in labels)
+
+
 def compare(pulses_path, codes, folder, run):
     """Build the model, write its parameter set from this run's pulse file, run it at the
     link model's step and at SAMPLES_PER_UI a UI, and compare each eye with the link
@@ -273,7 +285,7 @@ def compare(pulses_path, codes, folder, run):
         errors[label] = error_pct(eye["eye_v"], reference["eye_v"])
         figures.update({f"ami_eye_{label}_mv": 1e3 * eye["eye_v"], f"ami_error_{label}_pct": errors[label],
                         f"ami_rep_str_{label}": eye["rep_str"], f"ami_rep_slew_{label}": eye["rep_slew"]})
-    figures["ami_error_pct"] = max(errors.values())
+    figures["ami_error_pct"] = worse_error(errors)
     for name, fit in table["fit"].items():
         figures[f"ami_hybrid_fit_{name}_rms_pct"] = fit["rms_pct"]
     # g++ included

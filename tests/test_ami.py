@@ -194,6 +194,13 @@ def test_garbled_impulse_fails(library, good):
     assert status == 0 and "bit_time" in text
 
 
+def test_a_library_that_does_not_load_fails(good, tmp_path):
+    broken = tmp_path / "broken.so"
+    broken.write_text("not a library")
+    with pytest.raises(ami_check.AmiError, match="could not run"):
+        ami_check.run_model(broken, good["matrix"], good["dt"], UI, "tt_25c", good["folder"])
+
+
 def test_bench_reads_the_failure_in_msg(library, good):
     with pytest.raises(ami_check.AmiError, match="no own column"):
         ami_check.run_model(library, good["matrix"][:1], good["dt"], UI, "tt_25c", good["folder"])
@@ -273,6 +280,15 @@ def test_error_is_taken_against_the_link_eye_both_ways():
         ami_check.error_pct(0.1, 0.0)
     with pytest.raises(ami_check.AmiError):
         ami_check.error_pct(math.nan, 0.1)
+
+
+def test_row_takes_the_worse_step_in_either_order():
+    assert ami_check.worse_error({"link_step": 1.2, "32_per_ui": 2.4}) == 2.4
+    assert ami_check.worse_error({"link_step": 2.4, "32_per_ui": 1.2}) == 2.4
+    with pytest.raises(ami_check.AmiError):
+        ami_check.worse_error({"link_step": 1.2})
+    with pytest.raises(ami_check.AmiError):
+        ami_check.worse_error({"link_step": 1.2, "32_per_ui": math.nan})
 
 
 def test_symbol_pulse_undoes_the_column():
