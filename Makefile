@@ -44,3 +44,4 @@ clean:
 	rm -rf build
 
 -include benches/*.mk tb/*.mk
+-include ibis/*.mk
