@@ -658,6 +658,53 @@ The figures of the block benches other than ``channel``, ``deskew``, ``slicer``,
 
 The hybrid's own figures at both input common-mode ends and all four corners are in the hybrid section (doc/hybrid.rst).
 
+Pad IBIS model
+--------------
+
+The data pad is delivered as IBIS 5.1 in ibis/niaplex.ibs. ``make ibis`` (ibis/make_ibis.py) writes it from its own ngspice decks on the schematic netlists at tt_25c, ss_105c and ff_m20c, which fill the typ, min and max columns, and the file's header names that command. One component holds the pad under a [Model Selector] of two models, because a tool adds a model's clamp tables to its driving tables, so one model can't describe the pad both while it drives and while it receives.
+
+The drive model (I/O) carries the pull-up and pull-down of the SST driver with all eight legs on, swept from −VDD to 2 VDD of the highest supply in 91 rows. Its clamp tables are the pad cell's ESD devices and the hybrid's 4 kΩ divider to vdd. We sweep the driver without the pad cell, and the pad cell and divider without the driver, with their own supply sources so that the part of the current that leaves through vdd goes into [POWER Clamp] and the rest into [GND Clamp]. No current is counted twice: the levels that the I-V tables give into each 50 Ω fixture meet the first and last rows of the V-t tables within 1 mV at every corner. The rising and falling V-t tables run into 50 Ω to ground and to VDD, with dq driven through the serialiser's last 2:1 stage and its clock buffers, and [Ramp] takes the rising edge into ground and the falling edge into VDD. Time 0 of every V-t table is 40 ps after the transmit clock's edge starts, at every corner, because the pad does not move before then (doc/notes/ibis-vt-lead.md).
+
+The receive model (Input) is the pad as the far end's signal meets it. The slice never leaves its pad undriven: it sends, or it sits in tx_idle with half the legs up and half down, about 50 Ω to VDD/2. The receive model's clamp tables hold that idle driver, the pad cell and the divider. A pad with its driver off would terminate the far signal in its capacitance and clamps alone, and a tool would see about twice the far signal. Note that a tool which takes the I/O drive model as a receiver gets that pad, so the far end's signal must be received with the receive model. C_comp is the pad's capacitance at 6 GHz with the pad held at VDD/2, the mean of driving high and low for the drive model (237.5 and 264.4 fF at tt_25c) and in tx_idle for the receive model. It is about 100 fF above the pad cell's 150 fF, because the legs hang on the pad as well. Vinl and Vinh are nominal, mid-rail less and plus 58 mV, since the decision is made in the AMI model. The bump and the interposer trace belong to the channel model, so the package is empty.
+
+.. list-table:: Pad IBIS figures, schematic (``make ibis`` on commit abafc19, build/ibis, outside signoff)
+   :header-rows: 1
+
+   * - Figure
+     - tt_25c (typ)
+     - ss_105c (min)
+     - ff_m20c (max)
+   * - pull-up resistance at VDD/2, slope of [Pullup] (Ω)
+     - 50.0
+     - 59.2
+     - 42.0
+   * - pull-down resistance at VDD/2, slope of [Pulldown] (Ω)
+     - 50.0
+     - 58.5
+     - 42.2
+   * - rise time, 20 to 80 % into 50 Ω to ground (ps)
+     - 10.78
+     - 13.28
+     - 9.05
+   * - fall time, 20 to 80 % into 50 Ω to VDD (ps)
+     - 12.34
+     - 14.91
+     - 10.52
+   * - receive termination, slope of the summed clamps at their open-circuit level (Ω)
+     - 49.4
+     - 58.1
+     - 41.6
+   * - open-circuit level of the receive model (V)
+     - 0.354
+     - 0.335
+     - 0.373
+   * - C_comp, drive and receive model (fF)
+     - 251.0
+     - 270.3
+     - 232.0
+
+The tests in tests/test_ibis.py hold the committed file against a fresh run of the same decks at all three corners, every table and column within 0.1 % of its full scale, and check that pyibis-ami's IBIS reader parses it with both models. They also end the project's channel and far bench driver in the receive model (its two clamp tables summed into one table-driven current, and C_comp) and, in a second deck, in the slice's own silent front end as the model's far deck has it. At tt_25c the far pulse at the near pad peaks at 139.3 mV into the slice and 139.7 mV into the receive model (+0.24 %), the two pulses are nowhere more than 2.24 % of the peak apart, and both idle at 0.3525 V (``make ibis`` on commit abafc19, build/ibis/pulse). The test allows 2 % on the peak and 4 % anywhere. The drive model's clamps, the pad with its driver off, give a pulse 2.28 times as high on the same deck and fail it. Together the decks take about 40 CPU seconds (doc/notes/ibis-run-time.md).
+
 Deviations from the plan
 ------------------------
 
