@@ -1,5 +1,4 @@
-"""The pad's IBIS file: its reader and figures, the committed file against fresh ngspice runs,
-and the receive model on the project's channel."""
+"""Pad IBIS file: reader, figures, fresh runs and the receive model on the channel."""
 import pathlib
 import sys
 
