@@ -452,8 +452,8 @@ def ibis_text(results):
              "the mean of driving high and low ({:.0f} and {:.0f} fF at typ), for the receive model".format(
                  results["typ"]["caps"]["high"] * 1e15, results["typ"]["caps"]["low"] * 1e15),
              "with the driver in tx_idle.",
-             f"Time 0 of every V-t table is {LEAD * 1e12:.0f} ps after the transmit clock's edge starts at",
-             "the serialiser's last stage, at every corner.",
+             f"Time 0 of every V-t table is {LEAD * 1e12:.0f} ps after the edge of ck_tx6 starts (15 ps edges",
+             f"through {characterise.CLOCK_OHMS} ohm into the serialiser's last stage), at every corner.",
              "Vinl and Vinh are nominal. The receive decision is made in the AMI model.",
              "Bump and interposer trace belong to the channel model, so the package is empty.",
              "[Disclaimer] Pre-layout schematic figures on a predictive kit.",
