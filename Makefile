@@ -45,3 +45,4 @@ clean:
 
 -include benches/*.mk tb/*.mk
 -include ami/*.mk
+-include ibis/*.mk
