@@ -814,9 +814,9 @@ Pad IBIS model
 
 The data pad is delivered as IBIS 5.1 in ibis/niaplex.ibs. ``make ibis`` (ibis/make_ibis.py) writes it from its own ngspice decks on the schematic netlists at tt_25c, ss_105c and ff_m20c, which fill the typ, min and max columns, and the file's header names that command. One component holds the pad under a [Model Selector] of two models, because a tool adds a model's clamp tables to its driving tables, so one model can't describe the pad both while it drives and while it receives.
 
-The drive model (I/O) carries the pull-up and pull-down of the SST driver with all eight legs on, swept from −VDD to 2 VDD of the highest supply in 91 rows. Its clamp tables are the pad cell's ESD devices and the hybrid's 4 kΩ divider to vdd. We sweep the driver without the pad cell, and the pad cell and divider without the driver, with their own supply sources so that the part of the current that leaves through vdd goes into [POWER Clamp] and the rest into [GND Clamp]. No current is counted twice: the levels that the I-V tables give into each 50 Ω fixture meet the first and last rows of the V-t tables within 1 mV at every corner. The rising and falling V-t tables run into 50 Ω to ground and to VDD, with dq driven through the serialiser's last 2:1 stage and its clock buffers, and [Ramp] takes the rising edge into ground and the falling edge into VDD. Time 0 of every V-t table is 40 ps after the edge of ck_tx6 starts, at every corner, because the pad does not move before then (doc/notes/ibis-vt-lead.md).
+The drive model (Output) carries the pull-up and pull-down of the SST driver with all eight legs on, swept from −VDD to 2 VDD of the highest supply in 91 rows. Its clamp tables are the pad cell's ESD devices and the hybrid's 4 kΩ divider to vdd. We sweep the driver without the pad cell, and the pad cell and divider without the driver, with their own supply sources so that the part of the current that leaves through vdd goes into [POWER Clamp] and the rest into [GND Clamp]. No current is counted twice: the levels that the I-V tables give into each 50 Ω fixture meet the first and last rows of the V-t tables within 1 mV at every corner. The rising and falling V-t tables run into 50 Ω to ground and to VDD, with dq driven through the serialiser's last 2:1 stage and its clock buffers, and [Ramp] takes the rising edge into ground and the falling edge into VDD. Time 0 of every V-t table is 40 ps after the edge of ck_tx6 starts, at every corner, because the pad does not move before then (doc/notes/ibis-vt-lead.md).
 
-The receive model (Input) is the pad as the far end's signal meets it. The slice never leaves its pad undriven: it sends, or it sits in tx_idle with half the legs up and half down, about 50 Ω to VDD/2. The receive model's clamp tables hold that idle driver, the pad cell and the divider. A pad with its driver off would terminate the far signal in its capacitance and clamps alone, and a tool would see about twice the far signal. Note that a tool which takes the I/O drive model as a receiver gets that pad, so the far end's signal must be received with the receive model. C_comp is the pad's capacitance at 6 GHz with the pad held at VDD/2, the mean of driving high and low for the drive model (237.5 and 264.4 fF at tt_25c) and in tx_idle for the receive model. It is about 100 fF above the pad cell's 150 fF, because the legs hang on the pad as well. Vinl and Vinh are nominal, mid-rail less and plus 58 mV, since the decision is made in the AMI model. The bump and the interposer trace belong to the channel model, so the package is empty.
+The receive model (Input) is the pad as the far end's signal meets it. The slice never leaves its pad undriven: it sends, or it sits in tx_idle with half the legs up and half down, about 50 Ω to VDD/2. The receive model's clamp tables hold that idle driver, the pad cell and the divider. A pad with its driver off would terminate the far signal in its capacitance and clamps alone, and a tool would see about twice the far signal. The drive model is an Output rather than an I/O for that reason, so that no tool can take it as a receiver. C_comp is the pad's capacitance at 6 GHz with the pad held at VDD/2, the mean of driving high and low for the drive model (237.5 and 264.4 fF at tt_25c) and in tx_idle for the receive model. It is about 100 fF above the pad cell's 150 fF, because the legs hang on the pad as well. Vinl and Vinh are nominal, mid-rail less and plus 58 mV, since the decision is made in the AMI model. The bump and the interposer trace belong to the channel model, so the package is empty.
 
 .. list-table:: Pad IBIS figures, schematic (``make ibis`` on commit abafc19, build/ibis, outside signoff)
    :header-rows: 1

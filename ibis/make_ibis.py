@@ -417,10 +417,11 @@ def model_header(name, model_type, results, c_comp):
     vdds = columns(results, lambda result: result["vdd"])
     temps = [temperatures()[column] for column in ("typ", "min", "max")]
     lines = [f"[Model] {name}", f"Model_type {model_type}"]
-    if model_type == "I/O":
+    if model_type == "Output":
         lines.append("Polarity Non-Inverting")
-    lines += [f"Vinl = {vdds[0] / 2 - THRESHOLD:.4f}", f"Vinh = {vdds[0] / 2 + THRESHOLD:.4f}"]
-    if model_type == "I/O":
+    else:
+        lines += [f"Vinl = {vdds[0] / 2 - THRESHOLD:.4f}", f"Vinh = {vdds[0] / 2 + THRESHOLD:.4f}"]
+    if model_type == "Output":
         lines += [f"Vmeas = {vdds[0] / 2:.4f}", f"Vref = {vdds[0] / 2:.4f}", f"Rref = {FIXTURE_OHMS:g}", "Cref = 0"]
     lines += ["|           typ         min         max",
               "C_comp " + " ".join(f"{value * 1e15:.2f}f" for value in c_comp),
@@ -470,7 +471,7 @@ def ibis_text(results):
              ""]
 
     rates = {column: ramp_rates(results[column]) for column in results}
-    lines += model_header(DRIVE_MODEL, "I/O", results, columns(results, drive_c_comp))
+    lines += model_header(DRIVE_MODEL, "Output", results, columns(results, drive_c_comp))
     for keyword, table in (("Pulldown", "pulldown"), ("Pullup", "pullup"),
                            ("GND Clamp", "drive_gnd_clamp"), ("POWER Clamp", "drive_power_clamp")):
         lines += iv_block(keyword, grid, columns(results, lambda result: result["iv"][table]))

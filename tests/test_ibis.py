@@ -354,7 +354,7 @@ def test_committed_file_parses_in_pyibisami_with_both_models():
     model = IBISModel(str(IBS))
     assert model.get_model_names(make_ibis.SELECTOR) == [make_ibis.DRIVE_MODEL, make_ibis.RECEIVE_MODEL]
     drive, receive = model.get_model(make_ibis.DRIVE_MODEL), model.get_model(make_ibis.RECEIVE_MODEL)
-    assert drive.mtype == "I/O" and receive.mtype == "Input"
+    assert drive.mtype == "Output" and receive.mtype == "Input"
     assert drive.zout is not None and receive.zin is not None
     assert not drive.spec_warnings and not receive.spec_warnings
     text = IBS.read_text()
