@@ -121,12 +121,12 @@ The datasheet is doc/datasheet.rst, the logic is described in doc/logic.rst, and
 
 ## AMI receive model
 
-The receive model loads in pyibis-ami with three commands. The first builds the library and puts the .ami file and the four parameter sets beside it:
+The receive model loads in pyibis-ami with three commands. The first installs pyibis-ami, the second builds the library and puts the .ami file and the four parameter sets beside it in build/ami, and the third runs AMI_Init on a channel given as a CSV file with one column per column of the impulse matrix:
 
 ```
+python3 -m pip install pyibis-ami==10.1.0
 make ami
-python3 -i -c "import sys; sys.path.insert(0, 'benches')"
->>> import ami_check; result = ami_check.run_model("build/ami/niaplex_rx.so", matrix, dt, 1 / 12e9, "ss_m20c", "build/ami")
+python3 -c "import sys, numpy; sys.path[:0] = ['benches', 'ami']; import ami_check; ui = 1 / 12e9; r = ami_check.run_model('build/ami/niaplex_rx.so', numpy.loadtxt('channel.csv', delimiter=',').T, ui / 32, ui, 'ss_m20c', 'build/ami'); print(r['message'], r['values'])"
 ```
 
-`matrix` has one row per column of the impulse matrix in V/s at the interval `dt` (a whole fraction of the UI): the far channel to the near pad, the crosstalk of n1a, n1b, n3a and n3b there, and the own driver's path to the near pad from its data edge. `result["matrix"]` holds the columns at the slicer input and `result["values"]` the reserved parameters and the replica codes that the model returned. run_model builds pyibis-ami's initializer itself, because get_init leaves num_aggressors at 0, and it raises on the failure message of AMI_Init, whose return value pyibis-ami drops. The datasheet's section on the AMI receive model gives the columns, the parameters and the agreement with the link model.
+channel.csv holds impulse responses in V/s at 32 samples a UI, one row per sample: the far channel to the near pad, the crosstalk of n1a, n1b, n3a and n3b there, and the own driver's path to the near pad from its data edge. `r["matrix"]` holds the columns at the slicer input and `r["values"]` the reserved parameters and the replica codes that the model returned. run_model builds pyibis-ami's initializer itself, because get_init leaves num_aggressors at 0, and it raises on the failure message of AMI_Init, whose return value pyibis-ami drops. The datasheet's section on the AMI receive model gives the columns, the parameters and the agreement with the link model.
