@@ -266,7 +266,7 @@ After the slice trained itself on the link model and the lane ran at the logic's
 Slow-corner work
 ----------------
 
-The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OPEN, 1847 s and 233 CPU minutes on 8 cores), its lane waveforms at ss_m20c and at ss_105c with doubled wires, the SR latch, mid-rail reference and serialiser netlists, the slicer bench's trip fit, the deck cache, the pending list and the plots. Findings 43 to 47 come from a reading of the revised plan that followed, and 43, 44 and 47 belong to the IBIS and AMI views, which are not built yet.
+The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OPEN, 1847 s and 233 CPU minutes on 8 cores), its lane waveforms at ss_m20c and at ss_105c with doubled wires, the SR latch, mid-rail reference and serialiser netlists, the slicer bench's trip fit, the deck cache, the pending list and the plots. Findings 43 to 47 come from a reading of the revised plan that followed, and 43, 44 and 47 belong to the IBIS and AMI views, built since.
 
 .. list-table::
    :header-rows: 1
@@ -305,13 +305,13 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
    * - 43
      - An AMI model that returns only the far and crosstalk columns and puts the echo, noise and offset into model-specific outputs gives an eye 41 to 70 % high at ss, because no tool applies such outputs.
      - serious
-     - The own driver's path to the near pad as one more column of the impulse matrix, the residual after the replica returned in it, and noise, offset and jitter in the reserved parameters. Not built yet.
-     - The AMI view, on the pending list (ami, niaplex:spec:ami_agreement).
+     - The own driver's path to the near pad is one more column of the impulse matrix (model-specific own_column, Max_Init_Aggressors 5, a missing column fails with a message). AMI_Init passes every column through the hybrid's response and returns the own column less the replica at the codes of the smallest worst-phase residual. Noise goes into Rx_GaussianNoise, residual offset and half the band into Rx_Receiver_Sensitivity, and jitter into Rx_Rj, Rx_Dj and Rx_DCD (ami/niaplex_rx.cpp, datasheet section "AMI receive model").
+     - model.ami_error_pct, the row ami_agreement, at every corner in the model bench: 0.84 to 2.41 % on the one-sample model bench runs of commit fa09a57 (build/ami_runs/CORNER), and in the CI run named in the README. Unit tests in tests/test_ami.py: three distinct known columns come back through a known hybrid, the own column less a known replica, and a bad parameter, a missing table and a garbled impulse each return 0 with the reason in the message.
    * - 44
      - An IBIS receive model of the pad with its driver off would give a tool about 2.4 times the far signal.
      - serious
-     - A receive model whose clamps are taken with tx_idle and the hybrid's divider attached, beside a drive model, under a model selector. Not built yet.
-     - The IBIS view, on the pending list (ibis).
+     - ibis/niaplex.ibs, written by ibis/make_ibis.py from ngspice at tt_25c, ss_105c and ff_m20c: a drive model (Output, so that no tool can take the pad with its driver off as a receiver) and a receive model whose clamps are taken with tx_idle and the hybrid's divider attached, under a model selector.
+     - tests/test_ibis.py in every CI run: the file parses in pyibis-ami's reader, every I-V and V-t table lies within 0.1 % of full scale of a fresh ngspice run, and the project's channel ended in the receive model gives the near-pad pulse of the slice's own front end at tt_25c (139.7 against 139.3 mV, +0.24 % at the peak, ``make ibis`` on commit 99ffed3), where a pad with its driver off gives 2.28 times the peak.
    * - 45
      - A lane at the worst echo phase still runs unaligned PRBS, so the echo and both neighbours reach their worst together in about 0.4 % of runs, and the slow-corner eye row would pass where the model says the eye is small.
      - serious
@@ -325,5 +325,5 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
    * - 47
      - pyibis-ami's get_init sets row_size to the whole response and leaves num_aggressors at 0, and a response tabled at 1 ps is stretched when read at another sample interval.
      - serious
-     - The bench builds the initializer itself and the model resamples its table to the caller's interval. Not built yet.
-     - The AMI view, on the pending list (ami).
+     - The bench builds the initializer itself, with num_aggressors set and row_size set after the response (benches/ami_check.py). The model spreads each tap of its hybrid table, tabled at the link model's step, over the caller's grid and scales it by the table's step, and parameter sets are delivered for all four corners, ss_m20c among them (ami/tables/).
+     - The row ami_agreement at the link model's step and at 32 samples a UI, both printed and the worse judged: 0.39 to 1.44 % and 0.84 to 2.41 % on the runs of commit fa09a57, and in the CI run named in the README. tests/test_ami.py passes three distinct known columns through the initializer that the bench builds and checks each, at two intervals.
