@@ -34,9 +34,9 @@ CPU_LINE = re.compile(r"^Elapsed time: \S+\[h:\]min:sec\. CPU time: user ([0-9.]
 LIBERTY_LINE = re.compile(r"^read_liberty -corner (\S+) (\S+)$")
 
 # One library corner at a time on the final layout, once for each matching slice
-# corner's clock timing. The derate is then measured on the worst register-to-register
-# setup and hold paths: each path's data delay with the SDC's derate, then with the
-# derate removed.
+# corner's clock timing. The derate is then measured on a register-to-register setup
+# and hold path: each path's data delay with the SDC's derate, then with the derate
+# removed.
 STA_TCL = r"""
 foreach lib $::env(NIAPLEX_LIBERTY) { read_liberty $lib }
 read_db $::env(NIAPLEX_ODB)
@@ -56,17 +56,26 @@ proc data_delay {path_end} {
   return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
 }
 
+# of the 20 worst paths, the one with the longest data delay, so that the ratio is
+# read on tens of picoseconds at least
 proc measured_path {kind} {
   set ends [find_timing_paths -path_delay $kind -from [all_registers -clock_pins] \
     -to [all_registers -data_pins] -group_path_count 20 -sort_by_slack]
+  set longest {}
+  set longest_delay 0.0
   foreach path_end $ends {
-    if {[data_delay $path_end] >= 5.0} {
-      set pins {}
-      foreach point [get_property $path_end points] { lappend pins [get_property $point pin] }
-      return [list [data_delay $path_end] $pins]
+    set delay [data_delay $path_end]
+    if {$delay > $longest_delay} {
+      set longest $path_end
+      set longest_delay $delay
     }
   }
-  error "no $kind register path with 5 ps of data delay"
+  if {$longest_delay < 5.0} {
+    error "no $kind register path with 5 ps of data delay"
+  }
+  set pins {}
+  foreach point [get_property $longest points] { lappend pins [get_property $point pin] }
+  return [list $longest_delay $pins]
 }
 
 proc same_path_delay {kind pins} {
@@ -79,10 +88,10 @@ proc same_path_delay {kind pins} {
 lassign [measured_path max] late_delay late_pins
 lassign [measured_path min] early_delay early_pins
 unset_timing_derate
-puts "niaplex_sta late_path_ps [format %.4f $late_delay]"
-puts "niaplex_sta late_plain_ps [format %.4f [same_path_delay max $late_pins]]"
-puts "niaplex_sta early_path_ps [format %.4f $early_delay]"
-puts "niaplex_sta early_plain_ps [format %.4f [same_path_delay min $early_pins]]"
+puts "niaplex_sta late_path_ps [format %.6f $late_delay]"
+puts "niaplex_sta late_plain_ps [format %.6f [same_path_delay max $late_pins]]"
+puts "niaplex_sta early_path_ps [format %.6f $early_delay]"
+puts "niaplex_sta early_plain_ps [format %.6f [same_path_delay min $early_pins]]"
 """
 
 
@@ -291,7 +300,9 @@ def main(argv=None):
         print(f"# {corner} corner: worst setup at {timed[corner]['setup_scenario']}, "
               f"worst hold at {timed[corner]['hold_scenario']}", file=sys.stderr)
     print(f"route_violations = {route[ROUTE_KEY]:.0f}")
-    print(f"derate_pct = {derate:.3f}")
+    # OpenSTA keeps arrivals in single precision, which leaves the ratio good to about
+    # 1e-4 % on these paths, so the derate is printed to 0.01 %
+    print(f"derate_pct = {derate:.2f}")
     print(f"cells = {finish['finish__design__instance__count']:.0f}")
     print(f"area_um2 = {finish['finish__design__instance__area']:.1f}")
     print(f"utilization_pct = {100 * finish['finish__design__instance__utilization']:.1f}")
