@@ -369,6 +369,149 @@ The cases are normal training at eight arrival phases across one UI and with the
 
 .. image:: training_trace.png
 
+Training logic layout
+---------------------
+
+The logic (rtl/, top niaplex_logic) is placed and routed by the stock OpenROAD-flow-scripts asap7 flow (flow/config.mk, flow/niaplex_logic.sdc, flow/run_flow.sh, ``make flow``). Synthesis maps to the slow library (0.63 V, 100 °C) through the slang front end, and every later step times both the slow and the fast library (0.77 V, 25 °C) with a derate of 0.95 early and 1.05 late. Every one of the logic's flip-flops has an asynchronous reset, so all of them map to DFFASRHQNx1. The ``flow`` bench (benches/flow_bench.py) runs the whole flow into its run folder and reads route violations, cell count and area from the flow's own reports. It then times the final layout with the flow's extracted parasitics, one library corner at a time, once for each slice corner whose clock timing the SDC holds: ss_105c and ss_m20c against the slow library, ff_m20c against the fast one, each as drawn and with every wire load doubled. Each slack below is the worst of those. The bench also measures the derate on the layout, as the ratio of one setup and one hold path's data delay with and without the SDC's derate.
+
+The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox clocks at 666.5 ps, a hair faster than 750 MHz and 1.5 GHz, so that their periods have a common multiple. The slice's dividers put the transmit clocks behind ck_tx6 and the receive clocks behind ck0, and the SDC gives each as a source latency measured on the slice (``make flow-clocks``, benches/flow_clock_delays.py).
+
+.. list-table:: Slice clock timing in the SDC, schematic (``make flow-clocks``, build/runs/flow_clocks and build/runs/flow_clocks_try for ff_m20c)
+   :header-rows: 1
+
+   * - Corner and wires
+     - ck_tx1g5, ck_tx750 after ck_tx6 (ps)
+     - ck_rx1g5, ck_rx750 after ck0 (ps)
+     - rxd after the ck_rx1g5 rise (ps)
+     - serialiser ck1g5 after ck_tx1g5 (ps)
+   * - ss_105c, as drawn / doubled
+     - 153.4, 233.3 / 200.2, 305.7
+     - 150.4, 229.9 / 199.6, 304.5
+     - 46.2 to 47.7 / 66.2 to 72.3
+     - 3.6 / 6.7
+   * - ss_m20c, as drawn / doubled
+     - 138.3, 210.9 / 180.3, 274.9
+     - 134.3, 205.4 / 179.3, 273.5
+     - 41.7 to 42.8 / 59.4 to 64.8
+     - 4.1 / 5.5
+   * - ff_m20c, as drawn / doubled
+     - 78.8, 120.4 / 95.3, 145.1
+     - 75.7, 113.9 / 93.8, 141.3
+     - 21.1 to 22.3 / 28.4 to 31.2
+     - 4.0 / 4.0
+
+txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's capture latch, which closes on the falling edge of its own ck1g5, with the 67 ps of setup and 30 ps of hold that the same latch was seen to need in the 2:1 stage. rxd is captured on the falling edge of ck_rx1g5. The two clock domains cross through the Gray FIFO and bus_sync only, so a path between them is held to one word period and is not timed for hold. The sideband inputs, rst_n and role_strap are asynchronous. The code outputs, tx_idle and the sideband outputs must settle within half a word, and the APB port leaves 400 ps of the ck_rx750 cycle outside the logic each way. The flow itself keeps both libraries in one session, where a latency span would set a clock's early edge against its own late one at every port. There each clock takes the ss_m20c latency, and the rest of the word clock's spread behind its gearbox clock goes into their uncertainty (doc/notes/flow-latency-span.md).
+
+.. list-table:: Training logic, routed layout (``flow`` bench, ``python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/try3``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - setup slack, slow library, worst slice corner (ns)
+     - -0.563
+     - at least 0
+   * - hold slack, slow library (ns)
+     - 0.045
+     - at least 0
+   * - setup slack, fast library (ns)
+     - 0.159
+     - at least 0
+   * - hold slack, fast library (ns)
+     - 0.015
+     - at least 0
+   * - violations after detailed routing
+     - 0
+     - 0
+   * - derate measured on the layout (%)
+     - 5.00
+     - at least 5
+   * - instances, standard-cell area
+     - 25,228, 2958 µm²
+     -
+   * - core area, utilisation
+     - 4977 µm², 59.4 %
+     -
+   * - wall time and CPU of the run at NUM_CORES 2
+     - 40:46, 74.6 CPU minutes
+     -
+
+The setup slack at the slow library misses by 563 ps on one path inside train_meas, which sums the slew readings of four edges in one word cycle. The flow can't repair it, and the fix is a pipeline stage in the RTL (doc/notes/flow-word-clock-setup.md). Every other path of both corners meets its constraint. Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders, which took 635 ps off that path. Detailed routing takes most of the run (doc/notes/flow-run-time.md). The derate of the table was read on the same layout by the bench's corrected reader, which takes the longer of the worst paths, because a 12 ps hold path read to 0.1 fs gave 4.999 % in the run itself.
+
+.. list-table:: Cells and flip-flops of each instance, generic synthesis with the hierarchy kept (``make flow-modules``)
+   :header-rows: 1
+
+   * - Instance
+     - Module
+     - Cells
+     - Flip-flops
+   * - measure
+     - train_meas
+     - 12244
+     - 1087
+   * - sequencer
+     - train_seq
+     - 3324
+     - 263
+   * - word_fifo
+     - gray_fifo
+     - 453
+     - 175
+   * - mission_check
+     - prbs7_check
+     - 331
+     - 29
+   * - registers
+     - regs
+     - 295
+     - 68
+   * - receive_gearbox
+     - rx_gearbox
+     - 146
+     - 48
+   * - control_sync
+     - bus_sync
+     - 141
+     - 137
+   * - status_sync
+     - bus_sync
+     - 135
+     - 131
+   * - deskew_ramp
+     - dsk_ramp
+     - 73
+     - 7
+   * - link_sideband
+     - sideband
+     - 64
+     - 34
+   * - generator
+     - prbs7_gen
+     - 40
+     - 23
+   * - transmit_gearbox
+     - tx_gearbox
+     - 36
+     - 26
+   * - four reset synchronisers
+     - reset_sync
+     - 8
+     - 8
+   * - glue in niaplex_logic
+     - niaplex_logic
+     - 66
+     - 18
+   * - total
+     -
+     - 17356
+     - 2054
+
+The command is ``yosys -q -p "read_slang --keep-hierarchy rtl/*.sv; synth -top niaplex_logic; tee -q -o build/flow_modules/stat.json stat -json"`` with the files in name order. Kept apart, the modules hold 2054 flip-flops and 17,356 generic cells. Flattened, as the flow synthesises, yosys merges equal registers and gives 1950 and about 16,700.
+
+The routed layout (doc/logic_layout.png, written by flow/plot_layout.py from 6_final.gds of the run in the table) shows metal 1 to 7. The power grid's straps run on M5 (red, upright) and M6 (violet, across).
+
+.. image:: logic_layout.png
+
 Slicer offset after trim
 ------------------------
 

@@ -11,15 +11,16 @@ import klayout.lay as lay
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYER_PROPERTIES = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
 
-# metals M1 to M7 (GDS layer and datatype), without the cells' other layers
-DRAWN = {(19, 0), (20, 0), (30, 0), (40, 0), (50, 0), (60, 0), (70, 0)}
+# metals M1 to M7 by GDS layer and datatype, each in its own solid colour; the cells'
+# other layers stay hidden
+DRAWN = {(19, 0): 0x505050, (20, 0): 0x3f7fff, (30, 0): 0x3fbf3f, (40, 0): 0xffbf00,
+         (50, 0): 0xff4040, (60, 0): 0xbf3fff, (70, 0): 0x00d0d0}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="6_final.gds of a flow run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "logic_layout.png"))
-    parser.add_argument("--title", help="run named in the image's corner")
     parser.add_argument("--size", type=int, default=900, help="width and height in pixels")
     args = parser.parse_args(argv)
 
@@ -40,19 +41,23 @@ def main(argv=None):
     properties = view.begin_layers()
     while not properties.at_end():
         node = properties.current()
-        node.visible = (node.source_layer, node.source_datatype) in DRAWN
+        colour = DRAWN.get((node.source_layer, node.source_datatype))
+        node.visible = colour is not None
+        if colour is not None:
+            node.fill_color = colour
+            node.frame_color = colour
+            node.dither_pattern = 0
+            node.transparent = False
         view.set_layer_properties(properties, node)
         properties.next()
 
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(out), args.size, args.size)
-    if args.title:
-        print(f"{out}: {args.title}")
     print(f"wrote {out}, {out.stat().st_size} bytes")
     return 0
 
