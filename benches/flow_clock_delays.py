@@ -32,6 +32,29 @@ def first_rise_after(t, wave, threshold, start):
     return float(rising[0])
 
 
+def rxd_delays(t, rxd, rises, threshold):
+    """Shortest and longest delay from a clock rise to the rxd changes that follow it, over
+    every bit and both directions, counting only changes after the first rise given."""
+    rxd = np.asarray(rxd, dtype=float)
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if rxd.ndim != 2 or rxd.shape[0] != len(t):
+        raise ValueError("rxd must hold one column a bit on the time base")
+    if rises.size == 0:
+        raise ValueError("no clock rise to measure rxd from")
+    delays = []
+    for bit in range(rxd.shape[1]):
+        for rising in (True, False):
+            try:
+                changes = measure.edges(t, rxd[:, bit], threshold, rising=rising)
+            except ValueError:
+                continue
+            for moment in changes[changes > rises[0]]:
+                delays.append(moment - rises[rises < moment][-1])
+    if not delays:
+        raise ValueError("rxd never changes after the clock starts")
+    return float(min(delays)), float(max(delays))
+
+
 def transmit_case(name, wire_scale, folder, netlist):
     """ck_tx1g5, ck_tx750 and the serialiser's ck1g5 from ck_tx6 edge 0."""
     vdd = corner.corners()[name]["vdd"]
@@ -66,17 +89,7 @@ def receive_case(name, wire_scale, folder):
     result = {"ck_rx1g5": float(rises[0] - ck0_edge),
               "ck_rx750": first_rise_after(t, ck750, vdd / 2, ck0_edge) - ck0_edge}
 
-    # rxd changes from the ck_rx1g5 rise before them, after the first two words
-    delays = []
-    for bit in range(8):
-        changes = np.concatenate([measure.edges(t, rxd[:, bit], vdd / 2, rising=rising)
-                                  for rising in (True, False)])
-        for moment in changes[changes > rises[2]]:
-            delays.append(moment - rises[rises < moment][-1])
-    if not delays:
-        raise ValueError("rxd never changes")
-    result["rxd_min"] = float(min(delays))
-    result["rxd_max"] = float(max(delays))
+    result["rxd_min"], result["rxd_max"] = rxd_delays(t, rxd, rises[2:], vdd / 2)
     return result
 
 
