@@ -372,7 +372,7 @@ The cases are normal training at eight arrival phases across one UI and with the
 Training logic layout
 ---------------------
 
-The logic (rtl/, top niaplex_logic) is placed and routed by the stock OpenROAD-flow-scripts asap7 flow (flow/config.mk, flow/niaplex_logic.sdc, flow/run_flow.sh, ``make flow``). Synthesis maps to the slow library (0.63 V, 100 °C) through the slang front end, and every later step times both the slow and the fast library (0.77 V, 25 °C) with a derate of 0.95 early and 1.05 late. Every one of the logic's flip-flops has an asynchronous reset, so all of them map to DFFASRHQNx1. The ``flow`` bench (benches/flow_bench.py) runs the whole flow into its run folder and reads route violations, cell count and area from the flow's own reports. It then times the final layout with the flow's extracted parasitics, one library corner at a time, once for each slice corner whose clock timing the SDC holds: ss_105c and ss_m20c against the slow library, ff_m20c against the fast one, each as drawn and with every wire load doubled. Each slack below is the worst of those. The bench also measures the derate on the layout, as the ratio of one setup and one hold path's data delay with and without the SDC's derate.
+The logic (rtl/, top niaplex_logic) is placed and routed by the stock OpenROAD-flow-scripts asap7 flow (flow/config.mk, flow/niaplex_logic.sdc, flow/run_flow.sh, ``make flow``). Synthesis maps to the slow library (0.63 V, 100 °C) through the slang front end, and every later step times both the slow and the fast library (0.77 V, 25 °C) with a derate of 0.95 early and 1.05 late. Every one of the logic's flip-flops has an asynchronous reset, so all of them map to DFFASRHQNx1. The ``flow`` bench (benches/flow_bench.py) runs the whole flow into its run folder and reads route violations, cell count and area from the flow's own reports. It then times the final layout with the flow's extracted parasitics, one library corner at a time, once for each slice corner whose clock timing the SDC holds: ss_105c and ss_m20c against the slow library, ff_m20c against the fast one, each as drawn and with every wire load doubled. Each slack below is the worst of those. The flow's own final report gives one worst slack over both libraries at once, with the latencies of the flow's session, so it can't stand for either corner. The bench also measures the derate on the layout, as the ratio of one setup and one hold path's data delay with and without the SDC's derate.
 
 The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox clocks at 666.5 ps, a hair faster than 750 MHz and 1.5 GHz, so that their periods have a common multiple. The slice's dividers put the transmit clocks behind ck_tx6 and the receive clocks behind ck0, and the SDC gives each as a source latency measured on the slice (``make flow-clocks``, benches/flow_clock_delays.py).
 
@@ -402,7 +402,7 @@ The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox cloc
 
 txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's capture latch, which closes on the falling edge of its own ck1g5, with the 67 ps of setup and 30 ps of hold that the same latch was seen to need in the 2:1 stage. rxd is captured on the falling edge of ck_rx1g5. The two clock domains cross through the Gray FIFO and bus_sync only, so a path between them is held to one word period and is not timed for hold. The sideband inputs, rst_n and role_strap are asynchronous. The code outputs, tx_idle and the sideband outputs must settle within half a word, and the APB port leaves 400 ps of the ck_rx750 cycle outside the logic each way. The flow itself keeps both libraries in one session, where a latency span would set a clock's early edge against its own late one at every port. There each clock takes the ss_m20c latency, and the rest of the word clock's spread behind its gearbox clock goes into their uncertainty (doc/notes/flow-latency-span.md).
 
-.. list-table:: Training logic, routed layout (``flow`` bench, ``python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/try3``)
+.. list-table:: Training logic, routed layout (``flow`` bench, ``signoff sim signoff/niaplex.toml flow --corner tt_25c`` on commit 22151a4, build/signoff/niaplex.sim.flow/spec/flow/tt_25c)
    :header-rows: 1
 
    * - Figure
@@ -433,10 +433,10 @@ txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's ca
      - 4977 µm², 59.4 %
      -
    * - wall time and CPU of the run at NUM_CORES 2
-     - 40:46, 74.6 CPU minutes
+     - 38:58, 71.3 CPU minutes
      -
 
-The setup slack at the slow library misses by 563 ps on one path inside train_meas, which sums the slew readings of four edges in one word cycle. The flow can't repair it, and the fix is a pipeline stage in the RTL (doc/notes/flow-word-clock-setup.md). Every other path of both corners meets its constraint. Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders, which took 635 ps off that path. Detailed routing takes most of the run (doc/notes/flow-run-time.md). The derate of the table was read on the same layout by the bench's corrected reader, which takes the longer of the worst paths, because a 12 ps hold path read to 0.1 fs gave 4.999 % in the run itself.
+The setup slack at the slow library misses by 563 ps on one path inside train_meas, which sums the slew readings of four edges in one word cycle. The flow can't repair it, and the fix is a pipeline stage in the RTL (doc/notes/flow-word-clock-setup.md). Every other path of both corners meets its constraint. Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders, which took 635 ps off that path. Detailed routing takes most of the run (doc/notes/flow-run-time.md). An earlier run of the same flow (build/runs/flow/try3) gave the same layout and slacks. Its derate read 4.999 % on a 12 ps hold path whose delays were printed to 0.1 fs, so the bench now reads the derate on the longest of the 20 worst paths of each kind and prints it to 0.01 %.
 
 .. list-table:: Cells and flip-flops of each instance, generic synthesis with the hierarchy kept (``make flow-modules``)
    :header-rows: 1
