@@ -27,10 +27,12 @@ Detailed routing holds three quarters of it. The layout has 25,228 instances and
 | build/runs/flow/try2 | adders left to ABC, TNS_END_PERCENT 5, SKIP_LAST_GASP 1 | the clock tree step took 10:51: 413 setup iterations that never moved the worst slack from −561.5 ps, then 929 hold buffers (doc/notes/flow-latency-span.md); stopped in global routing's repair | 1888 through the clock tree, 1542 of it in that step |
 | build/runs/flow/try3 | SDC with the slice corners one at a time, TNS_END_PERCENT 0, SKIP_INCREMENTAL_REPAIR 1 | whole run, every figure printed | 4475 |
 | build/runs/flow/try4 | as try3 with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50, NUM_CORES 1 | stopped after detailed placement to free its core for the fault run | 296 through detailed placement, against 345 for try3 |
+| build/signoff/niaplex.sim.flow/spec/flow/tt_25c | try3's flow, `signoff sim signoff/niaplex.toml flow --corner tt_25c` on commit 22151a4 | the same layout, route passes and slacks as try3, 38:58 of wall time | 4275 |
+| build/faultcopy/build/runs/flow_fault | try3's flow with tests/faults/flow_sdc_no_derate.patch applied in a copy of commit e753f9c's flow and bench, NUM_CORES 1 | derate_pct 0, so the fault fails flow_derate; 1:06:53 of wall time | 4013 |
 
 The repair settings took the clock tree step from 1542 to 134 CPU s. Setup repair can't close the transmit word clock's path, so it worked on that path alone for minutes, and repairing 0 % of the other violating endpoints (only the worst one) keeps the hold repair and the worst path's own moves. Global routing's repair was skipped as well, because the clock tree step already cleared hold, and the final timing of try3 met hold at both corners with 14.6 ps or more. The setup figure of the slow corner is a miss either way.
 
-NUM_CORES 1 spends less CPU than 2 on the same steps. Global placement took 89 CPU s at one core (try4) and 128 at two (try3), where the system time alone went from 1 to 18 s.
+NUM_CORES 1 spends less CPU than 2 on the same steps, at a much longer wall time. Global placement took 89 CPU s at one core (try4) and 128 at two (try3), where the system time alone went from 1 to 18 s.
 
 ## Not done
 
