@@ -14,4 +14,4 @@ The flow can't shorten it by much. The adders were first mapped to ripple chains
 
 Not made, because the fix belongs to the RTL. The readings of all four edges can be registered in the cycle after the window ends, and the sums formed in the next one, so that result follows finishing by two cycles instead of one. The registered copies must be taken before the next window clears edge_sum, edge_total, lag_bits and the lag sums and loads a new window_mode and tag, which can happen in that same cycle. The summing over the four edges can also be made a tree. The logic bench and the model and lane benches, which all train through this logic, would need to run again.
 
-Until then flow.setup_slack_slow_ns stays on the pending list. The hold slacks, the fast corner's setup slack, routing and the derate are judged as they are.
+Until then flow.setup_slack_slow_ns stays on the pending list. The flow bench gives −0.563 ns at every slow slice corner, the same path being the worst at each (`signoff sim signoff/niaplex.toml flow --corner tt_25c` on commit 22151a4, build/signoff/niaplex.sim.flow/spec/flow/tt_25c). The hold slacks, the fast corner's setup slack, routing and the derate are judged as they are.
