@@ -15,7 +15,7 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE =
 
 # Synthesis maps to the slow library alone. The SDC's first period is the 1333 ps word
-# clock, so the 667 ps gearbox clock is given to ABC here.
+# clock, so the gearbox clock's 666.5 ps is given to ABC here, rounded down.
 export CORNER           = WC
 export ABC_CLOCK_PERIOD_IN_PS = 666
 
@@ -31,6 +31,9 @@ export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
 # repair
+# Setup repair can't close train_meas's word-clock path and spent most of the clock
+# tree step on it, so only the worst endpoint is repaired. The clock tree step's repair
+# clears hold, and global routing's is skipped.
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 0
 export TNS_END_PERCENT    = 0
