@@ -37,3 +37,11 @@ NUM_CORES 1 spends less CPU than 2 on the same steps, at a much longer wall time
 ## Not done
 
 A lower placement density to cut the first routing pass's violations was started (try4) but not finished, so its effect on detailed routing is not known. The flow and its fault together need about 150 CPU minutes at two cores, far over the CI budget. The flow bench's limit in signoff/niaplex.toml is 120 minutes of wall time.
+
+## Outcome
+
+The flow bench and its planted fault are not declared in the sign-off. Together they would add about 140 CPU minutes to a CI that already takes about 222 of its 240, so the six flow rows and the layout fault stand on the pending list with the figures of the run above, and `make flow-bench` runs the bench outside CI. What would bring a run near the 10 CPU minutes that the plan gives it, none of it tried yet:
+
+- Fewer nets for the router. Every flip-flop has an asynchronous reset, and ASAP7's only such flip-flop has a set pin too, so 1,945 tie cells hold the unused pins. A synchronous reset, where the logic allows it, maps to a plain flip-flop.
+- Fewer flip-flops. train_meas holds 1,087 of the 1,950 and 12,244 of the generic cells.
+- A lower placement density, so that the first routing pass starts from fewer violations (try4, unfinished).
