@@ -2,6 +2,7 @@
 """CPU time of CI: each command bench's own count, and the table by stage, bench and fault."""
 import argparse
 import collections
+import os
 import pathlib
 import re
 import resource
@@ -12,6 +13,9 @@ import tomllib
 
 # the line that a bench run leaves at the end of its output
 LINE = re.compile(r"^cpu_s = (\S+)$", re.M)
+
+# one thread for numpy's BLAS in every bench and test
+THREAD_VARIABLES = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS")
 
 
 class CpuError(RuntimeError):
@@ -31,9 +35,14 @@ def run(argv, record=None, name=None):
     start, end and exit code is added to that file."""
     if not argv:
         raise CpuError("no command to run")
+    # OpenBLAS's threads spin on every core after each call, about ten times the CPU of
+    # the call itself, where a bench's cores belong to its ngspice runs
+    environment = dict(os.environ)
+    for variable in THREAD_VARIABLES:
+        environment.setdefault(variable, "1")
     before, start = children_seconds(), time.time()
     try:
-        code = subprocess.run(argv).returncode
+        code = subprocess.run(argv, env=environment).returncode
     except OSError as error:
         raise CpuError(f"{argv[0]} did not start: {error}") from None
     seconds, end = children_seconds() - before, time.time()

@@ -52,6 +52,15 @@ def test_run_passes_the_exit_code_and_records(tmp_path):
     assert (name, code) == ("pytest", "3") and float(end) >= float(start)
 
 
+def test_run_gives_the_child_one_blas_thread(tmp_path, monkeypatch):
+    monkeypatch.delenv("OPENBLAS_NUM_THREADS", raising=False)
+    monkeypatch.setenv("OMP_NUM_THREADS", "3")
+    out = tmp_path / "threads.txt"
+    script = f"import os; open({str(out)!r}, 'w').write(os.environ['OPENBLAS_NUM_THREADS'] + ' ' + os.environ['OMP_NUM_THREADS'])"
+    assert cpu_time.run([sys.executable, "-c", script], tmp_path / "record.tsv", "pytest") == 0
+    assert out.read_text() == "1 3"
+
+
 def test_run_refuses_no_command():
     with pytest.raises(cpu_time.CpuError):
         cpu_time.run([])
