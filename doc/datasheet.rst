@@ -403,7 +403,7 @@ The model bench checks the model at every corner on the lane's sample (benches/a
      - 2.2
      - 
 
-At 32 samples a UI the model's eye comes out 1 to 2 mV above the link model's, because the cursor sums of the aggressors are taken at the caller's coarser phases and can miss their peaks, as any tool on that grid does. The committed parameter sets were written by ``python3 ami/make_tables.py`` from the pulse files of those runs, with the codes they trained, and their data lines are those that the bench wrote in each run folder. The .ami file is written from them by ``python3 ami/make_tables.py --ami``. The first builds of the model missed by 3.7 % where the bench cut the near-end crosstalk columns at their source's edge (doc/notes/ami-column-start.md).
+The model bench in the CI run of commit c267117 printed the same errors at every corner on the five-sample bench (its lane sample), and on the one-sample bench at tt_25c. At 32 samples a UI the model's eye comes out 1 to 2 mV above the link model's, because the cursor sums of the aggressors are taken at the caller's coarser phases and can miss their peaks, as any tool on that grid does. The committed parameter sets were written by ``python3 ami/make_tables.py`` from the pulse files of those runs, with the codes they trained, and their data lines are those that the bench wrote in each run folder. The .ami file is written from them by ``python3 ami/make_tables.py --ami``. The first builds of the model missed by 3.7 % where the bench cut the near-end crosstalk columns at their source's edge (doc/notes/ami-column-start.md).
 
 Margins as drawn and with doubled wires
 ---------------------------------------

@@ -57,7 +57,7 @@ Every figure below names its source: schematic (transistors with junction areas 
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table. At ss_m20c the worst case takes the transistor eye from 107 mV at the earlier lanes' phase and patterns (`make lane-nominal`) down to 72 mV. The model bench's own peak-distortion eye there is 53 mV, lower again, because it places the far-end neighbours at their own worst phase as a margin for lane-to-lane skew, which a lane can't reach.
 
-That CI run (`bash .ci/run` on a clean clone of da63d2a with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN after 1842 s and 231.9 CPU minutes, with every failing item on the pending list. It exited 1 only because the new CPU table looked for each bench's count in run.log, where signoff keeps a command bench's output in command.log (doc/notes/ci-run-time.md). All three planted faults were caught: the logic slip by the logic bench (21 failed checks), the crossed trim bits by the slicer bench (23.3 to 37.0 mV of residual offset over the four corners) and the replica-load slip by the model bench on the lane's sample alone, whose timing margin fell to −0.54 UI at tt_25c, ss_105c and ff_m20c. The commits after it narrow the replica and crossed-trim faults' rows to tt_25c, read each bench's CPU from its command log and change documents. The CI runs of bbebc5c and 7c935c5 gave the same figures to the last digit, and the one of 7c935c5 ended SIGNOFF OPEN with exit 0 in 1770 s and 222.0 CPU minutes.
+The CI run of c267117 (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN with exit 0 after 1884 s and 236.6 CPU minutes, with every failing item on the pending list and the same figures as the run of b5bc1dd. All three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench at tt_25c and the replica-load slip by the model bench on the lane's sample alone. The fourth, the derate left out of the flow's SDC, is not declared, because its rerun of the flow would cost about 70 CPU minutes; run outside CI on a patched copy, it took flow.derate_pct to 0 (signoff/pending).
 
 ## Using it
 
@@ -82,23 +82,25 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 CI must finish in under 45 minutes on 8 cores and within 240 CPU minutes, faults included, because a later machine may have only 2 cores and a landing whose CI passes 120 minutes is lost. .ci/run prints both. Each command bench runs under benches/cpu_time.py, which ends the bench's output with its own CPU seconds (`cpu_s`), and .ci/run adds them up by bench, fault and stage from the command logs; a bench run without that line fails CI. The CPU of the whole run is that of every process that .ci/run waited for, installs included.
 
-The run of 7c935c5 took 1770 s on 8 cores and 222.0 CPU minutes, with no cache of simulation results:
+The CI run of c267117 (clean clone, empty HOME, CI=true) took 1884 s on 8 cores and 236.6 CPU minutes, with no cache of simulation results:
 
 | Stage or bench | CPU minutes | Runs |
 |---|---|---|
-| pytest | 3.8 | 875 tests in 56 s |
-| benches | 209.0, in 1588 s of wall time | |
-| lane | 100.4: 14.5 to 18.3 a run, of which the 440-bit transient takes 1.5 to 1.9 CPU s a bit | 6 (4 as drawn, 2 doubled) |
-| model, five samples | 11.2 to 11.7 a corner | 4 |
-| model, lane's sample | 2.9 a corner at wire_scale 2, and 3.0 with model_samples 1 at tt_25c | 5 |
-| deskew | 8.1 to 9.7 a corner, in four ngspice runs side by side | 4 |
-| slicer | 1.8 to 2.3 a corner | 4 |
-| logic | 4.6 | 1 |
-| faults | 8.8, in 122 s of wall time | |
-| logic_deskew_end_run | 3.7 | the logic bench |
-| slicer_trim_bits_crossed | 2.7 | the slicer bench at tt_25c |
-| replica_load_unscaled_cap | 2.4 | the one-sample model bench at tt_25c |
-| signoff itself and the channel deck | 0.3 | |
+| pytest | 4.0 | 998 tests in 56 s, the IBIS file's fresh ngspice runs among them |
+| benches | 222.1, in 1823 s of wall time for the whole sign-off | |
+| lane | 101.8: 15.4 to 19.3 a run, of which the 440-bit transient takes 1.5 to 1.9 CPU s a bit | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 12.4 to 13.3 a corner, of which the AMI model's build and check take 3 s | 4 |
+| model, lane's sample | 3.1 to 3.4 a corner at wire_scale 2, and 3.5 with model_samples 1 at tt_25c | 5 |
+| deskew | 8.9 to 10.6 a corner, in four ngspice runs side by side | 4 |
+| slicer | 1.9 to 2.5 a corner | 4 |
+| logic | 5.1 | 1 |
+| faults | 10.2, in 134 s of wall time | |
+| logic_deskew_end_run | 4.1 | the logic bench |
+| slicer_trim_bits_crossed | 3.0 | the slicer bench at tt_25c |
+| replica_load_unscaled_cap | 3.1 | the one-sample model bench at tt_25c |
+| signoff itself and the channel deck | 0.4 | |
+
+That leaves 3.4 CPU minutes under the budget, less than the spread between runs. The same decks took 5 to 20 % more CPU in this run than in the run of 103442d (222.2 CPU minutes), and a run of b5bc1dd that shared the machine with a flow run for its first quarter of an hour took 253.1. The flow bench would add about 71 CPU minutes and its fault as much again, so neither is in the sign-off (doc/notes/flow-run-time.md).
 
 The same benches' CPU moves by up to about 14 % from one run to the next on this machine: the six lanes took 89.2 CPU minutes in the run of da63d2a and 101.7 in that of bbebc5c, with the same figures to the last digit. The run of da63d2a took 1842 s and 231.9 CPU minutes with the replica fault at three corners and the slicer fault at four (11.9 and 13.2 CPU minutes). The run of bbebc5c took 1846 s and 231.0 CPU minutes with the replica fault at tt_25c alone (2.6). The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time, so the other benches lower their own priority by 10 (benches/corner.py) and the lanes keep a core each. The faults run side by side after the benches.
 
@@ -109,7 +111,7 @@ What changed since the run of 34c099d (2581 s), with nothing that a row needs dr
 * The deskew bench holds each segment of 32 codes for the even count of clock periods that its longest code needs, from a short run of that code, instead of the slowest corner's 10 everywhere (doc/notes/deskew-bench-run-time.md). At tt_25c it gives the same figures within 0.01 ps in 15 % less CPU. It no longer simulates the idle clock after each code's ck180 rise.
 * The lanes run at the worst case at no extra transient cost. The lane's model stage, with its alignment search and, at some corners, a second training, took 2.4 to 2.9 CPU minutes, and the rest of the lane's Python about 15 CPU s.
 
-The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s that the plan aims at (doc/notes/lane-run-time.md has the attempts). The run of 7c935c5 leaves 18 CPU minutes for the flow and the AMI model, with the spread between runs on top. `make lane` writes its progress to progress.log, as the command table says.
+The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s that the plan aims at (doc/notes/lane-run-time.md has the attempts), and it is where CPU must come from before anything is added to CI. `make lane` writes its progress to progress.log, as the command table says.
 
 ## Layout of the repository
 
