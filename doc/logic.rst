@@ -172,10 +172,10 @@ Training sequence
      - check
      - check
 
-Every measurement is a window of received words that starts 8 word cycles (the pipeline depth) after the codes it measures were set, so the decisions in it were made with those codes. The steps work as follows.
+Every measurement is a window of received words that starts 8 word cycles (the pipeline depth) after the codes it measures were set, so the decisions in it were made with those codes. Its result comes two word cycles after its last word: the first registers the window's sums and each edge reading, the second forms the result from them, so that no path of the measuring logic holds more than a few additions in one word cycle at the slow library corner (see the note "Transmit word clock misses setup at the slow library corner"). The steps work as follows.
 
 * Offset trim. A six-bit successive approximation runs on both slicers at once with the replica off. Each step takes the majority of 64 decisions of the slicer (even bits for slicer 0, odd bits for slicer 1). The trip point rises with the code, so a majority of zeros clears the trial bit. A result at either end of the code range fails the step.
-* Echo lag. With the replica off and the far end silent, the decisions of 8 words are correlated with the own bits at 32 lags at once, from ``lag base`` words back. The lag with the most agreement is accepted only when two thirds of the bits agree, or the step fails. Disagreement is not counted, because the echo adds to the own level, and because with the sample on an own edge the PRBS-7 recursion makes a third bit disagree with three quarters of the decisions (see the note "Echo lag search took a PRBS-7 alias at an own-edge phase").
+* Echo lag. With the replica off and the far end silent, the decisions of 8 words are correlated with the own bits at 32 lags, from ``lag base`` words back, in four windows of eight lags each (lags 0 to 7, then 8 to 15, and so on), requested 10 word cycles apart so that their pipeline waits overlap. Each window returns its best lag, and a later window replaces the best so far only with more agreement, so a tie keeps the lower lag, as one search over all 32 would. The lag with the most agreement is accepted only when two thirds of the bits agree, or the step fails. Eight lags a window rather than 32 at once take about three quarters of the search's logic away (32 sixteen-bit correlations and accumulators were about 6,000 of the logic's 18,700 cells in the flow's synthesis) for about 30 word cycles more per search. Disagreement is not counted, because the echo adds to the own level, and because with the sample on an own edge the PRBS-7 recursion makes a third bit disagree with three quarters of the decisions (see the note "Echo lag search took a PRBS-7 alias at an own-edge phase").
 * Strength. With the replica on, a five-bit binary search counts agreement with the own bit at the echo lag on bits whose neighbours are equal to it. More than half in agreement means the replica is too weak.
 * Slew. dsk is swept over codes 0 to 64 in steps of 4, and at each step four own rising edges around the echo lag are correlated with the decisions at slew 0, 3, 1 and 2 in turn, over 8 words at each code. An edge reads 2 × agree - count, so it reads above zero when a residual follows the own edge, which means the replica is too slow. An edge is used only where codes 0 and 3 read at least half its edges apart. Such an edge lies on the edge term of the residual, because in the tail of the settled residual every code reads too slow and before the edge code 0 reads too fast as well. The readings of each code are summed over every edge used in the sweep. The code is then taken from the first pair of codes whose sums differ in sign, and of the two the one whose sum is nearer zero (the slower one on a tie). Codes beyond that pair are not compared, since the sums need not keep falling past the turn. For example, the far end of case normal_phase5 summed 284, -72, -240 and -333 at codes 0 to 3, so the pair is 0 and 1 and code 1 is kept. The sum over the whole edge is used because the code where the reading turns moves with the phase along the edge. At tt_25c the turn lies between codes 0 and 1 early on the edge and between 1 and 2 later, so a search at any one phase lands on either side (see the note "Slew search took a coin toss between two codes"). Only rising edges are counted because the slew code moves mostly the replica's rising edge, while its falling edge lags the pad's at every code. While slew is measured the strength alternates word by word between the trained code and the next one up, so the bias of the settled residual cancels and only the edge term is left. If fewer than 64 edges are used over the sweep, the slew keeps its default (1) and STATUS.slew_flag is set. A follower, which has deskewed before, returns dsk to its trained code afterwards.
 * Deskew. A sweep visits every code from 0 and stops at the first passing run with a failing code on each side. A window passes only with no checker error and 40 to 60 % ones over 64 bits. The two ends of the run are then walked one code at a time, from two codes inside the run outward to the first failing code, so both ends are measured again. dsk goes to the middle of the run only if both walks ended at a failing code. A run that reaches either end of the range is never used, and the sweep resumes above it. With no whole run by code 127 the step fails. The sweep visits every code, not every fourth, because the failing gap between two runs is only one to three codes wide in the model at tt_25c (see the note "Deskew sweep stepped over narrow failing gaps").

@@ -3,9 +3,13 @@
 // line, which covers the path from a code change to its decisions at the
 // FIFO output, and then sums its measure over a number of received
 // words. Own bits come from a history of the words we sent, taken
-// lag_base words back and then searched or picked over 32 bit lags.
+// lag_base words back and then searched over eight bit lags, the group
+// of eight that request_lag's top two bits name, or picked at one lag.
 // A window that sees no received word for data_timeout cycles ends with
-// a time-out instead of a result.
+// a time-out instead of a result. A result comes two cycles after the
+// window's last word: the first registers the window's sums, the second
+// forms the result from them, so neither cycle holds more than a few
+// additions at the slow library corner.
 module train_meas #(
   parameter int DEPTH = 8
 ) (
@@ -95,21 +99,25 @@ module train_meas #(
   );
 
   // per-word counts
-  logic [4:0]  lag_agree [32];
+  logic [4:0]  lag_agree [8];
   logic [4:0]  ones_even, ones_odd;
   logic [4:0]  level_agree, level_count;
   logic [4:0]  edge_agree [4];
   logic [4:0]  edge_count [4];
   logic [64:0] aligned;
   logic [4:0]  window_lag;
-  logic [15:0] lag_bits_of [32];
+  logic [15:0] lag_bits_of [8];
+  logic [22:0] lag_own;
   logic [15:0] level_mask, level_hits;
   logic [15:0] edge_mask [4];
   logic [15:0] edge_hits [4];
 
   always_comb begin
-    for (int l = 0; l < 32; l++) begin
-      for (int j = 0; j < 16; j++) lag_bits_of[l][j] = ~(rx_word[j] ^ own[47 + j - l]);
+    // Lag 8g + i of group g pairs decision j with own[47 + j - i - 8g], which
+    // is lag_own[7 + j - i].
+    lag_own = 23'({1'b0, own} >> (7'd40 - {2'd0, window_lag[4:3], 3'd0}));
+    for (int i = 0; i < 8; i++) begin
+      for (int j = 0; j < 16; j++) lag_bits_of[i][j] = ~(rx_word[j] ^ lag_own[7 + j - i]);
     end
 
     // aligned[16 + j] is the own bit of decision j, aligned[15 + j] the one
@@ -139,7 +147,7 @@ module train_meas #(
   bit_count16 u_count_level (.bits(level_mask), .count(level_count));
   bit_count16 u_agree_level (.bits(level_hits), .count(level_agree));
 
-  for (genvar l = 0; l < 32; l++) begin : g_lag
+  for (genvar l = 0; l < 8; l++) begin : g_lag
     bit_count16 u_agree (.bits(lag_bits_of[l]), .count(lag_agree[l]));
   end
 
@@ -157,7 +165,7 @@ module train_meas #(
   logic [10:0] sum_a, sum_b;
   logic [8:0]  edge_sum [4];
   logic [8:0]  edge_total [4];
-  logic [8:0]  lag_sum [32];
+  logic [8:0]  lag_sum [8];
   logic [REQUEST_BITS-1:0] next_data;
   logic        next_ready;
 
@@ -183,7 +191,7 @@ module train_meas #(
         edge_sum[k]   <= '0;
         edge_total[k] <= '0;
       end
-      for (int l = 0; l < 32; l++) lag_sum[l] <= '0;
+      for (int l = 0; l < 8; l++) lag_sum[l] <= '0;
     end else if (flush) begin
       active    <= 1'b0;
       pending   <= 1'b0;
@@ -205,7 +213,7 @@ module train_meas #(
             edge_sum[k]   <= '0;
             edge_total[k] <= '0;
           end
-          for (int l = 0; l < 32; l++) lag_sum[l] <= '0;
+          for (int l = 0; l < 8; l++) lag_sum[l] <= '0;
           pending <= pending & line_valid[DEPTH-1];
           if (pending && line_valid[DEPTH-1]) pending_data <= line_data[DEPTH-1];
         end
@@ -224,7 +232,7 @@ module train_meas #(
               sum_b <= sum_b + {6'd0, slip_odd ? ones_even : ones_odd};
             end
             LAGS: begin
-              for (int l = 0; l < 32; l++) lag_sum[l] <= lag_sum[l] + {4'd0, lag_agree[l]};
+              for (int l = 0; l < 8; l++) lag_sum[l] <= lag_sum[l] + {4'd0, lag_agree[l]};
             end
             LEVEL: begin
               sum_a <= sum_a + {6'd0, level_agree};
@@ -258,34 +266,34 @@ module train_meas #(
     end
   end
 
-  // Best lag: the most agreement; ties keep the lower lag. Only agreement
-  // counts, because the echo adds to the own level at the slicer. When the
-  // sample sits on an own edge and a decision sticks where the two bits
-  // differ, the PRBS-7 recursion makes the XOR of those bits another bit of
-  // the pattern, and that lag shows a strong disagreement that is no echo.
-  // The comparison is a tree of five levels, to keep it inside one word cycle.
+  // Best lag of the group: the most agreement; ties keep the lower lag.
+  // Only agreement counts, because the echo adds to the own level at the
+  // slicer. When the sample sits on an own edge and a decision sticks where
+  // the two bits differ, the PRBS-7 recursion makes the XOR of those bits
+  // another bit of the pattern, and that lag shows a strong disagreement
+  // that is no echo. The sequencer keeps the best of the four groups.
   logic [8:0] best_score;
-  logic [4:0] best_lag;
+  logic [2:0] best_index;
   logic [8:0] lag_bits;
-  logic [8:0] tree_score [63];
-  logic [4:0] tree_lag [63];
+  logic [8:0] tree_score [15];
+  logic [2:0] tree_index [15];
 
   always_comb begin
-    for (int l = 0; l < 32; l++) begin
-      tree_score[31 + l] = lag_sum[l];
-      tree_lag[31 + l]   = 5'(l);
+    for (int l = 0; l < 8; l++) begin
+      tree_score[7 + l] = lag_sum[l];
+      tree_index[7 + l] = 3'(l);
     end
-    for (int node = 30; node >= 0; node--) begin
+    for (int node = 6; node >= 0; node--) begin
       if (tree_score[2 * node + 2] > tree_score[2 * node + 1]) begin
         tree_score[node] = tree_score[2 * node + 2];
-        tree_lag[node]   = tree_lag[2 * node + 2];
+        tree_index[node] = tree_index[2 * node + 2];
       end else begin
         tree_score[node] = tree_score[2 * node + 1];
-        tree_lag[node]   = tree_lag[2 * node + 1];
+        tree_index[node] = tree_index[2 * node + 1];
       end
     end
     best_score = tree_score[0];
-    best_lag   = tree_lag[0];
+    best_index = tree_index[0];
   end
 
   // Slew readings, each edge as 2 agree - count, so a residual that follows
@@ -294,31 +302,85 @@ module train_meas #(
   // least half their edges apart, which lie on the edge term rather than in
   // the settled residual's tail. It reports both windows summed over the
   // marked edges, and a READ window (another code) its own sum over them.
-  logic signed [10:0] reading [4];
+  //
+  // First cycle after the window: each edge's reading, its distance from
+  // the kept reading and the two windows' edge count, with the window's
+  // other sums. These copies are taken in the cycle in which the next
+  // window may clear the sums and load its own mode and tag.
   logic signed [10:0] base_reading [4];
   logic        [8:0]  base_total [4];
-  logic        [3:0]  turn_edges, marked;
-  logic signed [11:0] apart;
+  logic        [3:0]  marked;
+
+  logic               held;
+  logic        [2:0]  held_mode;
+  logic        [6:0]  held_tag;
+  logic        [4:0]  held_lag;
+  logic        [10:0] held_a, held_b;
+  logic        [8:0]  held_bits;
+  logic signed [10:0] held_reading [4];
+  logic        [8:0]  held_total [4];
+  logic signed [11:0] held_apart [4];
+  logic        [9:0]  held_both [4];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      held      <= 1'b0;
+      held_mode <= '0;
+      held_tag  <= '0;
+      held_lag  <= '0;
+      held_a    <= '0;
+      held_b    <= '0;
+      held_bits <= '0;
+      for (int k = 0; k < 4; k++) begin
+        held_reading[k] <= '0;
+        held_total[k]   <= '0;
+        held_apart[k]   <= '0;
+        held_both[k]    <= '0;
+      end
+    end else begin
+      held <= finishing;
+      if (finishing) begin
+        held_mode <= window_mode;
+        held_tag  <= window_tag;
+        held_lag  <= window_lag;
+        held_bits <= lag_bits;
+        if (window_mode == LAGS) begin
+          held_a   <= {2'd0, best_score};
+          held_lag <= {window_lag[4:3], best_index};
+        end else begin
+          held_a <= sum_a;
+        end
+        held_b <= sum_b;
+        for (int k = 0; k < 4; k++) begin
+          held_reading[k] <= $signed({1'b0, edge_sum[k], 1'b0}) - $signed({2'b0, edge_total[k]});
+          held_apart[k]   <= 12'(base_reading[k])
+                             - 12'($signed({1'b0, edge_sum[k], 1'b0}) - $signed({2'b0, edge_total[k]}));
+          held_total[k]   <= edge_total[k];
+          held_both[k]    <= {1'b0, base_total[k]} + {1'b0, edge_total[k]};
+        end
+      end
+    end
+  end
+
+  // Second cycle: the marked edges and the sums over them, as trees.
+  logic        [3:0]  turn_edges;
+  logic signed [10:0] base_part [4], turn_part [4], read_part [4];
+  logic        [10:0] count_part [4];
   logic signed [10:0] base_sum, turn_sum, read_sum;
   logic        [10:0] turn_count;
 
   always_comb begin
-    base_sum   = '0;
-    turn_sum   = '0;
-    read_sum   = '0;
-    turn_count = '0;
     for (int k = 0; k < 4; k++) begin
-      reading[k] = $signed({1'b0, edge_sum[k], 1'b0}) - $signed({2'b0, edge_total[k]});
-      apart      = 12'(base_reading[k]) - 12'(reading[k]);
-      turn_edges[k] = !apart[11] &&
-                      ({apart[10:0], 1'b0} >= {3'b0, base_total[k]} + {3'b0, edge_total[k]});
-      if (turn_edges[k]) begin
-        base_sum   = base_sum + base_reading[k];
-        turn_sum   = turn_sum + reading[k];
-        turn_count = turn_count + {2'd0, base_total[k]} + {2'd0, edge_total[k]};
-      end
-      if (marked[k]) read_sum = read_sum + reading[k];
+      turn_edges[k] = !held_apart[k][11] && ({held_apart[k][10:0], 1'b0} >= {2'b0, held_both[k]});
+      base_part[k]  = turn_edges[k] ? base_reading[k] : 11'sd0;
+      turn_part[k]  = turn_edges[k] ? held_reading[k] : 11'sd0;
+      count_part[k] = turn_edges[k] ? {1'b0, held_both[k]} : 11'd0;
+      read_part[k]  = marked[k] ? held_reading[k] : 11'sd0;
     end
+    base_sum   = (base_part[0] + base_part[1]) + (base_part[2] + base_part[3]);
+    turn_sum   = (turn_part[0] + turn_part[1]) + (turn_part[2] + turn_part[3]);
+    turn_count = (count_part[0] + count_part[1]) + (count_part[2] + count_part[3]);
+    read_sum   = (read_part[0] + read_part[1]) + (read_part[2] + read_part[3]);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -336,32 +398,31 @@ module train_meas #(
         base_total[k]   <= '0;
       end
     end else begin
-      result <= finishing;
+      result <= held;
       if (!active && next_ready) lag_bits <= '0;
       else if (active && rx_valid) lag_bits <= lag_bits + 9'd16;
-      if (finishing) begin
-        result_tag <= window_tag;
-        result_lag <= window_lag;
+      if (held) begin
+        result_tag <= held_tag;
+        result_lag <= held_lag;
         result_c   <= '0;
-        if (window_mode == LAGS) begin
-          result_a   <= {2'd0, best_score};
-          result_c   <= {2'd0, lag_bits};
-          result_lag <= best_lag;
-        end else if (window_mode == EDGES) begin
+        if (held_mode == LAGS) begin
+          result_a <= held_a;
+          result_c <= {2'd0, held_bits};
+        end else if (held_mode == EDGES) begin
           for (int k = 0; k < 4; k++) begin
-            base_reading[k] <= reading[k];
-            base_total[k]   <= edge_total[k];
+            base_reading[k] <= held_reading[k];
+            base_total[k]   <= held_total[k];
           end
-        end else if (window_mode == TURN) begin
+        end else if (held_mode == TURN) begin
           marked   <= turn_edges;
           result_a <= base_sum;
           result_b <= turn_sum;
           result_c <= turn_count;
-        end else if (window_mode == READ) begin
+        end else if (held_mode == READ) begin
           result_a <= read_sum;
         end else begin
-          result_a <= sum_a;
-          result_b <= sum_b;
+          result_a <= held_a;
+          result_b <= held_b;
         end
       end
     end

@@ -116,7 +116,7 @@ module train_seq #(
   } state_t;
 
   typedef enum logic [4:0] {
-    T_IDLE, T_TRIM, T_TRIM_WAIT, T_ECHO, T_ECHO_WAIT, T_LEVEL, T_LEVEL_WAIT,
+    T_IDLE, T_TRIM, T_TRIM_WAIT, T_ECHO, T_ECHO_DWELL, T_ECHO_WAIT, T_LEVEL, T_LEVEL_WAIT,
     T_SLEW, T_DESKEW,
     T_SWEEP_MOVE, T_SWEEP_DWELL, T_SWEEP_DRAIN, T_CENTRE,
     T_RETURN, T_CHECK, T_CHECK_WAIT, T_DONE, T_FAILED
@@ -149,6 +149,16 @@ module train_seq #(
   logic        prev_fail, in_run, run_from_fail, candidate;
   logic [6:0]  run_a, run_b, run_lo, run_hi;
   logic        edge_first, edge_open, edge_bounded, top_whole;
+
+  // echo search: groups requested and results seen, and the best lag so far.
+  // The groups come back in order, and a later one replaces the best only
+  // with more agreement, so ties keep the lower lag.
+  logic [1:0]  echo_group, echo_seen;
+  logic [10:0] echo_score;
+  logic        echo_better;
+  logic [10:0] echo_best_score;
+  assign echo_better     = (echo_seen == 2'd0) || (result_a > echo_score);
+  assign echo_best_score = echo_better ? result_a : echo_score;
 
   // slew sweep: each code's readings summed over the turning edges
   logic signed [15:0] turn_sum [4];
@@ -263,6 +273,9 @@ module train_seq #(
       fail_cause    <= '0;
       slew_flag     <= 1'b0;
       echo_lag      <= '0;
+      echo_group    <= '0;
+      echo_seen     <= '0;
+      echo_score    <= '0;
     end else begin
       send    <= 1'b0;
       request <= 1'b0;
@@ -276,6 +289,13 @@ module train_seq #(
       // steps
       //------------------------------------------------------------------
       if (result && outstanding != 3'd0) outstanding <= outstanding - 3'd1;
+      if (result && (step == T_ECHO || step == T_ECHO_DWELL || step == T_ECHO_WAIT)) begin
+        echo_seen <= echo_seen + 2'd1;
+        if (echo_better) begin
+          echo_score <= result_a;
+          echo_lag   <= result_lag;
+        end
+      end
 
       case (step)
         T_IDLE, T_DONE, T_FAILED: ;
@@ -312,19 +332,30 @@ module train_seq #(
           end
         end
 
-        // echo lag, replica off
+        // Echo lag, replica off: four windows of eight lags each, lags 0 to 31,
+        // requested one window and its slack apart as in the sweep, so that
+        // their delay lines overlap. Each result updates the best lag so far.
         T_ECHO: begin
           rep_en        <= 1'b0;
           request       <= 1'b1;
           request_mode  <= LAGS;
           request_words <= ECHO_WORDS;
-          step          <= T_ECHO_WAIT;
+          request_lag   <= {echo_group, 3'd0};
+          dwell         <= '0;
+          if (echo_group == 2'd3) step <= T_ECHO_WAIT;
+          else step <= T_ECHO_DWELL;
+        end
+        T_ECHO_DWELL: begin
+          dwell <= dwell + 7'd1;
+          if (dwell == ECHO_WORDS + SLACK - 7'd2) begin
+            echo_group <= echo_group + 2'd1;
+            step       <= T_ECHO;
+          end
         end
         T_ECHO_WAIT: begin
-          if (result) begin
-            // two thirds of the bits must agree; on an own edge each of the two bits gets about three quarters
-            if (12'(3 * result_a) >= {result_c, 1'b0}) begin
-              echo_lag      <= result_lag;
+          if (result && echo_seen == 2'd3) begin
+            if (12'(3 * echo_best_score) >= {result_c, 1'b0}) begin
+              // two thirds of the bits must agree; on an own edge each of the two bits gets about three quarters
               rep_en        <= 1'b1;
               strength      <= '0;
               bit_index     <= 3'd4;
@@ -701,9 +732,11 @@ module train_seq #(
             fail_cause <= CAUSE_PHASE;
             state      <= S_FAIL;
           end else if (step == T_IDLE) begin
-            again     <= drives_again;
-            bit_index <= 3'd5;
-            code0     <= '0;
+            again      <= drives_again;
+            bit_index  <= 3'd5;
+            echo_group <= '0;
+            echo_seen  <= '0;
+            code0      <= '0;
             code1     <= '0;
             if (phase == 3'd1 || phase == 3'd6) step <= T_TRIM;
             else if (drives_first || drives_again) step <= T_ECHO;

@@ -1,8 +1,11 @@
-"""Known-answer cases of the slew windows of train_meas."""
+"""Known-answer cases of the slew and lag windows of train_meas."""
+import random
+
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge
 
+LAGS = 1
 EDGES = 3
 TURN = 5
 READ = 6
@@ -100,3 +103,50 @@ async def turn_the_wrong_way_marks_nothing(dut):
 async def no_words_times_out(dut):
     await start(dut)
     assert await window(dut, EDGES, [0], valid=0) is None
+
+
+async def lag_window(dut, group, echo_lag, seed=7, held=None, limit=60):
+    """One LAGS window over lag group `group`, with own words from a fixed-seed
+    generator (or one word held) and each decision equal to the own bit at `echo_lag`."""
+    generator = random.Random(seed)
+    dut.rx_valid.value = 1
+    dut.request.value = 1
+    dut.request_mode.value = LAGS
+    dut.request_words.value = WORDS
+    dut.request_lag.value = 8 * group
+    for _ in range(limit):
+        await FallingEdge(dut.clk)
+        own = int(dut.own.value)
+        dut.rx_word.value = sum(((own >> (47 + j - echo_lag)) & 1) << j for j in range(16))
+        dut.own_word.value = generator.getrandbits(16) if held is None else held
+        await RisingEdge(dut.clk)
+        dut.request.value = 0
+        if int(dut.result.value):
+            return [int(getattr(dut, f"result_{name}").value) for name in ("a", "c", "lag")]
+    raise AssertionError(f"no result in {limit} cycles")
+
+
+@cocotb.test()
+async def lag_search_finds_the_lag_in_its_group_alone(dut):
+    await start(dut)
+    bits = 16 * WORDS
+    # lag 19 lies in group 2 (lags 16 to 23): every decision agrees there
+    score, compared, lag = await lag_window(dut, 2, 19)
+    assert (score, compared, lag) == (bits, bits, 19)
+    # the other groups name a lag of their own, with no more than chance agreement
+    for group in (0, 1, 3):
+        score, compared, lag = await lag_window(dut, group, 19, seed=11 + group)
+        assert compared == bits and lag // 8 == group, (group, lag)
+        assert score < bits - 12, (group, score)
+    # lag 0 and lag 31, the ends of the search
+    assert await lag_window(dut, 0, 0) == [bits, bits, 0]
+    assert await lag_window(dut, 3, 31) == [bits, bits, 31]
+
+
+@cocotb.test()
+async def lag_ties_keep_the_lower_lag(dut):
+    await start(dut)
+    bits = 16 * WORDS
+    # alternating own bits, which fill the history in the window's delay line:
+    # every odd lag agrees in full with the echo at lag 3
+    assert await lag_window(dut, 0, 3, held=0xAAAA) == [bits, bits, 1]

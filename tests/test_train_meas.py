@@ -1,4 +1,4 @@
-"""Slew measure of the logic in Icarus, on known answers."""
+"""Slew and lag measures of the logic in Icarus, on known answers."""
 import pathlib
 import shutil
 import sys
@@ -36,7 +36,7 @@ def run_cases(folder, top, sources, module, count):
 
 def test_edge_window(tmp_path):
     run_cases(tmp_path, "train_meas", ["bit_count16.sv", "prbs7_check.sv", "train_meas.sv"],
-              "train_meas_cases", 4)
+              "train_meas_cases", 6)
 
 
 def test_slew_pick(tmp_path):
