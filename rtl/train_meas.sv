@@ -6,10 +6,11 @@
 // lag_base words back and then searched over eight bit lags, the group
 // of eight that request_lag's top two bits name, or picked at one lag.
 // A window that sees no received word for data_timeout cycles ends with
-// a time-out instead of a result. A result comes two cycles after the
-// window's last word: the first registers the window's sums, the second
-// forms the result from them, so neither cycle holds more than a few
-// additions at the slow library corner.
+// a time-out instead of a result. Each word's counts are registered in
+// the cycle it arrives and summed in the next, and the result comes three
+// cycles after the window's last word: one sums it, one registers the
+// window's readings, one forms the result from them. No cycle then holds
+// more than a few additions at the slow library corner.
 module train_meas #(
   parameter int DEPTH = 8
 ) (
@@ -48,7 +49,7 @@ module train_meas #(
   localparam logic [2:0] READ     = 3'd6;
 
   localparam int REQUEST_BITS = 3 + 7 + 7 + 5;
-  localparam int HISTORY = 19;
+  localparam int HISTORY = 18;
 
   // own word history, newest first
   logic [15:0] history [HISTORY];
@@ -62,11 +63,27 @@ module train_meas #(
     end
   end
 
-  // Own bits for the received word: own[47 + j - l] goes with decision j at lag l
+  // Own bits for the received word: own[47 + j - l] goes with decision j at
+  // lag l, from the words lag_base to lag_base + 3 of the history. They are
+  // registered a cycle ahead from the history as it will be, whose word 0 is
+  // own_word and whose word i is this cycle's word i - 1, so the lag_base
+  // select lies before the register and off the measuring paths. A new
+  // lag_base takes effect a cycle later.
+  logic [15:0] next_history [HISTORY + 1];
   logic [63:0] own;
+
   always_comb begin
-    own = {history[5'(lag_base)], history[5'(lag_base) + 5'd1],
-           history[5'(lag_base) + 5'd2], history[5'(lag_base) + 5'd3]};
+    next_history[0] = own_word;
+    for (int i = 1; i <= HISTORY; i++) next_history[i] = history[i - 1];
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      own <= '0;
+    end else begin
+      own <= {next_history[5'(lag_base)], next_history[5'(lag_base) + 5'd1],
+              next_history[5'(lag_base) + 5'd2], next_history[5'(lag_base) + 5'd3]};
+    end
   end
 
   // request delay line
@@ -162,12 +179,16 @@ module train_meas #(
   logic [2:0]  window_mode;
   logic [6:0]  window_words, window_tag;
   logic [7:0]  stall;
-  logic [10:0] sum_a, sum_b;
-  logic [8:0]  edge_sum [4];
-  logic [8:0]  edge_total [4];
-  logic [8:0]  lag_sum [8];
   logic [REQUEST_BITS-1:0] next_data;
   logic        next_ready;
+
+  // one word's counts, registered in the cycle it arrives and summed in the next
+  logic        count_valid, count_first;
+  logic [2:0]  count_mode;
+  logic [4:0]  count_a, count_b;
+  logic [4:0]  count_lag [8];
+  logic [4:0]  count_edge [4];
+  logic [4:0]  count_total [4];
 
   assign next_ready = pending | line_valid[DEPTH-1];
   assign next_data  = pending ? pending_data : line_data[DEPTH-1];
@@ -185,21 +206,26 @@ module train_meas #(
       window_lag   <= '0;
       stall        <= '0;
       timeout      <= 1'b0;
-      sum_a        <= '0;
-      sum_b        <= '0;
+      count_valid  <= 1'b0;
+      count_first  <= 1'b0;
+      count_mode   <= '0;
+      count_a      <= '0;
+      count_b      <= '0;
+      for (int l = 0; l < 8; l++) count_lag[l] <= '0;
       for (int k = 0; k < 4; k++) begin
-        edge_sum[k]   <= '0;
-        edge_total[k] <= '0;
+        count_edge[k]  <= '0;
+        count_total[k] <= '0;
       end
-      for (int l = 0; l < 8; l++) lag_sum[l] <= '0;
     end else if (flush) begin
-      active    <= 1'b0;
-      pending   <= 1'b0;
-      finishing <= 1'b0;
-      timeout   <= 1'b0;
+      active      <= 1'b0;
+      pending     <= 1'b0;
+      finishing   <= 1'b0;
+      timeout     <= 1'b0;
+      count_valid <= 1'b0;
     end else begin
-      timeout   <= 1'b0;
-      finishing <= 1'b0;
+      timeout     <= 1'b0;
+      finishing   <= 1'b0;
+      count_valid <= 1'b0;
 
       if (!active) begin
         if (next_ready) begin
@@ -207,13 +233,6 @@ module train_meas #(
           active     <= 1'b1;
           first_word <= 1'b1;
           stall      <= '0;
-          sum_a   <= '0;
-          sum_b   <= '0;
-          for (int k = 0; k < 4; k++) begin
-            edge_sum[k]   <= '0;
-            edge_total[k] <= '0;
-          end
-          for (int l = 0; l < 8; l++) lag_sum[l] <= '0;
           pending <= pending & line_valid[DEPTH-1];
           if (pending && line_valid[DEPTH-1]) pending_data <= line_data[DEPTH-1];
         end
@@ -224,32 +243,30 @@ module train_meas #(
         end
 
         if (rx_valid) begin
-          stall      <= '0;
-          first_word <= 1'b0;
+          stall       <= '0;
+          first_word  <= 1'b0;
+          count_valid <= 1'b1;
+          count_first <= first_word;
+          count_mode  <= window_mode;
           case (window_mode)
             MAJORITY: begin
-              sum_a <= sum_a + {6'd0, slip_odd ? ones_odd : ones_even};
-              sum_b <= sum_b + {6'd0, slip_odd ? ones_even : ones_odd};
-            end
-            LAGS: begin
-              for (int l = 0; l < 8; l++) lag_sum[l] <= lag_sum[l] + {4'd0, lag_agree[l]};
+              count_a <= slip_odd ? ones_odd : ones_even;
+              count_b <= slip_odd ? ones_even : ones_odd;
             end
             LEVEL: begin
-              sum_a <= sum_a + {6'd0, level_agree};
-              sum_b <= sum_b + {6'd0, level_count};
+              count_a <= level_agree;
+              count_b <= level_count;
             end
-            EDGES, TURN, READ: begin
-              for (int k = 0; k < 4; k++) begin
-                edge_sum[k]   <= edge_sum[k] + {4'd0, edge_agree[k]};
-                edge_total[k] <= edge_total[k] + {4'd0, edge_count[k]};
-              end
+            default: begin
+              count_a <= word_errors;
+              count_b <= word_ones;
             end
-            WINDOW: begin
-              if (sum_a < 11'd2000) sum_a <= sum_a + {6'd0, word_errors};
-              sum_b <= sum_b + {6'd0, word_ones};
-            end
-            default: ;
           endcase
+          for (int l = 0; l < 8; l++) count_lag[l] <= lag_agree[l];
+          for (int k = 0; k < 4; k++) begin
+            count_edge[k]  <= edge_agree[k];
+            count_total[k] <= edge_count[k];
+          end
           if (window_words == 7'd1) begin
             active    <= 1'b0;
             finishing <= 1'b1;
@@ -266,6 +283,73 @@ module train_meas #(
     end
   end
 
+  // Sums over the window, one word behind the counts. A window's first word
+  // starts its sums afresh, so they hold the last window's until then.
+  logic [10:0] sum_a, sum_b;
+  logic [8:0]  edge_sum [4];
+  logic [8:0]  edge_total [4];
+  logic [8:0]  lag_sum [8];
+  logic [8:0]  lag_bits;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sum_a    <= '0;
+      sum_b    <= '0;
+      lag_bits <= '0;
+      for (int k = 0; k < 4; k++) begin
+        edge_sum[k]   <= '0;
+        edge_total[k] <= '0;
+      end
+      for (int l = 0; l < 8; l++) lag_sum[l] <= '0;
+    end else if (count_valid) begin
+      lag_bits <= (count_first ? 9'd0 : lag_bits) + 9'd16;
+      case (count_mode)
+        MAJORITY, LEVEL: begin
+          sum_a <= (count_first ? 11'd0 : sum_a) + {6'd0, count_a};
+          sum_b <= (count_first ? 11'd0 : sum_b) + {6'd0, count_b};
+        end
+        WINDOW: begin
+          if (count_first) sum_a <= {6'd0, count_a};
+          else if (sum_a < 11'd2000) sum_a <= sum_a + {6'd0, count_a};
+          sum_b <= (count_first ? 11'd0 : sum_b) + {6'd0, count_b};
+        end
+        LAGS: begin
+          for (int l = 0; l < 8; l++) lag_sum[l] <= (count_first ? 9'd0 : lag_sum[l]) + {4'd0, count_lag[l]};
+        end
+        EDGES, TURN, READ: begin
+          for (int k = 0; k < 4; k++) begin
+            edge_sum[k]   <= (count_first ? 9'd0 : edge_sum[k]) + {4'd0, count_edge[k]};
+            edge_total[k] <= (count_first ? 9'd0 : edge_total[k]) + {4'd0, count_total[k]};
+          end
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // The window's mode, tag and lag, kept when its last word is summed: the
+  // next window may load its own in that cycle.
+  logic        summed;
+  logic [2:0]  summed_mode;
+  logic [6:0]  summed_tag;
+  logic [4:0]  summed_lag;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      summed      <= 1'b0;
+      summed_mode <= '0;
+      summed_tag  <= '0;
+      summed_lag  <= '0;
+    end else begin
+      summed <= finishing;
+      if (finishing) begin
+        summed_mode <= window_mode;
+        summed_tag  <= window_tag;
+        summed_lag  <= window_lag;
+      end
+    end
+  end
+
   // Best lag of the group: the most agreement; ties keep the lower lag.
   // Only agreement counts, because the echo adds to the own level at the
   // slicer. When the sample sits on an own edge and a decision sticks where
@@ -274,7 +358,6 @@ module train_meas #(
   // that is no echo. The sequencer keeps the best of the four groups.
   logic [8:0] best_score;
   logic [2:0] best_index;
-  logic [8:0] lag_bits;
   logic [8:0] tree_score [15];
   logic [2:0] tree_index [15];
 
@@ -303,10 +386,10 @@ module train_meas #(
   // the settled residual's tail. It reports both windows summed over the
   // marked edges, and a READ window (another code) its own sum over them.
   //
-  // First cycle after the window: each edge's reading, its distance from
+  // Once the last word is summed: each edge's reading, its distance from
   // the kept reading and the two windows' edge count, with the window's
-  // other sums. These copies are taken in the cycle in which the next
-  // window may clear the sums and load its own mode and tag.
+  // other sums. The next window's first word reaches the sums a cycle after
+  // these copies at the earliest.
   logic signed [10:0] base_reading [4];
   logic        [8:0]  base_total [4];
   logic        [3:0]  marked;
@@ -338,15 +421,15 @@ module train_meas #(
         held_both[k]    <= '0;
       end
     end else begin
-      held <= finishing;
-      if (finishing) begin
-        held_mode <= window_mode;
-        held_tag  <= window_tag;
-        held_lag  <= window_lag;
+      held <= summed;
+      if (summed) begin
+        held_mode <= summed_mode;
+        held_tag  <= summed_tag;
+        held_lag  <= summed_lag;
         held_bits <= lag_bits;
-        if (window_mode == LAGS) begin
+        if (summed_mode == LAGS) begin
           held_a   <= {2'd0, best_score};
-          held_lag <= {window_lag[4:3], best_index};
+          held_lag <= {summed_lag[4:3], best_index};
         end else begin
           held_a <= sum_a;
         end
@@ -385,7 +468,6 @@ module train_meas #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lag_bits   <= '0;
       result     <= 1'b0;
       result_tag <= '0;
       result_a   <= '0;
@@ -399,8 +481,6 @@ module train_meas #(
       end
     end else begin
       result <= held;
-      if (!active && next_ready) lag_bits <= '0;
-      else if (active && rx_valid) lag_bits <= lag_bits + 9'd16;
       if (held) begin
         result_tag <= held_tag;
         result_lag <= held_lag;

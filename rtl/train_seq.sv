@@ -197,12 +197,25 @@ module train_seq #(
   logic result_pass;
   assign result_pass = eye_pass(result_a, result_b, EYE_WORDS);
 
-  logic [1:0] nearest_slew;
+  // The pick from the sums is registered, so the sweep's drain waits a
+  // cycle more after the last result for it.
+  logic [1:0] picked_slew, nearest_slew;
+  logic       result_seen;
 
   slew_pick u_pick (
     .sum0(turn_sum[0]), .sum1(turn_sum[1]), .sum2(turn_sum[2]), .sum3(turn_sum[3]),
-    .slew(nearest_slew)
+    .slew(picked_slew)
   );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      nearest_slew <= SLEW_DEFAULT;
+      result_seen  <= 1'b0;
+    end else begin
+      nearest_slew <= picked_slew;
+      result_seen  <= result;
+    end
+  end
 
   // A walk starts two codes inside a run of two coarse codes or more, so
   // a noisy code right at the edge can't end it before it starts.
@@ -472,7 +485,7 @@ module train_seq #(
           end
         end
         T_SWEEP_DRAIN: begin
-          if (outstanding == 3'd0 && !result) begin
+          if (outstanding == 3'd0 && !result && !result_seen) begin
             case (sweep)
               SW_SLEW: begin
                 // at least one window's edges on the edge term at both codes
