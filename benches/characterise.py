@@ -145,14 +145,15 @@ def environment(corner_name="tt_25c", wire_scale=None, folder=None):
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise CharacteriseError("no leaf netlists in build/xschem: run make netlist")
-    table = corner.corners()
-    if corner_name not in table:
-        raise CharacteriseError(f"unknown corner {corner_name}")
-    params = table[corner_name].get("params", {})
+    try:
+        conditions = corner.condition(corner_name)
+    except corner.CornerError as error:
+        raise CharacteriseError(str(error)) from None
+    params = conditions.get("params", {})
     scale = float(wire_scale if wire_scale is not None else params.get("wire_scale", 1.0))
     default = ROOT / "build" / "runs" / "model" / (corner_name if wire_scale is None else f"{corner_name}_wire{scale:g}")
     return dict(header=corner.header(corner_name, wire_scale), netlist="".join(f".include {cell}\n" for cell in cells),
-                folder=pathlib.Path(folder or default), vdd=float(table[corner_name]["vdd"]), corner=corner_name,
+                folder=pathlib.Path(folder or default), vdd=float(conditions["vdd"]), corner=corner_name,
                 wire_scale=scale)
 
 

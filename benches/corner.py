@@ -29,8 +29,38 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+# Crossed conditions that the specification's ranges allow but no locked corner holds
+# (0.7 V +-5 %, -20 to 105 C, passives +-15 % apart from the transistors). They are
+# run outside the sign-off by benches/crossings.py and are never corners of it: each is
+# a locked corner with some of its settings changed.
+CROSSINGS = {
+    "ss_m20c_hv_rc085": ("ss_m20c", dict(vdd=0.735), dict(res_scale=0.85, cap_scale=0.85)),
+    "ff_105c_lv_rc115": ("ff_m20c", dict(vdd=0.665, temp=105), dict(res_scale=1.15, cap_scale=1.15)),
+    "ss_105c_rc085": ("ss_105c", {}, dict(res_scale=0.85, cap_scale=0.85)),
+    "ss_m20c_rc085": ("ss_m20c", {}, dict(res_scale=0.85, cap_scale=0.85)),
+    "ff_m20c_rc115": ("ff_m20c", {}, dict(res_scale=1.15, cap_scale=1.15)),
+}
+
+
+class CornerError(KeyError):
+    pass
+
+
+def condition(name):
+    """A locked corner, or a crossing built on one: name, process, vdd, temp and params."""
+    table = corners()
+    if name in table:
+        return table[name]
+    if name not in CROSSINGS:
+        raise CornerError(f"{name!r} is neither a corner ({', '.join(table)}) nor a crossing ({', '.join(CROSSINGS)})")
+    base, settings, params = CROSSINGS[name]
+    crossed = dict(table[base], **settings, name=name)
+    crossed["params"] = dict(table[base].get("params", {}), **params)
+    return crossed
+
+
 def header(name, wire_scale=None):
-    corner = corners()[name]
+    corner = condition(name)
     params = dict(corner.get("params", {}))
     if wire_scale is not None:
         params["wire_scale"] = wire_scale

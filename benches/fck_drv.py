@@ -188,7 +188,7 @@ def main(argv=None):
     if not any(cell.name == "fck_drv.spice" for cell in cells):
         print("fck_drv failed: no fck_drv netlist in build/xschem, run make netlist", file=sys.stderr)
         return 1
-    vdd = corner.corners()[args.corner]["vdd"]
+    vdd = corner.condition(args.corner)["vdd"]
     tag = args.corner if args.wire_scale is None else f"{args.corner}_wire{args.wire_scale:g}"
     if args.reference:
         tag += "_reference"

@@ -37,7 +37,7 @@ def includes(extra=()):
 
 def top_common_mode(corner_name, common_mode):
     # The divider node never rises above vdd, so the top point is clipped there.
-    vdd = corner.corners()[corner_name]["vdd"]
+    vdd = corner.condition(corner_name)["vdd"]
     return min(common_mode, vdd)
 
 
@@ -185,7 +185,8 @@ def table_text(rows, far_rows):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--corner", action="append", choices=CORNERS + list(corner.CROSSINGS),
+                        help="a locked corner or a crossing of benches/corner.py; all four corners by default")
     parser.add_argument("--runs", default=str(ROOT / "build" / "runs" / "hybrid" / "bench"))
     parser.add_argument("--out", default=str(ROOT / "build" / "hybrid"))
     parser.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="ngspice processes at once")

@@ -113,7 +113,7 @@ def environment(args):
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise LaneError("no leaf netlists in build/xschem: run make netlist")
-    vdd = corner.corners()[name]["vdd"]
+    vdd = corner.condition(name)["vdd"]
     wire_scale = args.wire_scale
     tag = name if wire_scale is None else f"{name}_wire{wire_scale:g}"
     folder = pathlib.Path(args.out) if args.out else ROOT / "build" / "runs" / "lane" / tag

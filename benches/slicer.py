@@ -299,7 +299,7 @@ def environment(corner_name, wire_scale=None, out=None):
     tag = corner_name if wire_scale is None else f"{corner_name}_wire{wire_scale:g}"
     return dict(header=corner.header(corner_name, wire_scale), netlist=cells,
                 folder=pathlib.Path(out) if out else ROOT / "build" / "runs" / "slicer" / tag,
-                vdd=corner.corners()[corner_name]["vdd"], corner=corner_name)
+                vdd=corner.condition(corner_name)["vdd"], corner=corner_name)
 
 
 WAVES = ("ck0", "ck180", "s0", "s1", "pad", "rep", "rxp", "rxn")

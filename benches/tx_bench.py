@@ -156,7 +156,7 @@ def read_wave(path):
 
 
 def run_corner(corner_name, folder, split=False):
-    vdd = corner.corners()[corner_name]["vdd"]
+    vdd = corner.condition(corner_name)["vdd"]
     bits = prbs7(WORDS * tx_stimulus.WORD_BITS)
     result = dict(corner=corner_name, bits=len(bits))
 
