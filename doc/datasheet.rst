@@ -61,7 +61,7 @@ The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) run
 
 The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, the slice's own forwarded clock over a second line into a partner's pad and clock receiver, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
-.. list-table:: Lane at the four corners, at the worst echo phase and alignment, schematic (``lane`` bench, CI run of commit da63d2a)
+.. list-table:: Lane at the four corners, at the worst echo phase and alignment, schematic (``lane`` bench, CI run of commit 9e47c49)
    :header-rows: 1
 
    * - Figure
@@ -74,7 +74,7 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - -13, -6, 16, 1, 66
      - -16, -6, 15, 1, 46
      - -15, -6, 15, 1, 50
-     - -10, -5, 18, 1, 74
+     - -11, -5, 17, 1, 74
      - 
    * - worst echo phase that the lane runs at (ps), ck_tx6 later than the nominal start by (ps)
      - 65.4, 60.6
@@ -122,19 +122,19 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 31.8
      - 26.7
      - 27.3
-     - 30.2
+     - 28.0
      - at least 12
    * - eye height at the slicer input (mV)
      - 124
      - 94
      - 72
-     - 140
+     - 142
      - at least 60 at the slow corners
    * - eye width at the slicer input (UI)
      - 0.91
      - 0.88
      - 0.89
-     - 0.91
+     - 0.90
      - at least 0.45 at the slow corners
    * - model's eye height for the run's bits (mV)
      - 119
@@ -152,7 +152,7 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 3.8
      - 0.2
      - 8.7
-     - 4.7
+     - 3.4
      - at most 20
    * - sampling margin ck0, transistors / model (UI)
      - 0.46 / 0.46
@@ -164,7 +164,7 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.46 / 0.45
      - 0.45 / 0.45
      - 0.46 / 0.44
-     - 0.46 / 0.45
+     - 0.45 / 0.45
      - 
    * - energy, with the own forwarded-clock driver (pJ/b)
      - 0.47
@@ -173,10 +173,10 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.57
      - at most 1.0 at tt_25c
    * - transient CPU time (s)
-     - 762
-     - 664
-     - 733
-     - 826
+     - 823
+     - 724
+     - 785
+     - 888
      - 
 
 The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_ss_m20c.png, written by benches/plot_eye.py) is from the ss_m20c lane of the CI run of commit da63d2a, folded from 13.0 to 36.0 ns. At ss_m20c the worst case takes the eye from 107 mV at the earlier lanes' phase and patterns (``make lane-nominal`` on commit b79f2ad) down to 72 mV. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
@@ -192,7 +192,7 @@ The link model (package model/) works from the pulse responses of the block deck
 
 Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
 
-.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit da63d2a)
+.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit 9e47c49)
    :header-rows: 1
 
    * - Figure
@@ -202,16 +202,16 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - ff_m20c
      - Limit
    * - timing margin at 1e-12, worse slicer (UI)
-     - 0.20
+     - 0.23
      - 0.17
-     - 0.017 (open)
+     - 0.0002 (open)
      - 0.24
      - at least 0.15
    * - voltage margin at 1e-12, worse slicer (mV)
-     - 19.6
+     - 22.5
      - 13.9
-     - 1.7
-     - 24.7
+     - 1.3
+     - 26.0
      - 
    * - peak-distortion eye height (mV) and width (UI)
      - 90, 0.77
@@ -238,19 +238,19 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - 1
      - 
    * - training time on the model, longest sample (µs)
-     - 3.53
-     - 3.47
-     - 3.47
-     - 3.73
+     - 3.74
+     - 3.74
+     - 3.74
+     - 3.90
      - stretch: under 2
 
-The margins fell at every corner, and below the row at ss_m20c, when the model began to carry the own response's dependence on the far level. The design did not change and the trained codes did not move, so the earlier figures (0.29, 0.24, 0.25 and 0.31 UI in the CI run of commit 95553ab) were optimistic. At ss_m20c the timing margin is 0.125 UI for the lane's sample and 0.017 UI for model_b, and it stays on the pending list until the hybrid's rebuild (doc/notes/model-far-level.md). The project row timing_margin_met_corners holds the other three corners to 0.15 UI meanwhile.
+The margins fell at every corner, and below the row at ss_m20c, when the model began to carry the own response's dependence on the far level. The design did not change and the trained codes did not move, so the earlier figures (0.29, 0.24, 0.25 and 0.31 UI in the CI run of commit 95553ab) were optimistic. At ss_m20c the timing margin is 0.125 UI for the lane's sample and 0.0002 UI for model_b (0.017 UI in the CI run of commit da63d2a, before the logic's measuring windows changed; model_a and model_b now train to deskew code 49 and the other three samples to 50), and it stays on the pending list until the hybrid's rebuild (doc/notes/model-far-level.md). The project row timing_margin_met_corners holds the other three corners to 0.15 UI meanwhile.
 
 The model bench trains on the lane's mismatch sample and on four more named samples (model_a to model_d), because a margin that holds on one draw of the hybrid pair and the slicers proves little (doc/notes/model-bench-samples.md). Each sample runs its own block decks but the deskew decks, which the sample moves by 0.02 ps at most and which the four further samples take from the lane sample's pulse file. It prints the worst of each main figure under its own name and each sample's figures beside them. The slicer's band about its trip, from the trip decks, is taken off each slicer's voltage margin by half (doc/notes/slicer-sr-latch-band.md). With every wire load doubled the same bench runs at wire_scale 2 on the lane's sample alone, and four stretch rows judge its figures, which the margin table below gives.
 
 A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number, and the project row training_passed holds every corner to LOCK. An own response that has not died within the own-pulse decks' 6-UI window, as a slow replica's, is run again with 12 and then 24 UI, and the stored pulses are zero-padded to the longest window, so such a response is measured rather than refused (doc/notes/model-fault-not-caught.md).
 
-The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_m20c.png, written by benches/plot_bathtub.py) is drawn at ss_m20c, the corner with the least timing margin, from the pulse file and trained codes of sample model_b, the worst of the five there, in the ``model`` bench of the CI run of commit da63d2a.
+The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_m20c.png, written by benches/plot_bathtub.py) is drawn at ss_m20c, the corner with the least timing margin, from the pulse file and trained codes of sample model_b, the worst of the five there, in the ``model`` bench of the CI run of commit 9e47c49.
 
 .. image:: bathtub_ss_m20c.png
 
@@ -424,30 +424,30 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - 124 / 167 (nominal)
      - 94 / 82
      - 72 / 75
-     - 140 / 165 (nominal)
+     - 142 / 165 (nominal)
    * - eye width at the slicer input (UI)
      - schematic
      - 0.91 / 0.90 (nominal)
      - 0.88 / 0.80
      - 0.89 / 0.91
-     - 0.91 / 0.90 (nominal)
+     - 0.90 / 0.90 (nominal)
    * - own-signal rejection (dB)
      - schematic
      - 31.8 / 23.5 (nominal)
      - 26.7 / 19.1
      - 27.3 / 22.9
-     - 30.2 / 25.1 (nominal)
+     - 28.0 / 25.1 (nominal)
    * - voltage margin at 1e-12, worse slicer (mV)
      - model
-     - 19.6 / 14.4
+     - 22.5 / 14.4
      - 13.9 / 8.1
-     - 1.7 / 2.9
-     - 24.7 / 24.1
+     - 1.3 / 2.9
+     - 26.0 / 24.1
    * - timing margin at 1e-12, worse slicer (UI)
      - model
-     - 0.20 / 0.16
+     - 0.23 / 0.16
      - 0.17 / 0.10
-     - 0.017 / 0.032
+     - 0.0002 / 0.032
      - 0.24 / 0.22
    * - slicer band about the trip, lane's sample (mV)
      - model decks
@@ -488,19 +488,84 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
 
 The runs behind the table:
 
-* As drawn, every figure comes from the CI run of commit da63d2a: the ``lane`` bench at its worst echo phase and alignment (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The model, deskew and slicer figures are those of the CI run of commit 34c099d to the digits shown.
-* Doubled, the model's figures come from the same CI run of da63d2a, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, at their own worst case, and both printed every figure, with 280 far and 120 own bits and no error.
+* As drawn, every figure comes from the CI run of commit 9e47c49: the ``lane`` bench at its worst echo phase and alignment (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The deskew, slicer and doubled-wire model figures are those of the CI run of commit da63d2a to the digits shown.
+* Doubled, the model's figures come from the CI runs of da63d2a and 9e47c49, which agree to the digits shown, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, at their own worst case, and both printed every figure, with 280 far and 120 own bits and no error.
 * The slicer bench with doubled wires ran on commit afacfca, with its sweep fitted each way, as ``signoff sim signoff/niaplex.toml slicer --corner ss_105c --at wire_scale=2`` (build/runs/band/final_ss_105c_w2, a copy of its run folder) and as ``make build/runs/margins_w2/slicer_CORNER.txt``, the targets of ``make margins-doubled``, at the other corners (build/runs/margins_w2/slicer_CORNER). At ss_105c it measured all 20 samples, with bands of up to 4.5 mV at the slicer input, where the single-trip fit before it had refused 17 of them (doc/notes/slicer-bench-band.md). There slicer 0 of sample s14 trains to code 27, beyond the 24 of the project row, which is judged as drawn.
 * The doubled lanes at tt_25c and ff_m20c, marked nominal, ran in ``make margins-doubled`` on commit 95553ab at the earlier lanes' phase and patterns, which that target has not been run at since. They trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model of that commit, without the far-level term, put its eye for their bits 2.6 % and 18.3 % from the transistors'. In the CI run of da63d2a the doubled lanes at ss_105c and ss_m20c were 6.1 % and 5.8 % from the model, held by the stretch project row model_eye_agreement_double_wire (at most 20 %). They were 26.6 % and 10.8 % in the CI run of 34c099d at their nominal phase.
 
 The band about the trip comes from the model's slicer trip decks (doc/notes/slicer-sr-latch-band.md), and the model takes half of it off each slicer's voltage margin.
+
+Crossed corners
+---------------
+
+The specification's ranges allow conditions that no locked corner holds. ``make crossings`` (benches/crossings.py) runs each block's shortest bench once at five of them, outside the sign-off: slow transistors at −20 °C with the supply at 0.735 V and the passives at 0.85 (ss_m20c_hv_rc085), fast transistors at 105 °C and 0.665 V with the passives at 1.15 (ff_105c_lv_rc115), and the locked slow and fast corners with their passives swapped (ss_105c_rc085, ss_m20c_rc085, ff_m20c_rc115). The crossings are defined in benches/corner.py as a locked corner with some settings changed, and they are not corners of the sign-off. The slicer (20 samples), deskew and model benches (five samples, then the lane's sample alone and with doubled wires) run under ``signoff sim`` at the locked corner with ``--at``, so signoff judges their rows there; the hybrid, transmitter and forwarded-clock driver benches run by the crossing's name. The two dies at different corners (the far end at ff_m20c while the slice is at ss_105c, and the reverse) are not run yet: the far-end bench driver's resistance still follows the slice's res_scale (signoff/pending).
+
+.. list-table:: Crossed corners, schematic and model (``make crossings`` on commit 270c725, build/runs/crossings, outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - ss_m20c_hv_rc085
+     - ff_105c_lv_rc115
+     - ss_105c_rc085
+     - ss_m20c_rc085
+     - ff_m20c_rc115
+   * - hybrid pair gain at 0.33 V and at the top of the input range
+     - 1.00, 1.07
+     - 1.67, 0.81
+     - 0.81, 0.83
+     - 0.79, 0.85
+     - 2.08, 1.31
+   * - far step at the slicer (mV)
+     - 150
+     - 229
+     - 112
+     - 99
+     - 324
+   * - residual slicer offset after trim, largest trained code
+     - 2.8 mV, 18
+     - 2.5 mV, 18
+     - 2.0 mV, 22
+     - 2.3 mV, 20
+     - 6.0 mV, 16
+   * - deskew step (largest, smallest), range, monotonic
+     - 2.23, 0.73, 169 ps, yes
+     - 2.17, 0.53, 188 ps, yes
+     - 2.02, 1.13, 197 ps, yes
+     - 2.05, 0.90, 180 ps, yes
+     - 2.30, **−0.65**, 168 ps, **no**
+   * - ck180 phase error, worst code (ps)
+     - 3.8
+     - 2.9
+     - 8.2
+     - 4.9
+     - 3.9
+   * - transmitter: PRBS words through serialiser and driver, read at the pad
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - forwarded clock: duty at the partner's ck0 (%), data against clock (ps)
+     - 51.4, 2.9
+     - 51.0, 1.8
+     - 53.8, 2.1
+     - 52.4, 3.8
+     - 50.7, 1.4
+   * - model: training, worst timing margin of five samples (UI), eye height (mV)
+     - LOCK, **0.029**, 48
+     - LOCK, 0.209, 101
+     - LOCK, **0.073**, 47
+     - LOCK, **−0.54**, 14
+     - LOCK, 0.250, 133
+
+Every block kept working at every crossing: the transmitter sent the right bits, the forwarded clock arrived, the slicers trimmed all 20 samples within the row, and the logic locked on all five samples. Three rows failed where the locked corners meet them (bold): the model's timing margin at all three slow crossings, and the deskew line's monotonic row at ff_m20c with the passives at 1.15, where one step runs 0.65 ps backwards. The ck180 phase error misses at every crossing as at every corner. The slow crossings' margins fall with the hybrid pair's gain: its load resistors scale with the passives while its bias sets the gate voltage from a divider, so the tail current does not follow them, and with resistors at 0.85 on slow transistors the gain falls to 0.79 to 0.85 and the far step at the slicer to 99 to 112 mV, and at ss_m20c_rc085 the eye closes to 14 mV. That is the failure that the hybrid's rebuild with a servo bias, which holds the load drop rather than the gate voltage, is to mend. Neither failure is mended yet, and both stand on the pending list with their figures (doc/notes/crossings-first-run.md).
 
 Training logic
 --------------
 
 The logic and its registers are described in doc/logic.rst. Its self-checking bench (tb/logic_bench.py, the ``logic`` bench) first runs the block decks at tt_25c for a pulse file, then runs a plain Icarus reset test and 20 cocotb cases in which two logic instances train each other through the sideband wires, each around its end of the model. The cases run in Verilator, and the reference case runs again in Icarus, whose four states the unknown-output check needs; the bench fails unless the two runs agree in every check, figure and trace (doc/notes/logic-bench-run-time.md).
 
-.. list-table:: Logic bench, tt_25c (``logic`` bench, CI run of commit 95553ab)
+.. list-table:: Logic bench, tt_25c (``logic`` bench, CI runs of commits 95553ab and 9e47c49, alike)
    :header-rows: 1
 
    * - Figure
@@ -516,7 +581,7 @@ The logic and its registers are described in doc/logic.rst. Its self-checking be
      - 0
      - 0
 
-The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The late-far-PRBS case expects both ends to lock with the near codes centred, and every locked end's slew must leave at most 2 mV more worst-phase echo in the model than its best code. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0 of the ``logic`` bench in the CI run of commit da63d2a (doc/logic.rst).
+The cases are normal training at eight arrival phases across one UI and with the roles swapped, a trim out of range, no echo lag, no whole passing run, a silent partner, a partner that never answers, a far PRBS that starts late, the eye at each end of the deskew range, a receive word clock that stops during the deskew sweep, and a reset of the follower and of the leader in the middle of training. Every case checks that dsk moves by at most one code a word cycle and that no output is unknown. The late-far-PRBS case expects both ends to lock with the near codes centred, and every locked end's slew must leave at most 2 mV more worst-phase echo in the model than its best code. The training trace (doc/training_trace.png, written by tb/plot_training_trace.py) is from the case normal_phase0 of the ``logic`` bench in the CI run of commit 9e47c49 (doc/logic.rst).
 
 .. image:: training_trace.png
 
@@ -525,7 +590,7 @@ Training logic layout
 
 The logic (rtl/, top niaplex_logic) is placed and routed by the stock OpenROAD-flow-scripts asap7 flow (flow/config.mk, flow/niaplex_logic.sdc, flow/run_flow.sh, ``make flow``). Synthesis maps to the slow library (0.63 V, 100 °C) through the slang front end, and every later step times both the slow and the fast library (0.77 V, 25 °C) with a derate of 0.95 early and 1.05 late. Every one of the logic's flip-flops has an asynchronous reset, so all of them map to DFFASRHQNx1. The ``flow`` bench (benches/flow_bench.py) runs the whole flow into its run folder and reads route violations, cell count and area from the flow's own reports. It then times the final layout with the flow's extracted parasitics, one library corner at a time, once for each slice corner whose clock timing the SDC holds: ss_105c and ss_m20c against the slow library, ff_m20c against the fast one, each as drawn and with every wire load doubled. Each slack below is the worst of those. The flow's own final report gives one worst slack over both libraries at once, with the latencies of the flow's session, so it can't stand for either corner. The bench also measures the derate on the layout, as the ratio of one setup and one hold path's data delay with and without the SDC's derate.
 
-The bench is not part of the sign-off run. One run costs about 71 CPU minutes, three quarters of it in detailed routing, and its planted fault would rerun it, which would take CI far past its CPU budget, so its rows stand on the pending list with the figures below and ``make flow-bench`` runs it (doc/notes/flow-run-time.md).
+The bench is not part of the sign-off run. One run of the present logic costs 53 to 61 CPU minutes (3175 CPU s at NUM_CORES 4 in the run of the table, 3649 at NUM_CORES 2 in build/runs/flow/lag8 on nearly the same RTL), two thirds to three quarters of it in detailed routing, while CI already takes about 234 of its 240 CPU minutes without it. Its rows therefore stand on the pending list with the figures below, every one of them met, and ``make flow-bench`` runs it (doc/notes/flow-run-time.md).
 
 The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox clocks at 666.5 ps, a hair faster than 750 MHz and 1.5 GHz, so that their periods have a common multiple. The slice's dividers put the transmit clocks behind ck_tx6 and the receive clocks behind ck0, and the SDC gives each as a source latency measured on the slice (``make flow-clocks``, benches/flow_clock_delays.py).
 
@@ -555,23 +620,23 @@ The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox cloc
 
 txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's capture latch, which closes on the falling edge of its own ck1g5, with the 67 ps of setup and 30 ps of hold that the same latch was seen to need in the 2:1 stage. rxd is captured on the falling edge of ck_rx1g5. The two clock domains cross through the Gray FIFO and bus_sync only, so a path between them is held to one word period and is not timed for hold. The sideband inputs, rst_n and role_strap are asynchronous. The code outputs, tx_idle and the sideband outputs must settle within half a word, and the APB port leaves 400 ps of the ck_rx750 cycle outside the logic each way. The flow itself keeps both libraries in one session, where a latency span would set a clock's early edge against its own late one at every port. There each clock takes the ss_m20c latency, and the rest of the word clock's spread behind its gearbox clock goes into their uncertainty (doc/notes/flow-latency-span.md).
 
-.. list-table:: Training logic, routed layout (``flow`` bench, ``signoff sim signoff/niaplex.toml flow --corner tt_25c`` on commit 22151a4, build/signoff/niaplex.sim.flow/spec/flow/tt_25c)
+.. list-table:: Training logic, routed layout (``flow`` bench, ``python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4`` on commit 9e47c49)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - setup slack, slow library, worst slice corner (ns)
-     - -0.563
+     - 0.016
      - at least 0
    * - hold slack, slow library (ns)
-     - 0.045
+     - 0.037
      - at least 0
    * - setup slack, fast library (ns)
-     - 0.159
+     - 0.158
      - at least 0
    * - hold slack, fast library (ns)
-     - 0.015
+     - 0.011
      - at least 0
    * - violations after detailed routing
      - 0
@@ -580,18 +645,18 @@ txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's ca
      - 5.00
      - at least 5
    * - instances, standard-cell area
-     - 25,228, 2958 µm²
+     - 17,915 (2084 flip-flops, 2091 tie cells), 2253 µm²
      -
    * - core area, utilisation
-     - 4977 µm², 59.4 %
+     - 4140 µm², 54.4 %
      -
-   * - wall time and CPU of the run at NUM_CORES 2
-     - 38:58, 71.3 CPU minutes
+   * - wall time and CPU of the flow's steps at NUM_CORES 4
+     - 17:56, 52.9 CPU minutes
      -
 
-The setup slack at the slow library misses by 563 ps on one path inside train_meas, which sums the slew readings of four edges in one word cycle. The flow can't repair it, and the fix is a pipeline stage in the RTL (doc/notes/flow-word-clock-setup.md). Every other path of both corners meets its constraint. Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders, which took 635 ps off that path. Detailed routing takes most of the run (doc/notes/flow-run-time.md). An earlier run of the same flow (build/runs/flow/try3) gave the same layout and slacks. Its derate read 4.999 % on a 12 ps hold path whose delays were printed to 0.1 fs, so the bench now reads the derate on the longest of the 20 worst paths of each kind and prints it to 0.01 %.
+Every path of both corners meets its constraint. The slow library's setup slack is 16 ps, on a ck_tx750 path at ss_105c with every wire load doubled. It missed by 563 ps in the run of commit 22151a4, on a path inside train_meas that summed the slew readings of four edges in one word cycle. The measuring windows now register each word's counts before summing them, the own bits before they are counted, and each window's readings before they are summed, and the slew pick compares the signed sums without forming magnitudes (doc/notes/flow-word-clock-setup.md). The echo search now correlates eight lags a window over four windows instead of 32 at once, which took the flow's synthesis from 18,748 to 15,051 cells (doc/logic.rst). Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders. Detailed routing takes 2399 of the run's 3175 CPU seconds (doc/notes/flow-run-time.md). The bench reads the derate on the longest of the 20 worst paths of each kind and prints it to 0.01 %.
 
-.. list-table:: Cells and flip-flops of each instance, generic synthesis with the hierarchy kept (``make flow-modules``)
+.. list-table:: Cells and flip-flops of each instance, generic synthesis with the hierarchy kept (``make flow-modules`` on commit 9e47c49)
    :header-rows: 1
 
    * - Instance
@@ -600,23 +665,23 @@ The setup slack at the slow library misses by 563 ps on one path inside train_me
      - Flip-flops
    * - measure
      - train_meas
-     - 12244
-     - 1087
+     - 7416
+     - 1207
    * - sequencer
      - train_seq
-     - 3324
-     - 263
+     - 3201
+     - 281
    * - word_fifo
      - gray_fifo
      - 453
      - 175
    * - mission_check
      - prbs7_check
-     - 331
+     - 333
      - 29
    * - registers
      - regs
-     - 295
+     - 293
      - 68
    * - receive_gearbox
      - rx_gearbox
@@ -636,7 +701,7 @@ The setup slack at the slow library misses by 563 ps on one path inside train_me
      - 7
    * - link_sideband
      - sideband
-     - 64
+     - 65
      - 34
    * - generator
      - prbs7_gen
@@ -656,10 +721,10 @@ The setup slack at the slow library misses by 563 ps on one path inside train_me
      - 18
    * - total
      -
-     - 17356
-     - 2054
+     - 12406
+     - 2192
 
-The command is ``yosys -q -p "read_slang --keep-hierarchy rtl/*.sv; synth -top niaplex_logic; tee -q -o build/flow_modules/stat.json stat -json"`` with the files in name order. Kept apart, the modules hold 2054 flip-flops and 17,356 generic cells. Flattened, as the flow synthesises, yosys merges equal registers and gives 1950 and about 16,700.
+The command is ``yosys -q -p "read_slang --keep-hierarchy rtl/*.sv; synth -top niaplex_logic; tee -q -o build/flow_modules/stat.json stat -json"`` with the files in name order. Kept apart, the modules hold 2192 flip-flops and 12,406 generic cells. Flattened, as the flow synthesises, yosys merges equal registers and gives 2091 flip-flops and 11,682 cells (``make logic-synth`` on the same commit). On commit ea38a84 (the same command), before the echo search took eight lags a window and the measuring windows their pipeline registers, train_meas held 12,244 cells and 1087 flip-flops, and the whole logic 17,356 and 2054.
 
 The routed layout (doc/logic_layout.png, written by flow/plot_layout.py from 6_final.gds of the run in the table) shows metal 1 to 7. The power grid's straps run on M5 (red, upright) and M6 (violet, across).
 

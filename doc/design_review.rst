@@ -220,8 +220,8 @@ After the slice trained itself on the link model and the lane ran at the logic's
    * - 29
      - The far-end bench driver's resistance follows the near end's res_scale, so the replica matches the far termination by construction.
      - minor
-     - Crossed corners with the far end at another corner than the slice. Not run yet.
-     - Later work.
+     - Crossed corners with the far end at another corner than the slice. Not built yet: the far-end bench driver's resistance still follows the slice's res_scale. The crossings of one die (slow cold at high supply and fast hot at low supply with the passives swapped, and the locked slow and fast corners with their passives swapped) run in ``make crossings``.
+     - ``make crossings`` on commit 270c725 (build/runs/crossings, datasheet section "Crossed corners"): every block worked at every crossing; the model's timing margin failed at the three slow crossings with the passives at 0.85 (down to −0.54 UI, the hybrid pair's gain 0.79 to 0.85) and the deskew line stepped back by 0.65 ps at ff_m20c with the passives at 1.15, both on the pending list (doc/notes/crossings-first-run.md). The two-die case is on the pending list as not built.
    * - 30
      - A silent driver burns about 2.45 mW through training, which no figure states.
      - minor
@@ -291,12 +291,12 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - A 2-core machine would take about two hours for 233 CPU minutes of CI, more with the flow and the AMI model, and a landing past 120 minutes is lost.
      - serious
      - .ci/run prints the CPU of the whole run and of each stage, bench and fault (benches/cpu_time.py). The replica fault is judged on a one-sample model bench (project row timing_margin_lane_sample), and the deskew bench holds each segment of codes only as long as its longest code needs.
-     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone), of which benches 198.4, faults 29.8 and pytest 3.2. The replica and crossed-trim faults' rows were then narrowed to tt_25c: the CI run of commit 7c935c5 took 1770 s and 222.0 CPU minutes, faults 8.8 of them. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at.
+     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone), of which benches 198.4, faults 29.8 and pytest 3.2. The replica and crossed-trim faults' rows were then narrowed to tt_25c: the CI run of commit 7c935c5 took 1770 s and 222.0 CPU minutes, faults 8.8 of them. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at. The CI run of commit 9e47c49 took 1749 s and 218.8 CPU minutes (pytest 3.9, benches 204.1, faults 10.5), those of c267117 and ea38a84 236.6 and 233.6 with the same benches. The flow bench is still outside CI: with the logic's echo search cut to eight lags a window, one run costs 53 to 61 CPU minutes (doc/notes/flow-run-time.md), which the budget can't hold.
    * - 41
      - The bathtub and the training trace were drawn outside CI from a design that no longer exists.
      - minor
      - Both plots and the eye are drawn again from the CI run that the datasheet names, the bathtub at the corner with the least timing margin, and each names its run.
-     - doc/lane_eye_ss_m20c.png, doc/bathtub_ss_m20c.png (sample model_b, 0.017 UI) and doc/training_trace.png, each drawn from the CI run of commit da63d2a and naming it.
+     - doc/lane_eye_ss_m20c.png from the CI run of commit da63d2a, whose ss_m20c lane figures the CI run of commit 9e47c49 gave to the last digit; doc/bathtub_ss_m20c.png (sample model_b, 0.0002 UI) and doc/training_trace.png from the CI run of commit 9e47c49, each naming its run.
    * - 42
      - The doubled-wire lane at ss_105c was 26.6 % from the model's eye for the same bits, and no row judged it.
      - minor

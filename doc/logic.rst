@@ -172,7 +172,7 @@ Training sequence
      - check
      - check
 
-Every measurement is a window of received words that starts 8 word cycles (the pipeline depth) after the codes it measures were set, so the decisions in it were made with those codes. Its result comes two word cycles after its last word: the first registers the window's sums and each edge reading, the second forms the result from them, so that no path of the measuring logic holds more than a few additions in one word cycle at the slow library corner (see the note "Transmit word clock misses setup at the slow library corner"). The steps work as follows.
+Every measurement is a window of received words that starts 8 word cycles (the pipeline depth) after the codes it measures were set, so the decisions in it were made with those codes. Each word's counts are registered in the cycle it arrives and added to the window's sums in the next, and the result comes three word cycles after the last word: one sums it, one registers the window's sums and each edge reading, and one forms the result from them, so that no path of the measuring logic holds more than a few additions in one word cycle at the slow library corner (see the note "Transmit word clock misses setup at the slow library corner"). The steps work as follows.
 
 * Offset trim. A six-bit successive approximation runs on both slicers at once with the replica off. Each step takes the majority of 64 decisions of the slicer (even bits for slicer 0, odd bits for slicer 1). The trip point rises with the code, so a majority of zeros clears the trial bit. A result at either end of the code range fails the step.
 * Echo lag. With the replica off and the far end silent, the decisions of 8 words are correlated with the own bits at 32 lags, from ``lag base`` words back, in four windows of eight lags each (lags 0 to 7, then 8 to 15, and so on), requested 10 word cycles apart so that their pipeline waits overlap. Each window returns its best lag, and a later window replaces the best so far only with more agreement, so a tie keeps the lower lag, as one search over all 32 would. The lag with the most agreement is accepted only when two thirds of the bits agree, or the step fails. Eight lags a window rather than 32 at once take about three quarters of the search's logic away (32 sixteen-bit correlations and accumulators were about 6,000 of the logic's 18,700 cells in the flow's synthesis) for about 30 word cycles more per search. Disagreement is not counted, because the echo adds to the own level, and because with the sample on an own edge the PRBS-7 recursion makes a third bit disagree with three quarters of the decisions (see the note "Echo lag search took a PRBS-7 alias at an own-edge phase").
@@ -257,7 +257,7 @@ The bench runs as many cases at once as the one-minute load average leaves cores
 Results
 -------
 
-The figures below come from the logic bench run by ``signoff sim signoff/niaplex.toml logic`` at tt_25c on commit 533f423 (run folder ``build/signoff/niaplex.sim.logic/spec/logic/tt_25c``), with the pulse file that ``benches/characterise.py`` made in that run. All 20 cases passed (``failures = 0``), and every locked end of the nine arrival-phase and role cases kept slew 1, the model's best. The three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The bench took 9.3 minutes of wall time on a shared machine.
+The codes and training times below come from the logic bench of the CI run of commit 9e47c49 (run folder ``build/signoff/niaplex/spec/logic/tt_25c`` of that clean clone), with the pulse file that ``benches/characterise.py`` made in that run. All 20 cases passed (``failures = 0``), and every locked end of the nine arrival-phase and role cases kept slew 1. The three calibration cases failed with the right cause (``cal_fail_cases = 3``), and the reset test found no unknown output (``reset_unknown_outputs = 0``). The trip points, residual echo and word cycles of each phase further down are from the logic bench run by ``signoff sim signoff/niaplex.toml logic`` at tt_25c on commit 533f423, before the echo search took four windows and each window's result three cycles.
 
 .. list-table:: Codes found at the near end against the model (tt_25c)
    :header-rows: 1
@@ -271,37 +271,37 @@ The figures below come from the logic bench run by ``signoff sim signoff/niaplex
      - dsk
      - Model's whole run
    * - normal_phase0
-     - -24
-     - -14
+     - -13
+     - -5
      - 16
      - 1
      - 35
      - 7 to 64
    * - normal_phase2
-     - -24
-     - -14
+     - -13
+     - -5
      - 16
      - 1
-     - 51
+     - 50
      - 22 to 79
    * - normal_phase4
-     - -24
-     - -14
+     - -13
+     - -5
      - 16
      - 1
      - 65
      - 37 to 94
    * - normal_phase6
-     - -24
-     - -14
+     - -13
+     - -5
      - 16
      - 1
      - 80
      - 52 to 110
 
-The model puts the trip points at the silent signal centre at trim codes -23.6 and -13.9, and the settled residual of the replica is smallest at rep_str 16. Its worst-phase residual echo at rep_str 16 is 72.9, 3.8, 19.3 and 34.5 mV at slew codes 0 to 3, so code 1 is the best by far. dsk lands within one code of the middle of the whole run in every case.
+On the pulse file of commit 533f423's run, whose mismatch sample trained to trim codes -24 and -14, the model put the trip points at the silent signal centre at trim codes -23.6 and -13.9, and the settled residual of the replica is smallest at rep_str 16. Its worst-phase residual echo at rep_str 16 is 72.9, 3.8, 19.3 and 34.5 mV at slew codes 0 to 3, so code 1 is the best by far. dsk lands within one code of the middle of the whole run in every case.
 
-.. list-table:: Word cycles of each phase, case normal_phase0
+.. list-table:: Word cycles of each phase, case normal_phase0, logic bench on commit 533f423
    :header-rows: 1
    :widths: 20 10 10 10 10 10 10 10 14
 
@@ -324,10 +324,10 @@ The model puts the trip points at the silent signal centre at trim codes -23.6 a
      - 106
      - 2631 (3.51 µs)
 
-Over the eight arrival phases the training took 2631 to 2811 word cycles (3.51 to 3.75 µs), so the 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0. The slew sweep reads four codes of 8 words at each of its 17 steps, and it is about 470 word cycles longer than the sweep and search of commit 0f4d977 (the span of the alternating strength in the traces of normal_phase0 on both commits). A phase ends when both ends are done, so much of that is hidden behind the partner's deskew. The training grew by 30 to 223 word cycles over the eight arrival phases, most at the early ones, where the deskew is shortest (223 in phase 3 of normal_phase0, 974 word cycles against 751).
+Over the eight arrival phases the training took 2631 to 2811 word cycles (3.51 to 3.75 µs) on commit 533f423, and 2805 to 2949 (3.74 to 3.93 µs) in the CI run of commit 9e47c49, where the echo search's four windows and each window's result three cycles after its last word added 138 to 174 word cycles. The 2 µs stretch row of the training time is not met. Most of it is the deskew sweep, which visits every code at 7 word cycles a code and stops at the second failing gap, up to one UI and a run above code 0. The slew sweep reads four codes of 8 words at each of its 17 steps, and it is about 470 word cycles longer than the sweep and search of commit 0f4d977 (the span of the alternating strength in the traces of normal_phase0 on both commits). A phase ends when both ends are done, so much of that is hidden behind the partner's deskew. The training grew by 30 to 223 word cycles over the eight arrival phases, most at the early ones, where the deskew is shortest (223 in phase 3 of normal_phase0, 974 word cycles against 751).
 
-Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 16701 cells, 1950 of them flip-flops, and no latch (``make logic-synth`` on commit 533f423, ``build/logic/stat.txt``).
+Verilator reports no warning with ``-Wall``. Generic synthesis in Yosys gives 11682 cells, 2091 of them flip-flops, and no latch (``make logic-synth`` on commit 9e47c49, ``build/logic/stat.txt``), against 16701 and 1950 on commit 533f423.
 
-The trace below shows the training of case normal_phase0 in the run above: the deskew code and the verdict of every deskew window at both ends, and the trims and replica codes, over transmit word cycles. The thick band of rep_str is the strength alternating while slew is measured, and rep_slew steps through 0, 3, 1 and 2 at each step of the slew sweep's staircase in dsk. It was drawn with ``python3 tb/plot_training_trace.py build/signoff/niaplex.sim.logic/spec/logic/tt_25c/cases/normal_phase0/trace.json --out doc/training_trace.png``.
+The trace below shows the training of case normal_phase0 in the CI run of commit 9e47c49: the deskew code and the verdict of every deskew window at both ends, and the trims and replica codes, over transmit word cycles. The thick band of rep_str is the strength alternating while slew is measured, and rep_slew steps through 0, 3, 1 and 2 at each step of the slew sweep's staircase in dsk. It was drawn with ``python3 tb/plot_training_trace.py build/signoff/niaplex/spec/logic/tt_25c/cases/normal_phase0/trace.json --out doc/training_trace.png`` in that run's clean clone.
 
 .. image:: training_trace.png

@@ -27,7 +27,7 @@ Niaplex is a simultaneous bidirectional die-to-die data slice for chiplets on a 
 
 ## Results
 
-Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn), model (the link model in model/, built from block decks at the same corner) or routed layout (the logic through the flow). Every row of the specification is in the table, by name. The figures are from the CI run (`bash .ci/run`) on a clean clone of commit b5bc1dd, with logs in build/signoff/niaplex/spec/BENCH/CORNER, and every figure that the runs of da63d2a, bbebc5c and 7c935c5 also printed was the same there to the last digit. The flow's figures are from a run outside CI, as the table says. The ranges run over the four corners unless a corner is named. Every lane runs at the worst case that its model stage finds: the own echo at the model's worst phase and the own and neighbour patterns aligned against two far bits on the far pattern's worst runs (doc/notes/lane-worst-alignment.md).
+Every figure below names its source: schematic (transistors with junction areas and the stated wire loads, no extraction, because nothing on ASAP7 is drawn), model (the link model in model/, built from block decks at the same corner) or routed layout (the logic through the flow). Every row of the specification is in the table, by name. The figures are from the CI run (`bash .ci/run`) on a clean clone of commit 9e47c49, with logs in build/signoff/niaplex/spec/BENCH/CORNER. Against the run of b5bc1dd, whose figures the runs of da63d2a, bbebc5c and 7c935c5 gave to the last digit, only the trainings moved with the logic's new measuring windows: the lane at ff_m20c and the worst model samples at tt_25c and ss_m20c took other codes. The flow's figures are from a run outside CI, as the table says. The ranges run over the four corners unless a corner is named. Every lane runs at the worst case that its model stage finds: the own echo at the model's worst phase and the own and neighbour patterns aligned against two far bits on the far pattern's worst runs (doc/notes/lane-worst-alignment.md).
 
 | Figure | Rows | Value | Limit | Source | Bench |
 |---|---|---|---|---|---|
@@ -35,17 +35,17 @@ Every figure below names its source: schematic (transistors with junction areas 
 | own and aggressor transitions over the compared bits | own_transitions, aggressor_transitions | own 135, 142, 135 and 131; aggressors 135, 132, 135 and 131 (tt_25c/ss_105c/ss_m20c/ff_m20c) | at least 64 each | schematic | lane |
 | codes of the lane, and its gates | lane_training_passed, lane_codes_from_logic, lane_echo_phase_agreement (project) | from the logic trained on the model at the lane's worst echo phase, which ended in LOCK within 0.021 UI of the run's echo phase and on the same echo lag at every corner | LOCK, codes from the logic, at most 0.05 UI (project rows) | model and logic | lane |
 | worst case reached | lane_worst_case_reached (project) | the model's eye for the run's bits sits −0.3 to 1.1 % above its peak-distortion eye at the run's sampling instants | at most 2 % (project row) | model | lane |
-| own-signal rejection | own_signal_rejection | 31.8 dB (tt_25c), 26.7 dB (ss_105c), 27.3 dB (ss_m20c), 30.2 dB (ff_m20c) | at least 12 dB | schematic | lane |
-| eye height at the slicer input | eye_height_slow | 124 mV (tt_25c), 94 mV (ss_105c), 72 mV (ss_m20c), 140 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
-| eye width at the slicer input | eye_width_slow | 0.91 UI (tt_25c), 0.88 UI (ss_105c), 0.89 UI (ss_m20c), 0.91 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
+| own-signal rejection | own_signal_rejection | 31.8 dB (tt_25c), 26.7 dB (ss_105c), 27.3 dB (ss_m20c), 28.0 dB (ff_m20c) | at least 12 dB | schematic | lane |
+| eye height at the slicer input | eye_height_slow | 124 mV (tt_25c), 94 mV (ss_105c), 72 mV (ss_m20c), 142 mV (ff_m20c) | at least 60 mV at ss_105c and ss_m20c | schematic | lane |
+| eye width at the slicer input | eye_width_slow | 0.91 UI (tt_25c), 0.88 UI (ss_105c), 0.89 UI (ss_m20c), 0.90 UI (ff_m20c) | at least 0.45 UI at ss_105c and ss_m20c | schematic | lane |
 | eye height, wire loads doubled | eye_height_double_wire (stretch) | 82.3 mV (ss_105c), 74.5 mV (ss_m20c), 0 errors over 280 bits each | stretch: at least 45 mV | schematic | lane |
-| model against transistors, eye height for the same bits | model_eye_agreement; model_eye_agreement_double_wire (project, stretch) | 3.8 % (tt_25c), 0.2 % (ss_105c), 8.7 % (ss_m20c), 4.7 % (ff_m20c); 6.1 % (ss_105c) and 5.8 % (ss_m20c) with the wire loads doubled | at most 20 % | model and schematic | lane |
+| model against transistors, eye height for the same bits | model_eye_agreement; model_eye_agreement_double_wire (project, stretch) | 3.8 % (tt_25c), 0.2 % (ss_105c), 8.7 % (ss_m20c), 3.4 % (ff_m20c); 6.1 % (ss_105c) and 5.8 % (ss_m20c) with the wire loads doubled | at most 20 % | model and schematic | lane |
 | AMI receive model against the link model, eye from exactly what the model returns, worse of the link model's step and 32 samples a UI | ami_agreement | 2.41 % (tt_25c), 1.82 % (ss_105c), 0.84 % (ss_m20c), 2.31 % (ff_m20c) | at most 5 % | model | model, lane's sample |
 | energy, with the own forwarded-clock driver | energy_per_bit | 0.47 pJ/b (tt_25c) | at most 1.0 pJ/b | schematic | lane |
-| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | timing_margin; timing_margin_met_corners (project) | 0.20 UI (tt_25c), 0.17 UI (ss_105c), 0.017 UI (ss_m20c, on the pending list: an own edge just ahead of the sample shrinks the far signal through the hybrid pair, which is short of current there, doc/notes/model-far-level.md), 0.24 UI (ff_m20c); 0.4 ps rms jitter and 1.5 to 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
+| timing margin at an estimated 1e-12, worse slicer, worst of five mismatch samples | timing_margin; timing_margin_met_corners (project) | 0.23 UI (tt_25c), 0.17 UI (ss_105c), 0.0002 UI (ss_m20c, on the pending list: an own edge just ahead of the sample shrinks the far signal through the hybrid pair, which is short of current there, doc/notes/model-far-level.md), 0.24 UI (ff_m20c); 0.4 ps rms jitter and 1.5 to 1.6 mV rms noise assumed, and half the slicer's band about its trip taken off | at least 0.15 UI | model | model |
 | timing margin on the lane's sample alone | timing_margin_lane_sample (project) | 0.25 UI (tt_25c) | at least 0.15 UI (project row, the replica fault's target) | model | model with model_samples 1 |
 | model margins, wire loads doubled, lane's sample | timing_margin_double_wire, voltage_margin_double_wire, eye_height_double_wire_model (project, stretch) | timing 0.16, 0.10, 0.03 and 0.22 UI; eye height 98, 71, 59 and 108 mV (tt_25c/ss_105c/ss_m20c/ff_m20c) | stretch: at least 0.15 UI, 45 mV | model | model at wire_scale 2 |
-| training on the model | training_passed, training_time (stretch); training_passed_double_wire (project, stretch) | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.47 to 3.73 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
+| training on the model | training_passed, training_time (stretch); training_passed_double_wire (project, stretch) | ends in LOCK on all five samples at every corner, at rep_slew 1 as drawn, in 3.74 to 3.90 µs | LOCK (project row); stretch: under 2 µs | model and logic | model |
 | residual slicer offset after trim, 20 samples | slicer_residual_offset; slicer_residual_offset_typical (project) | 2.8 mV (tt_25c), 2.2 mV (ss_105c), 2.4 mV (ss_m20c), 3.4 mV (ff_m20c), with the largest band about the trip 0.46 to 1.22 mV | at most 10 mV, and at tt_25c alone in the project row that the crossed-trim fault is judged on | schematic | slicer |
 | slicer mismatch samples, threshold sigma of a one-fin device | slicer_mismatch_samples, slicer_mismatch_sigma | 20 samples at 22 mV at every corner | at least 20, at least 22 mV | schematic | slicer |
 | largest trained trim code over the 20 samples | slicer_trim_code_max (project) | 18 (tt_25c), 23 (ss_105c), 21 (ss_m20c), 15 (ff_m20c) of 32 | at most 24 (project row) | schematic | slicer |
@@ -53,11 +53,11 @@ Every figure below names its source: schematic (transistors with junction areas 
 | ck180 phase error, worst code | deskew_phase_error (project) | 3.1 ps (tt_25c), 5.7 ps (ss_105c), 4.1 ps (ss_m20c), 3.2 ps (ff_m20c) | at most 2 ps (project row, open) | schematic | deskew |
 | logic bench: failed checks, calibration-failure cases, unknown outputs after reset | logic_failures, logic_calibration_failure_cases, logic_reset_unknowns | 0, 3, 0 | 0, at least 1, 0 | logic on the model | logic |
 | channel loss, pad capacitance, NEXT, FEXT at 6 GHz | channel_loss, channel_pad_capacitance, channel_next, channel_fext | 2.51 dB, 150.1 fF, −29.9 dB, −34.1 dB | 2.4 to 2.6 dB, 145 to 155 fF, at least −32 dB, at least −36 dB | channel model | channel, tt_25c |
-| the logic's flow: setup and hold slack at the slow and fast library, route violations, derate | flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, flow_route_violations, flow_derate | setup −0.563 ns (slow, on the pending list, doc/notes/flow-word-clock-setup.md) and 0.159 ns (fast), hold 0.045 and 0.015 ns, 0 violations, 5.00 %; the bench is outside the sign-off, since one run costs about 71 CPU minutes, and these figures are from `signoff sim signoff/niaplex.toml flow --corner tt_25c` on commit 22151a4 | at least 0 ns, 0, at least 5 % | routed layout | flow, outside CI (`make flow-bench`) |
+| the logic's flow: setup and hold slack at the slow and fast library, route violations, derate | flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, flow_route_violations, flow_derate | setup 0.016 ns (slow) and 0.158 ns (fast), hold 0.037 and 0.011 ns, 0 violations, 5.00 %, all met; the bench is outside the sign-off and on the pending list, since one run costs 53 to 61 CPU minutes, and these figures are from `python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4` on commit 9e47c49 | at least 0 ns, 0, at least 5 % | routed layout | flow, outside CI (`make flow-bench`) |
 
 The lane is a short transient: it proves that the stated number of bits were received without error, not a low error rate. ngspice's devices are silent in a transient, so no noise is in the lane's figures; the model's error-rate figures are estimates with the noise and jitter that they state. The margins with every wire load doubled, beside those as drawn, are in the datasheet's margin table. At ss_m20c the worst case takes the transistor eye from 107 mV at the earlier lanes' phase and patterns (`make lane-nominal`) down to 72 mV. The model bench's own peak-distortion eye there is 53 mV, lower again, because it places the far-end neighbours at their own worst phase as a margin for lane-to-lane skew, which a lane can't reach.
 
-The CI run of c267117 (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN with exit 0 after 1884 s and 236.6 CPU minutes, with every failing item on the pending list and the same figures as the run of b5bc1dd. All three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench at tt_25c and the replica-load slip by the model bench on the lane's sample alone. The fourth, the derate left out of the flow's SDC, is not declared, because its rerun of the flow would cost about 70 CPU minutes; run outside CI on a patched copy, it took flow.derate_pct to 0 (signoff/pending).
+The CI run of 9e47c49 (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores) ended SIGNOFF OPEN with exit 0 after 1749 s and 218.8 CPU minutes, with every failing item on the pending list. All three planted faults were caught: the logic slip by the logic bench, the crossed trim bits by the slicer bench at tt_25c and the replica-load slip by the model bench on the lane's sample alone. The fourth, the derate left out of the flow's SDC, is not declared, because the flow bench that it fails is not in the sign-off (one run of the flow costs 53 to 61 CPU minutes); run outside CI on a patched copy, it took flow.derate_pct to 0 (signoff/pending).
 
 ## Using it
 
@@ -76,31 +76,32 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `make lane-nominal` | the lane at tt_25c and ss_m20c with the earlier lanes' echo phase and patterns, into build/runs/lane_nominal, each run's output and exit code beside it |
 | `make ibis` | writes ibis/niaplex.ibs, the pad's IBIS file, from ngspice at tt_25c, ss_105c and ff_m20c (tests/test_ibis.py holds the file against fresh runs in CI) |
 | `make ami` | builds the AMI receive model into build/ami beside its .ami file and the four parameter sets |
-| `make flow`, `make flow-bench` | the logic through the stock OpenROAD flow into build/flow, and the flow bench with its six figures into build/runs/flow/bench; about 71 CPU minutes and 40 minutes of wall time at two cores, so neither is in the sign-off |
+| `make flow`, `make flow-bench` | the logic through the stock OpenROAD flow into build/flow, and the flow bench with its six figures into build/runs/flow/bench; 53 to 61 CPU minutes and 18 to 33 minutes of wall time at four or two cores, so neither is in the sign-off |
+| `make crossings` | each block's shortest bench (slicer, deskew, model, hybrid, transmitter, forwarded-clock driver) at the five crossed corners of benches/corner.py, outside the sign-off, into build/runs/crossings with a table of what each run judged; about 40 minutes of wall time on 8 cores |
 | `make flow-clocks`, `make flow-layout`, `make flow-modules` | the slice's clock latencies for the SDC, doc/logic_layout.png from a flow run, and the cells and flip-flops of each logic instance |
 | `bash .ci/run` | what CI runs: installs, `make check`, prints signoff/pending and the CPU by stage, bench and fault |
 
 CI must finish in under 45 minutes on 8 cores and within 240 CPU minutes, faults included, because a later machine may have only 2 cores and a landing whose CI passes 120 minutes is lost. .ci/run prints both. Each command bench runs under benches/cpu_time.py, which ends the bench's output with its own CPU seconds (`cpu_s`), and .ci/run adds them up by bench, fault and stage from the command logs; a bench run without that line fails CI. The CPU of the whole run is that of every process that .ci/run waited for, installs included.
 
-The CI run of c267117 (clean clone, empty HOME, CI=true) took 1884 s on 8 cores and 236.6 CPU minutes, with no cache of simulation results:
+The CI run of 9e47c49 (clean clone, empty HOME, CI=true) took 1749 s on 8 cores and 218.8 CPU minutes, with no cache of simulation results:
 
 | Stage or bench | CPU minutes | Runs |
 |---|---|---|
-| pytest | 4.0 | 998 tests in 56 s, the IBIS file's fresh ngspice runs among them |
-| benches | 222.1, in 1823 s of wall time for the whole sign-off | |
-| lane | 101.8: 15.4 to 19.3 a run, of which the 440-bit transient takes 1.5 to 1.9 CPU s a bit | 6 (4 as drawn, 2 doubled) |
-| model, five samples | 12.4 to 13.3 a corner, of which the AMI model's build and check take 3 s | 4 |
-| model, lane's sample | 3.1 to 3.4 a corner at wire_scale 2, and 3.5 with model_samples 1 at tt_25c | 5 |
-| deskew | 8.9 to 10.6 a corner, in four ngspice runs side by side | 4 |
-| slicer | 1.9 to 2.5 a corner | 4 |
-| logic | 5.1 | 1 |
-| faults | 10.2, in 134 s of wall time | |
-| logic_deskew_end_run | 4.1 | the logic bench |
-| slicer_trim_bits_crossed | 3.0 | the slicer bench at tt_25c |
-| replica_load_unscaled_cap | 3.1 | the one-sample model bench at tt_25c |
-| signoff itself and the channel deck | 0.4 | |
+| pytest | 3.9 | 998 tests in 58 s, the IBIS file's fresh ngspice runs among them |
+| benches | 204.1, in 1687 s of wall time for the whole sign-off | |
+| lane | 96.1: 14.8 to 17.9 a run, of which the 440-bit transient takes 1.6 to 2.0 CPU s a bit | 6 (4 as drawn, 2 doubled) |
+| model, five samples | 10.8 to 11.8 a corner, of which the AMI model's build and check take 3 s | 4 |
+| model, lane's sample | 2.7 to 3.3 a corner at wire_scale 2, and 3.0 with model_samples 1 at tt_25c | 5 |
+| deskew | 7.7 to 10.5 a corner, in four ngspice runs side by side | 4 |
+| slicer | 1.7 to 2.3 a corner | 4 |
+| logic | 4.2 | 1 |
+| faults | 10.5, in 130 s of wall time | |
+| logic_deskew_end_run | 4.0 | the logic bench |
+| slicer_trim_bits_crossed | 3.2 | the slicer bench at tt_25c |
+| replica_load_unscaled_cap | 3.3 | the one-sample model bench at tt_25c |
+| signoff itself and the deck benches | 0.3 | |
 
-That leaves 3.4 CPU minutes under the budget, less than the spread between runs. The same decks took 5 to 20 % more CPU in this run than in the run of 103442d (222.2 CPU minutes), and a run of b5bc1dd that shared the machine with a flow run for its first quarter of an hour took 253.1. The flow bench would add about 71 CPU minutes and its fault as much again, so neither is in the sign-off (doc/notes/flow-run-time.md).
+The run of c267117, with the same benches and faults, took 1884 s and 236.6 CPU minutes, and that of ea38a84 1855 s and 233.6, so about 234 is what to plan with: the 17.8 CPU minutes between those runs and this one are mostly the spread between runs, not a saving. The flow bench would add 53 to 61 CPU minutes, so it is not in the sign-off (doc/notes/flow-run-time.md).
 
 The same benches' CPU moves by up to about 14 % from one run to the next on this machine: the six lanes took 89.2 CPU minutes in the run of da63d2a and 101.7 in that of bbebc5c, with the same figures to the last digit. The run of da63d2a took 1842 s and 231.9 CPU minutes with the replica fault at three corners and the slicer fault at four (11.9 and 13.2 CPU minutes). The run of bbebc5c took 1846 s and 231.0 CPU minutes with the replica fault at tt_25c alone (2.6). The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time, so the other benches lower their own priority by 10 (benches/corner.py) and the lanes keep a core each. The faults run side by side after the benches.
 

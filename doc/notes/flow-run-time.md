@@ -34,14 +34,29 @@ The repair settings took the clock tree step from 1542 to 134 CPU s. Setup repai
 
 NUM_CORES 1 spends less CPU than 2 on the same steps, at a much longer wall time. Global placement took 89 CPU s at one core (try4) and 128 at two (try3), where the system time alone went from 1 to 18 s.
 
+## Smaller logic
+
+Detailed routing costs about as much for each net in its first two passes whatever their violations, so the run's CPU follows the size of the logic. These runs measured that.
+
+| Run | Change | Result | CPU s |
+|---|---|---|---|
+| build/exp/base (an earlier checkout, not kept) | ORFS synthesis and floorplan alone on commit ea38a84, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=... NUM_CORES=2 floorplan` | 18,748 cells, 2501.5 µm², 1938 DFFASRHQNx1; the floorplan adds 1944 TIEHI and 1 TIELO, so 20,693 instances go to placement | not read |
+| build/exp/rtl_sync (not kept) | the same, every always_ff but reset_sync given a synchronous reset by a sed on a copy of rtl/ | 19,638 cells, 2564.8 µm², 1918 DFFHQx4, 14 tie cells: 19,652 instances, 5 % fewer for 2.5 % more area; not routed, and not kept in the design | not read |
+| build/exp/rtl_nolag (not kept) | the same, train_meas's 32-lag accumulation held at zero (a measurement, not a design) | 12,757 cells: the echo search held about 6,000 of the 18,748 | not read |
+| build/runs/flow/lag8 | the echo lags searched eight at a time in four windows and the slew readings pipelined (the first version of commit 4cb8b5f's RTL), flow/config.mk as try3, NUM_CORES 2 | 15,292 cells after synthesis, 20,068 instances at the end; detailed routing passes with 3483, 292, then 0 violations; setup slack −0.368 ns at the slow library on a new path (doc/notes/flow-word-clock-setup.md), every other figure met; 33:22 of wall time | 3649 for the flow's steps, 3703 with the bench's timing |
+| build/exp/u40 | the same RTL, CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 on make's command line, NUM_CORES 2 | 20,234 instances; detailed routing passes with 3612, 247, 93 and 0 violations, 2501 CPU s of it (915 and 950 in the first two passes); 30:39 of wall time | 3327 for the flow's steps (3351 by /usr/bin/time) |
+| build/runs/flow/final | commit 9e47c49 (three pipeline steps, doc/notes/flow-word-clock-setup.md), flow/config.mk as try3, NUM_CORES 4 | 15,051 cells after synthesis with 2084 flip-flops, 2091 tie cells, 17,915 instances at the end; detailed routing passes with 3926, 263, 115 and 0 violations; every figure met; 17:56 of wall time | 3175 for the flow's steps (detailed routing 2399, global routing 346, placement 206), 3223 with the bench's timing |
+
+The eight-lag search took the flow's synthesis from 18,748 to 15,051 cells and the run's CPU from 4275 s (commit 22151a4, two cores) to 3649 s (lag8, two cores) and 3175 s (final, four cores, on nearly the same RTL). The lower density of u40 gave 9 % less CPU than lag8 on the same RTL, no fewer violations after the first pass, and a larger die; flow/config.mk keeps 50 % and 0.60. The two run pairs are one sample each and this machine's CPU times move by up to about 14 % between runs, so neither difference below 15 % is firm.
+
+## Where the flow stands against the budget
+
+A run now costs 53 to 61 CPU minutes. CI without it took 233.6 CPU minutes in the clean-clone run of commit ea38a84, of its 240. The flow's fault could be judged on a short row (the derate read on the floorplan, about 2 CPU minutes, as the replica and trim faults are judged on one-sample rows), but the full bench alone would take CI to about 290. To bring it in, about 55 CPU minutes must come out of the rest of CI, whose benches are all held by locked rows (the six lanes alone take about 102), or the logic must shrink by about another two thirds, which no change found so far comes near. Until one of those is done, the flow bench and its fault stay out of the sign-off and on the pending list, with the figures of build/runs/flow/final.
+
 ## Not done
 
-A lower placement density to cut the first routing pass's violations was started (try4) but not finished, so its effect on detailed routing is not known. The flow and its fault together need about 150 CPU minutes at two cores, far over the CI budget. The flow bench's limit in signoff/niaplex.toml is 120 minutes of wall time.
+The flow bench's time limit in signoff/niaplex.toml was 120 minutes of wall time while it was declared. Removing the reset from datapath registers, which would drop their tie cells (about 1000 of the 2091), was not tried: it needs the reset test's unknown-output check looked at first.
 
 ## Outcome
 
-The flow bench and its planted fault are not declared in the sign-off. Together they would add about 140 CPU minutes to a CI that already takes about 222 of its 240, so the six flow rows and the layout fault stand on the pending list with the figures of the run above, and `make flow-bench` runs the bench outside CI. What would bring a run near the 10 CPU minutes that the plan gives it, none of it tried yet:
-
-- Fewer nets for the router. Every flip-flop has an asynchronous reset, and ASAP7's only such flip-flop has a set pin too, so 1,945 tie cells hold the unused pins. A synchronous reset, where the logic allows it, maps to a plain flip-flop.
-- Fewer flip-flops. train_meas holds 1,087 of the 1,950 and 12,244 of the generic cells.
-- A lower placement density, so that the first routing pass starts from fewer violations (try4, unfinished).
+The flow bench and its planted fault are not declared in the sign-off (section above), so the six flow rows and the layout fault stand on the pending list with the figures of build/runs/flow/final, and `make flow-bench` runs the bench outside CI. Of the three ways that this note first listed toward the plan's 10 CPU minutes, a synchronous reset saves only 5 % of the instances (rtl_sync), the smaller echo search took a quarter of the CPU off (lag8, final), and a lower density about a tenth (u40).

@@ -12,6 +12,17 @@ The flow can't shorten it by much. The adders were first mapped to ripple chains
 
 ## Fix
 
-Not made, because the fix belongs to the RTL. The readings of all four edges can be registered in the cycle after the window ends, and the sums formed in the next one, so that result follows finishing by two cycles instead of one. The registered copies must be taken before the next window clears edge_sum, edge_total, lag_bits and the lag sums and loads a new window_mode and tag, which can happen in that same cycle. The summing over the four edges can also be made a tree. The logic bench and the model and lane benches, which all train through this logic, would need to run again.
+The RTL now spreads the measuring windows' arithmetic over more cycles (commits 4cb8b5f and 9e47c49). Each step was found by the clock tree step of the flow, run up to `make ... cts` in build/exp, and read with OpenSTA on 4_cts.odb at the slow library.
 
-Until then flow.setup_slack_slow_ns stays on the pending list. The flow bench gives −0.563 ns at every slow slice corner, the same path being the worst at each (`signoff sim signoff/niaplex.toml flow --corner tt_25c` on commit 22151a4, build/signoff/niaplex.sim.flow/spec/flow/tt_25c). The hold slacks, the fast corner's setup slack, routing and the derate are judged as they are.
+| Step | Change in train_meas or train_seq | Worst ck_tx750 setup slack after the clock tree |
+|---|---|---|
+| before | the four edges' readings summed in one cycle | −563 ps (try3 above; −561.5 ps in try2) |
+| 1 | readings registered the cycle after the window, with their distance from the kept reading and the two windows' edge count; the next cycle compares, masks and sums them as trees of two levels, and the result follows the window by two cycles | −397.7 ps in the flow's own final report (build/exp/u40, whose RTL also searched the echo lags eight at a time): the path from lag_base through the select of the own history, the aligned shift, the edge masks, a popcount and the accumulator |
+| 2 | the own bits registered from the history as it will be in the next cycle (word 0 is own_word, word i the present word i − 1), so the lag_base select sits before the register | −175 ps, now on the sums (count, add, clear) and on the slew pick from the sweep's sums (build/exp/fp1, fp2) |
+| 3 | each word's counts registered in the cycle it arrives and summed in the next (a window's first word starts its sums afresh, so no clear is needed when the next window loads), the window's mode, tag and lag kept when its last word is summed, the result three cycles after the last word; slew_pick compares the signed sums without forming magnitudes, as a tree, and its pick is registered, with the sweep's drain a cycle longer | +126.6 ps at the slow library (build/exp/fp3) |
+
+Taken in the cycle in which the next window may load its own mode and tag, the copies keep the windows back to back as before. The new slew_pick gave the same code as the old one on 200,000 random sets of sums in Icarus, a third of them in a range of ±6 where ties and zeros abound (a throwaway bench outside the project, /tmp/sp/tb.sv). The known-answer cases of tb/train_meas_cases.py (tests/test_train_meas.py) gave the same readings, marks and sums as before, and two new cases hold the lag windows. The logic bench passed all 20 cases, each window's result three cycles after its last word (`signoff sim signoff/niaplex.toml logic --corner tt_25c` on the RTL of commit 9e47c49: 2805 to 2949 word cycles over the eight arrival phases against 2631 to 2811, most of it the echo search's four windows, doc/logic.rst).
+
+## Result
+
+The flow bench on commit 9e47c49 (`python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4`) met every row: setup slack 0.0156 ns at the slow library (worst at ss_105c with every wire load doubled), hold 0.0370 ns there, setup 0.1583 ns and hold 0.0112 ns at the fast library, no route violation and a derate of 5.00 %. The 16 ps of setup slack is thin, and the slow-corner setup row is still judged only outside CI, because the flow bench is not in the sign-off (doc/notes/flow-run-time.md).
