@@ -558,7 +558,7 @@ The specification's ranges allow conditions that no locked corner holds. ``make 
      - LOCK, **−0.54**, 14
      - LOCK, 0.250, 133
 
-Every block kept working at every crossing: the transmitter sent the right bits, the forwarded clock arrived, the slicers trimmed all 20 samples within the row, and the logic locked on all five samples. Three rows failed where the locked corners meet them (bold): the model's timing margin at all three slow crossings, and the deskew line's monotonic row at ff_m20c with the passives at 1.15, where one step runs 0.65 ps backwards. The ck180 phase error misses at every crossing as at every corner. The slow crossings' margins fall with the hybrid pair's gain: its load resistors scale with the passives while its bias sets the gate voltage from a divider, so the tail current does not follow them, and with resistors at 0.85 on slow transistors the gain falls to 0.79 to 0.85 and the far step at the slicer to 99 to 112 mV, and at ss_m20c_rc085 the eye closes to 14 mV. That is the failure that the hybrid's rebuild with a servo bias, which holds the load drop rather than the gate voltage, is to mend. Neither failure is mended yet, and both stand on the pending list with their figures (doc/notes/crossings-first-run.md).
+Every block kept working at every crossing: the transmitter sent the right bits, the forwarded clock arrived, the slicers trimmed all 20 samples within the row, and the logic locked on all five samples. Three rows failed where the locked corners meet them (bold): the model's timing margin at all three slow crossings, and the deskew line's monotonic row at ff_m20c with the passives at 1.15, where the carry from code 95 to 96 runs 0.65 ps backwards (2.6 ps forwards at the locked ff_m20c). The ck180 phase error misses at every crossing as at every corner. The slow crossings' margins fall with the hybrid pair's gain: its load resistors scale with the passives while its bias sets the gate voltage from a divider, so the tail current does not follow them, and with resistors at 0.85 on slow transistors the gain falls to 0.79 to 0.85 and the far step at the slicer to 99 to 112 mV, and at ss_m20c_rc085 the eye closes to 14 mV. That is the failure that the hybrid's rebuild with a servo bias, which holds the load drop rather than the gate voltage, is to mend. Neither failure is mended yet, and both stand on the pending list with their figures (doc/notes/crossings-first-run.md).
 
 Training logic
 --------------
