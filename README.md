@@ -101,7 +101,7 @@ The CI run of 9e47c49 (clean clone, empty HOME, CI=true) took 1749 s on 8 cores 
 | replica_load_unscaled_cap | 3.3 | the one-sample model bench at tt_25c |
 | signoff itself and the deck benches | 0.3 | |
 
-The run of c267117, with the same benches and faults, took 1884 s and 236.6 CPU minutes, and that of ea38a84 1855 s and 233.6, so about 234 is what to plan with: the 17.8 CPU minutes between those runs and this one are mostly the spread between runs, not a saving. The flow bench would add 53 to 61 CPU minutes, so it is not in the sign-off (doc/notes/flow-run-time.md).
+The run of c267117, with the same benches and faults, took 1884 s and 236.6 CPU minutes, and that of ea38a84 1855 s and 233.6, so about 234 is what to plan with. The clean-clone runs of 17774d8 and 328a25f, whose benches and figures are those of 9e47c49, took 211.7 and 216.6. Whether the drop from about 234 is a saving or the spread between runs was not measured: the lanes, which took most of it, simulate the same decks with the same figures. The flow bench would add 53 to 61 CPU minutes, so it is not in the sign-off (doc/notes/flow-run-time.md).
 
 The same benches' CPU moves by up to about 14 % from one run to the next on this machine: the six lanes took 89.2 CPU minutes in the run of da63d2a and 101.7 in that of bbebc5c, with the same figures to the last digit. The run of da63d2a took 1842 s and 231.9 CPU minutes with the replica fault at three corners and the slicer fault at four (11.9 and 13.2 CPU minutes). The run of bbebc5c took 1846 s and 231.0 CPU minutes with the replica fault at tt_25c alone (2.6). The six lanes are the longest jobs, one ngspice thread each, and signoff runs eight jobs at a time, so the other benches lower their own priority by 10 (benches/corner.py) and the lanes keep a core each. The faults run side by side after the benches.
 
