@@ -18,8 +18,8 @@ The RTL now spreads the measuring windows' arithmetic over more cycles (commits 
 |---|---|---|
 | before | the four edges' readings summed in one cycle | −563 ps (try3 above; −561.5 ps in try2) |
 | 1 | readings registered the cycle after the window, with their distance from the kept reading and the two windows' edge count; the next cycle compares, masks and sums them as trees of two levels, and the result follows the window by two cycles | −397.7 ps in the flow's own final report (build/exp/u40, whose RTL also searched the echo lags eight at a time): the path from lag_base through the select of the own history, the aligned shift, the edge masks, a popcount and the accumulator |
-| 2 | the own bits registered from the history as it will be in the next cycle (word 0 is own_word, word i the present word i − 1), so the lag_base select sits before the register | −175 ps, now on the sums (count, add, clear) and on the slew pick from the sweep's sums (build/exp/fp1, fp2) |
-| 3 | each word's counts registered in the cycle it arrives and summed in the next (a window's first word starts its sums afresh, so no clear is needed when the next window loads), the window's mode, tag and lag kept when its last word is summed, the result three cycles after the last word; slew_pick compares the signed sums without forming magnitudes, as a tree, and its pick is registered, with the sweep's drain a cycle longer | +126.6 ps at the slow library (build/exp/fp3) |
+| 2 | the own bits registered from the history as it will be in the next cycle (word 0 is own_word, word i the present word i − 1), so the lag_base select sits before the register | −168 ps on the slew pick from the sweep's sums into rep_slew, and −126 ps on the window sums (count, add, clear) (build/exp/fp1) |
+| 3 | each word's counts registered in the cycle it arrives and summed in the next (a window's first word starts its sums afresh, so no clear is needed when the next window loads), the window's mode, tag and lag kept when its last word is summed, the result three cycles after the last word; slew_pick compares the signed sums without forming magnitudes, as a tree, and its pick is registered, with the sweep's drain a cycle longer | +126.6 ps at the slow library (build/exp/fp3); with the counts pipelined and the pick registered but not yet rewritten, the pick's path stood at −175 ps (build/exp/fp2) |
 
 Taken in the cycle in which the next window may load its own mode and tag, the copies keep the windows back to back as before. The new slew_pick gave the same code as the old one on 200,000 random sets of sums in Icarus, a third of them in a range of ±6 where ties and zeros abound (a throwaway bench outside the project, /tmp/sp/tb.sv). The known-answer cases of tb/train_meas_cases.py (tests/test_train_meas.py) gave the same readings, marks and sums as before, and two new cases hold the lag windows. The logic bench passed all 20 cases, each window's result three cycles after its last word (`signoff sim signoff/niaplex.toml logic --corner tt_25c` on the RTL of commit 9e47c49: 2805 to 2949 word cycles over the eight arrival phases against 2631 to 2811, most of it the echo search's four windows, doc/logic.rst).
 
