@@ -444,6 +444,12 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
         memory->params_out = "(niaplex_rx)";
         status = 0;
     }
+
+    // A failed call zeroes the matrix. pyibis-ami drops the return value, and a caller would
+    // otherwise plot the bare channel as if it had come through the model.
+    if ((status == 0 || AMI_memory_handle == nullptr) && impulse_matrix != nullptr && row_size > 0 && aggressors >= 0)
+        std::fill(impulse_matrix, impulse_matrix + row_size * (aggressors + 1), 0.0);
+
     // without a handle the strings could never be freed, so a fixed message stands in
     if (AMI_memory_handle == nullptr) {
         static char no_handle[] = "niaplex_rx AMI_Init failed: no memory handle";

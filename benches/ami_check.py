@@ -21,7 +21,7 @@ import make_tables  # noqa: E402
 import model  # noqa: E402
 
 SOURCE = ROOT / "ami" / "niaplex_rx.cpp"
-AMI_FILE = ROOT / "ami" / "niaplex_rx.ami"
+AMI_FOLDER = ROOT / "ami"
 COMPILE = ["g++", "-O2", "-fPIC", "-shared", "-std=c++17"]
 COMPILE_TIMEOUT = 300
 
@@ -102,24 +102,69 @@ def parse_out(text):
     return values
 
 
-def run_model(library, matrix, dt, ui, corner, table_folder, ami_text=None):
-    """AMI_Init through pyibis-ami on the matrix (victim first, a row per column).
+def tool_parameters(ami_path, corner):
+    """What a tool takes from the .ami file at a corner: the In parameters that it sends
+    and the reserved Rx values that it applies, both read by pyibis-ami's configurator at
+    the IBIS column that carries the corner."""
+    from pyibisami.ami.configurator import AMIParamConfigurator
+
+    try:
+        _, column = make_tables.ami_name(corner)
+        text = pathlib.Path(ami_path).read_text()
+        config = AMIParamConfigurator(text)
+    except (make_tables.TableError, OSError, RuntimeError, ValueError) as error:
+        raise AmiError(f"{ami_path}: {error}") from None
+    if config.ami_parsing_errors:
+        raise AmiError(f"{ami_path} does not parse: {'; '.join(config.ami_parsing_errors)}")
+    config.sim_corner = column
+    params = dict(config.input_ami_params)
+    if params.get("corner") != corner:
+        raise AmiError(f"{ami_path} sends corner {params.get('corner')!r} at {column}, not {corner}")
+    reserved = {}
+    for name in make_tables.RESERVED:
+        value = config.fetch_param_val(["Reserved_Parameters", name])
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise AmiError(f"{ami_path} gives {name} = {value!r} at {column}")
+        reserved[name] = float(value)
+    return config, params, reserved
+
+
+def ibis_files(ibs_path, model_name):
+    """The library and .ami file that an IBIS model names for this platform, resolved
+    against the folder of the .ibs as a tool resolves them."""
+    from pyibisami.ibis.file import IBISModel
+
+    try:
+        ibis = IBISModel(str(ibs_path))
+        model = ibis.get_model(model_name)
+    except (OSError, ValueError, KeyError) as error:
+        raise AmiError(f"{ibs_path}: {error}") from None
+    if not model.dll_file or not model.ami_file:
+        raise AmiError(f"{ibs_path}: {model_name} names no AMI executable for this platform")
+    files = ibis.resolve_file(model.dll_file), ibis.resolve_file(model.ami_file)
+    for path in files:
+        if not path.is_file():
+            raise AmiError(f"{ibs_path}: {model_name} names {path.name}, which is not in {path.parent}")
+    return files
+
+
+def run_model(library, matrix, dt, ui, corner, table_folder, ami_path=None):
+    """AMI_Init through pyibis-ami on the matrix (victim first, a row per column), with
+    the parameters and reserved values that a tool takes from the corner's .ami file
+    (by default the one in table_folder).
 
     pyibis-ami's get_init sets row_size to the whole response and leaves num_aggressors
     at 0, so the initializer is built here, with num_aggressors set and row_size set
     after the response, whose setter overwrites it."""
-    from pyibisami.ami.configurator import AMIParamConfigurator
     from pyibisami.ami.model import AMIModel, AMIModelInitializer
 
-    text = ami_text if ami_text is not None else AMI_FILE.read_text()
-    try:
-        config = AMIParamConfigurator(text)
-    except RuntimeError as error:
-        raise AmiError(f"the .ami file does not parse: {error}") from None
-    if config.ami_parsing_errors:
-        raise AmiError(f"the .ami file does not parse: {'; '.join(config.ami_parsing_errors)}")
-    params = dict(config.input_ami_params)
-    params.update(corner=corner, table_folder=str(table_folder), own_column=matrix.shape[0] - 1)
+    if ami_path is None:
+        try:
+            ami_path = pathlib.Path(table_folder) / make_tables.ami_name(corner)[0]
+        except make_tables.TableError as error:
+            raise AmiError(str(error)) from None
+    config, params, reserved = tool_parameters(ami_path, corner)
+    params.update(table_folder=str(table_folder), own_column=matrix.shape[0] - 1)
     initializer = AMIModelInitializer(params, info_params=config.info_ami_params)
     initializer.sample_interval = dt
     initializer.bit_time = ui
@@ -136,12 +181,14 @@ def run_model(library, matrix, dt, ui, corner, table_folder, ami_text=None):
     if not message or FAILED in message:
         raise AmiError(message or "AMI_Init left no message")
     out = np.array(ami.initOut, dtype=float).reshape(matrix.shape)
-    values = parse_out(ami.ami_params_out)
-    missing = [name for name in make_tables.RESERVED + ("rep_str", "rep_slew") if name not in values]
+    returned = parse_out(ami.ami_params_out)
+    missing = [name for name in ("rep_str", "rep_slew") if name not in returned]
     if missing:
         raise AmiError(f"AMI_parameters_out lacks {', '.join(missing)}: {ami.ami_params_out}")
     del ami
-    return dict(matrix=out, values=values, message=message)
+    # a tool applies the reserved values of the .ami, never those that AMI_Init returns
+    values = dict(returned, **reserved)
+    return dict(matrix=out, values=values, returned=returned, message=message)
 
 
 # the eye with the same terms on both sides
@@ -280,7 +327,8 @@ def compare(pulses_path, codes, folder, run):
     errors = {}
     for label, dt in (("link_step", link.far.step), (f"{SAMPLES_PER_UI}_per_ui", link.ui / SAMPLES_PER_UI)):
         matrix = channel_matrix(pads, link.far.origin, link.far.step, per_ui, link.ui, dt)
-        result = run_model(library, matrix, dt, link.ui, link.corner, folder)
+        result = run_model(library, matrix, dt, link.ui, link.corner, folder,
+                           AMI_FOLDER / make_tables.ami_name(link.corner)[0])
         eye = ami_eye(result, dt, link.ui)
         errors[label] = error_pct(eye["eye_v"], reference["eye_v"])
         figures.update({f"ami_eye_{label}_mv": 1e3 * eye["eye_v"], f"ami_error_{label}_pct": errors[label],

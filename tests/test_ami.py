@@ -2,7 +2,9 @@ import ctypes
 import json
 import math
 import pathlib
-import re
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -12,6 +14,17 @@ import make_tables
 import model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "ibis"))
+import make_ibis  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+# reserved values of the known .ami cases, by corner
+KNOWN = {
+    "tt_25c": (0.0011, 0.0021, 3.1e-13, 5.1e-13, 7.1e-13),
+    "ss_105c": (0.0012, 0.0022, 3.2e-13, 5.2e-13, 7.2e-13),
+    "ff_m20c": (0.0013, 0.0023, 3.3e-13, 5.3e-13, 7.3e-13),
+    "ss_m20c": (0.0014, 0.0024, 3.4e-13, 5.4e-13, 7.4e-13),
+}
 UI = 1.0 / 12e9
 STEP = UI / 80
 TAU = 10e-12
@@ -60,7 +73,14 @@ def write_table(folder, corner="tt_25c", hybrid=None, echo=0.0, residual=(0.0, 0
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"niaplex_rx_{corner}.tab").write_text("\n".join(lines) + "\n")
+    write_known_ami(folder)
     return folder
+
+
+def write_known_ami(folder):
+    """The known .ami cases under the names that the corners look for."""
+    shutil.copy(CASES / "niaplex_rx_known.ami", pathlib.Path(folder) / "niaplex_rx.ami")
+    shutil.copy(CASES / "niaplex_rx_ss_m20c_known.ami", pathlib.Path(folder) / "niaplex_rx_ss_m20c.ami")
 
 
 def ramp_impulse(dt, rows, amplitude=1.0):
@@ -115,8 +135,10 @@ def test_three_known_columns_come_back_through_the_hybrid(library, tmp_path, per
         expected = sum(weight * STEP * gaussian(times - delay, centre, area) for weight, delay in zip(HYBRID, taps))
         assert np.sum(column) * dt == pytest.approx(area * HYBRID_AREA, rel=0.002)
         assert np.max(np.abs(column - expected)) < 0.02 * np.max(np.abs(expected))
-    assert result["values"]["Rx_GaussianNoise"] == pytest.approx(0.0015)
-    assert result["values"]["Rx_DCD"] == pytest.approx(1e-12)
+    # the reserved values are the .ami's at typ, not the parameter set's that AMI_Init returns
+    assert result["values"]["Rx_GaussianNoise"] == pytest.approx(0.0011)
+    assert result["values"]["Rx_DCD"] == pytest.approx(7.1e-13)
+    assert result["returned"]["Rx_GaussianNoise"] == pytest.approx(0.0015)
 
 
 def test_own_column_loses_the_known_replica(library, tmp_path):
@@ -201,6 +223,34 @@ def test_a_library_that_does_not_load_fails(good, tmp_path):
         ami_check.run_model(broken, good["matrix"], good["dt"], UI, "tt_25c", good["folder"])
 
 
+def test_failed_call_returns_zeros(library, good):
+    # get_init's victim alone: the model can't find its own column and must not hand the channel back
+    status, text, returned = init_call(library, good["matrix"], good["dt"], good["params"], aggressors=0,
+                                       row_size=good["matrix"].size)
+    assert status == 0 and "no own column" in text
+    assert not np.any(returned)
+    status, text, returned = init_call(library, good["matrix"], good["dt"], good["params"].replace("(own_column 2)",
+                                                                                                   "(own_column x)"))
+    assert status == 0 and "failed" in text and "not an integer" in text
+    assert not np.any(returned)
+    status, _, returned = init_call(library, good["matrix"], good["dt"], good["params"])
+    assert status == 1 and np.any(returned)
+
+
+def test_victim_only_caller_through_get_init_sees_zeros(library, good):
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+
+    config = AMIParamConfigurator((CASES / "niaplex_rx_known.ami").read_text())
+    params = dict(config.input_ami_params, table_folder=str(good["folder"]))
+    victim = good["matrix"][0]
+    initializer = config.get_init(UI, good["dt"], victim, ami_params=params)
+    ami = AMIModel(str(library))
+    ami.initialize(initializer)
+    assert b"no own column" in ami.msg
+    assert len(ami.initOut) == victim.size and not np.any(np.array(ami.initOut))
+
+
 def test_bench_reads_the_failure_in_msg(library, good):
     with pytest.raises(ami_check.AmiError, match="no own column"):
         ami_check.run_model(library, good["matrix"][:1], good["dt"], UI, "tt_25c", good["folder"])
@@ -208,30 +258,80 @@ def test_bench_reads_the_failure_in_msg(library, good):
         ami_check.run_model(library, good["matrix"], good["dt"], UI, "ff_m20c", good["folder"])
 
 
-# the .ami file
+# the .ami files
 
-def test_ami_file_parses_with_reserved_parameters_first():
+@pytest.mark.parametrize("name", list(make_tables.AMI_FILES))
+def test_ami_file_parses_with_reserved_parameters_first(name):
     from pyibisami.ami.configurator import AMIParamConfigurator
 
-    text = (ROOT / "ami" / "niaplex_rx.ami").read_text()
+    text = (ROOT / "ami" / name).read_text()
     config = AMIParamConfigurator(text)
     assert not config.ami_parsing_errors
     reserved = config.info_ami_params
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert reserved["GetWave_Exists"].pvalue is False
     assert reserved["Max_Init_Aggressors"].pvalue >= 3
+    assert reserved["AMI_Version"].pvalue == make_ibis.IBIS_VERSION
     assert text.index("Reserved_Parameters") < text.index("Model_Specific")
     assert set(config.input_ami_params) >= {"corner", "own_column", "table_folder"}
+    assert config.model_specific_dict["corner"].pformat == "Corner"
 
 
-def test_ami_corner_values_are_the_delivered_sets():
-    text = (ROOT / "ami" / "niaplex_rx.ami").read_text()
-    for name in make_tables.RESERVED:
-        match = re.search(rf"\({name} .*?\(Corner (\S+) (\S+) (\S+)\)", text)
-        assert match, name
-        for value, (_, corner) in zip(match.groups(), make_tables.IBIS_CORNERS):
-            _, values = make_tables.read_reserved(make_tables.TABLES / f"niaplex_rx_{corner}.tab")
-            assert float(value) == pytest.approx(values[name], rel=1e-3)
+@pytest.mark.parametrize("corner", make_tables.CORNERS)
+def test_tool_reads_the_known_reserved_values_at_each_corner(tmp_path, corner):
+    write_known_ami(tmp_path)
+    name, column = make_tables.ami_name(corner)
+    config, params, reserved = ami_check.tool_parameters(tmp_path / name, corner)
+    assert config.sim_corner == column and params["corner"] == corner
+    assert [reserved[key] for key in make_tables.RESERVED] == pytest.approx(KNOWN[corner], rel=1e-12)
+
+
+def test_corner_read_from_the_wrong_file_fails(tmp_path):
+    write_known_ami(tmp_path)
+    with pytest.raises(ami_check.AmiError, match="sends corner 'tt_25c'"):
+        ami_check.tool_parameters(tmp_path / "niaplex_rx.ami", "ss_m20c")
+    with pytest.raises(ami_check.AmiError, match="sends corner 'ss_m20c'"):
+        ami_check.tool_parameters(tmp_path / "niaplex_rx_ss_m20c.ami", "tt_25c")
+    with pytest.raises(ami_check.AmiError, match="no .ami file carries"):
+        ami_check.tool_parameters(tmp_path / "niaplex_rx.ami", "xx_0c")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("(Corner 5.1e-13 5.2e-13 5.3e-13)", "(Corner 5.1e-13 five 5.3e-13)"),
+    ("(Corner 5.1e-13 5.2e-13 5.3e-13)", "(Corner 5.1e-13 5.2e-13)"),
+    ("        (Rx_Dj (Usage Info) (Type Float) (Corner 5.1e-13 5.2e-13 5.3e-13))\n", ""),
+    ("(Rx_Dj (Usage Info) (Type Float) (Corner 5.1e-13 5.2e-13 5.3e-13))", "(Rx_Dj (Usage Info) (Type String) (Corner \"a\" \"b\" \"c\"))"),
+    ('(Corner "tt_25c" "ss_105c" "ff_m20c")', '(Corner "tt_25c" "ss_105c")'),
+    ("(Reserved_Parameters", "(Reserved"),
+], ids=["word", "two columns", "missing", "string", "corner of two columns", "no reserved section"])
+def test_garbled_or_missing_reserved_value_fails(tmp_path, old, new):
+    text = (CASES / "niaplex_rx_known.ami").read_text()
+    assert old in text
+    path = tmp_path / "niaplex_rx.ami"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ami_check.AmiError):
+        ami_check.tool_parameters(path, "ss_105c")
+    with pytest.raises(ami_check.AmiError):
+        ami_check.tool_parameters(tmp_path / "missing.ami", "ss_105c")
+
+
+@pytest.mark.parametrize("corner", make_tables.CORNERS)
+def test_delivered_ami_gives_each_corner_its_own_parameter_set(corner):
+    name, _ = make_tables.ami_name(corner)
+    _, params, reserved = ami_check.tool_parameters(ROOT / "ami" / name, corner)
+    _, values = make_tables.read_reserved(make_tables.TABLES / f"niaplex_rx_{corner}.tab")
+    assert params["corner"] == corner
+    for key in make_tables.RESERVED:
+        assert reserved[key] == pytest.approx(values[key], rel=1e-3), key
+
+
+def test_delivered_ami_files_are_the_generator_output(tmp_path):
+    make_tables.write_ami(make_tables.TABLES, tmp_path)
+    for name in make_tables.AMI_FILES:
+        assert (tmp_path / name).read_text() == (ROOT / "ami" / name).read_text(), name
+
+
+def test_ami_parameter_sets_say_how_they_were_made():
     for corner in make_tables.CORNERS:
         header = (make_tables.TABLES / f"niaplex_rx_{corner}.tab").read_text().splitlines()[:3]
         assert "generated by ami/make_tables.py" in header[0]
@@ -311,3 +411,68 @@ def test_compare_fails_without_pad_pulses(tmp_path):
         ami_check.compare(pulses, codes, tmp_path, "test")
     with pytest.raises(ami_check.AmiError):
         ami_check.compare(tmp_path / "missing.json", codes, tmp_path, "test")
+
+
+# from the IBIS file, as a tool starts
+
+@pytest.fixture(scope="module")
+def delivered(tmp_path_factory):
+    """What `make ami` puts in its folder, built into a folder of the test's own."""
+    folder = tmp_path_factory.mktemp("delivered")
+    result = subprocess.run(["make", "-s", "ami", f"AMI_BUILD={folder}"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def hybrid_gain(corner):
+    """DC gain of the delivered parameter set's hybrid."""
+    for line in (make_tables.TABLES / f"niaplex_rx_{corner}.tab").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "step":
+            step = float(words[1])
+        elif words and words[0] == "hybrid":
+            return float(np.sum(np.array(words[3:], dtype=float))) * step
+    raise AssertionError(f"no hybrid in the {corner} parameter set")
+
+
+@pytest.mark.parametrize("model_name, corner", [(make_ibis.RECEIVE_MODEL, "tt_25c"),
+                                                (make_ibis.RECEIVE_MODEL, "ff_m20c"),
+                                                (make_ibis.RECEIVE_SS_M20C_MODEL, "ss_m20c")])
+def test_model_runs_from_the_ibis_file(delivered, model_name, corner):
+    library, ami = ami_check.ibis_files(delivered / "niaplex.ibs", model_name)
+    assert library == delivered / "niaplex_rx.so" and ami.parent == delivered
+    dt = UI / 32
+    times = dt * np.arange(int(16 * UI / dt))
+    pulses = [(60e-12, 1.0), (150e-12, 2.0), (250e-12, -3.0)]
+    matrix = np.vstack([gaussian(times, centre, area) for centre, area in pulses])
+    result = ami_check.run_model(library, matrix, dt, 1 / 12e9, corner, delivered, ami)
+
+    # far and neighbour columns come back through the corner's hybrid, not as they went in
+    gain = hybrid_gain(corner)
+    assert 0.5 < gain < 0.9
+    for column, returned in enumerate(result["matrix"][:2]):
+        assert np.sum(returned) * dt == pytest.approx(pulses[column][1] * gain, rel=0.005)
+        assert np.max(np.abs(returned - matrix[column])) > 0.1 * np.max(np.abs(matrix[column]))
+    assert f"niaplex_rx {corner}:" in result["message"]
+    _, values = make_tables.read_reserved(make_tables.TABLES / f"niaplex_rx_{corner}.tab")
+    assert result["values"]["Rx_Receiver_Sensitivity"] == pytest.approx(values["Rx_Receiver_Sensitivity"], rel=1e-3)
+
+
+@pytest.mark.parametrize("old, new", [("niaplex_rx.so niaplex_rx.ami", "niaplex_rx_gone.so niaplex_rx.ami"),
+                                      ("niaplex_rx.so niaplex_rx.ami", "niaplex_rx.so niaplex_rx_gone.ami"),
+                                      ("Executable Linux_gcc_64 niaplex_rx.so niaplex_rx.ami",
+                                       "Executable Linux_gcc_x86_64 niaplex_rx.so niaplex_rx.ami")],
+                         ids=["library", "ami", "platform"])
+def test_broken_name_in_the_ibis_file_fails(delivered, tmp_path, old, new):
+    for path in delivered.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    text = (delivered / "niaplex.ibs").read_text()
+    assert old in text
+    (tmp_path / "niaplex.ibs").write_text(text.replace(old, new))
+    with pytest.raises(ami_check.AmiError, match=make_ibis.RECEIVE_MODEL):
+        ami_check.ibis_files(tmp_path / "niaplex.ibs", make_ibis.RECEIVE_MODEL)
+
+
+def test_ibis_file_beside_the_library_is_the_committed_one(delivered):
+    assert (delivered / "niaplex.ibs").read_text() == make_ibis.OUTPUT.read_text()
