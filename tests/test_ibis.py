@@ -377,7 +377,7 @@ def test_written_file_names_the_ami_model_of_each_receive_model():
 
 # the committed file
 
-def test_committed_file_parses_in_pyibisami_with_both_models():
+def test_committed_file_parses_in_pyibisami_with_every_model():
     from pyibisami.ibis.file import IBISModel
     model = IBISModel(str(IBS))
     assert model.get_model_names(make_ibis.SELECTOR) == MODELS
