@@ -99,6 +99,14 @@ class FlowError(RuntimeError):
     pass
 
 
+def default_cores():
+    """Half of this process's cores, at most four."""
+    # The sign-off runs eight jobs at a time and counts the flow as one of them. Four
+    # threads on eight cores end the flow with the lanes, and half the machine keeps a
+    # 2-core machine from running two flow threads beside the other jobs.
+    return max(1, min(4, len(os.sched_getaffinity(0)) // 2))
+
+
 def number(text, where):
     try:
         value = float(text)
@@ -270,7 +278,8 @@ def run_flow(folder, cores):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/runs/flow/bench)")
-    parser.add_argument("--cores", type=int, default=2, help="the flow's NUM_CORES")
+    parser.add_argument("--cores", type=int, default=default_cores(),
+                        help="the flow's NUM_CORES (default half the machine's cores, at most 4)")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "flow" / "bench")
     folder = folder.resolve()
