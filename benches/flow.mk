@@ -2,13 +2,18 @@
 FLOW_CORES ?= 2
 FLOW_WORK ?= build/flow
 
-.PHONY: flow flow-bench flow-clocks flow-layout flow-modules
+.PHONY: flow flow-bench flow-constraints flow-clocks flow-layout flow-modules
 flow:
 	flow/run_flow.sh $(FLOW_WORK) $(FLOW_CORES)
 
 # the sign-off bench alone, into build/runs/flow/bench
 flow-bench:
 	$(PYTHON) benches/cpu_time.py run $(PYTHON) benches/flow_bench.py --cores $(FLOW_CORES)
+
+# synthesis and floorplan alone, with the SDC's derate and clock periods, into
+# build/runs/flow/constraints
+flow-constraints:
+	$(PYTHON) benches/cpu_time.py run $(PYTHON) benches/flow_constraints.py
 
 # slice clock latencies and rxd timing for the SDC, slow and fast corners
 flow-clocks: netlist

@@ -33,24 +33,10 @@ WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 CPU_LINE = re.compile(r"^Elapsed time: \S+\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+) ")
 LIBERTY_LINE = re.compile(r"^read_liberty -corner (\S+) (\S+)$")
 
-# One library corner at a time on the final layout, once for each matching slice
-# corner's clock timing. The derate is then measured on a register-to-register setup
-# and hold path: each path's data delay with the SDC's derate, then with the derate
-# removed.
-STA_TCL = r"""
-foreach lib $::env(NIAPLEX_LIBERTY) { read_liberty $lib }
-read_db $::env(NIAPLEX_ODB)
-read_spef $::env(NIAPLEX_SPEF)
-
-foreach scenario $::env(NIAPLEX_SCENARIOS) {
-  set ::env(NIAPLEX_SLICE_CORNER) $scenario
-  read_sdc $::env(NIAPLEX_SDC)
-  set_propagated_clock [all_clocks]
-  puts "niaplex_sta scenario $scenario"
-  report_worst_slack -max -digits 3
-  report_worst_slack -min -digits 3
-}
-
+# The derate that the loaded design's timing applies, measured on a register-to-register
+# setup and hold path: each path's data delay with the SDC's derate, then with the
+# derate removed.
+DERATE_TCL = r"""
 proc data_delay {path_end} {
   set points [get_property $path_end points]
   return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
@@ -93,6 +79,23 @@ puts "niaplex_sta late_plain_ps [format %.6f [same_path_delay max $late_pins]]"
 puts "niaplex_sta early_path_ps [format %.6f $early_delay]"
 puts "niaplex_sta early_plain_ps [format %.6f [same_path_delay min $early_pins]]"
 """
+
+# one library corner at a time on the final layout, once for each matching slice
+# corner's clock timing
+STA_TCL = r"""
+foreach lib $::env(NIAPLEX_LIBERTY) { read_liberty $lib }
+read_db $::env(NIAPLEX_ODB)
+read_spef $::env(NIAPLEX_SPEF)
+
+foreach scenario $::env(NIAPLEX_SCENARIOS) {
+  set ::env(NIAPLEX_SLICE_CORNER) $scenario
+  read_sdc $::env(NIAPLEX_SDC)
+  set_propagated_clock [all_clocks]
+  puts "niaplex_sta scenario $scenario"
+  report_worst_slack -max -digits 3
+  report_worst_slack -min -digits 3
+}
+""" + DERATE_TCL
 
 
 class FlowError(RuntimeError):
@@ -250,25 +253,31 @@ def run_sta(folder, results, liberty, corner):
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             raise FlowError(f"the flow wrote no {results / name}")
-    log = folder / f"sta_{corner}.log"
+    text = run_openroad(folder, script, folder / f"sta_{corner}.log", environment, f"STA at the {corner} corner")
+    return read_sta(text, CORNERS[corner])
+
+
+def run_openroad(folder, script, log, environment, what):
+    """Run a Tcl script in openroad and give its log, which must hold no error."""
     with log.open("w") as handle:
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                               stdout=handle, stderr=subprocess.STDOUT, env=environment, cwd=folder)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\[?ERROR|^Error", text, re.M):
-        raise FlowError(f"STA at the {corner} corner failed, see {log}")
-    return read_sta(text, CORNERS[corner])
+        raise FlowError(f"{what} failed, see {log}")
+    return text
 
 
-def run_flow(folder, cores):
+def run_flow(folder, cores, target=None):
+    """The flow into folder/work, through target (default the final report)."""
     work = folder / "work"
     if work.exists():
         shutil.rmtree(work)
     log = folder / "flow.log"
     begin = time.time()
     with log.open("w") as handle:
-        done = subprocess.run([str(SCRIPT), str(work), str(cores)], stdout=handle,
-                              stderr=subprocess.STDOUT, cwd=ROOT)
+        done = subprocess.run([str(SCRIPT), str(work), str(cores), *([target] if target else [])],
+                              stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
     wall = time.time() - begin
     if done.returncode != 0:
         raise FlowError(f"the flow stopped with exit code {done.returncode}, see {log}")

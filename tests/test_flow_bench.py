@@ -159,3 +159,9 @@ def test_flow_cpu_garbled_or_missing_fails(tmp_path):
         fb.flow_cpu_seconds(CASES / "steps_garbled")
     with pytest.raises(fb.FlowError, match="no step logs"):
         fb.flow_cpu_seconds(tmp_path)
+
+
+@pytest.mark.parametrize("cores, threads", [(1, 1), (2, 1), (3, 1), (6, 3), (8, 4), (64, 4)])
+def test_flow_threads_from_the_cores(monkeypatch, cores, threads):
+    monkeypatch.setattr(fb.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    assert fb.default_cores() == threads
