@@ -49,14 +49,24 @@ Detailed routing costs about as much for each net in its first two passes whatev
 
 The eight-lag search took the flow's synthesis from 18,748 to 15,051 cells and the run's CPU from 4275 s (commit 22151a4, two cores) to 3649 s (lag8, two cores) and 3175 s (final, four cores, on nearly the same RTL). The lower density of u40 gave 9 % less CPU than lag8 on the same RTL, no fewer violations after the first pass, and a larger die; flow/config.mk keeps 50 % and 0.60. The two run pairs are one sample each and this machine's CPU times move by up to about 14 % between runs, so neither difference below 15 % is firm.
 
-## Where the flow stands against the budget
+## In the sign-off
 
-A run now costs 53 to 61 CPU minutes. CI without it took 233.6 CPU minutes in the clean-clone run of commit ea38a84, of its 240. The flow's fault could be judged on a short row (the derate read on the floorplan, about 2 CPU minutes, as the replica and trim faults are judged on one-sample rows), but the full bench alone would take CI to about 290. To bring it in, about 55 CPU minutes must come out of the rest of CI, whose benches are all held by locked rows (the six lanes alone take about 102), or the logic must shrink by about another two thirds, which no change found so far comes near. Until one of those is done, the flow bench and its fault stay out of the sign-off and on the pending list, with the figures of build/runs/flow/final.
+CI's budget is now 300 CPU minutes with the faults and under 45 minutes on 8 cores, so the flow bench is declared in signoff/niaplex.toml with the six flow rows. It runs the flow on half of the machine's cores, at most four. Signoff counts it as one of its eight jobs and queues it after the lanes and the block benches, so four threads on 8 cores let it end with the lanes, while a 2-core machine gives it one thread and is not oversubscribed by it. Its time-out of 180 minutes covers that one thread sharing a 2-core machine with the rest of the sign-off.
+
+The layout fault is judged on the flow constraints bench (benches/flow_constraints.py, `make flow-constraints`). It runs the stock flow's synthesis and floorplan alone at NUM_CORES 1, loads 2_floorplan.odb with the slow Liberty and the SDC in OpenSTA, and prints the derate on a register-to-register path (the smaller of late and early, read as the flow bench reads it on the routed layout) and the period of each clock. The project row flow_constraints_derate holds the derate at 5 % or more, and four rows hold the word clocks at 1.333 ns and the gearbox clocks at 0.6665 ns. The locked flow_derate row still judges the routed layout.
+
+| Run | Command and commit | Result | Wall | CPU s |
+|---|---|---|---|---|
+| build/signoff/niaplex.sim.flow/spec/flow/tt_25c | `signoff sim signoff/niaplex.toml flow --corner tt_25c` on commit e9eedee (RTL and flow/config.mk as 9e47c49), NUM_CORES 4 | setup 0.0156 ns and hold 0.0370 ns at the slow library, setup 0.1583 ns and hold 0.0112 ns at the fast one, 0 route violations, derate 5.00 %, 17,915 instances; detailed routing passes with 3926, 263, 115 and 0 violations, as in build/runs/flow/final | 17:38 (the flow's steps 1030 s) | 2966 (the flow's steps 2919, detailed routing 2265) |
+| build/signoff/niaplex.sim.flow_constraints/spec/flow_constraints/tt_25c | `signoff sim signoff/niaplex.toml flow_constraints --corner tt_25c` on commit 3f40d72 | derate 5.00 % (1626.707 against 1549.245 ps late, 80.374 against 84.604 ps early), ck_tx750 and ck_rx750 1.3330 ns, ck_tx1g5 and ck_rx1g5 0.6665 ns | 1:18 | 78 |
+| build/faultcopy/build/signoff/niaplex.sim.flow_constraints/spec/flow_constraints/tt_25c | the same on a copy of commit 3f40d72 in build/faultcopy with tests/faults/flow_sdc_no_derate.patch applied | derate 0.00 %, so flow_constraints_derate fails; the periods as without the fault | 1:22 | 83 |
+
+The flow run shared the machine with other work (a load average of 9 to 15), and its CPU is 7 % below the 3175 s of build/runs/flow/final on the same RTL and settings, inside the spread between runs.
 
 ## Not done
 
-The flow bench's time limit in signoff/niaplex.toml was 120 minutes of wall time while it was declared. Removing the reset from datapath registers, which would drop their tie cells (about 1000 of the 2091), was not tried: it needs the reset test's unknown-output check looked at first.
+Removing the reset from datapath registers, which would drop their tie cells (about 1000 of the 2091), was not tried: it needs the reset test's unknown-output check looked at first.
 
 ## Outcome
 
-The flow bench and its planted fault are not declared in the sign-off (section above), so the six flow rows and the layout fault stand on the pending list with the figures of build/runs/flow/final, and `make flow-bench` runs the bench outside CI. Of the three ways that this note first listed toward the plan's 10 CPU minutes, a synchronous reset saves only 5 % of the instances (rtl_sync), the smaller echo search took a quarter of the CPU off (lag8, final), and a lower density about a tenth (u40).
+The flow bench and its fault are in the sign-off. The flow adds about 50 to 61 CPU minutes to CI and the layout fault about 1.5. Of the three ways that this note first listed toward the plan's 10 CPU minutes, a synchronous reset saves only 5 % of the instances (rtl_sync), the smaller echo search took a quarter of the CPU off (lag8, final), and a lower density about a tenth (u40).
