@@ -55,4 +55,4 @@ CI must also stay within 240 CPU minutes with its faults, because a later machin
 
 The run of commit 7c935c5 took 222.0 CPU minutes (pytest 3.8, benches 209.0, faults 8.8), and the run of bbebc5c before it 231.0 with the replica fault alone narrowed. The same benches' CPU moves by up to about 14 % between runs on this machine (the six lanes 89.2 CPU minutes in the run of da63d2a, 101.7 in that of bbebc5c and 100.4 in that of 7c935c5, with the same figures), so a single run's total is good to about that much.
 
-With the IBIS tests and the AMI model in, the run of c267117 took 236.6 CPU minutes (pytest 4.0, benches 222.1, faults 10.2) and 1884 s. The AMI model adds about 3 CPU s to each model bench and the IBIS tests about 40 CPU s to pytest, so most of the rise from 222.2 in the run of 103442d is the spread between runs: the same model decks took 5 to 20 % more CPU. A run of b5bc1dd that shared the machine with a flow run for its first quarter of an hour took 253.1 CPU minutes, so a CI run must have the machine to itself to be measured. Every bench and test now runs numpy's BLAS on one thread (benches/cpu_time.py), because OpenBLAS's idle threads spin on every core after each call: a loop of small matrix products took 5.2 CPU s with the default threads and 0.4 s with one. The flow bench would add about 71 CPU minutes and its fault as much again (doc/notes/flow-run-time.md), so it is not declared. With 3.4 CPU minutes left under 240, nothing more fits until the lane's transient or the model bench's samples cost less.
+With the IBIS tests and the AMI model in, the run of c267117 took 236.6 CPU minutes (pytest 4.0, benches 222.1, faults 10.2) and 1884 s. The AMI model adds about 3 CPU s to each model bench and the IBIS tests about 40 CPU s to pytest, so most of the rise from 222.2 in the run of 103442d is the spread between runs: the same model decks took 5 to 20 % more CPU. A run of b5bc1dd that shared the machine with a flow run for its first quarter of an hour took 253.1 CPU minutes, so a CI run must have the machine to itself to be measured. Every bench and test now runs numpy's BLAS on one thread (benches/cpu_time.py), because OpenBLAS's idle threads spin on every core after each call: a loop of small matrix products took 5.2 CPU s with the default threads and 0.4 s with one. The flow bench would add about 71 CPU minutes and its fault as much again (doc/notes/flow-run-time.md), so it was not declared then. With 3.4 CPU minutes left under 240, nothing more fitted until the lane's transient or the model bench's samples cost less. Under the budget of 300 CPU minutes the flow bench is declared, and its fault is judged on the short flow constraints bench (doc/notes/flow-run-time.md).

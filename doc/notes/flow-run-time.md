@@ -61,7 +61,7 @@ The layout fault is judged on the flow constraints bench (benches/flow_constrain
 | build/signoff/niaplex.sim.flow_constraints/spec/flow_constraints/tt_25c | `signoff sim signoff/niaplex.toml flow_constraints --corner tt_25c` on commit 3f40d72 | derate 5.00 % (1626.707 against 1549.245 ps late, 80.374 against 84.604 ps early), ck_tx750 and ck_rx750 1.3330 ns, ck_tx1g5 and ck_rx1g5 0.6665 ns | 1:18 | 78 |
 | build/faultcopy/build/signoff/niaplex.sim.flow_constraints/spec/flow_constraints/tt_25c | the same on a copy of commit 3f40d72 in build/faultcopy with tests/faults/flow_sdc_no_derate.patch applied | derate 0.00 %, so flow_constraints_derate fails; the periods as without the fault | 1:22 | 83 |
 
-The flow run shared the machine with other work (a load average of 9 to 15), and its CPU is 7 % below the 3175 s of build/runs/flow/final on the same RTL and settings, inside the spread between runs.
+The flow run shared the machine with other work (a load average of 9 to 15). Its steps took 2919 CPU s against 3175 in build/runs/flow/final on the same RTL and settings, 8 % less, which is inside the spread between runs.
 
 ## Not done
 
@@ -69,4 +69,4 @@ Removing the reset from datapath registers, which would drop their tie cells (ab
 
 ## Outcome
 
-The flow bench and its fault are in the sign-off. The flow adds about 50 to 61 CPU minutes to CI and the layout fault about 1.5. Of the three ways that this note first listed toward the plan's 10 CPU minutes, a synchronous reset saves only 5 % of the instances (rtl_sync), the smaller echo search took a quarter of the CPU off (lag8, final), and a lower density about a tenth (u40).
+The flow bench and its fault are in the sign-off. The flow adds about 49 to 61 CPU minutes to CI and the layout fault about 1.5. Of the three ways that this note first listed toward the plan's 10 CPU minutes, a synchronous reset saves only 5 % of the instances (rtl_sync), the smaller echo search took a quarter of the CPU off (lag8, final), and a lower density about a tenth (u40).

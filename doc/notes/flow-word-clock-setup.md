@@ -25,4 +25,4 @@ Taken in the cycle in which the next window may load its own mode and tag, the c
 
 ## Result
 
-The flow bench on commit 9e47c49 (`python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4`) met every row: setup slack 0.0156 ns at the slow library (worst at ss_105c with every wire load doubled), hold 0.0370 ns there, setup 0.1583 ns and hold 0.0112 ns at the fast library, no route violation and a derate of 5.00 %. The 16 ps of setup slack is thin, and the slow-corner setup row is still judged only outside CI, because the flow bench is not in the sign-off (doc/notes/flow-run-time.md).
+The flow bench on commit 9e47c49 (`python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4`) met every row: setup slack 0.0156 ns at the slow library (worst at ss_105c with every wire load doubled), hold 0.0370 ns there, setup 0.1583 ns and hold 0.0112 ns at the fast library, no route violation and a derate of 5.00 %. The 16 ps of setup slack is thin. The flow bench is now in the sign-off, and its signoff sim run of commit e9eedee gave the same figures (doc/notes/flow-run-time.md).
