@@ -63,6 +63,16 @@ The layout fault is judged on the flow constraints bench (benches/flow_constrain
 
 The flow run shared the machine with other work (a load average of 9 to 15). Its steps took 2919 CPU s against 3175 in build/runs/flow/final on the same RTL and settings, 8 % less, which is inside the spread between runs.
 
+## Tie cells
+
+Every flip-flop's unused set pin is held high by its own TIEHI cell, 2090 of them, because the stock floorplan gives each constant pin a tie cell of its own. We tried sharing them. The stock tie repair was skipped (SKIP_REPAIR_TIE_FANOUT 1), and a POST_FLOORPLAN_TCL script put up to eight pins of one register, taken in order of instance name, on each tie cell. That left 262 TIEHI cells and 16,076 instances at the end against 17,915. Note that repair_tie_fanout's -max_fanout option changes nothing in this OpenROAD: with -max_fanout 8 it still inserted 2090 tie cells (floorplan alone, build/exp/tie8).
+
+| Run | Change | Result | Wall | CPU s |
+|---|---|---|---|---|
+| build/runs/flow/tie_groups | `python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/tie_groups --cores 4` on commit df4af5f with the shared tie cells | every row met, setup slack 0.0082 ns at the slow library and 0.1581 ns at the fast one, hold 0.0427 and 0.0135 ns, derate 5.00 %; detailed routing passes with 4101, 356, 188, 3, 1, 1 and 0 violations | 19:32 | 3567 (the flow's steps 3520, detailed routing 2763, global routing 363) |
+
+The run took 21 % more CPU than the sign-off run of e9eedee, beyond the spread between runs, and detailed routing needed seven passes instead of four. The shared tie nets run from one flip-flop to the next across rows that are already congested, where a tie cell beside each pin needs almost no wire, so fewer instances did not mean less routing. The change was not kept.
+
 ## Not done
 
 Removing the reset from datapath registers, which would drop their tie cells (about 1000 of the 2091), was not tried: it needs the reset test's unknown-output check looked at first.
