@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import pulses as pulse_file  # noqa: E402
 
-TABLE_FORMAT = 1
+TABLE_FORMAT = 2
 CORNERS = ("tt_25c", "ss_105c", "ss_m20c", "ff_m20c")
 IBIS_CORNERS = (("typ", "tt_25c"), ("min", "ss_105c"), ("max", "ff_m20c"))
 RESERVED = ("Rx_GaussianNoise", "Rx_Receiver_Sensitivity", "Rx_Rj", "Rx_Dj", "Rx_DCD")
@@ -111,6 +111,21 @@ def full_step(pulse, per_ui):
     return step
 
 
+def far_level_rms(link, codes):
+    """Rms far level f at the far eye's centre over every far pattern, with f clipped to
+    -1..+1 as the link model takes it."""
+    centre = link.margins(codes)["eye_centre_ps"] * 1e-12
+    lags = np.arange(math.floor((link.far.times[0] - centre) / link.ui) - 1,
+                     math.ceil((link.far.end - centre) / link.ui) + 2)
+    cursors = link.far(centre + lags * link.ui)
+    cursors = cursors[np.abs(cursors) > 1e-4 * np.max(np.abs(cursors))]
+    if cursors.size > 16:
+        raise TableError(f"the far pulse has {cursors.size} cursors, too many to take every pattern")
+    patterns = 1 - 2 * ((np.arange(2 ** cursors.size)[:, None] >> np.arange(cursors.size)) & 1)
+    levels = link.far_level(patterns @ cursors)
+    return float(np.sqrt(np.mean(levels ** 2)))
+
+
 def reserved_values(link, codes):
     """Reserved Rx parameters of the link model's budget at the trained codes: the
     slicer noise, the residual offset with half the slicer band, the clock's random
@@ -153,6 +168,9 @@ def build(pulses_path, codes):
         hybrid=weights / step, echo_pad=full_step(pads["echo"], per_ui), base_strength=int(link.base_strength),
         residual={slew: full_step(values, per_ui) for slew, values in residuals.items()},
         residual_per_code=full_step(per_code, per_ui), edge=edges, edge_per_code=link.strength_slope[1].values,
+        far_level_rms=far_level_rms(link, codes),
+        far_product=full_step(link.far_product[0].values, per_ui), far_product_edge=link.far_product[1].values,
+        far_square=full_step(link.far_square[0].values, per_ui), far_square_edge=link.far_square[1].values,
         reserved=reserved_values(link, codes), codes=model.check_codes(codes), fit=errors)
 
 
@@ -182,6 +200,9 @@ def table_text(table, command, run):
     for slew, values in table["edge"].items():
         lines.append(f"edge_slew{slew} {origin} {values.size} {numbers(values)}")
     lines.append(f"edge_per_code {origin} {table['edge_per_code'].size} {numbers(table['edge_per_code'])}")
+    lines.append(f"far_level_rms {table['far_level_rms']:.9g}")
+    for name in ("far_product", "far_product_edge", "far_square", "far_square_edge"):
+        lines.append(f"{name} {origin} {table[name].size} {numbers(table[name])}")
     return "\n".join(lines) + "\n"
 
 

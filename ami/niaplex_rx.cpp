@@ -19,7 +19,7 @@ namespace {
 const char *const CORNERS[] = {"tt_25c", "ss_105c", "ss_m20c", "ff_m20c"};
 const int SLEWS = 4;
 const int STRENGTHS = 32;
-const int TABLE_FORMAT = 1;
+const int TABLE_FORMAT = 2;
 const char *const RESERVED[] = {"Rx_GaussianNoise", "Rx_Receiver_Sensitivity", "Rx_Rj", "Rx_Dj", "Rx_DCD"};
 
 struct Failure {
@@ -42,6 +42,10 @@ struct Table {
     Response residual_per_code;
     Response edge[SLEWS];  // residual's edge term at the slicer input, V for each transition
     Response edge_per_code;
+    // own response's change with the far level f as f * product + f * f * square
+    double far_level_rms = 0.0;
+    Response far_product, far_square;  // step, V
+    Response far_product_edge, far_square_edge;  // V for each transition
     std::map<std::string, double> reserved;
 };
 
@@ -168,6 +172,12 @@ Table read_table(const std::string &path) {
     bool seen_residual[SLEWS] = {false, false, false, false};
     bool seen_edge[SLEWS] = {false, false, false, false};
     bool seen_hybrid = false, seen_echo = false, seen_slope = false, seen_edge_slope = false;
+    std::map<std::string, Response *> far_terms = {{"far_product", &table.far_product},
+                                                   {"far_square", &table.far_square},
+                                                   {"far_product_edge", &table.far_product_edge},
+                                                   {"far_square_edge", &table.far_square_edge}};
+    std::map<std::string, bool> seen_far;
+    bool seen_level = false;
     std::string key;
     if (!(text >> key) || key != "niaplex_rx_table" || number(text, "format") != TABLE_FORMAT)
         throw Failure{path + " is not a parameter set of format " + std::to_string(TABLE_FORMAT)};
@@ -200,6 +210,12 @@ Table read_table(const std::string &path) {
         } else if (key == "edge_per_code") {
             table.edge_per_code = response(text, key);
             seen_edge_slope = true;
+        } else if (key == "far_level_rms") {
+            table.far_level_rms = number(text, key);
+            seen_level = true;
+        } else if (far_terms.count(key)) {
+            *far_terms[key] = response(text, key);
+            seen_far[key] = true;
         } else {
             bool reserved = false;
             for (const char *name : RESERVED)
@@ -218,6 +234,10 @@ Table read_table(const std::string &path) {
                           " missing"};
     for (const char *name : RESERVED)
         if (!table.reserved.count(name)) throw Failure{path + ": " + name + " missing"};
+    for (const auto &item : far_terms)
+        if (!seen_far.count(item.first)) throw Failure{path + ": " + item.first + " missing"};
+    if (!seen_level || table.far_level_rms < 0 || table.far_level_rms > 1)
+        throw Failure{path + ": far_level_rms missing or outside 0 to 1"};
     if (table.hybrid.origin < 0) throw Failure{path + ": the hybrid response starts before time zero"};
     if (table.base_strength < 0 || table.base_strength >= STRENGTHS) throw Failure{path + ": base_strength out of range"};
     return table;
@@ -284,26 +304,79 @@ std::vector<double> sampled(const Response &r, double step, double dt, size_t co
     return values;
 }
 
-// Widest spread of the own signal over every symbol sequence, at its worst phase. Each
-// symbol adds +-pulse and each change of symbol adds the edge term whatever its
-// direction, so the extremes come from a two-state search along the cursors, oldest first.
+// Highest and lowest own signal at one phase over every symbol sequence. Each symbol adds
+// +-pulse and each change of symbol adds the edge term whatever its direction, so the
+// extremes come from a two-state search along the cursors, oldest first.
+void own_extremes(const std::vector<double> &pulse, const std::vector<double> &edge, size_t per_ui, size_t phase,
+                  double &highest, double &lowest) {
+    double high[2] = {0.0, 0.0}, low[2] = {0.0, 0.0};
+    size_t last = phase + per_ui * ((pulse.size() - 1 - phase) / per_ui);
+    for (size_t n = last;; n -= per_ui) {
+        double main = pulse[n], step = edge[n];
+        double high_minus = std::max(high[0], high[1] + step) - main;
+        double high_plus = std::max(high[1], high[0] + step) + main;
+        double low_minus = std::min(low[0], low[1] + step) - main;
+        double low_plus = std::min(low[1], low[0] + step) + main;
+        high[0] = high_minus, high[1] = high_plus, low[0] = low_minus, low[1] = low_plus;
+        if (n < per_ui) break;
+    }
+    highest = std::max(high[0], high[1]);
+    lowest = std::min(low[0], low[1]);
+}
+
+// widest spread of the own signal, at its worst phase
 double own_spread(const std::vector<double> &pulse, const std::vector<double> &edge, size_t per_ui) {
     double worst = 0.0;
     for (size_t phase = 0; phase < per_ui; ++phase) {
-        double high[2] = {0.0, 0.0}, low[2] = {0.0, 0.0};
-        size_t last = phase + per_ui * ((pulse.size() - 1 - phase) / per_ui);
-        for (size_t n = last;; n -= per_ui) {
-            double main = pulse[n], step = edge[n];
-            double high_minus = std::max(high[0], high[1] + step) - main;
-            double high_plus = std::max(high[1], high[0] + step) + main;
-            double low_minus = std::min(low[0], low[1] + step) - main;
-            double low_plus = std::min(low[1], low[0] + step) + main;
-            high[0] = high_minus, high[1] = high_plus, low[0] = low_minus, low[1] = low_plus;
-            if (n < per_ui) break;
-        }
-        worst = std::max(worst, std::max(high[0], high[1]) - std::min(low[0], low[1]));
+        double high, low;
+        own_extremes(pulse, edge, per_ui, phase, high, low);
+        worst = std::max(worst, high - low);
     }
     return worst;
+}
+
+// One pulse standing in for the own response r + f * product + f * f * square, which
+// follows the far level f at the sample (edge terms alike). The upper rail sees f at
+// +level and the lower rail at -level. Each sample takes the larger of |r + level^2 *
+// square| and |level * product|, with the sign of the first, and each phase is then
+// scaled so that its spread over every sequence is the own signal's loss to the eye,
+// the highest on the lower rail less the lowest on the upper rail, edge terms included.
+std::vector<double> far_level_stand_in(const std::vector<double> &pulse, const std::vector<double> &edge,
+                                       const std::vector<double> &product, const std::vector<double> &product_edge,
+                                       const std::vector<double> &square, const std::vector<double> &square_edge,
+                                       double level, size_t per_ui) {
+    size_t count = pulse.size();
+    double level_squared = level * level;
+    std::vector<double> stand_in(count), upper(count), upper_edge(count), lower(count), lower_edge(count);
+    for (size_t n = 0; n < count; ++n) {
+        double even = pulse[n] + level_squared * square[n], odd = level * product[n];
+        stand_in[n] = (even < 0 ? -1.0 : 1.0) * std::max(std::fabs(even), std::fabs(odd));
+        upper[n] = even + odd;
+        lower[n] = even - odd;
+        double even_edge = edge[n] + level_squared * square_edge[n], odd_edge = level * product_edge[n];
+        upper_edge[n] = even_edge + odd_edge;
+        lower_edge[n] = even_edge - odd_edge;
+    }
+    for (size_t phase = 0; phase < per_ui && phase < count; ++phase) {
+        double upper_high, upper_low, lower_high, lower_low, sum = 0.0;
+        own_extremes(upper, upper_edge, per_ui, phase, upper_high, upper_low);
+        own_extremes(lower, lower_edge, per_ui, phase, lower_high, lower_low);
+        for (size_t n = phase; n < count; n += per_ui) sum += std::fabs(stand_in[n]);
+        if (sum == 0.0) continue;
+        double scale = (lower_high - upper_low) / (2 * sum);
+        for (size_t n = phase; n < count; n += per_ui) stand_in[n] *= scale;
+    }
+    return stand_in;
+}
+
+// impulse in V/s whose symbol pulse is pulse, the inverse of symbol_pulse
+std::vector<double> impulse_of_pulse(const std::vector<double> &pulse, double dt, size_t per_ui) {
+    std::vector<double> impulse(pulse.size(), 0.0);
+    for (size_t n = 0; n < pulse.size(); ++n) {
+        impulse[n] = 2 * (pulse[n] - (n > 0 ? pulse[n - 1] : 0.0)) / dt;
+        if (n >= per_ui) impulse[n] += impulse[n - per_ui];
+    }
+    return impulse;
 }
 
 std::string format_number(double value) {
@@ -413,6 +486,19 @@ void initialise(double *matrix, long row_size, long aggressors, double dt, doubl
     }
     double codes = best_strength - table.base_strength;
     for (size_t n = 0; n < rows; ++n) own_data[n] += base[best_slew][n] + codes * per_code[n];
+
+    // An impulse column is linear in the own bits, so the own response's dependence on the
+    // far level goes in as the stand-in above, at the far signal's rms level at the eye centre.
+    std::vector<double> final_pulse = symbol_pulse(std::vector<double>(own_data, own_data + rows), dt, per_ui);
+    std::vector<double> final_edge = sampled(table.edge[best_slew], table.step, dt, rows);
+    for (size_t n = 0; n < rows; ++n) final_edge[n] += codes * edge_per_code[n];
+    std::vector<double> stand_in = far_level_stand_in(
+        final_pulse, final_edge, symbol_pulse(impulse_of_step(table.far_product, table.step, dt, rows), dt, per_ui),
+        sampled(table.far_product_edge, table.step, dt, rows),
+        symbol_pulse(impulse_of_step(table.far_square, table.step, dt, rows), dt, per_ui),
+        sampled(table.far_square_edge, table.step, dt, rows), table.far_level_rms, per_ui);
+    std::vector<double> own_impulse = impulse_of_pulse(stand_in, dt, per_ui);
+    std::copy(own_impulse.begin(), own_impulse.end(), own_data);
 
     std::ostringstream out;
     out << "(niaplex_rx";

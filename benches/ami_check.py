@@ -28,9 +28,6 @@ COMPILE_TIMEOUT = 300
 # the caller's grids: the link model's own step, and 32 samples a UI
 SAMPLES_PER_UI = 32
 
-# phase grid of the eye, a whole fraction of the UI
-EYE_PHASES_PER_UI = 400
-
 # the columns run this far past the end of the pulses, for the hybrid's tail
 ROW_MARGIN_UI = 3
 
@@ -153,56 +150,6 @@ def symbol_pulse(impulse, dt, per_ui):
     return 0.5 * dt * (running - shifted)
 
 
-def worst_phase_sum(values, per_ui):
-    """Largest sum of |values| over cursors one UI apart, over every phase."""
-    values = np.asarray(values, dtype=float)
-    size = int(math.ceil(values.size / per_ui)) * per_ui
-    padded = np.concatenate([np.abs(values), np.zeros(size - values.size)])
-    return float(np.max(padded.reshape(-1, per_ui).sum(axis=0)))
-
-
-def pd_eye(victim, aggressors, step, ui, noise_rms, sensitivity, jitter, q=model.Q):
-    """Eye height (V) at the best sampling instant, by peak distortion.
-
-    The same terms on either side: the victim's main cursor less its other cursors, each
-    aggressor (the four crosstalk ends and the own residual) at a worst phase of its
-    own, Q times the noise, the receiver sensitivity (residual offset and half the
-    slicer band) off each rail, and the worst of that over the sampling instant moved
-    by jitter either way (Q times Rj, plus Dj and DCD). Pulses are on a grid of step
-    seconds and are taken between samples by straight lines."""
-    if not (step > 0 and ui > 0):
-        raise AmiError("the eye needs a positive step and UI")
-    arrays = [np.asarray(victim, dtype=float)] + [np.asarray(item, dtype=float) for item in aggressors]
-    for values in arrays:
-        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
-            raise AmiError("an eye input is missing, empty or not finite")
-    fine = ui / EYE_PHASES_PER_UI
-
-    def resampled(values):
-        grid = step * np.arange(values.size)
-        return np.interp(np.arange(0.0, grid[-1] + fine / 2, fine), grid, values)
-
-    main = resampled(arrays[0])
-    per_ui = EYE_PHASES_PER_UI
-    isi = np.zeros(main.size)
-    for lag in range(1, int(math.ceil(main.size / per_ui)) + 1):
-        shift = lag * per_ui
-        if shift >= main.size:
-            break
-        isi[:-shift] += np.abs(main[shift:])
-        isi[shift:] += np.abs(main[:-shift])
-    crosstalk = sum(worst_phase_sum(resampled(values), per_ui) for values in arrays[1:])
-    half = main - isi - crosstalk - q * noise_rms - sensitivity
-    reach = int(round(jitter / fine))
-    if reach > 0:
-        padded = np.concatenate([np.full(reach, -np.inf), half, np.full(reach, -np.inf)])
-        windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
-        half = windows.min(axis=1)
-    centre = int(np.argmax(half))
-    return dict(eye_v=2 * float(half[centre]), centre_s=centre * fine, crosstalk_v=crosstalk,
-                main_v=float(main[centre]), isi_v=float(isi[centre]))
-
-
 def eye_terms(values, q=model.Q):
     """Noise, sensitivity and the jitter span of the eye from reserved values."""
     for name in make_tables.RESERVED:
@@ -210,6 +157,99 @@ def eye_terms(values, q=model.Q):
             raise AmiError(f"reserved value {name} is missing or not a non-negative number")
     return dict(noise_rms=values["Rx_GaussianNoise"], sensitivity=values["Rx_Receiver_Sensitivity"],
                 jitter=q * values["Rx_Rj"] + values["Rx_Dj"] + values["Rx_DCD"])
+
+
+# the eye on one shared set of bits
+
+# Every source gets BITS seeded random bits of its own, and the eye is read on the far bits
+# from SETTLE_UI on, once every pulse (ten UI long) has its full history, up to TAIL_UI
+# before the end, so the last samples still see their precursors.
+BITS = 4096
+SETTLE_UI = 12
+TAIL_UI = 4
+BIT_SEEDS = {"far": 1101, "n1a": 1102, "n1b": 1103, "n3a": 1104, "n3b": 1105, "own": 1106}
+CHUNK = 256
+
+
+def shared_bits(count=BITS, seeds=None):
+    """Independent random symbols (-1 or +1) for the far end, each neighbour and the own driver."""
+    if count < SETTLE_UI + TAIL_UI + 64:
+        raise AmiError(f"{count} bits leave too few samples for an eye")
+    seeds = BIT_SEEDS if seeds is None else seeds
+    return {name: 2.0 * np.random.default_rng(seed).integers(0, 2, count) - 1.0 for name, seed in seeds.items()}
+
+
+def sample_times(link, codes, count):
+    """One sample a far bit at the centre of the link model's peak-distortion eye."""
+    centre = link.margins(codes)["eye_centre_ps"] * 1e-12
+    return centre + link.ui * np.arange(SETTLE_UI, count - TAIL_UI)
+
+
+def link_voltages(link, codes, bits, times):
+    """Slicer input of the link model for the bits at each sample time moved by each offset,
+    with every term of the model, through eye_for_bits a chunk of samples at a time."""
+    neighbours = {name: bits[name] for name in make_tables.NEIGHBOURS}
+    grids, labels = [], []
+    for first in range(0, times.size, CHUNK):
+        eye = link.eye_for_bits(codes, bits["far"], times[first:first + CHUNK], own=bits["own"],
+                                neighbours=neighbours)
+        grids.append(eye["grid"])
+        labels.append(eye["labels"])
+    return dict(offsets=eye["offsets"], grid=np.hstack(grids), labels=np.concatenate(labels))
+
+
+def column_pulses(matrix, dt, ui, origin):
+    """Symbol pulses of the returned columns on their own time axes: the far and neighbour
+    columns from the pulse file's window, the own column from its data edge. The running
+    sum of a central difference ends half an interval after its last row."""
+    per_ui = int(round(ui / dt))
+    names = ("far",) + make_tables.NEIGHBOURS + ("own",)
+    if matrix.shape[0] != len(names):
+        raise AmiError(f"the matrix holds {matrix.shape[0]} columns, expected {len(names)}")
+    starts = [origin] * (len(names) - 1) + [0.0]
+    return {name: model.pulses.Pulse(symbol_pulse(row, dt, per_ui), dt, start + dt / 2)
+            for name, row, start in zip(names, matrix, starts)}
+
+
+def ami_voltages(pulses, bits, times, offsets, ui):
+    """Slicer input that the returned matrix gives for the bits, on the grid of link_voltages."""
+    grid = np.zeros((offsets.size, times.size))
+    for first in range(0, times.size, CHUNK):
+        at = times[None, first:first + CHUNK] + offsets[:, None]
+        for name, pulse in pulses.items():
+            grid[:, first:first + CHUNK] += model.link.superpose(pulse, bits[name], at, ui)
+    return grid
+
+
+def bits_eye(grid, labels, offsets, noise_rms, sensitivity, jitter, q=model.Q):
+    """Eye height (V) of sampled voltages at the best sampling instant.
+
+    At each offset the upper rail is the lowest sample of a far one and the lower rail the
+    highest sample of a far zero. Q times the noise and the sensitivity come off each rail,
+    and each offset takes the smallest opening within the jitter span either side of it.
+    The best instant is the offset of the largest opening; the earliest wins a tie. The
+    rails are also given as halves about the signal centre there, the mean of the ones'
+    and the zeros' average."""
+    grid = np.asarray(grid, dtype=float)
+    labels = np.asarray(labels, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if grid.ndim != 2 or grid.shape != (offsets.size, labels.size) or offsets.size < 2:
+        raise AmiError("the sampled voltages, labels and offsets do not match")
+    if not np.all(np.isfinite(grid)):
+        raise AmiError("a sampled voltage is not finite")
+    ones, zeros = labels > 0, labels < 0
+    if not (ones.any() and zeros.any()):
+        raise AmiError("the sampled far bits must hold both levels")
+    upper, lower = grid[:, ones].min(axis=1), grid[:, zeros].max(axis=1)
+    opening = upper - lower - 2 * (q * noise_rms + sensitivity)
+    reach = int(round(jitter / (offsets[1] - offsets[0])))
+    if reach > 0:
+        padded = np.concatenate([np.full(reach, -np.inf), opening, np.full(reach, -np.inf)])
+        opening = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1).min(axis=1)
+    best = int(np.argmax(opening))
+    centre = (grid[best, ones].mean() + grid[best, zeros].mean()) / 2
+    return dict(eye_v=float(opening[best]), instant_s=float(offsets[best]), top_v=float(upper[best] - centre),
+                bottom_v=float(centre - lower[best]))
 
 
 def link_pick(link, per_ui):
@@ -223,25 +263,6 @@ def link_pick(link, per_ui):
             high, low = model.budget.own_extremes(*link.residual(strength, slew)[:2], link.ui, phases)
             echo[strength, slew] = float(np.max(high - low))
     return min(echo, key=echo.get)
-
-
-def link_eye(link, codes, per_ui):
-    """The link model's eye with the same terms as the model's: its far, crosstalk and
-    linear residual pulses at the slicer input, without the own edge term and the own
-    response's dependence on the far level, which no impulse matrix can carry."""
-    strength, slew = link_pick(link, per_ui)
-    aggressors = [link.neighbours[name].values for name in make_tables.NEIGHBOURS]
-    aggressors.append(link.residual(strength, slew)[0].values)
-    eye = pd_eye(link.far.values, aggressors, link.far.step, link.ui,
-                 **eye_terms(make_tables.reserved_values(link, codes)))
-    return dict(eye, rep_str=strength, rep_slew=slew)
-
-
-def ami_eye(result, dt, ui):
-    per_ui = int(round(ui / dt))
-    pulses = [symbol_pulse(row, dt, per_ui) for row in result["matrix"]]
-    eye = pd_eye(pulses[0], pulses[1:], dt, ui, **eye_terms(result["values"]))
-    return dict(eye, rep_str=int(result["values"]["rep_str"]), rep_slew=int(result["values"]["rep_slew"]))
 
 
 def error_pct(ami_v, link_v):
@@ -259,10 +280,17 @@ def worse_error(errors):
     return max(errors[label] for label in labels)
 
 
+def rail_difference(ami, link):
+    """AMI's upper and lower half of the eye less the link model's (V), and the larger of the two."""
+    top, bottom = ami["top_v"] - link["top_v"], ami["bottom_v"] - link["bottom_v"]
+    return top, bottom, max(top, bottom, key=abs)
+
+
 def compare(pulses_path, codes, folder, run):
     """Build the model, write its parameter set from this run's pulse file, run it at the
-    link model's step and at SAMPLES_PER_UI a UI, and compare each eye with the link
-    model's. Returns the figures."""
+    link model's step and at SAMPLES_PER_UI a UI, and compare the eye that its matrix gives
+    for one shared set of bits with the link model's eye for the same bits at the trained
+    codes. Returns the figures."""
     started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder = pathlib.Path(folder)
     library = build_library(folder)
@@ -274,18 +302,39 @@ def compare(pulses_path, codes, folder, run):
     except (make_tables.TableError, ValueError, OSError) as error:
         raise AmiError(f"parameter set: {error}") from None
     per_ui = make_tables.samples_per_ui(link.ui, link.far.step)
-    reference = link_eye(link, codes, per_ui)
-    figures = {"ami_link_eye_mv": 1e3 * reference["eye_v"], "ami_link_rep_str": reference["rep_str"],
-               "ami_link_rep_slew": reference["rep_slew"]}
-    errors = {}
+    strength, slew = link_pick(link, per_ui)
+    bundle = link.margins(codes, crosstalk_phases="bundle")["eye_height_mv"]
+    independent = link.margins(codes, crosstalk_phases="independent")["eye_height_mv"]
+    figures = {"ami_link_rep_str": strength, "ami_link_rep_slew": slew, "ami_far_level_rms": table["far_level_rms"],
+               "ami_pd_bundle_eye_mv": bundle, "ami_pd_independent_eye_mv": independent,
+               "ami_phase_gap_mv": bundle - independent}
+
+    bits = shared_bits()
+    times = sample_times(link, codes, BITS)
+    reference = link_voltages(link, codes, bits, times)
+    figures["ami_bits_samples"] = times.size
+    errors, rails = {}, []
     for label, dt in (("link_step", link.far.step), (f"{SAMPLES_PER_UI}_per_ui", link.ui / SAMPLES_PER_UI)):
         matrix = channel_matrix(pads, link.far.origin, link.far.step, per_ui, link.ui, dt)
         result = run_model(library, matrix, dt, link.ui, link.corner, folder)
-        eye = ami_eye(result, dt, link.ui)
-        errors[label] = error_pct(eye["eye_v"], reference["eye_v"])
-        figures.update({f"ami_eye_{label}_mv": 1e3 * eye["eye_v"], f"ami_error_{label}_pct": errors[label],
-                        f"ami_rep_str_{label}": eye["rep_str"], f"ami_rep_slew_{label}": eye["rep_slew"]})
+        terms = eye_terms(result["values"])
+        pulses = column_pulses(result["matrix"], dt, link.ui, link.far.origin)
+        grid = ami_voltages(pulses, bits, times, reference["offsets"], link.ui)
+        eye = bits_eye(grid, reference["labels"], reference["offsets"], **terms)
+        link_eye = bits_eye(reference["grid"], reference["labels"], reference["offsets"], **terms)
+        errors[label] = error_pct(eye["eye_v"], link_eye["eye_v"])
+        top, bottom, larger = rail_difference(eye, link_eye)
+        rails.append(larger)
+        figures.update({f"ami_link_bits_eye_{label}_mv": 1e3 * link_eye["eye_v"],
+                        f"ami_bits_eye_{label}_mv": 1e3 * eye["eye_v"], f"ami_error_{label}_pct": errors[label],
+                        f"ami_link_bits_instant_{label}_ps": 1e12 * link_eye["instant_s"],
+                        f"ami_bits_instant_{label}_ps": 1e12 * eye["instant_s"],
+                        f"ami_rail_top_difference_{label}_mv": 1e3 * top,
+                        f"ami_rail_bottom_difference_{label}_mv": 1e3 * bottom,
+                        f"ami_rep_str_{label}": int(result["values"]["rep_str"]),
+                        f"ami_rep_slew_{label}": int(result["values"]["rep_slew"])})
     figures["ami_error_pct"] = worse_error(errors)
+    figures["ami_rail_difference_mv"] = 1e3 * max(rails, key=abs)
     for name, fit in table["fit"].items():
         figures[f"ami_hybrid_fit_{name}_rms_pct"] = fit["rms_pct"]
     # g++ included

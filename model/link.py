@@ -332,7 +332,8 @@ class Link:
         Far bit k starts at k * UI at its driver, and neighbour bit k at k * UI plus its
         start in neighbour_starts (0 if not given); own bit i starts at own_start + i * UI
         at the pad on the own decks' timing. Symbols are -1, 0 or +1.
-        Each sample is labelled with the far bit whose main cursor it takes."""
+        Each sample is labelled with the far bit whose main cursor it takes. grid holds the
+        voltages at the sample times moved by each of offsets (seconds, -UI/2 to +UI/2)."""
         codes = check_codes(codes)
         times = np.asarray(sample_times, dtype=float)
         far = np.asarray(far, dtype=float)
@@ -374,7 +375,8 @@ class Link:
         opening = grid[:, labels > 0].min(axis=1) - grid[:, labels < 0].max(axis=1)
         run = budget.open_interval(opening, 50)
         width = 0.0 if run is None else (run[1] - run[0]) * 0.01
-        return dict(eye_height_mv=1e3 * float(opening[50]), eye_width_ui=width, values=grid[50], labels=labels)
+        return dict(eye_height_mv=1e3 * float(opening[50]), eye_width_ui=width, values=grid[50], labels=labels,
+                    offsets=offsets, grid=grid)
 
 
 def superpose(pulse, symbols, times, ui):

@@ -40,21 +40,27 @@ def ramp(times, start=RAMP_START, rise=RAMP_RISE):
 
 
 def write_table(folder, corner="tt_25c", hybrid=None, echo=0.0, residual=(0.0, 0.0, 0.0, 0.0), per_code=0.0,
-                drop=None):
-    """A parameter set of known responses: hybrid (1/s) from t = 0, the reference echo and
-    every residual as multiples of one ramp step, and no edge term."""
+                drop=None, level=0.0, product=0.0, square=0.0, edge=None):
+    """A parameter set of known responses: hybrid (1/s) from t = 0, the reference echo,
+    every residual and the far level's product and square terms as multiples of one ramp
+    step, and edge as the edge term of every slew (none if not given)."""
     times = -2 * UI + STEP * np.arange(801)
     shape = ramp(times)
     if hybrid is None:
         hybrid = HYBRID
-    lines = ["# test parameter set", "niaplex_rx_table 1", f"corner {corner}", f"ui {UI:.12g}", f"step {STEP:.12g}",
+    edge = 0 * shape if edge is None else edge
+    lines = ["# test parameter set", "niaplex_rx_table 2", f"corner {corner}", f"ui {UI:.12g}", f"step {STEP:.12g}",
              "base_strength 16", "Rx_GaussianNoise 0.0015", "Rx_Receiver_Sensitivity 0.003", "Rx_Rj 4e-13",
              "Rx_Dj 7e-13", "Rx_DCD 1e-12", response_line("hybrid", 0.0, hybrid),
              response_line("echo_pad", times[0], echo * shape)]
     lines += [response_line(f"residual_slew{slew}", times[0], value * shape) for slew, value in enumerate(residual)]
     lines.append(response_line("residual_per_code", times[0], per_code * shape))
-    lines += [response_line(f"edge_slew{slew}", times[0], 0 * shape) for slew in range(4)]
+    lines += [response_line(f"edge_slew{slew}", times[0], edge) for slew in range(4)]
     lines.append(response_line("edge_per_code", times[0], 0 * shape))
+    lines += [f"far_level_rms {level:.12g}", response_line("far_product", times[0], product * shape),
+              response_line("far_product_edge", times[0], 0 * shape),
+              response_line("far_square", times[0], square * shape),
+              response_line("far_square_edge", times[0], 0 * shape)]
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     folder = pathlib.Path(folder)
@@ -246,28 +252,7 @@ def cursor_pulse(points, step=UI / 20):
     return np.interp(times, [UI * t for t, _ in points], [1e-3 * v for _, v in points], left=0.0, right=0.0)
 
 
-def test_eye_of_known_cursors():
-    # main 100 mV at 1.5 UI, cursors 20 and -10 mV; an aggressor of 4 and 2 mV cursors
-    victim = cursor_pulse([(0.5, 0), (1.5, 100), (2.5, 20), (3.5, -10), (4.5, 0)])
-    aggressor = cursor_pulse([(0.5, 0), (1.5, 4), (2.5, -2), (3.5, 0)])
-    eye = ami_check.pd_eye(victim, [aggressor], UI / 20, UI, noise_rms=1e-3, sensitivity=2e-3, jitter=0.0)
-    assert eye["eye_v"] == pytest.approx(2 * (0.100 - 0.030 - 0.006 - model.Q * 1e-3 - 0.002), abs=1e-6)
-    assert eye["centre_s"] == pytest.approx(1.5 * UI, abs=UI / 100)
-
-
-def test_eye_takes_the_worst_over_the_jitter():
-    victim = cursor_pulse([(0.5, 0), (1.5, 100), (2.5, 0)])
-    jittered = ami_check.pd_eye(victim, [], UI / 20, UI, noise_rms=0.0, sensitivity=0.0, jitter=0.1 * UI)
-    # 10 % of a UI off the peak the triangle is at 90 mV, and its tails add 10 mV of ISI
-    assert jittered["eye_v"] == pytest.approx(2 * (0.090 - 0.010), abs=2e-5)
-
-
-def test_eye_refuses_a_missing_input():
-    victim = cursor_pulse([(0.5, 0), (1.5, 100), (2.5, 0)])
-    with pytest.raises(ami_check.AmiError):
-        ami_check.pd_eye(victim, [np.array([])], UI / 20, UI, 0.0, 0.0, 0.0)
-    with pytest.raises(ami_check.AmiError):
-        ami_check.pd_eye(np.full(10, math.nan), [], UI / 20, UI, 0.0, 0.0, 0.0)
+def test_eye_terms_refuse_a_missing_value():
     with pytest.raises(ami_check.AmiError):
         ami_check.eye_terms({"Rx_GaussianNoise": 1e-3})
 
@@ -311,3 +296,207 @@ def test_compare_fails_without_pad_pulses(tmp_path):
         ami_check.compare(pulses, codes, tmp_path, "test")
     with pytest.raises(ami_check.AmiError):
         ami_check.compare(tmp_path / "missing.json", codes, tmp_path, "test")
+
+
+# the far level's stand-in on the own column
+
+def own_call(library, folder, own_amplitude):
+    dt = STEP
+    rows = int(12 * UI / dt)
+    far = spike(dt, rows, 40e-12, 1.0)
+    status, text, returned = init_call(library, np.vstack([far, far, ramp_impulse(dt, rows, own_amplitude)]), dt,
+                                       f'(niaplex_rx (corner "tt_25c") (own_column 2) (table_folder "{folder}"))')
+    assert status == 1, text
+    return returned[2], dt, rows
+
+
+UNIT = np.concatenate([[1 / STEP], np.zeros(239)])
+
+
+def test_a_linear_far_term_comes_back_exactly(library, tmp_path):
+    # residual 0.168 of the ramp step as above, and the square term at a level of 0.5
+    folder = write_table(tmp_path, hybrid=UNIT, echo=0.5, residual=(0.0, 0.01, 0.02, 0.03), per_code=0.002,
+                         level=0.5, square=0.1)
+    own, dt, rows = own_call(library, folder, 0.7)
+    assert np.allclose(own, ramp_impulse(dt, rows, 0.168 + 0.25 * 0.1), atol=1e-6 / dt)
+
+
+@pytest.mark.parametrize("own_amplitude, expected", [(0.7, 0.25), (0.3, -0.25)])
+def test_the_product_term_takes_the_larger_share_with_the_residual_sign(library, tmp_path, own_amplitude, expected):
+    # the product 0.5 at a level of 0.5 outweighs a residual of +0.168 or -0.14 of the ramp
+    # step, and the rails' spreads 0.418 + 0.082 and 0.39 + 0.11 match it at every phase
+    folder = write_table(tmp_path, hybrid=UNIT, echo=0.5, residual=(0.0, 0.01, 0.02, 0.03), per_code=0.002,
+                         level=0.5, product=0.5)
+    own, dt, rows = own_call(library, folder, own_amplitude)
+    assert np.allclose(own, ramp_impulse(dt, rows, expected), atol=1e-6 / dt)
+
+
+def test_an_edge_term_widens_the_column_at_its_phase(library, tmp_path):
+    # one edge sample of 20 mV two UI after the pulse's rising ramp, where the pulse is zero:
+    # at that phase every sequence can add it, so the spread grows by its size
+    times = -2 * UI + STEP * np.arange(801)
+    edge = np.zeros(801)
+    at = 195
+    edge[at + 160] = 0.02
+    folder = write_table(tmp_path, hybrid=UNIT, echo=0.5, residual=(0.0, 0.01, 0.02, 0.03), per_code=0.002,
+                         edge=edge)
+    assert times[at + 160] == pytest.approx(at * STEP)
+    own, dt, rows = own_call(library, folder, 0.7)
+    per_ui = 80
+    pulse = ami_check.symbol_pulse(ramp_impulse(dt, rows, 0.168), dt, per_ui)
+    phase = at % per_ui
+    cursors = np.arange(phase, rows, per_ui)
+    expected = pulse.copy()
+    expected[cursors] *= 1 + 0.02 / (2 * np.sum(np.abs(pulse[cursors])))
+    back = ami_check.symbol_pulse(own, dt, per_ui)
+    assert np.allclose(back, expected, atol=1e-9)
+    assert not np.allclose(back[cursors], pulse[cursors], atol=1e-4)
+
+
+def test_table_without_the_far_terms_fails(library, good):
+    for line in ("far_level_rms", "far_square_edge"):
+        write_table(good["folder"], drop=line)
+        status, text, _ = init_call(library, good["matrix"], good["dt"], good["params"])
+        assert status == 0 and line in text
+
+
+class FarOnly:
+    """Enough of a link for far_level_rms: cursors on a 1 ps grid, eye centre at 0."""
+
+    def __init__(self, cursors, far_dc):
+        self.ui = UI
+        times = np.arange(-2 * 80, (len(cursors) + 2) * 80 + 1) * (UI / 80)
+        self.far = model.pulses.Pulse(np.interp(times, UI * np.arange(len(cursors)), cursors, left=0.0,
+                                                    right=0.0), UI / 80,
+                                      times[0])
+        self.far_dc = far_dc
+
+    def margins(self, codes):
+        return {"eye_centre_ps": 0.0}
+
+    def far_level(self, part):
+        return np.clip(np.asarray(part) / self.far_dc, -1.0, 1.0)
+
+
+def test_far_level_rms_of_known_cursors():
+    # (+-0.1 +- 0.05) / 0.15 gives levels 1 and 1/3 alike
+    assert make_tables.far_level_rms(FarOnly([0.1, 0.05], 0.15), CODES) == pytest.approx(math.sqrt(5 / 9))
+    # clipped at 1 where a pattern overshoots the long-run level
+    assert make_tables.far_level_rms(FarOnly([0.1, 0.05], 0.1), CODES) == pytest.approx(math.sqrt((1 + 0.25) / 2))
+    with pytest.raises(make_tables.TableError):
+        make_tables.far_level_rms(FarOnly(list(np.linspace(0.1, 0.02, 17)), 0.3), CODES)
+
+
+CODES = dict(trim0=0, trim1=0, rep_str=16, rep_slew=1, dsk=64)
+
+
+def test_delivered_tables_carry_the_far_terms():
+    for corner in make_tables.CORNERS:
+        text = (make_tables.TABLES / f"niaplex_rx_{corner}.tab").read_text()
+        assert "niaplex_rx_table 2" in text
+        level = float(re.search(r"^far_level_rms (\S+)$", text, re.M).group(1))
+        assert 0.5 < level <= 1
+        for name in ("far_product", "far_product_edge", "far_square", "far_square_edge"):
+            assert re.search(rf"^{name} \S+ 801 ", text, re.M), (corner, name)
+
+
+# the eye on shared bits
+
+OFFSETS = np.arange(-50, 51) * 0.01 * UI
+
+
+def two_cursor_eye(scale=1.0, sign=1.0, jitter=0.0, noise=1e-3, sensitivity=2e-3):
+    # main cursor 100 mV at 1 UI after the bit's start and 20 mV one UI later
+    pulse = model.pulses.Pulse(sign * scale * np.interp(np.arange(0, 321) * UI / 80, [0, UI, 2 * UI, 3 * UI],
+                                                        [0, 0.1, 0.02, 0]), UI / 80, 0.0)
+    bits = ami_check.shared_bits(512, {"far": 7})
+    times = UI * np.arange(12, 500)
+    grid = ami_check.ami_voltages({"far": pulse}, bits, times, OFFSETS, UI)
+    labels = bits["far"][11:499]
+    return ami_check.bits_eye(grid, labels, OFFSETS, noise, sensitivity, jitter)
+
+
+def test_bits_eye_of_two_known_cursors():
+    eye = two_cursor_eye()
+    assert eye["eye_v"] == pytest.approx(0.16 - 2 * (model.Q * 1e-3 + 2e-3), abs=1e-9)
+    assert eye["instant_s"] == pytest.approx(0.0, abs=1e-15)
+    assert eye["top_v"] + eye["bottom_v"] == pytest.approx(0.16, abs=1e-9)
+    # twice the pulse gives twice the opening
+    assert two_cursor_eye(scale=2.0)["eye_v"] == pytest.approx(0.32 - 2 * (model.Q * 1e-3 + 2e-3), abs=1e-9)
+
+
+def test_bits_eye_takes_the_worst_over_the_jitter():
+    # the opening falls by 0.4 V a UI early and 0.32 V a UI late, so the best window of
+    # 0.05 UI either side sits 0.01 UI late and ends 0.06 UI late
+    eye = two_cursor_eye(jitter=0.05 * UI, noise=0.0, sensitivity=0.0)
+    assert eye["eye_v"] == pytest.approx(0.16 - 0.32 * 0.06, abs=1e-9)
+    assert eye["instant_s"] == pytest.approx(0.01 * UI)
+
+
+def test_bits_eye_of_a_swapped_pulse_is_shut():
+    # labels of the far bits against a pulse of the wrong sign: -2 * (0.1 + 0.02) at every instant
+    assert two_cursor_eye(sign=-1.0, noise=0.0, sensitivity=0.0)["eye_v"] == pytest.approx(-0.24, abs=1e-9)
+
+
+def test_bits_eye_refuses_garbled_input():
+    grid = np.zeros((OFFSETS.size, 4))
+    labels = np.array([1.0, -1.0, 1.0, -1.0])
+    ami_check.bits_eye(grid, labels, OFFSETS, 0.0, 0.0, 0.0)
+    with pytest.raises(ami_check.AmiError, match="do not match"):
+        ami_check.bits_eye(grid[:, :3], labels, OFFSETS, 0.0, 0.0, 0.0)
+    with pytest.raises(ami_check.AmiError, match="both levels"):
+        ami_check.bits_eye(grid, np.ones(4), OFFSETS, 0.0, 0.0, 0.0)
+    broken = grid.copy()
+    broken[3, 2] = math.nan
+    with pytest.raises(ami_check.AmiError, match="not finite"):
+        ami_check.bits_eye(broken, labels, OFFSETS, 0.0, 0.0, 0.0)
+    with pytest.raises(ami_check.AmiError):
+        ami_check.shared_bits(40)
+
+
+def test_shared_bits_are_fixed_and_independent():
+    first, second = ami_check.shared_bits(), ami_check.shared_bits()
+    assert set(first) == {"far", "own"} | set(make_tables.NEIGHBOURS)
+    for name, values in first.items():
+        assert values.size == ami_check.BITS and set(np.unique(values)) == {-1.0, 1.0}
+        assert np.array_equal(values, second[name])
+    assert abs(np.mean(first["far"] * first["own"])) < 0.05
+
+
+def test_rail_difference_keeps_the_larger_in_either_order():
+    link = {"top_v": 0.050, "bottom_v": 0.050}
+    assert ami_check.rail_difference({"top_v": 0.053, "bottom_v": 0.045}, link)[2] == pytest.approx(-0.005)
+    assert ami_check.rail_difference({"top_v": 0.045, "bottom_v": 0.053}, link)[2] == pytest.approx(-0.005)
+    assert ami_check.rail_difference({"top_v": 0.056, "bottom_v": 0.047}, link)[:2] == pytest.approx((0.006, -0.003))
+
+
+def test_column_pulses_keep_each_time_axis():
+    # a pulse that rises from 0.5 UI to 1.5 UI on the pulse file's axis (from -2 UI), in the
+    # far column from the file's window and in the own column from its data edge
+    per_ui = 20
+    step = UI / per_ui
+    origin = -2 * UI
+    pulse = cursor_pulse([(2.5, 0), (3.5, 100), (4.5, 0)])[:8 * per_ui]
+    padded = np.concatenate([pulse, np.zeros(2 * per_ui)])
+    far = ami_check.impulse_column(padded, origin, step, per_ui, step, padded.size, origin)
+    own = ami_check.impulse_column(padded, origin, step, per_ui, step, padded.size)
+    matrix = np.vstack([far] * 5 + [own])
+    pulses = ami_check.column_pulses(matrix, step, UI, origin)
+    for name in ("far", "n3b", "own"):
+        assert pulses[name](1.0 * UI) == pytest.approx(0.05, rel=1e-6)
+        assert pulses[name](0.25 * UI) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ami_check.AmiError, match="columns"):
+        ami_check.column_pulses(matrix[:3], step, UI, origin)
+
+
+def test_link_voltages_in_chunks_match_one_call():
+    link = model.Link.load(ROOT / "tests" / "cases" / "pulses_synthetic.json")
+    codes = dict(trim0=0, trim1=0, rep_str=8, rep_slew=1, dsk=64)
+    bits = ami_check.shared_bits(600)
+    times = ami_check.sample_times(link, codes, 600)
+    chunked = ami_check.link_voltages(link, codes, bits, times)
+    whole = link.eye_for_bits(codes, bits["far"], times, own=bits["own"],
+                              neighbours={name: bits[name] for name in make_tables.NEIGHBOURS})
+    assert times.size > ami_check.CHUNK
+    assert np.allclose(chunked["grid"], whole["grid"], atol=1e-12)
+    assert np.array_equal(chunked["labels"], whole["labels"])
