@@ -6,7 +6,7 @@
         (GetWave_Exists (Usage Info) (Type Boolean) (Value False))
         (Max_Init_Aggressors (Usage Info) (Type Integer) (Value 5))
         (Rx_GaussianNoise (Usage Info) (Type Float) (Corner 0.001592 0.001645 0.001573) (Description "slicer input noise, V rms"))
-        (Rx_Receiver_Sensitivity (Usage Info) (Type Float) (Corner 0.002632 0.0021 0.002472) (Description "residual slicer offset and half the slicer band, V"))
+        (Rx_Receiver_Sensitivity (Usage Info) (Type Float) (Corner 0.002632 0.0021 0.00241) (Description "residual slicer offset and half the slicer band, V"))
         (Rx_Rj (Usage Info) (Type Float) (Corner 4e-13 4e-13 4e-13) (Description "random jitter of the sampling clocks, s rms"))
         (Rx_Dj (Usage Info) (Type Float) (Corner 6.934e-13 7.818e-13 6.61e-13) (Description "half the deskew step at the trained code, s"))
         (Rx_DCD (Usage Info) (Type Float) (Corner 1.087e-12 2.339e-12 4.881e-13) (Description "half the gap of ck180 from half a period after ck0, s"))
