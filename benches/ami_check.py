@@ -227,7 +227,7 @@ def bits_eye(grid, labels, offsets, noise_rms, sensitivity, jitter, q=model.Q):
     At each offset the upper rail is the lowest sample of a far one and the lower rail the
     highest sample of a far zero. Q times the noise and the sensitivity come off each rail,
     and each offset takes the smallest opening within the jitter span either side of it.
-    The best instant is the offset of the largest opening; the earliest wins a tie. The
+    The best instant is the offset of the largest opening, and the earliest wins a tie. The
     rails are also given as halves about the signal centre there, the mean of the ones'
     and the zeros' average."""
     grid = np.asarray(grid, dtype=float)

@@ -360,6 +360,9 @@ def test_table_without_the_far_terms_fails(library, good):
         assert status == 0 and line in text
 
 
+CODES = dict(trim0=0, trim1=0, rep_str=16, rep_slew=1, dsk=64)
+
+
 class FarOnly:
     """Enough of a link for far_level_rms: cursors on a 1 ps grid, eye centre at 0."""
 
@@ -385,9 +388,6 @@ def test_far_level_rms_of_known_cursors():
     assert make_tables.far_level_rms(FarOnly([0.1, 0.05], 0.1), CODES) == pytest.approx(math.sqrt((1 + 0.25) / 2))
     with pytest.raises(make_tables.TableError):
         make_tables.far_level_rms(FarOnly(list(np.linspace(0.1, 0.02, 17)), 0.3), CODES)
-
-
-CODES = dict(trim0=0, trim1=0, rep_str=16, rep_slew=1, dsk=64)
 
 
 def test_delivered_tables_carry_the_far_terms():

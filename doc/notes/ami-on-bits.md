@@ -8,7 +8,7 @@ The AMI row compared the eye of the returned matrix with a peak-distortion eye o
 
 The own column held the replica's linear residual alone. While the far signal holds the hybrid pair off balance, an own edge comes out larger and the far signal smaller (model-far-level.md), so the own response is r + f p + f² s with f the far level at the sample, plus an edge term on every own transition. None of this is linear in the own bits, and at ss_m20c it is the largest part of the own signal.
 
-A peak-distortion reference can't settle it either. A linear column fitted to the link model's own spread fails the bundled-phase eye by the phase convention alone and matches the independent-phase eye by construction.
+A peak-distortion reference can't settle it either, because a linear column meets a peak-distortion eye under one phase convention only. A column fitted to the link model's own spread matches the independent-phase eye by construction and misses the bundled one by the phase gap (5.2 to 13.0 mV in the results below).
 
 ## How the row is judged now
 
@@ -52,4 +52,4 @@ ss_m20c comes within 5 % with little to spare. What a linear column leaves out i
 
 ## Runs
 
-`signoff sim -j 1 --out build/amibits/first_CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1` on commit 7d2c5cb gave the pulse files of the attempts. The results are from `signoff sim -j 1 --out build/amibits/final_CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1` on commit 0c6a429, run folders build/amibits/final_CORNER/spec/model/CORNER_model_samples_1.0. The seed and length study used the pulse file of the first ss_m20c run.
+`signoff sim -j 1 --out build/amibits/first_CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1` on commit 7d2c5cb gave the pulse files of the attempts. The earlier model's figures in the symptom and in the first row of the attempts come from the same scratch script, which read the bits eye of its returned matrix with the rule above. The results are from `signoff sim -j 1 --out build/amibits/final_CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1` on commit 0c6a429, run folders build/amibits/final_CORNER/spec/model/CORNER_model_samples_1.0. The seed and length study used the pulse file of the first ss_m20c run.
