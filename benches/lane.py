@@ -707,23 +707,66 @@ def echo_lags(link, codes, position_ui, words=ECHO_LAG_WORDS, span=ECHO_LAG_SPAN
     return sorted(scores, key=lambda item: (-item[1], item[0]))
 
 
+# sequencer steps T_ECHO, T_ECHO_DWELL and T_ECHO_WAIT, whose results are the echo-lag
+# windows, and the lags that each window scores
+ECHO_STEPS = (3, 4, 5)
+ECHO_WINDOWS = 4
+LAGS_PER_WINDOW = 8
+
+
 def training_echo_lag(folder):
-    """Echo lag that the trained logic holds and the share of decisions that agreed at it
-    in the last echo-lag window, from the training's result and trace."""
+    """Echo lag that the trained logic holds and the share of decisions that agreed at it,
+    read from the window that scored that lag in the training's last echo-lag search.
+
+    Result rows of the trace are [step, a, b, c]. A search requests four windows, lags
+    8g to 8g + 7 in window g, and their results arrive in that order while the sequencer
+    is in an echo step, with a the best agreeing count of the window and c the decisions
+    it compared."""
     import json
 
     folder = pathlib.Path(folder)
     try:
         figures = json.loads((folder / "result.json").read_text())["figures"]
         rows = json.loads((folder / "trace.json").read_text())["near"]
-        lag = int(figures["near_echo_lag"])
+        lag = figures["near_echo_lag"]
+        if isinstance(lag, bool) or not isinstance(lag, int):
+            raise ValueError(f"echo lag {lag!r} is not a whole number")
+        results = [row["result"] for row in rows if "result" in row]
+        if not all(isinstance(result, list) and len(result) == 4 and
+                   all(isinstance(value, int) and not isinstance(value, bool) for value in result)
+                   for result in results):
+            raise ValueError("a result row is not [step, a, b, c]")
     except (OSError, KeyError, ValueError, TypeError) as error:
         raise LaneError(f"no echo lag in the training in {folder}: {error}") from None
-    # result rows are [step, a, b, c]; step 4 waits on the echo lag, a agreeing of c decisions
-    windows = [row["result"] for row in rows if isinstance(row.get("result"), list) and row["result"][:1] == [4]]
-    if not windows or not windows[-1][3]:
+
+    # the last run of echo results, which must hold whole searches
+    searches, current = [], []
+    for result in results:
+        if result[0] in ECHO_STEPS:
+            current.append(result)
+        elif current:
+            searches.append(current)
+            current = []
+    if current:
+        searches.append(current)
+    if not searches:
         raise LaneError(f"the training in {folder} holds no echo-lag window")
-    return lag, windows[-1][1] / windows[-1][3]
+    last = searches[-1]
+    if len(last) % ECHO_WINDOWS:
+        raise LaneError(f"the training's last echo-lag search in {folder} holds {len(last)} windows, "
+                        f"not a multiple of {ECHO_WINDOWS}")
+    windows = last[-ECHO_WINDOWS:]
+    if not 0 <= lag < ECHO_WINDOWS * LAGS_PER_WINDOW:
+        raise LaneError(f"echo lag {lag} in {folder} lies in none of the {ECHO_WINDOWS} windows")
+    # the logic keeps the first window with the highest count, so that must be the lag's
+    best = max(range(ECHO_WINDOWS), key=lambda index: (windows[index][1], -index))
+    if best != lag // LAGS_PER_WINDOW:
+        raise LaneError(f"echo lag {lag} in {folder} lies in window {lag // LAGS_PER_WINDOW}, "
+                        f"but window {best} scored best in the last search")
+    _, agreeing, _, compared = windows[lag // LAGS_PER_WINDOW]
+    if not 0 < compared or not 0 <= agreeing <= compared:
+        raise LaneError(f"the echo-lag window of lag {lag} in {folder} reads {agreeing} of {compared}")
+    return lag, agreeing / compared
 
 
 def echo_agreement(stage, codes, run_position_ui):

@@ -5,7 +5,6 @@ import pathlib
 import sys
 
 import numpy as np
-from scipy.special import erfc
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -17,19 +16,10 @@ CODE_NAMES = ("trim0", "trim1", "rep_str", "rep_slew", "dsk")
 
 
 def bathtub(link, codes, slicer, own=True, crosstalk=True):
-    """Phases (s) and the estimated error rate of one slicer: worst-case peak distortion of
-    the terms asked for (crosstalk at the bundle's phases), Gaussian noise, and the Gaussian
-    clock jitter smeared over it."""
-    eye = link.eye(codes)
-    phases = eye["phases"]
-    threshold = link.threshold(slicer, codes, own_active=own)
-    margin = eye["far"] - link.loss(eye, threshold, own=own, crosstalk=crosstalk)
-    rate = 0.5 * erfc(np.maximum(margin, -1.0) / (np.sqrt(2) * link.noise_rms))
-    step = phases[1] - phases[0]
-    spread = np.arange(-6 * link.jitter_rms, 6 * link.jitter_rms + step / 2, step)
-    weights = np.exp(-0.5 * (spread / link.jitter_rms) ** 2)
-    weights /= weights.sum()
-    return phases, np.convolve(rate, weights, mode="same")
+    """Phases (s) and the estimated error rate of one slicer, from the same function that the
+    timing margin is read from."""
+    rate = link.error_rate(codes, slicer, own=own, crosstalk=crosstalk)
+    return rate["phases"], rate["rate"]
 
 
 CASES = (("own echo and crosstalk at worst phases", True, True, "-"),
@@ -41,7 +31,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pulses", help="pulse file of the corner")
     parser.add_argument("--codes", required=True, help="trim0,trim1,rep_str,rep_slew,dsk")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "bathtub_ss_105c.png"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "bathtub_ss_m20c.png"))
     parser.add_argument("--run", default="", help="run folder named in the plot")
     args = parser.parse_args(argv)
     import matplotlib
@@ -62,6 +52,13 @@ def main(argv=None):
                           linestyle=style, label=f"slicer {slicer} ({name}), {label}")
         sample = margins[f"sample_{name}_ps"] * 1e-12
         axes.axvline((sample - centre) / link.ui, color=colour, linewidth=0.8, alpha=0.6)
+
+        # printed margin either side of the sample, one end of which meets the curve
+        reach = margins[f"timing_margin_{name}_ui"]
+        if reach > 0:
+            middle = (sample - centre) / link.ui
+            axes.plot([middle - reach, middle + reach], [1e-12, 1e-12], color=colour, linewidth=2.5,
+                      marker="|", markersize=10, alpha=0.7)
     axes.axhline(1e-12, color="grey", linestyle="--", linewidth=0.8)
     axes.set_ylim(1e-30, 3)
     axes.set_xlabel("sampling phase from the eye centre (UI)")
@@ -69,7 +66,7 @@ def main(argv=None):
     axes.set_title(f"Link model bathtub, {link.corner}, codes {args.codes}, "
                    f"timing margin {margins['timing_margin_ui']:.3f} UI\n"
                    f"noise {1e3 * link.noise_rms:.2f} mV rms, jitter {1e12 * link.jitter_rms:.1f} ps rms, "
-                   f"vertical lines at the sampling phases", fontsize=9)
+                   f"vertical lines at the sampling phases, bars the printed margin at 1e-12", fontsize=9)
     axes.legend(fontsize=7, loc="lower center")
     axes.grid(True, which="major", alpha=0.3)
     if args.run:

@@ -110,6 +110,85 @@ def timing_margin(opening, phases, sample_phase):
     return float(min(sample_phase - low, high - sample_phase))
 
 
+# The jitter kernel reaches 10 sigma each way. Cut at 6 sigma, it would drop about 2e-9 of
+# its weight, which is more than the 1e-12 that the margin is read at.
+JITTER_REACH = 10.0
+
+# floor of the rate on a log scale, where erfc has underflowed to zero
+RATE_FLOOR = 1e-300
+
+
+def _finite_array(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not an array of numbers") from None
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"{name} must be a list of two values or more")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return values
+
+
+def _checked_number(value, name, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise ValueError(f"{name} {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value) or value < 0 or (positive and value == 0):
+        raise ValueError(f"{name} {value!r} must be {'positive' if positive else 'zero or positive'}")
+    return value
+
+
+def error_rate(phases, opening, noise_rms, jitter_rms, time_shift=0.0):
+    """Estimated error rate of a slicer at each phase of a uniform grid.
+
+    opening is the worst-case distance (volts) from the slicer's threshold to the nearer
+    rail at each phase, with every deterministic term in volts already taken off. The
+    Gaussian noise gives a rate at each phase, which is convolved with the Gaussian
+    jitter. time_shift (seconds) is a deterministic timing error of unknown sign: each
+    phase takes the worse of the rates that far either side."""
+    phases = _finite_array(phases, "phases")
+    opening = _finite_array(opening, "opening")
+    if opening.size != phases.size:
+        raise ValueError(f"opening has {opening.size} values for {phases.size} phases")
+    step = phases[1] - phases[0]
+    if not step > 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=0.0):
+        raise ValueError("phases must rise in equal steps")
+    noise_rms = _checked_number(noise_rms, "noise rms", positive=True)
+    jitter_rms = _checked_number(jitter_rms, "jitter rms")
+    time_shift = _checked_number(time_shift, "time shift")
+
+    tail = np.frompyfunc(math.erfc, 1, 1)
+    rate = 0.5 * tail(opening / (math.sqrt(2.0) * noise_rms)).astype(float)
+
+    # jitter, with the end values held beyond the grid
+    if jitter_rms > 0:
+        reach = max(1, math.ceil(JITTER_REACH * jitter_rms / step))
+        offsets = np.arange(-reach, reach + 1) * step
+        weights = np.exp(-0.5 * (offsets / jitter_rms) ** 2)
+        rate = np.convolve(np.pad(rate, reach, mode="edge"), weights / weights.sum(), mode="valid")
+
+    # timing error of either sign, interpolated on log rate
+    if time_shift > 0:
+        logs = np.log(np.maximum(rate, RATE_FLOOR))
+        rate = np.exp(np.maximum(np.interp(phases - time_shift, phases, logs),
+                                 np.interp(phases + time_shift, phases, logs)))
+    return rate
+
+
+def rate_margin(rate, phases, sample_phase, target=TARGET_RATE):
+    """Distance from sample_phase to the nearer phase where rate rises to target, read on
+    log rate. A sample whose rate already exceeds target gives the negative distance to
+    the nearest phase that meets it, and a rate above target everywhere gives -inf."""
+    rate = _finite_array(rate, "rate")
+    if np.any(rate < 0):
+        raise ValueError("a rate is negative")
+    if not 0 < target < 0.5:
+        raise ValueError("target rate must lie in (0, 0.5)")
+    depth = math.log10(target) - np.log10(np.maximum(rate, RATE_FLOOR))
+    return timing_margin(depth, phases, sample_phase)
+
+
 def own_extremes(pulse, edge, ui, phases):
     """Largest and smallest own contribution at each phase over every symbol sequence.
 

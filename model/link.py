@@ -91,6 +91,7 @@ class Link:
         self.own_start = start - 5e-12 if math.isfinite(start) else 0.0
 
         self.delays = data["delays"]
+        self.measured_codes = frozenset(data["measured_codes"])
         self.trim_codes = data["trim_codes"]
         self.trips = data["trips"]
         self.hysteresis = data["hysteresis"]
@@ -122,6 +123,13 @@ class Link:
         if here is None or not steps:
             raise ValueError(f"no deskew step at code {dsk}")
         return max(steps)
+
+    def interpolation_error(self, dsk, slicer):
+        """Largest error of the delay table at a code (seconds): none at a simulated code, and
+        half the step to its neighbours at a code interpolated between them."""
+        if int(dsk) in self.measured_codes:
+            return 0.0
+        return self.deskew_step(dsk, slicer) / 2
 
     def residual(self, rep_str, rep_slew):
         """Own pulse, edge term and centre at the slicer input with the replica on, each
@@ -244,22 +252,63 @@ class Link:
             high, low = near, -near
         return fixed + float(np.max(np.maximum(threshold - low, high - threshold)))
 
-    def margins(self, codes, rep_en=True, crosstalk_phases="bundle"):
-        """Eye, and each slicer's voltage and timing margin at an estimated 1e-12 error rate,
-        with the crosstalk phases of eye(). The echo and crosstalk figures are taken at the
-        phase that is worst for the eye, so they add up to its loss."""
-        codes = check_codes(codes)
-        eye = self.eye(codes, rep_en, crosstalk_phases)
-        phases, far = eye["phases"], eye["far"]
+    def eye_centre(self, eye):
+        """Half opening of the eye at each phase, the index of its largest value, its open
+        run (or None) and the phase of the middle of the open eye, or of the far end's own
+        eye when the rest shuts it."""
+        far = eye["far"]
         worst = eye["worst"]
         spread = float(eye["high"][worst] - eye["low"][worst])
         half = far - eye["crosstalk_fixed"] - spread / 2
         centre = int(np.argmax(half))
         run = budget.open_interval(half, centre)
-        width = 0.0 if run is None else (run[1] - run[0]) * PHASE_STEP / self.ui
-        # the middle of the open eye, or of the far end's own eye when the rest shuts it
         middle = run if run is not None else budget.open_interval(far, int(np.argmax(far)))
-        centre_phase = float(phases[0] + PHASE_STEP * sum(middle) / 2) if middle else float(phases[centre])
+        centre_phase = float(eye["phases"][0] + PHASE_STEP * sum(middle) / 2) if middle else float(eye["phases"][centre])
+        return half, centre, run, centre_phase
+
+    def sample_phase(self, codes, slicer, centre_phase):
+        """Sampling instant of a slicer nearest the eye centre, or None without a running clock."""
+        delays = self.clock_delays(codes["dsk"])
+        if delays is None:
+            return None
+        return centre_phase + (delays[slicer] - centre_phase + self.ui / 2) % self.ui - self.ui / 2
+
+    def error_rate(self, codes, slicer, rep_en=True, crosstalk_phases="bundle", own=True, crosstalk=True):
+        """Estimated error rate of one slicer over the phase of the far bit.
+
+        The peak-distortion opening at the slicer's threshold, less half its band, meets
+        the noise at each phase, and the result is smeared by the clock jitter. The trained
+        offset sits in the threshold and the delays of ck0 and ck180 at the code (duty-cycle
+        error included) in the sampling instants, so neither is taken off again. The one
+        timing term added is the delay table's error at an interpolated code. own=False and
+        crosstalk=False leave those terms out, as in loss(). Returns phases, rate, opening
+        (volts, before noise), threshold and the sampling phase (None without a clock)."""
+        codes = check_codes(codes)
+        if slicer not in (0, 1):
+            raise ValueError(f"slicer {slicer!r} is neither 0 nor 1")
+        eye = self.eye(codes, rep_en, crosstalk_phases)
+        centre_phase = self.eye_centre(eye)[3]
+        threshold = self.threshold(slicer, codes, rep_en, own_active=own)
+        # the last bit moves the trip by up to half the band either way
+        opening = eye["far"] - self.loss(eye, threshold, own=own, crosstalk=crosstalk) - self.band(slicer) / 2
+        sample = self.sample_phase(codes, slicer, centre_phase)
+        shift = 0.0 if sample is None else self.interpolation_error(codes["dsk"], slicer)
+        rate = budget.error_rate(eye["phases"], opening, self.noise_rms, self.jitter_rms, shift)
+        return dict(phases=eye["phases"], rate=rate, opening=opening, threshold=threshold, sample=sample,
+                    time_shift=shift)
+
+    def margins(self, codes, rep_en=True, crosstalk_phases="bundle"):
+        """Eye, and each slicer's voltage and timing margin at an estimated 1e-12 error rate,
+        with the crosstalk phases of eye(). The echo and crosstalk figures are taken at the
+        phase that is worst for the eye, so they add up to its loss. The timing margin is
+        read from error_rate(), the voltage margin takes Q times the noise off the opening
+        at the sampling phase."""
+        codes = check_codes(codes)
+        eye = self.eye(codes, rep_en, crosstalk_phases)
+        phases = eye["phases"]
+        worst = eye["worst"]
+        half, centre, run, centre_phase = self.eye_centre(eye)
+        width = 0.0 if run is None else (run[1] - run[0]) * PHASE_STEP / self.ui
         result = {
             "eye_height_mv": 2e3 * float(half[centre]),
             "eye_width_ui": width,
@@ -277,33 +326,32 @@ class Link:
             "jitter_ps": 1e12 * self.jitter_rms,
             "q": self.q,
         }
-        delays = self.clock_delays(codes["dsk"])
         names = ("ck0", "ck180")
         for slicer, name in enumerate(names):
             result[f"slicer_band_{name}_mv"] = 1e3 * self.band(slicer)
         result["slicer_band_mv"] = max(result[f"slicer_band_{name}_mv"] for name in names)
-        if delays is None:
+        if not self.clock_runs(codes["dsk"]):
             for name in names:
                 result[f"voltage_margin_{name}_mv"] = -math.inf
                 result[f"timing_margin_{name}_ui"] = -math.inf
         else:
             for slicer, name in enumerate(names):
-                # nearest sampling instant of this slicer to the eye centre
-                sample = centre_phase + (delays[slicer] - centre_phase + self.ui / 2) % self.ui - self.ui / 2
-                threshold = self.threshold(slicer, codes, rep_en)
-                # the last bit moves the trip by up to half the band either way
-                opening = far - self.loss(eye, threshold) - self.q * self.noise_rms - self.band(slicer) / 2
-                index = int(round(sample / PHASE_STEP))
+                slicer_rate = self.error_rate(codes, slicer, rep_en, crosstalk_phases)
+                sample = slicer_rate["sample"]
+                index = int(round((sample - phases[0]) / PHASE_STEP))
                 if not 0 <= index < phases.size:
                     raise ValueError("sampling phase outside the pulse")
-                timing = budget.timing_margin(opening, phases, sample)
-                # an eye shut at every phase is reported as half a UI short
+                # A sample already above 1e-12 gives the negative distance to the nearest phase
+                # that meets it, and a rate above 1e-12 at every phase half a UI short.
+                timing = budget.rate_margin(slicer_rate["rate"], phases, sample)
                 timing = max(timing, -self.ui / 2)
-                timing -= self.q * self.jitter_rms + self.deskew_step(codes["dsk"], slicer) / 2
                 result[f"sample_{name}_ps"] = 1e12 * sample
-                result[f"offset_{name}_mv"] = 1e3 * threshold
-                result[f"voltage_margin_{name}_mv"] = 1e3 * float(opening[index])
+                result[f"offset_{name}_mv"] = 1e3 * slicer_rate["threshold"]
+                result[f"voltage_margin_{name}_mv"] = 1e3 * float(slicer_rate["opening"][index]
+                                                                  - self.q * self.noise_rms)
                 result[f"timing_margin_{name}_ui"] = timing / self.ui
+                result[f"error_rate_{name}"] = float(slicer_rate["rate"][index])
+                result[f"deskew_error_{name}_ps"] = 1e12 * slicer_rate["time_shift"]
         result["voltage_margin_mv"] = min(result[f"voltage_margin_{name}_mv"] for name in names)
         result["timing_margin_ui"] = min(result[f"timing_margin_{name}_ui"] for name in names)
         return result

@@ -187,6 +187,13 @@ def parse(data):
             raise PulseFileError(f"clock tables disagree on whether code {code} runs")
     if all(value is None for value in delays[0]):
         raise PulseFileError("no deskew code carries a running clock")
+    # codes whose delays were simulated; the rest of the table is interpolated
+    measured = _get(clock, "measured_codes", "clock")
+    if not isinstance(measured, list) or not measured:
+        raise PulseFileError("clock.measured_codes must list the codes simulated")
+    measured = [_code(code, "clock.measured_codes", 0, DSK_CODES - 1) for code in measured]
+    if measured != sorted(set(measured)):
+        raise PulseFileError("clock.measured_codes must rise")
     # pad crossings, which line the near-end aggressors up with the own driver
     timing = _get(data, "timing", "pulse file")
     pad_table = _get(timing, "pad_delay", "timing")
@@ -228,7 +235,8 @@ def parse(data):
                       for level, (key, values, edge) in residual_far.items()},
         silent=_number(_get(levels, "silent", "levels"), "levels.silent"),
         echo_level=_number(_get(levels, "echo", "levels"), "levels.echo"),
-        noise_rms=noise_rms, pad_delay=pad_delay, delays=delays, trim_codes=trim_codes, trips=trips,
+        noise_rms=noise_rms, pad_delay=pad_delay, delays=delays, measured_codes=measured,
+        trim_codes=trim_codes, trips=trips,
         hysteresis=bands,
         mismatch=str(data.get("mismatch", "")),
     )

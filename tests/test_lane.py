@@ -965,7 +965,8 @@ def test_echo_lags_move_one_lag_with_a_whole_ui():
         lane.echo_lags(link, codes, math.nan)
 
 
-def write_training(folder, lag=9, windows=((4, 120, 30, 128),)):
+def write_training(folder, lag=9, windows=((4, 100, 30, 128), (5, 120, 30, 128), (5, 64, 30, 128),
+                                           (5, 64, 30, 128))):
     import json
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "result.json").write_text(json.dumps(dict(figures=dict(near_echo_lag=lag))))
@@ -973,9 +974,32 @@ def write_training(folder, lag=9, windows=((4, 120, 30, 128),)):
     (folder / "trace.json").write_text(json.dumps(dict(near=rows)))
 
 
-def test_training_echo_lag_reads_the_last_window(tmp_path):
-    write_training(tmp_path, 9, ((4, 128, 30, 128), (6, 3, 31, 0), (4, 96, 30, 128)))
-    assert lane.training_echo_lag(tmp_path) == (9, 0.75)
+def test_training_echo_lag_reads_the_window_of_the_held_lag():
+    # two searches, the later one scoring 70, 90, 121 and 64 of 128 over its four windows;
+    # lag 19 lies in the third (lags 16 to 23)
+    assert lane.training_echo_lag(CASES / "echo_lag" / "held") == (19, pytest.approx(121 / 128))
+
+
+@pytest.mark.parametrize("lag, share", [(3, 100 / 128), (9, 120 / 128)])
+def test_training_echo_lag_follows_the_lag(tmp_path, lag, share):
+    windows = ((4, 100, 30, 128), (5, 99, 30, 128), (5, 64, 30, 128), (5, 64, 30, 128))
+    if lag >= 8:
+        windows = ((4, 100, 30, 128), (5, 120, 30, 128), (5, 64, 30, 128), (5, 64, 30, 128))
+    write_training(tmp_path, lag, windows)
+    assert lane.training_echo_lag(tmp_path) == (lag, pytest.approx(share))
+
+
+@pytest.mark.parametrize("case", ["short", "elsewhere"])
+def test_training_echo_lag_without_the_lag_window_fails(case):
+    # the last search stops after two windows, or the lag's window did not score best
+    with pytest.raises(lane.LaneError):
+        lane.training_echo_lag(CASES / "echo_lag" / case)
+
+
+def test_training_echo_lag_refuses_a_lag_outside_the_windows(tmp_path):
+    write_training(tmp_path, 32)
+    with pytest.raises(lane.LaneError):
+        lane.training_echo_lag(tmp_path)
 
 
 def test_training_echo_lag_refuses_a_missing_or_garbled_training(tmp_path):
@@ -987,6 +1011,10 @@ def test_training_echo_lag_refuses_a_missing_or_garbled_training(tmp_path):
     write_training(tmp_path / "garbled", lag="nine")
     with pytest.raises(lane.LaneError):
         lane.training_echo_lag(tmp_path / "garbled")
+    write_training(tmp_path / "garbled_row", windows=((4, 100, 30, 128), (5, "120", 30, 128), (5, 64, 30, 128),
+                                                      (5, 64, 30, 128)))
+    with pytest.raises(lane.LaneError):
+        lane.training_echo_lag(tmp_path / "garbled_row")
 
 
 @pytest.mark.parametrize("run_position, expected", [(17.47, 0.02), (17.51, 1.02), (17.43, 0.06)])

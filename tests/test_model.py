@@ -87,22 +87,156 @@ def test_eye_width_of_a_triangle():
 
 # margins of the synthetic file
 
+def edge_margin(opening_mv, slope_mv_per_ui, noise_mv=1.0, jitter_ps=0.4):
+    """Distance (UI) from a sample with opening_mv to the 1e-12 point of a linear edge:
+    the noise and the jitter seen through the slope add as root sum of squares."""
+    slope_mv_per_ps = slope_mv_per_ui / (UI * 1e12)
+    spread = math.hypot(noise_mv, slope_mv_per_ps * jitter_ps)
+    return (opening_mv - model.Q * spread) / slope_mv_per_ui
+
+
 def test_voltage_and_timing_margin_by_hand(link):
     margins = link.margins(CODES)
     q = model.Q
     # half opening 48 mV at the centre, less 7.03 sigma of 1 mV noise, zero offset
     assert margins["voltage_margin_ck0_mv"] == pytest.approx(48.0 - q * 1.0, abs=0.02)
     # about the centre the half opening is 48 - 140 x to the right and 48 + 160 x to the
-    # left (x in UI, while x > -1/3); the left end is nearer, and jitter 7.03 x 0.4 ps and
-    # half of a 1 ps deskew step come off
-    opening = 48.0 - q
-    right = opening / 140
-    left = opening / 160
-    expected = min(right, left) - (q * 0.4e-12 + 0.5e-12) / UI
-    assert margins["timing_margin_ck0_ui"] == pytest.approx(expected, abs=0.002)
-    assert margins["timing_margin_ui"] == pytest.approx(expected, abs=0.002)
+    # left (x in UI, while x > -1/3); the left end is nearer, and dsk 64 is a simulated code
+    expected = min(edge_margin(48.0, 140.0), edge_margin(48.0, 160.0))
+    assert margins["timing_margin_ck0_ui"] == pytest.approx(expected, abs=5e-4)
+    assert margins["timing_margin_ui"] == pytest.approx(expected, abs=5e-4)
+    # Q sigma of the noise and Q sigma of the jitter taken one after the other give 0.022 UI less
+    summed = (48.0 - q) / 160 - q * 0.4e-12 / UI
+    assert margins["timing_margin_ui"] > summed + 0.015
+    assert margins["deskew_error_ck0_ps"] == 0.0
     assert margins["noise_mv"] == pytest.approx(1.0)
     assert margins["jitter_ps"] == pytest.approx(0.4)
+
+
+# error rate of a linear edge
+
+@pytest.mark.parametrize("noise_mv, jitter_ps", [(2.0, 1.0), (0.5, 2.0), (3.0, 0.25)])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_linear_edge_takes_the_root_sum_of_squares(noise_mv, jitter_ps, direction):
+    # an opening of 2 mV/ps that crosses zero at 200 ps, rising or falling, sampled 90 ps
+    # inside; its 1e-12 point lies Q * sqrt(sn^2 + (s sj)^2) / s inside the crossing
+    phases = np.arange(0, 4001) * 0.1e-12
+    slope = 2e-3 / 1e-12
+    opening = direction * slope * (phases - 200e-12)
+    sample = 200e-12 + direction * 90e-12
+    rate = budget.error_rate(phases, opening, 1e-3 * noise_mv, 1e-12 * jitter_ps)
+    inside = model.Q * math.hypot(1e-3 * noise_mv, slope * 1e-12 * jitter_ps) / slope
+    summed = model.Q * (1e-3 * noise_mv / slope + 1e-12 * jitter_ps)
+    margin = budget.rate_margin(rate, phases, sample)
+    assert margin == pytest.approx(90e-12 - inside, abs=0.05e-12)
+    assert abs(margin - (90e-12 - summed)) > 1e-12
+    # a timing error of either sign moves the crossing in by exactly its size
+    shifted = budget.error_rate(phases, opening, 1e-3 * noise_mv, 1e-12 * jitter_ps, time_shift=1.3e-12)
+    assert budget.rate_margin(shifted, phases, sample) == pytest.approx(margin - 1.3e-12, abs=0.02e-12)
+
+
+def test_linear_edge_rate_is_the_gaussian_tail():
+    phases = np.arange(0, 2001) * 0.1e-12
+    opening = 2e-3 / 1e-12 * (phases - 100e-12)
+    rate = budget.error_rate(phases, opening, 2e-3, 1e-12)
+    spread = math.hypot(2e-3, 2e-3)
+    for index in (1000, 1050, 1100, 1140):
+        expected = 0.5 * math.erfc(opening[index] / spread / math.sqrt(2))
+        assert rate[index] == pytest.approx(expected, rel=1e-3)
+
+
+def test_sample_inside_the_failing_region_gives_a_negative_margin():
+    phases = np.arange(0, 2001) * 0.1e-12
+    opening = 2e-3 / 1e-12 * (phases - 100e-12)
+    rate = budget.error_rate(phases, opening, 2e-3, 0.0)
+    crossing = 100e-12 + model.Q * 2e-3 / (2e-3 / 1e-12)
+    assert budget.rate_margin(rate, phases, 105e-12) == pytest.approx(105e-12 - crossing, abs=0.1e-12)
+    closed = budget.error_rate(phases, np.full(phases.size, -0.01), 2e-3, 0.4e-12)
+    assert budget.rate_margin(closed, phases, 105e-12) == -math.inf
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "uneven", "no_noise", "negative_jitter", "text", "shift"])
+def test_error_rate_refuses_a_missing_or_garbled_input(change):
+    phases = np.arange(0, 101) * 0.1e-12
+    arguments = dict(phases=phases, opening=np.linspace(-0.01, 0.01, 101), noise_rms=1e-3, jitter_rms=0.4e-12)
+    if change == "nan":
+        arguments["opening"][40] = math.nan
+    elif change == "short":
+        arguments["opening"] = arguments["opening"][:-1]
+    elif change == "uneven":
+        arguments["phases"] = phases ** 1.01
+    elif change == "no_noise":
+        arguments["noise_rms"] = 0.0
+    elif change == "negative_jitter":
+        arguments["jitter_rms"] = -0.4e-12
+    elif change == "text":
+        arguments["noise_rms"] = "1 mV"
+    else:
+        arguments["time_shift"] = math.inf
+    with pytest.raises(ValueError):
+        budget.error_rate(**arguments)
+
+
+def test_rate_margin_refuses_a_garbled_rate():
+    phases = np.arange(0, 101) * 0.1e-12
+    with pytest.raises(ValueError):
+        budget.rate_margin(np.full(101, -1e-3), phases, 5e-12)
+    with pytest.raises(ValueError):
+        budget.rate_margin([1e-3] * 50 + [math.nan] * 51, phases, 5e-12)
+    with pytest.raises(ValueError):
+        budget.rate_margin(np.full(101, 1e-20), phases, 50e-12)[0]
+
+
+# terms already in the instants and the threshold
+
+def moved_clock(link, ck0=0.0, ck180=0.0, measured=None):
+    delays = [[None if value is None else value + shift for value in row]
+              for row, shift in zip(link.delays, (ck0, ck180))]
+    return model.Link(dict(link.data, delays=delays, measured_codes=measured or link.data["measured_codes"]))
+
+
+@pytest.mark.parametrize("delay_ps", [1.0, 2.5])
+def test_ck180_moved_by_d_moves_slicer_1_by_d(link, delay_ps):
+    # an earlier ck180 (a duty-cycle error) brings its sample nearer the left edge, which
+    # is the nearer one, by exactly that much and no more
+    base = link.margins(CODES)
+    moved = moved_clock(link, ck180=-delay_ps * 1e-12).margins(CODES)
+    assert moved["timing_margin_ck0_ui"] == pytest.approx(base["timing_margin_ck0_ui"], abs=1e-9)
+    assert moved["timing_margin_ck180_ui"] == pytest.approx(base["timing_margin_ck180_ui"] - delay_ps * 1e-12 / UI,
+                                                            abs=2e-4)
+    assert moved["timing_margin_ui"] == moved["timing_margin_ck180_ui"]
+    assert moved["sample_ck180_ps"] == pytest.approx(base["sample_ck180_ps"] - delay_ps, abs=1e-9)
+
+
+def test_trained_offset_is_taken_once(link):
+    # trim 1 moves the trip to 2 mV: the opening loses 2 mV and nothing else
+    trimmed = link.margins(dict(CODES, trim0=1))
+    assert trimmed["offset_ck0_mv"] == pytest.approx(2.0, abs=1e-6)
+    expected = min(edge_margin(46.0, 140.0), edge_margin(46.0, 160.0))
+    assert trimmed["timing_margin_ck0_ui"] == pytest.approx(expected, abs=5e-4)
+
+
+def test_interpolated_deskew_code_costs_half_a_step(link):
+    base = link.margins(CODES)
+    interpolated = moved_clock(link, measured=[0, 119]).margins(CODES)
+    # the synthetic table steps 1 ps a code
+    assert interpolated["deskew_error_ck0_ps"] == pytest.approx(0.5)
+    assert interpolated["timing_margin_ck0_ui"] == pytest.approx(base["timing_margin_ck0_ui"] - 0.5e-12 / UI,
+                                                                 abs=2e-4)
+    assert interpolated["voltage_margin_ck0_mv"] == base["voltage_margin_ck0_mv"]
+
+
+def test_sample_past_the_crossing_is_a_negative_margin(link):
+    # ck0 0.4 UI later lies 0.118 UI beyond the right-hand 1e-12 point
+    late = moved_clock(link, ck0=0.4 * UI).margins(CODES)
+    expected = edge_margin(48.0, 140.0) - 0.4
+    assert expected < 0
+    assert late["timing_margin_ck0_ui"] == pytest.approx(expected, abs=2e-3)
+    assert late["timing_margin_ui"] == late["timing_margin_ck0_ui"]
+    assert late["error_rate_ck0"] > 1e-12
+    # shut at every phase, half a UI short
+    noisy = model.Link(dict(link.data, noise_rms=1.0)).margins(CODES)
+    assert noisy["timing_margin_ui"] == pytest.approx(-0.5)
 
 
 def test_timing_margin_takes_the_worse_slicer(link, monkeypatch):
@@ -522,7 +656,8 @@ def test_stream_decisions_follow_the_far_level():
                                   "pulses_wrong_version.json", "pulses_short_echo.json", "pulses_missing_timing.json",
                                   "pulses_absent.json", "pulses_missing_band.json", "pulses_garbled_band.json",
                                   "pulses_short_band.json", "pulses_missing_far_level.json",
-                                  "pulses_far_level_code.json"])
+                                  "pulses_far_level_code.json", "pulses_missing_measured.json",
+                                  "pulses_garbled_measured.json"])
 def test_broken_pulse_file_fails(name):
     with pytest.raises(model.PulseFileError):
         model.Link.load(CASES / name)

@@ -68,7 +68,7 @@ def synthetic():
                                                        "rep_str8_slew2", "rep_str8_slew3")}},
         "noise": {"rms": 1e-3, "band": [1e7, 1e11], "node": "v(rxp) - v(rxn)"},
         "timing": {"pad_delay": {name: 0.0 for name in ("own", "far", "n1a", "n1b", "n3a", "n3b")}},
-        "clock": {"delay_ck0": dead, "delay_ck180": list(dead)},
+        "clock": {"delay_ck0": dead, "delay_ck180": list(dead), "measured_codes": [0, 64, 119]},
         "slicers": {"trim_codes": [-32, 0, 31], "trip": [[-0.064, 0.0, 0.062], [-0.064, 0.0, 0.062]],
                     "hysteresis": [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]], "trip_span": 0.04},
     }
@@ -84,6 +84,15 @@ def main():
     missing = copy.deepcopy(good)
     del missing["clock"]
     (HERE / "pulses_missing_clock.json").write_text(json.dumps(missing))
+
+    # simulated deskew codes: none listed, and one that is not a code
+    unmeasured = copy.deepcopy(good)
+    del unmeasured["clock"]["measured_codes"]
+    (HERE / "pulses_missing_measured.json").write_text(json.dumps(unmeasured))
+
+    mismeasured = copy.deepcopy(good)
+    mismeasured["clock"]["measured_codes"] = [0, "64", 119]
+    (HERE / "pulses_garbled_measured.json").write_text(json.dumps(mismeasured))
 
     nan = copy.deepcopy(good)
     nan["pulses"]["far"][100] = float("nan")
