@@ -43,7 +43,7 @@ def main(argv=None):
     margins = link.margins(codes)
     centre = margins["eye_centre_ps"] * 1e-12
 
-    figure, axes = plt.subplots(figsize=(7, 4.2))
+    figure, axes = plt.subplots(figsize=(7, 4.6))
     for slicer, (name, colour) in enumerate((("ck0", "tab:blue"), ("ck180", "tab:orange"))):
         for label, own, crosstalk, style in CASES:
             phases, rate = bathtub(link, codes, slicer, own, crosstalk)
@@ -66,7 +66,7 @@ def main(argv=None):
     axes.set_title(f"Link model bathtub, {link.corner}, codes {args.codes}, "
                    f"timing margin {margins['timing_margin_ui']:.3f} UI\n"
                    f"noise {1e3 * link.noise_rms:.2f} mV rms, jitter {1e12 * link.jitter_rms:.1f} ps rms, "
-                   f"vertical lines at the sampling phases, bars the printed margin at 1e-12", fontsize=9)
+                   f"vertical lines at the sampling phases\nbars at 1e-12 reach the printed margin either side", fontsize=9)
     axes.legend(fontsize=7, loc="lower center")
     axes.grid(True, which="major", alpha=0.3)
     if args.run:
