@@ -66,7 +66,8 @@ def main(argv=None):
     axes.set_title(f"Link model bathtub, {link.corner}, codes {args.codes}, "
                    f"timing margin {margins['timing_margin_ui']:.3f} UI\n"
                    f"noise {1e3 * link.noise_rms:.2f} mV rms, jitter {1e12 * link.jitter_rms:.1f} ps rms, "
-                   f"vertical lines at the sampling phases\nbars at 1e-12 reach the printed margin either side", fontsize=9)
+                   "vertical lines at the sampling phases\n"
+                   "bars at 1e-12 reach the printed margin either side", fontsize=9)
     axes.legend(fontsize=7, loc="lower center")
     axes.grid(True, which="major", alpha=0.3)
     if args.run:

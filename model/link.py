@@ -263,7 +263,10 @@ class Link:
         centre = int(np.argmax(half))
         run = budget.open_interval(half, centre)
         middle = run if run is not None else budget.open_interval(far, int(np.argmax(far)))
-        centre_phase = float(eye["phases"][0] + PHASE_STEP * sum(middle) / 2) if middle else float(eye["phases"][centre])
+        if middle:
+            centre_phase = float(eye["phases"][0] + PHASE_STEP * sum(middle) / 2)
+        else:
+            centre_phase = float(eye["phases"][centre])
         return half, centre, run, centre_phase
 
     def sample_phase(self, codes, slicer, centre_phase):

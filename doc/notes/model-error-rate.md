@@ -39,8 +39,12 @@ Both readings below come from the same pulse files and trained codes, so only th
 
 The worst of five samples is now 0.032 UI at ss_m20c (model_b) and 0.259 UI at tt_25c (model_a). The row still fails at ss_m20c, and the cause is still the one in the note "Timing margin at ss_m20c once the model carries the far level". Each deskew code here is interpolated, which costs 0.69 to 0.72 ps of the margin. The voltage margins did not move (1.26 mV for model_b at ss_m20c, 22.5 mV for model_a at tt_25c).
 
-The runs were `signoff sim signoff/niaplex.toml model --corner ss_m20c` (run folder build/signoff/niaplex.sim.model/spec/model) and `signoff sim signoff/niaplex.toml model --corner tt_25c --out build/runs/new_tt_25c`, both on commit 234a730. They took 15.7 and 16.6 CPU minutes, each with both wire scales and the one-sample run. A run of the old model at ss_m20c (build/runs/old_ss_m20c, commit 7d2c5cb) printed 0.00019 UI and gave the same pulses and codes.
+The runs were `signoff sim signoff/niaplex.toml model --corner ss_m20c` (run folder build/signoff/niaplex.sim.model/spec/model) and `signoff sim signoff/niaplex.toml model --corner tt_25c --out build/runs/new_tt_25c`, both on commit 234a730. They took 15.7 and 16.6 CPU minutes, each with both wire scales and the one-sample run. The lane's sample alone at tt_25c (`signoff sim signoff/niaplex.toml model --corner tt_25c --at model_samples=1 --out build/runs/new_tt_25c_lane`, 5.4 CPU minutes) printed 0.279 UI for timing_margin_lane_sample, as in the full run. A run of the old model at ss_m20c (build/runs/old_ss_m20c, commit 7d2c5cb) printed 0.00019 UI and gave the same pulses and codes.
 
 ## Echo-lag share
 
 The training searches the echo lag in four windows of eight lags (window g holds lags 8g to 8g + 7). Its trace logs one result row per window, in order, while the sequencer is in an echo step. The lane read only the rows logged in T_ECHO_DWELL and took the last one, which was the first window of the last search, so it printed 0.5 at every corner. It now reads the window that holds the held lag from the last search. It fails if that search is cut short or if the held lag's window did not score best. On the trainings of the two runs above, every sample held lag 9 (ss_m20c) or 10 to 11 (tt_25c) with all 128 decisions agreeing, where the old reading gave 0.5. The lane bench itself was not run.
+
+## Other benches on the new function
+
+We applied the planted replica fault (tests/faults/replica_load_unscaled_cap.patch) to a copy of commit 234a730 outside the worktree, ran `make netlist` and then `signoff sim signoff/niaplex.toml model --corner tt_25c --at model_samples=1 --out build/runs/fault_tt` (6.9 CPU minutes). The eye closed to -187 mV and timing_margin_lane_sample read -0.5 UI against its 0.15 UI row, so the fault is still caught. The logic bench, which reads the margins in its reference case, still passed with 0 failures, 3 calibration-failure cases and 0 unknown outputs (`signoff sim signoff/niaplex.toml logic --corner tt_25c --out build/runs/new_logic_tt_25c`, commit 234a730, 3.7 CPU minutes).
