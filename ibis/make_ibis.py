@@ -278,19 +278,25 @@ def wave_tables(folder):
     return steps, waves
 
 
-def run_corner(name, folder):
-    """Every table and C_comp of one corner, each from its own deck under folder."""
+def run_tables(name, folder, tables):
+    """The named I-V tables and C_comp of one corner, each from its own deck under folder."""
     folder = pathlib.Path(folder)
     env = environment(name, folder)
     grid = iv_grid()
-    for table in IV_SWEEPS:
+    for table in tables:
         corner.run(iv_deck(env, grid, table), folder / "iv" / table)
     log = corner.run(cap_deck(env), folder / "cap")
-    corner.run(wave_deck(env), folder / "wave")
-    times, waves = wave_tables(folder / "wave")
     caps = {state: figure(log, f"c_{state}") for state in CAP_STATES}
-    return dict(corner=name, vdd=env["vdd"], grid=grid, iv=iv_tables(folder / "iv", grid), caps=caps,
-                times=times, waves=waves)
+    return env, dict(corner=name, vdd=env["vdd"], grid=grid, iv=iv_tables(folder / "iv", grid, tables), caps=caps)
+
+
+def run_corner(name, folder):
+    """Every table, C_comp and waveform of one corner, each from its own deck under folder."""
+    folder = pathlib.Path(folder)
+    env, result = run_tables(name, folder, IV_SWEEPS)
+    corner.run(wave_deck(env), folder / "wave")
+    result["times"], result["waves"] = wave_tables(folder / "wave")
+    return result
 
 
 RECEIVE_TABLES = ("receive_gnd_clamp", "receive_power_clamp")
@@ -298,14 +304,7 @@ RECEIVE_TABLES = ("receive_gnd_clamp", "receive_power_clamp")
 
 def run_receive_corner(name, folder):
     """The receive model's clamp tables and C_comp at one corner."""
-    folder = pathlib.Path(folder)
-    env = environment(name, folder)
-    grid = iv_grid()
-    for table in RECEIVE_TABLES:
-        corner.run(iv_deck(env, grid, table), folder / "iv" / table)
-    log = corner.run(cap_deck(env), folder / "cap")
-    caps = {state: figure(log, f"c_{state}") for state in CAP_STATES}
-    return dict(corner=name, vdd=env["vdd"], grid=grid, iv=iv_tables(folder / "iv", grid, RECEIVE_TABLES), caps=caps)
+    return run_tables(name, folder, RECEIVE_TABLES)[1]
 
 
 def run_all(folder=RUNS, jobs=1):
