@@ -61,7 +61,7 @@ The lane bench (benches/lane.py, the ``lane`` bench of signoff/niaplex.toml) run
 
 The deck holds the slice, the coupled channel with 150 fF pad cells at both ends, the far-end testbench driver (50 Ω, 15 ps edges, silent at VDD/2), the forwarded clock over its own line, the slice's own forwarded clock over a second line into a partner's pad and clock receiver, both neighbours driven at both ends by independent PRBS-15, the 6 GHz transmit clock through 100 Ω with 15 ps edges, and txd from the logic's stated source (500 Ω, 20 ps edges). The own driver sends PRBS-9 and the far end PRBS-7. Every node starts at 0 V and the supplies ramp to vdd in 50 ps with the transmit clock still and the forwarded clock idling at mid-rail. The dividers then come up in the state that the first clock edge gives them, which the lane checks on every run (doc/notes/lane-fast-start.md). Own data reaches the pad at bit 16, the replica is static until bit 80 and on until bit 144 (the far end and neighbours silent), and 296 bits of far PRBS-7 follow with the neighbours toggling, 440 bits in all.
 
-.. list-table:: Lane at the four corners, at the worst echo phase and alignment, schematic (``lane`` bench, CI run of commit 9e47c49)
+.. list-table:: Lane at the four corners, at the worst echo phase and alignment, schematic (``lane`` bench, CI run of commit a0d19ca; every figure but the CPU as in that of 9e47c49)
    :header-rows: 1
 
    * - Figure
@@ -173,10 +173,10 @@ The deck holds the slice, the coupled channel with 150 fF pad cells at both ends
      - 0.57
      - at most 1.0 at tt_25c
    * - transient CPU time (s)
-     - 823
-     - 724
-     - 785
-     - 888
+     - 693
+     - 619
+     - 648
+     - 736
      - 
 
 The eye is folded on the slicer clock edges over the compared span and labelled by the sent far bits, with the bit offset fitted once within ±6 bits. The sampling margin of a slicer is the distance from its clock edge to the nearer edge of its own eye (even bits for ck0, odd bits for ck180), found at the zero level of the folded eye. The model's figures for the run take the run's own, far and neighbour bits at the run's sample times. The far bits are compared in the one order the slice defines, rxd[0] the earliest, so a demultiplexer wired reversed or with even and odd swapped fails the error row (doc/notes/lane-bit-order.md). The slice's own bits are read at the far bump by an ideal testbench receiver during the far-silent prefix, from two bits in, and compared with txd in their stated order only. The lane writes each stage and the transient's progress in simulated bits to progress.log in its run folder. The plot (doc/lane_eye_ss_m20c.png, written by benches/plot_eye.py) is from the ss_m20c lane of the CI run of commit da63d2a, folded from 13.0 to 36.0 ns. At ss_m20c the worst case takes the eye from 107 mV at the earlier lanes' phase and patterns (``make lane-nominal`` on commit b79f2ad) down to 72 mV. ngspice's devices are silent in a transient, so the lane figures say nothing about a low error rate.
@@ -190,9 +190,9 @@ Link model
 
 The link model (package model/) works from the pulse responses of the block decks at its corner. It finds the eye at the slicer input by peak distortion: the far cursor less the far ISI, less the own signal left by the replica and the crosstalk, each at its worst phase. The own signal is stored as a pulse and an edge term, because the replica's rising and falling edges do not cancel alike, and its worst sequence is found by a search over the lags. Both depend on the far level, because an own edge's common-mode step, through a pair held off balance by the far signal, shrinks the far signal while it lasts. The base replica code's own deck therefore also runs with the far end held at each rail, and the model takes the own response as a quadratic in the far level: at each instant of a run, at each decision of the stream, and, in the peak-distortion eye, at the inner edge of the far eye for each rail (doc/notes/model-agreement-ff.md, doc/notes/model-far-level.md). The two ends are mesochronous, so the phase of the own signal is free and is taken at its worst. The near-end drivers of both neighbours are lanes of the near die on the same transmit clock, so they share that phase, and the far-end drivers share the far die's phase, which is also taken at its worst (doc/notes/model-crosstalk-phase.md). With every aggressor end and the own echo at a worst phase of its own instead, the timing margin of the lane's sample at the same codes is 0.289 UI at tt_25c, 0.220 UI at ss_105c, 0.240 UI at ss_m20c and 0.269 UI at ff_m20c (the ``*_independent`` figures of the ``model`` bench in the CI run of commit 95553ab), where the crosstalk grows from 22.4 to 29.0 mV of the half eye at tt_25c. The row is judged with the bundle's phases, for the reason above, and it is met either way.
 
-Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is the distance from the trained sampling phase to the nearer phase at which that voltage margin closes, less 7.03 × 0.4 ps of uncorrelated clock jitter and half a deskew step. These are estimates of a 1e-12 error rate by a Gaussian tail, not measurements.
+Each slicer has its own clock delay table, so the model reports the margin of ck0 and of ck180 separately. The voltage margin is the eye less the residual offset after trim and 7.03 σ of the noise at the slicer input (from .noise, 10 MHz to 24 GHz, the StrongARM's own noise not included). The timing margin is read from one error-rate function of the sampling phase (model.budget.error_rate). At each phase the peak-distortion opening at the slicer's trained threshold, less half the slicer band, meets the Gaussian noise, and that rate is convolved with the 0.4 ps rms of uncorrelated clock jitter. The deskew table's interpolation error, half a step either way, is a shift at a code whose delay was not simulated, which every trained code so far is. ck180's duty-cycle error and the trained code's delay are already in the sampling instants and the trained offset in the threshold, so none of them is taken off again. The margin is the distance from the sampling phase to the nearer 1e-12 crossing of that function, and the bathtub plots the same function (doc/notes/model-error-rate.md). Taking Q times the noise in volts and then Q times the jitter in time, as the model did before, asked for a 14-sigma event. These are estimates of a 1e-12 error rate by Gaussian tails, not measurements.
 
-.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit 9e47c49)
+.. list-table:: Link model at the four corners, worst of five mismatch samples at the codes the logic found (``model`` bench, CI run of commit a0d19ca; every figure but the timing margin as in that of 9e47c49)
    :header-rows: 1
 
    * - Figure
@@ -202,10 +202,10 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - ff_m20c
      - Limit
    * - timing margin at 1e-12, worse slicer (UI)
-     - 0.23
-     - 0.17
-     - 0.0002 (open)
-     - 0.24
+     - 0.26
+     - 0.20
+     - 0.032 (open)
+     - 0.27
      - at least 0.15
    * - voltage margin at 1e-12, worse slicer (mV)
      - 22.5
@@ -244,20 +244,20 @@ Each slicer has its own clock delay table, so the model reports the margin of ck
      - 3.90
      - stretch: under 2
 
-The margins fell at every corner, and below the row at ss_m20c, when the model began to carry the own response's dependence on the far level. The design did not change and the trained codes did not move, so the earlier figures (0.29, 0.24, 0.25 and 0.31 UI in the CI run of commit 95553ab) were optimistic. At ss_m20c the timing margin is 0.125 UI for the lane's sample and 0.0002 UI for model_b (0.017 UI in the CI run of commit da63d2a, before the logic's measuring windows changed; model_a and model_b now train to deskew code 49 and the other three samples to 50), and it stays on the pending list until the hybrid's rebuild (doc/notes/model-far-level.md). The project row timing_margin_met_corners holds the other three corners to 0.15 UI meanwhile.
+The margins fell at every corner, and below the row at ss_m20c, when the model began to carry the own response's dependence on the far level. The design did not change and the trained codes did not move, so the earlier figures (0.29, 0.24, 0.25 and 0.31 UI in the CI run of commit 95553ab) were optimistic. At ss_m20c the timing margin is 0.154 UI for the lane's sample and 0.032 UI for model_b in the CI run of commit a0d19ca (0.125 and 0.0002 UI in that of 9e47c49, read by the earlier sum of Q times the noise and Q times the jitter; model_a and model_b train to deskew code 49 and the other three samples to 50), and it stays on the pending list until the hybrid's rebuild (doc/notes/model-far-level.md, doc/notes/model-error-rate.md). The project row timing_margin_met_corners holds the other three corners to 0.15 UI meanwhile.
 
 The model bench trains on the lane's mismatch sample and on four more named samples (model_a to model_d), because a margin that holds on one draw of the hybrid pair and the slicers proves little (doc/notes/model-bench-samples.md). Each sample runs its own block decks but the deskew decks, which the sample moves by 0.02 ps at most and which the four further samples take from the lane sample's pulse file. It prints the worst of each main figure under its own name and each sample's figures beside them. The slicer's band about its trip, from the trip decks, is taken off each slicer's voltage margin by half (doc/notes/slicer-sr-latch-band.md). With every wire load doubled the same bench runs at wire_scale 2 on the lane's sample alone, and four stretch rows judge its figures, which the margin table below gives.
 
 A training that ends in FAIL does not stop the bench: it prints training_passed = 0 and the margins at the codes that the logic left in its registers, so a slip that shuts the eye fails the margin row on a number, and the project row training_passed holds every corner to LOCK. An own response that has not died within the own-pulse decks' 6-UI window, as a slow replica's, is run again with 12 and then 24 UI, and the stored pulses are zero-padded to the longest window, so such a response is measured rather than refused (doc/notes/model-fault-not-caught.md).
 
-The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_m20c.png, written by benches/plot_bathtub.py) is drawn at ss_m20c, the corner with the least timing margin, from the pulse file and trained codes of sample model_b, the worst of the five there, in the ``model`` bench of the CI run of commit 9e47c49.
+The training time comes from the logic on the model and misses the 2 µs stretch row, mostly in the deskew sweep, which visits every code because the failing gaps between passing runs are only 1 to 3 codes wide in the model (doc/notes/logic-deskew-narrow-gap.md). The bathtub plot (doc/bathtub_ss_m20c.png, written by benches/plot_bathtub.py) is drawn at ss_m20c, the corner with the least timing margin, from the pulse file and trained codes of sample model_b (2, -2, 15, 1, 49), the worst of the five there, in the ``model`` bench of the CI run of commit a0d19ca. It plots the function that the row reads: the 1e-12 crossing nearer the sampling phase of ck0 lies 0.032 UI from it, the printed margin.
 
 .. image:: bathtub_ss_m20c.png
 
 AMI receive model
 -----------------
 
-The receive path from the near pad to the slicer input is delivered as an IBIS-AMI Rx model for channel and package simulation: ami/niaplex_rx.cpp, built with g++ by ``make ami`` into build/ami/niaplex_rx.so beside ami/niaplex_rx.ami and the parameter sets of the four corners (ami/tables/niaplex_rx_CORNER.tab). It has AMI_Init and AMI_Close only, returns its impulse matrix (Init_Returns_Impulse True, GetWave_Exists False), and follows the link model's receive path, so a tool sees the same hybrid, residual echo and slicer budget as our margins.
+The receive path from the near pad to the slicer input is delivered as an IBIS-AMI Rx model for channel and package simulation: ami/niaplex_rx.cpp, built with g++ by ``make ami`` into build/ami/niaplex_rx.so beside the pad's IBIS file, the two .ami files (ami/niaplex_rx.ami and ami/niaplex_rx_ss_m20c.ami) and the parameter sets of the four corners (ami/tables/niaplex_rx_CORNER.tab). A tool starts from the IBIS file: each receive model names the library and its .ami under [Algorithmic Model], and the tool finds them in the folder of the .ibs. It has AMI_Init and AMI_Close only, returns its impulse matrix (Init_Returns_Impulse True, GetWave_Exists False), and follows the link model's receive path, so a tool sees the same hybrid, residual echo and slicer budget as our margins.
 
 In a simultaneous bidirectional link the own echo is the largest impairment, and a tool applies no model-specific output parameter, so the own driver travels in the impulse matrix as a column of its own. The matrix holds six columns, each an impulse response in V/s at the caller's sample interval, for a data step from 0 to 1 at its source:
 
@@ -283,9 +283,9 @@ The hybrid's response is a FIR of 160 taps on the link model's step (UI/80), fit
 
 The replica codes are those of the smallest worst-phase spread of the residual over every symbol sequence, the rule of the link model's reference codes: strength 0 to 31 and slew 0 to 3, with the residual linear in strength as in the link model. The pulse comes from the caller's own column, and the edge term that every own transition adds, which a column cannot carry, comes from the reference channel and steers the pick alone (doc/notes/ami-replica-pick.md). The training's binary search nulls the residual's cursor at the echo lag rather than its spread, so it lands within two strength codes of the model's pick, and on the same slew, at every corner (table below).
 
-The reserved parameters come from the link model's budget at the corner, at the codes that the logic trained on the model, and AMI_Init returns the values of its parameter set in AMI_parameters_out with the codes it picked. The .ami file gives them as Corner values of tt_25c, ss_105c and ff_m20c (typ, min and max). ss_m20c, which has no IBIS corner, is the parameter set corner ss_m20c, whose values must be entered from its AMI_parameters_out or from the table below.
+The reserved parameters come from the link model's budget at the corner, at the codes that the logic trained on the model, and AMI_Init returns the values of its parameter set in AMI_parameters_out with the codes it picked. A tool applies the reserved values of the .ami at its corner and never those that AMI_Init returns, so the .ami files carry them. niaplex_rx.ami gives them as Corner values of tt_25c, ss_105c and ff_m20c (typ, min and max), and its corner parameter is itself a Corner parameter, so the parameter set follows the simulation corner. ss_m20c has no IBIS corner, so it has its own receive model in the IBIS file, niaplex_pad_receive_ss_m20c, whose .ami (niaplex_rx_ss_m20c.ami) holds ss_m20c in every column (doc/notes/ami-corner-reserved.md).
 
-.. list-table:: Reserved parameters of the model (model, runs below)
+.. list-table:: Reserved parameters of the model, as the .ami files give them (model, runs of the table on shared bits below)
    :header-rows: 1
 
    * - Parameter
@@ -305,7 +305,7 @@ The reserved parameters come from the link model's budget at the corner, at the 
      - 2.63
      - 2.10
      - 1.67
-     - 2.47
+     - 2.41
    * - Rx_Rj (ps rms)
      - uncorrelated clock jitter at each slicer
      - 0.40
@@ -332,8 +332,8 @@ The reserved parameters come from the link model's budget at the corner, at the 
      - Default
      - Meaning
    * - corner
-     - tt_25c
-     - parameter set: tt_25c, ss_105c, ss_m20c or ff_m20c
+     - the simulation corner
+     - parameter set: tt_25c, ss_105c and ff_m20c as typ, min and max in niaplex_rx.ami, ss_m20c in niaplex_rx_ss_m20c.ami
    * - own_column
      - 5
      - column of the own driver, 1 to num_aggressors (Max_Init_Aggressors is 5)
@@ -341,11 +341,15 @@ The reserved parameters come from the link model's budget at the corner, at the 
      - empty
      - folder of the parameter sets; empty for the library's own folder
 
-A bad parameter, a missing or incomplete parameter set, and a garbled impulse matrix (a value that is not finite, an all-zero column, a row_size shorter than the hybrid or four UI, a bit time that is not a whole number of intervals, or no own column) make AMI_Init return 0 with the reason in its message, which starts "niaplex_rx AMI_Init failed". pyibis-ami drops AMI_Init's return value, so a caller must read the message. Note also that pyibis-ami 10.1 hands channel_response to AMI_Init unchanged and multiplies the input and the returned matrix by the interval only where it draws them (get_responses), so both are in V/s. Its get_init sets row_size to the length of the whole response and leaves num_aggressors at 0, which would hand the model one victim six columns long, so the bench builds the initializer itself with num_aggressors set and row_size set after the response.
+A bad parameter, a missing or incomplete parameter set, and a garbled impulse matrix (a value that is not finite, an all-zero column, a row_size shorter than the hybrid or four UI, a bit time that is not a whole number of intervals, or no own column) make AMI_Init return 0 with the reason in its message, which starts "niaplex_rx AMI_Init failed", and zero the whole matrix. pyibis-ami drops AMI_Init's return value, so without the zeros a caller that passes the victim alone, as pyibis-ami's get_init does, would see the bare channel with no hybrid and no echo. A tool that passes no aggressor columns can't carry the own echo and sees a shut eye (doc/notes/ami-failure-bare-channel.md). Note also that pyibis-ami 10.1 hands channel_response to AMI_Init unchanged and multiplies the input and the returned matrix by the interval only where it draws them (get_responses), so both are in V/s. Its get_init sets row_size to the length of the whole response and leaves num_aggressors at 0, which would hand the model one victim six columns long, so the bench builds the initializer itself with num_aggressors set and row_size set after the response.
 
-The model bench checks the model at every corner on the lane's sample (benches/ami_check.py). It builds the library, writes the parameter set from its own run's pulse file and trained codes, and runs the model in pyibis-ami on the link model's channel (the pad pulses of the pulse file as impulse columns) at the link model's step and at 32 samples a UI. It then builds an eye from exactly what the model returns, its columns and its reserved values, and compares it with the link model's eye built with the same terms from the link model's own slicer-input pulses: the far pulse by peak distortion, the four crosstalk pulses and the linear residual each at a worst phase of its own, 7.03 times the noise, the sensitivity off each rail, and the worst of that over the sampling instant moved by 7.03 Rj + Dj + DCD either way. The link model's side picks its replica codes by the same rule on its own pulses. The own edge term, the own response's dependence on the far level and the crosstalk phases that the bundle shares are not in this eye, because no impulse matrix can carry them, so it is a check of the model against its source and not a margin of the slice. The row ami_agreement holds the worse of the two errors to 5 %.
+An impulse matrix is linear, while the link model's own response is not: an own edge comes out larger and the far signal smaller while the far signal holds the hybrid pair off balance, so the own response is r + f p + f² s at far level f, plus an edge term on every own transition (doc/notes/model-far-level.md). The own column that AMI_Init returns is therefore a linear stand-in. With the far level at ±L on the two rails, where L is the rms of the far level at the eye centre over every far pattern (0.92 to 0.94), the own pulse is a + b on the upper rail and a − b on the lower one, with a = r + L² s and b = L p. Each sample of the returned own pulse is the larger of the magnitudes of a and b, with the sign of a, and each phase is then scaled so that its spread equals the own signal's worst closing of the eye from the two-state search with the edge terms. The parameter set carries L and the product and square pulses with their edge terms. The residual r still comes from the caller's own column, so the stand-in follows the caller's channel (doc/notes/ami-on-bits.md).
 
-.. list-table:: AMI model against the link model, lane's sample (model, ``signoff sim -j 1 --out build/ami_runs/CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1`` on commit fa09a57, run folders build/ami_runs/CORNER/spec/model/CORNER_model_samples_1.0)
+The model bench checks the model at every corner on the lane's sample (benches/ami_check.py). It builds the library, writes the parameter set from its own run's pulse file and trained codes, reads the reserved values from the delivered .ami through pyibis-ami's parameter configurator at the corner's IBIS column, as a tool does, and runs the model in pyibis-ami on the link model's channel (the pad pulses of the pulse file as impulse columns) at the link model's step and at 32 samples a UI. The eye is judged on bits, because a peak-distortion eye can't judge a linear own column: against the bundled crosstalk phases it fails by the phase convention alone, and against independent phases it matches by construction. Every source (far, n1a, n1b, n3a, n3b and own) gets 4096 seeded random bits of its own, and the same bits go through the returned matrix and through the link model's eye for those bits with every term it has (Link.eye_for_bits at the trained codes). 4080 samples, one for each far bit once every pulse has its history, are moved together from −0.5 to +0.5 UI about the link model's eye centre. At each offset the opening is the lowest far one less the highest far zero, less twice 7.03 Rx_GaussianNoise and twice Rx_Receiver_Sensitivity, and the smallest opening within 7.03 Rj + Dj + DCD either side counts. The eye height is the largest opening, read by the same rule and the same reserved values on both sides. The row ami_agreement holds the worse of the two steps' errors to 5 %.
+
+What a linear column leaves out is printed beside the row: the difference between the rails (each rail of the AMI eye less the link model's) and the gap between the link model's peak-distortion eyes with the bundled and with independent crosstalk phases.
+
+.. list-table:: AMI model against the link model on shared bits, lane's sample (model, ``signoff sim -j 1 --out build/amibits/final_CORNER signoff/niaplex.toml model --corner CORNER --at model_samples=1`` on commit 0c6a429)
    :header-rows: 1
 
    * - Figure
@@ -354,56 +358,50 @@ The model bench checks the model at every corner on the lane's sample (benches/a
      - ss_m20c
      - ff_m20c
      - Limit
-   * - link model's eye with the same terms (mV)
-     - 74.3
-     - 52.4
-     - 53.9
-     - 91.8
+   * - link model's eye on the bits (mV)
+     - 136.8
+     - 90.0
+     - 71.7
+     - 179.3
      - 
-   * - AMI eye at the link model's step (mV), error
-     - 75.2, 1.14 %
-     - 52.6, 0.39 %
-     - 53.6, 0.64 %
-     - 93.1, 1.44 %
-     - 
-   * - AMI eye at 32 samples a UI (mV), error
-     - 76.1, 2.41 %
-     - 53.3, 1.82 %
-     - 54.4, 0.84 %
-     - 93.9, 2.31 %
+   * - AMI eye on the bits at the link model's step and at 32 samples a UI (mV)
+     - 136.7, 136.6
+     - 88.7, 88.9
+     - 68.7, 70.3
+     - 173.9, 173.8
      - 
    * - ami_error_pct, the worse of the two
-     - 2.41
-     - 1.82
-     - 0.84
-     - 2.31
+     - 0.20
+     - 1.42
+     - 4.18
+     - 3.10
      - at most 5
-   * - replica codes picked by the model at both steps and by the link model (rep_str, rep_slew)
-     - 15, 1
-     - 14, 1
-     - 14, 1
-     - 16, 1
+   * - rail difference at 32 samples a UI, AMI less link model, upper and lower (mV)
+     - −3.7, +2.8
+     - +5.2, −6.3
+     - −3.9, −0.3
+     - −5.3, −0.6
      - 
-   * - codes trained by the logic on the model (rep_str, rep_slew)
-     - 16, 1
-     - 15, 1
-     - 15, 1
-     - 18, 1
+   * - peak-distortion eye, bundled and independent phases (mV)
+     - 99.0, 90.6
+     - 85.2, 79.7
+     - 52.8, 47.6
+     - 120.1, 107.1
      - 
-   * - hybrid fit error on the far pulse, rms and peak (% of its peak)
-     - 0.15, 0.47
-     - 0.14, 0.40
-     - 0.32, 0.93
-     - 0.14, 0.48
+   * - replica codes picked by the model and trained by the logic (rep_str, rep_slew)
+     - 15, 1 and 16, 1
+     - 14, 1 and 15, 1
+     - 14, 1 and 15, 1
+     - 16, 1 and 17, 1
      - 
    * - AMI step's CPU, g++ included (s)
-     - 2.1
-     - 2.2
-     - 2.2
-     - 2.2
+     - 15.1
+     - 13.9
+     - 15.0
+     - 14.0
      - 
 
-The model bench in the CI run of commit c267117 printed the same errors at every corner on the five-sample bench (its lane sample), and on the one-sample bench at tt_25c. At 32 samples a UI the model's eye comes out 1 to 2 mV above the link model's, because the cursor sums of the aggressors are taken at the caller's coarser phases and can miss their peaks, as any tool on that grid does. The committed parameter sets were written by ``python3 ami/make_tables.py`` from the pulse files of those runs, with the codes they trained, and their data lines are those that the bench wrote in each run folder. The .ami file is written from them by ``python3 ami/make_tables.py --ami``. The first builds of the model missed by 3.7 % where the bench cut the near-end crosstalk columns at their source's edge (doc/notes/ami-column-start.md).
+The model bench of the CI run of commit a0d19ca gave every figure of the table to the digits shown, but the AMI step's CPU (15.7 to 17.1 s there), and ami_agreement passed at every corner. ss_m20c comes within 5 % with little to spare. With the earlier own column, the linear residual alone, the same bits gave an AMI eye 42.9 % above the link model's there, and the reference of that time, a link model without the own edge term and the far level, was about twice the whole link model's eye. The rail difference and the phase gap shrink with the far level's product term, which the hybrid's rebuild is to cut. The committed parameter sets were written by ``python3 ami/make_tables.py`` from the pulse files of the runs in the table, with the codes they trained, and the .ami files are written from them by ``python3 ami/make_tables.py --ami``. The first builds of the model missed by 3.7 % where the bench cut the near-end crosstalk columns at their source's edge (doc/notes/ami-column-start.md).
 
 Margins as drawn and with doubled wires
 ---------------------------------------
@@ -439,16 +437,16 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
      - 28.0 / 25.1 (nominal)
    * - voltage margin at 1e-12, worse slicer (mV)
      - model
-     - 22.5 / 14.4
+     - 22.5 / 13.1
      - 13.9 / 8.1
      - 1.3 / 2.9
      - 26.0 / 24.1
    * - timing margin at 1e-12, worse slicer (UI)
      - model
-     - 0.23 / 0.16
-     - 0.17 / 0.10
-     - 0.0002 / 0.032
-     - 0.24 / 0.22
+     - 0.26 / 0.19
+     - 0.20 / 0.13
+     - 0.032 / 0.063
+     - 0.27 / 0.24
    * - slicer band about the trip, lane's sample (mV)
      - model decks
      - 0.8 / 2.6
@@ -488,8 +486,8 @@ On ASAP7 nothing analog is drawn, so the layout step of the slice is every wire 
 
 The runs behind the table:
 
-* As drawn, every figure comes from the CI run of commit 9e47c49: the ``lane`` bench at its worst echo phase and alignment (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. The deskew, slicer and doubled-wire model figures are those of the CI run of commit da63d2a to the digits shown.
-* Doubled, the model's figures come from the CI runs of da63d2a and 9e47c49, which agree to the digits shown, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, at their own worst case, and both printed every figure, with 280 far and 120 own bits and no error.
+* As drawn, every figure comes from the CI run of commit a0d19ca: the ``lane`` bench at its worst echo phase and alignment (eye, rejection, energy), the ``model`` bench (margins, the worst of five mismatch samples; band of the lane's sample), the ``deskew`` bench and the ``slicer`` bench. All but the timing margins are those of the CI runs of commits 9e47c49 and da63d2a to the digits shown; the timing margins moved with the error-rate function (doc/notes/model-error-rate.md).
+* Doubled, the model's figures come from the CI run of a0d19ca, where the ``model`` bench runs at wire_scale 2 on the lane's sample alone for the stretch rows. The voltage margin at tt_25c, given as 14.4 mV before, was slicer 0's: the worse slicer, ck180, has 13.1 mV, which the model of commit 7d2c5cb also gives on that run's pulse file and codes. The lanes at ss_105c and ss_m20c are the ``lane`` bench of that run at wire_scale 2, at their own worst case, and both printed every figure, with 280 far and 120 own bits and no error.
 * The slicer bench with doubled wires ran on commit afacfca, with its sweep fitted each way, as ``signoff sim signoff/niaplex.toml slicer --corner ss_105c --at wire_scale=2`` (build/runs/band/final_ss_105c_w2, a copy of its run folder) and as ``make build/runs/margins_w2/slicer_CORNER.txt``, the targets of ``make margins-doubled``, at the other corners (build/runs/margins_w2/slicer_CORNER). At ss_105c it measured all 20 samples, with bands of up to 4.5 mV at the slicer input, where the single-trip fit before it had refused 17 of them (doc/notes/slicer-bench-band.md). There slicer 0 of sample s14 trains to code 27, beyond the 24 of the project row, which is judged as drawn.
 * The doubled lanes at tt_25c and ff_m20c, marked nominal, ran in ``make margins-doubled`` on commit 95553ab at the earlier lanes' phase and patterns, which that target has not been run at since. They trained to rep_slew 2 and 1, with 0 errors over 280 far bits each, and the model of that commit, without the far-level term, put its eye for their bits 2.6 % and 18.3 % from the transistors'. In the CI run of da63d2a the doubled lanes at ss_105c and ss_m20c were 6.1 % and 5.8 % from the model, held by the stretch project row model_eye_agreement_double_wire (at most 20 %). They were 26.6 % and 10.8 % in the CI run of 34c099d at their nominal phase.
 
@@ -590,7 +588,9 @@ Training logic layout
 
 The logic (rtl/, top niaplex_logic) is placed and routed by the stock OpenROAD-flow-scripts asap7 flow (flow/config.mk, flow/niaplex_logic.sdc, flow/run_flow.sh, ``make flow``). Synthesis maps to the slow library (0.63 V, 100 °C) through the slang front end, and every later step times both the slow and the fast library (0.77 V, 25 °C) with a derate of 0.95 early and 1.05 late. Every one of the logic's flip-flops has an asynchronous reset, so all of them map to DFFASRHQNx1. The ``flow`` bench (benches/flow_bench.py) runs the whole flow into its run folder and reads route violations, cell count and area from the flow's own reports. It then times the final layout with the flow's extracted parasitics, one library corner at a time, once for each slice corner whose clock timing the SDC holds: ss_105c and ss_m20c against the slow library, ff_m20c against the fast one, each as drawn and with every wire load doubled. Each slack below is the worst of those. The flow's own final report gives one worst slack over both libraries at once, with the latencies of the flow's session, so it can't stand for either corner. The bench also measures the derate on the layout, as the ratio of one setup and one hold path's data delay with and without the SDC's derate.
 
-The bench is not part of the sign-off run. One run of the present logic costs 53 to 61 CPU minutes (3175 CPU s at NUM_CORES 4 in the run of the table, 3649 at NUM_CORES 2 in build/runs/flow/lag8 on nearly the same RTL), two thirds to three quarters of it in detailed routing, while CI already takes about 234 of its 240 CPU minutes without it. Its rows therefore stand on the pending list with the figures below, every one of them met, and ``make flow-bench`` runs it (doc/notes/flow-run-time.md).
+The bench is part of the sign-off run, on half the machine's cores and at most four, so that it ends with the lanes on 8 cores and runs one thread on 2. One run of the present logic costs 47 to 61 CPU minutes, two thirds to three quarters of it in detailed routing, and its time-out of 180 minutes holds on a 2-core machine too (doc/notes/flow-run-time.md). In the CI run of commit a0d19ca the bench took a slot 14:51 into the sign-off, when the lanes and the deskew benches had freed theirs, because signoff queues it after them and before the model and logic benches. It ran 17:00 at NUM_CORES 4 beside the eight model runs and the logic bench, and ended 32:15 into the sign-off: 18 minutes after the last lane and 4 minutes after the last model run, with 3052 CPU s. The faults then took the sign-off's last 110 s, and CI ended after 2121 s of its 2700. A thread count can't make it end with the lanes, because it can't start before their slots free; more threads would shorten only the last 4 minutes, when it runs alone.
+
+The planted layout fault, the derate left out of the SDC, is not judged on a whole run of the flow, which would cost as much again. The ``flow_constraints`` bench (benches/flow_constraints.py, ``make flow-constraints``) runs the flow's synthesis and floorplan alone, loads the floorplan with the slow library and the SDC in OpenSTA, and prints the derate on a register-to-register path and the period of every clock. Its project rows hold the derate to at least 5 % and the word and gearbox clocks to 1.333 and 0.6665 ns. It takes about 80 CPU seconds, and with the fault's patch it reads a derate of 0.00 %. The locked flow_derate row still judges the routed layout.
 
 The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox clocks at 666.5 ps, a hair faster than 750 MHz and 1.5 GHz, so that their periods have a common multiple. The slice's dividers put the transmit clocks behind ck_tx6 and the receive clocks behind ck0, and the SDC gives each as a source latency measured on the slice (``make flow-clocks``, benches/flow_clock_delays.py).
 
@@ -620,7 +620,7 @@ The SDC is in picoseconds. Both word clocks run at 1333 ps and both gearbox cloc
 
 txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's capture latch, which closes on the falling edge of its own ck1g5, with the 67 ps of setup and 30 ps of hold that the same latch was seen to need in the 2:1 stage. rxd is captured on the falling edge of ck_rx1g5. The two clock domains cross through the Gray FIFO and bus_sync only, so a path between them is held to one word period and is not timed for hold. The sideband inputs, rst_n and role_strap are asynchronous. The code outputs, tx_idle and the sideband outputs must settle within half a word, and the APB port leaves 400 ps of the ck_rx750 cycle outside the logic each way. The flow itself keeps both libraries in one session, where a latency span would set a clock's early edge against its own late one at every port. There each clock takes the ss_m20c latency, and the rest of the word clock's spread behind its gearbox clock goes into their uncertainty (doc/notes/flow-latency-span.md).
 
-.. list-table:: Training logic, routed layout (``flow`` bench, ``python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4`` on commit 9e47c49)
+.. list-table:: Training logic, routed layout (``flow`` bench in the CI run of commit a0d19ca, RTL and flow/config.mk as commit 9e47c49, whose run outside CI, ``python3 benches/cpu_time.py run python3 benches/flow_bench.py --out build/runs/flow/final --cores 4``, gave the same figures)
    :header-rows: 1
 
    * - Figure
@@ -650,11 +650,11 @@ txd is launched on the rising edge of ck_tx1g5 and must meet the serialiser's ca
    * - core area, utilisation
      - 4140 µm², 54.4 %
      -
-   * - wall time and CPU of the flow's steps at NUM_CORES 4
-     - 17:56, 52.9 CPU minutes
+   * - wall time and CPU of the flow's steps at NUM_CORES 4, beside the rest of the sign-off
+     - 17:00, 50.2 CPU minutes (the bench 50.9)
      -
 
-Every path of both corners meets its constraint. The slow library's setup slack is 16 ps, on a ck_tx750 path at ss_105c with every wire load doubled. It missed by 563 ps in the run of commit 22151a4, on a path inside train_meas that summed the slew readings of four edges in one word cycle. The measuring windows now register each word's counts before summing them, the own bits before they are counted, and each window's readings before they are summed, and the slew pick compares the signed sums without forming magnitudes (doc/notes/flow-word-clock-setup.md). The echo search now correlates eight lags a window over four windows instead of 32 at once, which took the flow's synthesis from 18,748 to 15,051 cells (doc/logic.rst). Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders. Detailed routing takes 2399 of the run's 3175 CPU seconds (doc/notes/flow-run-time.md). The bench reads the derate on the longest of the 20 worst paths of each kind and prints it to 0.01 %.
+Every path of both corners meets its constraint. The slow library's setup slack is 16 ps, on a ck_tx750 path at ss_105c with every wire load doubled. It missed by 563 ps in the run of commit 22151a4, on a path inside train_meas that summed the slew readings of four edges in one word cycle. The measuring windows now register each word's counts before summing them, the own bits before they are counted, and each window's readings before they are summed, and the slew pick compares the signed sums without forming magnitudes (doc/notes/flow-word-clock-setup.md). The echo search now correlates eight lags a window over four windows instead of 32 at once, which took the flow's synthesis from 18,748 to 15,051 cells (doc/logic.rst). Synthesis leaves the adders to ABC rather than mapping them to ripple chains of full adders. Detailed routing took 2399 of the 3175 CPU seconds of the run outside CI (doc/notes/flow-run-time.md). The bench reads the derate on the longest of the 20 worst paths of each kind and prints it to 0.01 %.
 
 .. list-table:: Cells and flip-flops of each instance, generic synthesis with the hierarchy kept (``make flow-modules`` on commit 9e47c49)
    :header-rows: 1
@@ -1022,7 +1022,7 @@ The hybrid's own figures at both input common-mode ends and all four corners are
 Pad IBIS model
 --------------
 
-The data pad is delivered as IBIS 5.1 in ibis/niaplex.ibs. ``make ibis`` (ibis/make_ibis.py) writes it from its own ngspice decks on the schematic netlists at tt_25c, ss_105c and ff_m20c, which fill the typ, min and max columns, and the file's header names that command. One component holds the pad under a [Model Selector] of two models, because a tool adds a model's clamp tables to its driving tables, so one model can't describe the pad both while it drives and while it receives.
+The data pad is delivered as IBIS 7.0 in ibis/niaplex.ibs. ``make ibis`` (ibis/make_ibis.py) writes it from its own ngspice decks on the schematic netlists at tt_25c, ss_105c and ff_m20c, which fill the typ, min and max columns, and at ss_m20c for a receive model of its own, and the file's header names that command. One component holds the pad under a [Model Selector] of three models, because a tool adds a model's clamp tables to its driving tables, so one model can't describe the pad both while it drives and while it receives. Each receive model names the AMI receive model under [Algorithmic Model] (``Executable Linux_gcc_64 niaplex_rx.so`` and its .ami), and 7.0 is the version that defines every reserved parameter that the .ami files use and matches their AMI_Version. niaplex_pad_receive_ss_m20c holds an ngspice run at ss_m20c in every column (56.9 Ω to 0.336 V, C_comp 269.7 fF, ``make ibis IBIS_JOBS=2`` on commit d95a6cf, build/ibis/ss_m20c), so that a tool can select the ss_m20c parameter set (doc/notes/ibis-no-ami-executable.md).
 
 The drive model (Output) carries the pull-up and pull-down of the SST driver with all eight legs on, swept from −VDD to 2 VDD of the highest supply in 91 rows. Its clamp tables are the pad cell's ESD devices and the hybrid's 4 kΩ divider to vdd. We sweep the driver without the pad cell, and the pad cell and divider without the driver, with their own supply sources so that the part of the current that leaves through vdd goes into [POWER Clamp] and the rest into [GND Clamp]. No current is counted twice: the levels that the I-V tables give into each 50 Ω fixture meet the first and last rows of the V-t tables within 1 mV at every corner. The rising and falling V-t tables run into 50 Ω to ground and to VDD, with dq driven through the serialiser's last 2:1 stage and its clock buffers, and [Ramp] takes the rising edge into ground and the falling edge into VDD. Time 0 of every V-t table is 40 ps after the edge of ck_tx6 starts, at every corner, because the pad does not move before then (doc/notes/ibis-vt-lead.md).
 
@@ -1064,7 +1064,7 @@ The receive model (Input) is the pad as the far end's signal meets it. The slice
      - 270.3
      - 232.0
 
-The tests in tests/test_ibis.py hold the committed file against a fresh run of the same decks at all three corners, every table and column within 0.1 % of its full scale, and check that pyibis-ami's IBIS reader parses it with both models. They also end the project's channel and far bench driver in the receive model (its two clamp tables summed into one table-driven current, and C_comp) and, in a second deck, in the slice's own silent front end as the model's far deck has it. At tt_25c the far pulse at the near pad peaks at 139.3 mV into the slice and 139.7 mV into the receive model (+0.24 %), the two pulses are nowhere more than 2.24 % of the peak apart, and both idle at 0.3525 V (``make ibis`` on commit abafc19, build/ibis/pulse). The test allows 2 % on the peak and 4 % anywhere. The drive model's clamps, the pad with its driver off, give a pulse 2.28 times as high on the same deck and fail it. Together the decks take about 40 CPU seconds (doc/notes/ibis-run-time.md).
+The tests in tests/test_ibis.py hold the committed file against a fresh run of the same decks at all three corners, every table and column within 0.1 % of its full scale, and check that pyibis-ami's IBIS reader parses it with all three models and lists the executable of each receive model. A test in tests/test_ami.py opens the .ibs that ``make ami`` places beside the library with pyibis-ami's IBISModel and runs AMI_Init through the files that it names. They also end the project's channel and far bench driver in the receive model (its two clamp tables summed into one table-driven current, and C_comp) and, in a second deck, in the slice's own silent front end as the model's far deck has it. At tt_25c the far pulse at the near pad peaks at 139.3 mV into the slice and 139.7 mV into the receive model (+0.24 %), the two pulses are nowhere more than 2.24 % of the peak apart, and both idle at 0.3525 V (``make ibis`` on commit abafc19, build/ibis/pulse). The test allows 2 % on the peak and 4 % anywhere. The drive model's clamps, the pad with its driver off, give a pulse 2.28 times as high on the same deck and fail it. Together the decks take about 40 CPU seconds (doc/notes/ibis-run-time.md).
 
 Deviations from the plan
 ------------------------

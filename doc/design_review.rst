@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it, a second reading of the plan against the specification, with no simulation, found four more cases, and a reading of the revised training, sideband and model chain against the first lane's measured figures found five more. Later readings of the trained lane and of the slow-corner work are kept in their own sections below. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
+Before any design work, reviewers who had no part in the plan worked concrete cases through it, a second reading of the plan against the specification, with no simulation, found four more cases, and a reading of the revised training, sideband and model chain against the first lane's measured figures found five more. Later readings of the trained lane, of the slow-corner work and of the views are kept in their own sections below. Each finding is kept here with its failing case, its severity, the fix that the design carries and the test or run that covers it. A run named here is one that this repository makes; where the covering bench is not built yet, the row says so and the item stands on the pending list (signoff/pending).
 
 First review
 ------------
@@ -291,7 +291,7 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - A 2-core machine would take about two hours for 233 CPU minutes of CI, more with the flow and the AMI model, and a landing past 120 minutes is lost.
      - serious
      - .ci/run prints the CPU of the whole run and of each stage, bench and fault (benches/cpu_time.py). The replica fault is judged on a one-sample model bench (project row timing_margin_lane_sample), and the deskew bench holds each segment of codes only as long as its longest code needs.
-     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone), of which benches 198.4, faults 29.8 and pytest 3.2. The replica and crossed-trim faults' rows were then narrowed to tt_25c: the CI run of commit 7c935c5 took 1770 s and 222.0 CPU minutes, faults 8.8 of them. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at. The CI run of commit 9e47c49 took 1749 s and 218.8 CPU minutes (pytest 3.9, benches 204.1, faults 10.5), those of c267117 and ea38a84 236.6 and 233.6 with the same benches. The flow bench is still outside CI: with the logic's echo search cut to eight lags a window, one run costs 53 to 61 CPU minutes (doc/notes/flow-run-time.md), which the budget can't hold.
+     - The CPU table that .ci/run prints, and the README's breakdown: the CI run of commit da63d2a (clean clone, 1842 s, 231.9 CPU minutes, SIGNOFF OPEN, exit 1 from the CPU table alone), of which benches 198.4, faults 29.8 and pytest 3.2. The replica and crossed-trim faults' rows were then narrowed to tt_25c: the CI run of commit 7c935c5 took 1770 s and 222.0 CPU minutes, faults 8.8 of them. The lane's transient is still at 1.5 to 1.9 CPU s a bit against the 1 s aimed at. The CI run of commit 9e47c49 took 1749 s and 218.8 CPU minutes (pytest 3.9, benches 204.1, faults 10.5), those of c267117 and ea38a84 236.6 and 233.6 with the same benches. The flow bench is still outside CI: with the logic's echo search cut to eight lags a window, one run costs 53 to 61 CPU minutes (doc/notes/flow-run-time.md), which the budget can't hold. The flow bench has been in the sign-off since commit a0d19ca, under a budget of 300 CPU minutes (finding 48).
    * - 41
      - The bathtub and the training trace were drawn outside CI from a design that no longer exists.
      - minor
@@ -306,7 +306,7 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - An AMI model that returns only the far and crosstalk columns and puts the echo, noise and offset into model-specific outputs gives an eye 41 to 70 % high at ss, because no tool applies such outputs.
      - serious
      - The own driver's path to the near pad is one more column of the impulse matrix (model-specific own_column, Max_Init_Aggressors 5, a missing column fails with a message). AMI_Init passes every column through the hybrid's response and returns the own column less the replica at the codes of the smallest worst-phase residual. Noise goes into Rx_GaussianNoise, residual offset and half the band into Rx_Receiver_Sensitivity, and jitter into Rx_Rj, Rx_Dj and Rx_DCD (ami/niaplex_rx.cpp, datasheet section "AMI receive model").
-     - model.ami_error_pct, the row ami_agreement, at every corner in the model bench: 0.84 to 2.41 % on the one-sample model bench runs of commit fa09a57 (build/ami_runs/CORNER), and in the CI run named in the README. Unit tests in tests/test_ami.py: three distinct known columns come back through a known hybrid, the own column less a known replica, and a bad parameter, a missing table and a garbled impulse each return 0 with the reason in the message.
+     - model.ami_error_pct, the row ami_agreement, at every corner in the model bench: 0.84 to 2.41 % on the one-sample model bench runs of commit fa09a57 (build/ami_runs/CORNER), and in the CI run named in the README. That reference left out terms of the link model, and the row is now judged on bits against the whole link model (finding 51). Unit tests in tests/test_ami.py: three distinct known columns come back through a known hybrid, the own column less a known replica, and a bad parameter, a missing table and a garbled impulse each return 0 with the reason in the message.
    * - 44
      - An IBIS receive model of the pad with its driver off would give a tool about 2.4 times the far signal.
      - serious
@@ -327,3 +327,73 @@ The slow-corner work was read again from a clean-clone CI run (green, SIGNOFF OP
      - serious
      - The bench builds the initializer itself, with num_aggressors set and row_size set after the response (benches/ami_check.py). The model spreads each tap of its hybrid table, tabled at the link model's step, over the caller's grid and scales it by the table's step, and parameter sets are delivered for all four corners, ss_m20c among them (ami/tables/).
      - The row ami_agreement at the link model's step and at 32 samples a UI, both printed and the worse judged: 0.39 to 1.44 % and 0.84 to 2.41 % on the runs of commit fa09a57, and in the CI run named in the README. tests/test_ami.py passes three distinct known columns through the initializer that the bench builds and checks each, at two intervals.
+
+Views
+-----
+
+The IBIS and AMI views and the flow were read from a clean-clone CI run (green, SIGNOFF OPEN, 1646 s and 205 CPU minutes on 8 cores, three faults caught), a run of the flow bench outside it, the IBIS file through pyibis-ami's parser, the AMI model's reference eye recomputed from the CI's pulse files, the bathtub recomputed from the pulse file it names and the lanes' training traces. Findings 54 to 58 come from one reading of the revised plan that followed, which worked cases through it on the CI run's pulse files and pyibis-ami's own code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - The flow bench was outside the sign-off, so no landing routed or timed the logic. CI took 205 to 237 CPU minutes without it and the flow takes 53 to 61 more, against a budget of 240.
+     - serious
+     - CI's budget is 300 CPU minutes with the faults and under 45 minutes of wall time on 8 cores, both printed by .ci/run. The flow bench is declared in the sign-off and runs on half the machine's cores, at most four.
+     - The six flow rows in the CI run of commit a0d19ca (all six met: setup 0.0156 and 0.1583 ns, hold 0.0370 and 0.0112 ns at the slow and fast library, 0 violations, derate 5.00 %, in 17:00 of wall time and 50.9 CPU minutes at NUM_CORES 4, ending 4 minutes after the last model run). ``signoff sim signoff/niaplex.toml flow --corner tt_25c`` on commit e9eedee gave the figures of the run outside CI of commit 9e47c49 to the last digit in 1058 s and 49.4 CPU minutes (doc/notes/flow-run-time.md).
+   * - 49
+     - Only three of the four faults ran, because the layout fault (the derate left out of the SDC) would rerun the whole flow.
+     - serious
+     - The flow constraints bench runs the flow's synthesis and floorplan, loads the SDC in OpenSTA and prints the derate on a register-to-register path and every clock period. The fault is judged on the project row flow_constraints_derate, and the locked flow_derate row still judges the routed layout.
+     - The fault flow_sdc_no_derate in the CI run of commit a0d19ca (caught by flow_constraints_derate, 0 % against at least 5, in 1.2 CPU minutes; the unpatched bench read 5.00 % and the four clock periods that the SDC sets). On a patched copy of commit 3f40d72 the bench read 0.00 % against 5.00 % unpatched, in 78 to 83 CPU s. tests/test_flow_constraints.py holds the log reader to known answers, both orders and garbled logs.
+   * - 50
+     - The IBIS file named no AMI model, so a channel tool that loads it gets a plain input buffer, and [IBIS Ver] 5.1 sat under an .ami of AMI_Version 7.0.
+     - serious
+     - Each receive model carries [Algorithmic Model] with ``Executable Linux_gcc_64 niaplex_rx.so`` and its .ami, and the file is IBIS 7.0, which defines every reserved name that the .ami files use (doc/notes/ibis-no-ami-executable.md).
+     - tests/test_ibis.py (the written and the committed file list the executable of each receive model through pyibis-ami's parser) and tests/test_ami.py (a broken library name, .ami name or platform fails) in every CI run.
+   * - 51
+     - The AMI row compared the model with a link model that had neither the own edge term nor the own response's dependence on the far level, about twice the whole link model's eye at ss_m20c.
+     - serious
+     - The row's reference is the whole link model's eye for the same bits (Link.eye_for_bits), and the own column that AMI_Init returns is a linear stand-in for the level-dependent residual (doc/notes/ami-on-bits.md).
+     - model.ami_error_pct at every corner in the CI run of commit a0d19ca (0.20 % at tt_25c, 1.42 % at ss_105c, 4.18 % at ss_m20c and 3.10 % at ff_m20c, all met). On the same bits the earlier own column was 42.9 % high at ss_m20c.
+   * - 52
+     - The timing margin row and the bathtub disagreed: 0.0002 UI against 0.073 UI on sample model_b at ss_m20c, because the row took Q times the noise and Q times the jitter off in turn, and the bathtub left out half the slicer band.
+     - serious
+     - One error-rate function (model.budget.error_rate, Link.error_rate) combines the noise and the random jitter as distributions, with half the band and the deskew table's interpolation error as shifts. The row reads its 1e-12 crossing and the bathtub plots it (doc/notes/model-error-rate.md).
+     - tests/test_model.py: a linear edge whose 1e-12 point lies Q·sqrt(σn² + (s·σj)²)/s inside the zero crossing, more than 1 ps from the summed answer. tests/test_bathtub.py: the plotted crossing within 0.005 UI of the printed margin. The row in the CI run of commit a0d19ca (0.259, 0.200, 0.032 and 0.267 UI at tt_25c, ss_105c, ss_m20c and ff_m20c; ss_m20c stays on the pending list, and doc/bathtub_ss_m20c.png, drawn from that run's pulse file of sample model_b, puts the 1e-12 crossing 0.032 UI from ck0's sampling phase).
+   * - 53
+     - The lane's training_echo_lag_share read the first window of the last echo search, which never held the chosen lag here, so it printed 0.5 at every corner.
+     - minor
+     - The lane reads the window that holds the held lag (lag // 8) from the last search and fails where that window is missing or scored below another.
+     - tests/test_lane.py with the traces in tests/cases/echo_lag (a held lag that reads 121 of 128, a cut-short search and a lag held outside its window, both of which fail). The lanes of the CI run of commit a0d19ca (training_echo_lag_share 1 on all six lanes, where every lane had printed 0.5 before; the held lags were 8 to 10).
+   * - 54
+     - The first revision of that function took ck180's duty-cycle error and the deskew step off again, although the sampling instants already hold them, and would have added a stated offset floor beside the trained offset.
+     - serious
+     - A term is a shift only where neither the instants nor the threshold hold it: half the band, and half a step at a deskew code whose delay was not simulated. A stated offset floor, when added, replaces the trained offset.
+     - tests/test_model.py: ck180 moved by 1 and 2.5 ps moves slicer 1's margin by exactly that, the trained offset is counted once, and half a step is taken only at an interpolated code.
+   * - 55
+     - A peak-distortion AMI row can't judge a linear own column: against the bundled phases it fails by the phase convention alone, and against independent phases it matches by construction.
+     - serious
+     - The row is judged on 4080 shared far, own and neighbour bits through the returned matrix against the link model's eye for the same bits, with the .ami's noise, sensitivity and jitter applied alike. The bench prints the phase gap and the rail difference as what a linear model leaves out.
+     - model.ami_phase_gap_mv and model.ami_rail_difference_mv beside model.ami_error_pct in the CI run of commit a0d19ca (phase gap 5.2 to 13.0 mV and rail difference up to 6.3 mV). tests/test_ami.py holds the bits eye to known pulses and the fitted column to an exactly linear response.
+   * - 56
+     - The ss_m20c parameter set never reached a tool: a tool applies the .ami's reserved Corner values, never AMI_Init's output, and the model's corner parameter stayed at tt_25c whatever corner the tool ran.
+     - serious
+     - corner is a Corner-format In parameter over tt_25c, ss_105c and ff_m20c. ss_m20c has its own .ami and its own receive model in the IBIS file. The bench reads the reserved values through pyibis-ami's parameter configurator, as a tool does (doc/notes/ami-corner-reserved.md).
+     - tests/test_ami.py: the known reserved values of each corner come from the .ami that a tool reads, a corner read from the wrong file fails, and the delivered .ami files give each corner its own parameter set.
+   * - 57
+     - A tool that starts from the IBIS file couldn't run the model, because the names resolve against the folder of the .ibs, and a caller that passes the victim alone saw the bare channel after a failure that pyibis-ami ignores.
+     - serious
+     - ``make ami`` places the .ibs beside the library, the .ami files and the parameter sets. AMI_Init zeroes the matrix on any failure, and the README says that a tool without aggressor columns can't carry the echo (doc/notes/ami-failure-bare-channel.md).
+     - tests/test_ami.py in every CI run: IBISModel opens the built folder's .ibs and AMI_Init runs through the files it names at three corners, and a victim-only call, also through get_init, returns zeros.
+   * - 58
+     - With the flow CI takes about 255 to 270 CPU minutes, which a 2-core machine can't finish in 120 minutes.
+     - serious
+     - Not taken in full, because the specification requires the flow in every CI. Flow CPU found without weakening anything is taken, and the rest is to come from the lane's transient and the logic's size. Tie cells shared by up to eight set pins cost 21 % more flow CPU and were not kept.
+     - .ci/run's CPU figure: 248.4 CPU minutes and 2121 s in the CI run of commit a0d19ca, flow 50.9 and faults 9.7 of them. The tie-cell attempt is in doc/notes/flow-run-time.md (build/runs/flow/tie_groups).

@@ -43,7 +43,7 @@ The flow and the AMI model must fit under 60 minutes beside this. A further cut 
 
 ## CPU
 
-CI must also stay within 240 CPU minutes with its faults, because a later machine may have only 2 cores. .ci/run now prints the CPU of each stage, bench and fault from each command bench's own count (benches/cpu_time.py, the README has the table). The first run that printed it, on commit da63d2a, took 231.9 CPU minutes in all: pytest 3.2, benches 198.4 (lanes 89.2, model 64.4, deskew 32.6, slicer 7.8, logic 4.3), faults 29.8 (slicer 13.2, replica 11.9, logic 4.8). That CI still exited 1, because the table looked for each bench's count in run.log, where signoff keeps a command bench's output in command.log. The count was there, and the table now reads command.log. Its unit tests had been written against the same wrong name, so they passed.
+CI must also stay within its CPU budget with its faults (240 CPU minutes then, 300 since the flow went in), because a later machine may have only 2 cores. .ci/run now prints the CPU of each stage, bench and fault from each command bench's own count (benches/cpu_time.py, the README has the table). The first run that printed it, on commit da63d2a, took 231.9 CPU minutes in all: pytest 3.2, benches 198.4 (lanes 89.2, model 64.4, deskew 32.6, slicer 7.8, logic 4.3), faults 29.8 (slicer 13.2, replica 11.9, logic 4.8). That CI still exited 1, because the table looked for each bench's count in run.log, where signoff keeps a command bench's output in command.log. The count was there, and the table now reads command.log. Its unit tests had been written against the same wrong name, so they passed.
 
 | What was tried | Figure | Run or note | Kept |
 |---|---|---|---|
@@ -55,4 +55,4 @@ CI must also stay within 240 CPU minutes with its faults, because a later machin
 
 The run of commit 7c935c5 took 222.0 CPU minutes (pytest 3.8, benches 209.0, faults 8.8), and the run of bbebc5c before it 231.0 with the replica fault alone narrowed. The same benches' CPU moves by up to about 14 % between runs on this machine (the six lanes 89.2 CPU minutes in the run of da63d2a, 101.7 in that of bbebc5c and 100.4 in that of 7c935c5, with the same figures), so a single run's total is good to about that much.
 
-With the IBIS tests and the AMI model in, the run of c267117 took 236.6 CPU minutes (pytest 4.0, benches 222.1, faults 10.2) and 1884 s. The AMI model adds about 3 CPU s to each model bench and the IBIS tests about 40 CPU s to pytest, so most of the rise from 222.2 in the run of 103442d is the spread between runs: the same model decks took 5 to 20 % more CPU. A run of b5bc1dd that shared the machine with a flow run for its first quarter of an hour took 253.1 CPU minutes, so a CI run must have the machine to itself to be measured. Every bench and test now runs numpy's BLAS on one thread (benches/cpu_time.py), because OpenBLAS's idle threads spin on every core after each call: a loop of small matrix products took 5.2 CPU s with the default threads and 0.4 s with one. The flow bench would add about 71 CPU minutes and its fault as much again (doc/notes/flow-run-time.md), so it was not declared then. With 3.4 CPU minutes left under 240, nothing more fitted until the lane's transient or the model bench's samples cost less. Under the budget of 300 CPU minutes the flow bench is declared, and its fault is judged on the short flow constraints bench (doc/notes/flow-run-time.md).
+With the IBIS tests and the AMI model in, the run of c267117 took 236.6 CPU minutes (pytest 4.0, benches 222.1, faults 10.2) and 1884 s. The AMI model adds about 3 CPU s to each model bench and the IBIS tests about 40 CPU s to pytest, so most of the rise from 222.2 in the run of 103442d is the spread between runs: the same model decks took 5 to 20 % more CPU. A run of b5bc1dd that shared the machine with a flow run for its first quarter of an hour took 253.1 CPU minutes, so a CI run must have the machine to itself to be measured. Every bench and test now runs numpy's BLAS on one thread (benches/cpu_time.py), because OpenBLAS's idle threads spin on every core after each call: a loop of small matrix products took 5.2 CPU s with the default threads and 0.4 s with one. The flow bench would add about 71 CPU minutes and its fault as much again (doc/notes/flow-run-time.md), so it was not declared then. With 3.4 CPU minutes left under 240, nothing more fitted until the lane's transient or the model bench's samples cost less. Under the budget of 300 CPU minutes the flow bench is declared, and its fault is judged on the short flow constraints bench (doc/notes/flow-run-time.md). The first CI run with both, on commit a0d19ca, took 2121 s and 248.4 CPU minutes: pytest 3.9, benches 234.2 (model 58.3, flow 50.9, lanes 80.4, deskew 31.9, slicer 7.5, logic 3.9, flow constraints 1.3), faults 9.7.

@@ -80,3 +80,7 @@ Removing the reset from datapath registers, which would drop their tie cells (ab
 ## Outcome
 
 The flow bench and its fault are in the sign-off. The flow adds about 49 to 61 CPU minutes to CI and the layout fault about 1.5. Of the three ways that this note first listed toward the plan's 10 CPU minutes, a synchronous reset saves only 5 % of the instances (rtl_sync), the smaller echo search took a quarter of the CPU off (lag8, final), and a lower density about a tenth (u40).
+
+## The first CI run with the flow
+
+The clean-clone CI run of commit a0d19ca (8 cores, empty HOME) took 2121 s and 248.4 CPU minutes, of which the flow bench 50.9 (3052 CPU s, 1020 s of wall time at NUM_CORES 4) and its fault 1.2, with every flow figure as in build/runs/flow/final. Signoff gave the flow its slot 14:51 into the sign-off, when the lanes and the deskew benches had freed theirs, and before the model and logic benches, so its place in the queue is signoff's and not the bench's. It ran beside the eight model runs and ended 32:15 in, 4:11 after the last of them. The faults then ran for 110 s and the sign-off ended at 34:05. With four threads the flow is alone on the machine only in those last 4 minutes, so more threads would shorten CI by about 2 minutes at most, at a higher CPU per run; the 4 threads stand, with 9:39 of wall time left under the 2700 s budget. It can't end with the lanes at any thread count, because it can't start before them.
