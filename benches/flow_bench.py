@@ -104,9 +104,11 @@ class FlowError(RuntimeError):
 
 def default_cores():
     """Half of this process's cores, at most four."""
-    # The sign-off runs eight jobs at a time and counts the flow as one of them. Four
-    # threads on eight cores end the flow with the lanes, and half the machine keeps a
-    # 2-core machine from running two flow threads beside the other jobs.
+    # The sign-off runs eight jobs at a time and counts the flow as one of them, and it
+    # starts the flow when the lanes free their slots. On eight cores four threads ended
+    # it 4 minutes after the model benches in the CI run of a0d19ca, alone on the
+    # machine only in those minutes, and half the machine keeps a 2-core machine from
+    # running two flow threads beside the other jobs.
     return max(1, min(4, len(os.sched_getaffinity(0)) // 2))
 
 

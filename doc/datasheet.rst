@@ -588,7 +588,7 @@ Training logic layout
 
 The logic (rtl/, top niaplex_logic) is placed and routed by the stock OpenROAD-flow-scripts asap7 flow (flow/config.mk, flow/niaplex_logic.sdc, flow/run_flow.sh, ``make flow``). Synthesis maps to the slow library (0.63 V, 100 °C) through the slang front end, and every later step times both the slow and the fast library (0.77 V, 25 °C) with a derate of 0.95 early and 1.05 late. Every one of the logic's flip-flops has an asynchronous reset, so all of them map to DFFASRHQNx1. The ``flow`` bench (benches/flow_bench.py) runs the whole flow into its run folder and reads route violations, cell count and area from the flow's own reports. It then times the final layout with the flow's extracted parasitics, one library corner at a time, once for each slice corner whose clock timing the SDC holds: ss_105c and ss_m20c against the slow library, ff_m20c against the fast one, each as drawn and with every wire load doubled. Each slack below is the worst of those. The flow's own final report gives one worst slack over both libraries at once, with the latencies of the flow's session, so it can't stand for either corner. The bench also measures the derate on the layout, as the ratio of one setup and one hold path's data delay with and without the SDC's derate.
 
-The bench is part of the sign-off run, on half the machine's cores and at most four, so that it ends with the lanes on 8 cores and runs one thread on 2. One run of the present logic costs 47 to 61 CPU minutes, two thirds to three quarters of it in detailed routing, and its time-out of 180 minutes holds on a 2-core machine too (doc/notes/flow-run-time.md). In the CI run of commit a0d19ca the bench took a slot 14:51 into the sign-off, when the lanes and the deskew benches had freed theirs, because signoff queues it after them and before the model and logic benches. It ran 17:00 at NUM_CORES 4 beside the eight model runs and the logic bench, and ended 32:15 into the sign-off: 18 minutes after the last lane and 4 minutes after the last model run, with 3052 CPU s. The faults then took the sign-off's last 110 s, and CI ended after 2121 s of its 2700. A thread count can't make it end with the lanes, because it can't start before their slots free; more threads would shorten only the last 4 minutes, when it runs alone.
+The bench is part of the sign-off run, on half the machine's cores and at most four, so that it runs four threads on 8 cores and one on 2. One run of the present logic costs 47 to 61 CPU minutes, two thirds to three quarters of it in detailed routing, and its time-out of 180 minutes holds on a 2-core machine too (doc/notes/flow-run-time.md). In the CI run of commit a0d19ca the bench took a slot 14:51 into the sign-off, when the lanes and the deskew benches had freed theirs, because signoff queues it after them and before the model and logic benches. It ran 17:00 at NUM_CORES 4 beside the eight model runs and the logic bench, and ended 32:15 into the sign-off: 18 minutes after the last lane and 4 minutes after the last model run, with 3052 CPU s. The faults then took the sign-off's last 110 s, and CI ended after 2121 s of its 2700. A thread count can't make it end with the lanes, because it can't start before their slots free; more threads would shorten only the last 4 minutes, when it runs alone.
 
 The planted layout fault, the derate left out of the SDC, is not judged on a whole run of the flow, which would cost as much again. The ``flow_constraints`` bench (benches/flow_constraints.py, ``make flow-constraints``) runs the flow's synthesis and floorplan alone, loads the floorplan with the slow library and the SDC in OpenSTA, and prints the derate on a register-to-register path and the period of every clock. Its project rows hold the derate to at least 5 % and the word and gearbox clocks to 1.333 and 0.6665 ns. It takes about 80 CPU seconds, and with the fault's patch it reads a derate of 0.00 %. The locked flow_derate row still judges the routed layout.
 

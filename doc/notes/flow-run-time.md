@@ -51,7 +51,7 @@ The eight-lag search took the flow's synthesis from 18,748 to 15,051 cells and t
 
 ## In the sign-off
 
-CI's budget is now 300 CPU minutes with the faults and under 45 minutes on 8 cores, so the flow bench is declared in signoff/niaplex.toml with the six flow rows. It runs the flow on half of the machine's cores, at most four. Signoff counts it as one of its eight jobs and queues it after the lanes and the block benches, so four threads on 8 cores let it end with the lanes, while a 2-core machine gives it one thread and is not oversubscribed by it. Its time-out of 180 minutes covers that one thread sharing a 2-core machine with the rest of the sign-off.
+CI's budget is now 300 CPU minutes with the faults and under 45 minutes on 8 cores, so the flow bench is declared in signoff/niaplex.toml with the six flow rows. It runs the flow on half of the machine's cores, at most four. Signoff counts it as one of its eight jobs and queues it after the lanes and the deskew benches. Four threads on 8 cores were meant to end it with the lanes, which the CI run below shows they can't, since it starts only as the lanes end; a 2-core machine gives it one thread and is not oversubscribed by it. Its time-out of 180 minutes is meant to cover that one thread sharing a 2-core machine with the rest of the sign-off, about 125 minutes by CI's CPU over two cores, an estimate that no 2-core run has checked.
 
 The layout fault is judged on the flow constraints bench (benches/flow_constraints.py, `make flow-constraints`). It runs the stock flow's synthesis and floorplan alone at NUM_CORES 1, loads 2_floorplan.odb with the slow Liberty and the SDC in OpenSTA, and prints the derate on a register-to-register path (the smaller of late and early, read as the flow bench reads it on the routed layout) and the period of each clock. The project row flow_constraints_derate holds the derate at 5 % or more, and four rows hold the word clocks at 1.333 ns and the gearbox clocks at 0.6665 ns. The locked flow_derate row still judges the routed layout.
 
@@ -83,4 +83,4 @@ The flow bench and its fault are in the sign-off. The flow adds about 49 to 61 C
 
 ## The first CI run with the flow
 
-The clean-clone CI run of commit a0d19ca (8 cores, empty HOME) took 2121 s and 248.4 CPU minutes, of which the flow bench 50.9 (3052 CPU s, 1020 s of wall time at NUM_CORES 4) and its fault 1.2, with every flow figure as in build/runs/flow/final. Signoff gave the flow its slot 14:51 into the sign-off, when the lanes and the deskew benches had freed theirs, and before the model and logic benches, so its place in the queue is signoff's and not the bench's. It ran beside the eight model runs and ended 32:15 in, 4:11 after the last of them. The faults then ran for 110 s and the sign-off ended at 34:05. With four threads the flow is alone on the machine only in those last 4 minutes, so more threads would shorten CI by about 2 minutes at most, at a higher CPU per run; the 4 threads stand, with 9:39 of wall time left under the 2700 s budget. It can't end with the lanes at any thread count, because it can't start before them.
+The clean-clone CI run of commit a0d19ca (8 cores, empty HOME) took 2121 s and 248.4 CPU minutes, of which the flow bench 50.9 (3052 CPU s, 1020 s of wall time at NUM_CORES 4) and its fault 1.2, with every flow figure as in build/runs/flow/final. Signoff gave the flow its slot 14:51 into the sign-off, when the lanes and the deskew benches had freed theirs, and before the model and logic benches, so its place in the queue is signoff's and not the bench's. It ran beside the eight model runs and ended 32:15 in, 4:11 after the last of them. The faults then ran for 110 s and the sign-off ended at 34:05. With four threads the flow is alone on the machine only in those last 4 minutes, so more threads would shorten CI by about 2 minutes at most by this estimate, which no run has checked, at a higher CPU per run; the 4 threads stand, with 9:39 of wall time left under the 2700 s budget. It can't end with the lanes at any thread count, because it can't start before them.
